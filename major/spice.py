@@ -1,0 +1,133 @@
+"""Running ngspice on the ASAP7 models, one thread a run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "asap7"
+OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.70, temp=25, rfac=1.0, cfac=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=125, rfac=1.2, cfac=1.2),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, rfac=0.8, cfac=0.8),
+}
+
+LEAF_BLOCKS = ["ring", "tap", "phase_buffer", "pulser", "sspd", "sscp",
+               "pfd", "cp", "div16", "loop_filter", "bias"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings from signoff's environment, else from MAJOR_CORNER (default tt)."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return dict(
+            name=os.environ["SIGNOFF_CORNER"],
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            rfac=float(os.environ.get("SIGNOFF_RFAC", 1.0)),
+            cfac=float(os.environ.get("SIGNOFF_CFAC", 1.0)),
+            wire=float(os.environ.get("SIGNOFF_WIRE", 1)),
+        )
+    name = os.environ.get("MAJOR_CORNER", "tt")
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    settings = dict(CORNERS[name], name=name, wire=float(os.environ.get("MAJOR_WIRE", 1)))
+    for key in ("vdd", "temp", "rfac", "cfac"):
+        if f"MAJOR_{key.upper()}" in os.environ:
+            settings[key] = float(os.environ[f"MAJOR_{key.upper()}"])
+    return settings
+
+
+def workdir(default="build/work"):
+    path = Path(os.environ.get("SIGNOFF_DIR", ROOT / default))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header(folder):
+    """The models, temperature and corner parameters, as a file to .include."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    c = corner()
+    models = KIT / "models" / "ngspice" / f"7nm_{c['process'].upper()}.pm"
+    text = (f"* {c['name']} wire={c['wire']:g}\n.include {models}\n.temp {c['temp']:g}\n"
+            f".param vdd={c['vdd']:g}\n.param rfac={c['rfac']:g}\n.param cfac={c['cfac']:g}\n"
+            f".param wire={c['wire']:g}\n")
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def cells(folder, blocks=LEAF_BLOCKS):
+    """The leaf subcircuits: signoff's netlist when it gives one, else ip/ as it stands."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join((ROOT / "ip" / f"{b}.sp").read_text() + "\n" for b in blocks))
+    return path
+
+
+def run(deck, folder, name, timeout=3600):
+    """Run one deck in batch mode and return its log.
+
+    The deck's control block must echo MAJOR END after its last analysis, because an aborted
+    ngspice run can still exit with code 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check_log(text, name, result.returncode)
+    return text
+
+
+FATAL = re.compile(r"^(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted"
+                   r"|could not find|unknown subckt|no such vector|measure.*failed", re.I | re.M)
+
+
+def check_log(text, name, returncode=0):
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {returncode}")
+    match = FATAL.search(text)
+    if match:
+        raise SimulationError(f"{name}: {match.group(0).strip()}")
+    if "MAJOR END" not in text:
+        raise SimulationError(f"{name}: the analysis did not reach its end")
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path.name} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: unreadable line") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: {data.shape} does not match {len(names)} columns")
+    return {n: data[:, i] for i, n in enumerate(names)}
