@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all sizing test signoff loop clean
+.PHONY: all sizing test signoff check loop ring clean
 
 all: sizing
 
@@ -14,8 +14,13 @@ test:
 signoff:
 	signoff run signoff/major.toml
 
+check: all test signoff
+
 loop:
 	signoff sim signoff/major.toml loop --corner tt
+
+ring:
+	signoff sim signoff/major.toml ring
 
 clean:
 	rm -rf build

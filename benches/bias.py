@@ -1,0 +1,186 @@
+"""Start-up, currents, compliance and power of the bias block on transistors."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from major import spice
+
+RAMPS = [10e-9, 100e-9, 1e-6, 10e-6]
+NORMAL_RAMP = 1e-6
+HOLD = 3e-6
+TOLERANCE = 0.10
+NOMINAL_UA = {"ibias_ring": 20.0, "ibias_cp": 10.0, "ibias_ss": 10.0}
+OUTPUTS = list(NOMINAL_UA)
+PRESET_LOAD = "17p"
+COMPLIANCE = (0.2, 0.5)
+PINS = {"ibias_ring": "ring", "ibias_cp": "cp", "ibias_ss": "ss", "vmid": "vmid"}
+
+# a coarser step stalls the start-up transient at ff with "timestep too small"
+MAX_STEP = 50e-12
+
+
+def bias_nets(netlist):
+    """Every net of the bias subcircuit except the supplies."""
+    nets = set()
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and words[1].lower() == "bias":
+            inside = True
+            nets.update(words[2:])
+            continue
+        if inside and key == ".ends":
+            break
+        if not inside or key.startswith("*"):
+            continue
+        if key[0] == "n":
+            nets.update(words[1:5])
+        elif key[0] in "rc":
+            nets.update(words[1:3])
+    return sorted(n for n in nets if n.lower() not in ("vdd", "vss", "0"))
+
+
+def deck(header, cells, body, analysis, vectors, title):
+    probes = " ".join(vectors)
+    return f"""{title}
+.include {header}
+.include {cells}
+.options method=trap
+{body}
+X1 ring cp ss vmid vdd 0 bias
+Cpreset vmid 0 {{{PRESET_LOAD}*cfac}}
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+wrdata {title}.dat {probes}
+echo MAJOR END
+.endc
+.end
+"""
+
+
+# each output sinks into the consuming block's diode, measured through a 0 V source
+LOADS = "".join(
+    f"Vmeter_{n} {PINS[n]} {PINS[n]}_load 0\n"
+    f"Nload_{n} {PINS[n]}_load {PINS[n]}_load 0 0 nmos_rvt l=40n nfin=2\n" for n in OUTPUTS)
+CURRENTS = [f"i(vmeter_{n})" for n in OUTPUTS]
+
+
+def final_values(table):
+    return {n: abs(table[f"i(vmeter_{n})"][-1]) * 1e6 for n in OUTPUTS} | {
+        "vmid": table["v(vmid)"][-1]}
+
+
+def operating_point(header, cells, folder, vdd):
+    body = f"Vdd vdd 0 {{vdd}}\n{LOADS}"
+    vectors = CURRENTS + ["v(vmid)", "i(vdd)", "@r.x1.rstart[i]", "v(x1.sense)"]
+    analysis = "save all @r.x1.rstart[i]\nop\nprint " + " ".join(vectors)
+    log = spice.run(deck(header, cells, body, analysis, [], "op").replace("wrdata op.dat \n", ""),
+                    folder, "op")
+    table = {}
+    for name in vectors:
+        match = re.search(rf"^{re.escape(name)} = (\S+)", log, re.M | re.I)
+        if not match:
+            raise spice.SimulationError(f"op: {name} was not printed")
+        table[name] = np.array([float(match.group(1))])
+    values = final_values(table)
+    values["power_uw"] = abs(table["i(vdd)"][-1]) * vdd * 1e6
+    values["startup_ua"] = abs(table["@r.x1.rstart[i]"][-1]) * 1e6
+    values["startup_vsg_mv"] = (vdd - table["v(x1.sense)"][-1]) * 1e3
+    return values
+
+
+def transient(header, cells, folder, name, supply, stop, initial=""):
+    body = f"Vdd vdd 0 {supply}\n{LOADS}{initial}"
+    analysis = (f"tran {stop / 1000:.4g} {stop:.4g} 0 {MAX_STEP:.4g} uic\n"
+                f"linearize {' '.join(CURRENTS)} v(vmid)")
+    spice.run(deck(header, cells, body, analysis, CURRENTS + ["v(vmid)"], name), folder, name)
+    return final_values(spice.read_table(folder / f"{name}.dat"))
+
+
+def compliance(header, cells, folder):
+    low, high = COMPLIANCE
+    body = ("Vdd vdd 0 {vdd}\nVpin pin 0 0.35\n"
+            + "".join(f"Vmeter_{n} {PINS[n]} pin 0\n" for n in OUTPUTS))
+    analysis = f"dc Vpin {low} {high} 0.01"
+    spice.run(deck(header, cells, body, analysis, CURRENTS, "compliance"), folder, "compliance")
+    table = spice.read_table(folder / "compliance.dat")
+    pin = table[next(k for k in table if "sweep" in k)]
+    worst = 0.0
+    for n in OUTPUTS:
+        current = np.abs(table[f"i(vmeter_{n})"])
+        middle = np.interp(0.35, pin, current)
+        worst = max(worst, np.max(np.abs(current - middle)) / middle * 100)
+    return worst
+
+
+def main():
+    folder = spice.workdir("build/bias").resolve()
+    header = Path(spice.header(folder)).resolve()
+    cells = Path(spice.cells(folder, ["bias"])).resolve()
+    corner = spice.corner()
+    vdd = corner["vdd"]
+
+    # reference point
+    reference = operating_point(header, cells, folder, vdd)
+    failures = 0
+    for n in OUTPUTS:
+        if not 0.5 < reference[n] / NOMINAL_UA[n] < 1.5:
+            print(f"# operating point {n} {reference[n]:.2f} uA is far from nominal")
+            failures += 1
+
+    def reached(values):
+        ok = all(abs(values[n] / reference[n] - 1) <= TOLERANCE for n in OUTPUTS)
+        return ok and abs(values["vmid"] / reference["vmid"] - 1) <= TOLERANCE
+
+    # supply ramps from 0 V
+    normal = None
+    for ramp in RAMPS:
+        name = f"ramp_{ramp * 1e9:g}ns"
+        values = transient(header, cells, folder, name,
+                           f"pwl(0 0 {ramp:.4g} {{vdd}})", ramp + HOLD)
+        status = "ok" if reached(values) else "FAILED"
+        failures += status != "ok"
+        print(f"# {name}: " + " ".join(f"{k} {v:.4g}" for k, v in values.items()) + f" {status}")
+        if ramp == NORMAL_RAMP:
+            normal = values
+
+    # every bias net preset to 0 V and to vdd with the supply already up
+    nets = bias_nets(cells)
+    for level, value in (("low", "0"), ("high", "{vdd}")):
+        initial = ".ic " + " ".join(f"v({PINS.get(n, 'x1.' + n)})={value}" for n in nets) + "\n"
+        name = f"ic_{level}"
+        values = transient(header, cells, folder, name, "{vdd}", HOLD, initial)
+        status = "ok" if reached(values) else "FAILED"
+        failures += status != "ok"
+        print(f"# {name}: " + " ".join(f"{k} {v:.4g}" for k, v in values.items()) + f" {status}")
+
+    worst = compliance(header, cells, folder)
+
+    print(f"# schematic, corner {corner['name']}, vdd {vdd:g} V, {corner['temp']:g} C, "
+          f"wire {corner['wire']:g}; currents after the {NORMAL_RAMP * 1e6:g} us ramp")
+    print(f"startup_failures = {failures}")
+    for n in OUTPUTS:
+        print(f"{n}_ua = {normal[n]:.3f}")
+    print(f"vmid_v = {normal['vmid']:.4f}")
+    print(f"startup_ua = {reference['startup_ua']:.3f}")
+    print(f"startup_vsg_mv = {reference['startup_vsg_mv']:.1f}")
+    print(f"power_uw = {reference['power_uw']:.1f}")
+    print(f"compliance_pct = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"bias bench: {error}", file=sys.stderr)
+        sys.exit(1)

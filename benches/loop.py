@@ -1,0 +1,187 @@
+"""Closed loop on transistors: preset to the lock point, start with a phase error, settle.
+
+The charge pump is enabled on the first falling reference edge, as the sequencer would, because
+divider edges that come before the first reference edge would otherwise hold dn for a whole cycle.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from major import measure, spice  # noqa: E402
+
+FREF = 250e6
+TARGET = 16 * FREF
+START_OFFSET = 40e-12
+REFERENCE_CYCLES = 100
+OPEN_LOOP_TIME = 14e-9
+FIRST_EDGE = 3e-9
+WANDER_COUNT = 16
+MAX_STEP = 5e-12
+TOLERANCE = 2e-4
+
+# the sscp pushes current into vctrl for vsn above vsp, so the loop settles where the
+# sampling instant meets a rising crossing of vsp - vsn
+STABLE_CROSSING = "rise"
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes):
+    bits = [((band >> k) & 1) * c["vdd"] for k in range(3)]
+    lanes = "\n".join(f"xlane{k} ph{k} vdd_lane 0 lane_load" for k in range(8))
+    return f"""major closed loop
+.include {spice.header(cells.parent)}
+.include {cells}
+.include {spice.ROOT / 'ip' / 'major.sp'}
+.include {spice.ROOT / 'benches' / 'lanes.sp'}
+
+vsupply vdd 0 {{vdd}}
+vlane vdd_lane 0 {{vdd}}
+vreference source 0 pulse(0 {{vdd}} {reference_delay:.6e} 25p 25p {0.5 / FREF - 25e-12:.6e} {1 / FREF:.6e})
+rreference source ref 200
+vband0 band0 0 {bits[0]}
+vband1 band1 0 {bits[1]}
+vband2 band2 0 {bits[2]}
+vfll fll_en 0 pwl(0 0 {reference_delay + 0.5 / FREF:.6e} 0 {reference_delay + 0.5 / FREF + 20e-12:.6e} {fll_en})
+vdz dz_en 0 {{vdd}}
+vsampling ss_en 0 {ss_en}
+vpreset preset 0 0
+vclear wide_clr 0 0
+
+xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major
+{lanes}
+
+.ic v(vctrl)={vctrl:.6f} v(xmajor.xfilter.vc1)={vctrl:.6f}
+.options method=trap
+.tran 1p {stop:.6e} 0 {MAX_STEP:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt {' '.join(probes)}
+echo MAJOR END
+.endc
+.end
+"""
+
+
+def simulate(c, cells, name, **settings):
+    text = deck(c, cells, **settings)
+    folder = cells.parent / name
+    folder.mkdir(exist_ok=True)
+    spice.run(text, folder, name)
+    return spice.read_table(folder / "waves.txt")
+
+
+def open_loop(c, cells, band, vctrl, name):
+    probes = ["v(ref)", "v(ph0)", "v(xmajor.fbk)", "v(xmajor.sampb)", "v(xmajor.vsp)",
+              "v(xmajor.vsn)", "v(xmajor.samp)"]
+    waves = simulate(c, cells, name, band=band, vctrl=vctrl, reference_delay=FIRST_EDGE,
+                     stop=OPEN_LOOP_TIME, ss_en=0, fll_en=0, probes=probes)
+    t = waves["time"]
+    keep = t > FIRST_EDGE
+    frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
+    return frequency, waves
+
+
+def refine(c, cells, band, vctrl):
+    """Secant search on the whole circuit, with both pumps off, for the target frequency."""
+    points = []
+    for attempt in range(4):
+        frequency, waves = open_loop(c, cells, band, vctrl, f"open{attempt}")
+        points.append((vctrl, frequency))
+        print(f"# open loop {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz")
+        if abs(frequency / TARGET - 1) < TOLERANCE:
+            return vctrl, waves
+        if len(points) == 1:
+            vctrl += 0.01 if frequency < TARGET else -0.01
+            continue
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        vctrl = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
+    raise spice.SimulationError("the ring frequency did not converge on the target")
+
+
+def reference_delay(c, waves):
+    """The first reference edge: START_OFFSET late against a lock point near the divider edge."""
+    t = waves["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    sampling = measure.crossings(t, waves["v(xmajor.samp)"], level, "fall")
+    sampling_delay = np.median([s - ref[ref <= s].max() for s in sampling if (ref <= s).any()])
+    ring = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    ring = ring[ring > 1e-9]
+    period = np.mean(np.diff(ring))
+
+    # tracked difference between its crossings and the ph0 edges
+    tracking = waves["v(xmajor.samp)"] > level
+    difference = waves["v(xmajor.vsp)"] - waves["v(xmajor.vsn)"]
+    zero = measure.crossings(t[tracking], difference[tracking], 0.0, STABLE_CROSSING)
+    zero = zero[zero > ring[0]]
+    lag = np.median([(z - ring[ring <= z].max()) % period for z in zero])
+
+    fbk = measure.crossings(t, waves["v(xmajor.fbk)"], level, "rise")
+    pfd_clock = measure.crossings(t, waves["v(xmajor.sampb)"], level, "rise")
+    clock_delay = np.median([s - ref[ref <= s].max() for s in pfd_clock if (ref <= s).any()])
+
+    candidates = ring[(ring > FIRST_EDGE - 1e-9)] + lag - sampling_delay + START_OFFSET
+    candidates = candidates[candidates > FIRST_EDGE]
+    fbk_edge = fbk[fbk > FIRST_EDGE].min()
+    choice = candidates[np.argmin(np.abs((candidates + clock_delay) - fbk_edge))]
+    print(f"# lock estimate: sampling delay {sampling_delay * 1e12:.1f} ps, crossing lag "
+          f"{lag * 1e12:.1f} ps, pfd clock delay {clock_delay * 1e12:.1f} ps")
+    print(f"# first reference edge {choice * 1e9:.4f} ns, divider edge {fbk_edge * 1e9:.4f} ns")
+    return choice
+
+
+def main():
+    c = spice.corner()
+    folder = spice.workdir("build/loop")
+    cells = spice.cells(folder)
+    start = cpu_seconds()
+
+    if os.environ.get("MAJOR_LOCK_POINT"):
+        band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
+        band, vctrl = int(band), float(vctrl)
+    else:
+        from major import ring
+        band, vctrl = ring.find_lock_point(TARGET, folder / "ring")
+    print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
+    vctrl, waves = refine(c, cells, band, vctrl)
+    delay = reference_delay(c, waves)
+
+    stop = delay + REFERENCE_CYCLES / FREF + 0.2e-9
+    probes = ["v(ref)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
+    closed = simulate(c, cells, "closed", band=band, vctrl=vctrl, reference_delay=delay,
+                      stop=stop, ss_en=c["vdd"], fll_en=c["vdd"], probes=probes)
+    t = closed["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, closed["v(ref)"], level, "rise")
+    ring_edges = measure.crossings(t, closed["v(ph0)"], level, "rise")
+    offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
+    wander = measure.wander(offsets, WANDER_COUNT)
+    start_error = measure.start_error(offsets, WANDER_COUNT)
+    window = (ref[-WANDER_COUNT - 1], ref[-1])
+    power = measure.average_power(t, np.full_like(t, c["vdd"]), -closed["i(vsupply)"], *window)
+
+    for k in range(0, len(offsets), 4):
+        print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, "
+              f"vctrl {np.interp(ref[k], t, closed['v(vctrl)']):.5f} V")
+    print(f"# transistor closed loop at {c['name']}, wire {c['wire']:g}, band {band}")
+    print(f"wander_ps = {wander * 1e12:.4f}")
+    print(f"start_error_ps = {start_error * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Block bench of the sub-sampling path: pulser, sspd and sscp on transistors."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from major import measure, spice  # noqa: E402
+
+TREF = 4e-9
+TRING = TREF / 16
+STEP = 10e-12
+SETTLE = 3
+VCTRL = 0.35
+DIFF = 0.02
+EDGE = 25e-12
+
+
+def driver_cells(folder):
+    blocks = ["pulser", "sspd", "sscp"]
+    if (spice.ROOT / "ip" / "tap.sp").exists():
+        blocks.append("tap")
+    return spice.cells(folder, blocks), "tap" in blocks
+
+
+def inverter():
+    return (".subckt ring_tap in out vdd vss\n"
+            "Nn out in vss vss nmos_rvt l=20n nfin=2\n"
+            "Np out in vdd vdd pmos_rvt l=20n nfin=2\n"
+            ".ends\n")
+
+
+def preamble(folder, title):
+    header = spice.header(folder)
+    cells, has_tap = driver_cells(folder)
+    tap = "tap" if has_tap else "ring_tap"
+    text = (f"* {title}\n.include {header}\n.include {cells}\n"
+            + ("" if has_tap else inverter())
+            + ".options method=trap\n"
+            "vsupply vdd 0 {vdd}\n"
+            "vground vss 0 0\n")
+    return text, tap
+
+
+def reference(delay=0.0):
+    # the reference rises at delay + k TREF, through 200 ohm into the pulser's receiver
+    return (f"vref refsrc 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} "
+            f"{TREF / 2 - EDGE:.6e} {TREF:.6e})\n"
+            "rref refsrc ref 200\n")
+
+
+def ring_drive(period, tap):
+    # ph0 crosses mid-rail rising at k period, ph4 is its complement
+    high = period / 2 - EDGE
+    delay = period - EDGE / 2
+    return (f"vph0 ph0src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})\n"
+            f"vph4 ph4src 0 pulse({{vdd}} 0 {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})\n"
+            "rph0 ph0src ph0 200\n"
+            "rph4 ph4src ph4 200\n"
+            f"xtap0 ph0 inp vdd vss {tap}\n"
+            f"xtap4 ph4 inn vdd vss {tap}\n")
+
+
+def pump_load():
+    # vctrl held near 0.35 V, the pump current measured by a series meter
+    return (f"vhold hold 0 {VCTRL}\n"
+            "rhold vctrl hold 1k\n"
+            "cfilter vctrl 0 0.55p\n"
+            "vmeter out vctrl 0\n"
+            "iss 0 ibias 10u\n")
+
+
+def characteristic(folder):
+    """One run in which the reference edge moves later against the ring by STEP a cycle."""
+    cycles = SETTLE + int(round(TRING / STEP)) + 1
+    period = (TREF - STEP) / 16
+    text, tap = preamble(folder, "sub-sampling detector and pump characteristic")
+    stop = cycles * TREF + TREF / 2
+    text += (reference(TREF / 2) + ring_drive(period, tap) + pump_load()
+             + "xpulser ref samp sampb pulse pulseb vdd vss pulser\n"
+             "xsspd inp inn samp sampb vsp vsn vdd vss sspd\n"
+             "xsscp vsp vsn pulse pulseb vdd ibias out vdd vss sscp\n"
+             ".control\n"
+             f"tran 0.5p {stop:.6e} 0 1p\n"
+             "set wr_singlescale\nset wr_vecnames\n"
+             "wrdata characteristic.txt v(ref) v(samp) v(pulse) v(vsp) v(vsn) i(vmeter)\n"
+             "echo MAJOR END\n.endc\n.end\n")
+    spice.run(text, folder, "characteristic")
+    return spice.read_table(Path(folder) / "characteristic.txt"), period
+
+
+def transconductance(folder):
+    """Pump charge per cycle for held inputs of -DIFF, 0 and +DIFF, and with ss_en low."""
+    text, tap = preamble(folder, "sscp transconductance and leakage")
+    cycles = 4
+    stop = cycles * TREF + TREF / 2
+    runs = [(-DIFF, 1), (0.0, 1), (DIFF, 1), (DIFF, 0)]
+    control = []
+    for index, (diff, enable) in enumerate(runs):
+        control += [f"alter vdiff dc = {diff / 2:g}",
+                    f"alter venable dc = {enable * spice.corner()['vdd']:g}",
+                    f"tran 0.5p {stop:.6e} 0 1p",
+                    f"wrdata gm{index}.txt v(pulse) i(vmeter)"]
+    text += (reference(TREF / 2) + pump_load()
+             + "vcommon common 0 {vdd/2}\n"
+             "vdiff pos common 0\n"
+             "ediff neg common pos common -1\n"
+             "venable enable 0 {vdd}\n"
+             "xpulser ref samp sampb pulse pulseb vdd vss pulser\n"
+             "xsscp pos neg pulse pulseb enable ibias out vdd vss sscp\n"
+             ".control\nset wr_singlescale\nset wr_vecnames\n"
+             + "\n".join(control) + "\necho MAJOR END\n.endc\n.end\n")
+    spice.run(text, folder, "transconductance")
+    return [spice.read_table(Path(folder) / f"gm{index}.txt") for index in range(len(runs))], runs
+
+
+def charge(table, start, stop):
+    t = table["time"]
+    current = table["i(vmeter)"]
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 10:
+        raise spice.SimulationError("too few samples in a charge window")
+    return np.trapezoid(current[keep], t[keep])
+
+
+def pulse_width(table, vdd):
+    t, v = table["time"], table["v(pulse)"]
+    rise = measure.crossings(t, v, vdd / 2, "rise")
+    fall = measure.crossings(t, v, vdd / 2, "fall")
+    rise = rise[rise > TREF]
+    widths = [f - r for r in rise for f in fall[fall > r][:1]]
+    if len(widths) < 2:
+        raise spice.SimulationError("pulse edges not found")
+    return float(np.median(widths)), rise
+
+
+def sampling_delay(table, vdd, pulse_rise):
+    t = table["time"]
+    refs = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
+    samples = measure.crossings(t, table["v(samp)"], vdd / 2, "fall")
+    first = refs[refs > TREF][0]
+    sample = samples[samples > first][0]
+    start = pulse_rise[pulse_rise > sample][0]
+    return sample - first, start - sample
+
+
+def ramp_slope(table, start, stop):
+    """Slope of the tracked ramp (vsp) where it crosses its own mid level, rising and falling."""
+    t, v = table["time"], table["v(vsp)"]
+    keep = (t >= start) & (t <= stop)
+    t, v = t[keep], v[keep]
+    level = (v.max() + v.min()) / 2
+    slopes = []
+    for edge in measure.crossings(t, v, level, "both"):
+        near = np.abs(t - edge) <= 5e-12
+        if near.sum() >= 3:
+            slopes.append(abs(np.polyfit(t[near], v[near], 1)[0]))
+    if len(slopes) < 4:
+        raise spice.SimulationError("ramp crossings not found")
+    return float(np.mean(slopes)), float(v.max() - v.min())
+
+
+def main():
+    settings = spice.corner()
+    vdd = settings["vdd"]
+    folder = spice.workdir(f"build/ss/{settings['name']}")
+
+    table, period = characteristic(folder)
+    width, pulse_rise = pulse_width(table, vdd)
+    sample_delay, pulse_delay = sampling_delay(table, vdd, pulse_rise)
+    track = SETTLE * TREF + TREF / 2
+    slope, swing = ramp_slope(table, track - 0.4 * TREF, track - 0.05 * TREF)
+    kpd = 2 * slope * TRING / (2 * math.pi)
+
+    # reference edge k sits at TREF/2 + k TREF, the ring edge walks by STEP per cycle
+    offsets, currents = [], []
+    for k in range(SETTLE, int(round(TRING / STEP)) + SETTLE + 1):
+        edge = TREF / 2 + k * TREF
+        offsets.append(edge % period)
+        currents.append(charge(table, edge - TREF / 4, edge + 3 * TREF / 4) / TREF)
+    offsets = np.array(offsets)
+    currents = np.array(currents)
+    order = np.argsort(offsets)
+    offsets, currents = offsets[order], currents[order]
+
+    gm_tables, runs = transconductance(folder)
+    window = (2 * TREF + TREF / 4, 4 * TREF + TREF / 4)
+    charges = [charge(tab, *window) / 2 for tab in gm_tables]
+    gm = (charges[2] - charges[0]) / (2 * DIFF * width)
+    offset_charge = charges[1]
+    leakage = charges[3] / TREF
+
+    # lock point: zero crossing where the current falls as the reference edge moves later
+    lock, kss = None, None
+    for i in range(len(offsets) - 1):
+        if currents[i] > 0 >= currents[i + 1]:
+            fraction = currents[i] / (currents[i] - currents[i + 1])
+            lock = offsets[i] + fraction * (offsets[i + 1] - offsets[i])
+            kss = -(currents[i + 1] - currents[i]) / (offsets[i + 1] - offsets[i]) * period / (2 * math.pi)
+            break
+    if lock is None:
+        raise spice.SimulationError("no zero crossing with a falling slope in the characteristic")
+
+    print(f"# schematic, corner {settings['name']}, vdd {vdd:g} V, {settings['temp']:g} C, "
+          f"rfac {settings['rfac']:g}, cfac {settings['cfac']:g}, wire {settings['wire']:g}")
+    print("# ibias of sscp fed from a 10 uA current source")
+    for offset, current in zip(offsets, currents):
+        print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
+    figures = dict(
+        Tp_ps=width * 1e12,
+        sample_delay_ps=sample_delay * 1e12,
+        pulse_delay_ps=pulse_delay * 1e12,
+        S_mv_per_ps=slope * 1e-9,
+        ramp_swing_mv=swing * 1e3,
+        Kpd_v_per_rad=kpd,
+        S_Tp_mv=slope * width * 1e3,
+        gm_us=gm * 1e6,
+        offset_charge_fc=offset_charge * 1e15,
+        leakage_na=leakage * 1e9,
+        Kss_ua_per_rad=kss * 1e6,
+        Kss_design_ua_per_rad=gm * kpd * width / TREF * 1e6,
+        lock_offset_ps=lock * 1e12,
+    )
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
