@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all sizing test signoff check loop ring clean
+.PHONY: all sizing test signoff check loop ring step-study clean
 
 all: sizing
 
@@ -21,6 +21,10 @@ loop:
 
 ring:
 	signoff sim signoff/major.toml ring
+
+# the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
+step-study:
+	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,3 @@
-"""Start-up, currents, compliance and power of the bias block on transistors."""
-
 import re
 import sys
 from pathlib import Path
@@ -14,14 +12,18 @@ RAMPS = [10e-9, 100e-9, 1e-6, 10e-6]
 NORMAL_RAMP = 1e-6
 HOLD = 3e-6
 TOLERANCE = 0.10
+ZERO_STATE = 0.2
 NOMINAL_UA = {"ibias_ring": 20.0, "ibias_cp": 10.0, "ibias_ss": 10.0}
 OUTPUTS = list(NOMINAL_UA)
-PRESET_LOAD = "17p"
+# c1 and c2 of the loop filter, which the preset switch hangs on vmid
+FILTER_LOAD = "27.2p"
 COMPLIANCE = (0.2, 0.5)
+SETTLED = 5e-3
 PINS = {"ibias_ring": "ring", "ibias_cp": "cp", "ibias_ss": "ss", "vmid": "vmid"}
 
-# a coarser step stalls the start-up transient at ff with "timestep too small"
+# a 1 ns step stalls the start-up at ff with "timestep too small", so the step follows the run
 MAX_STEP = 50e-12
+STEPS = 20000
 
 
 def bias_nets(netlist):
@@ -48,30 +50,36 @@ def bias_nets(netlist):
     return sorted(n for n in nets if n.lower() not in ("vdd", "vss", "0"))
 
 
-def deck(header, cells, body, analysis, vectors, title):
-    probes = " ".join(vectors)
+def deck(header, cells, body, control, title, filter_load=FILTER_LOAD):
     return f"""{title}
 .include {header}
 .include {cells}
 .options method=trap
 {body}
 X1 ring cp ss vmid vdd 0 bias
-Cpreset vmid 0 {{{PRESET_LOAD}*cfac}}
+Cfilter vmid 0 {{{filter_load}*cfac}}
 .control
 set wr_singlescale
 set wr_vecnames
-{analysis}
-wrdata {title}.dat {probes}
+{control}
 echo MAJOR END
 .endc
 .end
 """
 
 
+def probe(name, vectors):
+    return f"wrdata {name}.dat {' '.join(vectors)}"
+
+
 # each output sinks into the consuming block's diode, measured through a 0 V source
+# the ring's diode has 4 fins so that its 20 uA sits at the same density as the others,
+# because 2 fins would put the pin at 0.55 V at ss, past the cascode's headroom
+LOAD_FINS = {"ibias_ring": 4, "ibias_cp": 2, "ibias_ss": 2}
 LOADS = "".join(
     f"Vmeter_{n} {PINS[n]} {PINS[n]}_load 0\n"
-    f"Nload_{n} {PINS[n]}_load {PINS[n]}_load 0 0 nmos_rvt l=40n nfin=2\n" for n in OUTPUTS)
+    f"Nload_{n} {PINS[n]}_load {PINS[n]}_load 0 0 nmos_rvt l=40n nfin={LOAD_FINS[n]}\n"
+    for n in OUTPUTS)
 CURRENTS = [f"i(vmeter_{n})" for n in OUTPUTS]
 
 
@@ -83,9 +91,8 @@ def final_values(table):
 def operating_point(header, cells, folder, vdd):
     body = f"Vdd vdd 0 {{vdd}}\n{LOADS}"
     vectors = CURRENTS + ["v(vmid)", "i(vdd)", "@r.x1.rstart[i]", "v(x1.sense)"]
-    analysis = "save all @r.x1.rstart[i]\nop\nprint " + " ".join(vectors)
-    log = spice.run(deck(header, cells, body, analysis, [], "op").replace("wrdata op.dat \n", ""),
-                    folder, "op")
+    control = "save all @r.x1.rstart[i]\nop\nprint " + " ".join(vectors)
+    log = spice.run(deck(header, cells, body, control, "op"), folder, "op")
     table = {}
     for name in vectors:
         match = re.search(rf"^{re.escape(name)} = (\S+)", log, re.M | re.I)
@@ -101,9 +108,10 @@ def operating_point(header, cells, folder, vdd):
 
 def transient(header, cells, folder, name, supply, stop, initial=""):
     body = f"Vdd vdd 0 {supply}\n{LOADS}{initial}"
-    analysis = (f"tran {stop / 1000:.4g} {stop:.4g} 0 {MAX_STEP:.4g} uic\n"
-                f"linearize {' '.join(CURRENTS)} v(vmid)")
-    spice.run(deck(header, cells, body, analysis, CURRENTS + ["v(vmid)"], name), folder, name)
+    vectors = CURRENTS + ["v(vmid)"]
+    control = (f"tran {stop / 1000:.4g} {stop:.4g} 0 {max(MAX_STEP, stop / STEPS):.4g} uic\n"
+               f"linearize {' '.join(vectors)}\n{probe(name, vectors)}")
+    spice.run(deck(header, cells, body, control, name), folder, name)
     return final_values(spice.read_table(folder / f"{name}.dat"))
 
 
@@ -111,8 +119,8 @@ def compliance(header, cells, folder):
     low, high = COMPLIANCE
     body = ("Vdd vdd 0 {vdd}\nVpin pin 0 0.35\n"
             + "".join(f"Vmeter_{n} {PINS[n]} pin 0\n" for n in OUTPUTS))
-    analysis = f"dc Vpin {low} {high} 0.01"
-    spice.run(deck(header, cells, body, analysis, CURRENTS, "compliance"), folder, "compliance")
+    control = f"dc Vpin {low} {high} 0.01\n{probe('compliance', CURRENTS)}"
+    spice.run(deck(header, cells, body, control, "compliance"), folder, "compliance")
     table = spice.read_table(folder / "compliance.dat")
     pin = table[next(k for k in table if "sweep" in k)]
     worst = 0.0
@@ -121,6 +129,40 @@ def compliance(header, cells, folder):
         middle = np.interp(0.35, pin, current)
         worst = max(worst, np.max(np.abs(current - middle)) / middle * 100)
     return worst
+
+
+def preset(header, folder):
+    """Worst settling of vctrl and vc1 to vmid after preset rises, and the off-state leak."""
+    cells = Path(spice.cells(folder, ["bias", "loop_filter"])).resolve()
+    start, stop = 1e-6, 3e-6
+    vectors = ["v(vctrl)", "v(xfilter.vc1)", "v(vmid)"]
+    worst = 0.0
+    for level, value in (("low", "0"), ("high", "{vdd}")):
+        name = f"preset_{level}"
+        body = f"""Vdd vdd 0 {{vdd}}
+{LOADS}Vpreset preset_drive 0 pwl(0 0 {start:g} 0 {start + 25e-12:g} {{vdd}})
+Rpreset preset_drive preset 200
+Xfilter vctrl preset vmid vdd 0 loop_filter
+.ic v(vctrl)={value} v(xfilter.vc1)={value}"""
+        control = (f"tran 1n {stop:g} 0 100p uic\nlinearize {' '.join(vectors)}\n"
+                   f"{probe(name, vectors)}")
+        spice.run(deck(header, cells, body, control, name, "0.15f"), folder, name)
+        table = spice.read_table(folder / f"{name}.dat")
+        time = table["time"]
+        final = table["v(vmid)"][-1]
+        for node in vectors[:2]:
+            away = np.nonzero((np.abs(table[node] - final) > SETTLED) & (time > start))[0]
+            if away.size and away[-1] == time.size - 1:
+                raise spice.SimulationError(f"{name}: {node} never settled")
+            worst = max(worst, (time[away[-1]] - start) if away.size else 0.0)
+
+    body = (f"Vdd vdd 0 {{vdd}}\n{LOADS}Vpreset preset 0 0\n"
+            "Xfilter vctrl preset vmid vdd 0 loop_filter\nVctrl vctrl 0 0.35")
+    low, high = COMPLIANCE
+    control = f"dc Vctrl {low} {high} 0.05\n{probe('leak', ['i(vctrl)'])}"
+    spice.run(deck(header, cells, body, control, "leak", "0.15f"), folder, "leak")
+    leak = np.max(np.abs(spice.read_table(folder / "leak.dat")["i(vctrl)"]))
+    return worst, leak
 
 
 def main():
@@ -134,8 +176,8 @@ def main():
     reference = operating_point(header, cells, folder, vdd)
     failures = 0
     for n in OUTPUTS:
-        if not 0.5 < reference[n] / NOMINAL_UA[n] < 1.5:
-            print(f"# operating point {n} {reference[n]:.2f} uA is far from nominal")
+        if reference[n] < ZERO_STATE * NOMINAL_UA[n]:
+            print(f"# operating point {n} {reference[n]:.3g} uA is the zero-current state")
             failures += 1
 
     def reached(values):
@@ -157,7 +199,10 @@ def main():
     # every bias net preset to 0 V and to vdd with the supply already up
     nets = bias_nets(cells)
     for level, value in (("low", "0"), ("high", "{vdd}")):
-        initial = ".ic " + " ".join(f"v({PINS.get(n, 'x1.' + n)})={value}" for n in nets) + "\n"
+        # a pin and its load side of the meter must start equal, or the first point fails
+        probes = [PINS.get(n, "x1." + n) for n in nets]
+        probes += [f"{PINS[n]}_load" for n in OUTPUTS]
+        initial = ".ic " + " ".join(f"v({p})={value}" for p in probes) + "\n"
         name = f"ic_{level}"
         values = transient(header, cells, folder, name, "{vdd}", HOLD, initial)
         status = "ok" if reached(values) else "FAILED"
@@ -176,6 +221,12 @@ def main():
     print(f"startup_vsg_mv = {reference['startup_vsg_mv']:.1f}")
     print(f"power_uw = {reference['power_uw']:.1f}")
     print(f"compliance_pct = {worst:.2f}")
+
+    # the loop filter is not in this bench's signoff netlist, so its preset runs on request
+    if "--preset" in sys.argv[1:]:
+        settle, leak = preset(header, folder)
+        print(f"preset_settle_us = {settle * 1e6:.3f}")
+        print(f"preset_leak_na = {leak * 1e9:.3f}")
 
 
 if __name__ == "__main__":

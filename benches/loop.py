@@ -18,16 +18,24 @@ from major import measure, spice  # noqa: E402
 FREF = 250e6
 TARGET = 16 * FREF
 START_OFFSET = 40e-12
-REFERENCE_CYCLES = 100
-OPEN_LOOP_TIME = 14e-9
-FIRST_EDGE = 3e-9
+REFERENCE_CYCLES = 64
+OPEN_LOOP_TIME = 12.6e-9
+LATE_EDGE = 12e-9
+SETTLE = 1.5e-9
+FIRST_EDGE = 4e-9
+LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
-MAX_STEP = 5e-12
+MAX_STEP = float(os.environ.get("MAJOR_MAX_STEP", 5e-12))
+RETRY_STEPS = (3e-12, 2e-12)
+
+# pulse and pwl breakpoints stalled the time step next to the OSDI devices, so the reference
+# is a smooth source: tanh of a sine, 25 ps from 10% to 90% at 250 MHz
+EDGE_SHARPNESS = 41
 TOLERANCE = 2e-4
 
-# the sscp pushes current into vctrl for vsn above vsp, so the loop settles where the
-# sampling instant meets a rising crossing of vsp - vsn
-STABLE_CROSSING = "rise"
+# the sscp pushes current into vctrl for vsp above vsn, so the loop settles where the
+# sampling instant meets a falling crossing of vsp - vsn
+STABLE_CROSSING = "fall"
 
 
 def cpu_seconds():
@@ -35,8 +43,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes):
+def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes, max_step=MAX_STEP):
     bits = [((band >> k) & 1) * c["vdd"] for k in range(3)]
+    ring_start = " ".join(f"v(xmajor.n{k})={c['vdd'] * level:g}"
+                          for k, level in enumerate([1, 0, 0, 0, 0, 1, 1, 1]))
     lanes = "\n".join(f"xlane{k} ph{k} vdd_lane 0 lane_load" for k in range(8))
     return f"""major closed loop
 .include {spice.header(cells.parent)}
@@ -46,12 +56,12 @@ def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes):
 
 vsupply vdd 0 {{vdd}}
 vlane vdd_lane 0 {{vdd}}
-vreference source 0 pulse(0 {{vdd}} {reference_delay:.6e} 25p 25p {0.5 / FREF - 25e-12:.6e} {1 / FREF:.6e})
+breference source 0 v={{time < {reference_delay - 0.25 / FREF:.6e} ? 0 : vdd / 2 * (1 + tanh({EDGE_SHARPNESS} * sin({2 * np.pi * FREF:.6e} * (time - {reference_delay:.6e}))))}}
 rreference source ref 200
 vband0 band0 0 {bits[0]}
 vband1 band1 0 {bits[1]}
 vband2 band2 0 {bits[2]}
-vfll fll_en 0 pwl(0 0 {reference_delay + 0.5 / FREF:.6e} 0 {reference_delay + 0.5 / FREF + 20e-12:.6e} {fll_en})
+bfll fll_en 0 v={{{fll_en} / 2 * (1 + tanh((time - {reference_delay + 0.5 / FREF:.6e}) / 10p))}}
 vdz dz_en 0 {{vdd}}
 vsampling ss_en 0 {ss_en}
 vpreset preset 0 0
@@ -62,8 +72,12 @@ xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
 {lanes}
 
 .ic v(vctrl)={vctrl:.6f} v(xmajor.xfilter.vc1)={vctrl:.6f}
-.options method=trap
-.tran 1p {stop:.6e} 0 {MAX_STEP:.1e}
+.ic {ring_start}
+
+* the latches of the pfd and the divider leave the operating point without a solution unless
+* every node has a path to ground, and 100 MOhm was the highest that converged at ff
+.options method=trap rshunt=1e8 reltol=1e-4
+.tran 1p {stop:.6e} 0 {max_step:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -76,26 +90,44 @@ echo MAJOR END
 
 
 def simulate(c, cells, name, **settings):
-    text = deck(c, cells, **settings)
+    """One run, repeated at shorter steps if the time step collapses.
+
+    The OSDI devices now and then return NaN about 100 ps after a reference edge, while the PFD
+    resets, which ngspice reports as a time step too small. The same deck at a shorter step has
+    run through in the cases seen.
+    """
     folder = cells.parent / name
     folder.mkdir(exist_ok=True)
-    spice.run(text, folder, name)
-    return spice.read_table(folder / "waves.txt")
+    steps = [MAX_STEP] + [step for step in RETRY_STEPS if step < MAX_STEP]
+    for count, max_step in enumerate(steps):
+        try:
+            spice.run(deck(c, cells, max_step=max_step, **settings), folder, name)
+            return spice.read_table(folder / "waves.txt")
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or count == len(steps) - 1:
+                raise
+            print(f"# {name}: time step collapsed at {max_step * 1e12:g} ps, rerun at "
+                  f"{steps[count + 1] * 1e12:g} ps")
 
 
 def open_loop(c, cells, band, vctrl, name):
+    """The closed-loop deck with its first reference edge held back until LATE_EDGE.
+
+    Up to that edge the run is the same circuit as the closed loop before its own first edge,
+    so the ring, divider and tracked detector waveforms can be read off to place that edge.
+    """
     probes = ["v(ref)", "v(ph0)", "v(xmajor.fbk)", "v(xmajor.sampb)", "v(xmajor.vsp)",
               "v(xmajor.vsn)", "v(xmajor.samp)"]
-    waves = simulate(c, cells, name, band=band, vctrl=vctrl, reference_delay=FIRST_EDGE,
-                     stop=OPEN_LOOP_TIME, ss_en=0, fll_en=0, probes=probes)
+    waves = simulate(c, cells, name, band=band, vctrl=vctrl, reference_delay=LATE_EDGE,
+                     stop=OPEN_LOOP_TIME, ss_en=c["vdd"], fll_en=c["vdd"], probes=probes)
     t = waves["time"]
-    keep = t > FIRST_EDGE
+    keep = (t > SETTLE) & (t < LATE_EDGE)
     frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
     return frequency, waves
 
 
 def refine(c, cells, band, vctrl):
-    """Secant search on the whole circuit, with both pumps off, for the target frequency."""
+    """Secant search on the whole circuit, before any reference edge, for the target frequency."""
     points = []
     for attempt in range(4):
         frequency, waves = open_loop(c, cells, band, vctrl, f"open{attempt}")
@@ -112,35 +144,41 @@ def refine(c, cells, band, vctrl):
 
 
 def reference_delay(c, waves):
-    """The first reference edge: START_OFFSET late against a lock point near the divider edge."""
+    """The first reference edge: START_OFFSET late against a lock point, with fbk just ahead.
+
+    The divider runs before the first reference edge, so the PFD starts with dn set. With fbk
+    leading, the next fbk edge is ignored and the first reference edge pairs the two correctly.
+    With the reference leading, that edge would only clear the stale dn and the PFD would stay
+    one divider cycle off.
+    """
     t = waves["time"]
     level = c["vdd"] / 2
-    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
-    sampling = measure.crossings(t, waves["v(xmajor.samp)"], level, "fall")
-    sampling_delay = np.median([s - ref[ref <= s].max() for s in sampling if (ref <= s).any()])
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")[0]
+    sampling_delay = measure.crossings(t, waves["v(xmajor.samp)"], level, "fall")[0] - ref
+    clock_delay = measure.crossings(t, waves["v(xmajor.sampb)"], level, "rise")[0] - ref
     ring = measure.crossings(t, waves["v(ph0)"], level, "rise")
-    ring = ring[ring > 1e-9]
+    ring = ring[(ring > SETTLE) & (ring < LATE_EDGE)]
     period = np.mean(np.diff(ring))
 
     # tracked difference between its crossings and the ph0 edges
-    tracking = waves["v(xmajor.samp)"] > level
+    before = (t > SETTLE) & (t < LATE_EDGE)
     difference = waves["v(xmajor.vsp)"] - waves["v(xmajor.vsn)"]
-    zero = measure.crossings(t[tracking], difference[tracking], 0.0, STABLE_CROSSING)
+    zero = measure.crossings(t[before], difference[before], 0.0, STABLE_CROSSING)
     zero = zero[zero > ring[0]]
     lag = np.median([(z - ring[ring <= z].max()) % period for z in zero])
 
     fbk = measure.crossings(t, waves["v(xmajor.fbk)"], level, "rise")
-    pfd_clock = measure.crossings(t, waves["v(xmajor.sampb)"], level, "rise")
-    clock_delay = np.median([s - ref[ref <= s].max() for s in pfd_clock if (ref <= s).any()])
-
-    candidates = ring[(ring > FIRST_EDGE - 1e-9)] + lag - sampling_delay + START_OFFSET
-    candidates = candidates[candidates > FIRST_EDGE]
-    fbk_edge = fbk[fbk > FIRST_EDGE].min()
-    choice = candidates[np.argmin(np.abs((candidates + clock_delay) - fbk_edge))]
+    fbk = fbk[fbk < LATE_EDGE]
+    candidates = ring + lag - sampling_delay + START_OFFSET
+    candidates = candidates[(candidates > FIRST_EDGE) & (candidates < LATE_EDGE - 0.5e-9)]
+    lead = np.array([x + clock_delay - fbk[fbk < x + clock_delay].max() for x in candidates])
+    usable = lead > LEAST_LEAD
+    choice = candidates[usable][np.argmin(lead[usable])]
     print(f"# lock estimate: sampling delay {sampling_delay * 1e12:.1f} ps, crossing lag "
           f"{lag * 1e12:.1f} ps, pfd clock delay {clock_delay * 1e12:.1f} ps")
-    print(f"# first reference edge {choice * 1e9:.4f} ns, divider edge {fbk_edge * 1e9:.4f} ns")
-    return choice
+    print(f"# first reference edge {choice * 1e9:.4f} ns, divider lead "
+          f"{lead[usable].min() * 1e12:.1f} ps")
+    return choice - (ref - LATE_EDGE)
 
 
 def main():
@@ -154,7 +192,7 @@ def main():
         band, vctrl = int(band), float(vctrl)
     else:
         from major import ring
-        band, vctrl = ring.find_lock_point(TARGET, folder / "ring")
+        band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
     vctrl, waves = refine(c, cells, band, vctrl)
     delay = reference_delay(c, waves)

@@ -8,39 +8,39 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from major import spice  # noqa: E402
-from major.measure import crossings  # noqa: E402
+from major.measure import MeasureError, crossings  # noqa: E402
 
 PERIOD = 4e-9
-EDGE = 25e-12
-LEAD = 2  # settling cycles before the first measured one
-COARSE = np.arange(100e-12, 901e-12, 50e-12)
-FINE_STEPS = 8
-FINE_ROUNDS = 2
+TAU = 25e-12 / 2.197
+MAX_STEPS = (3e-12, 2.4e-12, 1.9e-12, 1.5e-12)
+LEAD = 1  # settling cycle before the first measured one
+COARSE = np.arange(100e-12, 851e-12, 150e-12)
+FINE_STEPS = 4
+FINE_ROUNDS = 3
 MARGIN = 100e-12
 
 
-def pwl(edges, vdd, stop):
-    """Square wave with one rising edge at each time in edges, high for half a period."""
-    points = [(0.0, 0.0)]
-    for t in edges:
-        points += [(t, 0.0), (t + EDGE, vdd), (t + PERIOD / 2, vdd), (t + PERIOD / 2 + EDGE, 0.0)]
-    points.append((stop, 0.0))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def edges_expression(rising, falling, vdd):
+    """Smooth square wave with 25 ps (10 to 90%) edges and no breakpoints.
+
+    Breakpoints of pwl or pulse sources made the BSIM-CMG devices fail to converge here.
+    """
+    terms = [f"{vdd / 2:.4g}*(1+tanh((time-{t:.6g})/{TAU:.3g}))" for t in rising]
+    terms += [f"{-vdd / 2:.4g}*(1+tanh((time-{t:.6g})/{TAU:.3g}))" for t in falling]
+    return " + ".join(terms) if terms else "0"
 
 
-def toggles(times, vdd, stop):
-    level = 0.0
-    points = [(0.0, 0.0)]
-    for t in times:
-        points += [(t, level), (t + EDGE, vdd - level)]
-        level = vdd - level
-    points.append((stop, level))
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def clock(starts, vdd):
+    return edges_expression(starts, [t + PERIOD / 2 for t in starts], vdd)
 
 
-def driver(name, source, node):
+def toggles(times, vdd):
+    return edges_expression(times[0::2], times[1::2], vdd)
+
+
+def driver(name, expression, node):
     """200 Ohm source impedance into a two-fin receiver inverter, then a second one."""
-    return (f"v{name} {name}_src 0 pwl({source})\n"
+    return (f"b{name} {name}_src 0 v={expression}\n"
             f"r{name} {name}_src {name}_pad 200\n"
             f"N{name}1 {name}_b {name}_pad vss vss nmos_rvt l=20n nfin=2\n"
             f"N{name}2 {name}_b {name}_pad vdd vdd pmos_rvt l=20n nfin=2\n"
@@ -54,24 +54,41 @@ def load(node):
             f"Cl{node} {node} vss 1f\n")
 
 
+def run_with_retries(deck, folder, name):
+    """Run a deck whose maximum step is left as {step}, with a smaller step after a stall.
+
+    BSIM-CMG here sometimes returns NaN on a Newton iterate at a switching edge, and the step
+    then shrinks to nothing. A slightly different step sequence avoids it.
+    """
+    for count, step in enumerate(MAX_STEPS):
+        try:
+            return spice.run(deck.replace("{step}", f"{step:.3g}"), folder, name)
+        except spice.SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text().lower()
+            if "timestep too small" not in log or count == len(MAX_STEPS) - 1:
+                raise
+            print(f"{name}: stalled at a {step * 1e12:.1f} ps maximum step, rerun", file=sys.stderr)
+
+
 def simulate(folder, name, offsets, dz_en, clear_times=()):
     """One transient with a reference cycle for each fbk offset (positive: ref leads)."""
     vdd = spice.corner()["vdd"]
     cycles = LEAD + len(offsets)
-    stop = (cycles + 1) * PERIOD
+    stop = cycles * PERIOD + 0.1e-9
     ref_edges = [PERIOD * (k + 0.5) for k in range(cycles)]
     fbk_edges = [t + o for t, o in zip(ref_edges, [0.0] * LEAD + list(offsets))]
     deck = (f"* pfd {name}\n.include {spice.header(folder)}\n.include {spice.cells(folder, ['pfd'])}\n"
             f"vdd vdd 0 {vdd}\nvss vss 0 0\nvdz dz_en 0 {vdd * dz_en}\n"
-            + driver("ref", pwl(ref_edges, vdd, stop), "ref")
-            + driver("fbk", pwl(fbk_edges, vdd, stop), "fbk")
-            + driver("clr", toggles(clear_times, vdd, stop), "wide_clr")
+            + driver("ref", clock(ref_edges, vdd), "ref")
+            + driver("fbk", clock(fbk_edges, vdd), "fbk")
+            + driver("clr", toggles(list(clear_times), vdd), "wide_clr")
             + "Xpfd ref fbk dz_en wide_clr up dn wide vdd vss pfd\n"
             + load("up") + load("dn") + load("wide")
             + ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 2p {stop:.6g} uic\nwrdata {name}.txt v(ref) v(up) v(dn) v(wide)\n"
+            f"tran 1p {stop:.6g} 0 {{step}} uic\n"
+            f"wrdata {name}.txt v(ref) v(up) v(dn) v(wide)\n"
             "echo MAJOR END\n.endc\n.end\n")
-    spice.run(deck, folder, name)
+    run_with_retries(deck, folder, name)
     table = spice.read_table(Path(folder) / f"{name}.txt")
     return table, ref_edges[LEAD:], vdd
 
@@ -89,37 +106,46 @@ def quiet(table, starts, vdd):
     return np.array(result)
 
 
-def dead_zone(folder, sign):
-    """Largest offset with no output pulse, by a coarse sweep and fixed rounds of bisection."""
-    label = "up" if sign > 0 else "dn"
-    table, starts, vdd = simulate(folder, f"coarse_{label}", sign * COARSE, dz_en=1)
-    ok = quiet(table, starts, vdd)
+def bracket(points, ok, label):
+    """The last quiet and the first loud offset, checking that the pulses grow monotonically."""
     if ok.all() or not ok[0]:
-        raise spice.SimulationError(f"{label}: dead zone outside the coarse range")
+        raise spice.SimulationError(f"{label}: dead zone outside the swept range")
     first = int(np.argmin(ok))
-    if not ok[:first].all() or ok[first:].any():
+    if ok[first:].any():
         raise spice.SimulationError(f"{label}: output pulses do not grow with the offset")
-    low, high = COARSE[first - 1], COARSE[first]
-    for rounds in range(FINE_ROUNDS):
-        points = low + (high - low) * np.arange(1, FINE_STEPS + 1) / (FINE_STEPS + 1)
-        table, starts, vdd = simulate(folder, f"fine_{label}{rounds}", sign * points, dz_en=1)
+    return points[first - 1], points[first]
+
+
+def dead_zones(folder):
+    """Largest quiet offset in each direction, by a coarse sweep and fixed rounds of bisection.
+
+    Both directions share each run, alternating cycle by cycle.
+    """
+    low, high = {}, {}
+    points = {+1: COARSE, -1: COARSE}
+    for search in range(FINE_ROUNDS + 1):
+        offsets = np.ravel(np.column_stack([points[+1], -points[-1]]))
+        table, starts, vdd = simulate(folder, f"deadzone{search}", offsets, dz_en=1)
         ok = quiet(table, starts, vdd)
-        quiet_points = points[ok]
-        loud_points = points[~ok]
-        if quiet_points.size:
-            low = quiet_points.max()
-        if loud_points.size:
-            high = loud_points.min()
-        if loud_points.size and quiet_points.size and quiet_points.max() > loud_points.min():
-            raise spice.SimulationError(f"{label}: output pulses do not grow with the offset")
-    return low
+        for sign, column in ((+1, 0), (-1, 1)):
+            label = "up" if sign > 0 else "dn"
+            ends = (low.get(sign, 0.0), high.get(sign, np.inf))
+            grid = np.concatenate([[ends[0]], points[sign], [ends[1]]]) if search else points[sign]
+            flags = np.concatenate([[True], ok[column::2], [False]]) if search else ok[column::2]
+            low[sign], high[sign] = bracket(grid, flags, label)
+            step = (high[sign] - low[sign]) / (FINE_STEPS + 1)
+            points[sign] = low[sign] + step * np.arange(1, FINE_STEPS + 1)
+    return low[+1], low[-1]
 
 
 def wide_check(folder, zone_up, zone_dn):
-    """The flag must follow pulses 100 ps over the dead zone and ignore those 100 ps under."""
+    """The flag must follow pulses 100 ps over the dead zone and ignore those 100 ps under.
+
+    dz_en is low in this run because the flag must work in either mode.
+    """
     offsets = [0.0, zone_up - MARGIN, -(zone_dn - MARGIN), zone_up + MARGIN, -(zone_dn + MARGIN), 0.0]
     starts = [PERIOD * (LEAD + k + 0.5) for k in range(len(offsets))]
-    clear_times = [PERIOD * (LEAD - 1)] + [s + PERIOD / 2 for s in starts[3:5]]
+    clear_times = [PERIOD * LEAD] + [s + PERIOD / 2 for s in starts[3:5]]
     table, starts, vdd = simulate(folder, "wide", offsets, dz_en=0, clear_times=clear_times)
     t, wide = table["time"], table["v(wide)"]
     expected = [0, 0, 0, 1, 1, 0]
@@ -130,19 +156,19 @@ def wide_check(folder, zone_up, zone_dn):
     for start in starts[3:5]:
         ok &= np.interp(start + PERIOD * 0.95, t, wide) < 0.1 * vdd
     edges = crossings(t, wide, vdd / 2, "both")
+    edges = edges[edges > starts[0] - PERIOD / 4]
     return int(ok and edges.size == 4)
 
 
 def main():
     folder = spice.workdir("build/pfd/bench")
     try:
-        zone_up = dead_zone(folder, +1)
-        zone_dn = dead_zone(folder, -1)
+        zone_up, zone_dn = dead_zones(folder)
         wide_ok = wide_check(folder, zone_up, zone_dn)
-    except spice.SimulationError as error:
+    except (spice.SimulationError, MeasureError) as error:
         print(f"pfd bench failed: {error}", file=sys.stderr)
         return 1
-    print("source = schematic")
+    print("figures from the transistor schematic")
     print(f"deadzone_ps = {min(zone_up, zone_dn) * 1e12:.1f}")
     print(f"deadzone_up_ps = {zone_up * 1e12:.1f}")
     print(f"deadzone_dn_ps = {zone_dn * 1e12:.1f}")

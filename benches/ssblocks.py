@@ -14,10 +14,13 @@ from major import measure, spice  # noqa: E402
 TREF = 4e-9
 TRING = TREF / 16
 STEP = 10e-12
+POINTS = int(round(TRING / STEP))
 SETTLE = 3
 VCTRL = 0.35
 DIFF = 0.02
+LEVELS = (0.2, VCTRL, 0.5)
 EDGE = 25e-12
+SUPPLIES = ("vdd", "vddtaps", "vddpulser", "vddpump")
 
 
 def driver_cells(folder):
@@ -41,8 +44,10 @@ def preamble(folder, title):
     text = (f"* {title}\n.include {header}\n.include {cells}\n"
             + ("" if has_tap else inverter())
             + ".options method=trap\n"
-            "vsupply vdd 0 {vdd}\n"
-            "vground vss 0 0\n")
+            # Every run starts from zero with uic and a supply ramp, because the operating point
+            # does not converge at ff and -40 C (pump nodes held only by off devices).
+            + "".join(f"v{name} {name} 0 pwl(0 0 1n {{vdd}})\n" for name in SUPPLIES)
+            + "vground vss 0 0\n")
     return text, tap
 
 
@@ -61,8 +66,8 @@ def ring_drive(period, tap):
             f"vph4 ph4src 0 pulse({{vdd}} 0 {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})\n"
             "rph0 ph0src ph0 200\n"
             "rph4 ph4src ph4 200\n"
-            f"xtap0 ph0 inp vdd vss {tap}\n"
-            f"xtap4 ph4 inn vdd vss {tap}\n")
+            f"xtap0 ph0 inp vddtaps vss {tap}\n"
+            f"xtap4 ph4 inn vddtaps vss {tap}\n")
 
 
 def pump_load():
@@ -76,46 +81,76 @@ def pump_load():
 
 def characteristic(folder):
     """One run in which the reference edge moves later against the ring by STEP a cycle."""
-    cycles = SETTLE + int(round(TRING / STEP)) + 1
     period = (TREF - STEP) / 16
     text, tap = preamble(folder, "sub-sampling detector and pump characteristic")
-    stop = cycles * TREF + TREF / 2
+    stop = (SETTLE + POINTS) * TREF + TREF / 2
     text += (reference(TREF / 2) + ring_drive(period, tap) + pump_load()
-             + "xpulser ref samp sampb pulse pulseb vdd vss pulser\n"
+             + "xpulser ref samp sampb pulse pulseb vddpulser vss pulser\n"
              "xsspd inp inn samp sampb vsp vsn vdd vss sspd\n"
-             "xsscp vsp vsn pulse pulseb vdd ibias out vdd vss sscp\n"
+             "xsscp vsp vsn pulse pulseb vdd ibias out vddpump vss sscp\n"
              ".control\n"
-             f"tran 0.5p {stop:.6e} 0 1p\n"
+             f"tran 0.5p {stop:.6e} 0 1p uic\n"
              "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata characteristic.txt v(ref) v(samp) v(pulse) v(vsp) v(vsn) i(vmeter)\n"
+             "wrdata characteristic.txt v(ref) v(samp) v(pulse) v(vsp) v(vsn) i(vmeter) "
+             "i(vvddtaps) i(vvddpulser) i(vvddpump)\n"
              "echo MAJOR END\n.endc\n.end\n")
     spice.run(text, folder, "characteristic")
-    return spice.read_table(Path(folder) / "characteristic.txt"), period
+    return spice.read_table(Path(folder) / "characteristic.txt"), period, tap
+
+
+def pump_deck(folder, title, enable):
+    text, tap = preamble(folder, title)
+    return text + (reference(TREF / 2) + pump_load()
+                   + "vcommon common 0 {vdd/2}\n"
+                   "vdiff pos common 0\n"
+                   "ediff neg common pos common -1\n"
+                   f"venable enable 0 {enable}\n"
+                   "xpulser ref samp sampb pulse pulseb vdd vss pulser\n"
+                   "xsscp pos neg pulse pulseb enable ibias out vdd vss sscp\n"
+                   ".control\nset wr_singlescale\nset wr_vecnames\n")
 
 
 def transconductance(folder):
-    """Pump charge per cycle for held inputs of -DIFF, 0 and +DIFF, and with ss_en low."""
-    text, tap = preamble(folder, "sscp transconductance and leakage")
-    cycles = 4
-    stop = cycles * TREF + TREF / 2
-    runs = [(-DIFF, 1), (0.0, 1), (DIFF, 1), (DIFF, 0)]
+    """Pump charge per cycle for held inputs of -DIFF, 0 and +DIFF at each vctrl level."""
+    stop = 4 * TREF + TREF / 2
+    runs = [(vctrl, diff) for vctrl in LEVELS for diff in (-DIFF, 0.0, DIFF)]
     control = []
-    for index, (diff, enable) in enumerate(runs):
-        control += [f"alter vdiff dc = {diff / 2:g}",
-                    f"alter venable dc = {enable * spice.corner()['vdd']:g}",
-                    f"tran 0.5p {stop:.6e} 0 1p",
+    for index, (vctrl, diff) in enumerate(runs):
+        control += [f"alter vhold dc = {vctrl:g}",
+                    f"alter vdiff dc = {diff / 2:g}",
+                    f"tran 0.5p {stop:.6e} 0 1p uic",
                     f"wrdata gm{index}.txt v(pulse) i(vmeter)"]
-    text += (reference(TREF / 2) + pump_load()
-             + "vcommon common 0 {vdd/2}\n"
-             "vdiff pos common 0\n"
-             "ediff neg common pos common -1\n"
-             "venable enable 0 {vdd}\n"
-             "xpulser ref samp sampb pulse pulseb vdd vss pulser\n"
-             "xsscp pos neg pulse pulseb enable ibias out vdd vss sscp\n"
-             ".control\nset wr_singlescale\nset wr_vecnames\n"
-             + "\n".join(control) + "\necho MAJOR END\n.endc\n.end\n")
+    text = (pump_deck(folder, "sscp transconductance", "{vdd}")
+            + "\n".join(control) + "\necho MAJOR END\n.endc\n.end\n")
     spice.run(text, folder, "transconductance")
-    return [spice.read_table(Path(folder) / f"gm{index}.txt") for index in range(len(runs))], runs
+
+    # charge per cycle over the last two cycles, and the current between pulses
+    charges, idle = {}, {}
+    for index, run in enumerate(runs):
+        table = spice.read_table(Path(folder) / f"gm{index}.txt")
+        charges[run] = charge(table, 2 * TREF + TREF / 4, 4 * TREF + TREF / 4) / 2
+        start, end = 3 * TREF + TREF / 2 + 1e-9, 4 * TREF + TREF / 2 - 1e-10
+        idle[run] = charge(table, start, end) / (end - start)
+    return charges, idle
+
+
+def disabled(folder):
+    """Mean current into vctrl over the two cycles after ss_en falls, held inputs +DIFF."""
+    stop = 4 * TREF + TREF / 2
+    fall = 2 * TREF
+    control = []
+    for index, vctrl in enumerate(LEVELS):
+        control += [f"alter vhold dc = {vctrl:g}",
+                    f"alter vdiff dc = {DIFF / 2:g}",
+                    f"tran 0.5p {stop:.6e} 0 1p uic",
+                    f"wrdata off{index}.txt v(pulse) i(vmeter)"]
+    # ss_en falls with the reference, as the control logic moves it
+    enable = f"pwl(0 {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0)"
+    text = (pump_deck(folder, "sscp with ss_en low", enable)
+            + "\n".join(control) + "\necho MAJOR END\n.endc\n.end\n")
+    spice.run(text, folder, "disabled")
+    return {vctrl: charge(spice.read_table(Path(folder) / f"off{index}.txt"), fall, stop) / (stop - fall)
+            for index, vctrl in enumerate(LEVELS)}
 
 
 def charge(table, start, stop):
@@ -164,12 +199,38 @@ def ramp_slope(table, start, stop):
     return float(np.mean(slopes)), float(v.max() - v.min())
 
 
+def lock_point(offsets, currents, period):
+    """Zero crossing where the current falls as the reference edge moves later, its slope in
+    A/rad from a fit over +-20 ps, and the width of the falling stretch that holds it."""
+    count = len(offsets)
+    falling = [i for i in range(count) if currents[i] > 0 >= currents[(i + 1) % count]]
+    if len(falling) != 1:
+        raise spice.SimulationError(f"{len(falling)} falling zero crossings in the characteristic")
+    i = falling[0]
+    following = offsets[(i + 1) % count] + (period if i + 1 == count else 0)
+    lock = offsets[i] + currents[i] / (currents[i] - currents[(i + 1) % count]) * (following - offsets[i])
+
+    # unwrap around the lock point before fitting
+    shifted = (offsets - lock + period / 2) % period - period / 2
+    near = np.abs(shifted) <= 20e-12
+    slope = np.polyfit(shifted[near], currents[near], 1)[0]
+
+    start, end = i, (i + 1) % count
+    while currents[(start - 1) % count] > currents[start] and (start - 1) % count != end:
+        start = (start - 1) % count
+    while currents[(end + 1) % count] < currents[end] and (end + 1) % count != start:
+        end = (end + 1) % count
+    span = (offsets[end] - offsets[start]) % period
+    return lock % period, -slope * period / (2 * math.pi), span
+
+
 def main():
     settings = spice.corner()
     vdd = settings["vdd"]
-    folder = spice.workdir(f"build/ss/{settings['name']}")
+    suffix = "" if settings["wire"] == 1 else f"_wire{settings['wire']:g}"
+    folder = spice.workdir(f"build/ss/{settings['name']}{suffix}")
 
-    table, period = characteristic(folder)
+    table, period, tap = characteristic(folder)
     width, pulse_rise = pulse_width(table, vdd)
     sample_delay, pulse_delay = sampling_delay(table, vdd, pulse_rise)
     track = SETTLE * TREF + TREF / 2
@@ -178,7 +239,7 @@ def main():
 
     # reference edge k sits at TREF/2 + k TREF, the ring edge walks by STEP per cycle
     offsets, currents = [], []
-    for k in range(SETTLE, int(round(TRING / STEP)) + SETTLE + 1):
+    for k in range(SETTLE, SETTLE + POINTS):
         edge = TREF / 2 + k * TREF
         offsets.append(edge % period)
         currents.append(charge(table, edge - TREF / 4, edge + 3 * TREF / 4) / TREF)
@@ -187,27 +248,25 @@ def main():
     order = np.argsort(offsets)
     offsets, currents = offsets[order], currents[order]
 
-    gm_tables, runs = transconductance(folder)
-    window = (2 * TREF + TREF / 4, 4 * TREF + TREF / 4)
-    charges = [charge(tab, *window) / 2 for tab in gm_tables]
-    gm = (charges[2] - charges[0]) / (2 * DIFF * width)
-    offset_charge = charges[1]
-    leakage = charges[3] / TREF
+    charges, idle = transconductance(folder)
+    off = disabled(folder)
+    pump = {}
+    for vctrl in LEVELS:
+        gain = (charges[vctrl, DIFF] - charges[vctrl, -DIFF]) / (2 * DIFF * width)
+        pump[vctrl] = (gain, charges[vctrl, 0.0], idle[vctrl, 0.0], off[vctrl])
 
-    # lock point: zero crossing where the current falls as the reference edge moves later
-    lock, kss = None, None
-    for i in range(len(offsets) - 1):
-        if currents[i] > 0 >= currents[i + 1]:
-            fraction = currents[i] / (currents[i] - currents[i + 1])
-            lock = offsets[i] + fraction * (offsets[i + 1] - offsets[i])
-            kss = -(currents[i + 1] - currents[i]) / (offsets[i + 1] - offsets[i]) * period / (2 * math.pi)
-            break
-    if lock is None:
-        raise spice.SimulationError("no zero crossing with a falling slope in the characteristic")
+    lock, kss, span = lock_point(offsets, currents, period)
+
+    # supply power over the sweep, ibias itself not included
+    sweep = (table["time"] >= SETTLE * TREF) & (table["time"] <= (SETTLE + POINTS) * TREF)
+    duration = np.ptp(table["time"][sweep])
+    power = {name: -vdd * np.trapezoid(table[f"i(v{name})"][sweep], table["time"][sweep]) / duration
+             for name in SUPPLIES[1:]}
 
     print(f"# schematic, corner {settings['name']}, vdd {vdd:g} V, {settings['temp']:g} C, "
           f"rfac {settings['rfac']:g}, cfac {settings['cfac']:g}, wire {settings['wire']:g}")
-    print("# ibias of sscp fed from a 10 uA current source")
+    print("# ibias of sscp fed from a 10 uA current source, taps "
+          + ("from ip/tap.sp" if tap == "tap" else "modelled by 2-fin inverters"))
     for offset, current in zip(offsets, currents):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
     figures = dict(
@@ -218,12 +277,21 @@ def main():
         ramp_swing_mv=swing * 1e3,
         Kpd_v_per_rad=kpd,
         S_Tp_mv=slope * width * 1e3,
-        gm_us=gm * 1e6,
-        offset_charge_fc=offset_charge * 1e15,
-        leakage_na=leakage * 1e9,
+        gm_us=pump[VCTRL][0] * 1e6,
+        gm_low_us=pump[0.2][0] * 1e6,
+        gm_high_us=pump[0.5][0] * 1e6,
+        offset_charge_fc=pump[VCTRL][1] * 1e15,
+        offset_charge_low_fc=pump[0.2][1] * 1e15,
+        offset_charge_high_fc=pump[0.5][1] * 1e15,
+        idle_current_na=max(abs(pump[v][2]) for v in LEVELS) * 1e9,
+        disabled_current_na=max(abs(pump[v][3]) for v in LEVELS) * 1e9,
         Kss_ua_per_rad=kss * 1e6,
-        Kss_design_ua_per_rad=gm * kpd * width / TREF * 1e6,
+        Kss_formula_ua_per_rad=pump[VCTRL][0] * kpd * width / TREF * 1e6,
         lock_offset_ps=lock * 1e12,
+        monotonic_span_ps=span * 1e12,
+        taps_uw=power["vddtaps"] * 1e6,
+        pulser_uw=power["vddpulser"] * 1e6,
+        sscp_uw=power["vddpump"] * 1e6,
     )
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

@@ -1,57 +1,69 @@
 .subckt bias ibias_ring ibias_cp ibias_ss vmid vdd vss
 
 * constant-gm core
-Nm1 nbias nbias vss vss nmos_rvt l=40n nfin=2 $ 2.5 uA/fin, gm/id 17
-Nm2 pbias nbias src vss nmos_rvt l=40n nfin=16 $ k = 8 against m1
-Rcore src vss {15k*rfac}
-Nm3 pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2.5 uA/fin, vsg 0.35 V
+Nm1 nbias nbias vss vss nmos_rvt l=40n nfin=2 $ gm/id 17 at 2.5 uA/fin
+Nm2 pbias nbias src vss nmos_rvt l=40n nfin=16 $ k = 8
+Rcore src vss {16.2k*rfac} $ 5 uA a branch at tt
+Nm3 pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ lvt for headroom at 0.665 V, vsg 0.35 V
 Nm4 nbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ matches m3
 
 * start-up
-Nsense sense pbias vdd vdd pmos_lvt l=40n nfin=1 $ copy of the core, outruns rstart
-Rstart sense vss {1meg*rfac}
+Nsense sense pbias vdd vdd pmos_lvt l=40n nfin=1 $ 2.5 uA against 0.7 uA in rstart
+Rstart sense vss {1meg*rfac} $ the only steady drain of the start-up
 Ninject nbias sense vdd vdd pmos_rvt l=40n nfin=1 $ rvt to keep its off-state leakage low
 
 * cascode gate
-Ncas_bias pcas nbias vss vss nmos_rvt l=40n nfin=2 $ 5 uA
-Ncas_diode pcas pcas vdd vdd pmos_lvt l=40n nfin=1 $ 5 uA/fin puts pcas 0.1 V below the cascode gates' need
+Ncas_bias pcas nbias vss vss nmos_rvt l=40n nfin=1 $ 2.5 uA
+Ncas_diode pcas pcas vdd vdd pmos_lvt l=40n nfin=1 $ leaves 80 mV across the mirror devices at tt
+
+* wide-swing reference for cp and sscp
+Nout_sink pout nbias src_copy vss nmos_rvt l=40n nfin=16 $ replica of m2, clear of the m4 supply dependence
+Rcopy src_copy vss {17k*rfac} $ rcore plus 5% trims the outputs to 10 uA
+Nout_ref xout pout vdd vdd pmos_lvt l=40n nfin=2 $ same density and vsd as the outputs
+Nout_ref_cascode pout pcas xout vdd pmos_lvt l=40n nfin=8 $ same density as the output cascodes
 
 * mirrors for cp and sscp
-Ncp xcp pbias vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA
-Ncp_cascode ibias_cp pcas xcp vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsat near 0.1 V
-Nss xss pbias vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA
-Nss_cascode ibias_ss pcas xss vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsat near 0.1 V
+Ncp xcp pout vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA
+Ncp_cascode ibias_cp pcas xcp vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsat near 3 kT/q
+Nss xss pout vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA
+Nss_cascode ibias_ss pcas xss vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsat near 3 kT/q
 
-* ring reference, ptat plus flavour-offset share
-Nptat pring nbias vss vss nmos_rvt l=40n nfin=5 $ ptat share, 12.5 uA
-Nflat pring nbias vss vss nmos_lvt l=40n nfin=2 $ lvt at the rvt gate voltage falls with temperature
-Nring_diode pring pring vdd vdd pmos_lvt l=40n nfin=12
-Nring xring pring vdd vdd pmos_lvt l=40n nfin=10
-Nring_cascode ibias_ring pcas xring vdd pmos_lvt l=40n nfin=32 $ 0.6 uA/fin keeps vdsat near 0.1 V
+* ring reference with a ptat share
+Nptat pring nbias vss vss nmos_rvt l=40n nfin=3 $ ptat share, +62% from -40 to 125 C
+Nflat pring nbias vss vss nmos_lvt l=40n nfin=3 $ lvt on the rvt gate voltage, +16% over the same range
+Nring_diode xring_diode pring vdd vdd pmos_lvt l=40n nfin=14 $ same density as nring
+Nring_diode_cascode pring pcas xring_diode vdd pmos_lvt l=40n nfin=44 $ same density as the output cascodes
+Nring xring pring vdd vdd pmos_lvt l=40n nfin=10 $ 20 uA
+Nring_cascode ibias_ring pcas xring vdd pmos_lvt l=40n nfin=32 $ 0.6 uA/fin keeps vdsat near 3 kT/q
 
 * vmid divider and buffer
-Rtop vdd vref {1meg*rfac}
+Rtop vdd vref {1meg*rfac} $ 0.35 uA, drives only a gate
 Rbottom vref vss {1meg*rfac}
-Ntail tail nbias vss vss nmos_rvt l=40n nfin=12 $ 30 uA, slews 17 pF at 1.8 V/us
-Nin_p mirror vref tail vss nmos_slvt l=40n nfin=16 $ slvt keeps the tail out of triode
-Nin_n vmid vmid tail vss nmos_slvt l=40n nfin=16
-Nload_d mirror mirror vdd vdd pmos_lvt l=40n nfin=8
-Nload vmid mirror vdd vdd pmos_lvt l=40n nfin=8
+Ntail tail nbias vss vss nmos_rvt l=40n nfin=20 $ 50 uA sets the slew into the filter capacitors
+Nin_p mirror vref tail vss nmos_slvt l=40n nfin=26 $ slvt keeps the tail out of triode at a 0.35 V input
+Nin_n vmid vmid tail vss nmos_slvt l=40n nfin=26 $ matches nin_p
+Nload_d mirror mirror vdd vdd pmos_lvt l=40n nfin=13 $ 1.9 uA/fin
+Nload vmid mirror vdd vdd pmos_lvt l=40n nfin=13 $ matches nload_d
 
 * decoupling
-* the bias gates carry real capacitance so supply and ring kicks reach the mirrors filtered
+* the supply-ramp transient stalls on nbias without these
 Cnbias nbias vss {0.5p*cfac}
 Cpbias pbias vdd {0.5p*cfac}
 Cpring pring vdd {0.5p*cfac}
+Cpout pout vdd {0.5p*cfac}
 Cpcas pcas vdd {0.2p*cfac}
 
 * wire loads
 Cw_nbias nbias vss {0.15f*wire}
 Cw_pbias pbias vss {0.15f*wire}
 Cw_src src vss {0.15f*wire}
+Cw_src_copy src_copy vss {0.15f*wire}
 Cw_sense sense vss {0.15f*wire}
 Cw_pring pring vss {0.15f*wire}
 Cw_pcas pcas vss {0.15f*wire}
+Cw_pout pout vss {0.15f*wire}
+Cw_xout xout vss {0.15f*wire}
+Cw_xring_diode xring_diode vss {0.15f*wire}
 Cw_xcp xcp vss {0.15f*wire}
 Cw_xss xss vss {0.15f*wire}
 Cw_xring xring vss {0.15f*wire}

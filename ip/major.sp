@@ -24,16 +24,16 @@ xtap6 n6 tap6 vdd vss tap
 xtap7 n7 tap7 vdd vss tap
 
 * dummy shaper inputs on the unused taps
-rdummy1 tap1 dummy1 {7k*rfac}
-cdummy1 dummy1 vss {20f*cfac}
-rdummy3 tap3 dummy3 {7k*rfac}
-cdummy3 dummy3 vss {20f*cfac}
-rdummy5 tap5 dummy5 {7k*rfac}
-cdummy5 dummy5 vss {20f*cfac}
-rdummy6 tap6 dummy6 {7k*rfac}
-cdummy6 dummy6 vss {20f*cfac}
-rdummy7 tap7 dummy7 {7k*rfac}
-cdummy7 dummy7 vss {20f*cfac}
+rdummy1 tap1 dummy1 {13k*rfac}
+cdummy1 dummy1 vss {8f*cfac}
+rdummy3 tap3 dummy3 {13k*rfac}
+cdummy3 dummy3 vss {8f*cfac}
+rdummy5 tap5 dummy5 {13k*rfac}
+cdummy5 dummy5 vss {8f*cfac}
+rdummy6 tap6 dummy6 {13k*rfac}
+cdummy6 dummy6 vss {8f*cfac}
+rdummy7 tap7 dummy7 {13k*rfac}
+cdummy7 dummy7 vss {8f*cfac}
 
 * sub-sampling path
 xpulser ref samp sampb pulse pulseb vdd vss pulser

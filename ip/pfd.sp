@@ -79,8 +79,8 @@ Nz9 z5 z4 vss vss nmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
 Nz10 z5 z4 vdd vdd pmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
 Nz11 z6 z5 vss vss nmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
 Nz12 z6 z5 vdd vdd pmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
-Nz13 z7 z6 vss vss nmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
-Nz14 z7 z6 vdd vdd pmos_rvt l=150n nfin=1 $ long channel, 41 ps a stage at tt
+Nz13 z7 z6 vss vss nmos_rvt l=20n nfin=1 $ trims the chain to 300 ps at tt
+Nz14 z7 z6 vdd vdd pmos_rvt l=20n nfin=1 $ trims the chain to 300 ps at tt
 Nz15 diff_late z7 vss vss nmos_rvt l=20n nfin=1 $ squares the slow edge
 Nz16 diff_late z7 vdd vdd pmos_rvt l=20n nfin=1 $ squares the slow edge
 

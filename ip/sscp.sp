@@ -10,7 +10,7 @@ Nptail2 srcn ptail vdd vdd pmos_rvt l=20n nfin=2 $ 5 uA tail
 * degenerated input pair
 Npin1 drp vsp srcp vdd pmos_slvt l=20n nfin=8 $ slvt for headroom at 0.35 V input, gm/id near 20
 Npin2 drn vsn srcn vdd pmos_slvt l=20n nfin=8 $ same as npin1
-Rdeg srcp srcn {170k*rfac}
+Rdeg srcp srcn {200k*rfac}
 
 * output mirrors
 Ndiode1 drp drp vss vss nmos_slvt l=40n nfin=4 $ l=40n for matching and rout

@@ -1,9 +1,9 @@
 .subckt sspd inp inn samp sampb vsp vsn vdd vss
 
 * shapers
-Rsp inp shp {12.5k*rfac}
+Rsp inp shp {13k*rfac}
 Csp shp vss {3f*cfac}
-Rsn inn shn {12.5k*rfac}
+Rsn inn shn {13k*rfac}
 Csn shn vss {3f*cfac}
 
 * sampling switches

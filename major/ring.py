@@ -19,10 +19,10 @@ VCTRL_CENTRE = 0.35
 
 TIME_STEP = "2p"
 SETTLE = 0.5e-9
-CYCLES = 10
+CYCLES = 8
 
-# rough tt speed of band 0, used only to size each run
-BAND0_GHZ = 7.4
+# low guess of band 0 speed at any corner, used only to size a run when no better guess is given
+BAND0_GHZ = 4.0
 BAND_STEP = 1.126
 
 # one node of the latched state starts 10 mV off, because a transient run has no noise and
@@ -36,6 +36,7 @@ class Point:
     ghz: float
     mw: float
     swing: float
+    edges_ghz: float = float("nan")
 
 
 def band_levels(band):
@@ -44,9 +45,8 @@ def band_levels(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def run_length(band, slack=1.0):
-    slowest = 0.6 * BAND0_GHZ * 1e9 / BAND_STEP ** band
-    return SETTLE + slack * (CYCLES + 2) / slowest
+def run_length(ghz):
+    return SETTLE + (CYCLES + 3.5) / (ghz * 1e9)
 
 
 def initial_state(start):
@@ -61,8 +61,11 @@ def initial_state(start):
     raise ValueError(f"unknown start {start}")
 
 
-def deck(band, vctrl_points, header, cells, name, start="running", slack=1.0):
-    """One deck that runs every vctrl point in turn and writes name_<k>.txt for each."""
+def deck(band, vctrl_points, header, cells, name, start, guesses):
+    """One deck that runs every vctrl point in turn and writes name_<k>.txt for each.
+
+    guesses holds a low estimate of the frequency (GHz) at each point, which sets its run length.
+    """
     bits = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{level}}}"
                      for bit, level in enumerate(band_levels(band)))
     loads = []
@@ -73,9 +76,9 @@ def deck(band, vctrl_points, header, cells, name, start="running", slack=1.0):
                   f"xbuffer{j} n{j} ph{j} vdd vss phase_buffer",
                   f"xlane{j} ph{j} vdd_lane vss lane_load"]
     runs = []
-    for k, vctrl in enumerate(vctrl_points):
+    for k, (vctrl, ghz) in enumerate(zip(vctrl_points, guesses)):
         runs += [f"alterparam vc={vctrl:g}", "reset",
-                 f"tran {TIME_STEP} {run_length(band, slack):.4g}",
+                 f"tran {TIME_STEP} {run_length(ghz):.4g}",
                  f"wrdata {name}_{k}.txt v(n0) v(n4) v(vdd) i(vsup)"]
     return f"""* ring band {band}, {start} start
 .include {header}
@@ -117,24 +120,80 @@ def measure_point(path, vctrl):
     n0 = table["v(n0)"][window]
     swing = float(n0.max() - n0.min())
     power = measure.average_power(t, table["v(vdd)"], -table["i(vsup)"], SETTLE, t[-1]) * 1e3
-    ghz = float("nan")
+    ghz = rough = float("nan")
     if swing > 0.1:
         edges = measure.crossings(t[window], n0, 0.5 * (n0.max() + n0.min()), "rise")[1:]
-        if edges.size > CYCLES - 2:
-            ghz = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
-    return Point(vctrl, ghz, power, swing)
+        if edges.size >= 2:
+            rough = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
+        elif edges.size == 1:
+            rough = 0.5 / (t[-1] - SETTLE) / 1e9
+        if edges.size > CYCLES:
+            ghz = rough
+    return Point(vctrl, ghz, power, swing, rough)
 
 
-def sweep(band, vctrl_points, folder, start="running"):
-    """Frequency (GHz), IP supply power (mW) and n0 swing at each vctrl point of one band."""
+def sweep(band, vctrl_points, folder, start="running", guesses=None):
+    """Frequency (GHz), IP supply power (mW) and n0 swing at each vctrl point of one band.
+
+    guesses are low estimates of the frequency at each point that set the run lengths. When a
+    point oscillates but falls short of the cycle count, the deck is run once more with guesses
+    from the short run.
+    """
+    if guesses is None:
+        guesses = [BAND0_GHZ / BAND_STEP ** band] * len(vctrl_points)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = spice.header(folder), spice.cells(folder, BLOCKS)
     name = f"ring_b{band}_{start}"
     points = []
-    for slack in (1.0, 2.5):
-        spice.run(deck(band, vctrl_points, header, cells, name, start, slack), folder, name)
+    for _ in range(2):
+        spice.run(deck(band, vctrl_points, header, cells, name, start, guesses), folder, name)
         points = [measure_point(folder / f"{name}_{k}.txt", v) for k, v in enumerate(vctrl_points)]
-        if start == "latched" or all(np.isfinite(p.ghz) for p in points):
+        short = [not np.isfinite(p.ghz) and p.swing > 0.1 for p in points]
+        if not any(short):
             break
+        guesses = [min(guess, p.edges_ghz / 1.1) if retry and np.isfinite(p.edges_ghz)
+                   else guess / 2.5 if retry else guess
+                   for guess, p, retry in zip(guesses, points, short)]
     return points
+
+
+def tune(band, vctrl_points, folder):
+    """Frequency in GHz at each vctrl point of one band."""
+    return [point.ghz for point in sweep(band, vctrl_points, folder)]
+
+
+def vctrl_for(f_target, vctrl_points, frequencies):
+    """vctrl that gives f_target by linear interpolation, or None outside the band."""
+    frequencies = np.asarray(frequencies, float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+        return None
+    if not frequencies[0] <= f_target <= frequencies[-1]:
+        return None
+    return float(np.interp(f_target, frequencies, vctrl_points))
+
+
+def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
+    """Band and vctrl for f_target (GHz), with vctrl nearest the centre of its range.
+
+    The bands are bisected at the centre vctrl, then the two bands that bracket f_target are
+    swept in full.
+    """
+    low, high = 0, 7
+    while high - low > 1:
+        band = (low + high) // 2
+        if tune(band, [VCTRL_CENTRE], folder)[0] >= f_target:
+            low = band
+        else:
+            high = band
+
+    candidates = []
+    for band in (low, high):
+        vctrl = vctrl_for(f_target, vctrl_points, tune(band, vctrl_points, folder))
+        if vctrl is not None:
+            candidates.append((abs(vctrl - VCTRL_CENTRE), band, vctrl))
+    if not candidates:
+        raise spice.SimulationError(f"no band reaches {f_target:g} GHz between vctrl "
+                                    f"{vctrl_points[0]:g} and {vctrl_points[-1]:g} V")
+    _, band, vctrl = min(candidates)
+    return band, vctrl

@@ -119,11 +119,11 @@ FATAL = re.compile(r"^(error|fatal).*|.*timestep too small.*|.*simulation\(s\) a
 
 
 def check_log(text, name, returncode=0):
-    if returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {returncode}")
     match = FATAL.search(text)
     if match:
         raise SimulationError(f"{name}: {match.group(0).strip()}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {returncode}")
     if "MAJOR END" not in text:
         raise SimulationError(f"{name}: the analysis did not reach its end")
 

@@ -1,5 +1,5 @@
 .subckt sscp vsp vsn pulse pulseb ss_en ibias vctrl vdd vss
 .param gm=5u
 rbias ibias vss 35k
-bout vss vctrl i={gm*(v(vsn)-v(vsp))*(v(pulse)/vdd)*(v(ss_en)/vdd)}
+bout vss vctrl i={gm*(v(vsp)-v(vsn))*(v(pulse)/vdd)*(v(ss_en)/vdd)}
 .ends sscp

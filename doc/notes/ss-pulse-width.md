@@ -1,0 +1,7 @@
+# Pulse width tracking over corners
+
+The first one-shot discharged one RC node (Rp 40 kOhm, Cp 11.5 fF) from vdd and ended the pulse when an inverter sensed it. The bench at tt, ss and ff gave S Tp of 1035, 918 and 1130 mV, so the product moved by -11 % and +9 % where the supply alone accounts for 5 %.
+
+The width was short at ss and long at ff against Rp Cp. The inverter threshold moves with process and temperature, and a single exponential sensed at vdd/2 changes its time by about 2.9 times the relative threshold shift.
+
+The one-shot now uses two equal stages, a falling ramp and then a rising ramp, each sensed by the same inverter. The threshold error of one stage cancels that of the other to first order, and the width becomes about 1.39 Rp Cp plus a small gate delay. With 18 kOhm and 11.5 fF per stage the product S Tp stays within -9 % to +7 % of tt at ss and ff, and most of what remains is the supply.
