@@ -17,7 +17,7 @@ from major import measure, spice  # noqa: E402
 
 FREF = 250e6
 TARGET = 16 * FREF
-START_OFFSET = 40e-12
+START_OFFSET = 45e-12
 REFERENCE_CYCLES = 64
 OPEN_LOOP_TIME = 12.6e-9
 LATE_EDGE = 12e-9
@@ -37,16 +37,21 @@ TOLERANCE = 2e-4
 # sampling instant meets a falling crossing of vsp - vsn
 STABLE_CROSSING = "fall"
 
+RING_START = (1, 0, 0, 0, 0, 1, 1, 1)
+
+# shunt and solver options tried for the operating point, the one that worked last first
+OPERATING_POINT = ("rshunt=1e9", "rshunt=1e9 klu", "rshunt=1e8", "rshunt=1e8 klu",
+                   "rshunt=1e9 noopiter")
+converged = None
+
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes, max_step=MAX_STEP):
+def circuit(c, cells, band, vctrl, reference_delay, ss_en, fll_en):
     bits = [((band >> k) & 1) * c["vdd"] for k in range(3)]
-    ring_start = " ".join(f"v(xmajor.n{k})={c['vdd'] * level:g}"
-                          for k, level in enumerate([1, 0, 0, 0, 0, 1, 1, 1]))
     lanes = "\n".join(f"xlane{k} ph{k} vdd_lane 0 lane_load" for k in range(8))
     return f"""major closed loop
 .include {spice.header(cells.parent)}
@@ -72,11 +77,14 @@ xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
 {lanes}
 
 .ic v(vctrl)={vctrl:.6f} v(xmajor.xfilter.vc1)={vctrl:.6f}
-.ic {ring_start}
+.ic {" ".join(f"v(xmajor.n{k})={c['vdd'] * level:g}" for k, level in enumerate(RING_START))}
+"""
 
-* the latches of the pfd and the divider leave the operating point without a solution unless
-* every node has a path to ground, and 100 MOhm was the highest that converged at ff
-.options method=trap rshunt=1e8 reltol=1e-4
+
+def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes, options,
+         max_step=MAX_STEP):
+    return circuit(c, cells, band, vctrl, reference_delay, ss_en, fll_en) + f"""
+.options method=trap reltol=1e-4 {options}
 .tran 1p {stop:.6e} 0 {max_step:.1e}
 .control
 set wr_singlescale
@@ -90,24 +98,38 @@ echo MAJOR END
 
 
 def simulate(c, cells, name, **settings):
-    """One run, repeated at shorter steps if the time step collapses.
+    """One run, with bounded retries for the two ways the OSDI devices stop a run.
 
-    The OSDI devices now and then return NaN about 100 ps after a reference edge, while the PFD
-    resets, which ngspice reports as a time step too small. The same deck at a shorter step has
-    run through in the cases seen.
+    The latches of the pfd and the divider and the floating nodes of an idle sscp leave the
+    operating point without a solution unless every node has a path to ground, and which
+    shunt and solver converge depends on the corner and vctrl. The set that worked last is
+    tried first, so that the closed loop starts from the same point as its open-loop run.
+    The devices also return NaN now and then about 100 ps after a reference edge, while the
+    PFD resets, which ngspice reports as a time step too small; the same deck at a shorter
+    step has run through in the cases seen.
     """
+    global converged
     folder = cells.parent / name
     folder.mkdir(exist_ok=True)
+    choices = ([converged] if converged else []) + list(OPERATING_POINT)
     steps = [MAX_STEP] + [step for step in RETRY_STEPS if step < MAX_STEP]
-    for count, max_step in enumerate(steps):
-        try:
-            spice.run(deck(c, cells, max_step=max_step, **settings), folder, name)
-            return spice.read_table(folder / "waves.txt")
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or count == len(steps) - 1:
-                raise
-            print(f"# {name}: time step collapsed at {max_step * 1e12:g} ps, rerun at "
-                  f"{steps[count + 1] * 1e12:g} ps")
+    for options in dict.fromkeys(choices):
+        for count, max_step in enumerate(steps):
+            try:
+                spice.run(deck(c, cells, options=options, max_step=max_step, **settings),
+                          folder, name)
+                converged = options
+                return spice.read_table(folder / "waves.txt")
+            except spice.SimulationError as error:
+                text = str(error).lower()
+                if "op failed" in text or "initial timepoint" in text:
+                    print(f"# {name}: no operating point with {options}")
+                    break
+                if "timestep too small" not in text or count == len(steps) - 1:
+                    raise
+                print(f"# {name}: time step collapsed at {max_step * 1e12:g} ps, rerun at "
+                      f"{steps[count + 1] * 1e12:g} ps")
+    raise spice.SimulationError(f"{name}: no operating point with any shunt and solver tried")
 
 
 def open_loop(c, cells, band, vctrl, name):

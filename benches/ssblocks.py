@@ -44,8 +44,8 @@ def preamble(folder, title):
     text = (f"* {title}\n.include {header}\n.include {cells}\n"
             + ("" if has_tap else inverter())
             + ".options method=trap\n"
-            # Every run starts from zero with uic and a supply ramp, because the operating point
-            # does not converge at ff and -40 C (pump nodes held only by off devices).
+            # every run starts from zero with uic and a supply ramp, because the operating point
+            # does not converge at ff and -40 C (pump nodes held only by off devices)
             + "".join(f"v{name} {name} 0 pwl(0 0 1n {{vdd}})\n" for name in SUPPLIES)
             + "vground vss 0 0\n")
     return text, tap

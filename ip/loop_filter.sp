@@ -2,7 +2,7 @@
 
 * filter
 R1 vctrl vc1 {12k*rfac}
-C1 vc1 vss {26.6p*cfac} $ zero at 0.5 MHz keeps the settling tail short
+C1 vc1 vss {53.2p*cfac} $ zero at 0.25 MHz keeps the settling tail under 1 ps over 16 cycles
 C2 vctrl vss {0.55p*cfac}
 
 * preset inverter
@@ -10,7 +10,7 @@ Npreset_n presetb preset vss vss nmos_rvt l=20n nfin=1 $ drives only the switch 
 Npreset_p presetb preset vdd vdd pmos_rvt l=20n nfin=2
 
 * preset switches
-* c1 gets its own switch, because through r1 alone its preset would take about 2 us at ss
+* c1 gets its own switch, because through r1 alone its preset would take about 4 us at ss
 Nsw_ctrl_n vctrl preset vmid vss nmos_lvt l=20n nfin=4 $ vgs is only about vdd/2 at vmid
 Nsw_ctrl_p vctrl presetb vmid vdd pmos_lvt l=20n nfin=4
 Nsw_c1_n vc1 preset vmid vss nmos_lvt l=20n nfin=12 $ 0.7 kOhm with its pair at vmid, 1 kOhm at ss

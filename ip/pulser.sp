@@ -23,8 +23,8 @@ Nwait1 wait1 done1 vss vss nmos_rvt l=20n nfin=2 $ unit inverter
 Npwait1 wait1 done1 vdd vdd pmos_rvt l=20n nfin=2 $ unit inverter
 
 * one-shot, rising stage
-* A falling and a rising ramp sensed by equal inverters cancel the first-order threshold
-* error, so the width stays a fixed multiple of Rp Cp over corners.
+* a falling and a rising ramp sensed by equal inverters cancel the first-order threshold
+* error, so the width stays a fixed multiple of rp cp over corners
 Nrst2 timing2 wait1 vss vss nmos_rvt l=20n nfin=2 $ holds timing2 low until stage one ends
 Npchg2 drain2 wait1 vdd vdd pmos_rvt l=20n nfin=8 $ ron small against rp2
 Rp2 drain2 timing2 {18k*rfac}

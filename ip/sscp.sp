@@ -4,11 +4,11 @@
 Nbias ibias ibias vss vss nmos_rvt l=20n nfin=4 $ 10 uA diode, pin near 0.37 V
 Nmirror ptail ibias vss vss nmos_rvt l=20n nfin=4 $ 1:1 with nbias
 Nptail ptail ptail vdd vdd pmos_rvt l=20n nfin=4 $ tail reference diode
-Nptail1 srcp ptail vdd vdd pmos_rvt l=20n nfin=2 $ 5 uA tail
-Nptail2 srcn ptail vdd vdd pmos_rvt l=20n nfin=2 $ 5 uA tail
+Nptail1 srcp ptail vdd vdd pmos_rvt l=20n nfin=2 $ half of ptail, 4.2 uA at tt
+Nptail2 srcn ptail vdd vdd pmos_rvt l=20n nfin=2 $ half of ptail, 4.2 uA at tt
 
 * degenerated input pair
-Npin1 drp vsp srcp vdd pmos_slvt l=20n nfin=8 $ slvt for headroom at 0.35 V input, gm/id near 20
+Npin1 drp vsp srcp vdd pmos_slvt l=20n nfin=8 $ slvt for headroom at 0.35 V input, gm/id 26 at tt
 Npin2 drn vsn srcn vdd pmos_slvt l=20n nfin=8 $ same as npin1
 Rdeg srcp srcn {200k*rfac}
 

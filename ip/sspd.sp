@@ -10,7 +10,7 @@ Csn shn vss {3f*cfac}
 Nsp shp samp vsp vss nmos_slvt l=20n nfin=2 $ ron well below rs at mid-rail
 Npsp shp sampb vsp vdd pmos_slvt l=20n nfin=2 $ matches nsp charge for balanced injection
 Nsn shn samp vsn vss nmos_slvt l=20n nfin=2 $ same as nsp
-Npsn shn sampb vsn vdd pmos_slvt l=20n nfin=2 $ same as psp
+Npsn shn sampb vsn vdd pmos_slvt l=20n nfin=2 $ same as npsp
 
 * hold capacitors
 Chp vsp vss {5f*cfac}

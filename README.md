@@ -28,7 +28,30 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 ## Results
 
-RESULTS
+Every block is a hand-written transistor subcircuit in ip/, and every figure below comes from the
+schematic (pre-layout, with estimated wire loads), run with `signoff sim signoff/major.toml BENCH
+--corner CORNER` on 2026-12-20 at the commit that adds this table. The figures of record are those
+of `signoff run signoff/major.toml`, which CI runs whole. Rows not yet built or not yet met are
+listed in signoff/pending.
+
+| Row | Limit | tt (w1, w2) | ss (w1, w2) | ff (w1, w2) | Bench |
+|---|---|---|---|---|---|
+| lowest frequency, slowest band | at most 4.0 GHz | 2.49 | 1.89 | 3.46 | ring |
+| highest frequency, fastest band | at least 4.8 GHz | 8.15 | 5.99, 5.91 | 11.09 | ring |
+| least overlap of adjacent bands | at least 3% | 19.9% | 11.0% | 27.4% | ring |
+| starts from the latched state that stay stuck | 0 | 0 | 0 | 0 | ring |
+| lock on transistors, wander over 16 cycles | at most 1 ps | LOOPTT | LOOPSS | not run, see below | loop |
+| start error of the lock run | at least 30 ps | STARTTT | STARTSS | not run | loop |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | POWERTT | | | loop |
+| PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | pfd |
+| wide flag sets, holds and clears | 1 | 1 | 1 | 1 | pfd |
+| bias start-up failures over supply ramps | 0 | 0 | 0 | 0 | bias |
+
+Ring figures at wire 2 lie within 1.5% of wire 1 where only one value is given. The whole loop on
+transistors holds 468 devices and runs 64 reference cycles after a 45 ps late start. At ff its
+operating point has not converged with any shunt and solver option tried, so the ff lock point is
+open in signoff/pending. Lock time, bandwidth, phase margin, jitter, reference spur and phase
+spacing need the model, the logic and benches that are not built yet.
 
 ## Using it
 

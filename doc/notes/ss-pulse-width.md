@@ -4,4 +4,4 @@ The first one-shot discharged one RC node (Rp 40 kOhm, Cp 11.5 fF) from vdd and 
 
 The width was short at ss and long at ff against Rp Cp. The inverter threshold moves with process and temperature, and a single exponential sensed at vdd/2 changes its time by about 2.9 times the relative threshold shift.
 
-The one-shot now uses two equal stages, a falling ramp and then a rising ramp, each sensed by the same inverter. The threshold error of one stage cancels that of the other to first order, and the width becomes about 1.39 Rp Cp plus a small gate delay. With 18 kOhm and 11.5 fF per stage the product S Tp stays within -9 % to +7 % of tt at ss and ff, and most of what remains is the supply.
+The one-shot now uses two equal stages, a falling ramp and then a rising ramp, each sensed by the same inverter. The threshold error of one stage cancels that of the other to first order, and the width becomes about 1.39 Rp Cp plus a small gate delay. With 18 kOhm and 11.5 fF per stage the bench gives S Tp of 1015, 928 and 1088 mV at tt, ss and ff, and 944 and 1062 mV with the passives of the other corner (ss with rfac and cfac of 0.8, ff with 1.2). The supply alone accounts for 5 % of the remaining spread of -9 % and +7 %.
