@@ -40,15 +40,19 @@ listed in signoff/pending.
 | highest frequency, fastest band | at least 4.8 GHz | 8.15 | 5.99, 5.91 | 11.09 | ring |
 | least overlap of adjacent bands | at least 3% | 19.9% | 11.0% | 27.4% | ring |
 | starts from the latched state that stay stuck | 0 | 0 | 0 | 0 | ring |
-| lock on transistors, wander over 16 cycles | at most 1 ps | LOOPTT | LOOPSS | not run, see below | loop |
-| start error of the lock run | at least 30 ps | STARTTT | STARTSS | not run | loop |
-| power in lock at 4 GHz, phase buffers included | at most 12 mW | POWERTT | | | loop |
+| lock on transistors, wander over 16 cycles | at most 1 ps | 0.805, 0.221 ps | 0.148, 0.142 ps | no figure, see below | loop |
+| start error of the lock run | at least 30 ps | 36.3, 36.7 ps | 35.2, 33.2 ps | no figure | loop |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.44, 1.48 mW | 1.24, 1.28 mW | | loop |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | pfd |
 | wide flag sets, holds and clears | 1 | 1 | 1 | 1 | pfd |
 | bias start-up failures over supply ramps | 0 | 0 | 0 | 0 | bias |
 
 Ring figures at wire 2 lie within 1.5% of wire 1 where only one value is given. The whole loop on
-transistors holds 468 devices and runs 64 reference cycles after a 45 ps late start. At ff its
+transistors holds 468 devices and runs 64 reference cycles after a start 45 ps late against its
+estimated lock point. Each loop point took 18 to 31 minutes of one core (the bench prints cpu_s),
+the longest where the time step collapsed and the closed loop was rerun at 3 ps. The whole
+sign-off run, as CI runs it, took 40 minutes on 8 cores and gave the same figures. The power row is
+judged at tt only; the ss figures are for information. At ff its
 operating point has not converged with any shunt and solver option tried, so the ff lock point is
 open in signoff/pending. Lock time, bandwidth, phase margin, jitter, reference spur and phase
 spacing need the model, the logic and benches that are not built yet.
