@@ -78,8 +78,8 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - The loop bench runs trap at 50 steps a ring cycle, where a 1 ps step gives the same wander
        within 0.1 ps, and prints its own CPU time.
-     - loop bench cpu_s figure (18 to 31 minutes a point); the 1 ps comparison did not finish and
-       is open in signoff/pending
+     - loop bench cpu_s figure (18 to 31 minutes a point); the step comparison note, which shows
+       1 ps and 3 ps within 0.1 ps and leaves 5 ps open in signoff/pending
    * - 8
      - The jitter budget assumed a ring figure of merit near -164 dB. A latched pseudo-differential
        ring nearer -156 dB gives about 2.9 ps at ss and 125 C, not 1.2 ps.

@@ -9,9 +9,14 @@ preset vctrl of 0.33935 V refined by the bench to about 0.3386 V, with the first
 |---|---|---|---|
 | 5 ps | none, the step collapsed and the bench reran at 3 ps | | |
 | 3 ps | 0.130 | 37.85 | 1476 |
-| 1 ps | none, the closed run passed the runner's 1 hour time-out | | over 3600 |
+| 1 ps | 0.096 | 37.84 | about 3000 for the closed run alone |
 
-The 1 ps comparison has not been completed, so the condition of the plan is not shown. The 5 ps
-step is kept in the bench because the runs that did complete at 5 ps (tt wire 2 with 0.221 ps, and
-ss with 0.148 and 0.142 ps) lie within the spread of the 3 ps runs, and because a 1 ps run takes
-over an hour of one core. The comparison stays open in signoff/pending.
+The bench's own 1 ps run passed the runner's 1 hour time-out on a loaded machine. Its closed-loop
+deck was then run by hand with ngspice on an idle machine, and the wander was taken from its
+waveforms with the bench's measurement functions.
+
+The 3 ps and 1 ps runs agree within 0.034 ps of wander and 0.01 ps of start error, so the plan's
+condition holds at 3 ps (83 steps a ring cycle). It is not shown at 5 ps, because the 5 ps run from
+this start collapsed. The bench still starts at 5 ps and falls back to 3 ps and 2 ps, and the runs
+that completed at 5 ps (tt wire 2 with 0.221 ps, ss with 0.148 and 0.142 ps) met the row. The 5 ps
+comparison stays open in signoff/pending.
