@@ -1,4 +1,5 @@
-"""Ring bench: every band at five vctrl points, and starts from the latched state."""
+"""Ring bench: every band at five vctrl points counted on the phase lines, starts from the
+latched state, and the noise of the control path at the 4 GHz lock point."""
 
 import resource
 import sys
@@ -13,6 +14,7 @@ from major import measure, ring, spice  # noqa: E402
 
 START_BANDS = (0, 7)
 START_VCTRL = (0.2, 0.5)
+TARGET_GHZ = 4.0
 
 
 def main():
@@ -32,42 +34,68 @@ def main():
             if guess is not None:
                 guess = [guess[ring.VCTRL_POINTS.index(v)] for v in START_VCTRL]
             starts += ring.sweep(band, START_VCTRL, folder, "latched", guess)
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasureError) as error:
         print(f"simulation failed: {error}")
         return 1
 
-    table = np.array([[point.ghz for point in points] for points in sweeps])
     print(f"# ring bench on transistors (schematic), corner {settings['name']}, "
           f"vdd {settings['vdd']:g} V, {settings['temp']:g} C, wire {settings['wire']:g}")
-    print("# frequency in GHz, one row a band code")
-    print("# band " + " ".join(f"{v:7.3f}" for v in ring.VCTRL_POINTS) + "   power_mw")
+    print(f"# trap, maximum time step {ring.TIME_STEP * 1e12:g} ps, frequency counted on ph0 to "
+          f"ph7 and the taps after {ring.SETTLE * 1e9:g} ns")
+    print("# frequency in GHz, one row a band code; ring power, worst phase-line and tap swing "
+          "(% of vdd) at the centre")
+    print("# band " + " ".join(f"{v:7.3f}" for v in ring.VCTRL_POINTS)
+          + "   ring_mw  line_pct  tap_pct")
     for band, points in enumerate(sweeps):
+        centre = points[len(points) // 2]
         print(f"# {band:4d} " + " ".join(f"{p.ghz:7.3f}" for p in points)
-              + f"   {points[len(points) // 2].mw:.3f}")
+              + f"   {centre.mw:7.3f}  {centre.swing_pct:8.1f}  {centre.tap_swing_pct:7.1f}")
     print("# latched starts: band, vctrl, frequency in GHz (nan for no oscillation)")
     cases = [(band, vctrl) for band in START_BANDS for vctrl in START_VCTRL]
     for (band, vctrl), point in zip(cases, starts):
         print(f"# {band} {vctrl:g} {point.ghz:.3f}")
 
     stuck = sum(1 for point in starts if not np.isfinite(point.ghz))
+    counted = [p for points in sweeps for p in points] + starts
+    counted = [p for p in counted if np.isfinite(p.ghz)]
+    table = np.array([[point.ghz for point in points] for points in sweeps])
     try:
         summary = measure.band_summary(table)
         gain = measure.fine_gain(ring.VCTRL_POINTS, table)
+        band, vctrl, kvco = ring.lock_point(TARGET_GHZ, ring.VCTRL_POINTS, table)
     except measure.MeasureError as error:
         print(f"stuck_starts = {stuck}")
         print(f"measurement failed: {error}")
+        return 1
+
+    points = sweeps[band]
+    power = float(np.interp(vctrl, ring.VCTRL_POINTS, [p.mw for p in points]))
+    vbot = float(np.interp(vctrl, ring.VCTRL_POINTS, [p.vbot for p in points]))
+    try:
+        noise = ring.control_noise(band, vctrl, vbot, Path(folder) / "noise")
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"noise simulation failed: {error}")
         return 1
 
     print(f"fmin_ghz = {summary['fmin']:.4f}")
     print(f"fmax_ghz = {summary['fmax']:.4f}")
     print(f"overlap_pct = {summary['overlap_pct']:.3f}")
     print(f"stuck_starts = {stuck}")
-    for band in ring.BANDS:
-        print(f"kvco_b{band}_ghz_per_v = {gain['fit'][band]:.4f}")
-    for band in ring.BANDS:
-        print(f"fine_range_b{band}_pct = {summary['fine_pct'][band]:.3f}")
-    centre = len(ring.VCTRL_POINTS) // 2
-    print(f"power_centre_b4_mw = {sweeps[4][centre].mw:.4f}")
+    print(f"swing_pct = {min(p.swing_pct for p in counted):.2f}")
+    print(f"tap_swing_pct = {min(p.tap_swing_pct for p in counted):.2f}")
+    for k in ring.BANDS:
+        print(f"kvco_b{k}_ghz_per_v = {gain['fit'][k]:.4f}")
+    for k in ring.BANDS:
+        print(f"fine_range_b{k}_pct = {summary['fine_pct'][k]:.3f}")
+    print(f"# lock point for {TARGET_GHZ:g} GHz, interpolated between the swept points")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_lock_ghz_per_v = {kvco:.4f}")
+    print(f"ring_power_lock_mw = {power:.4f}")
+    print(f"# control path noise, bias included, referred to vctrl, footer held at {vbot:.4f} V")
+    print(f"control_noise_1mhz_nv = {noise[0] * 1e9:.3f}")
+    print(f"control_noise_10mhz_nv = {noise[1] * 1e9:.3f}")
+    print(f"time_step_ps = {ring.TIME_STEP * 1e12:g}")
     print(f"cpu_seconds = {time.process_time() - started + child_seconds():.1f}")
     return 0
 

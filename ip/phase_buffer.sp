@@ -1,6 +1,6 @@
 .subckt phase_buffer in out vdd vss
-Np1 mid in vdd vdd pmos_slvt l=20n nfin=20 $ 16 fins or more for offset, p/n 1.25 for balanced edges
-Nn1 mid in vss vss nmos_slvt l=20n nfin=16 $ 16 fins for 3.75 mV offset sigma
+Np1 mid in vdd vdd pmos_slvt l=20n nfin=64 $ threshold near 0.49 V, the middle of the ring's swing from its footer to vdd
+Nn1 mid in vss vss nmos_rvt l=40n nfin=8 $ long and rvt to lift the threshold, 5.3 mV offset sigma weighed against 1.9 mV of np1
 Np2 out mid vdd vdd pmos_slvt l=20n nfin=10 $ drives 2 fF line and four lane inverters
 Nn2 out mid vss vss nmos_slvt l=20n nfin=8 $ drives 2 fF line and four lane inverters
 Cw_mid mid vss {0.15f*wire}

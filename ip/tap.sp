@@ -1,5 +1,5 @@
 .subckt tap in out vdd vss
-Np out in vdd vdd pmos_slvt l=20n nfin=4 $ small load on the ring node
-Nn out in vss vss nmos_slvt l=20n nfin=4 $ small load on the ring node
+Np out in vdd vdd pmos_slvt l=20n nfin=32 $ threshold near 0.49 V, as the phase buffer
+Nn out in vss vss nmos_rvt l=40n nfin=4 $ small load on the ring node
 Cw_out out vss {0.15f*wire}
 .ends

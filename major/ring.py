@@ -1,33 +1,47 @@
-"""Ring oscillator testbench: frequency and power against band and vctrl."""
+"""Ring oscillator testbench: phase-line frequency, swing and power against band and vctrl, and
+the noise of the control path."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from major import measure, spice
 
-BLOCKS = ("ring", "tap", "phase_buffer", "bias")
+BLOCKS = ("ring", "tap", "phase_buffer", "bias", "sspd", "div16", "loop_filter")
+NOISE_BLOCKS = ("ring", "bias")
+DECK = spice.ROOT / "benches" / "ring.sp"
+NOISE_DECK = spice.ROOT / "benches" / "ring_noise.sp"
 LANES = spice.ROOT / "benches" / "lanes.sp"
 
-SHAPER_RESISTANCE = "7k"
-SHAPER_CAPACITANCE = "20f"
+LINES = tuple(f"v(ph{j})" for j in range(8))
+TAPS = tuple(f"v(tap{j})" for j in range(8))
 
 BANDS = range(8)
 VCTRL_POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
 VCTRL_CENTRE = 0.35
 
-TIME_STEP = "2p"
+TIME_STEP = 2.5e-12
 SETTLE = 0.5e-9
-CYCLES = 8
+CYCLES = 6
+
+# a point whose phase lines disagree by more than this share has a line that skips edges
+LINE_SPREAD = 0.01
 
 # low guess of band 0 speed at any corner, used only to size a run when no better guess is given
 BAND0_GHZ = 4.0
 BAND_STEP = 1.126
 
-# one node of the latched state starts 10 mV off, because a transient run has no noise and
-# would otherwise hold the symmetric metastable point for ever
+START_LEVELS = {"running": (1, 0, 0, 0, 0, 1, 1, 1), "latched": (1, 0, 1, 0, 1, 0, 1, 0)}
+
+# the latched start takes up to about 1 ns to break away, so its count begins later
+START_SETTLE = {"running": SETTLE, "latched": 2.0e-9}
+
+# n4 of the latched start sits 10 mV below vdd, because a transient run has no noise and would
+# otherwise hold the symmetric metastable point for ever
 LATCH_IMBALANCE = 0.01
+
+NOISE_FREQUENCIES = (1e6, 10e6)
 
 
 @dataclass
@@ -35,8 +49,11 @@ class Point:
     vctrl: float
     ghz: float
     mw: float
-    swing: float
-    edges_ghz: float = float("nan")
+    swing_pct: float
+    tap_swing_pct: float
+    vbot: float
+    rough_ghz: float = float("nan")
+    line_ghz: list = field(default_factory=list)
 
 
 def band_levels(band):
@@ -45,116 +62,120 @@ def band_levels(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def run_length(ghz):
-    return SETTLE + (CYCLES + 3.5) / (ghz * 1e9)
+def run_length(ghz, settle=SETTLE):
+    return settle + (CYCLES + 2.5) / (ghz * 1e9)
 
 
-def initial_state(start):
-    if start == "running":
-        levels = [1, 0, 0, 0, 0, 1, 1, 1]
-        return " ".join(f"v(n{j})={{vdd*{levels[j]}}}" for j in range(8))
-    if start == "latched":
-        levels = [1, 0, 1, 0, 1, 0, 1, 0]
-        text = [f"v(n{j})={{vdd*{levels[j]}}}" for j in range(8)]
-        text[4] = f"v(n4)={{vdd-{LATCH_IMBALANCE}}}"
-        return " ".join(text)
-    raise ValueError(f"unknown start {start}")
+def line_figures(t, lines, vdd, settle=SETTLE, cycles=CYCLES):
+    """Frequency (Hz) and swing (share of vdd, in %) of each line after settle.
 
-
-def deck(band, vctrl_points, header, cells, name, start, guesses):
-    """One deck that runs every vctrl point in turn and writes name_<k>.txt for each.
-
-    guesses holds a low estimate of the frequency (GHz) at each point, which sets its run length.
+    A line with no more than cycles rising edges through vdd/2 gets frequency nan. lines is a
+    sequence of waveforms sampled at t.
     """
-    bits = "\n".join(f"vband{bit} band{bit} 0 {{vdd*{level}}}"
-                     for bit, level in enumerate(band_levels(band)))
-    loads = []
-    for j in range(8):
-        loads += [f"xtap{j} n{j} tap{j} vdd vss tap",
-                  f"rshaper{j} tap{j} shaper{j} {{{SHAPER_RESISTANCE}*rfac}}",
-                  f"cshaper{j} shaper{j} vss {{{SHAPER_CAPACITANCE}*cfac}}",
-                  f"xbuffer{j} n{j} ph{j} vdd vss phase_buffer",
-                  f"xlane{j} ph{j} vdd_lane vss lane_load"]
-    runs = []
-    for k, (vctrl, ghz) in enumerate(zip(vctrl_points, guesses)):
-        runs += [f"alterparam vc={vctrl:g}", "reset",
-                 f"tran {TIME_STEP} {run_length(ghz):.4g}",
-                 f"wrdata {name}_{k}.txt v(n0) v(n4) v(vdd) i(vsup)"]
-    return f"""* ring band {band}, {start} start
-.include {header}
-.include {cells}
-.include {LANES}
-.param vc={vctrl_points[0]:g}
-
-vsup vdd 0 {{vdd}}
-vlane vdd_lane 0 {{vdd}}
-vground vss 0 0
-vctrl vctrl 0 {{vc}}
-{bits}
-
-xbias ibias ibias_cp ibias_ss vmid vdd vss bias
-ncp_load ibias_cp ibias_cp vss vss nmos_rvt l=40n nfin=4
-nss_load ibias_ss ibias_ss vss vss nmos_rvt l=40n nfin=4
-
-xring vctrl band0 band1 band2 ibias n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
-{chr(10).join(loads)}
-
-.ic {initial_state(start)}
-.options method=trap
-
-.control
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(runs)}
-echo MAJOR END
-.endc
-.end
-"""
+    vdd = measure._scalar(vdd, "vdd")
+    if vdd <= 0:
+        raise measure.MeasureError("vdd must be positive")
+    if lines is None or len(lines) == 0:
+        raise measure.MeasureError("no lines given")
+    t = measure._series(t, "time", 2)
+    window = t >= settle
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("the run ends before the settling time")
+    frequencies, swings = [], []
+    for k, v in enumerate(lines):
+        t_line, v_line = measure._waveform(t, v, f"line {k}")
+        v_line = v_line[window]
+        swings.append(float(v_line.max() - v_line.min()) / vdd * 100)
+        edges = measure.crossings(t_line[window], v_line, vdd / 2, "rise")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]) if edges.size > cycles
+                           else float("nan"))
+    return np.array(frequencies), np.array(swings)
 
 
-def measure_point(path, vctrl):
-    """A point with frequency nan when n0 made fewer than the wanted cycles."""
+def common_frequency(frequencies, spread=LINE_SPREAD):
+    """Mean frequency of lines that must run together, nan when one is missing or differs."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.ndim != 1 or frequencies.size == 0:
+        raise measure.MeasureError("no line frequencies given")
+    if not np.all(np.isfinite(frequencies)):
+        return float("nan")
+    mean = float(frequencies.mean())
+    if mean <= 0 or np.any(np.abs(frequencies - mean) > spread * mean):
+        return float("nan")
+    return mean
+
+
+def include_file(folder, name, target):
+    (Path(folder) / name).write_text(f".include {Path(target).resolve()}\n")
+
+
+def prepare(folder, blocks):
+    folder = Path(folder).resolve()
+    (folder / "corner").mkdir(parents=True, exist_ok=True)
+    include_file(folder, "header.spice", spice.header(folder / "corner"))
+    include_file(folder, "cells.spice", spice.cells(folder / "corner", blocks))
+    include_file(folder, "lanes.sp", LANES)
+    return folder
+
+
+def defines(band, vctrl, start, stop):
+    vdd = spice.corner()["vdd"]
+    values = {f"b{bit}": level for bit, level in enumerate(band_levels(band))}
+    values.update({f"s{j}": level for j, level in enumerate(START_LEVELS[start])})
+    values.update(vc=f"{vctrl:g}", kick=LATCH_IMBALANCE if start == "latched" else 0,
+                  tstep=f"{TIME_STEP:.4g}", tstop=f"{stop:.4g}")
+    if vdd <= LATCH_IMBALANCE:
+        raise ValueError("vdd is below the latch imbalance")
+    return values
+
+
+def measure_point(path, vctrl, settle=SETTLE):
+    """A point with frequency nan unless every phase line and tap toggles in step."""
     table = spice.read_table(path)
     t = table["time"]
-    window = t >= SETTLE
-    n0 = table["v(n0)"][window]
-    swing = float(n0.max() - n0.min())
-    power = measure.average_power(t, table["v(vdd)"], -table["i(vsup)"], SETTLE, t[-1]) * 1e3
-    ghz = rough = float("nan")
-    if swing > 0.1:
-        edges = measure.crossings(t[window], n0, 0.5 * (n0.max() + n0.min()), "rise")[1:]
+    vdd = float(np.median(table["v(vdd)"]))
+    line_hz, swings = line_figures(t, [table[name] for name in LINES], vdd, settle)
+    tap_hz, tap_swings = line_figures(t, [table[name] for name in TAPS], vdd, settle)
+    ghz = common_frequency(np.concatenate([line_hz, tap_hz])) / 1e9
+    rough = float(np.nanmax(line_hz)) / 1e9 if np.any(np.isfinite(line_hz)) else float("nan")
+    window = t >= settle
+    power = measure.average_power(t, table["v(vdd_ring)"], -table["i(vring)"], settle, t[-1]) * 1e3
+    vbot = float(np.mean(table["v(xring.vbot)"][window]))
+    if not np.isfinite(rough):
+        edges = measure.crossings(t[window], table["v(ph0)"][window], vdd / 2, "rise")
         if edges.size >= 2:
             rough = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
         elif edges.size == 1:
-            rough = 0.5 / (t[-1] - SETTLE) / 1e9
-        if edges.size > CYCLES:
-            ghz = rough
-    return Point(vctrl, ghz, power, swing, rough)
+            rough = 0.5 / (t[-1] - settle) / 1e9
+    return Point(vctrl, ghz, power, float(swings.min()), float(tap_swings.min()), vbot, rough,
+                 list(line_hz / 1e9))
+
+
+def run_point(band, vctrl, folder, start="running", ghz_guess=BAND0_GHZ):
+    folder = prepare(folder, BLOCKS)
+    settle = START_SETTLE[start]
+    spice.run(DECK.read_text(), folder, "ring",
+              defines=defines(band, vctrl, start, run_length(ghz_guess, settle)))
+    return measure_point(folder / "ring.txt", vctrl, settle)
 
 
 def sweep(band, vctrl_points, folder, start="running", guesses=None):
-    """Frequency (GHz), IP supply power (mW) and n0 swing at each vctrl point of one band.
+    """Phase-line frequency (GHz), ring power (mW) and swings at each vctrl point of one band.
 
-    guesses are low estimates of the frequency at each point that set the run lengths. When a
-    point oscillates but falls short of the cycle count, the deck is run once more with guesses
-    from the short run.
+    guesses are low estimates of the frequency at each point that set the run lengths. A point
+    that toggles but falls short of the cycle count is run once more, longer.
     """
     if guesses is None:
         guesses = [BAND0_GHZ / BAND_STEP ** band] * len(vctrl_points)
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = spice.header(folder), spice.cells(folder, BLOCKS)
-    name = f"ring_b{band}_{start}"
+    folder = Path(folder)
     points = []
-    for _ in range(2):
-        spice.run(deck(band, vctrl_points, header, cells, name, start, guesses), folder, name)
-        points = [measure_point(folder / f"{name}_{k}.txt", v) for k, v in enumerate(vctrl_points)]
-        short = [not np.isfinite(p.ghz) and p.swing > 0.1 for p in points]
-        if not any(short):
-            break
-        guesses = [min(guess, p.edges_ghz / 1.1) if retry and np.isfinite(p.edges_ghz)
-                   else guess / 2.5 if retry else guess
-                   for guess, p, retry in zip(guesses, points, short)]
+    for k, (vctrl, guess) in enumerate(zip(vctrl_points, guesses)):
+        where = folder / f"b{band}_{start}_{k}"
+        point = run_point(band, vctrl, where, start, guess)
+        if not np.isfinite(point.ghz) and point.swing_pct > 50:
+            retry = point.rough_ghz / 1.1 if np.isfinite(point.rough_ghz) else guess / 2.5
+            point = run_point(band, vctrl, where, start, min(guess, retry))
+        points.append(point)
     return points
 
 
@@ -173,6 +194,29 @@ def vctrl_for(f_target, vctrl_points, frequencies):
     return float(np.interp(f_target, frequencies, vctrl_points))
 
 
+def lock_point(f_target, vctrl_points, table):
+    """Band, vctrl and local gain (GHz/V) for f_target, with vctrl nearest the centre.
+
+    table[band][point] holds frequencies in GHz. Raises MeasureError when no band reaches it.
+    """
+    table = measure._bands(table)
+    vctrl_points = measure._series(vctrl_points, "vctrl", 2)
+    if vctrl_points.size != table.shape[1]:
+        raise measure.MeasureError("vctrl points and band table differ in length")
+    centre = 0.5 * (vctrl_points[0] + vctrl_points[-1])
+    candidates = []
+    for band, frequencies in enumerate(table):
+        vctrl = vctrl_for(f_target, vctrl_points, frequencies)
+        if vctrl is not None:
+            k = int(np.clip(np.searchsorted(vctrl_points, vctrl) - 1, 0, vctrl_points.size - 2))
+            gain = (frequencies[k + 1] - frequencies[k]) / (vctrl_points[k + 1] - vctrl_points[k])
+            candidates.append((abs(vctrl - centre), band, vctrl, float(gain)))
+    if not candidates:
+        raise measure.MeasureError(f"no band reaches {f_target:g} GHz")
+    _, band, vctrl, gain = min(candidates)
+    return band, vctrl, gain
+
+
 def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
     """Band and vctrl for f_target (GHz), with vctrl nearest the centre of its range.
 
@@ -182,7 +226,7 @@ def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
     low, high = 0, 7
     while high - low > 1:
         band = (low + high) // 2
-        if tune(band, [VCTRL_CENTRE], folder)[0] >= f_target:
+        if tune(band, [VCTRL_CENTRE], Path(folder) / f"bisect{band}")[0] >= f_target:
             low = band
         else:
             high = band
@@ -197,3 +241,29 @@ def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
                                     f"{vctrl_points[0]:g} and {vctrl_points[-1]:g} V")
     _, band, vctrl = min(candidates)
     return band, vctrl
+
+
+def read_noise(path, frequencies=NOISE_FREQUENCIES):
+    """Input-referred noise (V/sqrt(Hz)) at each of frequencies, from a wrdata noise table."""
+    table = spice.read_table(path)
+    if "frequency" not in table or "inoise_spectrum" not in table:
+        raise measure.MeasureError(f"{Path(path).name} lacks frequency or inoise_spectrum")
+    f = table["frequency"]
+    density = table["inoise_spectrum"]
+    if np.any(np.diff(f) <= 0) or np.any(f <= 0) or np.any(density < 0):
+        raise measure.MeasureError(f"{Path(path).name} holds a garbled noise table")
+    values = []
+    for target in frequencies:
+        if not f[0] <= target <= f[-1]:
+            raise measure.MeasureError(f"{target:g} Hz lies outside the noise table")
+        values.append(float(np.exp(np.interp(np.log(target), np.log(f), np.log(density)))))
+    return values
+
+
+def control_noise(band, vctrl, vbot, folder):
+    """Noise of the control path at NOISE_FREQUENCIES in V/sqrt(Hz), referred to vctrl."""
+    folder = prepare(folder, NOISE_BLOCKS)
+    values = {f"b{bit}": level for bit, level in enumerate(band_levels(band))}
+    values.update(vc=f"{vctrl:.6g}", vbot=f"{vbot:.6g}")
+    spice.run(NOISE_DECK.read_text(), folder, "ring_noise", defines=values)
+    return read_noise(folder / "ring_noise.txt")

@@ -87,11 +87,12 @@ def cells(folder, blocks=LEAF_BLOCKS):
     return path
 
 
-def run(deck, folder, name, timeout=3600):
+def run(deck, folder, name, timeout=3600, defines=None):
     """Run one deck in batch mode and return its log.
 
-    The deck's control block must echo MAJOR END after its last analysis, because an aborted
-    ngspice run can still exit with code 0.
+    defines become ngspice control variables (-D name=value), which a deck can read in its
+    control block. The deck's control block must echo MAJOR END after its last analysis, because
+    an aborted ngspice run can still exit with code 0.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,7 +102,8 @@ def run(deck, folder, name, timeout=3600):
     path.write_text(deck)
     log = folder / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+        options = [f"-D{key}={value}" for key, value in (defines or {}).items()]
+        result = subprocess.run(["ngspice", "-b", *options, path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
