@@ -142,12 +142,13 @@ Cfilter vbf vss {10p*cfac}
 
 * main share
 Nfix vbot vbf vss vss nmos_rvt l=40n nfin=172 $ 1:43 copy of the reference
-Nctl vbot vctrl vdeg vss nmos_slvt l=40n nfin=56 $ slvt so vctrl 0.2 V still conducts
-Rdeg vdeg vss {170*rfac} $ gm r near 0.7, so rfac moves the gain by under 10%
+Nctl vbot vctrl vdeg vss nmos_slvt l=40n nfin=40 $ slvt so vctrl 0.2 V still conducts
+Rdeg vdeg vss {238*rfac} $ gm r near 0.7, so rfac moves the gain by under 10%
 
 * band segments
-* each code bit removes 4.8% of the band 0 current per unit, fixed and fine shares alike, so the
-* steps stay near geometric and the fine range is the same share in every band
+* each code unit removes 4.8% of the band 0 current, so the steps stay near geometric. code 2
+* also takes 38% of the fine share against 19% of the fixed one, because ff locks in the high
+* codes and ss in the low ones, and this holds kvco at the lock point closer across corners.
 Ninvp0 bandb0 band0 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Ninvn0 bandb0 band0 vss vss nmos_lvt l=20n nfin=1 $ static
 Nsw0 vbot bandb0 seg0 vss nmos_slvt l=20n nfin=16 $ series switch, under 20 mV drop
@@ -164,8 +165,8 @@ Ninvp2 bandb2 band2 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Ninvn2 bandb2 band2 vss vss nmos_lvt l=20n nfin=1 $ static
 Nsw2 vbot bandb2 seg2 vss nmos_slvt l=20n nfin=64 $ series switch, under 20 mV drop
 Nfix2 seg2 vbf vss vss nmos_rvt l=40n nfin=48 $ 4 x 12 fins
-Nctl2 seg2 vctrl vdeg2 vss nmos_slvt l=40n nfin=16 $ 4 x 4 fins
-Rdeg2 vdeg2 vss {595*rfac} $ rdeg scaled by the fin ratio
+Nctl2 seg2 vctrl vdeg2 vss nmos_slvt l=40n nfin=32 $ 8 x 4 fins
+Rdeg2 vdeg2 vss {297.5*rfac} $ rdeg scaled by the fin ratio
 
 * wire loads
 Cw_vbf vbf vss {0.15f*wire}

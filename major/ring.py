@@ -153,6 +153,7 @@ def measure_point(path, vctrl, settle=SETTLE):
 
 def run_point(band, vctrl, folder, start="running", ghz_guess=BAND0_GHZ):
     folder = prepare(folder, BLOCKS)
+    (folder / "ring.txt").unlink(missing_ok=True)
     settle = START_SETTLE[start]
     spice.run(DECK.read_text(), folder, "ring",
               defines=defines(band, vctrl, start, run_length(ghz_guess, settle)))
@@ -263,6 +264,7 @@ def read_noise(path, frequencies=NOISE_FREQUENCIES):
 def control_noise(band, vctrl, vbot, folder):
     """Noise of the control path at NOISE_FREQUENCIES in V/sqrt(Hz), referred to vctrl."""
     folder = prepare(folder, NOISE_BLOCKS)
+    (folder / "ring_noise.txt").unlink(missing_ok=True)
     values = {f"b{bit}": level for bit, level in enumerate(band_levels(band))}
     values.update(vc=f"{vctrl:.6g}", vbot=f"{vbot:.6g}")
     spice.run(NOISE_DECK.read_text(), folder, "ring_noise", defines=values)

@@ -103,8 +103,8 @@ def run(deck, folder, name, timeout=3600, defines=None):
     log = folder / f"{name}.log"
     try:
         options = [f"-D{key}={value}" for key, value in (defines or {}).items()]
-        result = subprocess.run(["ngspice", "-b", *options, path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", *options, path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
     text = result.stdout + result.stderr
