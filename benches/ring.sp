@@ -1,4 +1,5 @@
 * ring with its phase buffers, taps and their loads as in the macro
+* header.spice (models and corner) and cells.spice (the blocks) sit beside the deck in its run folder
 .include header.spice
 .include cells.spice
 .include lanes.sp
@@ -79,6 +80,7 @@ vsampb sampb 0 {vdd}
 .ic v(xdivider.fbk8_b)={vdd} v(fbk8)=0 v(xdivider.fbk_b)=0 v(fbk)={vdd}
 .options method=trap
 
+* ngspice -D name=value sets any parameter or run setting below
 .control
 if $?tstep
 else

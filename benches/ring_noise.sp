@@ -1,4 +1,5 @@
 * noise of the ring's control path, bias included, referred to vctrl
+* header.spice (models and corner) and cells.spice (the blocks) sit beside the deck in its run folder
 .include header.spice
 .include cells.spice
 
@@ -24,6 +25,7 @@ xstarve vctrl band0 band1 band2 ibias vbot vdd vss ring_starve
 vhold vbot 0 {vbot}
 hsense sense 0 vhold 1k
 
+* ngspice -D name=value sets any parameter or run setting below
 .control
 if $?vc
   alterparam vc = $vc
