@@ -4,22 +4,22 @@
 xstarve vctrl band0 band1 band2 ibias vbot vdd vss ring_starve
 
 * stages
-Nmp0 n0 n3 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn0 n0 n3 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp1 n1 n4 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn1 n1 n4 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp2 n2 n5 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn2 n2 n5 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp3 n3 n6 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn3 n3 n6 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp4 n4 n7 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn4 n4 n7 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp5 n5 n0 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn5 n5 n0 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp6 n6 n1 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn6 n6 n1 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
-Nmp7 n7 n2 vdd vdd pmos_slvt l=20n nfin=80 $ strong, so vbot stays low and the footer in saturation
-Nmn7 n7 n2 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so the footer keeps headroom and the low level clears 0.49 V
+Nmp0 n0 n3 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn0 n0 n3 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp1 n1 n4 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn1 n1 n4 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp2 n2 n5 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn2 n2 n5 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp3 n3 n6 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn3 n3 n6 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp4 n4 n7 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn4 n4 n7 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp5 n5 n0 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn5 n5 n0 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp6 n6 n1 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn6 n6 n1 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
+Nmp7 n7 n2 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmn7 n7 n2 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
 
 * latches
 Nlp0 n0 n4 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state

@@ -6,11 +6,13 @@ The ring is now starved from its footer (see the note on control-path noise), so
 
 The ring bench now runs `benches/ring.sp`, with the sspd (sampling switches held open, as between reference edges in lock) on taps 0 and 4, the div16 on tap 2, the dummy shapers of the macro on the other taps, the lane loads on every phase line, and vctrl held on the loop filter. Frequency is counted on ph0 to ph7 and on the eight taps at vdd/2, and a point counts as oscillating only when all sixteen toggle at the same frequency within 1%.
 
-| Run (schematic, `signoff sim signoff/major.toml ring`) | Least phase-line swing | Least tap swing |
+| Run (schematic, `signoff sim signoff/major.toml ring`, commit a9ff74d) | Least phase-line swing | Least tap swing |
 |---|---|---|
 | tt, wire 1 | 101.6% | 95.1% |
 | tt, wire 2 | 101.3% | 95.0% |
 | ss, wire 1 | 100.4% | 91.2% |
-| ff, wire 1 | 102.3% | 97.2% |
+| ss, wire 2 | 100.3% | 91.2% |
+| ff, wire 1 | 102.3% | 97.3% |
+| ff, wire 2 | 101.9% | 97.2% |
 
 Swings are peak to peak as a share of vdd, over every band, vctrl point and latched start, against the limit of 90% in the row ring_swing. Figures above 100% are the edges' overshoot.
