@@ -119,13 +119,10 @@ def prepare(folder, blocks):
 
 
 def defines(band, vctrl, start, stop):
-    vdd = spice.corner()["vdd"]
     values = {f"b{bit}": level for bit, level in enumerate(band_levels(band))}
     values.update({f"s{j}": level for j, level in enumerate(START_LEVELS[start])})
     values.update(vc=f"{vctrl:g}", kick=LATCH_IMBALANCE if start == "latched" else 0,
                   tstep=f"{TIME_STEP:.4g}", tstop=f"{stop:.4g}")
-    if vdd <= LATCH_IMBALANCE:
-        raise ValueError("vdd is below the latch imbalance")
     return values
 
 

@@ -130,3 +130,13 @@ def test_read_noise_incomplete(name):
 def test_read_noise_unreadable(name):
     with pytest.raises(spice.SimulationError):
         read_noise(CASES / name)
+
+
+# deck settings
+
+@pytest.mark.parametrize("defines, level", [(None, 0.25), ({"level": 0.6}, 0.6)])
+def test_run_with_defines(tmp_path, defines, level):
+    log = spice.run((CASES / "defines.sp").read_text(), tmp_path, "defines", defines=defines)
+    printed = [line for line in log.splitlines() if line.startswith("v(a)")]
+    assert len(printed) == 1
+    assert float(printed[0].split("=")[1]) == pytest.approx(level)
