@@ -1,9 +1,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all sizing test signoff check loop ring step-study clean
+.PHONY: all sizing test signoff check loop ring step-study clean lint synth cosim
 
-all: sizing
+all: sizing cosim
 
 sizing:
 	$(PYTHON) sizing/tables.py
@@ -25,6 +25,26 @@ ring:
 # the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
+
+# logic
+RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv
+
+lint:
+	verilator --lint-only -Wall --top-module major_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module major_ctrl_cosim rtl/major_ctrl_cosim.sv $(RTL)
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top major_ctrl; synth -top major_ctrl; check -assert; stat"
+
+# vlnggen names its library after the first .v file, and these are .sv, so it
+# writes .so, which is renamed
+cosim: build/cosim/major_ctrl.so
+
+build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module major_ctrl_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
+	mv build/cosim/.so $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,130 @@
+# Control logic
+
+major_ctrl runs on the reference clock and sets the band, the pumps and the preset of the analog
+macro. Every flip-flop of the reference domain is clocked on the falling reference edge, so its
+outputs to the macro, its count windows and its reads of the wide flag change half a period away
+from the sampling instant, the pump pulse and the rising edges of the divider.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | reference clock |
+| rst_n | in | asynchronous reset, released on a falling reference edge through two flip-flops |
+| fbk8 | in | divide-by-8 tap of the divider, counted on its rising edge |
+| wide | in | sticky flag of the pfd, a difference pulse wider than the dead zone |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write port, sampled on the falling reference edge |
+| reg_rdata[7:0] | out | read data of the register at reg_addr, combinational |
+| band[2:0] | out | capacitor band of the ring, higher codes are slower |
+| fll_en | out | enables the charge pump |
+| dz_en | out | switches the dead zone into the pfd |
+| ss_en | out | enables the sub-sampling pump |
+| preset | out | holds vctrl at vmid |
+| wide_clr | out | toggles every cycle, and each edge clears the wide flag |
+| locked, lol, cal_fail | out | status |
+
+## Sequencer
+
+After reset the sequencer holds vctrl at vmid for 16 cycles and then searches the band by successive
+approximation, from the top bit down. Each step sets the next bit, waits 4 cycles and counts
+divide-by-8 cycles over a 32-cycle window, whose target is 64. The bit is kept while the count
+exceeds 60. A last window at the chosen band checks the result. The search ends in cal_fail if band
+0 still counts below 57 or band 7 counts above 72.
+
+Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
+consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
+for a further handover length (register 0x2, in units of 4 cycles, 128 cycles after reset) with
+exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
+
+The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
+that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time. The
+acquisition loop has a bandwidth of about 4.8 MHz, a time constant of about 8 reference cycles, so
+128 cycles are 16 of its time constants and most of the filter zero's time constant of 0.64 us. The
+type-II loop has then driven its static phase error close to zero, far inside the 300 ps that the
+wide flag can tell. The settle adds 128 cycles (0.5 us) to the lock time, which the register can
+shorten once the model shows the handover at every corner.
+
+Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
+windows run back to back from the end of the band search. A wide flag or a count other than 64
+after lock sets lol, which stays set until it is cleared through the status register, and returns
+the sequencer to acquisition.
+
+| Code | State | band | preset | fll_en | dz_en, ss_en |
+|---|---|---|---|---|---|
+| 0 | preset settle, 16 cycles | 0 | 1 | 0 | 0 |
+| 1, 2 | search step, wait and count | search | 1 | 0 | 0 |
+| 3, 4 | check window | chosen | 1 | 0 | 0 |
+| 5 | acquisition | chosen | 0 | 1 | 0 |
+| 6 | handover settle | chosen | 0 | 1 | 0 |
+| 7 | lock qualification | chosen | 0 | 1 | 1 |
+| 8 | locked | chosen | 0 | 1 | 1 |
+| 9 | retry settle, 16 cycles | chosen | 1 | 0 | 0 |
+| 10 | cal_fail | 0 | 1 | 0 | 0 |
+
+## Retries
+
+An attempt fails when acquisition has not completed within 512 cycles, or when a wide flag or a
+wrong count arrives in sub-sampling mode, before or after lock. A failed acquisition presets vctrl
+again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
+failed attempt starts a new band search, and the third failed attempt of the second search ends in
+cal_fail, so every sequence ends in lock or cal_fail. A lock held for 1024 cycles clears both
+failure counts. In cal_fail the preset is held and both pumps are off until reset or a restart.
+
+## Counting
+
+The divider toggles fbk on the falling edge of fbk8, so the rising edge of fbk8 falls a quarter
+reference period from both reference edges in lock. An 8-bit counter runs on that edge, in its own
+clock domain, and its Gray code crosses into the reference domain through two flip-flops. A window
+count is the difference of two samples taken 32 falling reference edges apart, and the
+synchroniser's latency drops out of it. In lock each sample is taken 1 ns from the nearest counted
+edge, so divider jitter well below that cannot change a count. Counting on the falling edge of fbk8
+would put the counted edge on the sampling edge, and jitter would give counts of 63 or 65.
+
+The wide flag is sampled on the falling reference edge through two flip-flops, and wide_clr toggles
+on the same edge, so the clear follows the read. A flag set within the clock-to-output delay of
+that edge is lost. In lock the difference pulses lie at the rising edge, so this happens only during
+acquisition, where the flag recurs.
+
+## Registers
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
+| 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
+| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
+| 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 7:4: state code | 0x00 |
+| 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
+| 0x5 | count | read | 7:0: last window count | 0x00 |
+
+Other addresses read 0. A write takes effect on the falling reference edge on which reg_we is
+sampled high.
+
+## Co-simulation
+
+The behavioural loop runs the logic inside ngspice through the d_cosim code model and a shared
+library that Verilator builds from rtl/major_ctrl_cosim.sv (`make cosim`, which runs
+`ngspice vlnggen` and writes build/cosim/major_ctrl.so). Verilator's port list does not keep the
+order of the source, so the wrapper has exactly one input vector and one output vector, and the
+first node of each list in the d_cosim instance is the vector's most significant bit.
+
+| Input node | Signal | Output node | Signal |
+|---|---|---|---|
+| 0 | clk_ref | 0 to 2 | band[2], band[1], band[0] |
+| 1 | rst_n | 3 | fll_en |
+| 2 | fbk8 | 4 | dz_en |
+| 3 | wide | 5 | ss_en |
+| 4 to 7 | reg_addr[3] to reg_addr[0] | 6 | preset |
+| 8 to 15 | reg_wdata[7] to reg_wdata[0] | 7 | wide_clr |
+| 16 | reg_we | 8 | locked |
+| | | 9 | lol |
+| | | 10 | cal_fail |
+| | | 11 to 18 | reg_rdata[7] to reg_rdata[0] |
+
+An instance looks as follows, with adc_bridge and dac_bridge models at the macro's levels:
+
+    alogic [clk rst fbk8d wided a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
+    + [b2 b1 b0 fll dz ss pre clr lck lol fail r7 r6 r5 r4 r3 r2 r1 r0] control
+    .model control d_cosim simulation="build/cosim/major_ctrl.so" delay=10p
+
+Verilator is two-state, and d_cosim drops unknown inputs, so every input must be driven from time
+zero. rst_n must be low for at least two falling reference edges.
