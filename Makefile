@@ -37,14 +37,10 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top major_ctrl; synth -top major_ctrl; check -assert; stat"
 
-# vlnggen names its library after the first .v file, and these are .sv, so it
-# writes .so, which is renamed
 cosim: build/cosim/major_ctrl.so
 
 build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module major_ctrl_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
-	mv build/cosim/.so $@
+	$(PYTHON) -c "from major import logic; logic.build_cosim('build/cosim')"
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["major_ctrl.sv", "ctrl_sequencer.sv", "ctrl_window.sv", "ctrl_counter.sv"]
 
@@ -59,3 +61,203 @@ def run_reset(folder, rtl=ROOT / "rtl", timeout=300):
             raise LogicError(f"{Path(command[0]).name} exited with code {result.returncode}")
     (folder / "reset.log").write_text(text)
     return text
+
+
+COSIM_SOURCES = ["major_ctrl_cosim.sv"] + RTL
+
+
+def build_cosim(folder, rtl=ROOT / "rtl", timeout=600):
+    """Build the d_cosim library of the logic with Verilator, through ngspice's vlnggen script.
+
+    vlnggen names its output after the first .v file it is given and these are .sv, so it writes
+    .so, which is renamed major_ctrl.so.
+    """
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    command = [tool("ngspice"), "vlnggen", "--", "--top-module", "major_ctrl_cosim"]
+    command += [str((Path(rtl) / name).resolve()) for name in COSIM_SOURCES]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise LogicError("vlnggen timed out") from error
+    (folder / "vlnggen.log").write_text(result.stdout + result.stderr)
+    built = folder / ".so"
+    if result.returncode != 0 or not built.exists():
+        raise LogicError(f"vlnggen did not build the library, see {folder / 'vlnggen.log'}")
+    library = folder / "major_ctrl.so"
+    built.rename(library)
+    return library
+
+
+# checks of the logic bench on a wrdata table of the logic's outputs
+
+OUTPUTS = ["locked", "lol", "cal_fail", "fll_en", "ss_en", "dz_en", "preset",
+           "band2", "band1", "band0", "r7", "r6", "r5", "r4", "r3", "r2", "r1", "r0"]
+
+
+def levels(table, vdd):
+    """Logic levels of the outputs from their bridged voltages."""
+    missing = [name for name in OUTPUTS if f"v({name})" not in table]
+    if missing:
+        raise LogicError(f"the table lacks {', '.join(missing)}")
+    time = table["time"]
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise LogicError("the table's time column is not increasing")
+    result = {"time": time}
+    for name in OUTPUTS:
+        voltage = table[f"v({name})"]
+        if np.any(voltage < -0.1 * vdd) or np.any(voltage > 1.1 * vdd):
+            raise LogicError(f"{name} leaves the supply range")
+        result[name] = voltage > vdd / 2
+    return result
+
+
+def at(signals, name, time):
+    index = np.searchsorted(signals["time"], time, side="right") - 1
+    if index < 0:
+        raise LogicError(f"no sample of {name} at {time:g} s")
+    return bool(signals[name][index])
+
+
+def rises(signals, name):
+    x = signals[name].astype(int)
+    return signals["time"][1:][np.diff(x) > 0]
+
+
+def falls(signals, name):
+    x = signals[name].astype(int)
+    return signals["time"][1:][np.diff(x) < 0]
+
+
+def word(signals, time):
+    return sum(int(at(signals, f"r{bit}", time)) << bit for bit in range(8))
+
+
+def band(signals, time):
+    return sum(int(at(signals, f"band{bit}", time)) << bit for bit in range(3))
+
+
+def pumps_off(signals, start):
+    """Preset held and both pumps off from start to the end."""
+    after = signals["time"] >= start
+    return (signals["preset"][after].all() and not signals["fll_en"][after].any()
+            and not signals["ss_en"][after].any() and not signals["dz_en"][after].any())
+
+
+def check_lock(signals, target=64):
+    failures = []
+    locks = rises(signals, "locked")
+    if len(locks) == 0:
+        return ["locked never rose"], {}
+    if signals["lol"].any():
+        failures.append("lol was raised")
+    if signals["cal_fail"].any():
+        failures.append("cal_fail was raised")
+    end = signals["time"][-1]
+    if not at(signals, "locked", end):
+        failures.append("locked fell again")
+    if word(signals, end) != target:
+        failures.append(f"the last count reads {word(signals, end)}, not {target}")
+    return failures, {"locked_at": locks[0], "band": band(signals, end), "count": word(signals, end)}
+
+
+def check_cal_fail(signals, bound):
+    failures = []
+    fails = rises(signals, "cal_fail")
+    if len(fails) == 0:
+        return ["cal_fail never rose"], {}
+    if fails[0] > bound:
+        failures.append(f"cal_fail rose at {fails[0] * 1e6:.3f} us, after {bound * 1e6:.3f} us")
+    if signals["locked"].any():
+        failures.append("locked rose")
+    if not signals["cal_fail"][signals["time"] >= fails[0]].all():
+        failures.append("cal_fail fell again")
+    if not pumps_off(signals, fails[0] + 10e-9):
+        failures.append("a pump stayed on or the preset opened after cal_fail")
+    return failures, {"cal_fail_at": fails[0]}
+
+
+def check_no_lock(signals):
+    failures = []
+    if signals["locked"].any():
+        failures.append("locked rose")
+    fails = rises(signals, "cal_fail")
+    if len(fails) == 0:
+        failures.append("the retries did not end in cal_fail")
+        return failures, {}
+    if not pumps_off(signals, fails[0] + 10e-9):
+        failures.append("a pump stayed on or the preset opened after cal_fail")
+    return failures, {"cal_fail_at": fails[0], "handovers": len(rises(signals, "ss_en"))}
+
+
+def check_held(signals, cycles, period):
+    failures = []
+    locks = rises(signals, "locked")
+    if len(locks) == 0:
+        return ["locked never rose"], {}
+    held = signals["time"][-1] - locks[0]
+    if held < cycles * period:
+        failures.append(f"lock held for only {held / period:.0f} cycles of the run")
+    if signals["lol"].any():
+        failures.append("lol was raised")
+    if not signals["locked"][signals["time"] >= locks[0]].all():
+        failures.append("locked fell")
+    return failures, {"locked_at": locks[0], "held_cycles": held / period}
+
+
+def check_relock(signals, step):
+    failures = []
+    before = signals["time"] < step
+    if not signals["locked"][before].any():
+        return ["no lock before the step"], {}
+    if signals["lol"][before].any():
+        failures.append("lol before the step")
+    lols = rises(signals, "lol")
+    lols = lols[lols >= step]
+    if len(lols) == 0:
+        failures.append("lol did not rise after the step")
+        return failures, {}
+    drops = falls(signals, "locked")
+    drops = drops[drops >= step]
+    if len(drops) == 0:
+        failures.append("locked did not fall after the step")
+        return failures, {"lol_at": lols[0]}
+    again = rises(signals, "locked")
+    again = again[again > drops[0]]
+    if len(again) == 0:
+        failures.append("no lock again after the step")
+        return failures, {"lol_at": lols[0]}
+    if not at(signals, "locked", signals["time"][-1]):
+        failures.append("locked fell again after recovery")
+    return failures, {"lol_at": lols[0], "relocked_at": again[0]}
+
+
+def check_register(signals, before, after, reset_value, written):
+    failures = []
+    read_before = word(signals, before)
+    read_after = word(signals, after)
+    if read_before != reset_value:
+        failures.append(f"read 0x{read_before:02x} before the write, not 0x{reset_value:02x}")
+    if read_after != written:
+        failures.append(f"read 0x{read_after:02x} after the write, not 0x{written:02x}")
+    return failures, {"before": read_before, "after": read_after}
+
+
+def edge_spread(time, voltage, level, start, grid):
+    """Peak-to-peak and rms spread of the rising edges after start against a grid of period grid."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise LogicError("edge spread needs a waveform")
+    above = voltage >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], voltage[index], voltage[index + 1]
+    edges = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    edges = edges[edges >= start]
+    if edges.size < 16:
+        raise LogicError(f"only {edges.size} edges after {start:g} s")
+    offsets = (edges / grid + 0.5) % 1.0 - 0.5
+    return np.ptp(offsets) * grid, np.std(offsets) * grid
