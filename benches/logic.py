@@ -18,6 +18,8 @@ JITTER_PP_MIN = 200e-12
 # ring frequencies at vmid are fband0 * 0.885**band, and the target is 4 GHz
 CASES = [
     ("lock", dict(fband0=6.0e9), 3.5e-6),
+    ("band3_low", dict(fband0=5.714e9), 3.5e-6),
+    ("band3_high", dict(fband0=5.830e9), 3.5e-6),
     ("beyond_band7", dict(fband0=12.0e9), 1.2e-6),
     ("beyond_band0", dict(fband0=3.2e9), 1.2e-6),
     ("ring_off", dict(fband0=6.0e9, offset_ss=0.0075, gss=0), 9e-6),
@@ -48,8 +50,8 @@ def simulate(folder, library, name, values, stop):
 
 
 def judge(name, signals):
-    if name == "lock":
-        failures, info = logic.check_lock(signals)
+    if name == "lock" or name.startswith("band3"):
+        failures, info = logic.check_lock(signals, expected_band=3)
         if "locked_at" in info:
             info["lock_us"] = (info.pop("locked_at") - RESET_END) * 1e6
     elif name.startswith("beyond"):

@@ -102,8 +102,10 @@ spreset vctrl vmid preset 0 close
 .model close sw vt={vdd/2} vh=0.01 ron=1k roff=1e12
 .ic v(vctrl)={vmid} v(vc1)={vmid}
 
+* fixed seed of the jitter draw
+.options seed=11
+
 .control
-set rndseed=11
 set wr_singlescale
 set wr_vecnames
 tran 20p $&tstop 0 20p uic

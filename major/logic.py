@@ -147,7 +147,7 @@ def pumps_off(signals, start):
             and not signals["ss_en"][after].any() and not signals["dz_en"][after].any())
 
 
-def check_lock(signals, target=64):
+def check_lock(signals, target=64, expected_band=None):
     failures = []
     locks = rises(signals, "locked")
     if len(locks) == 0:
@@ -161,6 +161,8 @@ def check_lock(signals, target=64):
         failures.append("locked fell again")
     if word(signals, end) != target:
         failures.append(f"the last count reads {word(signals, end)}, not {target}")
+    if expected_band is not None and band(signals, end) != expected_band:
+        failures.append(f"band {band(signals, end)} was chosen, not {expected_band}")
     return failures, {"locked_at": locks[0], "band": band(signals, end), "count": word(signals, end)}
 
 
