@@ -263,3 +263,22 @@ def edge_spread(time, voltage, level, start, grid):
         raise LogicError(f"only {edges.size} edges after {start:g} s")
     offsets = (edges / grid + 0.5) % 1.0 - 0.5
     return np.ptp(offsets) * grid, np.std(offsets) * grid
+
+
+def build_model(folder, timeout=300):
+    """Compile the model's Verilog-A ring and filter with OpenVAF, for any CPU."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    built = []
+    for name in ("ring", "filter"):
+        target = folder / f"{name}.osdi"
+        command = [tool("openvaf"), "--target_cpu", "generic", str(ROOT / "model" / f"{name}.va"),
+                   "-o", str(target)]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise LogicError(f"openvaf timed out on {name}.va") from error
+        if result.returncode != 0 or not target.exists():
+            raise LogicError(f"openvaf did not build {name}.osdi: {result.stderr.strip()[-300:]}")
+        built.append(target)
+    return built

@@ -254,3 +254,8 @@ def test_edge_spread_known():
 def test_edge_spread_too_few():
     with pytest.raises(logic.LogicError):
         logic.edge_spread(TIME, np.zeros_like(TIME), VDD / 2, 0.0, 1e-9)
+
+
+def test_missing_tool_fails():
+    with pytest.raises(logic.LogicError, match="not installed"):
+        logic.tool("nokit-simulator")

@@ -1,4 +1,4 @@
-* logic bench: major_ctrl through d_cosim in a behavioural loop of its own
+* logic bench: major_ctrl through d_cosim in a behavioural loop of the bench's own
 
 .include logic_case.inc
 

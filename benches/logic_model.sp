@@ -1,0 +1,81 @@
+* logic bench: major_ctrl through d_cosim in the behavioural loop of the model
+
+.include logic_case.inc
+
+* first-cut tt constants of the model; fscale moves every band, kscale the fine gain
+.param vdd=0.7 tref=4n fgrid={16/tref}
+.param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
+.param c0_0={6.500g*fscale} c1_0={5.200g*fscale*kscale} c2_0=0
+.param c0_1={5.655g*fscale} c1_1={4.524g*fscale*kscale} c2_1=0
+.param c0_2={4.920g*fscale} c1_2={3.936g*fscale*kscale} c2_2=0
+.param c0_3={4.280g*fscale} c1_3={3.424g*fscale*kscale} c2_3=0
+.param c0_4={3.724g*fscale} c1_4={2.979g*fscale*kscale} c2_4=0
+.param c0_5={3.240g*fscale} c1_5={2.592g*fscale*kscale} c2_5=0
+.param c0_6={2.819g*fscale} c1_6={2.255g*fscale*kscale} c2_6=0
+.param c0_7={2.452g*fscale} c1_7={1.962g*fscale*kscale} c2_7=0
+.param filter_r=12k filter_c1=53.2p filter_c2=0.55p
+.param sample_delay=30p pulse_delay=40p pulse_width=400p
+.param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}
+.param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
+.param ring_phase=0 rst_end=20n
+
+.include model/major_model.sp
+.include model/pulser.sp
+.include model/sspd.sp
+.include model/sscp.sp
+.include model/divider.sp
+.include model/pfd.sp
+.include model/cp.sp
+
+vsupply vdd 0 {vdd}
+
+* reference through a source impedance
+vref ref_src 0 pulse(0 {vdd} {tref/2} 5p 5p {tref/2-5p} {tref})
+rref ref_src ref 200
+cref ref 0 2f
+vrst rst 0 pwl(0 0 {rst_end} 0 {rst_end+10p} {vdd})
+
+xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major_model
+
+* register port, one write of wdata at twrite
+vaddr3 a3 0 {vdd*(floor(addr/8)-2*floor(addr/16))}
+vaddr2 a2 0 {vdd*(floor(addr/4)-2*floor(addr/8))}
+vaddr1 a1 0 {vdd*(floor(addr/2)-2*floor(addr/4))}
+vaddr0 a0 0 {vdd*(addr-2*floor(addr/2))}
+vdata7 w7 0 {vdd*(floor(wdata/128)-2*floor(wdata/256))}
+vdata6 w6 0 {vdd*(floor(wdata/64)-2*floor(wdata/128))}
+vdata5 w5 0 {vdd*(floor(wdata/32)-2*floor(wdata/64))}
+vdata4 w4 0 {vdd*(floor(wdata/16)-2*floor(wdata/32))}
+vdata3 w3 0 {vdd*(floor(wdata/8)-2*floor(wdata/16))}
+vdata2 w2 0 {vdd*(floor(wdata/4)-2*floor(wdata/8))}
+vdata1 w1 0 {vdd*(floor(wdata/2)-2*floor(wdata/4))}
+vdata0 w0 0 {vdd*(wdata-2*floor(wdata/2))}
+vwe we 0 pwl(0 0 {twrite} 0 {twrite+20p} {vdd} {twrite+3n} {vdd} {twrite+3.02n} 0)
+
+* logic
+ain [ref rst fbk8 wide a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
++ [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe] to_digital
+alogic [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe]
++ [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control
+aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]
++ [band2 band1 band0 fll_en dz_en ss_en preset wide_clr locked lol cal_fail r7 r6 r5 r4 r3 r2 r1 r0] to_analog
+.model control d_cosim simulation="./major_ctrl.so" delay=10p
+.model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+
+* trap stalls on the ring's ramp corners at the first band step, gear runs through;
+* interp keeps the written table at 100 ps
+.options method=gear interp
+
+.control
+pre_osdi ring.osdi
+pre_osdi filter.osdi
+set wr_singlescale
+set wr_vecnames
+tran 100p $&tstop 0 $&maxstep
+wrdata logic.txt v(locked) v(lol) v(cal_fail) v(fll_en) v(ss_en) v(dz_en) v(preset) v(band2) v(band1) v(band0)
++ v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(fbk8)
+echo MAJOR END
+.endc
+.end
