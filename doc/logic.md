@@ -128,3 +128,70 @@ An instance looks as follows, with adc_bridge and dac_bridge models at the macro
 
 Verilator is two-state, and d_cosim drops unknown inputs, so every input must be driven from time
 zero. rst_n must be low for at least two falling reference edges.
+
+## Testbenches
+
+The reset test (`signoff sim signoff/major.toml reset`, benches/reset.py) runs the logic in Icarus
+with both clocks running. It asserts rst_n 100 ps after time zero, holds it for two reference
+cycles, runs 600 cycles and asserts it again. On every half cycle it reads all 19 output bits at
+each of the 16 register addresses and prints the number of bits that were ever unknown
+(unknown_outputs).
+
+The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs the logic through
+d_cosim in two behavioural loops and prints the outcome of each case and the number of failed cases
+(failures). Lock, cal_fail and the register case run in the model's loop (benches/logic_model.sp,
+the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of model/, at the model's
+first-cut tt constants). The model's ring has no input for divider jitter, a frequency offset or a
+frequency step, so those cases and the pair either side of band 3 run in the bench's own loop
+(benches/logic_own.sp). That loop holds a ring phase integrator with eight bands of 13% and a
+fine range of 12% either side of vmid, a divider made from the ring phase that toggles fbk on the
+falling fbk8 edge, an XSPICE pfd with the dead-zone filter and the wide flag, a charge pump, a
+sub-sampling pump driven by the sine of the ring phase at the reference grid, and the loop filter
+with its preset switch. Either deck runs alone in a folder that holds major_ctrl.so, the case
+parameters in logic_case.inc and, for the model, the compiled ring and filter and model/.
+
+| Loop | Case | Stimulus | Passes when |
+|---|---|---|---|
+| model | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
+| model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
+| model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
+| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
+| own | lock | band 3 at vmid 4% above the target | as in the model |
+| own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
+| own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
+| own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
+| own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+
+The model's loop runs with gear integration at a 5 ps maximum step, because trap stalled on the
+ring's ramp corners, and the bench's own loop with trap at 20 ps. The whole bench took 5.3 minutes
+of one core.
+
+## Results
+
+Run with `python3 benches/logic.py` on 2026-12-20, on the behavioural model (first-cut tt
+constants) and on the bench's own behavioural loop. No transistor circuit was involved.
+
+| Loop | Case | Outcome |
+|---|---|---|
+| model | lock | fails: handover at 2.75 us, the sub-sampling loop does not hold, ss_en falls 112 ns later and no lock follows within 3.5 us |
+| model | beyond_band7 | pass, cal_fail at 0.700 us |
+| model | beyond_band0 | pass, cal_fail at 0.700 us |
+| model | register | pass, 0x20 before and 0xa5 after |
+| own | lock | pass, lock 2.222 us after reset release, band 3, count 64 |
+| own | band3_low | pass, lock at 2.098 us, band 3 |
+| own | band3_high | pass, lock at 2.058 us, band 3 |
+| own | ring_off | pass, six handovers, cal_fail at 6.942 us |
+| own | jitter | pass, lock held 689 cycles, fbk8 edges spread 301.6 ps peak to peak (85.4 ps rms) |
+| own | step | pass, lol at 2.626 us, lock again at 4.154 us |
+
+In the model's lock case vctrl is flat at 0.2681 V for 300 ns before the handover and ph0 rises
+58 ps after the reference. After the handover ph0 moves to -146 ps within 100 ns while vctrl rises
+3.4 mV, the wide flag sets every cycle and the sequencer returns to acquisition. The model's own
+lock deck, run with gear at a 2 ps step, shows the same (handover at 2.696 us, ss_en low again at
+2.804 us). The charge pump had settled before the handover, so the residual current that the
+handover rule guards against was near zero, and the failure lies in the sub-sampling loop of the
+model. It stays open.
+
+The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
+In a copy of the project with the patch, the lock case still passed and the jitter case failed
+with lol, which is why the jitter is part of the bench.

@@ -30,3 +30,17 @@ is below 200 ps, so a jitter that stayed off would not pass unnoticed.
 Two runs of the jittered-divider case gave different edge spreads, because `set rndseed` in the
 control block, or in .spiceinit, did not seed the trrandom source in ngspice 45. The deck now sets
 `.options seed=11`, and two runs in a row gave the same draw (301.6 ps peak to peak, 85.4 ps rms).
+
+## Model's loop stalls with trap
+
+The model's lock deck at its first-cut tt constants stopped at 134.8 ns with "timestep too small"
+on the ring node xmajor.n0, at a 2 ps and at a 10 ps maximum step. The Verilog-A ring drives
+triangular ramps, and trap stalled on their corners while the first band step settled. The logic
+bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same sequence of states.
+
+## No lock in the model's loop
+
+In the model's loop the sequencer reaches the handover, but the sub-sampling loop does not hold
+and the lock case fails, as given in the results of the control logic reference. The charge pump
+had settled for 300 ns before the handover, so a longer handover settle would not help. The find
+is listed in signoff/pending against the logic bench row.
