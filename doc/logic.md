@@ -59,12 +59,13 @@ the sequencer to acquisition.
 | 7 | lock qualification | chosen | 0 | 1 | 1 |
 | 8 | locked | chosen | 0 | 1 | 1 |
 | 9 | retry settle, 16 cycles | chosen | 1 | 0 | 0 |
-| 10 | cal_fail | 0 | 1 | 0 | 0 |
+| 10 | cal_fail | as it was | 1 | 0 | 0 |
 
 ## Retries
 
-An attempt fails when acquisition has not completed within 512 cycles, or when a wide flag or a
-wrong count arrives in sub-sampling mode, before or after lock. A failed acquisition presets vctrl
+An attempt fails when it has spent 512 cycles in acquisition without completing, when lock
+qualification has not completed within 512 cycles, or when a wide flag or a wrong count arrives in
+sub-sampling mode, before or after lock. A failed acquisition presets vctrl
 again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
 failed attempt starts a new band search, and the third failed attempt of the second search ends in
 cal_fail, so every sequence ends in lock or cal_fail. A lock held for 1024 cycles clears both
