@@ -189,9 +189,14 @@ In the model's lock case vctrl is flat at 0.2681 V for 300 ns before the handove
 58 ps after the reference. After the handover ph0 moves to -146 ps within 100 ns while vctrl rises
 3.4 mV, the wide flag sets every cycle and the sequencer returns to acquisition. The model's own
 lock deck, run with gear at a 2 ps step, shows the same (handover at 2.696 us, ss_en low again at
-2.804 us). The charge pump had settled before the handover, so the residual current that the
-handover rule guards against was near zero, and the failure lies in the sub-sampling loop of the
-model. It stays open.
+2.804 us). The same case with the sub-sampling pump off (kss = 0) fails the same way.
+vctrl, averaged over 150 ns, rises from 0.26803 V before the handover to 0.27110 V within about
+30 ns after it, the ring runs about 10 MHz fast and the phase walks past the dead zone. Before the
+handover the up pulses averaged 62 ps and the dn pulses 155 ps a cycle, and the 3.07 mV step is the
+mean pump current through R (0.26 uA) that the dead zone removes, the step of design review case 17.
+The charge-pump loop had been settled for 300 ns, so a longer handover settle does not remove it,
+and the source that holds vc1 flat against that mean current was not found in the model. It stays
+open.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
 In a copy of the project with the patch, the lock case still passed and the jitter case failed

@@ -40,7 +40,9 @@ bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same s
 
 ## No lock in the model's loop
 
-In the model's loop the sequencer reaches the handover, but the sub-sampling loop does not hold
-and the lock case fails, as given in the results of the control logic reference. The charge pump
-had settled for 300 ns before the handover, so a longer handover settle would not help. The find
+In the model's loop the sequencer reaches the handover, but the phase walks past the dead zone
+within about 100 ns and the lock case fails. It fails the same way with the sub-sampling pump off.
+At the handover vctrl steps up by 3.07 mV, the mean charge-pump current through R (0.26 uA from
+up pulses of 62 ps against dn pulses of 155 ps a cycle) that the dead zone removes. The pump loop
+had settled for 300 ns, so a longer handover settle does not help. The cause lies in the model and
 is listed in signoff/pending against the logic bench row.
