@@ -42,7 +42,8 @@ acquisition loop has a bandwidth of about 4.8 MHz, a time constant of about 8 re
 128 cycles are 16 of its time constants and most of the filter zero's time constant of 0.64 us. The
 type-II loop has then driven its static phase error close to zero, far inside the 300 ps that the
 wide flag can tell. The settle adds 128 cycles (0.5 us) to the lock time, which the register can
-shorten once the model shows the handover at every corner.
+shorten once the model shows the handover at every corner. The model's loop shows a step at the
+handover that no settle removes, as given under Results.
 
 Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
 windows run back to back from the end of the band search. A wide flag or a count other than 64
@@ -65,8 +66,7 @@ the sequencer to acquisition.
 
 An attempt fails when it has spent 512 cycles in acquisition without completing, when lock
 qualification has not completed within 512 cycles, or when a wide flag or a wrong count arrives in
-sub-sampling mode, before or after lock. A failed acquisition presets vctrl
-again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
+sub-sampling mode, before or after lock. A failed acquisition presets vctrl again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
 failed attempt starts a new band search, and the third failed attempt of the second search ends in
 cal_fail, so every sequence ends in lock or cal_fail. A lock held for 1024 cycles clears both
 failure counts. In cal_fail the preset is held and both pumps are off until reset or a restart.
