@@ -248,9 +248,8 @@ module ctrl_sequencer (
 
                     // The logic cannot see the pump's residual current Icp*theta/Tref.
                     // It waits handover_length*4 further cycles with no wide flag and
-                    // exact counts, many time constants of the 4.8 MHz acquisition loop,
-                    // so that the type-II loop has driven theta near zero before the
-                    // pump's proportional step is lost.
+                    // exact counts, so that the filter's slow integral tail has brought
+                    // theta near zero before the pump's proportional step is lost.
                     HANDOVER: begin
                         if (wide_seen || window_wrong) begin
                             state <= ACQUIRE;

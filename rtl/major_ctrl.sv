@@ -92,7 +92,11 @@ module major_ctrl (
             override        <= 1'b0;
             hold            <= 1'b0;
             override_band   <= '0;
-            handover_length <= 8'd32;
+            // The pump's residual mean current at the end of acquisition decays with
+            // the filter's integral time constant R*C1 (0.64 us at tt, 0.92 us at ss
+            // with C1 = 53.2 pF), far slower than the loop bandwidth. 384 cycles
+            // bring it within the sub-sampling pump's reach in the model at tt.
+            handover_length <= 8'd96;
             restart         <= 1'b0;
             lol_clear       <= 1'b0;
             last_count      <= '0;

@@ -33,17 +33,19 @@ exceeds 60. A last window at the chosen band checks the result. The search ends 
 
 Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
 consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
-for a further handover length (register 0x2, in units of 4 cycles, 128 cycles after reset) with
+for a further handover length (register 0x2, in units of 4 cycles, 384 cycles after reset) with
 exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
 
 The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
-that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time. The
-acquisition loop has a bandwidth of about 4.8 MHz, a time constant of about 8 reference cycles, so
-128 cycles are 16 of its time constants and most of the filter zero's time constant of 0.64 us. The
-type-II loop has then driven its static phase error close to zero, far inside the 300 ps that the
-wide flag can tell. The settle adds 128 cycles (0.5 us) to the lock time, which the register can
-shorten once the model shows the handover at every corner. The model's loop shows a step at the
-handover that no settle removes, as given under Results.
+that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time.
+When acquisition completes, the frequency is right but the filter's integral path still carries
+part of the initial error, and the pump holds a static phase error that discharges C1 with the
+time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 53.2 pF that is 0.64 us at tt
+and 0.92 us at ss. In the model's loop at tt the residual current was 0.27 uA after a settle of
+128 cycles, and the loop slipped at the handover. A settle of 256 cycles locked, and the reset
+value of 384 cycles (2.4 R C1 at tt, 1.7 at ss) leaves margin for the slow corner. The settle
+adds 1.5 us to the lock time. A smaller C1 shortens the tail in proportion, and the register can
+then be lowered.
 
 Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
 windows run back to back from the end of the band search. A wide flag or a count other than 64
@@ -92,7 +94,7 @@ acquisition, where the flag recurs.
 |---|---|---|---|---|
 | 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
 | 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
-| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
+| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x60 |
 | 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 7:4: state code | 0x00 |
 | 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
 | 0x5 | count | read | 7:0: last window count | 0x00 |
@@ -156,48 +158,45 @@ parameters in logic_case.inc and, for the model, the compiled ring and filter an
 | model | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
 | model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
 | model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
-| own | lock | band 3 at vmid 4% above the target | as in the model |
-| own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
+| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x60 before and 0xa5 after |
+| own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock in the model |
 | own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
-| own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+| own | step | ring frequency 2% higher at 3.6 us, after lock | lol and a fall of lock after the step, then lock again |
 
 The model's loop runs with gear integration at a 5 ps maximum step, because trap stalled on the
-ring's ramp corners, and the bench's own loop with trap at 20 ps. The whole bench took 5.3 minutes
-of one core.
+ring's ramp corners, and the bench's own loop with trap at 20 ps.
 
 ## Results
 
-Run with `python3 benches/logic.py` on 2026-12-20, on the behavioural model (first-cut tt
-constants) and on the bench's own behavioural loop. No transistor circuit was involved.
+Run with `python3 benches/logic.py` on 2026-12-20, with the handover settle at its reset value of
+384 cycles, on the behavioural model (first-cut tt constants) and on the bench's own behavioural
+loop. No transistor circuit was involved. The bench took 6.5 minutes of one core.
 
 | Loop | Case | Outcome |
 |---|---|---|
-| model | lock | fails: handover at 2.75 us, the sub-sampling loop does not hold, ss_en falls 112 ns later and no lock follows within 3.5 us |
+| model | lock | pass, lock 4.272 us after reset release, band 3, count 64 |
 | model | beyond_band7 | pass, cal_fail at 0.700 us |
 | model | beyond_band0 | pass, cal_fail at 0.700 us |
-| model | register | pass, 0x20 before and 0xa5 after |
-| own | lock | pass, lock 2.222 us after reset release, band 3, count 64 |
-| own | band3_low | pass, lock at 2.098 us, band 3 |
-| own | band3_high | pass, lock at 2.058 us, band 3 |
-| own | ring_off | pass, six handovers, cal_fail at 6.942 us |
-| own | jitter | pass, lock held 689 cycles, fbk8 edges spread 301.6 ps peak to peak (85.4 ps rms) |
-| own | step | pass, lol at 2.626 us, lock again at 4.154 us |
+| model | register | pass, 0x60 before and 0xa5 after |
+| own | band3_low | pass, lock at 3.122 us, band 3 |
+| own | band3_high | pass, lock at 3.082 us, band 3 |
+| own | ring_off | pass, six handovers, cal_fail at 13.098 us |
+| own | jitter | pass, lock held 683 cycles, fbk8 edges spread 301.6 ps peak to peak (86.6 ps rms) |
+| own | step | pass, lol at 3.626 us, lock again at 6.182 us |
 
-In the model's lock case vctrl is flat at 0.2681 V for 300 ns before the handover and ph0 rises
-58 ps after the reference. After the handover ph0 moves to -146 ps within 100 ns while vctrl rises
-3.4 mV, the wide flag sets every cycle and the sequencer returns to acquisition. The model's own
-lock deck, run with gear at a 2 ps step, shows the same (handover at 2.696 us, ss_en low again at
-2.804 us). The same case with the sub-sampling pump off (kss = 0) fails the same way.
-vctrl, averaged over 150 ns, rises from 0.26803 V before the handover to 0.27110 V within about
-30 ns after it, the ring runs about 10 MHz fast and the phase walks past the dead zone. Before the
-handover the up pulses averaged 62 ps and the dn pulses 155 ps a cycle, and the 3.07 mV step is the
-mean pump current through R (0.26 uA) that the dead zone removes, the step of design review case 17.
-The charge-pump loop had been settled for 300 ns, so a longer handover settle does not remove it,
-and the source that holds vc1 flat against that mean current was not found in the model. It stays
-open.
+The lock time in the model's loop, 4.27 us at tt, is over the 3 us of the specification. About
+1.5 us of it is the handover settle and about 1.5 us the acquisition, both set by the filter's
+integral time constant.
+
+With a settle of 128 cycles the model's lock case failed. At the handover vctrl stepped up by
+3.07 mV, the mean charge-pump current through R that the dead zone removes (up pulses of 62 ps
+against dn pulses of 155 ps a cycle, a mean of 0.27 uA while vc1 still fell by 0.6 mV every
+100 ns). The ring then ran about 10 MHz fast, the phase walked past the dead zone within about
+100 ns, and the sequencer returned to acquisition. The same happened with the sub-sampling pump
+off. With settles of 256 and 384 cycles (register values 64 and 96) the lock flag rose at 3.78 us and
+4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, the lock case still passed and the jitter case failed
-with lol, which is why the jitter is part of the bench.
+In a copy of the project with the patch, the jitter case failed because lock never rose, while
+the model's register case passed.

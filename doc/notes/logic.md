@@ -38,11 +38,13 @@ on the ring node xmajor.n0, at a 2 ps and at a 10 ps maximum step. The Verilog-A
 triangular ramps, and trap stalled on their corners while the first band step settled. The logic
 bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same sequence of states.
 
-## No lock in the model's loop
+## Handover settle too short for the filter's tail
 
-In the model's loop the sequencer reaches the handover, but the phase walks past the dead zone
-within about 100 ns and the lock case fails. It fails the same way with the sub-sampling pump off.
-At the handover vctrl steps up by 3.07 mV, the mean charge-pump current through R (0.26 uA from
-up pulses of 62 ps against dn pulses of 155 ps a cycle) that the dead zone removes. The pump loop
-had settled for 300 ns, so a longer handover settle does not help. The cause lies in the model and
-is listed in signoff/pending against the logic bench row.
+With a handover settle of 128 cycles the model's loop at tt slipped at the handover, with the
+sub-sampling pump on or off, and never locked. At the end of acquisition the pump still held a
+static phase error of about 90 ps (dn pulses of 155 ps against up pulses of 62 ps), a mean current
+of 0.27 uA that discharged C1 with the time constant R C1 (0.64 us with C1 at 53.2 pF). When the
+dead zone removed the pulses, vctrl stepped up by 3.07 mV and the ring ran about 10 MHz fast. The
+settle had been chosen against the loop bandwidth, whose time constant is about 8 cycles, but the
+residual decays with R C1. The reset value is now 384 cycles, and the model locks at tt. The lock
+time rises to 4.27 us, over the 3 us of the specification, which a smaller C1 would bring back.
