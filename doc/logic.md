@@ -33,8 +33,8 @@ exceeds 60. A last window at the chosen band checks the result. The search ends 
 
 Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
 consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
-for a further handover length (register 0x2, in units of 4 cycles, 384 cycles after reset) with
-exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
+for a further handover length (register 0x2, in units of 4 cycles, 384 cycles at its reset value)
+with exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
 
 The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
 that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time.
