@@ -33,19 +33,17 @@ exceeds 60. A last window at the chosen band checks the result. The search ends 
 
 Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
 consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
-for a further handover length (register 0x2, in units of 4 cycles, 384 cycles at its reset value)
+for a further handover length (register 0x2, in units of 4 cycles, 128 cycles at its reset value)
 with exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
 
 The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
 that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time.
 When acquisition completes, the frequency is right but the filter's integral path still carries
 part of the initial error, and the pump holds a static phase error that discharges C1 with the
-time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 53.2 pF that is 0.64 us at tt
-and 0.92 us at ss. In the model's loop at tt the residual current was 0.27 uA after a settle of
-128 cycles, and the loop slipped at the handover. A settle of 256 cycles locked, and the reset
-value of 384 cycles (2.4 R C1 at tt, 1.7 at ss) leaves margin for the slow corner. The settle
-adds 1.5 us to the lock time. A smaller C1 shortens the tail in proportion, and the register can
-then be lowered.
+time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 14 pF that is 0.17 us at tt
+and 0.24 us at ss, and the reset value of 128 cycles is 3 R C1 at tt and 2.1 at ss. In the model's
+loop at tt a settle of 64 cycles already locked. With the earlier C1 of 53.2 pF the same settle of
+128 cycles left 0.27 uA, and the loop slipped at the handover, so the register must follow C1.
 
 Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
 windows run back to back from the end of the band search. A wide flag or a count other than 64
@@ -94,7 +92,7 @@ acquisition, where the flag recurs.
 |---|---|---|---|---|
 | 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
 | 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
-| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x60 |
+| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
 | 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 7:4: state code | 0x00 |
 | 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
 | 0x5 | count | read | 7:0: last window count | 0x00 |
@@ -144,7 +142,8 @@ The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs 
 d_cosim in two behavioural loops and prints the outcome of each case and the number of failed cases
 (failures). Lock, cal_fail and the register case run in the model's loop (benches/logic_model.sp,
 the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of model/, at the model's
-first-cut tt constants). The model's ring has no input for divider jitter, a frequency offset or a
+ring tuning of the first cut at tt, with the loop's filter of 12 kOhm, 14 pF and 0.2 pF and a
+sub-sampling gain of 0.0585 uA/rad). The model's ring has no input for divider jitter, a frequency offset or a
 frequency step, so those cases and the pair either side of band 3 run in the bench's own loop
 (benches/logic_own.sp). That loop holds a ring phase integrator with eight bands of 13% and a
 fine range of 12% either side of vmid, a divider made from the ring phase that toggles fbk on the
@@ -158,11 +157,11 @@ parameters in logic_case.inc and, for the model, the compiled ring and filter an
 | model | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
 | model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
 | model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x60 before and 0xa5 after |
+| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
 | own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock in the model |
 | own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
-| own | step | ring frequency 2% higher at 3.6 us, after lock | lol and a fall of lock after the step, then lock again |
+| own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
 
 The model's loop runs with gear integration at a 5 ps maximum step, because trap stalled on the
 ring's ramp corners, and the bench's own loop with trap at 20 ps.
@@ -170,33 +169,31 @@ ring's ramp corners, and the bench's own loop with trap at 20 ps.
 ## Results
 
 Run with `python3 benches/logic.py` on 2026-12-20, with the handover settle at its reset value of
-384 cycles, on the behavioural model (first-cut tt constants) and on the bench's own behavioural
-loop. No transistor circuit was involved. The bench took 6.5 minutes of one core.
+128 cycles, on the behavioural model and on the bench's own behavioural loop. No transistor
+circuit was involved. The bench took 4.6 minutes of one core, and `signoff sim signoff/major.toml
+logic --corner tt` gave failures = 0.
 
 | Loop | Case | Outcome |
 |---|---|---|
-| model | lock | pass, lock 4.272 us after reset release, band 3, count 64 |
+| model | lock | pass, lock 2.312 us after reset release, band 3, count 64 |
 | model | beyond_band7 | pass, cal_fail at 0.700 us |
 | model | beyond_band0 | pass, cal_fail at 0.700 us |
-| model | register | pass, 0x60 before and 0xa5 after |
-| own | band3_low | pass, lock at 3.122 us, band 3 |
-| own | band3_high | pass, lock at 3.082 us, band 3 |
-| own | ring_off | pass, six handovers, cal_fail at 13.098 us |
-| own | jitter | pass, lock held 683 cycles, fbk8 edges spread 301.6 ps peak to peak (86.6 ps rms) |
-| own | step | pass, lol at 3.626 us, lock again at 6.182 us |
+| model | register | pass, 0x20 before and 0xa5 after |
+| own | band3_low | pass, lock 2.098 us after reset release, band 3 |
+| own | band3_high | pass, lock 2.058 us after reset release, band 3 |
+| own | ring_off | pass, six handovers, cal_fail at 6.942 us |
+| own | jitter | pass, lock held 689 cycles, fbk8 edges spread 301.6 ps peak to peak (85.4 ps rms) |
+| own | step | pass, lol at 2.626 us, lock again at 4.154 us |
 
-The lock time in the model's loop, 4.27 us at tt, is over the 3 us of the specification. About
-1.5 us of it is the handover settle and about 1.5 us the acquisition, both set by the filter's
-integral time constant.
-
-With a settle of 128 cycles the model's lock case failed. At the handover vctrl stepped up by
-3.07 mV, the mean charge-pump current through R that the dead zone removes (up pulses of 62 ps
-against dn pulses of 155 ps a cycle, a mean of 0.27 uA while vc1 still fell by 0.6 mV every
-100 ns). The ring then ran about 10 MHz fast, the phase walked past the dead zone within about
-100 ns, and the sequencer returned to acquisition. The same happened with the sub-sampling pump
-off. With settles of 256 and 384 cycles (register values 64 and 96) the lock flag rose at 3.78 us and
+In the model's loop at tt, settles of 64 and 128 cycles gave lock flags at 2.08 us and 2.33 us of
+the run. With the first-cut filter (53.2 pF and 0.55 pF) and a sub-sampling gain of 0.101 uA/rad,
+a settle of 128 cycles failed. At the handover vctrl stepped up by 3.07 mV, the mean charge-pump
+current through R that the dead zone removes (up pulses of 62 ps against dn pulses of 155 ps a
+cycle, 0.27 uA while vc1 still fell by 0.6 mV every 100 ns). The ring then ran about 10 MHz fast
+and the phase walked past the dead zone within about 100 ns. The same happened with the
+sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at 3.78 us and
 4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, the jitter case failed because lock never rose, while
-the model's register case passed.
+In a copy of the project with the patch, the jitter case failed with lol while the model's lock
+case still passed (lock at 2.612 us), which is why the jitter case is part of the bench.

@@ -40,11 +40,12 @@ bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same s
 
 ## Handover settle too short for the filter's tail
 
-With a handover settle of 128 cycles the model's loop at tt slipped at the handover, with the
-sub-sampling pump on or off, and never locked. At the end of acquisition the pump still held a
-static phase error of about 90 ps (dn pulses of 155 ps against up pulses of 62 ps), a mean current
-of 0.27 uA that discharged C1 with the time constant R C1 (0.64 us with C1 at 53.2 pF). When the
-dead zone removed the pulses, vctrl stepped up by 3.07 mV and the ring ran about 10 MHz fast. The
-settle had been chosen against the loop bandwidth, whose time constant is about 8 cycles, but the
-residual decays with R C1. The reset value is now 384 cycles, and the model locks at tt. The lock
-time rises to 4.27 us, over the 3 us of the specification, which a smaller C1 would bring back.
+With the first-cut filter (C1 of 53.2 pF) and a handover settle of 128 cycles the model's loop at tt
+slipped at the handover, with the sub-sampling pump on or off, and never locked. At the end of
+acquisition the pump still held a static phase error of about 90 ps (dn pulses of 155 ps against up
+pulses of 62 ps), a mean current of 0.27 uA that discharged C1 with the time constant R C1
+(0.64 us). When the dead zone removed the pulses, vctrl stepped up by 3.07 mV and the ring ran about
+10 MHz fast. The settle had been reasoned against the loop bandwidth, whose time constant is about
+8 cycles, but the residual decays with R C1. With the loop's present filter (C1 of 14 pF, R C1 of
+0.17 us) a settle of 64 cycles locks in the model at tt, and the reset value of 128 cycles is now
+given as 3 R C1 at tt. The register must follow any later change of C1.
