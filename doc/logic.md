@@ -163,8 +163,9 @@ parameters in logic_case.inc and, for the model, the compiled ring and filter an
 | own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
 | own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
 
-The model's loop runs with gear integration at a 5 ps maximum step, because trap stalled on the
-ring's ramp corners, and the bench's own loop with trap at 20 ps.
+The model's loop runs with gear integration at a 5 ps maximum step, because trap stopped at the
+first band step with a time step too small on a ring node. The bench's own loop runs with trap at
+20 ps.
 
 ## Results
 

@@ -34,9 +34,10 @@ control block, or in .spiceinit, did not seed the trrandom source in ngspice 45.
 ## Model's loop stalls with trap
 
 The model's lock deck at its first-cut tt constants stopped at 134.8 ns with "timestep too small"
-on the ring node xmajor.n0, at a 2 ps and at a 10 ps maximum step. The Verilog-A ring drives
-triangular ramps, and trap stalled on their corners while the first band step settled. The logic
-bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same sequence of states.
+on the ring node xmajor.n0, at a 2 ps and at a 10 ps maximum step, just after the first band step.
+The Verilog-A ring drives triangular ramps with sharp corners, but the cause was not isolated. The
+logic bench's model deck uses gear, which ran through at 2 ps and 5 ps with the same sequence of
+states.
 
 ## Handover settle too short for the filter's tail
 
