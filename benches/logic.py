@@ -18,13 +18,15 @@ JITTER_PP_MIN = 200e-12
 STEP_TIME = 2.6e-6
 
 # The model's loop runs at its first-cut tt tuning (band 3 at 4.28 GHz against a 4 GHz target),
-# scaled by fscale. Its ring has no input for an offset, a step or divider jitter, so those cases
-# and the band 3 pair run in the bench's own loop, where vmid frequencies are fband0 * 0.885**band.
+# scaled by fscale. Its ring has no input for an offset or a step, so those cases, the band 3 pair
+# and a second jitter case run in the bench's own loop, where vmid frequencies are
+# fband0 * 0.885**band.
 CASES = [
     ("model", "lock", dict(fscale=1.0), 3.5e-6),
     ("model", "beyond_band7", dict(fscale=2.0), 1.2e-6),
     ("model", "beyond_band0", dict(fscale=0.5), 1.2e-6),
     ("model", "register", dict(addr=2, wdata=0xA5, twrite=402.5e-9), 0.5e-6),
+    ("model", "jitter", dict(jitter_span=0.3), 5e-6),
     ("own", "band3_low", dict(fband0=5.714e9), 3.5e-6),
     ("own", "band3_high", dict(fband0=5.830e9), 3.5e-6),
     ("own", "ring_off", dict(fband0=6.0e9, offset_ss=0.0075, gss=0), 9e-6),
@@ -32,7 +34,7 @@ CASES = [
     ("own", "step", dict(fband0=6.0e9, tstep=STEP_TIME, fstep=0.02), 5.5e-6),
 ]
 DEFAULTS = dict(fband0=6.0e9, offset_ss=0, gss=0.1e-6, jitter=0, tstep=1, fstep=0,
-                fscale=1.0, kscale=1.0, kss=0.0585e-6, addr=5, wdata=0, twrite=1)
+                fscale=1.0, kscale=1.0, kss=0.0585e-6, jitter_span=0, addr=5, wdata=0, twrite=1)
 DECKS = {"model": "logic_model.sp", "own": "logic_own.sp"}
 MAX_STEPS = {"model": float(os.environ.get("MAJOR_MODEL_STEP", 5e-12)), "own": 20e-12}
 MODEL_FILES = ["major_model.sp", "pulser.sp", "sspd.sp", "sscp.sp", "divider.sp", "pfd.sp", "cp.sp"]

@@ -36,8 +36,25 @@ rref ref_src ref 200
 cref ref 0 2f
 vrst rst 0 pwl(0 0 {rst_end} 0 {rst_end+10p} {vdd})
 
-xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
+xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8_divider wide vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major_model
+
+* divider tap to the logic through an RC and a comparator whose threshold is drawn once locked
+* The threshold spans 0.5 +- jitter_span of vdd on the 200 ps ramp, which moves the edges by up to
+* about 280 ps. It changes at 0.75 ns past every nanosecond, while the edges in lock lie within
+* 0.5 ns past it.
+rjitter fbk8_divider fbk8_ramp 1k
+cjitter fbk8_ramp 0 200f
+vjitter jit 0 dc 0 trrandom(1 1n 0.75n {jitter_span} 0)
+vretime retime_src 0 pulse(0 {vdd} 0.75n 20p 20p 0.48n 1n)
+aretime [retime_src locked] [dretime dlocked] to_digital
+agate dlocked dretime low low dgate dgaten gate_flop
+azero low pull_down
+agateout [dgate] [gate] to_analog
+bthreshold threshold 0 v={vdd*(0.5 + v(jit)*v(gate)/vdd)}
+bfbk8 fbk8 0 v={vdd/2*(1+tanh((v(fbk8_ramp)-v(threshold))/5m))}
+.model gate_flop d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
+.model pull_down d_pulldown
 
 * register port, one write of wdata at twrite
 vaddr3 a3 0 {vdd*(floor(addr/8)-2*floor(addr/16))}
