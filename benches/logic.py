@@ -26,7 +26,7 @@ CASES = [
     ("model", "beyond_band7", dict(fscale=2.0), 1.2e-6),
     ("model", "beyond_band0", dict(fscale=0.5), 1.2e-6),
     ("model", "register", dict(addr=2, wdata=0xA5, twrite=402.5e-9), 0.5e-6),
-    ("model", "jitter", dict(jitter_span=0.3), 5e-6),
+    ("model", "jitter", dict(jitter_span=0.3), 4.6e-6),
     ("own", "band3_low", dict(fband0=5.714e9), 3.5e-6),
     ("own", "band3_high", dict(fband0=5.830e9), 3.5e-6),
     ("own", "ring_off", dict(fband0=6.0e9, offset_ss=0.0075, gss=0), 9e-6),

@@ -82,9 +82,9 @@ aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2
 .model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
-* trap stalls on the ring's ramp corners at the first band step, gear runs through;
-* interp keeps the written table at 100 ps
-.options method=gear interp
+* trap stopped at the first band step, gear runs through; interp keeps the written table at
+* 100 ps; a fixed seed for the threshold draw
+.options method=gear interp seed=11
 
 .control
 pre_osdi ring.osdi

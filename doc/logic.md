@@ -140,17 +140,19 @@ each of the 16 register addresses and prints the number of bits that were ever u
 
 The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs the logic through
 d_cosim in two behavioural loops and prints the outcome of each case and the number of failed cases
-(failures). Lock, cal_fail and the register case run in the model's loop (benches/logic_model.sp,
-the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of model/, at the model's
-ring tuning of the first cut at tt, with the loop's filter of 12 kOhm, 14 pF and 0.2 pF and a
-sub-sampling gain of 0.0585 uA/rad). The model's ring has no input for divider jitter, a frequency offset or a
-frequency step, so those cases and the pair either side of band 3 run in the bench's own loop
-(benches/logic_own.sp). That loop holds a ring phase integrator with eight bands of 13% and a
-fine range of 12% either side of vmid, a divider made from the ring phase that toggles fbk on the
-falling fbk8 edge, an XSPICE pfd with the dead-zone filter and the wide flag, a charge pump, a
-sub-sampling pump driven by the sine of the ring phase at the reference grid, and the loop filter
-with its preset switch. Either deck runs alone in a folder that holds major_ctrl.so, the case
-parameters in logic_case.inc and, for the model, the compiled ring and filter and model/.
+(failures). Lock, cal_fail, the register case and a jitter case run in the model's loop
+(benches/logic_model.sp, the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of
+model/, at the ring tuning of the first cut at tt, with the loop's filter of 12 kOhm, 14 pF and
+0.2 pF and a sub-sampling gain of 0.0585 uA/rad). There the divider tap reaches the logic through
+an RC of 200 ps and a comparator whose threshold is drawn once locked. The model's ring has no input
+for a frequency offset or a frequency step, so those cases, the pair either side of band 3 and a
+second jitter case run in the bench's own loop (benches/logic_own.sp). That loop holds a ring phase
+integrator with eight bands of 13% and a fine range of 12% either side of vmid, a divider made from
+the ring phase that toggles fbk on the falling fbk8 edge, an XSPICE pfd with the dead-zone filter
+and the wide flag, a charge pump, a sub-sampling pump driven by the sine of the ring phase at the
+reference grid, and the loop filter with its preset switch. Its divider edges carry the jitter
+directly. Either deck runs alone in a folder that holds major_ctrl.so, the case parameters in
+logic_case.inc and, for the model, the compiled ring and filter and model/.
 
 | Loop | Case | Stimulus | Passes when |
 |---|---|---|---|
@@ -158,6 +160,7 @@ parameters in logic_case.inc and, for the model, the compiled ring and filter an
 | model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
 | model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
 | model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
+| model | jitter | comparator threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | as the jitter case in the bench's own loop |
 | own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock in the model |
 | own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
@@ -171,15 +174,16 @@ first band step with a time step too small on a ring node. The bench's own loop 
 
 Run with `python3 benches/logic.py` on 2026-12-20, with the handover settle at its reset value of
 128 cycles, on the behavioural model and on the bench's own behavioural loop. No transistor
-circuit was involved. The bench took 4.6 minutes of one core, and `signoff sim signoff/major.toml
-logic --corner tt` gave failures = 0.
+circuit was involved. The bench took 6.2 minutes of one core, and `signoff sim signoff/major.toml
+logic --corner tt` gave failures = 0 on the same cases.
 
 | Loop | Case | Outcome |
 |---|---|---|
-| model | lock | pass, lock 2.312 us after reset release, band 3, count 64 |
+| model | lock | pass, lock 2.316 us after reset release, band 3, count 64 |
 | model | beyond_band7 | pass, cal_fail at 0.700 us |
 | model | beyond_band0 | pass, cal_fail at 0.700 us |
 | model | register | pass, 0x20 before and 0xa5 after |
+| model | jitter | pass, lock held 566 cycles, fbk8 edges at the logic spread 300.0 ps peak to peak (75.4 ps rms) |
 | own | band3_low | pass, lock 2.098 us after reset release, band 3 |
 | own | band3_high | pass, lock 2.058 us after reset release, band 3 |
 | own | ring_off | pass, six handovers, cal_fail at 6.942 us |
@@ -196,5 +200,7 @@ sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at
 4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, the jitter case failed with lol while the model's lock
-case still passed (lock at 2.612 us), which is why the jitter case is part of the bench.
+In a copy of the project with the patch, the jitter case of the bench's own loop failed with lol.
+The model's lock and jitter cases still passed, because the comparator in the model's deck delays
+the divider edges at the logic well past the falling reference edge, so the own loop's jitter case
+is the one that catches the fault.
