@@ -1,0 +1,206 @@
+# Control logic
+
+major_ctrl runs on the reference clock and sets the band, the pumps and the preset of the analog
+macro. Every flip-flop of the reference domain is clocked on the falling reference edge, so its
+outputs to the macro, its count windows and its reads of the wide flag change half a period away
+from the sampling instant, the pump pulse and the rising edges of the divider.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | reference clock |
+| rst_n | in | asynchronous reset, released on a falling reference edge through two flip-flops |
+| fbk8 | in | divide-by-8 tap of the divider, counted on its rising edge |
+| wide | in | sticky flag of the pfd, a difference pulse wider than the dead zone |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write port, sampled on the falling reference edge |
+| reg_rdata[7:0] | out | read data of the register at reg_addr, combinational |
+| band[2:0] | out | capacitor band of the ring, higher codes are slower |
+| fll_en | out | enables the charge pump |
+| dz_en | out | switches the dead zone into the pfd |
+| ss_en | out | enables the sub-sampling pump |
+| preset | out | holds vctrl at vmid |
+| wide_clr | out | toggles every cycle, and each edge clears the wide flag |
+| locked, lol, cal_fail | out | status |
+
+## Sequencer
+
+After reset the sequencer holds vctrl at vmid for 16 cycles and then searches the band by successive
+approximation, from the top bit down. Each step sets the next bit, waits 4 cycles and counts
+divide-by-8 cycles over a 32-cycle window, whose target is 64. The bit is kept while the count
+exceeds 60. A last window at the chosen band checks the result. The search ends in cal_fail if band
+0 still counts below 57 or band 7 counts above 72.
+
+Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
+consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
+for a further handover length (register 0x2, in units of 4 cycles, 128 cycles at its reset value)
+with exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
+
+The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
+that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time.
+When acquisition completes, the frequency is right but the filter's integral path still carries
+part of the initial error, and the pump holds a static phase error that discharges C1 with the
+time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 14 pF that is 0.17 us at tt
+and 0.24 us at ss, and the reset value of 128 cycles is 3 R C1 at tt and 2.1 at ss. In the model's
+loop at tt a settle of 64 cycles already locked. With the earlier C1 of 53.2 pF the same settle of
+128 cycles left 0.27 uA, and the loop slipped at the handover, so the register must follow C1.
+
+Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
+windows run back to back from the end of the band search. A wide flag or a count other than 64
+after lock sets lol, which stays set until it is cleared through the status register, and returns
+the sequencer to acquisition.
+
+| Code | State | band | preset | fll_en | dz_en, ss_en |
+|---|---|---|---|---|---|
+| 0 | preset settle, 16 cycles | 0 | 1 | 0 | 0 |
+| 1, 2 | search step, wait and count | search | 1 | 0 | 0 |
+| 3, 4 | check window | chosen | 1 | 0 | 0 |
+| 5 | acquisition | chosen | 0 | 1 | 0 |
+| 6 | handover settle | chosen | 0 | 1 | 0 |
+| 7 | lock qualification | chosen | 0 | 1 | 1 |
+| 8 | locked | chosen | 0 | 1 | 1 |
+| 9 | retry settle, 16 cycles | chosen | 1 | 0 | 0 |
+| 10 | cal_fail | as it was | 1 | 0 | 0 |
+
+## Retries
+
+An attempt fails when it has spent 512 cycles in acquisition without completing, when lock
+qualification has not completed within 512 cycles, or when a wide flag or a wrong count arrives in
+sub-sampling mode, before or after lock. A failed acquisition presets vctrl again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
+failed attempt starts a new band search, and the third failed attempt of the second search ends in
+cal_fail, so every sequence ends in lock or cal_fail. A lock held for 1024 cycles clears both
+failure counts. In cal_fail the preset is held and both pumps are off until reset or a restart.
+
+## Counting
+
+The divider toggles fbk on the falling edge of fbk8, so the rising edge of fbk8 falls a quarter
+reference period from both reference edges in lock. An 8-bit counter runs on that edge, in its own
+clock domain, and its Gray code crosses into the reference domain through two flip-flops. A window
+count is the difference of two samples taken 32 falling reference edges apart, and the
+synchroniser's latency drops out of it. In lock each sample is taken 1 ns from the nearest counted
+edge, so divider jitter well below that cannot change a count. Counting on the falling edge of fbk8
+would put the counted edge on the sampling edge, and jitter would give counts of 63 or 65.
+
+The wide flag is sampled on the falling reference edge through two flip-flops, and wide_clr toggles
+on the same edge, so the clear follows the read. A flag set within the clock-to-output delay of
+that edge is lost. In lock the difference pulses lie at the rising edge, so this happens only during
+acquisition, where the flag recurs.
+
+## Registers
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
+| 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
+| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
+| 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 7:4: state code | 0x00 |
+| 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
+| 0x5 | count | read | 7:0: last window count | 0x00 |
+
+Other addresses read 0. A write takes effect on the falling reference edge on which reg_we is
+sampled high.
+
+## Co-simulation
+
+The behavioural loop runs the logic inside ngspice through the d_cosim code model and a shared
+library that Verilator builds from rtl/major_ctrl_cosim.sv (`make cosim`, which runs
+`ngspice vlnggen` and writes build/cosim/major_ctrl.so). Verilator's port list does not keep the
+order of the source, so the wrapper has exactly one input vector and one output vector, and the
+first node of each list in the d_cosim instance is the vector's most significant bit.
+
+| Input node | Signal | Output node | Signal |
+|---|---|---|---|
+| 0 | clk_ref | 0 to 2 | band[2], band[1], band[0] |
+| 1 | rst_n | 3 | fll_en |
+| 2 | fbk8 | 4 | dz_en |
+| 3 | wide | 5 | ss_en |
+| 4 to 7 | reg_addr[3] to reg_addr[0] | 6 | preset |
+| 8 to 15 | reg_wdata[7] to reg_wdata[0] | 7 | wide_clr |
+| 16 | reg_we | 8 | locked |
+| | | 9 | lol |
+| | | 10 | cal_fail |
+| | | 11 to 18 | reg_rdata[7] to reg_rdata[0] |
+
+An instance looks as follows, with adc_bridge and dac_bridge models at the macro's levels:
+
+    alogic [clk rst fbk8d wided a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
+    + [b2 b1 b0 fll dz ss pre clr lck lol fail r7 r6 r5 r4 r3 r2 r1 r0] control
+    .model control d_cosim simulation="build/cosim/major_ctrl.so" delay=10p
+
+Verilator is two-state, and d_cosim drops unknown inputs, so every input must be driven from time
+zero. rst_n must be low for at least two falling reference edges.
+
+## Testbenches
+
+The reset test (`signoff sim signoff/major.toml reset`, benches/reset.py) runs the logic in Icarus
+with both clocks running. It asserts rst_n 100 ps after time zero, holds it for two reference
+cycles, runs 600 cycles and asserts it again. On every half cycle it reads all 19 output bits at
+each of the 16 register addresses and prints the number of bits that were ever unknown
+(unknown_outputs).
+
+The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs the logic through
+d_cosim in two behavioural loops and prints the outcome of each case and the number of failed cases
+(failures). Lock, cal_fail, the register case and a jitter case run in the model's loop
+(benches/logic_model.sp, the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of
+model/, at the ring tuning of the first cut at tt, with the loop's filter of 12 kOhm, 14 pF and
+0.2 pF and a sub-sampling gain of 0.0585 uA/rad). There the divider tap reaches the logic through
+an RC of 200 ps and a comparator whose threshold is drawn once locked. The model's ring has no input
+for a frequency offset or a frequency step, so those cases, the pair either side of band 3 and a
+second jitter case run in the bench's own loop (benches/logic_own.sp). That loop holds a ring phase
+integrator with eight bands of 13% and a fine range of 12% either side of vmid, a divider made from
+the ring phase that toggles fbk on the falling fbk8 edge, an XSPICE pfd with the dead-zone filter
+and the wide flag, a charge pump, a sub-sampling pump driven by the sine of the ring phase at the
+reference grid, and the loop filter with its preset switch. Its divider edges carry the jitter
+directly. Either deck runs alone in a folder that holds major_ctrl.so, the case parameters in
+logic_case.inc and, for the model, the compiled ring and filter and model/.
+
+| Loop | Case | Stimulus | Passes when |
+|---|---|---|---|
+| model | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
+| model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
+| model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
+| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
+| model | jitter | comparator threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | as the jitter case in the bench's own loop |
+| own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock in the model |
+| own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
+| own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
+| own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+
+The model's loop runs with gear integration at a 5 ps maximum step, because trap stopped at the
+first band step with a time step too small on a ring node. The bench's own loop runs with trap at
+20 ps.
+
+## Results
+
+Run with `python3 benches/logic.py` on 2026-12-20, with the handover settle at its reset value of
+128 cycles, on the behavioural model and on the bench's own behavioural loop. No transistor
+circuit was involved. The bench took 6.2 minutes of one core, and `signoff sim signoff/major.toml
+logic --corner tt` gave failures = 0 on the same cases.
+
+| Loop | Case | Outcome |
+|---|---|---|
+| model | lock | pass, lock 2.316 us after reset release, band 3, count 64 |
+| model | beyond_band7 | pass, cal_fail at 0.700 us |
+| model | beyond_band0 | pass, cal_fail at 0.700 us |
+| model | register | pass, 0x20 before and 0xa5 after |
+| model | jitter | pass, lock held 566 cycles, fbk8 edges at the logic spread 300.0 ps peak to peak (75.4 ps rms) |
+| own | band3_low | pass, lock 2.098 us after reset release, band 3 |
+| own | band3_high | pass, lock 2.058 us after reset release, band 3 |
+| own | ring_off | pass, six handovers, cal_fail at 6.942 us |
+| own | jitter | pass, lock held 689 cycles, fbk8 edges spread 301.6 ps peak to peak (85.4 ps rms) |
+| own | step | pass, lol at 2.626 us, lock again at 4.154 us |
+
+In the model's loop at tt, settles of 64 and 128 cycles gave lock flags at 2.08 us and 2.33 us of
+the run. With the first-cut filter (53.2 pF and 0.55 pF) and a sub-sampling gain of 0.101 uA/rad,
+a settle of 128 cycles failed. At the handover vctrl stepped up by 3.07 mV, the mean charge-pump
+current through R that the dead zone removes (up pulses of 62 ps against dn pulses of 155 ps a
+cycle, 0.27 uA while vc1 still fell by 0.6 mV every 100 ns). The ring then ran about 10 MHz fast
+and the phase walked past the dead zone within about 100 ns. The same happened with the
+sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at 3.78 us and
+4.29 us of the run.
+
+The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
+In a copy of the project with the patch, the jitter case of the bench's own loop failed with lol.
+The model's lock and jitter cases still passed, because the comparator in the model's deck delays
+the divider edges at the logic well past the falling reference edge, so the own loop's jitter case
+is the one that catches the fault.
