@@ -1,9 +1,17 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all sizing test signoff check loop ring step-study clean
+.PHONY: all sizing model test signoff check loop ring step-study clean
 
-all: sizing
+all: sizing model
+
+# verilog-a of the behavioural loop; openvaf would otherwise tune for the build host's cpu
+OPENVAF ?= openvaf
+model: build/model/ring.osdi build/model/filter.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	$(OPENVAF) --target_cpu generic $< -o $@
 
 sizing:
 	$(PYTHON) sizing/tables.py

@@ -1,0 +1,151 @@
+"""Fits of the behavioural model to block measurements, and its phase-step figures."""
+
+import math
+
+import numpy as np
+
+
+class FitError(ValueError):
+    pass
+
+
+def _array(values, name, minimum):
+    try:
+        array = np.asarray(values, float)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{name} is not numeric") from error
+    if array.ndim != 1 or array.size < minimum:
+        raise FitError(f"{name} needs at least {minimum} values in one dimension")
+    if not np.all(np.isfinite(array)):
+        raise FitError(f"{name} holds non-finite values")
+    return array
+
+
+def band_tuning(vctrl, hz, vmid):
+    """Coefficients (c0, c1, c2) of f = c0 + c1 d + c2 d^2, d = vctrl - vmid, by least squares."""
+    vctrl = _array(vctrl, "vctrl", 3)
+    hz = _array(hz, "frequency", 3)
+    if vctrl.size != hz.size:
+        raise FitError(f"{vctrl.size} vctrl points for {hz.size} frequencies")
+    if np.any(np.diff(vctrl) <= 0):
+        raise FitError("vctrl must increase strictly")
+    if np.any(hz <= 0) or np.any(np.diff(hz) <= 0):
+        raise FitError("frequency must be positive and rise with vctrl")
+    c2, c1, c0 = np.polyfit(vctrl - vmid, hz, 2)
+    return float(c0), float(c1), float(c2)
+
+
+def band_frequency(coefficients, vctrl, vmid, vlow, vhigh):
+    """Frequency of one band as the ring model computes it: the quadratic, its tangent beyond."""
+    c0, c1, c2 = coefficients
+    d = np.asarray(vctrl, float) - vmid
+    inside = np.clip(d, vlow - vmid, vhigh - vmid)
+    return c0 + c1 * inside + c2 * inside ** 2 + (c1 + 2 * c2 * inside) * (d - inside)
+
+
+def lock_point(tuning, target, vmid, vlow, vhigh):
+    """Band, vctrl and Kvco (Hz/V) for the target frequency, with vctrl nearest vmid.
+
+    tuning holds the coefficients of each band in band order. Only vctrl inside the fitted
+    span counts.
+    """
+    best = None
+    for band, coefficients in enumerate(tuning):
+        c0, c1, c2 = coefficients
+        span = np.linspace(vlow, vhigh, 2001)
+        hz = band_frequency(coefficients, span, vmid, vlow, vhigh)
+        if not hz[0] <= target <= hz[-1] or np.any(np.diff(hz) <= 0):
+            continue
+        vctrl = float(np.interp(target, hz, span))
+        for _ in range(3):
+            d = vctrl - vmid
+            vctrl -= (c0 + c1 * d + c2 * d * d - target) / (c1 + 2 * c2 * d)
+        if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
+            best = (band, vctrl, c1 + 2 * c2 * (vctrl - vmid))
+    if best is None:
+        raise FitError(f"no band reaches {target:g} Hz inside {vlow:g} to {vhigh:g} V")
+    return best
+
+
+def filter_values(frequency, impedance):
+    """R, C1 and C2 of R in series with C1, C2 across both, from the impedance at vctrl.
+
+    The lowest frequency must lie well below the zero 1/(2 pi R C1) and the highest well
+    above the pole, where Y = 1/Z tends to j w (C1 + C2) and to 1/R + j w C2.
+    """
+    frequency = _array(frequency, "frequency", 3)
+    impedance = np.asarray(impedance, complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)):
+        raise FitError("impedance must be finite and match the frequencies")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FitError("frequencies must be positive and rise")
+    admittance = 1 / impedance
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    r = 1 / admittance[-1].real
+    c1 = total - c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise FitError(f"no series RC with a shunt C fits: R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    if not (omega[0] * r * c1 < 0.05 and omega[-1] * r * c1 * c2 / (c1 + c2) > 20):
+        raise FitError("the sweep does not reach far enough past the zero and the pole")
+    return float(r), float(c1), float(c2)
+
+
+def settling_time(times, errors, fraction=0.1):
+    """Time after which the phase error stays within fraction of its first value.
+
+    times and errors are the reference edges and the ring's phase error at each, the error
+    taken against the final lock point, so that it starts at the step and ends at zero. The
+    time is counted from the first edge and interpolated at the last crossing of the band.
+    """
+    times = _array(times, "times", 3)
+    errors = _array(errors, "errors", 3)
+    if times.size != errors.size:
+        raise FitError(f"{times.size} times for {errors.size} errors")
+    if np.any(np.diff(times) <= 0):
+        raise FitError("times must increase strictly")
+    if not 0 < fraction < 1:
+        raise FitError("fraction must lie between 0 and 1")
+    bound = fraction * abs(errors[0])
+    if bound == 0:
+        raise FitError("the response starts without an error")
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    if outside[-1] == errors.size - 1:
+        raise FitError("the error is still outside its band at the end of the run")
+    k = outside[-1]
+    a, b = abs(errors[k]), abs(errors[k + 1])
+    crossing = times[k] + (a - bound) / (a - b) * (times[k + 1] - times[k]) if a != b else times[k]
+    return float(crossing - times[0])
+
+
+def linear_step(loop, step, times, resolution=20):
+    """Phase error of the linear loop at the given times after the ring starts step seconds late.
+
+    loop is a major.loopgain.Loop. The detector reads the error loop.delay late and the
+    equations are integrated with resolution steps a reference period, holding the delayed
+    error constant over each step. The result is in seconds, like step.
+    """
+    times = _array(times, "times", 2)
+    if np.any(np.diff(times) < 0) or times[0] < 0:
+        raise FitError("times must be non-negative and rise")
+    if isinstance(resolution, bool) or int(resolution) < 4:
+        raise FitError("resolution must be at least 4")
+    dt = loop.tref / int(resolution)
+    lag = int(round(loop.delay / dt))
+    count = int(math.ceil(times[-1] / dt)) + 1
+
+    # states: phase error (rad), vctrl and vc1 deviations (V)
+    omega = 2 * math.pi / loop.tref * 16
+    error = np.empty(count + 1)
+    error[0] = omega * step
+    vctrl = vc1 = 0.0
+    for k in range(count):
+        seen = error[max(k - lag, 0)]
+        current = loop.kss * seen
+        through = (vctrl - vc1) / loop.r
+        vctrl += dt * (current - through) / loop.c2 if loop.c2 > 0 else 0.0
+        vc1 += dt * through / loop.c1
+        error[k + 1] = error[k] - dt * loop.kvco * vctrl
+    grid = np.arange(count + 1) * dt
+    return np.interp(times, grid, error) / omega

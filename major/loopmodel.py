@@ -1,0 +1,271 @@
+"""The behavioural loop: block measurements at the corner, the fit, and the model's runs."""
+
+import math
+import re
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from major import fit, loopgain, measure, rawfile, ring, spice
+
+BENCHES = spice.ROOT / "benches"
+BUILD = spice.ROOT / "build" / "model"
+OSDI_FILES = ("ring.osdi", "filter.osdi")
+
+FREF = 250e6
+TREF = 1 / FREF
+TARGET = 16 * FREF
+
+# every band is swept at three vctrl points, and the lock band again at all five of the ring
+# bench, which keeps the sweep near 6 minutes of one core
+COARSE_POINTS = (0.2, 0.35, 0.5)
+RING_VMID = ring.VCTRL_CENTRE
+RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
+RING_SHARP = 0.4
+
+# the pfd reset width drops out of the dead-zone filter, so it is not fitted
+PFD_RESET = 60e-12
+
+DIVIDER_INPUT = 4e9
+MAX_STEP = 2e-12
+
+
+@dataclass
+class Constants:
+    corner: str
+    vdd: float
+    wire: float
+    tuning: list = field(default_factory=list)
+    kss: float = math.nan
+    pulse_width: float = math.nan
+    sample_delay: float = math.nan
+    pulse_delay: float = math.nan
+    icp_up: float = math.nan
+    icp_dn: float = math.nan
+    dead_zone: float = math.nan
+    divider_delay: float = math.nan
+    filter_r: float = math.nan
+    filter_c1: float = math.nan
+    filter_c2: float = math.nan
+
+    def check(self):
+        """Every constant must have been measured, finite and positive."""
+        if len(self.tuning) != 8:
+            raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
+        for name, value in asdict(self).items():
+            if name in ("corner", "tuning"):
+                continue
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise fit.FitError(f"{name} was not measured ({value!r})")
+        return self
+
+    def lock(self):
+        return fit.lock_point(self.tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
+
+    def loop(self):
+        """Loop equations at the lock point, with the detector delay that loopgain assumes."""
+        _, _, kvco = self.lock()
+        return loopgain.Loop(self.kss, loopgain.kvco_rad(kvco), self.filter_r, self.filter_c1,
+                             self.filter_c2, TREF)
+
+    def table(self):
+        """Every constant as (name, value, unit), in the units printed by the bench."""
+        rows = []
+        for band, (c0, c1, c2) in enumerate(self.tuning):
+            rows += [(f"ring_f0_band{band}_ghz", c0 / 1e9, "GHz"),
+                     (f"ring_kvco_band{band}_ghz_per_v", c1 / 1e9, "GHz/V"),
+                     (f"ring_curvature_band{band}_ghz_per_v2", c2 / 1e9, "GHz/V^2")]
+        rows += [("kss_ua_per_rad", self.kss * 1e6, "uA/rad"),
+                 ("pulse_width_ps", self.pulse_width * 1e12, "ps"),
+                 ("sample_delay_ps", self.sample_delay * 1e12, "ps"),
+                 ("pulse_delay_ps", self.pulse_delay * 1e12, "ps"),
+                 ("icp_up_ua", self.icp_up * 1e6, "uA"),
+                 ("icp_dn_ua", self.icp_dn * 1e6, "uA"),
+                 ("dead_zone_ps", self.dead_zone * 1e12, "ps"),
+                 ("divider_delay_ps", self.divider_delay * 1e12, "ps"),
+                 ("filter_r_kohm", self.filter_r / 1e3, "kOhm"),
+                 ("filter_c1_pf", self.filter_c1 * 1e12, "pF"),
+                 ("filter_c2_pf", self.filter_c2 * 1e12, "pF")]
+        return rows
+
+
+def _bench(name):
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    return __import__(name)
+
+
+def measure_ring(folder, constants):
+    tuning = []
+    for band in ring.BANDS:
+        ghz = ring.tune(band, list(COARSE_POINTS), folder / "ring")
+        tuning.append(fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, RING_VMID))
+    constants.tuning = tuning
+    band, _, _ = fit.lock_point(tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
+    ghz = ring.tune(band, list(ring.VCTRL_POINTS), folder / "ring")
+    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array(ghz) * 1e9, RING_VMID)
+
+
+def measure_subsampling(folder, constants):
+    """Kss, the pulse and the sampling delay from the detector and pump characteristic."""
+    ssblocks = _bench("ssblocks")
+    table, period, _ = ssblocks.characteristic(folder)
+    width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
+    sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
+
+    # mean pump current over the reference cycle around each edge, as the detector bench takes it
+    offsets, currents = [], []
+    for k in range(ssblocks.SETTLE, ssblocks.SETTLE + ssblocks.POINTS):
+        edge = ssblocks.TREF / 2 + k * ssblocks.TREF
+        offsets.append(edge % period)
+        currents.append(ssblocks.charge(table, edge - ssblocks.TREF / 4,
+                                        edge + 3 * ssblocks.TREF / 4) / ssblocks.TREF)
+    order = np.argsort(offsets)
+    _, kss, _ = ssblocks.lock_point(np.array(offsets)[order], np.array(currents)[order], period)
+    constants.kss = float(kss)
+    constants.pulse_width = float(width)
+    constants.sample_delay = float(sample_delay)
+    constants.pulse_delay = float(pulse_delay)
+
+
+def measure_acquisition(folder, constants):
+    acqblocks = _bench("acqblocks")
+    currents = acqblocks.pump_currents(folder)
+    key = round(RING_VMID, 3)
+    constants.icp_up = float(currents[("up", key)])
+    constants.icp_dn = float(-currents[("dn", key)])
+    _, _, delay = acqblocks.divider(folder, DIVIDER_INPUT)
+    constants.divider_delay = float(delay)
+
+
+def measure_dead_zone(folder, constants):
+    pfd = _bench("pfd")
+    up, dn = pfd.dead_zones(folder)
+    constants.dead_zone = float(min(up, dn))
+
+
+def measure_filter(folder, constants):
+    """R, C1 and C2 from the impedance of the filter block at vctrl, preset open."""
+    text = prepare(BENCHES / "model_filter.sp", {}, folder)
+    spice.run(text, folder, "model_filter")
+    table = spice.read_table(folder / "model_filter.txt")
+    impedance = table["zr"] + 1j * table["zi"]
+    r, c1, c2 = fit.filter_values(table["frequency"], impedance)
+    constants.filter_r, constants.filter_c1, constants.filter_c2 = r, c1, c2
+
+
+def measure_blocks(folder):
+    """Every block constant of the model at signoff's corner, from the block netlists."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    c = spice.corner()
+    constants = Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
+    measure_filter(folder / "filter", constants)
+    measure_acquisition(folder / "acquisition", constants)
+    measure_subsampling(folder / "subsampling", constants)
+    measure_dead_zone(folder / "pfd", constants)
+    measure_ring(folder, constants)
+    return constants.check()
+
+
+def prepare(path, parameters, folder):
+    """Deck text with the given .param values set, and its relative paths made absolute.
+
+    .include header.spice and cells.spice name the corner's header and netlist, as signoff
+    gives them; every other relative path is taken from the deck's own folder.
+    """
+    path = Path(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = path.read_text()
+    known = {"header.spice": spice.header(folder), "cells.spice": None}
+
+    def include(match):
+        command, name = match.group(1), match.group(2)
+        if name == "cells.spice":
+            return f"{command} {spice.cells(folder)}"
+        if name in known:
+            return f"{command} {known[name]}"
+        return f"{command} {(path.parent / name).resolve()}"
+
+    text = re.sub(r"^(\.include|pre_osdi)\s+(\S+)", include, text, flags=re.M)
+
+    missing = set(parameters)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            words = line.split()
+            for index, word in enumerate(words[1:], 1):
+                name = word.split("=", 1)[0]
+                if "=" in word and name in parameters:
+                    words[index] = f"{name}={parameters[name]:.9g}"
+                    missing.discard(name)
+            line = " ".join(words)
+        lines.append(line)
+    if missing:
+        raise spice.SimulationError(f"{path.name} has no .param for {sorted(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def parameters(constants):
+    """Deck parameters of the model from the fitted constants."""
+    values = dict(vdd=constants.vdd, tref=TREF, ring_vmid=RING_VMID, ring_vlow=RING_VLOW,
+                  ring_vhigh=RING_VHIGH, ring_sharp=RING_SHARP, kss=constants.kss,
+                  sample_delay=constants.sample_delay, pulse_delay=constants.pulse_delay,
+                  pulse_width=constants.pulse_width, icp_up=constants.icp_up,
+                  icp_dn=constants.icp_dn, dead_zone=constants.dead_zone, pfd_reset=PFD_RESET,
+                  divider_delay=constants.divider_delay, filter_r=constants.filter_r,
+                  filter_c1=constants.filter_c1, filter_c2=constants.filter_c2)
+    for band, (c0, c1, c2) in enumerate(constants.tuning):
+        values.update({f"c0_{band}": c0, f"c1_{band}": c1, f"c2_{band}": c2})
+    return values
+
+
+def osdi_check():
+    for name in OSDI_FILES:
+        if not (BUILD / name).exists():
+            raise spice.SimulationError(f"build/model/{name} is missing: run make first")
+
+
+def ring_phase(start_error, constants):
+    """Starting phase of the ring model for a ring start_error seconds late against lock.
+
+    The detector settles where n0 - n4 falls through zero at the sampling instant, which is
+    a ring phase of pi there.
+    """
+    lock = math.pi - 2 * math.pi * TARGET * (TREF / 2 + constants.sample_delay)
+    return (lock - 2 * math.pi * TARGET * start_error) % (2 * math.pi)
+
+
+def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_STEP):
+    """Phase-step response of the behavioural loop in sub-sampling mode.
+
+    The ring starts at its lock point in band and vctrl, start_error seconds late against the
+    reference, which is the response to a reference phase step of that size. Returns the
+    reference edges (s), the ring's phase error at each against its final lock point (s,
+    positive when the ring is late, from the rising edges of ph0), and the static offset (s).
+    """
+    osdi_check()
+    folder = Path(folder)
+    band, vctrl, _ = constants.lock()
+    values = parameters(constants)
+    values.update(band=band, vstart=vctrl, ring_phase=ring_phase(start_error, constants),
+                  cycles=cycles, max_step=max_step)
+    text = prepare(BENCHES / "model_step.sp", values, folder)
+    spice.run(text, folder, "model_step")
+    waves = rawfile.read(folder / "model_step.raw")
+    t = waves["time"]
+    level = constants.vdd / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ph0 = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    offsets = measure.edge_offsets(ref, ph0, 1 / TARGET)
+    final = float(np.mean(offsets[-16:]))
+    return ref, offsets - final, final
+
+
+def settling(times, errors, fraction=0.1):
+    """Settling time of a phase-step response: the time from the first reference edge after
+    which the phase error stays within fraction (10%) of its starting value."""
+    return fit.settling_time(times, errors, fraction)
