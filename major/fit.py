@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.linalg import expm
 
 
 class FitError(ValueError):
@@ -122,9 +123,9 @@ def settling_time(times, errors, fraction=0.1):
 def linear_step(loop, step, times, resolution=20):
     """Phase error of the linear loop at the given times after the ring starts step seconds late.
 
-    loop is a major.loopgain.Loop. The detector reads the error loop.delay late and the
-    equations are integrated with resolution steps a reference period, holding the delayed
-    error constant over each step. The result is in seconds, like step.
+    loop is a major.loopgain.Loop. The detector reads the error loop.delay late, held over
+    steps of 1/resolution of a reference period, and the filter and ring are integrated
+    exactly over each step. The result is in seconds, like step.
     """
     times = _array(times, "times", 2)
     if np.any(np.diff(times) < 0) or times[0] < 0:
@@ -135,17 +136,26 @@ def linear_step(loop, step, times, resolution=20):
     lag = int(round(loop.delay / dt))
     count = int(math.ceil(times[-1] / dt)) + 1
 
-    # states: phase error (rad), vctrl and vc1 deviations (V)
-    omega = 2 * math.pi / loop.tref * 16
+    # states: vc1 and vctrl deviations (V), phase error (rad); input: pump current (A)
+    if loop.c2 > 0:
+        system = np.array([[-1 / (loop.r * loop.c1), 1 / (loop.r * loop.c1), 0, 0],
+                           [1 / (loop.r * loop.c2), -1 / (loop.r * loop.c2), 0, 1 / loop.c2],
+                           [0, -loop.kvco, 0, 0],
+                           [0, 0, 0, 0]])
+    else:
+        system = np.array([[0, 0, 0, 1 / loop.c1],
+                           [0, 0, 0, 0],
+                           [-loop.kvco, 0, 0, -loop.kvco * loop.r],
+                           [0, 0, 0, 0]])
+    transition = expm(system * dt)
+
+    omega = 2 * math.pi * 16 / loop.tref
+    state = np.array([0.0, 0.0, omega * step, 0.0])
     error = np.empty(count + 1)
-    error[0] = omega * step
-    vctrl = vc1 = 0.0
+    error[0] = state[2]
     for k in range(count):
-        seen = error[max(k - lag, 0)]
-        current = loop.kss * seen
-        through = (vctrl - vc1) / loop.r
-        vctrl += dt * (current - through) / loop.c2 if loop.c2 > 0 else 0.0
-        vc1 += dt * through / loop.c1
-        error[k + 1] = error[k] - dt * loop.kvco * vctrl
+        state[3] = loop.kss * error[max(k - lag, 0)]
+        state = transition @ state
+        error[k + 1] = state[2]
     grid = np.arange(count + 1) * dt
     return np.interp(times, grid, error) / omega

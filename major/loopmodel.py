@@ -269,3 +269,63 @@ def settling(times, errors, fraction=0.1):
     """Settling time of a phase-step response: the time from the first reference edge after
     which the phase error stays within fraction (10%) of its starting value."""
     return fit.settling_time(times, errors, fraction)
+
+
+COSIM = spice.ROOT / "build" / "cosim" / "major_ctrl.so"
+RELEASE = 10e-9
+LOCK_RUN = 4e-6
+TAIL_CYCLES = 32
+
+
+class LogicMissing(spice.SimulationError):
+    pass
+
+
+def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
+    """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
+
+    The sequencer starts when rst_n is released, with the preset holding vctrl at vmid in
+    band 0. Returns the time from that release to the rise of the lock flag (s), the ring's
+    phase error at that edge against the final lock point (s), and the preset frequency (Hz).
+    """
+    osdi_check()
+    if not COSIM.exists():
+        raise LogicMissing("build/cosim/major_ctrl.so is missing, so the loop cannot run "
+                           "from sequencer start")
+    folder = Path(folder)
+    values = parameters(constants)
+    values.update(release=RELEASE, stop=stop, max_step=max_step)
+    text = prepare(BENCHES / "model_lock.sp", values, folder)
+    text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
+    spice.run(text, folder, "model_lock")
+    waves = rawfile.read(folder / "model_lock.raw")
+    return lock_figures(waves, constants.vdd, RELEASE)
+
+
+def lock_figures(waves, vdd, release):
+    t = waves["time"]
+    level = vdd / 2
+    rises = measure.crossings(t, waves["v(locked)"], level, "rise")
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise spice.SimulationError("the lock flag never rose")
+    locked = float(rises[0])
+    for flag in ("v(lol)", "v(cal_fail)"):
+        if np.any(waves[flag][t > locked] > level):
+            raise spice.SimulationError(f"{flag[2:-1]} rose after the lock flag")
+
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ph0 = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    near = ref[ref > locked - 4 * TREF]
+    if near.size < TAIL_CYCLES:
+        raise spice.SimulationError(f"only {near.size} reference edges follow the lock flag")
+    offsets = measure.edge_offsets(near, ph0[ph0 > near[0] - TREF], 1 / TARGET)
+    errors = offsets - np.mean(offsets[-16:])
+    at_flag = float(np.interp(locked, near, errors))
+
+    # preset frequency on ph0 over the last 16 ring cycles before release
+    before = ph0[ph0 < release]
+    if before.size < 17:
+        raise spice.SimulationError("too few ring cycles before the sequencer starts")
+    preset = 16 / (before[-1] - before[-17])
+    return locked - release, at_flag, preset

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Behavioural loop fitted at the corner: block constants, loop equations, phase step, lock."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
+
+STEP_ERROR = 40e-12
+STEP_CYCLES = 128
+LOCK_ERROR = 5e-12
+
+# the settling times of the model and of the loop equations must agree within this share
+AGREEMENT = 0.2
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def step_check(constants, folder):
+    """Settling of the model's phase step against the loop equations, both to 10% of the step."""
+    loop = constants.loop()
+    times, errors, final = loopmodel.phase_step(constants, folder, STEP_ERROR, STEP_CYCLES)
+    linear = fit.linear_step(loop, errors[0], times - times[0])
+    linear -= np.mean(linear[-16:])
+    model_time = loopmodel.settling(times, errors)
+    linear_time = loopmodel.settling(times, linear)
+    for k in range(0, len(errors), 8):
+        print(f"# cycle {k:3d}: model {errors[k] * 1e12:8.2f} ps, equations {linear[k] * 1e12:8.2f} ps")
+    return model_time, linear_time, errors[0], final
+
+
+def main():
+    start = cpu_seconds()
+    c = spice.corner()
+    suffix = "" if c["wire"] == 1 else f"_wire{c['wire']:g}"
+    folder = spice.workdir(f"build/model_bench/{c['name']}{suffix}")
+    failures = []
+
+    constants = loopmodel.measure_blocks(folder)
+    print(f"# constants fitted to the schematic blocks at {c['name']}, vdd {c['vdd']:g} V, "
+          f"{c['temp']:g} C, wire {c['wire']:g}")
+    for name, value, unit in constants.table():
+        print(f"{name} = {value:.5g}")
+    band, vctrl, kvco = constants.lock()
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"lock_kvco_ghz_per_v = {kvco / 1e9:.4g}")
+
+    summary = loopgain.summary(constants.loop())
+    print("# loop equations at the fitted constants, sub-sampling mode (model)")
+    print(f"bandwidth_mhz = {summary['bandwidth_mhz']:.4g}")
+    print(f"phase_margin_deg = {summary['phase_margin_deg']:.4g}")
+    print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
+    print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
+
+    model_time, linear_time, start_error, final = step_check(constants, folder / "step")
+    print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
+          f"{STEP_CYCLES} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+    print(f"step_settle_model_ns = {model_time * 1e9:.4g}")
+    print(f"step_settle_equations_ns = {linear_time * 1e9:.4g}")
+    disagreement = abs(model_time - linear_time) / linear_time
+    print(f"step_disagreement_pct = {disagreement * 100:.3g}")
+    if disagreement > AGREEMENT:
+        failures.append(f"the model settles in {model_time * 1e9:.1f} ns and the loop equations "
+                        f"in {linear_time * 1e9:.1f} ns, more than {AGREEMENT:.0%} apart")
+
+    try:
+        lock, error, preset = loopmodel.lock_run(constants, folder / "lock")
+    except loopmodel.LogicMissing as missing:
+        failures.append(f"lock_us cannot be produced: {missing}")
+    else:
+        print(f"# lock from sequencer start with major_ctrl through d_cosim, preset ring at "
+              f"{preset / 1e9:.4f} GHz ({(preset / loopmodel.TARGET - 1) * 100:+.1f}% from target), "
+              f"{loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+        print(f"preset_error_pct = {abs(preset / loopmodel.TARGET - 1) * 100:.3g}")
+        print(f"lock_error_ps = {error * 1e12:.3f}")
+        if abs(error) > LOCK_ERROR:
+            failures.append(f"the phase error at the lock flag is {error * 1e12:.1f} ps")
+        else:
+            print(f"lock_us = {lock * 1e6:.4g}")
+
+    print(f"max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, loopgain.LoopError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

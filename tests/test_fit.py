@@ -1,0 +1,163 @@
+import math
+
+import numpy as np
+import pytest
+
+from major import fit
+from major.loopgain import Loop, kvco_rad
+
+VMID = 0.35
+POINTS = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
+
+
+def quadratic(c0, c1, c2, v=POINTS):
+    d = v - VMID
+    return c0 + c1 * d + c2 * d * d
+
+
+# band tuning
+
+def test_band_tuning_recovers_coefficients():
+    c0, c1, c2 = fit.band_tuning(POINTS, quadratic(4.2e9, 5.0e9, -3.0e9), VMID)
+    assert c0 == pytest.approx(4.2e9, rel=1e-9)
+    assert c1 == pytest.approx(5.0e9, rel=1e-9)
+    assert c2 == pytest.approx(-3.0e9, rel=1e-6)
+
+
+def test_band_tuning_refuses_falling_frequency():
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.band_tuning(POINTS, quadratic(4.2e9, -5.0e9, 0), VMID)
+
+
+@pytest.mark.parametrize("vctrl, hz", [
+    (POINTS, [4e9, 4.1e9, np.nan, 4.3e9, 4.4e9]),
+    (POINTS[:4], quadratic(4e9, 5e9, 0)),
+    (POINTS[:2], quadratic(4e9, 5e9, 0, POINTS[:2])),
+    (POINTS, "garbled"),
+])
+def test_band_tuning_refuses_bad_input(vctrl, hz):
+    with pytest.raises(fit.FitError):
+        fit.band_tuning(vctrl, hz, VMID)
+
+
+def test_band_frequency_follows_the_tangent_beyond_the_span():
+    coefficients = (4e9, 5e9, 2e9)
+    inside = fit.band_frequency(coefficients, 0.45, VMID, 0.2, 0.5)
+    assert inside == pytest.approx(quadratic(*coefficients, v=0.45))
+    slope = 5e9 + 2 * 2e9 * 0.15
+    beyond = fit.band_frequency(coefficients, 0.6, VMID, 0.2, 0.5)
+    assert beyond == pytest.approx(quadratic(*coefficients, v=0.5) + slope * 0.1)
+
+
+# lock point
+
+def test_lock_point_takes_the_band_nearest_vmid_in_either_order():
+    # band a reaches 4 GHz at vctrl 0.30, band b at 0.42
+    a = (4.25e9, 5e9, 0.0)
+    b = (3.65e9, 5e9, 0.0)
+    band, vctrl, kvco = fit.lock_point([a, b], 4e9, VMID, 0.2, 0.5)
+    assert (band, vctrl, kvco) == (0, pytest.approx(0.30), pytest.approx(5e9))
+    band, vctrl, _ = fit.lock_point([b, a], 4e9, VMID, 0.2, 0.5)
+    assert (band, vctrl) == (1, pytest.approx(0.30))
+
+
+def test_lock_point_kvco_is_the_local_slope():
+    _, vctrl, kvco = fit.lock_point([(4.1e9, 5e9, 4e9)], 4e9, VMID, 0.2, 0.5)
+    assert quadratic(4.1e9, 5e9, 4e9, vctrl) == pytest.approx(4e9, rel=1e-12)
+    assert kvco == pytest.approx(5e9 + 8e9 * (vctrl - VMID))
+
+
+def test_lock_point_outside_every_band_fails():
+    with pytest.raises(fit.FitError, match="no band"):
+        fit.lock_point([(6e9, 5e9, 0), (5e9, 4e9, 0)], 4e9, VMID, 0.2, 0.5)
+
+
+# filter
+
+def impedance(f, r=12e3, c1=53.2e-12, c2=0.55e-12):
+    s = 2j * np.pi * f
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def test_filter_values_from_impedance():
+    f = np.logspace(3, 10, 141)
+    r, c1, c2 = fit.filter_values(f, impedance(f))
+    assert r == pytest.approx(12e3, rel=1e-3)
+    assert c1 == pytest.approx(53.2e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.55e-12, rel=1e-3)
+
+
+def test_filter_values_tell_the_capacitors_apart():
+    f = np.logspace(3, 10, 141)
+    _, c1, c2 = fit.filter_values(f, impedance(f, c1=26.6e-12, c2=1.1e-12))
+    assert c1 == pytest.approx(26.6e-12, rel=1e-3)
+    assert c2 == pytest.approx(1.1e-12, rel=1e-3)
+
+
+def test_filter_values_need_a_wide_sweep():
+    f = np.logspace(5, 7, 41)
+    with pytest.raises(fit.FitError, match="far enough"):
+        fit.filter_values(f, impedance(f))
+
+
+def test_filter_values_refuse_garbled_impedance():
+    f = np.logspace(3, 10, 141)
+    z = impedance(f)
+    z[10] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.filter_values(f, z)
+    with pytest.raises(fit.FitError):
+        fit.filter_values(f, z[:-1])
+
+
+# settling
+
+def test_settling_of_an_exponential():
+    times = np.arange(200) * 4e-9
+    tau = 50e-9
+    errors = 40e-12 * np.exp(-times / tau)
+    assert fit.settling_time(times, errors) == pytest.approx(tau * math.log(10), rel=0.01)
+    assert fit.settling_time(times, -errors) == pytest.approx(tau * math.log(10), rel=0.01)
+
+
+def test_settling_takes_the_last_excursion():
+    times = np.arange(100) * 4e-9
+    errors = np.zeros(100)
+    errors[0] = 40e-12
+    errors[30] = -5e-12
+    assert fit.settling_time(times, errors) == pytest.approx(times[30] + 0.2 * 4e-9, rel=0.01)
+
+
+def test_settling_fails_when_the_run_ends_outside_the_band():
+    times = np.arange(50) * 4e-9
+    with pytest.raises(fit.FitError, match="still outside"):
+        fit.settling_time(times, 40e-12 * np.exp(-times / 1e-6))
+
+
+def test_settling_refuses_bad_input():
+    times = np.arange(10) * 4e-9
+    with pytest.raises(fit.FitError):
+        fit.settling_time(times, np.zeros(10))
+    with pytest.raises(fit.FitError):
+        fit.settling_time(times[::-1], np.ones(10))
+    with pytest.raises(fit.FitError):
+        fit.settling_time(times, np.ones(9))
+
+
+# linear step
+
+def test_linear_step_of_a_first_order_loop():
+    # with C1 huge and no delay the loop is first order: tau = 1 / (Kvco R Kss)
+    loop = Loop(0.1e-6, kvco_rad(5e9), 12e3, 1.0, 0.0, 4e-9, delay=0.0)
+    tau = 1 / (loop.kvco * loop.r * loop.kss)
+    times = np.arange(64) * 4e-9
+    errors = fit.linear_step(loop, 40e-12, times)
+    np.testing.assert_allclose(errors, 40e-12 * np.exp(-times / tau), rtol=0.03, atol=0.05e-12)
+
+
+def test_linear_step_settles_faster_with_more_gain():
+    slow = Loop(0.05e-6, kvco_rad(5e9), 12e3, 53.2e-12, 0.55e-12, 4e-9)
+    fast = Loop(0.1e-6, kvco_rad(5e9), 12e3, 53.2e-12, 0.55e-12, 4e-9)
+    times = np.arange(128) * 4e-9
+    settle = [fit.settling_time(times, fit.linear_step(loop, 40e-12, times)) for loop in (slow, fast)]
+    assert settle[1] < 0.75 * settle[0]

@@ -1,0 +1,112 @@
+import math
+
+import numpy as np
+import pytest
+
+from major import fit, loopmodel, spice
+
+TREF = loopmodel.TREF
+RING = 1 / loopmodel.TARGET
+
+
+def constants(**changes):
+    values = dict(corner="tt", vdd=0.7, wire=1.0,
+                  tuning=[(4.3e9 * 0.885 ** (b - 3), 5e9, 0.0) for b in range(8)],
+                  kss=0.1e-6, pulse_width=400e-12, sample_delay=26e-12, pulse_delay=19e-12,
+                  icp_up=12.6e-6, icp_dn=12.4e-6, dead_zone=300e-12, divider_delay=75e-12,
+                  filter_r=12e3, filter_c1=53.2e-12, filter_c2=0.55e-12)
+    values.update(changes)
+    return loopmodel.Constants(**values)
+
+
+def test_constants_check_passes_when_all_measured():
+    assert constants().check().kss == 0.1e-6
+
+
+@pytest.mark.parametrize("change", [dict(kss=math.nan), dict(dead_zone=-1e-12), dict(filter_c1=True),
+                                    dict(tuning=[(4e9, 5e9, 0.0)] * 7)])
+def test_constants_check_fails_on_an_unmeasured_constant(change):
+    with pytest.raises(fit.FitError):
+        constants(**change).check()
+
+
+def test_table_names_carry_their_units():
+    rows = {name: (value, unit) for name, value, unit in constants().table()}
+    assert rows["kss_ua_per_rad"] == (pytest.approx(0.1), "uA/rad")
+    assert rows["dead_zone_ps"] == (pytest.approx(300), "ps")
+    assert rows["filter_c1_pf"] == (pytest.approx(53.2), "pF")
+    assert rows["ring_kvco_band3_ghz_per_v"] == (pytest.approx(5), "GHz/V")
+
+
+def test_prepare_sets_parameters_and_paths(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n.param kss=1u tref=4n\n.param band=3\n.include ../model/x.sp\n"
+                    ".control\npre_osdi ../build/model/ring.osdi\n.endc\n")
+    text = loopmodel.prepare(deck, dict(kss=2.5e-7, band=5), tmp_path / "run")
+    assert ".param kss=2.5e-07 tref=4n" in text
+    assert ".param band=5" in text
+    assert f".include {(tmp_path.parent / 'model' / 'x.sp').resolve()}" in text
+    assert f"pre_osdi {(tmp_path.parent / 'build' / 'model' / 'ring.osdi').resolve()}" in text
+
+
+def test_prepare_fails_on_an_unknown_parameter(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* t\n.param kss=1u\n")
+    with pytest.raises(spice.SimulationError, match="no .param"):
+        loopmodel.prepare(deck, dict(ksss=1e-7), tmp_path / "run")
+
+
+def test_decks_hold_every_fitted_parameter(tmp_path):
+    names = set(loopmodel.parameters(constants()))
+    for deck in ("model_step.sp", "model_lock.sp"):
+        text = (loopmodel.BENCHES / deck).read_text()
+        declared = {word.split("=")[0] for line in text.splitlines() if line.startswith(".param")
+                    for word in line.split()[1:] if "=" in word}
+        assert names <= declared, deck
+
+
+def test_ring_phase_moves_against_the_start_error():
+    c = constants()
+    late = loopmodel.ring_phase(10e-12, c)
+    early = loopmodel.ring_phase(-10e-12, c)
+    step = 2 * math.pi * loopmodel.TARGET * 20e-12
+    assert (early - late) % (2 * math.pi) == pytest.approx(step)
+
+
+def lock_waves(locked_at, error_at_flag, lol_at=None, cycles=400, release=10e-9):
+    """Reference and ph0 as sines, with the ring's offset settling exponentially."""
+    t = np.arange(0, cycles * TREF, 1e-12)
+    ref_phase = (t - TREF / 2) / TREF
+    offset = 20e-12 + error_at_flag * np.exp(-np.maximum(t - locked_at, -20e-9) / 40e-9)
+    ring_phase = (t - offset) / RING
+    waves = {"time": t,
+             "v(ref)": 0.35 * (1 + np.sin(2 * np.pi * ref_phase)),
+             "v(ph0)": 0.35 * (1 + np.sin(2 * np.pi * ring_phase)),
+             "v(locked)": 0.7 * (t > locked_at),
+             "v(lol)": 0.7 * (t > lol_at) if lol_at else np.zeros_like(t),
+             "v(cal_fail)": np.zeros_like(t)}
+    return waves
+
+
+def test_lock_figures_read_the_flag_and_the_error():
+    lock, error, preset = loopmodel.lock_figures(lock_waves(600e-9, 3e-12, cycles=250), 0.7, 10e-9)
+    assert lock == pytest.approx(590e-9, abs=2e-12)
+    assert error == pytest.approx(3e-12, abs=0.1e-12)
+    assert preset == pytest.approx(loopmodel.TARGET, rel=1e-3)
+
+
+def test_lock_figures_fail_when_lol_follows():
+    with pytest.raises(spice.SimulationError, match="lol"):
+        loopmodel.lock_figures(lock_waves(600e-9, 3e-12, lol_at=800e-9, cycles=250), 0.7, 10e-9)
+
+
+def test_lock_figures_fail_without_a_lock_flag():
+    waves = lock_waves(600e-9, 3e-12, cycles=250)
+    waves["v(locked)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spice.SimulationError, match="never rose"):
+        loopmodel.lock_figures(waves, 0.7, 10e-9)
+
+
+def test_lock_figures_fail_without_a_tail():
+    with pytest.raises(spice.SimulationError, match="follow the lock flag"):
+        loopmodel.lock_figures(lock_waves(980e-9, 3e-12, cycles=250), 0.7, 10e-9)
