@@ -1,9 +1,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all sizing model test signoff check loop ring step-study clean
+.PHONY: all sizing model cosim test signoff check loop ring step-study clean
 
-all: sizing model
+all: sizing model cosim
 
 # verilog-a of the behavioural loop; openvaf would otherwise tune for the build host's cpu
 OPENVAF ?= openvaf
@@ -33,6 +33,17 @@ ring:
 # the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
+
+# logic through d_cosim; vlnggen names its library after the first .v file, and these are
+# .sv, so it writes .so, which is renamed
+RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv
+
+cosim: build/cosim/major_ctrl.so
+
+build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module major_ctrl_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
+	mv build/cosim/.so $@
 
 clean:
 	rm -rf build

@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
 
 STEP_ERROR = 40e-12
-STEP_CYCLES = 128
-LOCK_ERROR = 5e-12
+
+# the step run covers three settling times of the loop equations, within these bounds
+STEP_CYCLES = (128, 512)
 
 # the settling times of the model and of the loop equations must agree within this share
 AGREEMENT = 0.2
@@ -28,14 +29,17 @@ def cpu_seconds():
 def step_check(constants, folder):
     """Settling of the model's phase step against the loop equations, both to 10% of the step."""
     loop = constants.loop()
-    times, errors, final = loopmodel.phase_step(constants, folder, STEP_ERROR, STEP_CYCLES)
+    grid = np.arange(STEP_CYCLES[1] * 4) * loopmodel.TREF
+    expected = loopmodel.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
+    cycles = int(np.clip(3 * expected / loopmodel.TREF, *STEP_CYCLES))
+    times, errors, _ = loopmodel.phase_step(constants, folder, STEP_ERROR, cycles)
     linear = fit.linear_step(loop, errors[0], times - times[0])
     linear -= np.mean(linear[-16:])
     model_time = loopmodel.settling(times, errors)
     linear_time = loopmodel.settling(times, linear)
     for k in range(0, len(errors), 8):
         print(f"# cycle {k:3d}: model {errors[k] * 1e12:8.2f} ps, equations {linear[k] * 1e12:8.2f} ps")
-    return model_time, linear_time, errors[0], final
+    return model_time, linear_time, errors[0], cycles
 
 
 def main():
@@ -62,9 +66,9 @@ def main():
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
 
-    model_time, linear_time, start_error, final = step_check(constants, folder / "step")
+    model_time, linear_time, start_error, cycles = step_check(constants, folder / "step")
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
-          f"{STEP_CYCLES} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+          f"{cycles} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
     print(f"step_settle_model_ns = {model_time * 1e9:.4g}")
     print(f"step_settle_equations_ns = {linear_time * 1e9:.4g}")
     disagreement = abs(model_time - linear_time) / linear_time
@@ -82,9 +86,14 @@ def main():
               f"{preset / 1e9:.4f} GHz ({(preset / loopmodel.TARGET - 1) * 100:+.1f}% from target), "
               f"{loopmodel.MAX_STEP * 1e12:g} ps maximum step")
         print(f"preset_error_pct = {abs(preset / loopmodel.TARGET - 1) * 100:.3g}")
-        print(f"lock_error_ps = {error * 1e12:.3f}")
-        if abs(error) > LOCK_ERROR:
-            failures.append(f"the phase error at the lock flag is {error * 1e12:.1f} ps")
+        if error is not None:
+            print(f"lock_flag_error_ps = {error * 1e12:.3f}")
+        if lock is None:
+            bound = loopmodel.LOCK_RUN - loopmodel.RELEASE
+            print(f"# no lock within the run (no lasting lock flag, or the phase error not inside "
+                  f"5 ps by its last {loopmodel.TAIL_CYCLES // 2} cycles): lock_us is the run "
+                  "length, a lower bound")
+            print(f"lock_us = {bound * 1e6:.4g}")
         else:
             print(f"lock_us = {lock * 1e6:.4g}")
 

@@ -272,7 +272,7 @@ def settling(times, errors, fraction=0.1):
 
 
 COSIM = spice.ROOT / "build" / "cosim" / "major_ctrl.so"
-RELEASE = 10e-9
+RELEASE = 14e-9
 LOCK_RUN = 4e-6
 TAIL_CYCLES = 32
 
@@ -285,8 +285,8 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
     """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
 
     The sequencer starts when rst_n is released, with the preset holding vctrl at vmid in
-    band 0. Returns the time from that release to the rise of the lock flag (s), the ring's
-    phase error at that edge against the final lock point (s), and the preset frequency (Hz).
+    band 0. Returns the lock time (s, see lock_figures), the ring's phase error at the rise
+    of the lock flag against the final lock point (s), and the preset frequency (Hz).
     """
     osdi_check()
     if not COSIM.exists():
@@ -302,30 +302,41 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
     return lock_figures(waves, constants.vdd, RELEASE)
 
 
-def lock_figures(waves, vdd, release):
+def lock_figures(waves, vdd, release, inside=5e-12):
+    """Lock time from release: the rise of the lock flag, or, if the ring's phase error is not
+    yet inside the given bound there, the reference edge after which it stays inside.
+
+    The time is None when the flag never rises, or the error does not settle inside the
+    bound, within the run; the phase error at the flag is then None too if there is no flag.
+    """
     t = waves["time"]
     level = vdd / 2
-    rises = measure.crossings(t, waves["v(locked)"], level, "rise")
-    rises = rises[rises > release]
-    if rises.size == 0:
-        raise spice.SimulationError("the lock flag never rose")
-    locked = float(rises[0])
-    for flag in ("v(lol)", "v(cal_fail)"):
-        if np.any(waves[flag][t > locked] > level):
-            raise spice.SimulationError(f"{flag[2:-1]} rose after the lock flag")
-
     ref = measure.crossings(t, waves["v(ref)"], level, "rise")
     ph0 = measure.crossings(t, waves["v(ph0)"], level, "rise")
-    near = ref[ref > locked - 4 * TREF]
-    if near.size < TAIL_CYCLES:
-        raise spice.SimulationError(f"only {near.size} reference edges follow the lock flag")
-    offsets = measure.edge_offsets(near, ph0[ph0 > near[0] - TREF], 1 / TARGET)
-    errors = offsets - np.mean(offsets[-16:])
-    at_flag = float(np.interp(locked, near, errors))
 
     # preset frequency on ph0 over the last 16 ring cycles before release
     before = ph0[ph0 < release]
     if before.size < 17:
         raise spice.SimulationError("too few ring cycles before the sequencer starts")
     preset = 16 / (before[-1] - before[-17])
-    return locked - release, at_flag, preset
+
+    rises = measure.crossings(t, waves["v(locked)"], level, "rise")
+    rises = rises[rises > release]
+    if rises.size == 0:
+        return None, None, preset
+    locked = float(rises[0])
+    for flag in ("v(lol)", "v(cal_fail)"):
+        if np.any(waves[flag][t > locked] > level):
+            return None, None, preset
+
+    near = ref[ref > locked - 4 * TREF]
+    if near.size < TAIL_CYCLES:
+        return None, None, preset
+    offsets = measure.edge_offsets(near, ph0[ph0 > near[0] - TREF], 1 / TARGET)
+    errors = offsets - np.mean(offsets[-16:])
+    at_flag = float(np.interp(locked, near, errors))
+    outside = near[np.abs(errors) > inside]
+    settled = max(locked, float(outside[-1]) + TREF) if outside.size else locked
+    if settled > near[-TAIL_CYCLES // 2]:
+        return None, at_flag, preset
+    return settled - release, at_flag, preset

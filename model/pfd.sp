@@ -19,8 +19,11 @@ apass [long nodz] pass pass_or
 aupout [upraw pass] upd up_and
 adnout [dnraw pass] dnd dn_and
 
-* sticky flag, set by any difference pulse longer than the dead zone whatever dz_en
-aflag high long low clear wided widen flop
+* sticky flag, set by any difference pulse longer than the dead zone whatever dz_en, and
+* cleared by a short pulse on either edge of wide_clr
+aclear_late clear clear_late clear_delay
+aclear_edge [clear clear_late] clear_pulse clear_xor
+aflag high long low clear_pulse wided widen flop
 
 .model control_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model pull_up d_pullup
@@ -32,6 +35,8 @@ aflag high long low clear wided widen flop
 .model dead_zone d_buffer(rise_delay={dead_zone} fall_delay={dead_zone})
 .model long_and d_and(rise_delay=1p fall_delay=1p)
 .model none_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model clear_delay d_buffer(rise_delay=20p fall_delay=20p)
+.model clear_xor d_xor(rise_delay=1p fall_delay=1p)
 .model pass_or d_or(rise_delay=1p fall_delay=1p)
 .model up_and d_and(rise_delay=1p fall_delay=1p)
 .model dn_and d_and(rise_delay=1p fall_delay=1p)

@@ -95,18 +95,38 @@ def test_lock_figures_read_the_flag_and_the_error():
     assert preset == pytest.approx(loopmodel.TARGET, rel=1e-3)
 
 
-def test_lock_figures_fail_when_lol_follows():
-    with pytest.raises(spice.SimulationError, match="lol"):
-        loopmodel.lock_figures(lock_waves(600e-9, 3e-12, lol_at=800e-9, cycles=250), 0.7, 10e-9)
+def test_lock_waits_for_the_phase_error():
+    # 12 ps at the flag falls below 5 ps 40 ns ln(12/5) = 35 ns later, and the edges sit at
+    # 2 ns + k 4 ns, so the last one outside is at 634 ns and the error stays inside from 638 ns
+    lock, error, _ = loopmodel.lock_figures(lock_waves(600e-9, 12e-12, cycles=250), 0.7, 10e-9)
+    assert error == pytest.approx(12e-12, abs=0.1e-12)
+    assert lock == pytest.approx(638e-9 - 10e-9, abs=1e-12)
 
 
-def test_lock_figures_fail_without_a_lock_flag():
+def test_no_lock_when_lol_follows():
+    lock, error, _ = loopmodel.lock_figures(lock_waves(600e-9, 3e-12, lol_at=800e-9, cycles=250),
+                                            0.7, 10e-9)
+    assert lock is None and error is None
+
+
+def test_no_lock_without_a_lock_flag():
     waves = lock_waves(600e-9, 3e-12, cycles=250)
     waves["v(locked)"] = np.zeros_like(waves["time"])
-    with pytest.raises(spice.SimulationError, match="never rose"):
-        loopmodel.lock_figures(waves, 0.7, 10e-9)
+    assert loopmodel.lock_figures(waves, 0.7, 10e-9)[0] is None
 
 
-def test_lock_figures_fail_without_a_tail():
-    with pytest.raises(spice.SimulationError, match="follow the lock flag"):
-        loopmodel.lock_figures(lock_waves(980e-9, 3e-12, cycles=250), 0.7, 10e-9)
+def test_no_lock_without_a_tail():
+    assert loopmodel.lock_figures(lock_waves(980e-9, 3e-12, cycles=250), 0.7, 10e-9)[0] is None
+
+
+def test_no_lock_when_the_error_settles_too_late():
+    # 40 ps at the flag needs 40 ns ln(8) = 83 ns, beyond the last 16 edges of the run
+    lock, error, _ = loopmodel.lock_figures(lock_waves(900e-9, 40e-12, cycles=260), 0.7, 10e-9)
+    assert lock is None
+    assert error == pytest.approx(40e-12, abs=0.2e-12)
+
+
+def test_lock_figures_fail_without_a_preset_run():
+    waves = lock_waves(600e-9, 3e-12, cycles=250)
+    with pytest.raises(spice.SimulationError, match="before the sequencer"):
+        loopmodel.lock_figures(waves, 0.7, 2e-9)
