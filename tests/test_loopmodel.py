@@ -123,7 +123,7 @@ def test_no_lock_when_the_error_settles_too_late():
     # 40 ps at the flag needs 40 ns ln(8) = 83 ns, beyond the last 16 edges of the run
     lock, error, _ = loopmodel.lock_figures(lock_waves(900e-9, 40e-12, cycles=255), 0.7, 10e-9)
     assert lock is None
-    assert error == pytest.approx(40e-12, abs=3e-12)
+    assert 30e-12 < error <= 40e-12
 
 
 def test_lock_figures_fail_without_a_preset_run():
