@@ -1,0 +1,55 @@
+# Behavioural loop
+
+Notes on failures met while building the behavioural loop (model/, benches/model.py). Every
+figure here comes from the model unless it says schematic.
+
+## Ring state lost at the start of a transient
+
+The first Verilog-A ring held its phase as a unit vector on two internal nodes and forced
+them to (cos phase0, sin phase0) under `analysis("static")`. A `.op` gave x = 1, but a
+transient started from x = y = 0 and the ring never ran. OpenVAF's static analysis is not
+true in the operating point that ngspice solves before a transient. The forcing branch now
+also applies while `$abstime` is zero. The `ddt` terms are contributed in both branches,
+because a charge that is missing from the operating point is taken as zero at the first
+time step, and x fell to zero there.
+
+## Frequency warping of trap integration
+
+With the phase vector turning at the full 4.2 GHz, a 2.5 ps maximum step gave 4.19848 GHz,
+0.036% slow, which is the (w h)^2 / 12 of trap integration. Through a locked loop that is a
+constant error of 1.4 MHz, about 1.4 ps of drift a reference cycle for the integrator to
+take up, and it moves with the time step. The vector now turns only at f - fgrid, with
+fgrid at 16 times the reference, and the outputs are rotated by 2 pi fgrid t from
+`$abstime`. The same deck then runs at 4.200001 GHz.
+
+## OpenVAF builds for the host processor
+
+`openvaf` takes `--target_cpu native` unless told otherwise. The make target passes
+`--target_cpu generic`.
+
+## Charge pump in the phase-step run
+
+The first phase-step run kept fll_en high. The divider starts at an arbitrary phase, so the
+PFD's difference pulses exceeded the dead zone and the charge pump pulled vctrl from 0.339
+to 0.294 V in a run with no sub-sampling gain, and the ring slipped cycles. The bandwidth and
+phase margin rows apply in sub-sampling mode, so benches/model_step.sp runs with fll_en low.
+
+## Detector shape
+
+With ring nodes shaped as tanh(sin(theta)), a 36 ps step sees the detector gain compressed by
+about 28%, and the model settled more slowly than the loop equations. The schematic's
+detector characteristic (ssblocks bench at tt) is a triangle, linear over about 120 ps
+between its turning points. The ring nodes now carry a triangular ramp of the phase, so the
+model's detector is linear over a half period (125 ps at 4 GHz), as on the schematic.
+
+## Handover slip at tt
+
+The first model run from sequencer start at tt, wire 1 (bench model, first-cut blocks) handed
+over to sub-sampling at 1.59 us, slipped one ring period within 100 ns, set the wide flag and
+went back to acquisition. The second handover at 2.48 us held, the lock flag rose at 3.00 us
+and the phase error was -6.6 ps there, inside 5 ps only from 3.13 us. At handover the charge
+pump still ran a net dn pulse of 86 ps a cycle (about 0.27 uA mean, against at most 0.16 uA
+from the sub-sampling pump), and vc1 sat about 7 mV above its final value, because C1
+(53.2 pF) settles with R C1 = 0.64 us. This is the case of the design review's items 17 and
+18 in the model. It is not mended here, because the filter and the handover condition belong
+to the loop and the logic, and lock_time stays in signoff/pending.
