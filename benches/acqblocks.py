@@ -57,21 +57,13 @@ def divider(folder, f_in):
             "Ntapn in pad vss vss nmos_rvt l=20n nfin=2\nNtapp in pad vdd vdd pmos_rvt l=20n nfin=2\n"
             "Xdiv in fbk8 fbk vdd vss div16\n"
             "Cfbk8 fbk8 vss 1f\nCfbk fbk vss 1f\n"
-            ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 1p {stop:.6g} 0 {{step}} uic\nwrdata div.txt v(in) v(fbk8) v(fbk)\n"
+            f".options method=trap\n.param max_step=2p\n.tran 1p {stop:.6g} 0 {{max_step}} uic\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata div.txt v(in) v(fbk8) v(fbk)\n"
             "echo MAJOR END\n.endc\n.end\n")
     name = f"div16_{f_in / 1e9:g}g"
 
-    # rerun a stalled deck at a smaller step, because BSIM-CMG here can return NaN at an edge
-    for count, scale in enumerate((1.0, 0.8, 0.63, 0.5)):
-        step = min(2e-12, 1 / f_in / 60) * scale
-        try:
-            spice.run(deck.replace("{step}", f"{step:.3g}"), folder, name)
-            break
-        except spice.SimulationError:
-            log = (Path(folder) / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or count == 3:
-                raise
+    step = min(2e-12, 1 / f_in / 60)
+    spice.run_with_steps(deck, folder, name, [step * scale for scale in (1.0, 0.8, 0.63, 0.5)])
     table = spice.read_table(Path(folder) / "div.txt")
     t = table["time"]
     keep = t > 16 / f_in

@@ -1,11 +1,16 @@
 """Closed loop on transistors: preset to the lock point, start with a phase error, settle.
 
-The charge pump is enabled on the first falling reference edge, as the sequencer would, because
-divider edges that come before the first reference edge would otherwise hold dn for a whole cycle.
+The circuit is benches/loop.sp. The run starts from the preset state without an operating
+point (uic). Its .ic lines come from the operating point of benches/preset.sp, the whole macro
+with vctrl held at its preset value, because the operating point of the closed loop itself has
+no solution without a global shunt.
 """
 
+import math
 import os
+import re
 import resource
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,25 +18,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import measure, spice  # noqa: E402
+from major import loopgain, measure, spice  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
 TARGET = 16 * FREF
 START_OFFSET = 45e-12
-REFERENCE_CYCLES = 64
 OPEN_LOOP_TIME = 12.6e-9
 LATE_EDGE = 12e-9
 SETTLE = 1.5e-9
 FIRST_EDGE = 4e-9
 LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
-MAX_STEP = float(os.environ.get("MAJOR_MAX_STEP", 5e-12))
-RETRY_STEPS = (3e-12, 2e-12)
-
-# pulse and pwl breakpoints stalled the time step next to the OSDI devices, so the reference
-# is a smooth source: tanh of a sine, 25 ps from 10% to 90% at 250 MHz
-EDGE_SHARPNESS = 41
+LEAST_CYCLES = 48
+SLOW_POLES = 3
+STEPS = (5e-12, 3e-12, 2e-12)
 TOLERANCE = 2e-4
+PROBE_STEP = 0.01
+
+# loop constants at tt for the run length, Kvco is measured by the bench itself
+KSS = 0.101e-6
+R = 12e3
+C1 = 53.2e-12
+C2 = 0.55e-12
 
 # the sscp pushes current into vctrl for vsp above vsn, so the loop settles where the
 # sampling instant meets a falling crossing of vsp - vsn
@@ -39,10 +48,10 @@ STABLE_CROSSING = "fall"
 
 RING_START = (1, 0, 0, 0, 0, 1, 1, 1)
 
-# shunt and solver options tried for the operating point, the one that worked last first
-OPERATING_POINT = ("rshunt=1e9", "rshunt=1e9 klu", "rshunt=1e8", "rshunt=1e8 klu",
-                   "rshunt=1e9 noopiter")
-converged = None
+# blocks taken in their behavioural form for the preset operating point only
+SWAPPED = ("sscp", "cp", "pfd", "div16")
+DRIVEN = {"vdd", "vdd_lane", "ref", "band0", "band1", "band2", "fll_en", "dz_en", "ss_en",
+          "preset", "wide_clr"}
 
 
 def cpu_seconds():
@@ -50,115 +59,126 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def circuit(c, cells, band, vctrl, reference_delay, ss_en, fll_en):
-    bits = [((band >> k) & 1) * c["vdd"] for k in range(3)]
-    lanes = "\n".join(f"xlane{k} ph{k} vdd_lane 0 lane_load" for k in range(8))
-    return f"""major closed loop
-.include {spice.header(cells.parent)}
-.include {cells}
-.include {spice.ROOT / 'ip' / 'major.sp'}
-.include {spice.ROOT / 'benches' / 'lanes.sp'}
-
-vsupply vdd 0 {{vdd}}
-vlane vdd_lane 0 {{vdd}}
-breference source 0 v={{time < {reference_delay - 0.25 / FREF:.6e} ? 0 : vdd / 2 * (1 + tanh({EDGE_SHARPNESS} * sin({2 * np.pi * FREF:.6e} * (time - {reference_delay:.6e}))))}}
-rreference source ref 200
-vband0 band0 0 {bits[0]}
-vband1 band1 0 {bits[1]}
-vband2 band2 0 {bits[2]}
-bfll fll_en 0 v={{{fll_en} / 2 * (1 + tanh((time - {reference_delay + 0.5 / FREF:.6e}) / 10p))}}
-vdz dz_en 0 {{vdd}}
-vsampling ss_en 0 {ss_en}
-vpreset preset 0 0
-vclear wide_clr 0 0
-
-xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major
-{lanes}
-
-.ic v(vctrl)={vctrl:.6f} v(xmajor.xfilter.vc1)={vctrl:.6f}
-.ic {" ".join(f"v(xmajor.n{k})={c['vdd'] * level:g}" for k, level in enumerate(RING_START))}
-"""
+def subcircuits(text):
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.I | re.M | re.S):
+        name = match.group(1).lower()
+        if name in blocks:
+            raise spice.SimulationError(f"subcircuit {name} is defined twice")
+        blocks[name] = match.group(0)
+    return blocks
 
 
-def deck(c, cells, band, vctrl, reference_delay, stop, ss_en, fll_en, probes, options,
-         max_step=MAX_STEP):
-    return circuit(c, cells, band, vctrl, reference_delay, ss_en, fll_en) + f"""
-.options method=trap reltol=1e-4 {options}
-.tran 1p {stop:.6e} 0 {max_step:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata waves.txt {' '.join(probes)}
-echo MAJOR END
-.endc
-.end
-"""
+def prepare(folder, cells):
+    """header.spice and the two circuit files shared by every run of this bench."""
+    header = Path(spice.header(folder)).resolve()
+    if header != (folder / "header.spice").resolve():
+        shutil.copyfile(header, folder / "header.spice")
+    leaves = Path(cells).read_text()
+    top = (spice.ROOT / "ip" / "major.sp").read_text() + (BENCHES / "lanes.sp").read_text()
+    (folder / "circuit.spice").write_text(leaves + "\n" + top)
+
+    blocks = subcircuits(leaves)
+    missing = [name for name in SWAPPED if name not in blocks]
+    if missing:
+        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
+    for name in SWAPPED:
+        stand_in = (spice.ROOT / "model" / "behavioural" / f"{name}.sp").read_text()
+        leaves = leaves.replace(blocks[name], stand_in)
+    (folder / "preset_circuit.spice").write_text(leaves + "\n" + top)
 
 
-def simulate(c, cells, name, **settings):
-    """One run, with bounded retries for the two ways the OSDI devices stop a run.
+def run_folder(folder, name):
+    path = folder / name
+    path.mkdir(exist_ok=True)
+    shutil.copyfile(folder / "header.spice", path / "header.spice")
+    return path
 
-    The latches of the pfd and the divider and the floating nodes of an idle sscp leave the
-    operating point without a solution unless every node has a path to ground, and which
-    shunt and solver converge depends on the corner and vctrl. The set that worked last is
-    tried first, so that the closed loop starts from the same point as its open-loop run.
-    The devices also return NaN now and then about 100 ps after a reference edge, while the
-    PFD resets, which ngspice reports as a time step too small; the same deck at a shorter
-    step has run through in the cases seen.
+
+def preset_state(folder, band, vctrl):
+    """Node voltages of the preset operating point, with vctrl held."""
+    path = run_folder(folder, "preset")
+    shutil.copyfile(folder / "preset_circuit.spice", path / "circuit.spice")
+    deck = spice.set_params((BENCHES / "preset.sp").read_text(), vctrl0=vctrl,
+                            **band_bits(band))
+    log = spice.run(deck, path, "preset", timeout=600)
+    state = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\S+) = (\S+)$", line.strip())
+        if match and "#" not in match.group(1):
+            state[match.group(1).lower()] = float(match.group(2))
+    if "vctrl" not in state or abs(state["vctrl"] - vctrl) > 1e-6:
+        raise spice.SimulationError("the preset operating point holds no vctrl")
+    if not all(np.isfinite(list(state.values()))):
+        raise spice.SimulationError("the preset operating point holds non-finite voltages")
+    return state
+
+
+def initial_lines(state, vdd):
+    """.ic lines for every node of the preset state, with the ring started from RING_START.
+
+    The internal nodes of the swapped blocks are left out, because their behavioural forms
+    have other nodes. Those blocks start at 0 V and settle before the first reference edge.
     """
-    global converged
-    folder = cells.parent / name
-    folder.mkdir(exist_ok=True)
-    choices = ([converged] if converged else []) + list(OPERATING_POINT)
-    steps = [MAX_STEP] + [step for step in RETRY_STEPS if step < MAX_STEP]
-    for options in dict.fromkeys(choices):
-        for count, max_step in enumerate(steps):
-            try:
-                spice.run(deck(c, cells, options=options, max_step=max_step, **settings),
-                          folder, name)
-                converged = options
-                return spice.read_table(folder / "waves.txt")
-            except spice.SimulationError as error:
-                text = str(error).lower()
-                if "op failed" in text or "initial timepoint" in text:
-                    print(f"# {name}: no operating point with {options}")
-                    break
-                if "timestep too small" not in text or count == len(steps) - 1:
-                    raise
-                print(f"# {name}: time step collapsed at {max_step * 1e12:g} ps, rerun at "
-                      f"{steps[count + 1] * 1e12:g} ps")
-    raise spice.SimulationError(f"{name}: no operating point with any shunt and solver tried")
+    values = {}
+    for node, value in state.items():
+        if node in DRIVEN or any(node.startswith(f"xmajor.x{name}.") for name in
+                                 ("sscp", "cp", "pfd", "divider")):
+            continue
+        values[node] = value
+    for k, level in enumerate(RING_START):
+        values[f"xmajor.n{k}"] = vdd * level
+    values["xmajor.xfilter.vc1"] = state["vctrl"]
+    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(values.items()))
 
 
-def open_loop(c, cells, band, vctrl, name):
+def band_bits(band):
+    return {f"band{k}": (band >> k) & 1 for k in range(3)}
+
+
+def simulate(folder, name, state, c, steps=STEPS, **params):
+    """One run of loop.sp from the preset state. Returns the waveforms and the step used."""
+    path = run_folder(folder, name)
+    shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
+    (path / "initial.spice").write_text(initial_lines(state, c["vdd"]))
+    deck = spice.set_params((BENCHES / "loop.sp").read_text(), **params)
+    _, step = spice.run_with_steps(deck, path, "loop", steps)
+    return spice.read_table(path / "waves.txt"), step
+
+
+def open_loop(folder, c, band, vctrl, name, steps):
     """The closed-loop deck with its first reference edge held back until LATE_EDGE.
 
     Up to that edge the run is the same circuit as the closed loop before its own first edge,
     so the ring, divider and tracked detector waveforms can be read off to place that edge.
     """
-    probes = ["v(ref)", "v(ph0)", "v(xmajor.fbk)", "v(xmajor.sampb)", "v(xmajor.vsp)",
-              "v(xmajor.vsn)", "v(xmajor.samp)"]
-    waves = simulate(c, cells, name, band=band, vctrl=vctrl, reference_delay=LATE_EDGE,
-                     stop=OPEN_LOOP_TIME, ss_en=c["vdd"], fll_en=c["vdd"], probes=probes)
+    state = preset_state(folder, band, vctrl)
+    waves, step = simulate(folder, name, state, c, steps, ref_delay=LATE_EDGE,
+                           stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF,
+                           **band_bits(band))
     t = waves["time"]
     keep = (t > SETTLE) & (t < LATE_EDGE)
     frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
-    return frequency, waves
+    return frequency, waves, state, step
 
 
-def refine(c, cells, band, vctrl):
-    """Secant search on the whole circuit, before any reference edge, for the target frequency."""
+def refine(folder, c, band, vctrl, steps):
+    """Secant search on the whole circuit, before any reference edge, for the target frequency.
+
+    The first two points lie PROBE_STEP apart, so that the fine gain at the lock point is
+    measured on the whole circuit as well.
+    """
     points = []
-    for attempt in range(4):
-        frequency, waves = open_loop(c, cells, band, vctrl, f"open{attempt}")
+    for attempt in range(5):
+        frequency, waves, state, step = open_loop(folder, c, band, vctrl, f"open{attempt}", steps)
         points.append((vctrl, frequency))
-        print(f"# open loop {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz")
-        if abs(frequency / TARGET - 1) < TOLERANCE:
-            return vctrl, waves
+        print(f"# open loop {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
+              f"step {step * 1e12:g} ps")
+        if len(points) >= 2 and abs(frequency / TARGET - 1) < TOLERANCE:
+            (v1, f1), (v2, f2) = points[0], points[1]
+            return vctrl, waves, state, (f2 - f1) / (v2 - v1)
         if len(points) == 1:
-            vctrl += 0.01 if frequency < TARGET else -0.01
+            vctrl += PROBE_STEP if frequency < TARGET else -PROBE_STEP
             continue
         (v1, f1), (v2, f2) = points[-2], points[-1]
         vctrl = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
@@ -203,11 +223,22 @@ def reference_delay(c, waves):
     return choice - (ref - LATE_EDGE)
 
 
+def slowest_pole(c, kvco):
+    """Time constant of the slowest closed-loop pole from the loop equations at this corner.
+
+    The sscp and cp currents come from the constant-gm bias, so Kss goes as 1/rfac.
+    """
+    loop = loopgain.Loop(kss=KSS / c["rfac"], kvco=2 * math.pi * kvco, r=R * c["rfac"],
+                         c1=C1 * c["cfac"], c2=C2 * c["cfac"], tref=1 / FREF)
+    return loopgain.slowest_time_constant(loop), loop
+
+
 def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
-    cells = spice.cells(folder)
+    prepare(folder, spice.cells(folder))
     start = cpu_seconds()
+    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else STEPS
 
     if os.environ.get("MAJOR_LOCK_POINT"):
         band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
@@ -216,18 +247,23 @@ def main():
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
-    vctrl, waves = refine(c, cells, band, vctrl)
+    vctrl, waves, state, kvco = refine(folder, c, band, vctrl, steps)
     delay = reference_delay(c, waves)
 
-    stop = delay + REFERENCE_CYCLES / FREF + 0.2e-9
-    probes = ["v(ref)", "v(ph0)", "v(vctrl)", "i(vsupply)"]
-    closed = simulate(c, cells, "closed", band=band, vctrl=vctrl, reference_delay=delay,
-                      stop=stop, ss_en=c["vdd"], fll_en=c["vdd"], probes=probes)
+    # run length from the slowest closed-loop pole
+    tau, loop = slowest_pole(c, kvco)
+    cycles = max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
+    stop = delay + cycles / FREF + 0.2e-9
+    closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
+                            fll_time=delay + 0.5 / FREF, **band_bits(band))
+
     t = closed["time"]
     level = c["vdd"] / 2
     ref = measure.crossings(t, closed["v(ref)"], level, "rise")
     ring_edges = measure.crossings(t, closed["v(ph0)"], level, "rise")
     offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
+    if offsets.size < cycles:
+        raise spice.SimulationError(f"{offsets.size} reference cycles measured of {cycles}")
     wander = measure.wander(offsets, WANDER_COUNT)
     start_error = measure.start_error(offsets, WANDER_COUNT)
     window = (ref[-WANDER_COUNT - 1], ref[-1])
@@ -236,7 +272,16 @@ def main():
     for k in range(0, len(offsets), 4):
         print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, "
               f"vctrl {np.interp(ref[k], t, closed['v(vctrl)']):.5f} V")
-    print(f"# transistor closed loop at {c['name']}, wire {c['wire']:g}, band {band}")
+    summary = loopgain.summary(loop)
+    print(f"# transistor closed loop (schematic) at {c['name']}, wire {c['wire']:g}, band {band}, "
+          f"started without an operating point and with no shunt")
+    print(f"# loop equations with the measured Kvco: bandwidth {summary['bandwidth_mhz']:.2f} MHz, "
+          f"phase margin {summary['phase_margin_deg']:.1f} deg")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
+    print(f"run_ns = {cycles / FREF * 1e9:.1f}")
+    print(f"run_over_tau = {cycles / FREF / tau:.2f}")
+    print(f"step_ps = {step * 1e12:g}")
     print(f"wander_ps = {wander * 1e12:.4f}")
     print(f"start_error_ps = {start_error * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
@@ -244,4 +289,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, loopgain.LoopError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -54,22 +54,6 @@ def load(node):
             f"Cl{node} {node} vss 1f\n")
 
 
-def run_with_retries(deck, folder, name):
-    """Run a deck whose maximum step is left as {step}, with a smaller step after a stall.
-
-    BSIM-CMG here sometimes returns NaN on a Newton iterate at a switching edge, and the step
-    then shrinks to nothing. A slightly different step sequence avoids it.
-    """
-    for count, step in enumerate(MAX_STEPS):
-        try:
-            return spice.run(deck.replace("{step}", f"{step:.3g}"), folder, name)
-        except spice.SimulationError:
-            log = (Path(folder) / f"{name}.log").read_text().lower()
-            if "timestep too small" not in log or count == len(MAX_STEPS) - 1:
-                raise
-            print(f"{name}: stalled at a {step * 1e12:.1f} ps maximum step, rerun", file=sys.stderr)
-
-
 def simulate(folder, name, offsets, dz_en, clear_times=()):
     """One transient with a reference cycle for each fbk offset (positive: ref leads)."""
     vdd = spice.corner()["vdd"]
@@ -84,11 +68,11 @@ def simulate(folder, name, offsets, dz_en, clear_times=()):
             + driver("clr", toggles(list(clear_times), vdd), "wide_clr")
             + "Xpfd ref fbk dz_en wide_clr up dn wide vdd vss pfd\n"
             + load("up") + load("dn") + load("wide")
-            + ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran 1p {stop:.6g} 0 {{step}} uic\n"
+            + f".options method=trap\n.param max_step=3p\n.tran 1p {stop:.6g} 0 {{max_step}} uic\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata {name}.txt v(ref) v(up) v(dn) v(wide)\n"
             "echo MAJOR END\n.endc\n.end\n")
-    run_with_retries(deck, folder, name)
+    spice.run_with_steps(deck, folder, name, MAX_STEPS)
     table = spice.read_table(Path(folder) / f"{name}.txt")
     return table, ref_edges[LEAD:], vdd
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -146,3 +147,36 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name}: holds non-finite values")
     return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def set_params(deck, **values):
+    """The deck with the value of each named .param line replaced, one name a line."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)\S+", re.I | re.M)
+        text = value if isinstance(value, str) else f"{float(value):.10g}"
+        deck, count = pattern.subn(lambda match: match.group(1) + text, deck)
+        if count != 1:
+            raise SimulationError(f"the deck holds {count} .param lines for {name}")
+    return deck
+
+
+def run_with_steps(deck, folder, name, steps, timeout=3600):
+    """Run a deck at each maximum step of steps in turn (its max_step .param) until one ends.
+
+    Only a time step too small leads to a rerun. BSIM-CMG here can return NaN on a Newton
+    iterate at a switching edge, and the same deck at a shorter step has then run through.
+    Returns the log and the step that ran.
+    """
+    steps = [float(step) for step in steps]
+    if not steps or any(not step > 0 for step in steps) or steps != sorted(steps, reverse=True):
+        raise SimulationError(f"{name}: steps must be positive and falling, not {steps}")
+    for count, step in enumerate(steps):
+        try:
+            return run(set_params(deck, max_step=step), folder, name, timeout), step
+        except SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            text = log.read_text() if log.exists() else str(error)
+            if "timestep too small" not in text.lower() or count == len(steps) - 1:
+                raise
+            print(f"# {name}: time step too small at a {step * 1e12:g} ps maximum step, "
+                  f"rerun at {steps[count + 1] * 1e12:g} ps", file=sys.stderr)
