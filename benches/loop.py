@@ -46,12 +46,8 @@ C2 = 0.55e-12
 # sampling instant meets a falling crossing of vsp - vsn
 STABLE_CROSSING = "fall"
 
-RING_START = (1, 0, 0, 0, 0, 1, 1, 1)
-
 # blocks taken in their behavioural form for the preset operating point only
 SWAPPED = ("sscp", "cp", "pfd", "div16")
-DRIVEN = {"vdd", "vdd_lane", "ref", "band0", "band1", "band2", "fll_en", "dz_en", "ss_en",
-          "preset", "wide_clr"}
 
 
 def cpu_seconds():
@@ -101,12 +97,10 @@ def preset_state(folder, band, vctrl):
     shutil.copyfile(folder / "preset_circuit.spice", path / "circuit.spice")
     deck = spice.set_params((BENCHES / "preset.sp").read_text(), vctrl0=vctrl,
                             **band_bits(band))
-    log = spice.run(deck, path, "preset", timeout=600)
-    state = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\S+) = (\S+)$", line.strip())
-        if match and "#" not in match.group(1):
-            state[match.group(1).lower()] = float(match.group(2))
+    spice.run(deck, path, "preset", timeout=600)
+    table = spice.read_table(path / "preset.txt")
+    state = {name.lower(): float(values[0]) for name, values in table.items()
+             if name != "time" and "#" not in name}
     if "vctrl" not in state or abs(state["vctrl"] - vctrl) > 1e-6:
         raise spice.SimulationError("the preset operating point holds no vctrl")
     if not all(np.isfinite(list(state.values()))):
@@ -114,20 +108,17 @@ def preset_state(folder, band, vctrl):
     return state
 
 
-def initial_lines(state, vdd):
-    """.ic lines for every node of the preset state, with the ring started from RING_START.
+def initial_lines(state):
+    """.ic lines for every node of the preset state.
 
-    The internal nodes of the swapped blocks are left out, because their behavioural forms
-    have other nodes. Those blocks start at 0 V and settle before the first reference edge.
+    Every node is set, supplies included, because a capacitor from a node to vdd would
+    otherwise start with the whole supply across it. The internal nodes of the swapped blocks
+    are left out, because their behavioural forms have other nodes. Those blocks start at 0 V
+    and settle long before the first reference edge.
     """
-    values = {}
-    for node, value in state.items():
-        if node in DRIVEN or any(node.startswith(f"xmajor.x{name}.") for name in
-                                 ("sscp", "cp", "pfd", "divider")):
-            continue
-        values[node] = value
-    for k, level in enumerate(RING_START):
-        values[f"xmajor.n{k}"] = vdd * level
+    values = {node: value for node, value in state.items()
+              if not any(node.startswith(f"xmajor.x{name}.") for name in
+                         ("sscp", "cp", "pfd", "divider"))}
     values["xmajor.xfilter.vc1"] = state["vctrl"]
     return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(values.items()))
 
@@ -140,7 +131,7 @@ def simulate(folder, name, state, c, steps=STEPS, **params):
     """One run of loop.sp from the preset state. Returns the waveforms and the step used."""
     path = run_folder(folder, name)
     shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
-    (path / "initial.spice").write_text(initial_lines(state, c["vdd"]))
+    (path / "initial.spice").write_text(initial_lines(state))
     deck = spice.set_params((BENCHES / "loop.sp").read_text(), **params)
     _, step = spice.run_with_steps(deck, path, "loop", steps)
     return spice.read_table(path / "waves.txt"), step

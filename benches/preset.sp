@@ -1,9 +1,10 @@
 major preset state
-* operating point of the whole macro with vctrl held at its preset value, from which
-* benches/loop.py writes the .ic lines of the loop deck. Run in a folder that holds
-* header.spice and circuit.spice, where circuit.spice carries the switched pumps and the
-* latch blocks (sscp, cp, pfd, div16) in their behavioural forms, because their floating
-* source-switch and dynamic nodes leave the transistor operating point without a solution.
+* operating point of the whole macro with vctrl held at its preset value and the ring nodes
+* held in a running pattern, from which benches/loop.py writes the .ic lines of the loop deck.
+* Run in a folder that holds header.spice and circuit.spice, where circuit.spice carries the
+* switched pumps and the latch blocks (sscp, cp, pfd, div16) in their behavioural forms,
+* because their floating source-switch and dynamic nodes leave the transistor operating point
+* without a solution.
 
 .include header.spice
 .include circuit.spice
@@ -38,9 +39,19 @@ xlane5 ph5 vdd_lane 0 lane_load
 xlane6 ph6 vdd_lane 0 lane_load
 xlane7 ph7 vdd_lane 0 lane_load
 
+* the ring starts from a snapshot of a running ring, because from its own operating point
+* with the nodes kicked it fell into its latched state at tt
+.ic v(xmajor.n0)={vdd} v(xmajor.n1)=0 v(xmajor.n2)=0 v(xmajor.n3)=0
+.ic v(xmajor.n4)=0 v(xmajor.n5)={vdd} v(xmajor.n6)={vdd} v(xmajor.n7)={vdd}
+
+* the operating point of a transient holds the .ic nodes, that of op does not
+.tran 1f 1f
+
 .control
-op
-print all
+set wr_singlescale
+set wr_vecnames
+run
+wrdata preset.txt all
 echo MAJOR END
 .endc
 .end
