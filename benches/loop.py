@@ -35,12 +35,17 @@ SLOW_POLES = 3
 STEPS = (5e-12, 3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
+ACQUISITION_CYCLES = 48
+ICP = 12.5e-6
+WALK = 10e-12
+WALK_SETTLE = 3
+WALK_POINTS = 26
 
 # loop constants at tt for the run length, Kvco is measured by the bench itself
-KSS = 0.101e-6
+KSS = 0.0585e-6
 R = 12e3
-C1 = 53.2e-12
-C2 = 0.55e-12
+C1 = 14e-12
+C2 = 0.2e-12
 
 # the sscp pushes current into vctrl for vsp above vsn, so the loop settles where the
 # sampling instant meets a falling crossing of vsp - vsn
@@ -127,13 +132,13 @@ def band_bits(band):
     return {f"band{k}": (band >> k) & 1 for k in range(3)}
 
 
-def simulate(folder, name, state, c, steps=STEPS, **params):
-    """One run of loop.sp from the preset state. Returns the waveforms and the step used."""
+def simulate(folder, name, state, c, steps=STEPS, deck="loop.sp", **params):
+    """One run of a loop deck from the preset state. Returns the waveforms and the step used."""
     path = run_folder(folder, name)
     shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
     (path / "initial.spice").write_text(initial_lines(state))
-    deck = spice.set_params((BENCHES / "loop.sp").read_text(), **params)
-    _, step = spice.run_with_steps(deck, path, "loop", steps)
+    text = spice.set_params((BENCHES / deck).read_text(), **params)
+    _, step = spice.run_with_steps(text, path, "loop", steps)
     return spice.read_table(path / "waves.txt"), step
 
 
@@ -224,6 +229,31 @@ def slowest_pole(c, kvco):
     return loopgain.slowest_time_constant(loop), loop
 
 
+def characteristic(folder, c, band, vctrl, state, period, steps):
+    """Mean sscp current against the sampling offset, in the whole macro with vctrl held.
+
+    Returns the offsets of the reference edges after the last ph0 edge and the mean current
+    into vctrl over each reference cycle, from WALK_SETTLE cycles on.
+    """
+    cycles = WALK_SETTLE + WALK_POINTS
+    tref = 16 * period + WALK
+    waves, step = simulate(folder, "characteristic", state, c, steps, deck="characteristic.sp",
+                           fref=1 / tref, ref_delay=FIRST_EDGE, stop=FIRST_EDGE + cycles * tref,
+                           vctrl_hold=vctrl, **band_bits(band))
+    t = waves["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ring = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    if ref.size < cycles:
+        raise spice.SimulationError(f"{ref.size} reference edges of {cycles}")
+    offsets, currents = [], []
+    for k in range(WALK_SETTLE, cycles - 1):
+        offsets.append(ref[k] - ring[ring <= ref[k]].max())
+        window = (t >= ref[k] - tref / 4) & (t <= ref[k + 1] - tref / 4)
+        currents.append(-np.trapezoid(waves["i(vmeter)"][window], t[window]) / tref)
+    return np.array(offsets), np.array(currents), step
+
+
 def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
@@ -279,9 +309,70 @@ def main():
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
+def handover():
+    """Acquisition on the charge pump, then dz_en and ss_en raised together on a falling edge.
+
+    The run starts from the preset state with the PFD in charge (dead zone off, ss_en low),
+    hands over after ACQUISITION_CYCLES, as the sequencer does with its handover length
+    register at 12, and runs on for three time constants of the slowest closed-loop pole.
+    """
+    c = spice.corner()
+    folder = spice.workdir("build/handover")
+    prepare(folder, spice.cells(folder))
+    start = cpu_seconds()
+    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else STEPS
+
+    band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
+    band, vctrl = int(band), float(vctrl)
+    vctrl, waves, state, kvco = refine(folder, c, band, vctrl, steps)
+    delay = reference_delay(c, waves)
+    tau, loop = slowest_pole(c, kvco)
+    cycles = ACQUISITION_CYCLES + max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
+    switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
+    stop = delay + cycles / FREF + 0.2e-9
+    run, step = simulate(folder, "handover", state, c, steps, ref_delay=delay, stop=stop,
+                         fll_time=delay + 0.5 / FREF, dz_from=0, dz_time=switch, ss_from=0,
+                         ss_time=switch, clear_time=delay, **band_bits(band))
+
+    t = run["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, run["v(ref)"], level, "rise")
+    clock = measure.crossings(t, run["v(xmajor.sampb)"], level, "rise")
+    fbk = measure.crossings(t, run["v(xmajor.fbk)"], level, "rise")
+    ring_edges = measure.crossings(t, run["v(ph0)"], level, "rise")
+    offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
+    if offsets.size < cycles:
+        raise spice.SimulationError(f"{offsets.size} reference cycles measured of {cycles}")
+
+    # phase error of the pfd, fbk after the reference positive
+    before = clock[clock < switch]
+    pfd_error = np.array([fbk[np.argmin(np.abs(fbk - x))] - x for x in before[-4:]])
+    residual = ICP * np.mean(pfd_error) * FREF
+
+    # the logic reads wide just before it toggles wide_clr on each falling edge
+    reads = delay + (np.arange(ACQUISITION_CYCLES + 1, cycles) + 0.5) / FREF - 20e-12
+    wide = np.interp(reads, t, run["v(wide)"]) > level
+
+    for k in range(0, len(offsets), 4):
+        print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, "
+              f"vctrl {np.interp(ref[k], t, run['v(vctrl)']):.5f} V")
+    print(f"# transistor handover (schematic) at {c['name']}, wire {c['wire']:g}, band {band}, "
+          f"handover after {ACQUISITION_CYCLES} cycles at {switch * 1e9:.3f} ns")
+    print(f"handover_pfd_error_ps = {np.mean(pfd_error) * 1e12:.2f}")
+    print(f"handover_residual_ua = {residual * 1e6:.4f}")
+    print(f"wide_cycles_after_handover = {int(wide.sum())}")
+    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
+    print(f"run_after_handover_ns = {(cycles - ACQUISITION_CYCLES) / FREF * 1e9:.1f}")
+    print(f"step_ps = {step * 1e12:g}")
+    print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    if wide.any():
+        raise spice.SimulationError("wide set after the handover")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        handover() if sys.argv[1:] == ["handover"] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -28,6 +28,7 @@ major closed loop on transistors
 .param ss_to=1
 .param ss_time=0
 .param edge=10p
+.param clear_time=1
 .param driver=1k
 
 * run
@@ -50,7 +51,8 @@ bfll fll_drive 0 v={vdd * (fll_from + (fll_to - fll_from) / 2 * (1 + tanh((time 
 bdz dz_drive 0 v={vdd * (dz_from + (dz_to - dz_from) / 2 * (1 + tanh((time - dz_time) / edge)))}
 bss ss_drive 0 v={vdd * (ss_from + (ss_to - ss_from) / 2 * (1 + tanh((time - ss_time) / edge)))}
 vpreset preset_drive 0 0
-vclear clear_drive 0 0
+* wide_clr toggles every reference period from half a period after clear_time on
+bclear clear_drive 0 v={time < clear_time ? 0 : vdd / 2 * (1 - tanh(sharpness * cos(pi * fref * (time - clear_time))))}
 rband0 band0_drive band0 {driver}
 rband1 band1_drive band1 {driver}
 rband2 band2_drive band2 {driver}

@@ -2,8 +2,8 @@
 
 * filter
 R1 vctrl vc1 {12k*rfac}
-C1 vc1 vss {53.2p*cfac} $ zero at 0.25 MHz keeps the settling tail under 1 ps over 16 cycles
-C2 vctrl vss {0.55p*cfac}
+C1 vc1 vss {14p*cfac} $ zero at 0.95 MHz, phase margin 60 degrees at the worst corner with the slowest pole kept short
+C2 vctrl vss {0.2p*cfac} $ pole at 66 MHz, 0.55 pF took 2 degrees at the corners
 
 * preset inverter
 Npreset_n presetb preset vss vss nmos_rvt l=20n nfin=1 $ drives only the switch gates

@@ -1,24 +1,24 @@
 .subckt sscp vsp vsn pulse pulseb ss_en ibias vctrl vdd vss
 
 * bias mirrors
+* the input pair is nmos, because the sampled common mode sits at 0.35 to 0.5 V and a pmos pair
+* pushed its tail sources into triode there, which more than doubled the transconductance
 Nbias ibias ibias vss vss nmos_rvt l=20n nfin=4 $ 10 uA diode, pin near 0.37 V
-Nmirror ptail ibias vss vss nmos_rvt l=20n nfin=4 $ 1:1 with nbias
-Nptail ptail ptail vdd vdd pmos_rvt l=20n nfin=4 $ tail reference diode
-Nptail1 srcp ptail vdd vdd pmos_rvt l=20n nfin=2 $ half of ptail, 4.2 uA at tt
-Nptail2 srcn ptail vdd vdd pmos_rvt l=20n nfin=2 $ half of ptail, 4.2 uA at tt
+Ntail1 srcp ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
+Ntail2 srcn ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
 
 * degenerated input pair
-Npin1 drp vsp srcp vdd pmos_slvt l=20n nfin=8 $ slvt for headroom at 0.35 V input, gm/id 26 at tt
-Npin2 drn vsn srcn vdd pmos_slvt l=20n nfin=8 $ same as npin1
-Rdeg srcp srcn {200k*rfac}
+Nin1 drp vsp srcp vss nmos_slvt l=20n nfin=16 $ slvt in weak inversion keeps the tails in saturation down to a 0.3 V input
+Nin2 drn vsn srcn vss nmos_slvt l=20n nfin=16 $ same as nin1
+Rdeg srcp srcn {220k*rfac} $ sets gm near 4 uS, with gm r tracking the filter resistor
 
 * output mirrors
-Ndiode1 drp drp vss vss nmos_slvt l=40n nfin=4 $ l=40n for matching and rout
-Nsink vctrl drp sinkx vss nmos_slvt l=40n nfin=2 $ 1:2 with ndiode1 halves the output current
-Ndiode2 drn drn vss vss nmos_slvt l=40n nfin=4 $ same as ndiode1
-Nmirror2 pmir drn vss vss nmos_slvt l=40n nfin=2 $ 1:2 with ndiode2
-Npdiode pmir pmir vdd vdd pmos_slvt l=40n nfin=2 $ diode of the source mirror
-Npsource vctrl pmir sourcex vdd pmos_slvt l=40n nfin=2 $ 1:1 with npdiode
+Npdiode1 drp drp vdd vdd pmos_slvt l=40n nfin=4 $ l=40n for matching and rout
+Npsource vctrl drp sourcex vdd pmos_slvt l=40n nfin=2 $ 1:2 with npdiode1 halves the output current
+Npdiode2 drn drn vdd vdd pmos_slvt l=40n nfin=4 $ same as npdiode1
+Npmirror nmir drn vdd vdd pmos_slvt l=40n nfin=2 $ 1:2 with npdiode2
+Nndiode nmir nmir vss vss nmos_slvt l=40n nfin=2 $ diode of the sink mirror
+Nsink vctrl nmir sinkx vss nmos_slvt l=40n nfin=2 $ 1:1 with nndiode
 
 * output switches
 Nswitch sinkx gaten vss vss nmos_rvt l=20n nfin=2 $ source switch keeps injection off vctrl
@@ -37,12 +37,11 @@ Nnor1 gaten pulseb vss vss nmos_rvt l=20n nfin=2 $ nor pull-down
 Nnor2 gaten enb vss vss nmos_rvt l=20n nfin=2 $ nor pull-down
 
 Cw_ibias ibias vss {0.15f*wire}
-Cw_ptail ptail vss {0.15f*wire}
 Cw_srcp srcp vss {0.15f*wire}
 Cw_srcn srcn vss {0.15f*wire}
 Cw_drp drp vss {0.15f*wire}
 Cw_drn drn vss {0.15f*wire}
-Cw_pmir pmir vss {0.15f*wire}
+Cw_nmir nmir vss {0.15f*wire}
 Cw_sinkx sinkx vss {0.15f*wire}
 Cw_sourcex sourcex vss {0.15f*wire}
 Cw_enb enb vss {0.15f*wire}
