@@ -1,7 +1,8 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
+LOCK_POINT_TT ?= 4,0.33935
 
-.PHONY: all sizing test signoff check loop ring step-study clean
+.PHONY: all sizing test signoff check loop ring step-study handover clean
 
 all: sizing
 
@@ -25,6 +26,10 @@ ring:
 # the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
+
+# acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
+handover:
+	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
 
 clean:
 	rm -rf build

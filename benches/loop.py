@@ -132,13 +132,18 @@ def band_bits(band):
     return {f"band{k}": (band >> k) & 1 for k in range(3)}
 
 
-def simulate(folder, name, state, c, steps=STEPS, deck="loop.sp", **params):
-    """One run of a loop deck from the preset state. Returns the waveforms and the step used."""
+def simulate(folder, name, state, c, steps, deck="loop.sp", **params):
+    """One run of a loop deck from the preset state. Returns the waveforms and the step used.
+
+    Steps longer than the one that ran are dropped from the list, so that later runs of the
+    same circuit start at a step that has run through.
+    """
     path = run_folder(folder, name)
     shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
     (path / "initial.spice").write_text(initial_lines(state))
     text = spice.set_params((BENCHES / deck).read_text(), **params)
     _, step = spice.run_with_steps(text, path, "loop", steps)
+    del steps[:steps.index(step)]
     return spice.read_table(path / "waves.txt"), step
 
 
@@ -259,7 +264,7 @@ def main():
     folder = spice.workdir("build/loop")
     prepare(folder, spice.cells(folder))
     start = cpu_seconds()
-    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else STEPS
+    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
 
     if os.environ.get("MAJOR_LOCK_POINT"):
         band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
@@ -309,6 +314,46 @@ def main():
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
+def characteristic_main():
+    """Kss as the loop sees it, from the detector and pump characteristic in the whole macro."""
+    c = spice.corner()
+    folder = spice.workdir("build/characteristic")
+    prepare(folder, spice.cells(folder))
+    start = cpu_seconds()
+    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
+    band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
+    band, vctrl = int(band), float(vctrl)
+    frequency, waves, state, _ = open_loop(folder, c, band, vctrl, "open", steps)
+    offsets, currents, step = characteristic(folder, c, band, vctrl, state, 1 / frequency, steps)
+    for offset, current in sorted(zip(offsets, currents)):
+        print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
+
+    # falling zero crossing, where the loop settles, and the slope about it
+    order = np.argsort(offsets)
+    offsets, currents = offsets[order], currents[order]
+    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
+    if falling.size != 1:
+        raise spice.SimulationError(f"{falling.size} falling zero crossings in the characteristic")
+    k = falling[0]
+    lock = offsets[k] + currents[k] / (currents[k] - currents[k + 1]) * (offsets[k + 1] - offsets[k])
+    near = np.abs(offsets - lock) <= 20e-12
+    if near.sum() < 4:
+        raise spice.SimulationError("too few points about the lock offset")
+    slope = np.polyfit(offsets[near], currents[near], 1)[0]
+
+    t = waves["time"]
+    track = (t > SETTLE) & (t < LATE_EDGE)
+    common = 0.5 * (waves["v(xmajor.vsp)"][track] + waves["v(xmajor.vsn)"][track])
+    print(f"# detector and pump in the whole macro (schematic) at {c['name']}, "
+          f"wire {c['wire']:g}, band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e9:.4f} GHz")
+    print(f"kss_ua_per_rad = {-slope / (2 * math.pi * frequency) * 1e6:.5f}")
+    print(f"lock_offset_ps = {lock * 1e12:.2f}")
+    print(f"peak_current_ua = {np.max(np.abs(currents)) * 1e6:.4f}")
+    print(f"common_mode_v = {np.mean(common):.4f}")
+    print(f"step_ps = {step * 1e12:g}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+
+
 def handover():
     """Acquisition on the charge pump, then dz_en and ss_en raised together on a falling edge.
 
@@ -320,7 +365,7 @@ def handover():
     folder = spice.workdir("build/handover")
     prepare(folder, spice.cells(folder))
     start = cpu_seconds()
-    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else STEPS
+    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
 
     band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
     band, vctrl = int(band), float(vctrl)
@@ -372,7 +417,8 @@ def handover():
 
 if __name__ == "__main__":
     try:
-        handover() if sys.argv[1:] == ["handover"] else main()
+        modes = {"handover": handover, "characteristic": characteristic_main}
+        modes[sys.argv[1]]() if sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
