@@ -17,7 +17,7 @@ swapped in by groups and vctrl either free or held by a source, gave:
 | pfd, div16 | free or held | fails |
 | pfd, div16 and sscp, or cp, or pulser with sspd | held | fails |
 | pfd, div16, sscp, cp, pulser, sspd | held | converges at ff in 0.2 s |
-| pfd, div16, sscp, cp | held | converges |
+| pfd, div16, sscp, cp (`benches/preset.sp`) | held | converges at tt and ff |
 
 The switched pumps hold nodes that only off devices reach (the source-switch nodes of sscp and cp),
 and the PFD and divider hold latches and dynamic nodes. vctrl has no DC path at all.
