@@ -314,6 +314,33 @@ def main():
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
+def pump_gain(offsets, currents, frequency, span=20e-12):
+    """Kss in A/rad and the lock offset, from the characteristic about its falling zero crossing.
+
+    The loop settles where the current falls through zero as the reference edge comes later,
+    and Kss is the slope of a straight line through the points within span of that crossing.
+    """
+    offsets = np.asarray(offsets, float)
+    currents = np.asarray(currents, float)
+    if offsets.shape != currents.shape or offsets.ndim != 1 or not np.all(np.isfinite(offsets)) \
+            or not np.all(np.isfinite(currents)):
+        raise measure.MeasureError("offsets and currents must be finite and of equal length")
+    order = np.argsort(offsets)
+    offsets, currents = offsets[order], currents[order]
+    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
+    if falling.size != 1:
+        raise measure.MeasureError(f"{falling.size} falling zero crossings in the characteristic")
+    k = falling[0]
+    lock = offsets[k] + currents[k] / (currents[k] - currents[k + 1]) * (offsets[k + 1] - offsets[k])
+    near = np.abs(offsets - lock) <= span
+    if near.sum() < 4:
+        raise measure.MeasureError("too few points about the lock offset")
+    if np.any(np.diff(currents[near]) >= 0):
+        raise measure.MeasureError("the current does not fall steadily through the lock offset")
+    slope = np.polyfit(offsets[near], currents[near], 1)[0]
+    return -slope / (2 * math.pi * frequency), lock
+
+
 def characteristic_main():
     """Kss as the loop sees it, from the detector and pump characteristic in the whole macro."""
     c = spice.corner()
@@ -328,25 +355,14 @@ def characteristic_main():
     for offset, current in sorted(zip(offsets, currents)):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
 
-    # falling zero crossing, where the loop settles, and the slope about it
-    order = np.argsort(offsets)
-    offsets, currents = offsets[order], currents[order]
-    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
-    if falling.size != 1:
-        raise spice.SimulationError(f"{falling.size} falling zero crossings in the characteristic")
-    k = falling[0]
-    lock = offsets[k] + currents[k] / (currents[k] - currents[k + 1]) * (offsets[k + 1] - offsets[k])
-    near = np.abs(offsets - lock) <= 20e-12
-    if near.sum() < 4:
-        raise spice.SimulationError("too few points about the lock offset")
-    slope = np.polyfit(offsets[near], currents[near], 1)[0]
+    kss, lock = pump_gain(offsets, currents, frequency)
 
     t = waves["time"]
     track = (t > SETTLE) & (t < LATE_EDGE)
     common = 0.5 * (waves["v(xmajor.vsp)"][track] + waves["v(xmajor.vsn)"][track])
     print(f"# detector and pump in the whole macro (schematic) at {c['name']}, "
           f"wire {c['wire']:g}, band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e9:.4f} GHz")
-    print(f"kss_ua_per_rad = {-slope / (2 * math.pi * frequency) * 1e6:.5f}")
+    print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
     print(f"lock_offset_ps = {lock * 1e12:.2f}")
     print(f"peak_current_ua = {np.max(np.abs(currents)) * 1e6:.4f}")
     print(f"common_mode_v = {np.mean(common):.4f}")

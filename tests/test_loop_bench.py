@@ -1,0 +1,85 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from major import measure, spice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = 4e9
+PERIOD = 1 / FREQUENCY
+
+
+def sawtooth(lock=120e-12, gain=0.06e-6, points=26, start=3e-12):
+    # current falls through zero at lock with the slope of gain A/rad, and rises elsewhere
+    offsets = start + np.arange(points) * (PERIOD / points)
+    slope = gain * 2 * math.pi * FREQUENCY
+    currents = -slope * (((offsets - lock + PERIOD / 4) % PERIOD) - PERIOD / 4)
+    return offsets, currents
+
+
+# pump_gain
+
+def test_pump_gain_known_slope():
+    offsets, currents = sawtooth()
+    kss, lock = loop.pump_gain(offsets, currents, FREQUENCY)
+    assert kss == pytest.approx(0.06e-6, rel=1e-6)
+    assert lock == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_pump_gain_order_and_sign():
+    offsets, currents = sawtooth(gain=0.12e-6)
+    order = np.random.default_rng(1).permutation(offsets.size)
+    kss, _ = loop.pump_gain(offsets[order], currents[order], FREQUENCY)
+    assert kss == pytest.approx(0.12e-6, rel=1e-6)
+
+    # the rising crossing is not a lock point, so a reversed characteristic has none to fit
+    with pytest.raises(measure.MeasureError):
+        loop.pump_gain(offsets, -currents + 1e-9, FREQUENCY)
+
+
+@pytest.mark.parametrize("offsets, currents", [
+    ([1e-12, 2e-12], [1e-9]),
+    ([1e-12, np.nan, 3e-12], [1e-9, 0.0, -1e-9]),
+    ([1e-12, 2e-12, 3e-12], [1e-9, 2e-9, 3e-9]),
+    ([1e-12, 2e-12, 3e-12], [1e-9, -1e-9, -2e-9]),
+])
+def test_pump_gain_bad_input(offsets, currents):
+    with pytest.raises(measure.MeasureError):
+        loop.pump_gain(offsets, currents, FREQUENCY)
+
+
+# subcircuits and the preset lines
+
+def test_subcircuits():
+    blocks = loop.subcircuits((CASES / "cells_swap.sp").read_text())
+    assert list(blocks) == ["pfd", "ring", "ring_starve"]
+    assert blocks["ring"].startswith(".subckt ring vctrl")
+    assert blocks["ring"].endswith(".ends")
+    assert "Nf vbot" not in blocks["ring"]
+
+
+def test_subcircuits_defined_twice():
+    text = (CASES / "cells_swap.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="twice"):
+        loop.subcircuits(text + text)
+
+
+def test_initial_lines():
+    state = {"vdd": 0.7, "vctrl": 0.34, "xmajor.n0": 0.7, "xmajor.xpfd.arm_up": 0.1,
+             "xmajor.xdivider.q1": 0.2, "xmajor.xbias.pbias": 0.344}
+    lines = loop.initial_lines(state).splitlines()
+    assert ".ic v(vdd)=0.7" in lines
+    assert ".ic v(xmajor.xfilter.vc1)=0.34" in lines
+    assert ".ic v(xmajor.xbias.pbias)=0.344" in lines
+    assert not any("xpfd" in line or "xdivider" in line for line in lines)
+
+
+def test_initial_lines_without_vctrl():
+    with pytest.raises(KeyError):
+        loop.initial_lines({"vdd": 0.7})
