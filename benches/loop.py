@@ -25,6 +25,9 @@ FREF = 250e6
 TARGET = 16 * FREF
 START_OFFSET = 45e-12
 OPEN_LOOP_TIME = 12.6e-9
+REFERENCE_START = 2e-9
+FREE_TIME = 14e-9
+FREE_SETTLE = 5e-9
 LATE_EDGE = 12e-9
 SETTLE = 1.5e-9
 FIRST_EDGE = 4e-9
@@ -35,7 +38,8 @@ SLOW_POLES = 3
 STEPS = (5e-12, 3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
-ACQUISITION_CYCLES = 48
+ACQUISITION_CYCLES = 128
+ACQUISITION_LEAD = 30e-12
 ICP = 12.5e-6
 WALK = 10e-12
 WALK_SETTLE = 3
@@ -163,21 +167,36 @@ def open_loop(folder, c, band, vctrl, name, steps):
     return frequency, waves, state, step
 
 
+def free_running(folder, c, band, vctrl, name, steps):
+    """Ring frequency with the reference running from REFERENCE_START and both pumps off.
+
+    The sampling switches and the pulser pull the ring by about 0.1% once the reference runs,
+    which is more than the sub-sampling pump can take up through the filter resistor alone, so
+    the preset is refined with the reference running.
+    """
+    state = preset_state(folder, band, vctrl)
+    waves, step = simulate(folder, name, state, c, steps, ref_delay=REFERENCE_START,
+                           stop=FREE_TIME, fll_to=0, ss_from=0, ss_to=0, **band_bits(band))
+    t = waves["time"]
+    keep = t > FREE_SETTLE
+    return measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2), state, step
+
+
 def refine(folder, c, band, vctrl, steps):
-    """Secant search on the whole circuit, before any reference edge, for the target frequency.
+    """Secant search on the whole circuit, with the reference running, for the target frequency.
 
     The first two points lie PROBE_STEP apart, so that the fine gain at the lock point is
     measured on the whole circuit as well.
     """
     points = []
     for attempt in range(5):
-        frequency, waves, state, step = open_loop(folder, c, band, vctrl, f"open{attempt}", steps)
+        frequency, state, step = free_running(folder, c, band, vctrl, f"free{attempt}", steps)
         points.append((vctrl, frequency))
-        print(f"# open loop {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
+        print(f"# free running {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
               f"step {step * 1e12:g} ps")
         if len(points) >= 2 and abs(frequency / TARGET - 1) < TOLERANCE:
             (v1, f1), (v2, f2) = points[0], points[1]
-            return vctrl, waves, state, (f2 - f1) / (v2 - v1)
+            return vctrl, state, (f2 - f1) / (v2 - v1)
         if len(points) == 1:
             vctrl += PROBE_STEP if frequency < TARGET else -PROBE_STEP
             continue
@@ -221,6 +240,22 @@ def reference_delay(c, waves):
           f"{lag * 1e12:.1f} ps, pfd clock delay {clock_delay * 1e12:.1f} ps")
     print(f"# first reference edge {choice * 1e9:.4f} ns, divider lead "
           f"{lead[usable].min() * 1e12:.1f} ps")
+    return choice - (ref - LATE_EDGE)
+
+
+def acquisition_delay(c, waves):
+    """The first reference edge, with the PFD's reference input ACQUISITION_LEAD after fbk."""
+    t = waves["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")[0]
+    clock_delay = measure.crossings(t, waves["v(xmajor.sampb)"], level, "rise")[0] - ref
+    fbk = measure.crossings(t, waves["v(xmajor.fbk)"], level, "rise")
+    fbk = fbk[(fbk > FIRST_EDGE) & (fbk < LATE_EDGE - 0.5e-9)]
+    if fbk.size == 0:
+        raise spice.SimulationError("no divider edge before the held-back reference edge")
+    choice = fbk[0] + ACQUISITION_LEAD - clock_delay
+    print(f"# first reference edge {choice * 1e9:.4f} ns, divider lead "
+          f"{ACQUISITION_LEAD * 1e12:.1f} ps")
     return choice - (ref - LATE_EDGE)
 
 
@@ -273,7 +308,8 @@ def main():
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
-    vctrl, waves, state, kvco = refine(folder, c, band, vctrl, steps)
+    vctrl, state, kvco = refine(folder, c, band, vctrl, steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = reference_delay(c, waves)
 
     # run length from the slowest closed-loop pole
@@ -350,7 +386,8 @@ def characteristic_main():
     steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
     band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
     band, vctrl = int(band), float(vctrl)
-    frequency, waves, state, _ = open_loop(folder, c, band, vctrl, "open", steps)
+    frequency, state, _ = free_running(folder, c, band, vctrl, "free", steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "open", steps)
     offsets, currents, step = characteristic(folder, c, band, vctrl, state, 1 / frequency, steps)
     for offset, current in sorted(zip(offsets, currents)):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
@@ -373,9 +410,10 @@ def characteristic_main():
 def handover():
     """Acquisition on the charge pump, then dz_en and ss_en raised together on a falling edge.
 
-    The run starts from the preset state with the PFD in charge (dead zone off, ss_en low),
-    hands over after ACQUISITION_CYCLES, as the sequencer does with its handover length
-    register at 12, and runs on for three time constants of the slowest closed-loop pole.
+    The run starts from the preset state with the PFD in charge (dead zone off, ss_en low) and
+    fbk ACQUISITION_LEAD ahead of the reference, as at the end of acquisition. It hands over
+    after ACQUISITION_CYCLES, the sequencer's handover settle at its reset value, and runs on
+    for three time constants of the slowest closed-loop pole.
     """
     c = spice.corner()
     folder = spice.workdir("build/handover")
@@ -385,8 +423,9 @@ def handover():
 
     band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
     band, vctrl = int(band), float(vctrl)
-    vctrl, waves, state, kvco = refine(folder, c, band, vctrl, steps)
-    delay = reference_delay(c, waves)
+    vctrl, state, kvco = refine(folder, c, band, vctrl, steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
+    delay = acquisition_delay(c, waves)
     tau, loop = slowest_pole(c, kvco)
     cycles = ACQUISITION_CYCLES + max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
