@@ -1,7 +1,8 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
+LOCK_POINT_TT ?= 4,0.33762
 
-.PHONY: all sizing model cosim test signoff check loop ring step-study clean
+.PHONY: all sizing model cosim test signoff check loop ring step-study handover clean
 
 all: sizing model cosim
 
@@ -34,6 +35,7 @@ ring:
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
 
+<<<<<<< HEAD
 # logic through d_cosim; vlnggen names its library after the first .v file, and these are
 # .sv, so it writes .so, which is renamed
 RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv
@@ -44,6 +46,11 @@ build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module major_ctrl_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
+=======
+# acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
+handover:
+	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
+>>>>>>> loop
 
 clean:
 	rm -rf build
