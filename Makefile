@@ -35,7 +35,6 @@ ring:
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
 
-<<<<<<< HEAD
 # logic through d_cosim; vlnggen names its library after the first .v file, and these are
 # .sv, so it writes .so, which is renamed
 RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv
@@ -46,11 +45,10 @@ build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module major_ctrl_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
-=======
+
 # acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
 handover:
 	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
->>>>>>> loop
 
 clean:
 	rm -rf build
