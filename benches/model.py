@@ -16,8 +16,10 @@ STEP_ERROR = 40e-12
 # the step run covers three settling times of the loop equations, within these bounds
 STEP_CYCLES = (128, 512)
 
-# the settling times of the model and of the loop equations must agree within this share
-AGREEMENT = 0.2
+# the model's phase error must follow the loop equations within this share of the step at
+# every reference edge; settling times alone proved fragile where an undershoot of about the
+# settling band's size made them jump between its first and its last crossing
+AGREEMENT = 0.1
 
 
 def cpu_seconds():
@@ -39,7 +41,8 @@ def step_check(constants, folder):
     linear_time = loopmodel.settling(times, linear)
     for k in range(0, len(errors), 8):
         print(f"# cycle {k:3d}: model {errors[k] * 1e12:8.2f} ps, equations {linear[k] * 1e12:8.2f} ps")
-    return model_time, linear_time, errors[0], cycles
+    difference = float(np.max(np.abs(errors - linear)) / abs(errors[0]))
+    return model_time, linear_time, difference, errors[0], cycles
 
 
 def main():
@@ -66,16 +69,15 @@ def main():
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
 
-    model_time, linear_time, start_error, cycles = step_check(constants, folder / "step")
+    model_time, linear_time, difference, start_error, cycles = step_check(constants, folder / "step")
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
           f"{cycles} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
     print(f"step_settle_model_ns = {model_time * 1e9:.4g}")
     print(f"step_settle_equations_ns = {linear_time * 1e9:.4g}")
-    disagreement = abs(model_time - linear_time) / linear_time
-    print(f"step_disagreement_pct = {disagreement * 100:.3g}")
-    if disagreement > AGREEMENT:
-        failures.append(f"the model settles in {model_time * 1e9:.1f} ns and the loop equations "
-                        f"in {linear_time * 1e9:.1f} ns, more than {AGREEMENT:.0%} apart")
+    print(f"step_difference_pct = {difference * 100:.3g}")
+    if difference > AGREEMENT:
+        failures.append(f"the model's phase step departs from the loop equations by "
+                        f"{difference:.0%} of the step, more than {AGREEMENT:.0%}")
 
     try:
         lock, error, preset = loopmodel.lock_run(constants, folder / "lock")

@@ -265,9 +265,13 @@ def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_S
     return ref, offsets - final, final
 
 
-def settling(times, errors, fraction=0.1):
+def settling(times, errors, fraction=0.05):
     """Settling time of a phase-step response: the time from the first reference edge after
-    which the phase error stays within fraction (10%) of its starting value."""
+    which the phase error stays within fraction (5%) of its starting value.
+
+    With a phase margin near 70 degrees the undershoot is about 10% of the step, so a 10% band
+    would make the time jump between the first fall and the end of the undershoot.
+    """
     return fit.settling_time(times, errors, fraction)
 
 
