@@ -29,20 +29,34 @@ def cpu_seconds():
 
 
 def step_check(constants, folder):
-    """Settling of the model's phase step against the loop equations, both to 10% of the step."""
+    """The model's phase step against the loop equations: settling times (None where the run
+    ends first) and the largest difference at a reference edge, as a share of the step."""
     loop = constants.loop()
     grid = np.arange(STEP_CYCLES[1] * 4) * loopmodel.TREF
-    expected = loopmodel.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
+    try:
+        expected = loopmodel.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
+    except fit.FitError:
+        expected = STEP_CYCLES[1] * loopmodel.TREF
     cycles = int(np.clip(3 * expected / loopmodel.TREF, *STEP_CYCLES))
     times, errors, _ = loopmodel.phase_step(constants, folder, STEP_ERROR, cycles)
-    linear = fit.linear_step(loop, errors[0], times - times[0])
-    linear -= np.mean(linear[-16:])
-    model_time = loopmodel.settling(times, errors)
-    linear_time = loopmodel.settling(times, linear)
+
+    # the model's error is taken against the mean of its last cycles, which is off by a constant
+    # where the run ends before the tail has settled; that constant is fitted by least squares
+    unit = fit.linear_step(loop, 1.0, times - times[0])
+    residual = errors - errors[0] * unit
+    offset = -np.sum(residual * (1 - unit)) / np.sum((1 - unit) ** 2)
+    errors = errors + offset
+    linear = errors[0] * unit
+    settled = []
+    for response in (errors, linear):
+        try:
+            settled.append(loopmodel.settling(times, response))
+        except fit.FitError:
+            settled.append(None)
     for k in range(0, len(errors), 8):
         print(f"# cycle {k:3d}: model {errors[k] * 1e12:8.2f} ps, equations {linear[k] * 1e12:8.2f} ps")
     difference = float(np.max(np.abs(errors - linear)) / abs(errors[0]))
-    return model_time, linear_time, difference, errors[0], cycles
+    return settled, difference, errors[0], cycles
 
 
 def main():
@@ -69,11 +83,14 @@ def main():
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
 
-    model_time, linear_time, difference, start_error, cycles = step_check(constants, folder / "step")
+    settled, difference, start_error, cycles = step_check(constants, folder / "step")
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
           f"{cycles} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
-    print(f"step_settle_model_ns = {model_time * 1e9:.4g}")
-    print(f"step_settle_equations_ns = {linear_time * 1e9:.4g}")
+    for name, value in zip(("model", "equations"), settled):
+        if value is None:
+            print(f"# the {name} response is not inside 5% of the step by the end of the run")
+        else:
+            print(f"step_settle_{name}_ns = {value * 1e9:.4g}")
     print(f"step_difference_pct = {difference * 100:.3g}")
     if difference > AGREEMENT:
         failures.append(f"the model's phase step departs from the loop equations by "
