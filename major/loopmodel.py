@@ -280,6 +280,11 @@ RELEASE = 14e-9
 LOCK_RUN = 4e-6
 TAIL_CYCLES = 32
 
+# the run from sequencer start stalled at tt once, 0.5 ns after a falling reference edge during
+# the band search, with the time step collapsing and no cause given; the same run from another
+# starting phase of the ring went through, so a stalled run is repeated from the next phase
+START_PHASES = (0.0, 1.0, 2.0)
+
 
 class LogicMissing(spice.SimulationError):
     pass
@@ -298,10 +303,18 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
                            "from sequencer start")
     folder = Path(folder)
     values = parameters(constants)
-    values.update(release=RELEASE, stop=stop, max_step=max_step)
-    text = prepare(BENCHES / "model_lock.sp", values, folder)
-    text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
-    spice.run(text, folder, "model_lock")
+    for count, phase in enumerate(START_PHASES):
+        values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase)
+        text = prepare(BENCHES / "model_lock.sp", values, folder)
+        text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
+        try:
+            spice.run(text, folder, "model_lock")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or count == len(START_PHASES) - 1:
+                raise
+            print(f"# model_lock: time step too small from ring phase {phase:g} rad, rerun from "
+                  f"{START_PHASES[count + 1]:g} rad")
     waves = rawfile.read(folder / "model_lock.raw")
     return lock_figures(waves, constants.vdd, RELEASE)
 
