@@ -3,14 +3,14 @@
 * fitted constants, written by benches/model.py; these are the first-cut tt values
 .param vdd=0.7 tref=4n fgrid={16/tref}
 .param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
-.param c0_0=6.500g c1_0=5.200g c2_0=0
-.param c0_1=5.655g c1_1=4.524g c2_1=0
-.param c0_2=4.920g c1_2=3.936g c2_2=0
-.param c0_3=4.280g c1_3=3.424g c2_3=0
-.param c0_4=3.724g c1_4=2.979g c2_4=0
-.param c0_5=3.240g c1_5=2.592g c2_5=0
-.param c0_6=2.819g c1_6=2.255g c2_6=0
-.param c0_7=2.452g c1_7=1.962g c2_7=0
+.param c0_0=6.500g c1_0=5.200g c2_0=0 c3_0=0
+.param c0_1=5.655g c1_1=4.524g c2_1=0 c3_1=0
+.param c0_2=4.920g c1_2=3.936g c2_2=0 c3_2=0
+.param c0_3=4.280g c1_3=3.424g c2_3=0 c3_3=0
+.param c0_4=3.724g c1_4=2.979g c2_4=0 c3_4=0
+.param c0_5=3.240g c1_5=2.592g c2_5=0 c3_5=0
+.param c0_6=2.819g c1_6=2.255g c2_6=0 c3_6=0
+.param c0_7=2.452g c1_7=1.962g c2_7=0 c3_7=0
 .param filter_r=12k filter_c1=53.2p filter_c2=0.55p
 .param kss=0.101u sample_delay=30p pulse_delay=40p pulse_width=400p
 .param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}

@@ -23,7 +23,8 @@ def _array(values, name, minimum):
 
 
 def band_tuning(vctrl, hz, vmid):
-    """Coefficients (c0, c1, c2) of f = c0 + c1 d + c2 d^2, d = vctrl - vmid, by least squares."""
+    """Coefficients (c0, c1, c2, c3) of f = c0 + c1 d + c2 d^2 + c3 d^3, d = vctrl - vmid, by
+    least squares: a cubic from five points or more, else a quadratic with c3 = 0."""
     vctrl = _array(vctrl, "vctrl", 3)
     hz = _array(hz, "frequency", 3)
     if vctrl.size != hz.size:
@@ -32,16 +33,26 @@ def band_tuning(vctrl, hz, vmid):
         raise FitError("vctrl must increase strictly")
     if np.any(hz <= 0) or np.any(np.diff(hz) <= 0):
         raise FitError("frequency must be positive and rise with vctrl")
-    c2, c1, c0 = np.polyfit(vctrl - vmid, hz, 2)
-    return float(c0), float(c1), float(c2)
+    degree = 3 if vctrl.size >= 5 else 2
+    coefficients = np.polyfit(vctrl - vmid, hz, degree)[::-1]
+    return tuple(float(c) for c in np.pad(coefficients, (0, 3 - degree)))
+
+
+def _polynomial(coefficients, d):
+    c0, c1, c2, c3 = coefficients
+    return c0 + c1 * d + c2 * d ** 2 + c3 * d ** 3
+
+
+def _slope(coefficients, d):
+    _, c1, c2, c3 = coefficients
+    return c1 + 2 * c2 * d + 3 * c3 * d ** 2
 
 
 def band_frequency(coefficients, vctrl, vmid, vlow, vhigh):
-    """Frequency of one band as the ring model computes it: the quadratic, its tangent beyond."""
-    c0, c1, c2 = coefficients
+    """Frequency of one band as the ring model computes it: the polynomial, its tangent beyond."""
     d = np.asarray(vctrl, float) - vmid
     inside = np.clip(d, vlow - vmid, vhigh - vmid)
-    return c0 + c1 * inside + c2 * inside ** 2 + (c1 + 2 * c2 * inside) * (d - inside)
+    return _polynomial(coefficients, inside) + _slope(coefficients, inside) * (d - inside)
 
 
 def lock_point(tuning, target, vmid, vlow, vhigh):
@@ -52,17 +63,15 @@ def lock_point(tuning, target, vmid, vlow, vhigh):
     """
     best = None
     for band, coefficients in enumerate(tuning):
-        c0, c1, c2 = coefficients
         span = np.linspace(vlow, vhigh, 2001)
         hz = band_frequency(coefficients, span, vmid, vlow, vhigh)
         if not hz[0] <= target <= hz[-1] or np.any(np.diff(hz) <= 0):
             continue
         vctrl = float(np.interp(target, hz, span))
         for _ in range(3):
-            d = vctrl - vmid
-            vctrl -= (c0 + c1 * d + c2 * d * d - target) / (c1 + 2 * c2 * d)
+            vctrl -= (_polynomial(coefficients, vctrl - vmid) - target) / _slope(coefficients, vctrl - vmid)
         if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
-            best = (band, vctrl, c1 + 2 * c2 * (vctrl - vmid))
+            best = (band, vctrl, float(_slope(coefficients, vctrl - vmid)))
     if best is None:
         raise FitError(f"no band reaches {target:g} Hz inside {vlow:g} to {vhigh:g} V")
     return best

@@ -18,8 +18,9 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = 16 * FREF
 
-# every band is swept at three vctrl points, and the lock band again at all five of the ring
-# bench, which keeps the sweep near 6 minutes of one core
+# every band is swept at three vctrl points and fitted with a quadratic, and the lock band again
+# at all five of the ring bench and fitted with a cubic, because its tuning is S-shaped; this
+# keeps the sweep near 6 minutes of one core
 COARSE_POINTS = (0.2, 0.35, 0.5)
 RING_VMID = ring.VCTRL_CENTRE
 RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
@@ -73,10 +74,11 @@ class Constants:
     def table(self):
         """Every constant as (name, value, unit), in the units printed by the bench."""
         rows = []
-        for band, (c0, c1, c2) in enumerate(self.tuning):
+        for band, (c0, c1, c2, c3) in enumerate(self.tuning):
             rows += [(f"ring_f0_band{band}_ghz", c0 / 1e9, "GHz"),
                      (f"ring_kvco_band{band}_ghz_per_v", c1 / 1e9, "GHz/V"),
-                     (f"ring_curvature_band{band}_ghz_per_v2", c2 / 1e9, "GHz/V^2")]
+                     (f"ring_curvature_band{band}_ghz_per_v2", c2 / 1e9, "GHz/V^2"),
+                     (f"ring_cubic_band{band}_ghz_per_v3", c3 / 1e9, "GHz/V^3")]
         rows += [("kss_ua_per_rad", self.kss * 1e6, "uA/rad"),
                  ("pulse_width_ps", self.pulse_width * 1e12, "ps"),
                  ("sample_delay_ps", self.sample_delay * 1e12, "ps"),
@@ -218,8 +220,8 @@ def parameters(constants):
                   icp_dn=constants.icp_dn, dead_zone=constants.dead_zone, pfd_reset=PFD_RESET,
                   divider_delay=constants.divider_delay, filter_r=constants.filter_r,
                   filter_c1=constants.filter_c1, filter_c2=constants.filter_c2)
-    for band, (c0, c1, c2) in enumerate(constants.tuning):
-        values.update({f"c0_{band}": c0, f"c1_{band}": c1, f"c2_{band}": c2})
+    for band, (c0, c1, c2, c3) in enumerate(constants.tuning):
+        values.update({f"c0_{band}": c0, f"c1_{band}": c1, f"c2_{band}": c2, f"c3_{band}": c3})
     return values
 
 

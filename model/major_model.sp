@@ -8,10 +8,15 @@ rbottom vmid vss 100k
 * oscillator, tuned per band as fitted on the ring bench
 Nring vctrl band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring_fit
 .model ring_fit major_ring vmid={ring_vmid} vlow={ring_vlow} vhigh={ring_vhigh} sharp={ring_sharp}
-+ c0_0={c0_0} c1_0={c1_0} c2_0={c2_0} c0_1={c0_1} c1_1={c1_1} c2_1={c2_1}
-+ c0_2={c0_2} c1_2={c1_2} c2_2={c2_2} c0_3={c0_3} c1_3={c1_3} c2_3={c2_3}
-+ c0_4={c0_4} c1_4={c1_4} c2_4={c2_4} c0_5={c0_5} c1_5={c1_5} c2_5={c2_5}
-+ c0_6={c0_6} c1_6={c1_6} c2_6={c2_6} c0_7={c0_7} c1_7={c1_7} c2_7={c2_7} fgrid={fgrid}
++ c0_0={c0_0} c1_0={c1_0} c2_0={c2_0} c3_0={c3_0}
++ c0_1={c0_1} c1_1={c1_1} c2_1={c2_1} c3_1={c3_1}
++ c0_2={c0_2} c1_2={c1_2} c2_2={c2_2} c3_2={c3_2}
++ c0_3={c0_3} c1_3={c1_3} c2_3={c2_3} c3_3={c3_3}
++ c0_4={c0_4} c1_4={c1_4} c2_4={c2_4} c3_4={c3_4}
++ c0_5={c0_5} c1_5={c1_5} c2_5={c2_5} c3_5={c3_5}
++ c0_6={c0_6} c1_6={c1_6} c2_6={c2_6} c3_6={c3_6}
++ c0_7={c0_7} c1_7={c1_7} c2_7={c2_7} c3_7={c3_7}
++ fgrid={fgrid}
 + phase0={ring_phase}
 
 * phase lines

@@ -10,18 +10,25 @@ VMID = 0.35
 POINTS = np.array([0.2, 0.275, 0.35, 0.425, 0.5])
 
 
-def quadratic(c0, c1, c2, v=POINTS):
+def quadratic(c0, c1, c2, v=POINTS, c3=0.0):
     d = v - VMID
-    return c0 + c1 * d + c2 * d * d
+    return c0 + c1 * d + c2 * d * d + c3 * d ** 3
 
 
 # band tuning
 
-def test_band_tuning_recovers_coefficients():
-    c0, c1, c2 = fit.band_tuning(POINTS, quadratic(4.2e9, 5.0e9, -3.0e9), VMID)
+def test_band_tuning_fits_a_cubic_to_five_points():
+    c0, c1, c2, c3 = fit.band_tuning(POINTS, quadratic(4.2e9, 5.0e9, -3.0e9, c3=20e9), VMID)
     assert c0 == pytest.approx(4.2e9, rel=1e-9)
     assert c1 == pytest.approx(5.0e9, rel=1e-9)
     assert c2 == pytest.approx(-3.0e9, rel=1e-6)
+    assert c3 == pytest.approx(20e9, rel=1e-6)
+
+
+def test_band_tuning_fits_a_quadratic_to_three_points():
+    three = POINTS[::2]
+    c0, c1, c2, c3 = fit.band_tuning(three, quadratic(4.2e9, 5.0e9, -3.0e9, three), VMID)
+    assert (c0, c1, c2, c3) == (pytest.approx(4.2e9), pytest.approx(5.0e9), pytest.approx(-3.0e9), 0.0)
 
 
 def test_band_tuning_refuses_falling_frequency():
@@ -41,20 +48,20 @@ def test_band_tuning_refuses_bad_input(vctrl, hz):
 
 
 def test_band_frequency_follows_the_tangent_beyond_the_span():
-    coefficients = (4e9, 5e9, 2e9)
+    coefficients = (4e9, 5e9, 2e9, 10e9)
     inside = fit.band_frequency(coefficients, 0.45, VMID, 0.2, 0.5)
-    assert inside == pytest.approx(quadratic(*coefficients, v=0.45))
-    slope = 5e9 + 2 * 2e9 * 0.15
+    assert inside == pytest.approx(quadratic(4e9, 5e9, 2e9, v=0.45, c3=10e9))
+    slope = 5e9 + 2 * 2e9 * 0.15 + 3 * 10e9 * 0.15 ** 2
     beyond = fit.band_frequency(coefficients, 0.6, VMID, 0.2, 0.5)
-    assert beyond == pytest.approx(quadratic(*coefficients, v=0.5) + slope * 0.1)
+    assert beyond == pytest.approx(quadratic(4e9, 5e9, 2e9, v=0.5, c3=10e9) + slope * 0.1)
 
 
 # lock point
 
 def test_lock_point_takes_the_band_nearest_vmid_in_either_order():
     # band a reaches 4 GHz at vctrl 0.30, band b at 0.42
-    a = (4.25e9, 5e9, 0.0)
-    b = (3.65e9, 5e9, 0.0)
+    a = (4.25e9, 5e9, 0.0, 0.0)
+    b = (3.65e9, 5e9, 0.0, 0.0)
     band, vctrl, kvco = fit.lock_point([a, b], 4e9, VMID, 0.2, 0.5)
     assert (band, vctrl, kvco) == (0, pytest.approx(0.30), pytest.approx(5e9))
     band, vctrl, _ = fit.lock_point([b, a], 4e9, VMID, 0.2, 0.5)
@@ -62,14 +69,15 @@ def test_lock_point_takes_the_band_nearest_vmid_in_either_order():
 
 
 def test_lock_point_kvco_is_the_local_slope():
-    _, vctrl, kvco = fit.lock_point([(4.1e9, 5e9, 4e9)], 4e9, VMID, 0.2, 0.5)
-    assert quadratic(4.1e9, 5e9, 4e9, vctrl) == pytest.approx(4e9, rel=1e-12)
-    assert kvco == pytest.approx(5e9 + 8e9 * (vctrl - VMID))
+    _, vctrl, kvco = fit.lock_point([(4.1e9, 5e9, 4e9, 30e9)], 4e9, VMID, 0.2, 0.5)
+    assert quadratic(4.1e9, 5e9, 4e9, vctrl, 30e9) == pytest.approx(4e9, rel=1e-12)
+    d = vctrl - VMID
+    assert kvco == pytest.approx(5e9 + 8e9 * d + 90e9 * d * d)
 
 
 def test_lock_point_outside_every_band_fails():
     with pytest.raises(fit.FitError, match="no band"):
-        fit.lock_point([(6e9, 5e9, 0), (5e9, 4e9, 0)], 4e9, VMID, 0.2, 0.5)
+        fit.lock_point([(6e9, 5e9, 0, 0), (5e9, 4e9, 0, 0)], 4e9, VMID, 0.2, 0.5)
 
 
 # filter

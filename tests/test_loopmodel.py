@@ -11,7 +11,7 @@ RING = 1 / loopmodel.TARGET
 
 def constants(**changes):
     values = dict(corner="tt", vdd=0.7, wire=1.0,
-                  tuning=[(4.3e9 * 0.885 ** (b - 3), 5e9, 0.0) for b in range(8)],
+                  tuning=[(4.3e9 * 0.885 ** (b - 3), 5e9, 0.0, 0.0) for b in range(8)],
                   kss=0.1e-6, pulse_width=400e-12, sample_delay=26e-12, pulse_delay=19e-12,
                   icp_up=12.6e-6, icp_dn=12.4e-6, dead_zone=300e-12, divider_delay=75e-12,
                   filter_r=12e3, filter_c1=53.2e-12, filter_c2=0.55e-12)
@@ -24,7 +24,7 @@ def test_constants_check_passes_when_all_measured():
 
 
 @pytest.mark.parametrize("change", [dict(kss=math.nan), dict(dead_zone=-1e-12), dict(filter_c1=True),
-                                    dict(tuning=[(4e9, 5e9, 0.0)] * 7)])
+                                    dict(tuning=[(4e9, 5e9, 0.0, 0.0)] * 7)])
 def test_constants_check_fails_on_an_unmeasured_constant(change):
     with pytest.raises(fit.FitError):
         constants(**change).check()
