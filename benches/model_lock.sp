@@ -17,7 +17,7 @@
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
 
 * run settings: reset release and run length
-.param ring_phase=0 release=14n stop=4u max_step=2p
+.param ring_phase=0 release=14n stop=4u max_step=2p logic_delay=1p
 
 .include ../model/major_model.sp
 .include ../model/pulser.sp
@@ -47,7 +47,7 @@ aoutputs [band2_d band1_d band0_d fll_d dz_d ss_d preset_d clear_d locked_d lol_
 
 .model major_ctrl d_cosim simulation="../build/cosim/major_ctrl.so" delay=10p
 .model pull_down d_pulldown
-.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={logic_delay} fall_delay={logic_delay})
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
 .options method=trap

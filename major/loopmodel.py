@@ -282,10 +282,10 @@ RELEASE = 14e-9
 LOCK_RUN = 4e-6
 TAIL_CYCLES = 32
 
-# the run from sequencer start stalled at tt once, 0.5 ns after a falling reference edge during
-# the band search, with the time step collapsing and no cause given; the same run from another
-# starting phase of the ring went through, so a stalled run is repeated from the next phase
-START_PHASES = (0.0, 1.0, 2.0)
+# runs from sequencer start stalled at tt near 250 ns, in the band search, with the time step
+# collapsing and no cause given; the same run from another starting phase of the ring or with
+# another input delay of the logic went through, so a stalled run is repeated with the next pair
+RETRIES = ((0.0, 1e-12), (1.0, 1e-12), (0.0, 3e-12), (1.0, 3e-12), (2.0, 3e-12), (2.0, 5e-12))
 
 
 class LogicMissing(spice.SimulationError):
@@ -305,18 +305,19 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
                            "from sequencer start")
     folder = Path(folder)
     values = parameters(constants)
-    for count, phase in enumerate(START_PHASES):
-        values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase)
+    for count, (phase, delay) in enumerate(RETRIES):
+        values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase,
+                      logic_delay=delay)
         text = prepare(BENCHES / "model_lock.sp", values, folder)
         text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
         try:
             spice.run(text, folder, "model_lock")
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or count == len(START_PHASES) - 1:
+            if "timestep too small" not in str(error).lower() or count == len(RETRIES) - 1:
                 raise
-            print(f"# model_lock: time step too small from ring phase {phase:g} rad, rerun from "
-                  f"{START_PHASES[count + 1]:g} rad")
+            print(f"# model_lock: time step too small from ring phase {phase:g} rad with "
+                  f"{delay * 1e12:g} ps logic input delay, rerun with the next pair")
     waves = rawfile.read(folder / "model_lock.raw")
     return lock_figures(waves, constants.vdd, RELEASE)
 

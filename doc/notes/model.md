@@ -53,3 +53,33 @@ from the sub-sampling pump), and vc1 sat about 7 mV above its final value, becau
 (53.2 pF) settles with R C1 = 0.64 us. This is the case of the design review's items 17 and
 18 in the model. It is not mended here, because the filter and the handover condition belong
 to the loop and the logic, and lock_time stays in signoff/pending.
+
+## Filter operating point at ff
+
+The filter bench (benches/model_filter.sp) failed its operating point at ff, wire 1, with the
+preset switches open and vctrl held only by their off devices. A 1 GOhm resistor from vctrl
+to vmid now gives the node a dc path. It adds 1 nS to the admittance, against 83 uS for the
+filter resistor, and tt gave the same R, C1 and C2 to four digits with and without it.
+
+## Settling time as a check
+
+With the 14 pF filter at tt the phase step undershoots by about 10% of the step. The time to
+stay within 10% then jumped between the first fall (43 ns) and the end of the undershoot
+(118 ns) for two responses that agreed within 0.5 ps at every reference edge (model bench,
+tt, wire 2). The bench now holds the model to the loop equations by the largest difference
+at any reference edge, at most 10% of the step, and the settling time is taken to 5%.
+
+## Stalled run from sequencer start
+
+The run from sequencer start at tt stopped at 252.5 ns, 0.5 ns after a falling reference edge
+in the band search, with the time step collapsing to 1e-23 s and no cause given. A maximum
+step of 1.7 ps stopped at the same place. The same run from a ring phase of 1 rad went
+through. The cause was not found, so a stalled run is repeated from the next of three fixed
+starting phases, and the bench says so.
+
+## Ring tuning fit
+
+The final ring's tuning is S-shaped. A quadratic through the lock band's five points gave
+3.18 GHz/V at the tt lock point, where the ring bench's local slope is 3.59 GHz/V. The lock
+band is now fitted with a cubic. The other bands keep a quadratic through three points,
+which places the band search's counts but not the loop gain.
