@@ -71,11 +71,14 @@ at any reference edge, at most 10% of the step, and the settling time is taken t
 
 ## Stalled run from sequencer start
 
-The run from sequencer start at tt stopped at 252.5 ns, 0.5 ns after a falling reference edge
-in the band search, with the time step collapsing to 1e-23 s and no cause given. A maximum
-step of 1.7 ps stopped at the same place. The same run from a ring phase of 1 rad went
-through. The cause was not found, so a stalled run is repeated from the next of three fixed
-starting phases, and the bench says so.
+Runs from sequencer start with the final ring stopped near 250 ns, in the band search and
+within 0.5 ns of a falling reference edge, with the time step collapsing to 1e-23 s and no
+cause given (model bench at tt, both wire settings). A maximum step of 1.7 ps, gear
+integration, itl4=200 and reltol=1e-4 stopped at the same place. The same run from another
+starting phase of the ring, or with 3 ps instead of 1 ps of delay in the bridges into the
+logic, went through, which points at coinciding events around the d_cosim instance. The
+cause was not found. A stalled run is repeated over six fixed pairs of ring phase and bridge
+delay, and the bench prints each rerun.
 
 ## Ring tuning fit
 
