@@ -1,9 +1,18 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
+LOCK_POINT_TT ?= 4,0.33762
 
-.PHONY: all sizing test signoff check loop ring step-study clean lint synth cosim
+.PHONY: all sizing model cosim test signoff check loop ring step-study handover clean lint synth
 
-all: sizing cosim
+all: sizing model cosim
+
+# verilog-a of the behavioural loop; openvaf would otherwise tune for the build host's cpu
+OPENVAF ?= openvaf
+model: build/model/ring.osdi build/model/filter.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	$(OPENVAF) --target_cpu generic $< -o $@
 
 sizing:
 	$(PYTHON) sizing/tables.py
@@ -41,6 +50,10 @@ cosim: build/cosim/major_ctrl.so
 
 build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 	$(PYTHON) -c "from major import logic; logic.build_cosim('build/cosim')"
+
+# acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
+handover:
+	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
 
 clean:
 	rm -rf build

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Behavioural loop fitted at the corner: block constants, loop equations, phase step, lock."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
+
+STEP_ERROR = 40e-12
+
+# the step run covers three settling times of the loop equations, within these bounds
+STEP_CYCLES = (128, 512)
+
+# the model's phase error must follow the loop equations within this share of the step at
+# every reference edge; settling times alone proved fragile where an undershoot of about the
+# settling band's size made them jump between its first and its last crossing
+AGREEMENT = 0.1
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def step_check(constants, folder):
+    """The model's phase step against the loop equations: settling times (None where the run
+    ends first) and the largest difference at a reference edge, as a share of the step."""
+    loop = constants.loop()
+    grid = np.arange(STEP_CYCLES[1] * 4) * loopmodel.TREF
+    try:
+        expected = loopmodel.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
+    except fit.FitError:
+        expected = STEP_CYCLES[1] * loopmodel.TREF
+    cycles = int(np.clip(3 * expected / loopmodel.TREF, *STEP_CYCLES))
+    times, errors, _ = loopmodel.phase_step(constants, folder, STEP_ERROR, cycles)
+
+    # the model's error is taken against the mean of its last cycles, which is off by a constant
+    # where the run ends before the tail has settled; that constant is fitted by least squares
+    unit = fit.linear_step(loop, 1.0, times - times[0])
+    residual = errors - errors[0] * unit
+    offset = -np.sum(residual * (1 - unit)) / np.sum((1 - unit) ** 2)
+    errors = errors + offset
+    linear = errors[0] * unit
+    settled = []
+    for response in (errors, linear):
+        try:
+            settled.append(loopmodel.settling(times, response))
+        except fit.FitError:
+            settled.append(None)
+    for k in range(0, len(errors), 8):
+        print(f"# cycle {k:3d}: model {errors[k] * 1e12:8.2f} ps, equations {linear[k] * 1e12:8.2f} ps")
+    difference = float(np.max(np.abs(errors - linear)) / abs(errors[0]))
+    return settled, difference, errors[0], cycles
+
+
+def main():
+    start = cpu_seconds()
+    c = spice.corner()
+    suffix = "" if c["wire"] == 1 else f"_wire{c['wire']:g}"
+    folder = spice.workdir(f"build/model_bench/{c['name']}{suffix}")
+    failures = []
+
+    constants = loopmodel.measure_blocks(folder)
+    print(f"# constants fitted to the schematic blocks at {c['name']}, vdd {c['vdd']:g} V, "
+          f"{c['temp']:g} C, wire {c['wire']:g}")
+    for name, value, unit in constants.table():
+        print(f"{name} = {value:.5g}")
+    band, vctrl, kvco = constants.lock()
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"lock_kvco_ghz_per_v = {kvco / 1e9:.4g}")
+
+    summary = loopgain.summary(constants.loop())
+    print("# loop equations at the fitted constants, sub-sampling mode (model)")
+    print(f"bandwidth_mhz = {summary['bandwidth_mhz']:.4g}")
+    print(f"phase_margin_deg = {summary['phase_margin_deg']:.4g}")
+    print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
+    print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
+
+    settled, difference, start_error, cycles = step_check(constants, folder / "step")
+    print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
+          f"{cycles} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+    for name, value in zip(("model", "equations"), settled):
+        if value is None:
+            print(f"# the {name} response is not inside 5% of the step by the end of the run")
+        else:
+            print(f"step_settle_{name}_ns = {value * 1e9:.4g}")
+    print(f"step_difference_pct = {difference * 100:.3g}")
+    if difference > AGREEMENT:
+        failures.append(f"the model's phase step departs from the loop equations by "
+                        f"{difference:.0%} of the step, more than {AGREEMENT:.0%}")
+
+    try:
+        lock, error, preset = loopmodel.lock_run(constants, folder / "lock")
+    except loopmodel.LogicMissing as missing:
+        failures.append(f"lock_us cannot be produced: {missing}")
+    else:
+        print(f"# lock from sequencer start with major_ctrl through d_cosim, preset ring at "
+              f"{preset / 1e9:.4f} GHz ({(preset / loopmodel.TARGET - 1) * 100:+.1f}% from target), "
+              f"{loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+        print(f"preset_error_pct = {abs(preset / loopmodel.TARGET - 1) * 100:.3g}")
+        if error is not None:
+            print(f"lock_flag_error_ps = {error * 1e12:.3f}")
+        if lock is None:
+            bound = loopmodel.LOCK_RUN - loopmodel.RELEASE
+            print(f"# no lock within the run (no lasting lock flag, or the phase error not inside "
+                  f"5 ps by its last {loopmodel.TAIL_CYCLES // 2} cycles): lock_us is the run "
+                  "length, a lower bound")
+            print(f"lock_us = {bound * 1e6:.4g}")
+        else:
+            print(f"lock_us = {lock * 1e6:.4g}")
+
+    print(f"max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, loopgain.LoopError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

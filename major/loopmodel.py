@@ -1,0 +1,362 @@
+"""The behavioural loop: block measurements at the corner, the fit, and the model's runs."""
+
+import math
+import re
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from major import fit, loopgain, measure, rawfile, ring, spice
+
+BENCHES = spice.ROOT / "benches"
+BUILD = spice.ROOT / "build" / "model"
+OSDI_FILES = ("ring.osdi", "filter.osdi")
+
+FREF = 250e6
+TREF = 1 / FREF
+TARGET = 16 * FREF
+
+# every band is swept at three vctrl points and fitted with a quadratic, and the lock band again
+# at all five of the ring bench and fitted with a cubic, because its tuning is S-shaped; this
+# keeps the sweep near 6 minutes of one core
+COARSE_POINTS = (0.2, 0.35, 0.5)
+RING_VMID = ring.VCTRL_CENTRE
+RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
+RING_SHARP = 0.4
+
+# the pfd reset width drops out of the dead-zone filter, so it is not fitted
+PFD_RESET = 60e-12
+
+DIVIDER_INPUT = 4e9
+MAX_STEP = 2e-12
+
+
+@dataclass
+class Constants:
+    corner: str
+    vdd: float
+    wire: float
+    tuning: list = field(default_factory=list)
+    kss: float = math.nan
+    pulse_width: float = math.nan
+    sample_delay: float = math.nan
+    pulse_delay: float = math.nan
+    icp_up: float = math.nan
+    icp_dn: float = math.nan
+    dead_zone: float = math.nan
+    divider_delay: float = math.nan
+    filter_r: float = math.nan
+    filter_c1: float = math.nan
+    filter_c2: float = math.nan
+
+    def check(self):
+        """Every constant must have been measured, finite and positive."""
+        if len(self.tuning) != 8:
+            raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
+        for name, value in asdict(self).items():
+            if name in ("corner", "tuning"):
+                continue
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise fit.FitError(f"{name} was not measured ({value!r})")
+        return self
+
+    def lock(self):
+        return fit.lock_point(self.tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
+
+    def loop(self):
+        """Loop equations at the lock point, with the detector delay that loopgain assumes."""
+        _, _, kvco = self.lock()
+        return loopgain.Loop(self.kss, loopgain.kvco_rad(kvco), self.filter_r, self.filter_c1,
+                             self.filter_c2, TREF)
+
+    def table(self):
+        """Every constant as (name, value, unit), in the units printed by the bench."""
+        rows = []
+        for band, (c0, c1, c2, c3) in enumerate(self.tuning):
+            rows += [(f"ring_f0_band{band}_ghz", c0 / 1e9, "GHz"),
+                     (f"ring_kvco_band{band}_ghz_per_v", c1 / 1e9, "GHz/V"),
+                     (f"ring_curvature_band{band}_ghz_per_v2", c2 / 1e9, "GHz/V^2"),
+                     (f"ring_cubic_band{band}_ghz_per_v3", c3 / 1e9, "GHz/V^3")]
+        rows += [("kss_ua_per_rad", self.kss * 1e6, "uA/rad"),
+                 ("pulse_width_ps", self.pulse_width * 1e12, "ps"),
+                 ("sample_delay_ps", self.sample_delay * 1e12, "ps"),
+                 ("pulse_delay_ps", self.pulse_delay * 1e12, "ps"),
+                 ("icp_up_ua", self.icp_up * 1e6, "uA"),
+                 ("icp_dn_ua", self.icp_dn * 1e6, "uA"),
+                 ("dead_zone_ps", self.dead_zone * 1e12, "ps"),
+                 ("divider_delay_ps", self.divider_delay * 1e12, "ps"),
+                 ("filter_r_kohm", self.filter_r / 1e3, "kOhm"),
+                 ("filter_c1_pf", self.filter_c1 * 1e12, "pF"),
+                 ("filter_c2_pf", self.filter_c2 * 1e12, "pF")]
+        return rows
+
+
+def _bench(name):
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
+    return __import__(name)
+
+
+def measure_ring(folder, constants):
+    tuning = []
+    for band in ring.BANDS:
+        ghz = ring.tune(band, list(COARSE_POINTS), folder / "ring")
+        tuning.append(fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, RING_VMID))
+    constants.tuning = tuning
+    band, _, _ = fit.lock_point(tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
+    ghz = ring.tune(band, list(ring.VCTRL_POINTS), folder / "ring")
+    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array(ghz) * 1e9, RING_VMID)
+
+
+def measure_subsampling(folder, constants):
+    """Kss, the pulse and the sampling delay from the detector and pump characteristic."""
+    ssblocks = _bench("ssblocks")
+    table, period, _ = ssblocks.characteristic(folder)
+    width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
+    sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
+
+    # mean pump current over the reference cycle around each edge, as the detector bench takes it
+    offsets, currents = [], []
+    for k in range(ssblocks.SETTLE, ssblocks.SETTLE + ssblocks.POINTS):
+        edge = ssblocks.TREF / 2 + k * ssblocks.TREF
+        offsets.append(edge % period)
+        currents.append(ssblocks.charge(table, edge - ssblocks.TREF / 4,
+                                        edge + 3 * ssblocks.TREF / 4) / ssblocks.TREF)
+    order = np.argsort(offsets)
+    _, kss, _ = ssblocks.lock_point(np.array(offsets)[order], np.array(currents)[order], period)
+    constants.kss = float(kss)
+    constants.pulse_width = float(width)
+    constants.sample_delay = float(sample_delay)
+    constants.pulse_delay = float(pulse_delay)
+
+
+def measure_acquisition(folder, constants):
+    acqblocks = _bench("acqblocks")
+    currents = acqblocks.pump_currents(folder)
+    key = round(RING_VMID, 3)
+    constants.icp_up = float(currents[("up", key)])
+    constants.icp_dn = float(-currents[("dn", key)])
+    _, _, delay = acqblocks.divider(folder, DIVIDER_INPUT)
+    constants.divider_delay = float(delay)
+
+
+def measure_dead_zone(folder, constants):
+    pfd = _bench("pfd")
+    up, dn = pfd.dead_zones(folder)
+    constants.dead_zone = float(min(up, dn))
+
+
+def measure_filter(folder, constants):
+    """R, C1 and C2 from the impedance of the filter block at vctrl, preset open."""
+    text = prepare(BENCHES / "model_filter.sp", {}, folder)
+    spice.run(text, folder, "model_filter")
+    table = spice.read_table(folder / "model_filter.txt")
+    impedance = table["zr"] + 1j * table["zi"]
+    r, c1, c2 = fit.filter_values(table["frequency"], impedance)
+    constants.filter_r, constants.filter_c1, constants.filter_c2 = r, c1, c2
+
+
+def measure_blocks(folder):
+    """Every block constant of the model at signoff's corner, from the block netlists."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    c = spice.corner()
+    constants = Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
+    measure_filter(folder / "filter", constants)
+    measure_acquisition(folder / "acquisition", constants)
+    measure_subsampling(folder / "subsampling", constants)
+    measure_dead_zone(folder / "pfd", constants)
+    measure_ring(folder, constants)
+    return constants.check()
+
+
+def prepare(path, parameters, folder):
+    """Deck text with the given .param values set, and its relative paths made absolute.
+
+    .include header.spice and cells.spice name the corner's header and netlist, as signoff
+    gives them; every other relative path is taken from the deck's own folder.
+    """
+    path = Path(path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = path.read_text()
+    known = {"header.spice": spice.header(folder), "cells.spice": None}
+
+    def include(match):
+        command, name = match.group(1), match.group(2)
+        if name == "cells.spice":
+            return f"{command} {spice.cells(folder)}"
+        if name in known:
+            return f"{command} {known[name]}"
+        return f"{command} {(path.parent / name).resolve()}"
+
+    text = re.sub(r"^(\.include|pre_osdi)\s+(\S+)", include, text, flags=re.M)
+
+    missing = set(parameters)
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            words = line.split()
+            for index, word in enumerate(words[1:], 1):
+                name = word.split("=", 1)[0]
+                if "=" in word and name in parameters:
+                    words[index] = f"{name}={parameters[name]:.9g}"
+                    missing.discard(name)
+            line = " ".join(words)
+        lines.append(line)
+    if missing:
+        raise spice.SimulationError(f"{path.name} has no .param for {sorted(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def parameters(constants):
+    """Deck parameters of the model from the fitted constants."""
+    values = dict(vdd=constants.vdd, tref=TREF, ring_vmid=RING_VMID, ring_vlow=RING_VLOW,
+                  ring_vhigh=RING_VHIGH, ring_sharp=RING_SHARP, kss=constants.kss,
+                  sample_delay=constants.sample_delay, pulse_delay=constants.pulse_delay,
+                  pulse_width=constants.pulse_width, icp_up=constants.icp_up,
+                  icp_dn=constants.icp_dn, dead_zone=constants.dead_zone, pfd_reset=PFD_RESET,
+                  divider_delay=constants.divider_delay, filter_r=constants.filter_r,
+                  filter_c1=constants.filter_c1, filter_c2=constants.filter_c2)
+    for band, (c0, c1, c2, c3) in enumerate(constants.tuning):
+        values.update({f"c0_{band}": c0, f"c1_{band}": c1, f"c2_{band}": c2, f"c3_{band}": c3})
+    return values
+
+
+def osdi_check():
+    for name in OSDI_FILES:
+        if not (BUILD / name).exists():
+            raise spice.SimulationError(f"build/model/{name} is missing: run make first")
+
+
+def ring_phase(start_error, constants):
+    """Starting phase of the ring model for a ring start_error seconds late against lock.
+
+    The detector settles where n0 - n4 falls through zero at the sampling instant, which is
+    a ring phase of pi there.
+    """
+    lock = math.pi - 2 * math.pi * TARGET * (TREF / 2 + constants.sample_delay)
+    return (lock - 2 * math.pi * TARGET * start_error) % (2 * math.pi)
+
+
+def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_STEP):
+    """Phase-step response of the behavioural loop in sub-sampling mode.
+
+    The ring starts at its lock point in band and vctrl, start_error seconds late against the
+    reference, which is the response to a reference phase step of that size. Returns the
+    reference edges (s), the ring's phase error at each against its final lock point (s,
+    positive when the ring is late, from the rising edges of ph0), and the static offset (s).
+    """
+    osdi_check()
+    folder = Path(folder)
+    band, vctrl, _ = constants.lock()
+    values = parameters(constants)
+    values.update(band=band, vstart=vctrl, ring_phase=ring_phase(start_error, constants),
+                  cycles=cycles, max_step=max_step)
+    text = prepare(BENCHES / "model_step.sp", values, folder)
+    spice.run(text, folder, "model_step")
+    waves = rawfile.read(folder / "model_step.raw")
+    t = waves["time"]
+    level = constants.vdd / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ph0 = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    offsets = measure.edge_offsets(ref, ph0, 1 / TARGET)
+    final = float(np.mean(offsets[-16:]))
+    return ref, offsets - final, final
+
+
+def settling(times, errors, fraction=0.05):
+    """Settling time of a phase-step response: the time from the first reference edge after
+    which the phase error stays within fraction (5%) of its starting value.
+
+    With a phase margin near 70 degrees the undershoot is about 10% of the step, so a 10% band
+    would make the time jump between the first fall and the end of the undershoot.
+    """
+    return fit.settling_time(times, errors, fraction)
+
+
+COSIM = spice.ROOT / "build" / "cosim" / "major_ctrl.so"
+RELEASE = 14e-9
+LOCK_RUN = 4e-6
+TAIL_CYCLES = 32
+
+# runs from sequencer start stalled at tt near 250 ns, in the band search, with the time step
+# collapsing and no cause given; the same run from another starting phase of the ring or with
+# another input delay of the logic went through, so a stalled run is repeated with the next pair
+RETRIES = ((0.0, 1e-12), (1.0, 1e-12), (0.0, 3e-12), (1.0, 3e-12), (2.0, 3e-12), (2.0, 5e-12))
+
+
+class LogicMissing(spice.SimulationError):
+    pass
+
+
+def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
+    """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
+
+    The sequencer starts when rst_n is released, with the preset holding vctrl at vmid in
+    band 0. Returns the lock time (s, see lock_figures), the ring's phase error at the rise
+    of the lock flag against the final lock point (s), and the preset frequency (Hz).
+    """
+    osdi_check()
+    if not COSIM.exists():
+        raise LogicMissing("build/cosim/major_ctrl.so is missing, so the loop cannot run "
+                           "from sequencer start")
+    folder = Path(folder)
+    values = parameters(constants)
+    for count, (phase, delay) in enumerate(RETRIES):
+        values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase,
+                      logic_delay=delay)
+        text = prepare(BENCHES / "model_lock.sp", values, folder)
+        text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
+        try:
+            spice.run(text, folder, "model_lock")
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or count == len(RETRIES) - 1:
+                raise
+            print(f"# model_lock: time step too small from ring phase {phase:g} rad with "
+                  f"{delay * 1e12:g} ps logic input delay, rerun with the next pair")
+    waves = rawfile.read(folder / "model_lock.raw")
+    return lock_figures(waves, constants.vdd, RELEASE)
+
+
+def lock_figures(waves, vdd, release, inside=5e-12):
+    """Lock time from release: the rise of the lock flag, or, if the ring's phase error is not
+    yet inside the given bound there, the reference edge after which it stays inside.
+
+    The time is None when the flag never rises, or the error does not settle inside the
+    bound, within the run; the phase error at the flag is then None too if there is no flag.
+    """
+    t = waves["time"]
+    level = vdd / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ph0 = measure.crossings(t, waves["v(ph0)"], level, "rise")
+
+    # preset frequency on ph0 over the last 16 ring cycles before release
+    before = ph0[ph0 < release]
+    if before.size < 17:
+        raise spice.SimulationError("too few ring cycles before the sequencer starts")
+    preset = 16 / (before[-1] - before[-17])
+
+    rises = measure.crossings(t, waves["v(locked)"], level, "rise")
+    rises = rises[rises > release]
+    if rises.size == 0:
+        return None, None, preset
+    locked = float(rises[0])
+    for flag in ("v(lol)", "v(cal_fail)"):
+        if np.any(waves[flag][t > locked] > level):
+            return None, None, preset
+
+    near = ref[ref > locked - 4 * TREF]
+    if near.size < TAIL_CYCLES:
+        return None, None, preset
+    offsets = measure.edge_offsets(near, ph0[ph0 > near[0] - TREF], 1 / TARGET)
+    errors = offsets - np.mean(offsets[-16:])
+    at_flag = float(np.interp(locked, near, errors))
+    outside = near[np.abs(errors) > inside]
+    settled = max(locked, float(outside[-1]) + TREF) if outside.size else locked
+    if settled > near[-TAIL_CYCLES // 2]:
+        return None, at_flag, preset
+    return settled - release, at_flag, preset
