@@ -15,3 +15,13 @@ The loop bench now runs at reltol=1e-4 and a 5 ps maximum step (50 steps a ring 
 repeats a run at 3 ps and then 2 ps if the step collapses. A collapsed run costs the time it took
 to reach the collapse, up to about 20 minutes at tt. The reference stays a smooth source (tanh of
 a sine, 25 ps from 10% to 90%) through 200 Ohm. The cause inside the device model was not found.
+
+## Start at 3 ps
+
+With the loop started without an operating point, the 5 ps runs at tt and ff collapsed in the
+same way in the first nanoseconds or after a reference edge, and the free-running ring read
+4.00686 GHz at a 5 ps step against 4.01279 GHz at 1 ps from the same preset (tt, band 4, vctrl
+0.3386 V). A difference of 0.15% is more than the sub-sampling pump can take up through the
+filter resistor, and a Kvco taken from two runs at different steps was wrong by about 8%. Every
+run of the loop bench therefore starts at 3 ps, falls back to 2 ps, and later runs of the same
+point start at the step that ran through.
