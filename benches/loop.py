@@ -46,7 +46,7 @@ WALK_SETTLE = 3
 WALK_POINTS = 26
 
 # loop constants at tt for the run length, Kvco is measured by the bench itself
-KSS = 0.0585e-6
+KSS = 0.087e-6
 R = 12e3
 C1 = 14e-12
 C2 = 0.2e-12
@@ -290,7 +290,7 @@ def characteristic(folder, c, band, vctrl, state, period, steps):
     for k in range(WALK_SETTLE, cycles - 1):
         offsets.append(ref[k] - ring[ring <= ref[k]].max())
         window = (t >= ref[k] - tref / 4) & (t <= ref[k + 1] - tref / 4)
-        currents.append(-np.trapezoid(waves["i(vmeter)"][window], t[window]) / tref)
+        currents.append(np.trapezoid(waves["i(vmeter)"][window], t[window]) / tref)
     return np.array(offsets), np.array(currents), step
 
 

@@ -10,7 +10,7 @@ Ntail2 srcn ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
 * degenerated input pair
 Nin1 drp vsp srcp vss nmos_slvt l=20n nfin=16 $ slvt in weak inversion keeps the tails in saturation down to a 0.3 V input
 Nin2 drn vsn srcn vss nmos_slvt l=20n nfin=16 $ same as nin1
-Rdeg srcp srcn {220k*rfac} $ sets gm near 4 uS, with gm r tracking the filter resistor
+Rdeg srcp srcn {240k*rfac} $ 0.087 uA/rad in the macro at tt, about 5 MHz with 3.6 GHz/V; gm r tracks the filter resistor
 
 * output mirrors
 Npdiode1 drp drp vdd vdd pmos_slvt l=40n nfin=4 $ l=40n for matching and rout
