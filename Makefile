@@ -1,6 +1,6 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
-LOCK_POINT_TT ?= 4,0.33762
+LOCK_POINT_TT ?= 4,0.351
 
 .PHONY: all sizing test signoff check loop ring step-study handover clean
 

@@ -38,7 +38,7 @@ SLOW_POLES = 3
 STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
-ACQUISITION_CYCLES = 128
+ACQUISITION_CYCLES = 64
 ACQUISITION_LEAD = 30e-12
 ICP = 12.5e-6
 WALK = 10e-12
@@ -412,7 +412,7 @@ def handover():
 
     The run starts from the preset state with the PFD in charge (dead zone off, ss_en low) and
     fbk ACQUISITION_LEAD ahead of the reference, as at the end of acquisition. It hands over
-    after ACQUISITION_CYCLES, the sequencer's handover settle at its reset value, and runs on
+    after ACQUISITION_CYCLES, the sequencer's handover settle with its register at 16, and runs on
     for three time constants of the slowest closed-loop pole.
     """
     c = spice.corner()
