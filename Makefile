@@ -23,7 +23,7 @@ loop:
 ring:
 	signoff sim signoff/major.toml ring
 
-# the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
+# the loop at tt with a 1 ps maximum step, to compare its wander with the 3 ps of the bench
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
 
