@@ -20,3 +20,10 @@ condition holds at 3 ps (83 steps a ring cycle). It is not shown at 5 ps, becaus
 this start collapsed. The bench still starts at 5 ps and falls back to 3 ps and 2 ps, and the runs
 that completed at 5 ps (tt wire 2 with 0.221 ps, ss with 0.148 and 0.142 ps) met the row. The 5 ps
 comparison stays open in signoff/pending.
+
+## Final ring
+
+The loop bench now starts every run at 3 ps and falls back to 2 ps (see the note on the time step
+collapse). The lock figures of the final ring came from 3 ps at tt, wire 1, and from 2 ps at ff,
+wire 1, where the 3 ps run collapsed 80 ps after the first reference edge. No 1 ps run of the
+final design has been made, so the condition above is not shown for these figures.
