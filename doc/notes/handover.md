@@ -17,6 +17,18 @@ times the PFD's phase error over Tref, which the bench prints at the handover ed
 | Run | Ring | Acquisition | PFD error at handover | Residual | Wide after handover | Lock |
 |---|---|---|---|---|---|---|
 | 1 | first ring, tt lock point band 4, 0.3376 V; sscp nmos pair with 220 kOhm | 128 cycles | 11 ps (fbk late) | 0.034 uA | never, over 38 cycles | not judged, see below |
+| 2 | final ring, tt lock point band 4, 0.3511 V; sscp nmos pair with 240 kOhm | 64 cycles | 10.2 ps (fbk late) | 0.032 uA | never, over 75 cycles | wander 1.69 ps over the last 16 cycles, over the 1 ps limit |
+
+Run 2 is the result of record: `make handover` at the commit that adds this row, 3 ps maximum
+step, 2616 s of one core. The charge pump loop settled from the start to a ring offset of 36 ps by
+cycle 24 and held it, with the PFD error at 10.2 ps at the handover edge (265.2 ns, the handover
+settle register at 16). After the handover vctrl rose by 0.6 mV within four cycles, and the
+sub-sampling loop pulled the ring from 36.2 ps to its own lock point near -22 ps within about 32
+cycles, without a slip and without the wide flag. The handover passes. The run then went on for
+300 ns, three time constants of the slowest closed-loop pole (99 ns by the loop equations), and
+its offset was still creeping back from -22.5 to -19.6 ps over the last 28 cycles, so the lock
+row's 1 ps of wander was not reached within that run. The same slow creep shows in the tt lock
+run, and it is listed with the lock row in signoff/pending.
 
 Run 1 was made before the final ring was merged, with the handover settle at its reset value of
 128 cycles. The charge pump loop settled from a 30 ps start to a PFD error of 11 ps by cycle 120
