@@ -44,3 +44,24 @@ The first reading of the in-macro characteristic took the current through the vc
 wrong sign and fitted the unstable crossing. The characteristic now reads the pump current with
 its own sign, and `pump_gain` fails when the current does not fall steadily through the fitted
 crossing.
+
+## Creep after settling on the final ring
+
+The lock runs on the final ring settle from a start about 48 ps off to within a few picoseconds in
+about 30 cycles, and then the offset creeps on by 0.06 to 0.18 ps a cycle while vctrl rises by tens
+of microvolts, so three time constants of the slowest closed-loop pole are not enough for 1 ps of
+wander at tt (wire 1 and 2) and at ff, wire 2. The loop equations show no pole that slow, so the
+drift is taken to come from the circuit's start state rather than from the loop. The cause has not
+been traced. One candidate is the ring's filtered fixed share (20 MOhm and 10 pF), whose node starts
+from an operating point in which the ring is held still and cannot settle within a run. The lock
+row stays open in signoff/pending.
+
+| Point | Wander over the last 16 cycles | Start error | Run, slowest pole | Step | CPU |
+|---|---|---|---|---|---|
+| tt, wire 1 | 1.248 ps | 48.4 ps | 300 ns, 99.4 ns | 3 ps | 1693 s |
+| tt, wire 2 | 1.129 ps | 47.4 ps | 300 ns, 98.7 ns | 3 ps | 1448 s |
+| ff, wire 1 | 0.480 ps | 47.9 ps | 204 ns, 67.1 ns | 2 ps | 1758 s |
+| ff, wire 2 | 2.679 ps | 46.9 ps | 220 ns, 73.1 ns | 3 ps | 1300 s |
+
+Each row is a run of `benches/loop.py` on the schematic with the lock point of the ring bench
+given through MAJOR_LOCK_POINT, at the commit that adds this table.
