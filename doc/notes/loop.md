@@ -50,11 +50,10 @@ crossing.
 The lock runs on the final ring settle from a start about 48 ps off to within a few picoseconds in
 about 30 cycles, and then the offset creeps on by 0.06 to 0.18 ps a cycle while vctrl rises by tens
 of microvolts, so three time constants of the slowest closed-loop pole are not enough for 1 ps of
-wander at tt (wire 1 and 2) and at ff, wire 2. The loop equations show no pole that slow, so the drift is probably not the
-loop's own settling. The cause has not
-been traced. One candidate is the ring's filtered fixed share (20 MOhm and 10 pF), whose node starts
-from an operating point in which the ring is held still and cannot settle within a run. The lock
-row stays open in signoff/pending.
+wander at tt (wire 1 and 2) and at ff, wire 2. The loop equations show no pole that slow, so the
+drift is probably not the loop's own settling. The cause has not been traced. One candidate is the
+ring's filtered fixed share (20 MOhm and 10 pF), whose node starts from an operating point in which
+the ring is held still and cannot settle within a run. The lock row stays open in signoff/pending.
 
 | Point | Wander over the last 16 cycles | Start error | Run, slowest pole | Step | CPU |
 |---|---|---|---|---|---|
