@@ -1,6 +1,6 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
-LOCK_POINT_TT ?= 4,0.33762
+LOCK_POINT_TT ?= 4,0.351
 
 .PHONY: all sizing model cosim test signoff check loop ring step-study handover clean lint synth
 
@@ -31,7 +31,7 @@ loop:
 ring:
 	signoff sim signoff/major.toml ring
 
-# the loop at tt with a 1 ps maximum step, to compare its wander with the 5 ps of the bench
+# the loop at tt with a 1 ps maximum step, to compare its wander with the 3 ps of the bench
 step-study:
 	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
 

@@ -35,10 +35,10 @@ LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
 LEAST_CYCLES = 48
 SLOW_POLES = 3
-STEPS = (5e-12, 3e-12, 2e-12)
+STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
-ACQUISITION_CYCLES = 128
+ACQUISITION_CYCLES = 64
 ACQUISITION_LEAD = 30e-12
 ICP = 12.5e-6
 WALK = 10e-12
@@ -46,7 +46,7 @@ WALK_SETTLE = 3
 WALK_POINTS = 26
 
 # loop constants at tt for the run length, Kvco is measured by the bench itself
-KSS = 0.0585e-6
+KSS = 0.087e-6
 R = 12e3
 C1 = 14e-12
 C2 = 0.2e-12
@@ -290,7 +290,7 @@ def characteristic(folder, c, band, vctrl, state, period, steps):
     for k in range(WALK_SETTLE, cycles - 1):
         offsets.append(ref[k] - ring[ring <= ref[k]].max())
         window = (t >= ref[k] - tref / 4) & (t <= ref[k + 1] - tref / 4)
-        currents.append(-np.trapezoid(waves["i(vmeter)"][window], t[window]) / tref)
+        currents.append(np.trapezoid(waves["i(vmeter)"][window], t[window]) / tref)
     return np.array(offsets), np.array(currents), step
 
 
@@ -412,7 +412,7 @@ def handover():
 
     The run starts from the preset state with the PFD in charge (dead zone off, ss_en low) and
     fbk ACQUISITION_LEAD ahead of the reference, as at the end of acquisition. It hands over
-    after ACQUISITION_CYCLES, the sequencer's handover settle at its reset value, and runs on
+    after ACQUISITION_CYCLES, the sequencer's handover settle with its register at 16, and runs on
     for three time constants of the slowest closed-loop pole.
     """
     c = spice.corner()
