@@ -3,7 +3,8 @@ Design review
 
 The plan of MAJOR was reviewed before design work began, by reviewers who had no part in it and
 worked only from the specification and the plan. They worked concrete cases by hand and ran no
-simulation. A second reading of the plan later added cases 11 to 13. Each case below held for the
+simulation. A second reading of the plan later added cases 11 to 13. A review of the first cut on transistors, by a reviewer who
+had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
 
@@ -28,8 +29,8 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - A bit is kept while the count exceeds 64 divided by the root of the step ratio (60 for
        13% steps), so the chosen band lies within half a step and one count of the target. The
        retries are bounded and a second failed search ends in cal_fail.
-     - logic bench cases just above and below a band's vmid frequency and beyond every band; model
-       lock_time at every corner (both *not built*)
+     - logic bench cases with band 3 just above and below the target and with targets beyond
+       band 0 and band 7; model lock_time at every corner
    * - 2
      - With doubled wire loads and the capacitor spread the bands must span 2.6 to 1. Eight 12%
        steps with a 15% fine range give 2.54 to 1 and only 2.7% overlap at the top.
@@ -63,15 +64,14 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - high
      - Lock also needs 128 cycles with no difference pulse wider than the dead zone (the sticky
        wide flag of the pfd). Count windows and flag reads move to the falling reference edge.
-     - logic bench cases with a ring 0.75% off and with divider edges at the rising reference
-       edge (*not built*)
+     - logic bench cases with a ring 0.75% off and with random divider edge jitter in lock
    * - 6
      - The lock-time budget left out the check count, and at ss the 8.3 uA pump slewed vctrl at
        0.4 V/us, giving 2.96 to 3.28 us in all.
      - medium
      - 32-cycle windows with 4 settling cycles, the check counted in the budget, a 12.5 uA pump
        and the smaller residual of fix 1, for 508 cycles (2.0 us) at ss.
-     - model lock_time row (*not built*)
+     - model lock_time row
    * - 7
      - The transistor closed loop of 350 to 420 transistors needs about 300 ns to settle, which
        at a 1 ps step is 21 to 36 minutes a point.
@@ -99,8 +99,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - A PTAT share in the ring's starving reference holds the drift within a band to a 3%
        allowance, and loss of lock recalibrates beyond it.
-     - ring bench over temperature at a fixed band (*not built*); model loss-of-lock case (*not
-       built*)
+     - a ring run over temperature at a fixed band, at tt only and outside CI (5.5% from -40 to
+       125 C in band 4, over the allowance, listed in signoff/pending); logic bench case of a
+       frequency step that raises lol and locks again
    * - 11
      - Count windows open and close on falling reference edges, where the divide-by-8 tap has
        its rising edges in lock. A few ps of jitter make one boundary catch an edge that the
@@ -109,7 +110,8 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - high
      - The logic counts on the fbk8 edge that does not toggle fbk, a quarter reference period
        from both reference edges, and the logic bench adds random edge jitter.
-     - logic bench (*not built*)
+     - logic bench case with seeded random divider edge jitter, and the planted count-edge
+       fault that it must catch
    * - 12
      - The eight inverters of the ring have a static state in which the two nodes of each stage
        are equal and levels alternate from stage to stage. Only the cross-coupled latches oppose
@@ -125,9 +127,80 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - high
      - The logic toggles wide_clr once a cycle after reading the flag, and the pfd turns each
        toggle into a clear pulse far shorter than a quarter reference period.
-     - pfd bench figure wide_ok; logic bench (*not built*)
+     - pfd bench figure wide_ok; every lock case of the logic bench
+   * - 14
+     - The whole ring current was a 1:36 copy of a 29 uA branch fed from the bias, with no
+       filter on the way. At tt, band 4, vctrl 0.35 V the control path gave 156, 106 and
+       62 nV/sqrt(Hz) referred to vctrl at 1, 10 and 100 MHz, about 14.5 ps rms through the closed
+       loop against the 5 ps row. The bias block gave about 70% of it.
+     - high
+     - The ring is starved from its footer. Its fixed share is a 1:43 copy of the bias current
+       whose gate is filtered by 20 MOhm and 10 pF (corner near 0.8 kHz), and vctrl drives the
+       fine-share devices directly, with resistor degeneration and no mirror in between.
+     - ring bench rows ring_control_noise_1mhz and ring_control_noise_10mhz (.noise referred to
+       vctrl at the 4 GHz lock point) at every corner and wire setting
+   * - 15
+     - The ring's nodes swung from 0 to the header voltage. At ff, band 7, vctrl 0.2 V node n0
+       swung 0 to 0.346 V at 3.46 GHz and ph0 never toggled. The ring bench counted frequency on
+       n0 with a 0.1 V swing rule and stand-in shaper loads, so range_low was met on a node whose
+       phase line did not toggle.
+     - high
+     - With footer starving the nodes swing from the footer node (0.18 to 0.37 V) to vdd, and the
+       first stages of the phase buffers and taps are skewed to switch near 0.49 V at every
+       corner. The ring bench counts frequency on ph0 to ph7 and on the taps, with the sspd, the
+       divider, the dummy shapers and the lane loads of the design, and a point where any of them
+       fails to toggle counts as no oscillation.
+     - ring bench row ring_swing (least phase-line swing as a share of vdd) and the range rows,
+       at every corner and wire setting
+   * - 16
+     - Kvco at the tt lock point of the first ring was 5.19 GHz/V against the plan's 3.2, and the
+       pump was not rescaled, so the loop equations gave 9.3 MHz at tt and over 10 MHz at ff. The
+       transistor loop was faster still, because in the macro the taps put the shapers at a
+       common mode near 0.50 V, where the pmos input pair of the sscp left its tails in triode
+       (gm 12.0 uS against 5.3 uS at 0.35 V). The block bench, whose taps are driven rail to
+       rail, did not see it.
+     - high
+     - The sscp has an nmos input pair with split nmos tails and 240 kOhm of degeneration, so its
+       gm no longer depends on the sampled common mode, and Kss is scaled to the measured Kvco
+       for about 5 MHz at tt. The loop bench measures the detector and pump characteristic in
+       the whole macro (loop.py characteristic).
+     - model rows bandwidth and phase_margin at every corner and wire setting, from constants
+       fitted at that corner; the loop bench prints the loop equations at the Kvco it measures
+   * - 17
+     - At the handover the charge pump still held a phase error up to the dead zone, a mean
+       current Icp times theta over Tref (about 0.63 uA at tt as first built) against the
+       roughly 0.13 uA that the sub-sampling pump gives. The model reproduced the slip with the
+       53.2 pF filter (vctrl stepped 3.07 mV and the loop slipped one ring period).
+     - high
+     - The sequencer waits a handover settle (register 0x2, 128 cycles at reset, three R C1 at
+       tt) after acquisition completes, so the type-II acquisition loop has brought the phase
+       error near zero before dz_en and ss_en rise together.
+     - model row lock_time from sequencer start at every corner and wire setting; make handover
+       on transistors at tt, outside CI (doc/notes/handover.md)
+   * - 18
+     - C1 had been raised to 53.2 pF, so R C1 was 0.64 to 0.92 us against a 0.26 us run. The
+       wander row read the slope of an unsettled tail, and the preset and acquisition slowed.
+     - high
+     - C1 is 14 pF and C2 0.2 pF, the smallest C1 that holds 60 degrees over 0.8 to 1.2 times
+       Kvco and the 20% spread of R and C. The loop bench sets its run from the slowest
+       closed-loop pole of the loop equations at the Kvco it measures and prints both.
+     - loop bench figures run_ns, slowest_tau_ns and step_ps with the rows lock_typical and lock;
+       the 1 ps comparison of the final design stays open in signoff/pending
+   * - 19
+     - Every sign-off loop run carried a 100 MOhm shunt from every node to ground, vctrl and the
+       5 fF hold capacitors included, and the ff operating point failed even so.
+     - medium
+     - The loop starts without an operating point from the preset state. Its node values come
+       from a transient run of the macro with vctrl held, the latching blocks in behavioural
+       form and the ring held in a running pattern, written as initial conditions for every
+       node, the supplies included. No bench carries a shunt.
+     - loop bench at ff (lock and lock_start rows)
 
 The reviewers found sound the loop constants (Kpd, Kss, zero and pole), the acquisition loop, the
 spur and power arithmetic, the timing of control changes on the falling edge, the dead zone's
 upper bound, the override of a wrong-harmonic lock by the dead-zone PFD, and equal spacing from
 ring symmetry with equal node loads.
+
+The review of the first cut found sound the PFD's difference-pulse filter and wide flag, the
+two-stage RC one-shot that holds S Tp, the degenerated sscp whose Gm R tracks the filter
+resistor, the charge pump with source switches and replicas, and the power figure.
