@@ -23,7 +23,7 @@ from major import loopgain, measure, spice  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
 TARGET = 16 * FREF
-START_OFFSET = 45e-12
+START_OFFSET = 36e-12
 OPEN_LOOP_TIME = 12.6e-9
 REFERENCE_START = 2e-9
 FREE_TIME = 14e-9
@@ -34,7 +34,8 @@ FIRST_EDGE = 4e-9
 LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
 LEAST_CYCLES = 48
-SLOW_POLES = 3
+SLOW_POLES = 3.5
+LONGEST_CYCLES = 100
 STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
@@ -315,6 +316,13 @@ def main():
     # run length from the slowest closed-loop pole
     tau, loop = slowest_pole(c, kvco)
     cycles = max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
+    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
+    if cycles > LONGEST_CYCLES:
+        # a longer run costs well over 30 minutes of one core, where the two-run form of lock
+        # (settling on the model, ten cycles on transistors) stands in, and that is not built
+        raise spice.SimulationError(
+            f"{cycles} reference cycles needed for {SLOW_POLES:g} slowest-pole time constants, "
+            f"over the {LONGEST_CYCLES} that a point can run; no lock figure at this corner")
     stop = delay + cycles / FREF + 0.2e-9
     closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
                             fll_time=delay + 0.5 / FREF, **band_bits(band))
@@ -340,7 +348,6 @@ def main():
     print(f"# loop equations with the measured Kvco: bandwidth {summary['bandwidth_mhz']:.2f} MHz, "
           f"phase margin {summary['phase_margin_deg']:.1f} deg")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
     print(f"run_ns = {cycles / FREF * 1e9:.1f}")
     print(f"run_over_tau = {cycles / FREF / tau:.2f}")
     print(f"step_ps = {step * 1e12:g}")

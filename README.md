@@ -23,7 +23,7 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
                                   ^ fbk   +-------+   tap of n2                              |
                                   +-------| div16 |<------------                             |
                                           +-------+                                          |
-                                              | fbk8        control (logic, not built yet) --+
+                                              | fbk8            major_ctrl (logic) -----+
 ```
 
 ## Results
@@ -59,8 +59,9 @@ spacing need the model, the logic and benches that are not built yet.
 
 ## Using it
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3 with
-numpy, scipy, pytest and matplotlib, and the sign-off command `signoff`. The design is signed off by
+The project needs ngspice 45 with OSDI, OpenVAF, Verilator, Icarus Verilog and Yosys (with
+read_slang), the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3 with numpy, scipy, pytest and
+matplotlib, and the sign-off command `signoff`. The design is signed off by
 `signoff run signoff/major.toml` alone, and only a run whose last line is `SIGNOFF PASS` is signed
 off. Until then every open item stands in signoff/pending with its reason.
 
@@ -75,10 +76,15 @@ This builds everything, runs the tests and the whole sign-off, and is what CI ru
 
 | Target | What it runs |
 |---|---|
+| `make all` | the sizing tables, the Verilog-A of the model (OpenVAF) and the logic's d_cosim library (Verilator) |
 | `make sizing` | gm/ID and inverter delay tables from ngspice sweeps, into build/sizing/ |
-| `make test` | the tests of the measurement and simulation code |
+| `make model`, `make cosim` | build/model/*.osdi and build/cosim/major_ctrl.so |
+| `make lint`, `make synth` | Verilator lint and Yosys synthesis of major_ctrl |
+| `make test` | the tests of the measurement, fitting and simulation code and of the logic |
 | `make loop` | the transistor closed loop at tt, wire 1 and 2 |
 | `make ring` | the ring bench at every corner |
+| `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
+| `make step-study` | the loop at tt with a 1 ps maximum step, to compare with the 3 ps of the bench |
 | `make signoff` | the whole sign-off |
 
 ## Layout of the repository
@@ -86,10 +92,11 @@ This builds everything, runs the tests and the whole sign-off, and is what CI ru
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit for each block, and major.sp, the top level that connects them |
-| model/behavioural/ | behavioural stand-ins with the same ports, on which the loop was first closed |
-| benches/ | the sign-off benches (ring, loop, pfd, bias) and block benches |
-| major/ | the Python package: ngspice runner, measurements, ring tuning |
+| rtl/ | major_ctrl in SystemVerilog and its d_cosim wrapper (doc/logic.md) |
+| model/ | the behavioural loop: Verilog-A ring and filter, XSPICE dividers, detector, pumps and PFD; model/behavioural/ holds the stand-ins on which the loop was first closed |
+| benches/ | the sign-off benches (ring, loop, model, logic, reset, pfd, bias), their decks and block benches |
+| major/ | the Python package: ngspice runner, measurements, ring tuning, loop equations, model fit, logic helpers |
 | sizing/ | the generator of the sizing tables |
 | signoff/ | major.toml, the locked limits and the pending list |
-| tests/ | pytest, with cases/ written here |
-| doc/ | design_review.rst and notes/ on design failures |
+| tests/ | pytest, with cases/ written here and faults/ (planted-bug patches) |
+| doc/ | design_review.rst, logic.md and notes/ on design failures |

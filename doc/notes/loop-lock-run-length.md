@@ -1,0 +1,32 @@
+# Lock at tt missed on a run of three slowest-pole time constants
+
+On the final ring the loop bench ran three time constants of the slowest closed-loop pole (300 ns
+at tt) from a start about 48 ps from lock. The tt runs ended with 1.25 ps (wire 1) and 1.13 ps
+(wire 2) of wander over the last 16 reference cycles, against 1 ps.
+
+## Cause
+
+The offset fell from -61 ps to -11 ps by cycle 40 and then crept back by about 0.06 ps a cycle.
+That is the return of the loop's own overshoot through its slowest pole (99 ns at tt), which the
+loop equations show as well. A step response of the loop equations (`major/loopgain.py` with a
+second-order Pade delay, Kss 0.087 uA/rad, Kvco 3.64 GHz/V, 12 kOhm, 14 pF, 0.2 pF) gives
+1.9 ps of wander for the same start and run, and a sweep of R, C1, C2 and Kss within the
+bandwidth and phase-margin rows found no filter that brings a 75-cycle run under 1 ps. The tail
+after three time constants is simply too large against a 16-cycle window when the start is
+near 50 ps.
+
+## Fix
+
+The bench starts 36 ps late against its lock estimate instead of 45 ps, so the start error
+stays above the 30 ps of the lock_start row with the estimate's error at tt and ff, and it runs
+3.5 time constants. Two runs at tt on the final design (`python3 benches/loop.py` with
+MAJOR_LOCK_POINT=4,0.351 and 4,0.357) gave:
+
+| Wire | Start error | Run | Wander | Step | CPU |
+|---|---|---|---|---|---|
+| 1 | 38.0 ps | 348 ns, 3.50 time constants | 0.743 ps | 3 ps | 1870 s |
+| 2 | 37.1 ps | 348 ns, 3.53 time constants | 0.664 ps | 3 ps | 1815 s |
+
+A point that would need more than 100 reference cycles is not run, because it would cost well
+over 30 minutes of one core. At ss the slowest pole is near 170 ns, so ss stops there with no
+figure until the two-run form of the lock rows is built.
