@@ -28,34 +28,57 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 ## Results
 
-Every block is a hand-written transistor subcircuit in ip/, and every figure below comes from the
-schematic (pre-layout, with estimated wire loads), run with `signoff sim signoff/major.toml BENCH
---corner CORNER` on 2026-12-20 at the commit that adds this table. The figures of record are those
-of `signoff run signoff/major.toml`, which CI runs whole. Rows not yet built or not yet met are
-listed in signoff/pending.
+Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
+SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
+(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-20, at the commit
+before the one that adds this table, which changes only documents, the pending list and the
+comment of one planted fault). Rows marked schematic come
+from the transistor schematic, pre-layout with estimated wire loads. Rows marked model come from
+the behavioural loop, whose constants the model bench fits to the schematic blocks at the same
+corner. Rows not yet built or not yet met are listed in signoff/pending.
 
-| Row | Limit | tt (w1, w2) | ss (w1, w2) | ff (w1, w2) | Bench |
+| Row | Limit | tt (w1, w2) | ss (w1, w2) | ff (w1, w2) | Source, bench |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band | at most 4.0 GHz | 2.49 | 1.89 | 3.46 | ring |
-| highest frequency, fastest band | at least 4.8 GHz | 8.15 | 5.99, 5.91 | 11.09 | ring |
-| least overlap of adjacent bands | at least 3% | 19.9% | 11.0% | 27.4% | ring |
-| starts from the latched state that stay stuck | 0 | 0 | 0 | 0 | ring |
-| lock on transistors, wander over 16 cycles | at most 1 ps | 0.805, 0.221 ps | 0.148, 0.142 ps | no figure, see below | loop |
-| start error of the lock run | at least 30 ps | 36.3, 36.7 ps | 35.2, 33.2 ps | no figure | loop |
-| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.44, 1.48 mW | 1.24, 1.28 mW | | loop |
-| PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | pfd |
-| wide flag sets, holds and clears | 1 | 1 | 1 | 1 | pfd |
-| bias start-up failures over supply ramps | 0 | 0 | 0 | 0 | bias |
+| lowest frequency, slowest band | at most 4.0 GHz | 2.572, 2.568 | 1.868, 1.865 | 3.630, 3.623 | schematic, ring |
+| highest frequency, fastest band | at least 4.8 GHz | 7.272, 7.196 | 5.021, 4.972 | 10.36, 10.24 | schematic, ring |
+| least overlap of adjacent bands | at least 3% | 11.6%, 11.4% | 4.19%, 4.52% | 17.9%, 17.7% | schematic, ring |
+| latched starts that stay stuck | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, ring |
+| least phase-line swing, share of vdd | at least 90% | 101.6%, 101.3% | 100.4%, 100.3% | 102.3%, 101.9% | schematic, ring |
+| control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 8.69, 8.63 | 9.61, 9.44 | 8.79, 8.75 | schematic, ring (.noise) |
+| control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 6.84, 6.79 | 7.97, 7.84 | 6.47, 6.44 | schematic, ring (.noise) |
+| lock on transistors, wander over 16 cycles | at most 1 ps | 0.833, 0.667 ps | no figure | 2.01, 1.93 ps (missed) | schematic, loop |
+| start error of the lock run | at least 30 ps | 38.0, 37.1 ps | no figure | 37.4, 36.4 ps | schematic, loop |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.18, 1.22 mW | | | schematic, loop |
+| lock from sequencer start (preset error as the sequencer leaves it) | at most 3 us | 2.098, 2.098 us | 2.110, 2.098 us | 2.110, 2.118 us | model, model |
+| closed-loop bandwidth | 2 to 10 MHz | 5.19, 5.16 MHz | 3.46, 3.48 MHz | 6.55, 6.52 MHz | model, model |
+| phase margin | at least 60 deg | 70.1, 70.1 | 70.8, 70.8 | 66.6, 66.6 | model, model |
+| PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
+| wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
+| bias start-up failures over supply ramps | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, bias |
+| failed checks of the logic bench | 0 | 0 | | | logic around the model, logic |
+| outputs unknown after reset | 0 | 0 | | | Icarus, reset |
 
-Ring figures at wire 2 lie within 1.5% of wire 1 where only one value is given. The whole loop on
-transistors holds 468 devices and runs 64 reference cycles after a start 45 ps late against its
-estimated lock point. Each loop point took 18 to 31 minutes of one core (the bench prints cpu_s),
-the longest where the time step collapsed and the closed loop was rerun at 3 ps. The whole
-sign-off run, as CI runs it, took 40 minutes on 8 cores and gave the same figures. The power row is
-judged at tt only; the ss figures are for information. At ff its
-operating point has not converged with any shunt and solver option tried, so the ff lock point is
-open in signoff/pending. Lock time, bandwidth, phase margin, jitter, reference spur and phase
-spacing need the model, the logic and benches that are not built yet.
+The ring is starved from its footer, so its nodes swing from the footer node to vdd, and the
+phase buffers and taps switch near 0.49 V. Its gain at the 4 GHz lock point is 3.60 GHz/V at tt,
+2.98 at ss and 4.18 at ff (band 4, 1 and 7), and it draws about 0.85 mW there. The loop equations
+with the gain that the loop bench measures give 5.2 MHz and 70 degrees at tt.
+
+The whole loop on transistors starts from the preset state with no operating point and no shunt,
+about 38 ps from lock, and runs 3.5 time constants of its slowest closed-loop pole at a 3 ps
+maximum step (2 ps at ff, wire 1, where 3 ps collapsed). A tt point took 1761 to 1910 s of one
+core, just over 30 minutes. At ff the run of 3.5 time constants still ends with about 2 ps of
+wander. At ss the
+slowest pole is near 170 ns, so the run would need about 150 reference cycles, and the bench
+gives no figure there until the specification's two-run form is built. The power row is judged
+at tt only. The model bench took 597 to 897 s of one core a point. The whole CI run took
+70 minutes on 8 cores and ended in SIGNOFF FAIL on the planted pump fault described below.
+
+The planted logic fault (counting on the fbk8 edge that toggles fbk) is caught by the logic
+bench. The planted pump fault (sscp degeneration a decade high) moved the model's phase margin
+under 60 degrees at five of six points (27.8 to 56.5 degrees), but at ss, wire 2 the model bench
+found no zero crossing in the pump characteristic and gave no figure, so signoff does not count
+the catch. It stands in signoff/pending as a listed miss. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are
+not built yet.
 
 ## Using it
 

@@ -30,3 +30,7 @@ MAJOR_LOCK_POINT=4,0.351 and 4,0.357) gave:
 A point that would need more than 100 reference cycles is not run, because it would cost well
 over 30 minutes of one core. At ss the slowest pole is near 170 ns, so ss stops there with no
 figure until the two-run form of the lock rows is built.
+
+The fix is not enough at ff. In the sign-off run at the same commit, tt gave 0.833 and 0.667 ps,
+but ff ended with 2.01 ps at wire 1 and 1.93 ps at wire 2 on runs of 3.5 time constants from a
+37 ps start. That stays open in signoff/pending with the two-run form of the lock rows.
