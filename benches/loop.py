@@ -295,16 +295,30 @@ def characteristic(folder, c, band, vctrl, state, period, steps):
     return np.array(offsets), np.array(currents), step
 
 
+def step_list():
+    """Maximum steps to try in turn, or the one that MAJOR_MAX_STEP names."""
+    if "MAJOR_MAX_STEP" in os.environ:
+        return [float(os.environ["MAJOR_MAX_STEP"])]
+    return list(STEPS)
+
+
+def lock_point():
+    """Band and vctrl of MAJOR_LOCK_POINT, written as band,vctrl."""
+    if not os.environ.get("MAJOR_LOCK_POINT"):
+        raise spice.SimulationError("MAJOR_LOCK_POINT is not set (band,vctrl)")
+    band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
+    return int(band), float(vctrl)
+
+
 def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
     prepare(folder, spice.cells(folder))
     start = cpu_seconds()
-    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
+    steps = step_list()
 
     if os.environ.get("MAJOR_LOCK_POINT"):
-        band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
-        band, vctrl = int(band), float(vctrl)
+        band, vctrl = lock_point()
     else:
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
@@ -390,9 +404,8 @@ def characteristic_main():
     folder = spice.workdir("build/characteristic")
     prepare(folder, spice.cells(folder))
     start = cpu_seconds()
-    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
-    band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
-    band, vctrl = int(band), float(vctrl)
+    steps = step_list()
+    band, vctrl = lock_point()
     frequency, state, _ = free_running(folder, c, band, vctrl, "free", steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "open", steps)
     offsets, currents, step = characteristic(folder, c, band, vctrl, state, 1 / frequency, steps)
@@ -426,10 +439,9 @@ def handover():
     folder = spice.workdir("build/handover")
     prepare(folder, spice.cells(folder))
     start = cpu_seconds()
-    steps = [float(os.environ["MAJOR_MAX_STEP"])] if "MAJOR_MAX_STEP" in os.environ else list(STEPS)
+    steps = step_list()
 
-    band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
-    band, vctrl = int(band), float(vctrl)
+    band, vctrl = lock_point()
     vctrl, state, kvco = refine(folder, c, band, vctrl, steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = acquisition_delay(c, waves)
