@@ -1,6 +1,8 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 LOCK_POINT_TT ?= 4,0.351
+LOCK_POINT_SS ?= 1,0.2904
+LOCK_POINT_FF ?= 7,0.317
 
 .PHONY: all sizing model cosim test signoff check loop ring step-study handover clean lint synth
 
@@ -54,6 +56,14 @@ build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 # acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
 handover:
 	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
+
+# lock on transistors alone at wire 1 for as long as the loop equations need, 40 to 90 minutes of one
+# core, so not in CI
+lock-transistor-%:
+	mkdir -p build/lock-transistor/$*
+	MAJOR_LOCK_FORM=transistor MAJOR_CORNER=$* MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
+	SIGNOFF_DIR=$(CURDIR)/build/lock-transistor/$* $(PYTHON) benches/loop.py 2>&1 \
+	| tee build/lock-transistor/$*/report.txt
 
 clean:
 	rm -rf build

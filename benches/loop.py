@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import loopgain, measure, spice  # noqa: E402
+from major import fit, loopgain, measure, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
@@ -35,7 +35,12 @@ LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
 LEAST_CYCLES = 48
 SLOW_POLES = 3.5
-LONGEST_CYCLES = 100
+WANDER_AIM = 0.5e-12
+HORIZON_CYCLES = 400
+
+# a whole transistor run past this many cycles costs over 30 minutes of one core (20 to 36 s a
+# cycle in the sign-off run at 3 and 2 ps steps)
+LONGEST_CYCLES = 80
 STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
@@ -295,6 +300,27 @@ def characteristic(folder, c, band, vctrl, state, period, steps):
     return np.array(offsets), np.array(currents), step
 
 
+def settled_length(errors, count=WANDER_COUNT, aim=WANDER_AIM):
+    """Fewest cycles of a run whose last count phase errors, and those of every longer run,
+    lie within aim peak to peak."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size <= count or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"need more than {count} finite phase errors")
+    spans = np.array([np.ptp(errors[n - count:n]) for n in range(count, errors.size + 1)])
+    over = np.nonzero(spans > aim)[0]
+    if over.size == 0:
+        return count
+    if over[-1] == spans.size - 1:
+        raise measure.MeasureError("the phase error does not settle within the horizon")
+    return int(over[-1] + 1 + count)
+
+
+def run_cycles(loop, start):
+    """Cycles for the loop equations to settle from a start error, no fewer than LEAST_CYCLES."""
+    errors = fit.linear_step(loop, start, np.arange(HORIZON_CYCLES) / FREF)
+    return max(LEAST_CYCLES, settled_length(errors))
+
+
 def step_list():
     """Maximum steps to try in turn, or the one that MAJOR_MAX_STEP names."""
     if "MAJOR_MAX_STEP" in os.environ:
@@ -327,16 +353,16 @@ def main():
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = reference_delay(c, waves)
 
-    # run length from the slowest closed-loop pole
+    # run length from the loop equations
     tau, loop = slowest_pole(c, kvco)
-    cycles = max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
+    cycles = run_cycles(loop, START_OFFSET)
     print(f"slowest_tau_ns = {tau * 1e9:.1f}")
-    if cycles > LONGEST_CYCLES:
-        # a longer run costs well over 30 minutes of one core, where the two-run form of lock
-        # (settling on the model, ten cycles on transistors) stands in, and that is not built
+    if cycles > LONGEST_CYCLES and os.environ.get("MAJOR_LOCK_FORM") != "transistor":
+        # the two-run form of lock (settling with a behavioural ring and dividers, ten cycles
+        # on transistors from lock) stands in past 30 minutes, and that is not built
         raise spice.SimulationError(
-            f"{cycles} reference cycles needed for {SLOW_POLES:g} slowest-pole time constants, "
-            f"over the {LONGEST_CYCLES} that a point can run; no lock figure at this corner")
+            f"{cycles} reference cycles needed to settle within {WANDER_AIM * 1e12:g} ps, over "
+            f"the {LONGEST_CYCLES} that a transistor run can take; no lock figure at this corner")
     stop = delay + cycles / FREF + 0.2e-9
     closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
                             fll_time=delay + 0.5 / FREF, **band_bits(band))
@@ -493,6 +519,6 @@ if __name__ == "__main__":
     try:
         modes = {"handover": handover, "characteristic": characteristic_main}
         modes[sys.argv[1]]() if sys.argv[1:] else main()
-    except (spice.SimulationError, measure.MeasureError, loopgain.LoopError) as error:
+    except (spice.SimulationError, measure.MeasureError, loopgain.LoopError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -83,3 +83,40 @@ def test_initial_lines():
 def test_initial_lines_without_vctrl():
     with pytest.raises(KeyError):
         loop.initial_lines({"vdd": 0.7})
+
+
+# settled_length and run_cycles
+
+def test_settled_length_exponential():
+    # ptp of the window ending at n is exp(-(n - 16) / 10) (1 - exp(-1.5)), within 0.01 from n = 60
+    errors = np.exp(-np.arange(200) / 10.0)
+    assert loop.settled_length(errors, 16, 0.01) == 60
+    assert loop.settled_length(-errors, 16, 0.01) == 60
+    assert loop.settled_length(errors, 16, 0.02) == 53
+
+
+def test_settled_length_late_excursion():
+    errors = np.exp(-np.arange(200) / 10.0)
+    errors[120] = 0.05
+    assert loop.settled_length(errors, 16, 0.01) == 137
+
+
+def test_settled_length_unsettled_or_garbled():
+    with pytest.raises(measure.MeasureError):
+        loop.settled_length(np.ones(100) * np.arange(100), 16, 0.01)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_length(np.ones(10), 16, 0.01)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_length(np.array([0.0] * 30 + [np.nan]), 16, 0.01)
+
+
+def test_run_cycles_grows_with_start_and_slower_loop():
+    from major import loopgain
+    fast = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.65e9, r=12e3, c1=14e-12,
+                         c2=0.2e-12, tref=4e-9)
+    slow = loopgain.Loop(kss=0.062e-6, kvco=2 * math.pi * 2.88e9, r=14.4e3, c1=16.8e-12,
+                         c2=0.24e-12, tref=4e-9)
+    tt = loop.run_cycles(fast, 37e-12)
+    assert 100 < tt < 130
+    assert loop.run_cycles(fast, 10e-12) < tt
+    assert loop.run_cycles(slow, 37e-12) > tt
