@@ -62,6 +62,8 @@ module ctrl_sequencer (
     logic window_wrong;
     logic acquired;
     logic attempt_end;
+    logic out_of_range;
+    logic acquisition_start;
 
     assign window_exact = window_done && window_count == TARGET;
     assign window_wrong = window_done && window_count != TARGET;
@@ -78,6 +80,20 @@ module ctrl_sequencer (
             LOCKING: attempt_end = wide_seen || window_wrong || attempt_timer == 10'(ATTEMPT_LIMIT - 1);
             LOCKED:  attempt_end = wide_seen || window_wrong;
             default: attempt_end = 1'b0;
+        endcase
+    end
+
+    // the extreme bands cannot reach a target beyond their fine range
+    assign out_of_range = (band == 3'd0 && window_count < BAND0_MIN) ||
+                          (band == 3'd7 && window_count > BAND7_MAX);
+
+    // preset released and charge pump on, after the preset with a band override, the band check or a retry
+    always_comb begin
+        case (state)
+            PRESET:      acquisition_start = override && timer == 11'(SETTLE - 1);
+            CHECK_COUNT: acquisition_start = window_done && !out_of_range;
+            RETRY:       acquisition_start = timer == 11'(SETTLE - 1);
+            default:     acquisition_start = 1'b0;
         endcase
     end
 
@@ -174,13 +190,7 @@ module ctrl_sequencer (
                         if (timer == 11'(SETTLE - 1)) begin
                             timer <= '0;
                             if (override) begin
-                                band          <= override_band;
-                                state         <= ACQUIRE;
-                                preset        <= 1'b0;
-                                fll_en        <= 1'b1;
-                                attempt_timer <= '0;
-                                quiet         <= '0;
-                                exact_run     <= '0;
+                                band  <= override_band;
                             end else begin
                                 band  <= 3'b100;
                                 step  <= 2'd2;
@@ -219,21 +229,12 @@ module ctrl_sequencer (
                         end
                     end
 
-                    // the extreme bands cannot reach a target beyond their fine range
                     CHECK_COUNT: begin
                         if (window_done) begin
                             timer <= '0;
-                            if ((band == 3'd0 && window_count < BAND0_MIN) ||
-                                (band == 3'd7 && window_count > BAND7_MAX)) begin
+                            if (out_of_range) begin
                                 state    <= FAIL;
                                 cal_fail <= 1'b1;
-                            end else begin
-                                state         <= ACQUIRE;
-                                preset        <= 1'b0;
-                                fll_en        <= 1'b1;
-                                attempt_timer <= '0;
-                                quiet         <= '0;
-                                exact_run     <= '0;
                             end
                         end
                     end
@@ -281,15 +282,8 @@ module ctrl_sequencer (
                         end
                     end
 
+                    // preset held until acquisition_start
                     RETRY: begin
-                        if (timer == 11'(SETTLE - 1)) begin
-                            state         <= ACQUIRE;
-                            preset        <= 1'b0;
-                            fll_en        <= 1'b1;
-                            attempt_timer <= '0;
-                            quiet         <= '0;
-                            exact_run     <= '0;
-                        end
                     end
 
                     // preset held, both pumps off
@@ -303,6 +297,15 @@ module ctrl_sequencer (
 
                     default: state <= FAIL;
                 endcase
+
+                if (acquisition_start) begin
+                    state         <= ACQUIRE;
+                    preset        <= 1'b0;
+                    fll_en        <= 1'b1;
+                    attempt_timer <= '0;
+                    quiet         <= '0;
+                    exact_run     <= '0;
+                end
             end
         end
     end
