@@ -57,13 +57,15 @@ build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 handover:
 	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
 
-# lock on transistors alone at wire 1 for as long as the loop equations need, 40 to 90 minutes of one
-# core, so not in CI
+# lock on transistors alone for as long as the loop equations need, 40 to 60 minutes of one core,
+# so not in CI; WIRE=2 doubles the wire loads
+WIRE ?= 1
 lock-transistor-%:
-	mkdir -p build/lock-transistor/$*
-	MAJOR_LOCK_FORM=transistor MAJOR_CORNER=$* MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
-	SIGNOFF_DIR=$(CURDIR)/build/lock-transistor/$* $(PYTHON) benches/loop.py 2>&1 \
-	| tee build/lock-transistor/$*/report.txt
+	mkdir -p build/lock-transistor/$*-wire$(WIRE)
+	MAJOR_LOCK_FORM=transistor MAJOR_CORNER=$* MAJOR_WIRE=$(WIRE) \
+	MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
+	SIGNOFF_DIR=$(CURDIR)/build/lock-transistor/$*-wire$(WIRE) $(PYTHON) benches/loop.py 2>&1 \
+	| tee build/lock-transistor/$*-wire$(WIRE)/report.txt
 
 clean:
 	rm -rf build

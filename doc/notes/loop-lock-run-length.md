@@ -27,10 +27,29 @@ MAJOR_LOCK_POINT=4,0.351 and 4,0.357) gave:
 | 1 | 38.0 ps | 348 ns, 3.50 time constants | 0.743 ps | 3 ps | 1870 s |
 | 2 | 37.1 ps | 348 ns, 3.53 time constants | 0.664 ps | 3 ps | 1815 s |
 
-A point that would need more than 100 reference cycles is not run, because it would cost well
-over 30 minutes of one core. At ss the slowest pole is near 170 ns, so ss stops there with no
-figure until the two-run form of the lock rows is built.
+The fix was not enough at ff. In the sign-off run at the same commit, tt gave 0.833 and
+0.667 ps, but ff ended with 2.01 ps at wire 1 and 1.93 ps at wire 2 on runs of 3.5 time
+constants from a 37 ps start. A count of time constants does not fit every corner, because the
+undershoot decays more slowly against the slowest pole where the phase margin is lower (66 deg
+at ff against 70 at tt).
 
-The fix is not enough at ff. In the sign-off run at the same commit, tt gave 0.833 and 0.667 ps,
-but ff ended with 2.01 ps at wire 1 and 1.93 ps at wire 2 on runs of 3.5 time constants from a
-37 ps start. That stays open in signoff/pending with the two-run form of the lock rows.
+## Run length from the loop equations
+
+The bench now runs the fewest cycles after which the step response of the loop equations, from
+the same start error, keeps its wander over the last 16 cycles within 0.5 ps (`run_cycles` in
+benches/loop.py). With the constants of the sign-off run that is about 113 cycles at tt, 128 at
+ss and 95 at ff, so a whole transistor run takes 44 to 55 minutes of one core, past the 30
+minutes after which the specification's two-run form of the lock rows stands in. The whole
+transistor runs are kept as make targets outside CI (`make lock-transistor-tt`, `-ss`, `-ff`,
+lock points 4/0.351, 1/0.2904 and 7/0.317, WIRE=2 for doubled wire loads). Their results, schematic, no operating
+point and no shunt:
+
+| Corner | Start error | Run | Step | Wander | Power | CPU |
+|---|---|---|---|---|---|---|
+| tt | 37.1 ps | 452 ns, 4.55 slowest-pole time constants | 3 ps | 0.448 ps | 1.18 mW | 2644 s |
+| ss | 38.4 ps | 512 ns, 3.01 time constants | 3 ps | 0.793 ps | 1.06 mW | 2818 s |
+| ff | 37.6 ps | 380 ns, 5.66 time constants | 2 ps (3 ps collapsed) | 0.192 ps | 1.26 mW | 3309 s |
+
+Every corner meets the 1 ps of the lock row on transistors alone at wire 1. At ss the offset
+reached -3.6 ps near cycle 72 and then crept back by about 0.06 ps a cycle, so its margin is the
+smallest. Wire 2 was not run this way.
