@@ -76,12 +76,31 @@ def main():
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"lock_kvco_ghz_per_v = {kvco / 1e9:.4g}")
 
+    detector = constants.detector
+    print(f"ss_lock_points = {int(detector.locks)}")
     summary = loopgain.summary(constants.loop())
-    print("# loop equations at the fitted constants, sub-sampling mode (model)")
+    if detector.locks:
+        print("# loop equations at the fitted constants, sub-sampling mode (model)")
+    else:
+        summary["phase_margin_deg"] = loopgain.margin_bound(constants.loop())
+        held = loopmodel._bench("ssblocks").VCTRL
+        print(f"# no lock point: with vctrl held at {held:g} V the sub-sampling pump current stays "
+              f"between {detector.lowest * 1e6:.4f} and {detector.highest * 1e6:.4f} uA over the ring "
+              f"period (mean {detector.mean * 1e6:.4f} uA), so its offset exceeds its swing and the "
+              "loop cannot hold lock in sub-sampling mode there")
+        print(f"# kss is the slope of the steepest falling stretch (at {detector.fitted_at * 1e12:.1f} ps), "
+              "the most gain this pump gives; the loop equations at it give bandwidth, crossover and "
+              "slowest pole, and phase_margin_deg is the highest they give at any gain up to it, "
+              "an upper bound (model)")
     print(f"bandwidth_mhz = {summary['bandwidth_mhz']:.4g}")
     print(f"phase_margin_deg = {summary['phase_margin_deg']:.4g}")
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
+    if not detector.locks:
+        print("# no phase step and no lock run, since the loop has no lock point to settle to: "
+              "lock_us is not given")
+        print(f"cpu_s = {cpu_seconds() - start:.1f}")
+        return 0
 
     settled, difference, start_error, cycles = step_check(constants, folder / "step")
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "

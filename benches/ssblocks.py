@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import measure, spice  # noqa: E402
+from major import measure, pump, spice  # noqa: E402
 
 TREF = 4e-9
 TRING = TREF / 16
@@ -199,29 +199,16 @@ def ramp_slope(table, start, stop):
     return float(np.mean(slopes)), float(v.max() - v.min())
 
 
-def lock_point(offsets, currents, period):
-    """Zero crossing where the current falls as the reference edge moves later, its slope in
-    A/rad from a fit over +-20 ps, and the width of the falling stretch that holds it."""
-    count = len(offsets)
-    falling = [i for i in range(count) if currents[i] > 0 >= currents[(i + 1) % count]]
-    if len(falling) != 1:
-        raise spice.SimulationError(f"{len(falling)} falling zero crossings in the characteristic")
-    i = falling[0]
-    following = offsets[(i + 1) % count] + (period if i + 1 == count else 0)
-    lock = offsets[i] + currents[i] / (currents[i] - currents[(i + 1) % count]) * (following - offsets[i])
-
-    # unwrap around the lock point before fitting
-    shifted = (offsets - lock + period / 2) % period - period / 2
-    near = np.abs(shifted) <= 20e-12
-    slope = np.polyfit(shifted[near], currents[near], 1)[0]
-
-    start, end = i, (i + 1) % count
-    while currents[(start - 1) % count] > currents[start] and (start - 1) % count != end:
-        start = (start - 1) % count
-    while currents[(end + 1) % count] < currents[end] and (end + 1) % count != start:
-        end = (end + 1) % count
-    span = (offsets[end] - offsets[start]) % period
-    return lock % period, -slope * period / (2 * math.pi), span
+def sweep_currents(table, period):
+    """Mean pump current over the reference cycle around each edge, by offset within the ring
+    period. Reference edge k sits at TREF/2 + k TREF, and the ring edge walks by STEP a cycle."""
+    offsets, currents = [], []
+    for k in range(SETTLE, SETTLE + POINTS):
+        edge = TREF / 2 + k * TREF
+        offsets.append(edge % period)
+        currents.append(charge(table, edge - TREF / 4, edge + 3 * TREF / 4) / TREF)
+    order = np.argsort(offsets)
+    return np.array(offsets)[order], np.array(currents)[order]
 
 
 def main():
@@ -237,25 +224,16 @@ def main():
     slope, swing = ramp_slope(table, track - 0.4 * TREF, track - 0.05 * TREF)
     kpd = 2 * slope * TRING / (2 * math.pi)
 
-    # reference edge k sits at TREF/2 + k TREF, the ring edge walks by STEP per cycle
-    offsets, currents = [], []
-    for k in range(SETTLE, SETTLE + POINTS):
-        edge = TREF / 2 + k * TREF
-        offsets.append(edge % period)
-        currents.append(charge(table, edge - TREF / 4, edge + 3 * TREF / 4) / TREF)
-    offsets = np.array(offsets)
-    currents = np.array(currents)
-    order = np.argsort(offsets)
-    offsets, currents = offsets[order], currents[order]
+    offsets, currents = sweep_currents(table, period)
 
     charges, idle = transconductance(folder)
     off = disabled(folder)
-    pump = {}
+    held = {}
     for vctrl in LEVELS:
         gain = (charges[vctrl, DIFF] - charges[vctrl, -DIFF]) / (2 * DIFF * width)
-        pump[vctrl] = (gain, charges[vctrl, 0.0], idle[vctrl, 0.0], off[vctrl])
+        held[vctrl] = (gain, charges[vctrl, 0.0], idle[vctrl, 0.0], off[vctrl])
 
-    lock, kss, span = lock_point(offsets, currents, period)
+    detector = pump.gain(offsets, currents, period)
 
     # supply power over the sweep, ibias itself not included
     sweep = (table["time"] >= SETTLE * TREF) & (table["time"] <= (SETTLE + POINTS) * TREF)
@@ -269,6 +247,10 @@ def main():
           + ("from ip/tap.sp" if tap == "tap" else "modelled by 2-fin inverters"))
     for offset, current in zip(offsets, currents):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
+    if not detector.locks:
+        print(f"# no lock point: the current keeps one sign, from {detector.lowest * 1e6:.4f} to "
+              f"{detector.highest * 1e6:.4f} uA, so Kss is that of the steepest falling stretch "
+              f"(at {detector.fitted_at * 1e12:.1f} ps)")
     figures = dict(
         Tp_ps=width * 1e12,
         sample_delay_ps=sample_delay * 1e12,
@@ -277,22 +259,23 @@ def main():
         ramp_swing_mv=swing * 1e3,
         Kpd_v_per_rad=kpd,
         S_Tp_mv=slope * width * 1e3,
-        gm_us=pump[VCTRL][0] * 1e6,
-        gm_low_us=pump[0.2][0] * 1e6,
-        gm_high_us=pump[0.5][0] * 1e6,
-        offset_charge_fc=pump[VCTRL][1] * 1e15,
-        offset_charge_low_fc=pump[0.2][1] * 1e15,
-        offset_charge_high_fc=pump[0.5][1] * 1e15,
-        idle_current_na=max(abs(pump[v][2]) for v in LEVELS) * 1e9,
-        disabled_current_na=max(abs(pump[v][3]) for v in LEVELS) * 1e9,
-        Kss_ua_per_rad=kss * 1e6,
-        Kss_formula_ua_per_rad=pump[VCTRL][0] * kpd * width / TREF * 1e6,
-        lock_offset_ps=lock * 1e12,
-        monotonic_span_ps=span * 1e12,
+        gm_us=held[VCTRL][0] * 1e6,
+        gm_low_us=held[0.2][0] * 1e6,
+        gm_high_us=held[0.5][0] * 1e6,
+        offset_charge_fc=held[VCTRL][1] * 1e15,
+        offset_charge_low_fc=held[0.2][1] * 1e15,
+        offset_charge_high_fc=held[0.5][1] * 1e15,
+        idle_current_na=max(abs(held[v][2]) for v in LEVELS) * 1e9,
+        disabled_current_na=max(abs(held[v][3]) for v in LEVELS) * 1e9,
+        Kss_ua_per_rad=detector.kss * 1e6,
+        Kss_formula_ua_per_rad=held[VCTRL][0] * kpd * width / TREF * 1e6,
+        monotonic_span_ps=detector.span * 1e12,
         taps_uw=power["vddtaps"] * 1e6,
         pulser_uw=power["vddpulser"] * 1e6,
         sscp_uw=power["vddpump"] * 1e6,
     )
+    if detector.locks:
+        figures["lock_offset_ps"] = detector.lock * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 

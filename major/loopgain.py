@@ -6,10 +6,10 @@ compares the ring phase itself with the reference edge.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 LOWEST = 1e3
 HIGHEST = 1e9
@@ -117,6 +117,24 @@ def phase_margin(loop):
     crossover = _first_crossing(lambda f: np.log(np.abs(open_loop(loop, f))), "the crossover")
     angle = np.angle(open_loop(loop, crossover))
     return float(180 + math.degrees(angle)), crossover
+
+
+def margin_bound(loop, span=100.0):
+    """Highest phase margin in degrees at any Kss from the loop's own down to a span-th of it.
+
+    The margin rises with the gain to one peak and falls beyond it, so the highest lies at the
+    loop's own Kss or at that peak.
+    """
+    if not _positive(span, "span") > 1:
+        raise LoopError(f"span must exceed 1, not {span!r}")
+
+    def margin(log_kss):
+        return phase_margin(replace(loop, kss=math.exp(log_kss)))[0]
+
+    top = math.log(loop.kss)
+    best = minimize_scalar(lambda x: -margin(x), bounds=(top - math.log(span), top),
+                           method="bounded", options=dict(xatol=1e-3))
+    return max(margin(top), -float(best.fun))
 
 
 def _characteristic(loop, s):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from major import fit, loopgain, measure, rawfile, ring, spice
+from major import fit, loopgain, measure, pump, rawfile, ring, spice
 
 BENCHES = spice.ROOT / "benches"
 BUILD = spice.ROOT / "build" / "model"
@@ -50,13 +50,14 @@ class Constants:
     filter_r: float = math.nan
     filter_c1: float = math.nan
     filter_c2: float = math.nan
+    detector: object = field(default=None, repr=False, compare=False)
 
     def check(self):
         """Every constant must have been measured, finite and positive."""
         if len(self.tuning) != 8:
             raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
         for name, value in asdict(self).items():
-            if name in ("corner", "tuning"):
+            if name in ("corner", "tuning", "detector"):
                 continue
             if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise fit.FitError(f"{name} was not measured ({value!r})")
@@ -117,16 +118,9 @@ def measure_subsampling(folder, constants):
     width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
     sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
 
-    # mean pump current over the reference cycle around each edge, as the detector bench takes it
-    offsets, currents = [], []
-    for k in range(ssblocks.SETTLE, ssblocks.SETTLE + ssblocks.POINTS):
-        edge = ssblocks.TREF / 2 + k * ssblocks.TREF
-        offsets.append(edge % period)
-        currents.append(ssblocks.charge(table, edge - ssblocks.TREF / 4,
-                                        edge + 3 * ssblocks.TREF / 4) / ssblocks.TREF)
-    order = np.argsort(offsets)
-    _, kss, _ = ssblocks.lock_point(np.array(offsets)[order], np.array(currents)[order], period)
-    constants.kss = float(kss)
+    offsets, currents = ssblocks.sweep_currents(table, period)
+    constants.detector = pump.gain(offsets, currents, period)
+    constants.kss = float(constants.detector.kss)
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)

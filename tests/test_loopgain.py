@@ -133,3 +133,30 @@ def test_unstable_loop_fails():
     loop = Loop(kss=0.1e-6, kvco=KVCO, r=1e-3, c1=16.6e-12, c2=0.55e-12, tref=TREF)
     with pytest.raises(LoopError):
         loopgain.slowest_time_constant(loop)
+
+
+# highest phase margin up to a given gain
+
+def third_order(kss):
+    return Loop(kss=kss, kvco=KVCO, r=12e3, c1=16.8e-12, c2=0.24e-12, tref=TREF, delay=0.0)
+
+
+def test_margin_bound_below_the_peak_is_the_margin_itself():
+    loop = third_order(0.02e-6)
+    assert loopgain.margin_bound(loop) == pytest.approx(loopgain.phase_margin(loop)[0], abs=1e-9)
+
+
+def test_margin_bound_above_the_peak_is_the_peak():
+    # the margin atan(w tz) - atan(w tp) peaks at w = 1 / sqrt(tz tp), 76.47 degrees here
+    ratio = math.sqrt((16.8 + 0.24) / 0.24)
+    peak = math.degrees(math.atan(ratio) - math.atan(1 / ratio))
+    assert peak == pytest.approx(76.47, abs=0.01)
+    loop = third_order(2e-6)
+    assert loopgain.phase_margin(loop)[0] < peak - 10
+    assert loopgain.margin_bound(loop) == pytest.approx(peak, abs=0.02)
+
+
+@pytest.mark.parametrize("span", [1.0, 0.5, math.nan, "wide"])
+def test_margin_bound_refuses_a_bad_span(span):
+    with pytest.raises(LoopError):
+        loopgain.margin_bound(third_order(0.1e-6), span)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from major import fit, loopmodel, spice
+from major import fit, loopmodel, pump, spice
 
 TREF = loopmodel.TREF
 RING = 1 / loopmodel.TARGET
@@ -130,3 +130,10 @@ def test_lock_figures_fail_without_a_preset_run():
     waves = lock_waves(600e-9, 3e-12, cycles=250)
     with pytest.raises(spice.SimulationError, match="before the sequencer"):
         loopmodel.lock_figures(waves, 0.7, 2e-9)
+
+
+def test_constants_check_leaves_the_detector_summary_alone():
+    detector = pump.Gain(kss=0.02e-6, lock=math.nan, span=120e-12, fitted_at=15e-12,
+                         highest=-0.4e-9, lowest=-55e-9, mean=-27e-9)
+    assert constants(detector=detector).check().detector is detector
+

@@ -1,0 +1,97 @@
+"""Gain of the sub-sampling detector and pump from its characteristic: the mean pump current
+against the offset of the reference edge within one ring period."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from major import measure
+
+# slope fit over this much either side of the point
+WINDOW = 20e-12
+
+
+@dataclass
+class Gain:
+    kss: float
+    lock: float
+    span: float
+    fitted_at: float
+    highest: float
+    lowest: float
+    mean: float
+
+    @property
+    def locks(self):
+        return math.isfinite(self.lock)
+
+
+def _samples(offsets, currents, period):
+    period = measure._scalar(period, "period")
+    if period <= 0:
+        raise measure.MeasureError("period must be positive")
+    offsets = np.asarray(offsets, float)
+    currents = np.asarray(currents, float)
+    if offsets.ndim != 1 or offsets.shape != currents.shape or offsets.size < 5:
+        raise measure.MeasureError("the characteristic needs at least five offsets with a current each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise measure.MeasureError("the characteristic holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0) or offsets[0] < 0 or offsets[-1] >= period:
+        raise measure.MeasureError("offsets must rise within one ring period")
+    return offsets, currents, period
+
+
+def _slope(offsets, currents, period, centre, window):
+    # the window holds its edges, which fall on samples when it is centred on one
+    shifted = (offsets - centre + period / 2) % period - period / 2
+    near = np.abs(shifted) <= window * (1 + 1e-9)
+    if near.sum() < 3:
+        raise measure.MeasureError("fewer than three points inside the slope window")
+    return np.polyfit(shifted[near], currents[near], 1)[0]
+
+
+def _falling_span(offsets, currents, period, start, end):
+    count = len(offsets)
+    while currents[(start - 1) % count] > currents[start] and (start - 1) % count != end:
+        start = (start - 1) % count
+    while currents[(end + 1) % count] < currents[end] and (end + 1) % count != start:
+        end = (end + 1) % count
+    return (offsets[end] - offsets[start]) % period
+
+
+def gain(offsets, currents, period, window=WINDOW):
+    """Kss (A/rad) and the lock point of a characteristic sampled over one ring period.
+
+    The lock point is the zero crossing where the current falls as the reference edge moves
+    later, and Kss the slope of a straight-line fit over window either side of it. A pump whose
+    current keeps one sign has no lock point: lock is then nan and Kss the slope of its steepest
+    falling stretch, the most gain it can give. More than one falling crossing is an error.
+    """
+    offsets, currents, period = _samples(offsets, currents, period)
+    count = len(offsets)
+    falling = [i for i in range(count) if currents[i] > 0 >= currents[(i + 1) % count]]
+    if len(falling) > 1:
+        raise measure.MeasureError(f"{len(falling)} falling zero crossings in the characteristic")
+    summary = dict(highest=float(currents.max()), lowest=float(currents.min()),
+                   mean=float(currents.mean()))
+
+    # lock point, interpolated between the samples either side of the crossing
+    if falling:
+        i = falling[0]
+        following = offsets[(i + 1) % count] + (period if i + 1 == count else 0)
+        lock = offsets[i] + currents[i] / (currents[i] - currents[(i + 1) % count]) * (following - offsets[i])
+        slope = _slope(offsets, currents, period, lock, window)
+        span = _falling_span(offsets, currents, period, i, (i + 1) % count)
+        return Gain(-slope * period / (2 * math.pi), lock % period, span, lock % period, **summary)
+
+    # steepest falling stretch
+    if not np.any(np.diff(currents, append=currents[0]) < 0):
+        raise measure.MeasureError("the characteristic has no falling stretch")
+    slopes = [_slope(offsets, currents, period, centre, window) for centre in offsets]
+    steepest = int(np.argmin(slopes))
+    if slopes[steepest] >= 0:
+        raise measure.MeasureError("the characteristic has no falling stretch")
+    span = _falling_span(offsets, currents, period, steepest, steepest)
+    return Gain(-slopes[steepest] * period / (2 * math.pi), math.nan, span,
+                float(offsets[steepest]), **summary)
