@@ -18,9 +18,8 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = 16 * FREF
 
-# every band is swept at three vctrl points and fitted with a quadratic, and the lock band again
-# at all five of the ring bench and fitted with a cubic, because its tuning is S-shaped; this
-# keeps the sweep near 6 minutes of one core
+# every band is swept at three vctrl points and fitted with a quadratic, and the lock band at all
+# five of the ring bench and fitted with a cubic, because its tuning is S-shaped
 COARSE_POINTS = (0.2, 0.35, 0.5)
 RING_VMID = ring.VCTRL_CENTRE
 RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
@@ -101,14 +100,19 @@ def _bench(name):
 
 
 def measure_ring(folder, constants):
-    tuning = []
+    tuning, coarse = [], {}
     for band in ring.BANDS:
         ghz = ring.tune(band, list(COARSE_POINTS), folder / "ring")
+        coarse[band] = dict(zip(COARSE_POINTS, ghz))
         tuning.append(fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, RING_VMID))
     constants.tuning = tuning
+
+    # the lock band again at every point of the ring bench, whose coarse points are the same runs
     band, _, _ = fit.lock_point(tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
-    ghz = ring.tune(band, list(ring.VCTRL_POINTS), folder / "ring")
-    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array(ghz) * 1e9, RING_VMID)
+    missing = [vctrl for vctrl in ring.VCTRL_POINTS if vctrl not in coarse[band]]
+    ghz = {**coarse[band], **dict(zip(missing, ring.tune(band, missing, folder / "ring" / "lock_band")))}
+    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array([ghz[v] for v in ring.VCTRL_POINTS]) * 1e9,
+                                   RING_VMID)
 
 
 def measure_subsampling(folder, constants):

@@ -88,3 +88,22 @@ The final ring's tuning is S-shaped. A quadratic through the lock band's five po
 3.18 GHz/V at the tt lock point, where the ring bench's local slope is 3.59 GHz/V. The lock
 band is now fitted with a cubic. The other bands keep a quadratic through three points,
 which places the band search's counts but not the loop gain.
+
+## Ring sweep length
+
+The lock band's sweep at the five points of the ring bench used to repeat its three coarse
+points, which are the same runs with the same length. They are now taken from the coarse sweep,
+so the sweep makes 26 ring runs instead of 29. At tt, wire 1 the model bench then took 829 s of
+one core against 875 s for the previous code, both run beside each other on a loaded machine
+(signoff sim), and printed the same figures, which were also those of the sign-off run of CI.
+
+Sizing each run from a point already run was tried and dropped. The ring module sizes a run as
+0.5 ns plus 8.5 cycles at a fixed low guess, which is 1.65 times slow at tt and 2.3 times at ff,
+so the runs hold about 14 and 20 cycles. With each run sized from the same band at a lower vctrl
+or the band below, the ring sweep alone (`measure_ring` at tt, wire 1, outside signoff) took
+218 s of one core against 369 s for the fixed guess run beside it, and the fitted tuning agreed
+within 250 ppm over 0.2 to 0.5 V in every band, with no band's Kvco moved by more than 0.11%.
+In the whole model bench (signoff sim, tt) the lock run from sequencer start then stalled near
+250 ns in all six retry pairs, at both wire settings, where the sign-off run of CI had needed one
+and two retries. The stall described under "Stalled run from sequencer start" is that sensitive
+to the constants.
