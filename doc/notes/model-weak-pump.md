@@ -21,9 +21,8 @@ fault check of the phase_margin row could not count the fault as caught.
 
 The slip cuts the swing to about a third but leaves the offset, which does not pass through the
 degenerated pair. At ss the offset is largest, so the current stayed negative over the whole ring
-period. A sweep of the same bench with 2.5 ps steps
-(100 points, run outside the bench) peaked at -0.00008 uA at 211 ps, so no crossing was missed
-between samples. The offset moves with vctrl. `benches/ssblocks.py` on the patched copy at ss,
+period. A sweep of the same bench with 2.5 ps steps (100 points, run outside the bench) peaked at
+-0.00008 uA at 211 ps, so no crossing was missed between samples. The offset moves with vctrl. `benches/ssblocks.py` on the patched copy at ss,
 wire 2 gave an offset charge of 0.015, -0.108 and -0.281 fC a cycle at 0.2, 0.35 and 0.5 V, and a
 characteristic run at the loop's ss lock point of 0.299 V peaked at 0.0087 uA and so had a lock
 point, with Kss 0.0194 uA/rad. The loop equations give a phase margin of 53.6 degrees there.
@@ -45,8 +44,7 @@ stopping:
 
 A pump with a lock point gets the same Kss as before. From the six characteristics of the
 sign-off run of CI, `major/pump.py` gives the Kss that the bench printed there at every point,
-with and without the planted slip.
-The fit window now keeps the samples on its edges, which a window centred on a sample would
+with and without the planted slip. The fit window now keeps the samples on its edges, which a window centred on a sample would
 otherwise keep or drop by rounding.
 
 ## Runs
@@ -55,9 +53,12 @@ otherwise keep or drop by rounding.
 
 | Run | Kss | ss_lock_points | bandwidth_mhz | phase_margin_deg | lock_us |
 |---|---|---|---|---|---|
-| design, wire 2 | 0.06255 uA/rad | 1 | 3.483 | 70.82 | 2.098 |
-| planted slip, wire 2 | 0.02117 uA/rad (steepest stretch) | 0 | 1.469 | 55.32 (upper bound) | not given |
-| planted slip, wire 1 | 0.00417 uA/rad | 1 | 0.546 | 27.77 | 3.48 |
+| design, wire 2 | 0.06255 uA/rad | 1 | 3.484 | 70.82 | 2.098 |
+| planted slip, wire 2 | 0.02117 uA/rad (steepest stretch) | 0 | 1.469 | 55.33 (upper bound) | not given |
+| planted slip, wire 1 | 0.00417 uA/rad | 1 | 0.546 | 27.78 | 3.4 |
 
-At wire 1 the characteristic peaks at 0.0010 uA, and the lock point lies on its rounded top,
-where the slope is small. That is why the margin there is lower than the bound at wire 2.
+The design's figures and those of the planted slip at wire 1 are the same as in the sign-off run
+of CI. At wire 1 the characteristic peaks at 0.0010 uA, and the lock point lies on its rounded
+top, where the slope is small. That is why the margin there is lower than the bound at wire 2.
+With the other four points of that run (55.8 and 56.5 degrees at tt, 50.1 and 49.8 at ff), every
+point of the phase_margin row now has a figure under 60 degrees with the slip in place.
