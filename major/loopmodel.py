@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from major import fit, loopgain, measure, rawfile, ring, spice
+from major import fit, loopgain, measure, pump, rawfile, ring, spice
 
 BENCHES = spice.ROOT / "benches"
 BUILD = spice.ROOT / "build" / "model"
@@ -18,9 +18,8 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = 16 * FREF
 
-# every band is swept at three vctrl points and fitted with a quadratic, and the lock band again
-# at all five of the ring bench and fitted with a cubic, because its tuning is S-shaped; this
-# keeps the sweep near 6 minutes of one core
+# every band is swept at three vctrl points and fitted with a quadratic, and the lock band at all
+# five of the ring bench and fitted with a cubic, because its tuning is S-shaped
 COARSE_POINTS = (0.2, 0.35, 0.5)
 RING_VMID = ring.VCTRL_CENTRE
 RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
@@ -50,13 +49,14 @@ class Constants:
     filter_r: float = math.nan
     filter_c1: float = math.nan
     filter_c2: float = math.nan
+    detector: object = field(default=None, repr=False, compare=False)
 
     def check(self):
         """Every constant must have been measured, finite and positive."""
         if len(self.tuning) != 8:
             raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
         for name, value in asdict(self).items():
-            if name in ("corner", "tuning"):
+            if name in ("corner", "tuning", "detector"):
                 continue
             if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise fit.FitError(f"{name} was not measured ({value!r})")
@@ -100,14 +100,19 @@ def _bench(name):
 
 
 def measure_ring(folder, constants):
-    tuning = []
+    tuning, coarse = [], {}
     for band in ring.BANDS:
         ghz = ring.tune(band, list(COARSE_POINTS), folder / "ring")
+        coarse[band] = dict(zip(COARSE_POINTS, ghz))
         tuning.append(fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, RING_VMID))
     constants.tuning = tuning
+
+    # the lock band again at every point of the ring bench, whose coarse points are the same runs
     band, _, _ = fit.lock_point(tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
-    ghz = ring.tune(band, list(ring.VCTRL_POINTS), folder / "ring")
-    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array(ghz) * 1e9, RING_VMID)
+    missing = [vctrl for vctrl in ring.VCTRL_POINTS if vctrl not in coarse[band]]
+    ghz = {**coarse[band], **dict(zip(missing, ring.tune(band, missing, folder / "ring" / "lock_band")))}
+    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array([ghz[v] for v in ring.VCTRL_POINTS]) * 1e9,
+                                   RING_VMID)
 
 
 def measure_subsampling(folder, constants):
@@ -117,16 +122,9 @@ def measure_subsampling(folder, constants):
     width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
     sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
 
-    # mean pump current over the reference cycle around each edge, as the detector bench takes it
-    offsets, currents = [], []
-    for k in range(ssblocks.SETTLE, ssblocks.SETTLE + ssblocks.POINTS):
-        edge = ssblocks.TREF / 2 + k * ssblocks.TREF
-        offsets.append(edge % period)
-        currents.append(ssblocks.charge(table, edge - ssblocks.TREF / 4,
-                                        edge + 3 * ssblocks.TREF / 4) / ssblocks.TREF)
-    order = np.argsort(offsets)
-    _, kss, _ = ssblocks.lock_point(np.array(offsets)[order], np.array(currents)[order], period)
-    constants.kss = float(kss)
+    offsets, currents = ssblocks.sweep_currents(table, period)
+    constants.detector = pump.gain(offsets, currents, period)
+    constants.kss = float(constants.detector.kss)
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)
