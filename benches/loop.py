@@ -4,6 +4,36 @@ The circuit is benches/loop.sp. The run starts from the preset state without an 
 point (uic). Its .ic lines come from the operating point of benches/preset.sp, the whole macro
 with vctrl held at its preset value, because the operating point of the closed loop itself has
 no solution without a global shunt.
+
+Where the loop equations need more than LONGEST_CYCLES to settle, two runs stand in for the
+whole transistor run:
+
+settling run (benches/settle.sp)
+    The macro with the ring, div16 and phase buffers in behavioural forms fitted at the corner
+    and every other block on transistors, from the same preset state and START_OFFSET late
+    against lock, for run_cycles() reference cycles. Its ring runs at the frequency and fine
+    gain of the bench's own free-running points with the reference running, and its nodes
+    take the levels and 20-80% edges of n0 in the transistor placement run. Its divider has
+    the delay of the transistor div16 at 4 GHz. wander_ps and start_error_ps come from it.
+
+ten-cycle run (benches/loop.sp)
+    Transistors alone, the first reference edge TEN_OFFSET late against the lock estimate, for
+    TEN_CYCLES reference cycles. The count is right when every reference period holds exactly
+    16 rising ph0 edges (from half a ring period before one reference edge to as much before
+    the next) and one rising fbk edge (from half a reference period before). The correction
+    is right when the phase error against the lock estimate is smaller in magnitude at the
+    last reference edge than at the first, and vctrl (its mean over the last reference period
+    against its value at the first edge) moves the way that pulls the ring towards the
+    reference. power_mw comes from its last POWER_CYCLES.
+
+settle_error_pct compares the settling time of the loop run (the whole transistor run, or the
+settling run) with that of the loop equations (major.fit.linear_step) at the corner's own
+constants: Kss from the detector and pump block bench (benches/ssblocks.py), Kvco from the
+free-running points, R, C1 and C2 of the filter scaled by rfac and cfac. The model bench shows
+its behavioural loop following these equations within a few percent. Both responses start
+from the loop run's first phase error and are taken against the mean of their last
+WANDER_COUNT cycles, and the settling time is the time after which the error stays within 5%
+of that start (major.loopmodel.settling). The figure is 100 |t_model - t_loop| / t_loop.
 """
 
 import math
@@ -18,7 +48,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import fit, loopgain, measure, spice  # noqa: E402
+from major import fit, lockrun, loopgain, loopmodel, measure, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
@@ -51,8 +81,12 @@ WALK = 10e-12
 WALK_SETTLE = 3
 WALK_POINTS = 26
 
-# loop constants at tt for the run length, Kvco is measured by the bench itself
-KSS = 0.087e-6
+# two-run form
+TEN_CYCLES = 10
+TEN_OFFSET = 10e-12
+POWER_CYCLES = 8
+
+# filter at tt, scaled by rfac and cfac at the corner
 R = 12e3
 C1 = 14e-12
 C2 = 0.2e-12
@@ -63,6 +97,12 @@ STABLE_CROSSING = "fall"
 
 # blocks taken in their behavioural form for the preset operating point only
 SWAPPED = ("sscp", "cp", "pfd", "div16")
+
+# stand-ins of the settling run
+FITTED = {"ring": "ring_fitted", "div16": "div16_fitted", "phase_buffer": "phase_buffer"}
+
+# nodes of the preset state that the settling run leaves out or drives from its stand-ins
+SETTLE_LEFT_OUT = ("xmajor.xring.", "xmajor.xbuffer", "xlane", "vdd_lane", "xmajor.n", "ph")
 
 
 def cpu_seconds():
@@ -80,8 +120,19 @@ def subcircuits(text):
     return blocks
 
 
+def swap(leaves, blocks, stand_ins):
+    """The leaf cells with each named block replaced by its file in model/behavioural/."""
+    missing = [name for name in stand_ins if name not in blocks]
+    if missing:
+        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
+    for name, file in stand_ins.items():
+        leaves = leaves.replace(blocks[name],
+                                (spice.ROOT / "model" / "behavioural" / f"{file}.sp").read_text())
+    return leaves
+
+
 def prepare(folder, cells):
-    """header.spice and the two circuit files shared by every run of this bench."""
+    """header.spice and the three circuit files shared by every run of this bench."""
     header = Path(spice.header(folder)).resolve()
     if header != (folder / "header.spice").resolve():
         shutil.copyfile(header, folder / "header.spice")
@@ -90,13 +141,11 @@ def prepare(folder, cells):
     (folder / "circuit.spice").write_text(leaves + "\n" + top)
 
     blocks = subcircuits(leaves)
-    missing = [name for name in SWAPPED if name not in blocks]
-    if missing:
-        raise spice.SimulationError(f"the netlist lacks {', '.join(missing)}")
-    for name in SWAPPED:
-        stand_in = (spice.ROOT / "model" / "behavioural" / f"{name}.sp").read_text()
-        leaves = leaves.replace(blocks[name], stand_in)
-    (folder / "preset_circuit.spice").write_text(leaves + "\n" + top)
+    preset = swap(leaves, blocks, {name: name for name in SWAPPED})
+    (folder / "preset_circuit.spice").write_text(preset + "\n" + top)
+    settle = swap(leaves, blocks, FITTED)
+    (folder / "settle_circuit.spice").write_text(
+        settle + "\n" + (spice.ROOT / "ip" / "major.sp").read_text())
 
 
 def run_folder(folder, name):
@@ -123,17 +172,17 @@ def preset_state(folder, band, vctrl):
     return state
 
 
-def initial_lines(state):
-    """.ic lines for every node of the preset state.
+def initial_lines(state, left_out=()):
+    """.ic lines for every node of the preset state, except those starting with left_out.
 
     Every node is set, supplies included, because a capacitor from a node to vdd would
     otherwise start with the whole supply across it. The internal nodes of the swapped blocks
     are left out, because their behavioural forms have other nodes. Those blocks start at 0 V
     and settle long before the first reference edge.
     """
+    prefixes = tuple(f"xmajor.x{name}." for name in ("sscp", "cp", "pfd", "divider"))
     values = {node: value for node, value in state.items()
-              if not any(node.startswith(f"xmajor.x{name}.") for name in
-                         ("sscp", "cp", "pfd", "divider"))}
+              if not node.startswith(prefixes + tuple(left_out))}
     values["xmajor.xfilter.vc1"] = state["vctrl"]
     return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(values.items()))
 
@@ -142,15 +191,16 @@ def band_bits(band):
     return {f"band{k}": (band >> k) & 1 for k in range(3)}
 
 
-def simulate(folder, name, state, c, steps, deck="loop.sp", **params):
+def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spice",
+             left_out=(), **params):
     """One run of a loop deck from the preset state. Returns the waveforms and the step used.
 
     Steps longer than the one that ran are dropped from the list, so that later runs of the
     same circuit start at a step that has run through.
     """
     path = run_folder(folder, name)
-    shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
-    (path / "initial.spice").write_text(initial_lines(state))
+    shutil.copyfile(folder / circuit, path / "circuit.spice")
+    (path / "initial.spice").write_text(initial_lines(state, left_out))
     text = spice.set_params((BENCHES / deck).read_text(), **params)
     _, step = spice.run_with_steps(text, path, "loop", steps)
     del steps[:steps.index(step)]
@@ -192,7 +242,8 @@ def refine(folder, c, band, vctrl, steps):
     """Secant search on the whole circuit, with the reference running, for the target frequency.
 
     The first two points lie PROBE_STEP apart, so that the fine gain at the lock point is
-    measured on the whole circuit as well.
+    measured on the whole circuit as well. Returns vctrl, its preset state, the fine gain and
+    the frequency there (Hz/V, Hz).
     """
     points = []
     for attempt in range(5):
@@ -202,7 +253,7 @@ def refine(folder, c, band, vctrl, steps):
               f"step {step * 1e12:g} ps")
         if len(points) >= 2 and abs(frequency / TARGET - 1) < TOLERANCE:
             (v1, f1), (v2, f2) = points[0], points[1]
-            return vctrl, state, (f2 - f1) / (v2 - v1)
+            return vctrl, state, (f2 - f1) / (v2 - v1), frequency
         if len(points) == 1:
             vctrl += PROBE_STEP if frequency < TARGET else -PROBE_STEP
             continue
@@ -211,8 +262,8 @@ def refine(folder, c, band, vctrl, steps):
     raise spice.SimulationError("the ring frequency did not converge on the target")
 
 
-def reference_delay(c, waves):
-    """The first reference edge: START_OFFSET late against a lock point, with fbk just ahead.
+def reference_delay(c, waves, offset=START_OFFSET):
+    """The first reference edge: offset late against a lock point, with fbk just ahead.
 
     The divider runs before the first reference edge, so the PFD starts with dn set. With fbk
     leading, the next fbk edge is ignored and the first reference edge pairs the two correctly.
@@ -237,7 +288,7 @@ def reference_delay(c, waves):
 
     fbk = measure.crossings(t, waves["v(xmajor.fbk)"], level, "rise")
     fbk = fbk[fbk < LATE_EDGE]
-    candidates = ring + lag - sampling_delay + START_OFFSET
+    candidates = ring + lag - sampling_delay + offset
     candidates = candidates[(candidates > FIRST_EDGE) & (candidates < LATE_EDGE - 0.5e-9)]
     lead = np.array([x + clock_delay - fbk[fbk < x + clock_delay].max() for x in candidates])
     usable = lead > LEAST_LEAD
@@ -265,12 +316,19 @@ def acquisition_delay(c, waves):
     return choice - (ref - LATE_EDGE)
 
 
-def slowest_pole(c, kvco):
-    """Time constant of the slowest closed-loop pole from the loop equations at this corner.
+def block_kss(folder):
+    """Kss in A/rad from the detector and pump block bench, as the model bench takes it."""
+    c = spice.corner()
+    constants = loopmodel.Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
+    path = folder / "subsampling"
+    path.mkdir(exist_ok=True)
+    loopmodel.measure_subsampling(path, constants)
+    return constants.kss
 
-    The sscp and cp currents come from the constant-gm bias, so Kss goes as 1/rfac.
-    """
-    loop = loopgain.Loop(kss=KSS / c["rfac"], kvco=2 * math.pi * kvco, r=R * c["rfac"],
+
+def slowest_pole(c, kvco, kss):
+    """Time constant of the slowest closed-loop pole from the loop equations at this corner."""
+    loop = loopgain.Loop(kss=kss, kvco=2 * math.pi * kvco, r=R * c["rfac"],
                          c1=C1 * c["cfac"], c2=C2 * c["cfac"], tref=1 / FREF)
     return loopgain.slowest_time_constant(loop), loop
 
@@ -336,6 +394,95 @@ def lock_point():
     return int(band), float(vctrl)
 
 
+def phase_offsets(c, waves, cycles):
+    """Reference edges and the ph0 offset at each, at least cycles of them."""
+    t = waves["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ring_edges = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
+    if offsets.size < cycles:
+        raise spice.SimulationError(f"{offsets.size} reference cycles measured of {cycles}")
+    return ref, offsets
+
+
+def trace(waves, ref, offsets):
+    t = waves["time"]
+    for k in range(0, len(offsets), 4):
+        print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, "
+              f"vctrl {np.interp(ref[k], t, waves['v(vctrl)']):.5f} V")
+
+
+def ring_fit(waves, vctrl, frequency, kvco):
+    """.param values of the behavioural ring from the free-running points and n0 of a
+    transistor run before its first reference edge."""
+    t = waves["time"]
+    keep = (t > SETTLE) & (t < LATE_EDGE)
+    shape = lockrun.node_shape(t[keep], waves["v(xmajor.n0)"][keep])
+    values = dict(ring_frequency=frequency, ring_vctrl=vctrl, ring_kvco=kvco,
+                  ring_low=shape["low"], ring_high=shape["high"],
+                  ring_rise=lockrun.edge_sharpness(shape["rise"], shape["period"]),
+                  ring_fall=lockrun.edge_sharpness(shape["fall"], shape["period"]))
+    return values, shape
+
+
+def divider_delay(folder):
+    """Delay of the transistor div16 from its input edge to fbk at 4 GHz (benches/acqblocks.py)."""
+    import acqblocks
+    path = folder / "divider"
+    path.mkdir(exist_ok=True)
+    ratio8, ratio16, delay = acqblocks.divider(path, TARGET)
+    if abs(ratio8 / 8 - 1) > acqblocks.RATIO_TOLERANCE or \
+            abs(ratio16 / 16 - 1) > acqblocks.RATIO_TOLERANCE:
+        raise spice.SimulationError(f"div16 divides by {ratio16:.3f} and {ratio8:.3f} at 4 GHz")
+    if not 10e-12 < delay < 1 / TARGET:
+        raise spice.SimulationError(f"div16 delay {delay * 1e12:.1f} ps lies outside its fit")
+    return delay
+
+
+def settling_run(folder, c, band, state, values, cycles):
+    """Placement and settling run of the behavioural ring and divider in the macro."""
+    steps = step_list()
+    common = dict(deck="settle.sp", circuit="settle_circuit.spice", left_out=SETTLE_LEFT_OUT,
+                  **values, **band_bits(band))
+    placement, _ = simulate(folder, "settle_placement", state, c, steps, ref_delay=LATE_EDGE,
+                            stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF, **common)
+    delay = reference_delay(c, placement)
+    before = cpu_seconds()
+    stop = delay + cycles / FREF + 0.2e-9
+    waves, step = simulate(folder, "settle", state, c, steps, ref_delay=delay, stop=stop,
+                           fll_time=delay + 0.5 / FREF, **common)
+    return waves, step, cpu_seconds() - before, stop * FREF
+
+
+def ten_cycle_figures(c, waves, kvco):
+    """Counts, phase errors against the lock estimate, vctrl change and power of the ten-cycle
+    run, whose first reference edge sits TEN_OFFSET late against the lock estimate."""
+    t = waves["time"]
+    level = c["vdd"] / 2
+    ref = measure.crossings(t, waves["v(ref)"], level, "rise")
+    ring_edges = measure.crossings(t, waves["v(ph0)"], level, "rise")
+    fbk = measure.crossings(t, waves["v(xmajor.fbk)"], level, "rise")
+    if ref.size < TEN_CYCLES + 1:
+        raise spice.SimulationError(f"{ref.size} reference edges of {TEN_CYCLES + 1}")
+    ref = ref[:TEN_CYCLES + 1]
+    ring_counts, fbk_counts = lockrun.cycle_counts(ref, ring_edges, fbk, 1 / TARGET)
+    offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
+
+    # the ring leads the reference by TEN_OFFSET at the first edge
+    errors = offsets - (offsets[0] + TEN_OFFSET)
+    last = (t >= ref[-2]) & (t <= ref[-1])
+    change = np.mean(waves["v(vctrl)"][last]) - np.interp(ref[0], t, waves["v(vctrl)"])
+    result = lockrun.correction(errors, change, kvco)
+    window = (ref[-POWER_CYCLES - 1], ref[-1])
+    power = measure.average_power(t, np.full_like(t, c["vdd"]), -waves["i(vsupply)"], *window)
+    for k, (ring_count, fbk_count) in enumerate(zip(ring_counts, fbk_counts)):
+        print(f"# cycle {k:2d}: {ring_count} ph0 edges, {fbk_count} fbk, error "
+              f"{errors[k] * 1e12:7.2f} ps, vctrl {np.interp(ref[k], t, waves['v(vctrl)']):.5f} V")
+    counts = int(np.count_nonzero(ring_counts != 16) + np.count_nonzero(fbk_counts != 1))
+    return dict(result, counts=counts, change=change, power=power, errors=errors)
+
+
 def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
@@ -349,51 +496,108 @@ def main():
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
-    vctrl, state, kvco = refine(folder, c, band, vctrl, steps)
+    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
-    delay = reference_delay(c, waves)
+    print(f"# refine and placement: {cpu_seconds() - start:.0f} s of cpu")
 
-    # run length from the loop equations
-    tau, loop = slowest_pole(c, kvco)
+    # run length from the loop equations at the block-fitted Kss
+    before = cpu_seconds()
+    kss = block_kss(folder)
+    print(f"# detector and pump block bench (schematic): {cpu_seconds() - before:.0f} s of cpu")
+    tau, loop = slowest_pole(c, kvco, kss)
     cycles = run_cycles(loop, START_OFFSET)
-    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
-    if cycles > LONGEST_CYCLES and os.environ.get("MAJOR_LOCK_FORM") != "transistor":
-        # the two-run form of lock (settling with a behavioural ring and dividers, ten cycles
-        # on transistors from lock) stands in past 30 minutes, and that is not built
-        raise spice.SimulationError(
-            f"{cycles} reference cycles needed to settle within {WANDER_AIM * 1e12:g} ps, over "
-            f"the {LONGEST_CYCLES} that a transistor run can take; no lock figure at this corner")
-    stop = delay + cycles / FREF + 0.2e-9
-    closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
-                            fll_time=delay + 0.5 / FREF, **band_bits(band))
-
-    t = closed["time"]
-    level = c["vdd"] / 2
-    ref = measure.crossings(t, closed["v(ref)"], level, "rise")
-    ring_edges = measure.crossings(t, closed["v(ph0)"], level, "rise")
-    offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
-    if offsets.size < cycles:
-        raise spice.SimulationError(f"{offsets.size} reference cycles measured of {cycles}")
-    wander = measure.wander(offsets, WANDER_COUNT)
-    start_error = measure.start_error(offsets, WANDER_COUNT)
-    window = (ref[-WANDER_COUNT - 1], ref[-1])
-    power = measure.average_power(t, np.full_like(t, c["vdd"]), -closed["i(vsupply)"], *window)
-
-    for k in range(0, len(offsets), 4):
-        print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, "
-              f"vctrl {np.interp(ref[k], t, closed['v(vctrl)']):.5f} V")
     summary = loopgain.summary(loop)
-    print(f"# transistor closed loop (schematic) at {c['name']}, wire {c['wire']:g}, band {band}, "
-          f"started without an operating point and with no shunt")
-    print(f"# loop equations with the measured Kvco: bandwidth {summary['bandwidth_mhz']:.2f} MHz, "
-          f"phase margin {summary['phase_margin_deg']:.1f} deg")
+    print(f"# loop equations at {c['name']}, wire {c['wire']:g}: Kss from the block bench, Kvco "
+          f"from the free-running points, filter scaled by rfac and cfac: bandwidth "
+          f"{summary['bandwidth_mhz']:.2f} MHz, phase margin {summary['phase_margin_deg']:.1f} deg")
+    print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
     print(f"run_ns = {cycles / FREF * 1e9:.1f}")
     print(f"run_over_tau = {cycles / FREF / tau:.2f}")
-    print(f"step_ps = {step * 1e12:g}")
-    print(f"wander_ps = {wander * 1e12:.4f}")
-    print(f"start_error_ps = {start_error * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+
+    if cycles <= LONGEST_CYCLES or os.environ.get("MAJOR_LOCK_FORM") == "transistor":
+        delay = reference_delay(c, waves)
+        before = cpu_seconds()
+        stop = delay + cycles / FREF + 0.2e-9
+        closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
+                                fll_time=delay + 0.5 / FREF, **band_bits(band))
+        run_cpu = cpu_seconds() - before
+        ref, offsets = phase_offsets(c, closed, cycles)
+        t = closed["time"]
+        window = (ref[-WANDER_COUNT - 1], ref[-1])
+        power = measure.average_power(t, np.full_like(t, c["vdd"]), -closed["i(vsupply)"],
+                                      *window)
+        trace(closed, ref, offsets)
+        t_loop, t_model, agreement = lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
+        print(f"# whole transistor run (schematic) at {c['name']}, wire {c['wire']:g}, band "
+              f"{band}, {cycles} cycles from the preset state, no operating point and no shunt")
+        print(f"step_ps = {step * 1e12:g}")
+        print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
+        print(f"start_error_ps = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
+        print(f"power_mw = {power * 1e3:.4f}")
+        print(f"transistor_cpu_per_cycle_s = {run_cpu / (stop * FREF):.1f}")
+    else:
+        print(f"# {cycles} cycles are over the {LONGEST_CYCLES} of a whole transistor run, so "
+              f"the settling run and the ten-cycle run stand in")
+        values, shape = ring_fit(waves, vctrl, frequency, kvco)
+        before = cpu_seconds()
+        values["divider_delay"] = divider_delay(folder)
+        print(f"# div16 bench (schematic) at 4 GHz: {cpu_seconds() - before:.0f} s of cpu")
+        print(f"# behavioural ring: {frequency / 1e9:.5f} GHz at {vctrl:.5f} V, "
+              f"{kvco / 1e9:.4f} GHz/V, n0 of the transistor placement run from "
+              f"{shape['low']:.3f} to {shape['high']:.3f} V, 20-80% rise {shape['rise'] * 1e12:.1f}"
+              f" ps and fall {shape['fall'] * 1e12:.1f} ps; div16 delay "
+              f"{values['divider_delay'] * 1e12:.1f} ps")
+
+        # ten-cycle run first, so that a wrong count or sign stops the bench before any figure
+        delay = reference_delay(c, waves, TEN_OFFSET)
+        before = cpu_seconds()
+        stop = delay + TEN_CYCLES / FREF + 0.2e-9
+        ten, step = simulate(folder, "ten", state, c, steps, ref_delay=delay, stop=stop,
+                             fll_time=delay + 0.5 / FREF, **band_bits(band))
+        ten_cpu = cpu_seconds() - before
+        figures = ten_cycle_figures(c, ten, kvco)
+        failures = []
+        expected = fit.linear_step(loop, -TEN_OFFSET, np.array([TEN_CYCLES / FREF]))[0]
+        print(f"# ten-cycle run at {c['name']}, wire {c['wire']:g}, band {band}: transistors "
+              f"alone (schematic), first reference edge {TEN_OFFSET * 1e12:g} ps late against "
+              f"the lock estimate; the loop equations give {expected * 1e12:.2f} ps at the end")
+        print(f"ten_step_ps = {step * 1e12:g}")
+        print(f"ten_count_errors = {figures['counts']}")
+        print(f"ten_first_error_ps = {figures['first'] * 1e12:.3f}")
+        print(f"ten_last_error_ps = {figures['last'] * 1e12:.3f}")
+        print(f"ten_vctrl_change_mv = {figures['change'] * 1e3:.4f}")
+        print(f"ten_run_cpu_s = {ten_cpu:.0f}")
+        print(f"transistor_cpu_per_cycle_s = {ten_cpu / (stop * FREF):.1f}")
+        if figures["counts"]:
+            failures.append(f"{figures['counts']} wrong counts in the ten-cycle run")
+        if not figures["falls"]:
+            failures.append("the phase error does not fall over the ten-cycle run")
+        if not figures["right_sign"]:
+            failures.append("vctrl moves the wrong way in the ten-cycle run")
+        if failures:
+            raise spice.SimulationError("; ".join(failures) + "; no lock figures at this corner")
+        print(f"# ten-cycle run, transistors alone (schematic), last {POWER_CYCLES} cycles")
+        print(f"power_mw = {figures['power'] * 1e3:.4f}")
+
+        settle, step, settle_cpu, settle_cycles = settling_run(folder, c, band, state, values,
+                                                               cycles)
+        ref, offsets = phase_offsets(c, settle, cycles)
+        trace(settle, ref, offsets)
+        t_loop, t_model, agreement = lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
+        print(f"# settling run at {c['name']}, wire {c['wire']:g}, band {band}: behavioural ring "
+              f"and div16 fitted at this corner, every other block on transistors (schematic), "
+              f"{cycles} cycles from the preset state, no operating point and no shunt")
+        print(f"settle_step_ps = {step * 1e12:g}")
+        print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
+        print(f"start_error_ps = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
+        print(f"settle_run_cpu_s = {settle_cpu:.0f}")
+        print(f"settle_cpu_per_cycle_s = {settle_cpu / settle_cycles:.1f}")
+
+    print(f"# settling time to 5% of the start error: loop run {t_loop * 1e9:.1f} ns, loop "
+          f"equations (model) {t_model * 1e9:.1f} ns")
+    print(f"settle_error_pct = {agreement:.2f}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
@@ -468,10 +672,10 @@ def handover():
     steps = step_list()
 
     band, vctrl = lock_point()
-    vctrl, state, kvco = refine(folder, c, band, vctrl, steps)
+    vctrl, state, kvco, _ = refine(folder, c, band, vctrl, steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = acquisition_delay(c, waves)
-    tau, loop = slowest_pole(c, kvco)
+    tau, loop = slowest_pole(c, kvco, block_kss(folder))
     cycles = ACQUISITION_CYCLES + max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
     stop = delay + cycles / FREF + 0.2e-9

@@ -82,7 +82,7 @@ xlane7 ph7 vdd_lane 0 lane_load
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.up) v(xmajor.dn) v(xmajor.pulse)
+wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.up) v(xmajor.dn) v(xmajor.pulse) v(xmajor.n0)
 echo MAJOR END
 .endc
 .end

@@ -80,6 +80,25 @@ def test_initial_lines():
     assert not any("xpfd" in line or "xdivider" in line for line in lines)
 
 
+def test_initial_lines_left_out():
+    state = {"vdd": 0.7, "vctrl": 0.34, "xmajor.n0": 0.7, "xmajor.xring.vbot": 0.1,
+             "xmajor.ibias_ring": 0.3, "ph0": 0.0, "xlane0.y0": 0.7}
+    lines = loop.initial_lines(state, loop.SETTLE_LEFT_OUT).splitlines()
+    assert ".ic v(xmajor.ibias_ring)=0.3" in lines
+    assert ".ic v(vctrl)=0.34" in lines
+    assert not any(name in line for line in lines for name in ("xring", "n0", "ph0", "xlane"))
+
+
+def test_swap():
+    leaves = (CASES / "cells_swap.sp").read_text()
+    swapped = loop.swap(leaves, loop.subcircuits(leaves), {"ring": "ring_fitted"})
+    assert "bphase vss phase" in swapped
+    assert "xstarve" not in swapped
+    assert ".subckt pfd" in swapped and ".subckt ring_starve" in swapped
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        loop.swap(leaves, loop.subcircuits(leaves), {"div16": "div16_fitted"})
+
+
 def test_initial_lines_without_vctrl():
     with pytest.raises(KeyError):
         loop.initial_lines({"vdd": 0.7})

@@ -1,0 +1,96 @@
+major settling run, behavioural ring and divider, every other block on transistors
+* run by benches/loop.py, or alone in one of its run folders, which hold header.spice (models
+* and corner), circuit.spice (the leaf cells with the ring, div16 and phase_buffer in their
+* fitted behavioural forms, and major) and initial.spice (the preset state as .ic lines):
+* ngspice -b settle.sp
+* The behavioural ring nodes are ideal sources, so the phase buffers and lane loads do not load
+* them. The buffers are taken in their behavioural form and the lanes are left out to save time.
+* The fine control's gate load on vctrl is left out with the ring.
+
+.include header.spice
+.include circuit.spice
+.include initial.spice
+
+* ring fitted at the corner: frequency at ring_vctrl, fine gain, node levels and edge sharpness
+.param ring_frequency=4e9
+.param ring_vctrl=0.35
+.param ring_kvco=3.6e9
+.param ring_low=0.15
+.param ring_high=0.7
+.param ring_rise=6
+.param ring_fall=6
+
+* divider delay from its input edge to fbk, fitted at the corner
+.param divider_delay=60p
+
+* reference, first rising edge at ref_delay
+.param fref=250e6
+.param ref_delay=4.744e-9
+.param sharpness=41
+
+* preset codes
+.param band0=0
+.param band1=0
+.param band2=1
+
+* control lines, each a level that moves from _from to _to at _time
+.param fll_from=0
+.param fll_to=1
+.param fll_time=6.744e-9
+.param dz_from=1
+.param dz_to=1
+.param dz_time=0
+.param ss_from=1
+.param ss_to=1
+.param ss_time=0
+.param edge=10p
+.param clear_time=1
+.param driver=1k
+
+* run
+.param stop=260e-9
+.param max_step=3p
+
+vsupply vdd 0 {vdd}
+
+* pulse and pwl breakpoints stalled the time step next to the osdi devices, so the reference
+* is tanh of a sine (25 ps from 10% to 90% at 250 MHz) and the control edges are tanh steps
+breference source 0 v={time < ref_delay - 0.25 / fref ? 0 : vdd / 2 * (1 + tanh(sharpness * sin(2 * pi * fref * (time - ref_delay))))}
+rreference source ref 200
+
+* control lines as the logic drives them
+bband0 band0_drive 0 v={band0 * vdd}
+bband1 band1_drive 0 v={band1 * vdd}
+bband2 band2_drive 0 v={band2 * vdd}
+bfll fll_drive 0 v={vdd * (fll_from + (fll_to - fll_from) / 2 * (1 + tanh((time - fll_time) / edge)))}
+bdz dz_drive 0 v={vdd * (dz_from + (dz_to - dz_from) / 2 * (1 + tanh((time - dz_time) / edge)))}
+bss ss_drive 0 v={vdd * (ss_from + (ss_to - ss_from) / 2 * (1 + tanh((time - ss_time) / edge)))}
+vpreset preset_drive 0 0
+* wide_clr toggles every reference period from half a period after clear_time on
+bclear clear_drive 0 v={time < clear_time ? 0 : vdd / 2 * (1 - tanh(sharpness * cos(pi * fref * (time - clear_time))))}
+rband0 band0_drive band0 {driver}
+rband1 band1_drive band1 {driver}
+rband2 band2_drive band2 {driver}
+rfll fll_drive fll_en {driver}
+rdz dz_drive dz_en {driver}
+rss ss_drive ss_en {driver}
+rpreset preset_drive preset {driver}
+rclear clear_drive wide_clr {driver}
+
+xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major
+
+.options method=trap reltol=1e-4
+.tran 1p {stop} 0 {max_step} uic
+
+.control
+* the divider's XSPICE devices would lower trtol from 7 to 1 for the whole circuit, which took
+* twice the time points; the transistor runs keep 7
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.n0)
+echo MAJOR END
+.endc
+.end

@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from major import fit, lockrun
+from major.loopgain import Loop
+from major.measure import MeasureError
+
+FREQUENCY = 4e9
+PERIOD = 1 / FREQUENCY
+TREF = 16 * PERIOD
+
+
+def node(rise, fall, low=0.15, high=0.7, cycles=12, step=0.25e-12):
+    # the node waveform of model/behavioural/ring_fitted.sp
+    t = np.arange(0, cycles * PERIOD, step)
+    theta = 2 * math.pi * FREQUENCY * t
+    sharpness = (rise + fall + (rise - fall) * np.cos(theta)) / 2
+    return t, low + (high - low) / 2 * (1 + np.tanh(sharpness * np.sin(theta)))
+
+
+def tt_loop(kss=0.086e-6):
+    return Loop(kss=kss, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12, tref=TREF)
+
+
+# node_shape and edge_sharpness
+
+@pytest.mark.parametrize("rise, fall", [(8.0, 4.0), (4.0, 8.0)])
+def test_node_shape_recovers_the_fitted_ring(rise, fall):
+    shape = lockrun.node_shape(*node(rise, fall))
+    assert shape["low"] == pytest.approx(0.15, abs=2e-3)
+    assert shape["high"] == pytest.approx(0.7, abs=2e-3)
+    assert shape["period"] == pytest.approx(PERIOD, rel=1e-4)
+    assert lockrun.edge_sharpness(shape["rise"], shape["period"]) == pytest.approx(rise, rel=0.03)
+    assert lockrun.edge_sharpness(shape["fall"], shape["period"]) == pytest.approx(fall, rel=0.03)
+
+
+def test_node_shape_of_a_ramp():
+    # 0 to 0.7 V in 50 ps each way, flat 75 ps at each level, so 20-80% takes 30 ps
+    t = np.arange(0, 10 * PERIOD, 0.5e-12)
+    v = np.interp(t % PERIOD, [0, 50e-12, 125e-12, 175e-12, PERIOD], [0, 0.7, 0.7, 0, 0])
+    shape = lockrun.node_shape(t, v)
+    assert (shape["low"], shape["high"]) == (pytest.approx(0.0, abs=1e-6), pytest.approx(0.7))
+    assert shape["rise"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert shape["fall"] == pytest.approx(30e-12, abs=0.1e-12)
+
+
+def test_node_shape_bad_input():
+    t, v = node(6.0, 6.0)
+    with pytest.raises(MeasureError):
+        lockrun.node_shape(t, np.full_like(t, 0.3))
+    with pytest.raises(MeasureError):
+        lockrun.node_shape(t[:-1], v)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        lockrun.node_shape(t, v)
+    with pytest.raises(MeasureError):
+        lockrun.node_shape(None, v)
+
+
+def test_edge_sharpness_known_value():
+    assert lockrun.edge_sharpness(PERIOD / 4, PERIOD) == pytest.approx(
+        math.atanh(0.6) / math.sin(math.pi / 4))
+    # a faster edge needs a larger sharpness
+    assert lockrun.edge_sharpness(10e-12, PERIOD) > 2 * lockrun.edge_sharpness(25e-12, PERIOD)
+
+
+@pytest.mark.parametrize("transition", [0.0, -5e-12, PERIOD / 2, "x", math.nan])
+def test_edge_sharpness_bad_input(transition):
+    with pytest.raises(MeasureError):
+        lockrun.edge_sharpness(transition, PERIOD)
+
+
+# cycle_counts
+
+def edges(cycles=10, ring_offset=-12e-12, fbk_offset=-20e-12, frequency=FREQUENCY):
+    ref = 4e-9 + np.arange(cycles + 1) * TREF
+    ring = np.arange(ref[0] + ring_offset - PERIOD, ref[-1] + TREF, 1 / frequency)
+    fbk = ref + fbk_offset
+    return ref, ring, fbk
+
+
+def test_cycle_counts_in_lock():
+    ring_counts, fbk_counts = lockrun.cycle_counts(*edges(), PERIOD)
+    assert list(ring_counts) == [16] * 10
+    assert list(fbk_counts) == [1] * 10
+
+
+@pytest.mark.parametrize("ring_offset", [-1e-12, 1e-12])
+def test_cycle_counts_edge_beside_the_reference(ring_offset):
+    ring_counts, _ = lockrun.cycle_counts(*edges(ring_offset=ring_offset), PERIOD)
+    assert list(ring_counts) == [16] * 10
+
+
+def test_cycle_counts_missing_and_extra_edges():
+    ref, ring, fbk = edges()
+    ring_counts, fbk_counts = lockrun.cycle_counts(ref, np.delete(ring, 40), np.delete(fbk, 3),
+                                                   PERIOD)
+    assert np.count_nonzero(ring_counts != 16) == 1
+    assert list(fbk_counts[2:4]) == [1, 0]
+
+    # a ring 1% fast slips a whole ring period within ten cycles
+    ring_counts, _ = lockrun.cycle_counts(*edges(frequency=1.01 * FREQUENCY), PERIOD)
+    assert 17 in ring_counts
+
+
+def test_cycle_counts_bad_input():
+    ref, ring, fbk = edges()
+    with pytest.raises(MeasureError):
+        lockrun.cycle_counts(ref[::-1], ring, fbk, PERIOD)
+    with pytest.raises(MeasureError):
+        lockrun.cycle_counts(ref, ring, [], PERIOD)
+    with pytest.raises(MeasureError):
+        lockrun.cycle_counts(ref, ring, fbk, -PERIOD)
+
+
+# correction
+
+def test_correction_of_an_early_ring():
+    errors = -10e-12 * np.exp(-np.arange(11) / 8)
+    result = lockrun.correction(errors, -0.2e-3, 3.6e9)
+    assert result == dict(first=pytest.approx(-10e-12), last=pytest.approx(errors[-1]),
+                          falls=True, right_sign=True)
+    assert not lockrun.correction(errors, 0.2e-3, 3.6e9)["right_sign"]
+
+
+def test_correction_of_a_late_ring():
+    errors = 10e-12 * np.exp(-np.arange(11) / 8)
+    assert lockrun.correction(errors, 0.2e-3, 3.6e9)["right_sign"]
+    assert not lockrun.correction(errors, -0.2e-3, 3.6e9)["right_sign"]
+    # a ring that slows with vctrl must see vctrl fall
+    assert lockrun.correction(errors, -0.2e-3, -3.6e9)["right_sign"]
+
+
+def test_correction_growing_error():
+    errors = -10e-12 * np.exp(np.arange(11) / 8)
+    assert not lockrun.correction(errors, -0.2e-3, 3.6e9)["falls"]
+    assert not lockrun.correction(errors[::-1] * -1, -0.2e-3, 3.6e9)["right_sign"]
+
+
+@pytest.mark.parametrize("errors, change", [
+    ([0.0, -1e-12], -1e-4),
+    ([-10e-12, np.nan], -1e-4),
+    ([-10e-12], -1e-4),
+    ([-10e-12, -5e-12], None),
+])
+def test_correction_bad_input(errors, change):
+    with pytest.raises(MeasureError):
+        lockrun.correction(errors, change, 3.6e9)
+
+
+# settle_error
+
+def test_settle_error_of_the_loop_equations_themselves():
+    times = 5e-9 + np.arange(200) * TREF
+    errors = fit.linear_step(tt_loop(), 36e-12, times - times[0]) - 14e-12
+    t_loop, t_model, pct = lockrun.settle_error(times, errors, tt_loop())
+    assert t_loop == pytest.approx(t_model, rel=1e-9)
+    assert 50e-9 < t_loop < 400e-9
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_settle_error_against_another_gain(factor):
+    times = np.arange(300) * TREF
+    errors = fit.linear_step(tt_loop(0.086e-6 * factor), -36e-12, times)
+    _, _, pct = lockrun.settle_error(times, errors, tt_loop())
+    assert pct > 20
+
+
+def test_settle_error_bad_input():
+    times = np.arange(200) * TREF
+    errors = fit.linear_step(tt_loop(), 36e-12, times)
+    with pytest.raises(MeasureError):
+        lockrun.settle_error(times[:-1], errors, tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.settle_error(times[:10], errors[:10], tt_loop())
+    # a run that rings on to its end
+    ringing = 10e-12 * np.cos(2 * math.pi * np.arange(200) / 7)
+    with pytest.raises(MeasureError):
+        lockrun.settle_error(times, ringing, tt_loop())
