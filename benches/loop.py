@@ -559,7 +559,7 @@ def main():
         ten_cpu = cpu_seconds() - before
         figures = ten_cycle_figures(c, ten, kvco)
         failures = []
-        expected = fit.linear_step(loop, -TEN_OFFSET, np.array([TEN_CYCLES / FREF]))[0]
+        expected = fit.linear_step(loop, -TEN_OFFSET, np.array([0, TEN_CYCLES / FREF]))[-1]
         print(f"# ten-cycle run at {c['name']}, wire {c['wire']:g}, band {band}: transistors "
               f"alone (schematic), first reference edge {TEN_OFFSET * 1e12:g} ps late against "
               f"the lock estimate; the loop equations give {expected * 1e12:.2f} ps at the end")
