@@ -139,3 +139,42 @@ def test_run_cycles_grows_with_start_and_slower_loop():
     assert 100 < tt < 130
     assert loop.run_cycles(fast, 10e-12) < tt
     assert loop.run_cycles(slow, 37e-12) > tt
+
+
+# ten_cycle_figures
+
+def ten_cycle_waves(vctrl_slope=-5e3, supply=-1.6e-3, first=5e-9, late=-10e-12):
+    # ring edges late by a phase error that decays from late with 40 ns, fbk 30 ps ahead
+    t = np.arange(0, first + 10.5 * 4e-9, 0.5e-12)
+    error = late * np.exp(-np.clip(t - first, 0, None) / 40e-9)
+    ref_phase = 250e6 * (t - first)
+    return {"time": t,
+            "v(ref)": np.where(ref_phase < -0.25, 0.0,
+                               0.35 * (1 + np.tanh(20 * np.sin(2 * math.pi * ref_phase)))),
+            "v(ph0)": 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * FREQUENCY * (t - error)))),
+            "v(xmajor.fbk)": 0.35 * (1 + np.tanh(20 * np.sin(2 * math.pi * (ref_phase + 250e6 * 30e-12)))),
+            "v(vctrl)": 0.35 + vctrl_slope * np.clip(t - first, 0, None),
+            "i(vsupply)": np.full_like(t, supply)}
+
+
+def test_ten_cycle_figures_known_run():
+    figures = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(), 3.6e9)
+    assert figures["counts"] == 0
+    assert figures["first"] == pytest.approx(-10e-12)
+    # the error against the lock estimate falls as exp(-t / 40 ns) from -10 ps
+    assert figures["last"] == pytest.approx(-10e-12 * math.exp(-1), abs=0.05e-12)
+    assert figures["falls"] and figures["right_sign"]
+    assert figures["change"] == pytest.approx(-5e3 * 38e-9, rel=0.01)
+    assert figures["power"] == pytest.approx(0.7 * 1.6e-3, rel=1e-6)
+
+
+def test_ten_cycle_figures_wrong_way_and_bad_current():
+    figures = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(vctrl_slope=5e3), 3.6e9)
+    assert not figures["right_sign"]
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(supply=1.6e-3), 3.6e9)
+    waves = ten_cycle_waves()
+    waves["time"] = waves["time"][: waves["time"].size // 2]
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        loop.ten_cycle_figures({"vdd": 0.7}, {k: v[: waves["time"].size] for k, v in waves.items()},
+                               3.6e9)

@@ -1,0 +1,57 @@
+# Two-run form of the lock rows
+
+The loop bench takes its run length from the loop equations at the corner's own constants: the
+fewest reference cycles after which the linear step response from a 36 ps start wanders less than
+0.5 ps over its last 16 cycles. A whole transistor run costs 20 to 36 s of one core a reference
+cycle, so past 80 cycles (about 30 minutes) the bench runs the specification's two runs in its
+place. In the sign-off configuration that is every corner. `MAJOR_LOCK_FORM=transistor` still
+gives the whole transistor run at any length (`make lock-transistor-CORNER`).
+
+## Settling run
+
+The settling run (`benches/settle.sp`) is the macro with three blocks in behavioural forms fitted
+at the corner, and every other block (bias, taps, pulser, sspd, sscp, pfd, cp and loop filter) on
+the transistors of the sign-off netlist. It starts from the same preset state as the transistor
+runs, with no operating point and no shunt, 36 ps late against its own lock estimate.
+
+| Block | Stand-in | Fitted to |
+|---|---|---|
+| ring | `model/behavioural/ring_fitted.sp`: a phase integrator against a 4 GHz grid and eight node sources, each lagging the last by 45 degrees | frequency and fine gain of the bench's free-running transistor points with the reference running; low and high level and 20-80% rise and fall of n0 in the transistor placement run |
+| div16 | `model/behavioural/div16_fitted.sp`: XSPICE divide-by-8 and divide-by-16 | delay from the input edge to fbk of the transistor div16 at 4 GHz (`benches/acqblocks.py`) |
+| phase_buffer | `model/behavioural/phase_buffer.sp` | none, the ring nodes are ideal sources that the buffers do not load |
+
+The node sources are `low + (high - low) (1 + tanh(a sin theta)) / 2`, where the sharpness `a`
+moves from its rising to its falling value with `cos theta`, so the taps and the sspd see the
+transistor ring's edges. The reference diode of the ring's starving path stays in the stand-in,
+so the bias block keeps its own load. The lanes are left out. The fine control's gate load on
+vctrl, a few femtofarads against the 200 fF of C2, is left out with the ring.
+
+The XSPICE divider would lower the transient truncation tolerance (trtol) from 7 to 1 for the
+whole circuit, which doubled the time points of the run. The deck sets `xtrtol=7`, the value of
+every transistor run.
+
+## Ten-cycle run
+
+The ten-cycle run is `benches/loop.sp` on transistors alone, from the preset state, with the
+first reference edge 10 ps late against the lock estimate, so the ring leads by 10 ps and vctrl
+must fall. It passes when:
+
+- every reference period holds exactly 16 rising ph0 edges and one rising fbk edge (counted from
+  half a ring period and half a reference period before each reference edge);
+- the phase error against the lock estimate is smaller in magnitude at the last reference edge
+  than at the first;
+- vctrl, its mean over the last reference period against its value at the first edge, moves the
+  way that pulls the ring towards the reference.
+
+If any of these fails, the bench stops with an error and prints no lock figure. The power row is
+taken from the last 8 reference cycles of this run.
+
+## Model agreement
+
+`settle_error_pct` compares the settling time to 5% of the start error of the loop run (the
+settling run, or the whole transistor run where it runs) with that of the loop equations
+(`major.fit.linear_step`), both started from the loop run's first error and taken against the
+mean of their last 16 cycles. The equations use Kss from the detector and pump block bench
+(`benches/ssblocks.py`), Kvco from the free-running points, and R, C1 and C2 scaled by rfac and
+cfac. The model bench shows its behavioural loop following these equations within a few percent.
+The same Kss and Kvco set the run length.
