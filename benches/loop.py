@@ -440,9 +440,14 @@ def divider_delay(folder):
     return delay
 
 
-def settling_run(folder, c, band, state, values, cycles):
-    """Placement and settling run of the behavioural ring and divider in the macro."""
-    steps = step_list()
+def settling_run(folder, c, band, state, values, cycles, steps):
+    """Placement and settling run of the behavioural ring and divider in the macro.
+
+    It starts at the step that the transistor runs of the point ended on. At ff, wire 1 a
+    settling run from 3 ps collapsed after 11 minutes of one core where those runs had already
+    fallen back to 2 ps.
+    """
+    steps = list(steps)
     common = dict(deck="settle.sp", circuit="settle_circuit.spice", left_out=SETTLE_LEFT_OUT,
                   **values, **band_bits(band))
     placement, _ = simulate(folder, "settle_placement", state, c, steps, ref_delay=LATE_EDGE,
@@ -582,7 +587,7 @@ def main():
         print(f"power_mw = {figures['power'] * 1e3:.4f}")
 
         settle, step, settle_cpu, settle_cycles = settling_run(folder, c, band, state, values,
-                                                               cycles)
+                                                               cycles, steps)
         ref, offsets = phase_offsets(c, settle, cycles)
         trace(settle, ref, offsets)
         t_loop, t_model, agreement = lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)

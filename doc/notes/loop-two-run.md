@@ -23,12 +23,13 @@ runs, with no operating point and no shunt, 36 ps late against its own lock esti
 The node sources are `low + (high - low) (1 + tanh(a sin theta)) / 2`, where the sharpness `a`
 moves from its rising to its falling value with `cos theta`, so the taps and the sspd see the
 transistor ring's edges. The reference diode of the ring's starving path stays in the stand-in,
-so the bias block keeps its own load. The lanes are left out. The fine control's gate load on
-vctrl, a few femtofarads against the 200 fF of C2, is left out with the ring.
+so the bias block keeps its own load. The lanes are left out. The gate load of the fine control on
+vctrl (84 fins at 40 nm length, beside the 200 fF of C2) is left out with the ring. It was not
+measured.
 
-The XSPICE divider would lower the transient truncation tolerance (trtol) from 7 to 1 for the
-whole circuit, which doubled the time points of the run. The deck sets `xtrtol=7`, the value of
-every transistor run.
+The XSPICE divider lowers the transient truncation tolerance (trtol) from 7 to 1 for the whole
+circuit, which took 1.7 times the time points (5305 against 3157 over 8 ns at tt, from a zero
+state). The deck sets `xtrtol=7`, the value of every transistor run.
 
 ## Ten-cycle run
 
@@ -55,3 +56,31 @@ mean of their last 16 cycles. The equations use Kss from the detector and pump b
 (`benches/ssblocks.py`), Kvco from the free-running points, and R, C1 and C2 scaled by rfac and
 cfac. The model bench shows its behavioural loop following these equations within a few percent.
 The same Kss and Kvco set the run length.
+
+The settling run cannot show a drift inside the transistor ring, such as its filtered fixed share
+settling from the preset state, because its ring follows vctrl alone. The ten-cycle run is too
+short for such a drift. The whole transistor runs (`make lock-transistor-CORNER`) are the check
+on it.
+
+## Results
+
+Sign-off bench runs (`signoff sim signoff/major.toml loop --corner tt`, and `--corner ss --at
+wire=1`), schematic, every figure from the run that the column names.
+
+| Point | Run length | Settling run: wander, start error | Ten-cycle run: count errors, error first and last, vctrl change | Power (ten-cycle run) | Settling time, settling run and loop equations (model) | settle_error_pct | CPU of the bench |
+|---|---|---|---|---|---|---|---|
+| tt, wire 1 | 114 cycles | 0.528 ps, 37.27 ps | 0, -10.00 and -3.48 ps, -0.197 mV | 1.176 mW | 287.7 and 288.7 ns | 0.36 | 1940 s |
+| tt, wire 2 | 114 cycles | 0.490 ps, 36.49 ps | 0, -10.00 and -4.32 ps, -0.215 mV | 1.221 mW | 285.9 and 290.4 ns | 1.57 | 1878 s |
+| ss, wire 1 | 143 cycles | 0.571 ps, 37.30 ps | 0, -10.00 and -6.42 ps, -0.302 mV | 1.063 mW | 392.3 and 381.7 ns | 2.70 | 2215 s |
+
+The loop equations at these points, with Kss from the block bench (0.0864, 0.0859 and
+0.0620 uA/rad) and the measured Kvco (3.65, 3.63 and 2.97 GHz/V), give 5.17, 5.12 and 3.56 MHz
+with 70 to 71 degrees, and -3.10, -3.15 and -4.84 ps at the end of the ten-cycle run.
+
+Every run used a 3 ps maximum step. The settling run cost 9.6 to 9.9 s of one core a reference
+cycle, and the ten-cycle run on transistors 15.4 to 15.6 s, so the behavioural ring, divider and
+buffers save about 40% a cycle. The blocks that stay on transistors hold about 250 of the 473
+devices, and the tap edges keep the step near its maximum, so the cost falls only with the device
+count. Of each bench's CPU time, the ring sweep, refine and placement took 425 to 451 s, the block
+bench of the detector and pump 134 to 137 s, the ten-cycle run 178 to 184 s and the settling run
+1102 to 1425 s.
