@@ -64,23 +64,33 @@ on it.
 
 ## Results
 
-Sign-off bench runs (`signoff sim signoff/major.toml loop --corner tt`, and `--corner ss --at
-wire=1`), schematic, every figure from the run that the column names.
+Sign-off bench runs (`signoff sim signoff/major.toml loop --corner tt`, `--corner ff`, and
+`--corner ss --at wire=1`, `--at wire=2`), schematic, each figure from the run that its column
+names. The loop equations are the model side of settle_error_pct.
 
-| Point | Run length | Settling run: wander, start error | Ten-cycle run: count errors, error first and last, vctrl change | Power (ten-cycle run) | Settling time, settling run and loop equations (model) | settle_error_pct | CPU of the bench |
-|---|---|---|---|---|---|---|---|
-| tt, wire 1 | 114 cycles | 0.528 ps, 37.27 ps | 0, -10.00 and -3.48 ps, -0.197 mV | 1.176 mW | 287.7 and 288.7 ns | 0.36 | 1940 s |
-| tt, wire 2 | 114 cycles | 0.490 ps, 36.49 ps | 0, -10.00 and -4.32 ps, -0.215 mV | 1.221 mW | 285.9 and 290.4 ns | 1.57 | 1878 s |
-| ss, wire 1 | 143 cycles | 0.571 ps, 37.30 ps | 0, -10.00 and -6.42 ps, -0.302 mV | 1.063 mW | 392.3 and 381.7 ns | 2.70 | 2215 s |
+| Point | Run length | Settling run: wander, start error | Ten-cycle run: count errors, last error, vctrl change | Power (ten-cycle run) | Settling time, settling run and loop equations | settle_error_pct | Steps, settling and ten-cycle run | CPU of the bench |
+|---|---|---|---|---|---|---|---|---|
+| tt, wire 1 | 114 cycles | 0.528 ps, 37.27 ps | 0, -3.48 ps, -0.197 mV | 1.176 mW | 287.7 and 288.7 ns | 0.36 | 3 and 3 ps | 1940 s |
+| tt, wire 2 | 114 cycles | 0.490 ps, 36.49 ps | 0, -4.32 ps, -0.215 mV | 1.221 mW | 285.9 and 290.4 ns | 1.57 | 3 and 3 ps | 1878 s |
+| ss, wire 1 | 143 cycles | 0.571 ps, 37.30 ps | 0, -6.42 ps, -0.302 mV | 1.063 mW | 392.3 and 381.7 ns | 2.70 | 3 and 3 ps | 2215 s |
+| ss, wire 2 | 142 cycles | 0.494 ps, 36.59 ps | 0, -7.77 ps, -0.220 mV | 1.106 mW | 381.3 and 377.2 ns | 1.05 | 3 and 3 ps | 2121 s |
+| ff, wire 1 | 93 cycles | 0.501 ps, 34.57 ps | 0, -2.68 ps, -0.060 mV | 1.255 mW | 233.9 and 235.5 ns | 0.68 | 2 and 2 ps | 3029 s |
+| ff, wire 2 | 94 cycles | 0.418 ps, 33.82 ps | 0, -3.69 ps, -0.052 mV | 1.301 mW | 233.0 and 237.5 ns | 1.92 | 3 and 3 ps | 1897 s |
 
-The loop equations at these points, with Kss from the block bench (0.0864, 0.0859 and
-0.0620 uA/rad) and the measured Kvco (3.65, 3.63 and 2.97 GHz/V), give 5.17, 5.12 and 3.56 MHz
-with 70 to 71 degrees, and -3.10, -3.15 and -4.84 ps at the end of the ten-cycle run.
+Every ten-cycle run starts at -10 ps, with the ring leading. The loop equations at these points
+use Kss from the block bench (0.0864, 0.0859, 0.0620, 0.0626, 0.1124 and 0.1115 uA/rad) and the
+measured Kvco (3.65, 3.63, 2.97, 2.98, 4.30 and 4.31 GHz/V). They give 5.12 to 5.17 MHz at tt,
+3.56 to 3.60 MHz at ss and 6.60 to 6.64 MHz at ff, with 67 to 71 degrees, and -3.10, -3.15,
+-4.84, -4.79, -1.82 and -1.84 ps at the end of the ten-cycle run. The ten-cycle runs end 0.4 to
+3 ps behind these, which is within the error of the lock estimate.
 
-Every run used a 3 ps maximum step. The settling run cost 9.6 to 9.9 s of one core a reference
-cycle, and the ten-cycle run on transistors 15.4 to 15.6 s, so the behavioural ring, divider and
+At 3 ps the settling run cost 9.1 to 9.9 s of one core a reference cycle, and the ten-cycle run
+on transistors 15.4 to 21.8 s on the same loaded machine, so the behavioural ring, divider and
 buffers save about 40% a cycle. The blocks that stay on transistors hold about 250 of the 473
-devices, and the tap edges keep the step near its maximum, so the cost falls only with the device
-count. Of each bench's CPU time, the ring sweep, refine and placement took 425 to 451 s, the block
-bench of the detector and pump 134 to 137 s, the ten-cycle run 178 to 184 s and the settling run
-1102 to 1425 s.
+devices, and the tap edges keep the step near its maximum, so the cost falls only with the
+device count. At ff, wire 1 the transistor runs fell back to 2 ps, and the settling run
+collapsed at 3 ps after about 11 minutes before it reran at 2 ps. The bench now starts the
+settling run at the step that the transistor runs ended on, which was not rerun. Of each bench's
+CPU time at tt and ss, the ring sweep, refine and placement took 401 to 451 s, the block bench of
+the detector and pump 127 to 137 s, the ten-cycle run 178 to 234 s and the settling run 1102 to
+1425 s.
