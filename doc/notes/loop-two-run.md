@@ -82,7 +82,7 @@ use Kss from the block bench (0.0864, 0.0859, 0.0620, 0.0626, 0.1124 and 0.1115 
 measured Kvco (3.65, 3.63, 2.97, 2.98, 4.30 and 4.31 GHz/V). They give 5.12 to 5.17 MHz at tt,
 3.56 to 3.60 MHz at ss and 6.60 to 6.64 MHz at ff, with 67 to 71 degrees, and -3.10, -3.15,
 -4.84, -4.79, -1.82 and -1.84 ps at the end of the ten-cycle run. The ten-cycle runs end 0.4 to
-3 ps behind these, which is within the error of the lock estimate.
+3.0 ps further from the lock estimate than the equations do.
 
 At 3 ps the settling run cost 9.1 to 9.9 s of one core a reference cycle, and the ten-cycle run
 on transistors 15.4 to 21.8 s on the same loaded machine, so the behavioural ring, divider and
