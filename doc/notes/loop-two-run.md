@@ -4,8 +4,7 @@ The loop bench takes its run length from the loop equations at the corner's own 
 fewest reference cycles after which the linear step response from a 36 ps start wanders less than
 0.5 ps over its last 16 cycles. A whole transistor run cost 20 to 36 s of one core a reference
 cycle in the sign-off run before this form, so past 80 cycles (about 30 minutes) the bench runs
-the specification's two runs in its
-place. In the sign-off configuration that is every corner. `MAJOR_LOCK_FORM=transistor` still
+the specification's two runs in its place. In the sign-off configuration that is every corner. `MAJOR_LOCK_FORM=transistor` still
 gives the whole transistor run at any length (`make lock-transistor-CORNER`).
 
 ## Settling run
