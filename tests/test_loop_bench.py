@@ -80,6 +80,25 @@ def test_initial_lines():
     assert not any("xpfd" in line or "xdivider" in line for line in lines)
 
 
+def test_initial_lines_left_out():
+    state = {"vdd": 0.7, "vctrl": 0.34, "xmajor.n0": 0.7, "xmajor.xring.vbot": 0.1,
+             "xmajor.ibias_ring": 0.3, "ph0": 0.0, "xlane0.y0": 0.7}
+    lines = loop.initial_lines(state, loop.SETTLE_LEFT_OUT).splitlines()
+    assert ".ic v(xmajor.ibias_ring)=0.3" in lines
+    assert ".ic v(vctrl)=0.34" in lines
+    assert not any(name in line for line in lines for name in ("xring", "n0", "ph0", "xlane"))
+
+
+def test_swap():
+    leaves = (CASES / "cells_swap.sp").read_text()
+    swapped = loop.swap(leaves, loop.subcircuits(leaves), {"ring": "ring_fitted"})
+    assert "bphase vss phase" in swapped
+    assert "xstarve" not in swapped
+    assert ".subckt pfd" in swapped and ".subckt ring_starve" in swapped
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        loop.swap(leaves, loop.subcircuits(leaves), {"div16": "div16_fitted"})
+
+
 def test_initial_lines_without_vctrl():
     with pytest.raises(KeyError):
         loop.initial_lines({"vdd": 0.7})
@@ -120,3 +139,42 @@ def test_run_cycles_grows_with_start_and_slower_loop():
     assert 100 < tt < 130
     assert loop.run_cycles(fast, 10e-12) < tt
     assert loop.run_cycles(slow, 37e-12) > tt
+
+
+# ten_cycle_figures
+
+def ten_cycle_waves(vctrl_slope=-5e3, supply=-1.6e-3, first=5e-9, late=-10e-12):
+    # ring edges late by a phase error that decays from late with 40 ns, fbk 30 ps ahead
+    t = np.arange(0, first + 10.5 * 4e-9, 0.5e-12)
+    error = late * np.exp(-np.clip(t - first, 0, None) / 40e-9)
+    ref_phase = 250e6 * (t - first)
+    return {"time": t,
+            "v(ref)": np.where(ref_phase < -0.25, 0.0,
+                               0.35 * (1 + np.tanh(20 * np.sin(2 * math.pi * ref_phase)))),
+            "v(ph0)": 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * FREQUENCY * (t - error)))),
+            "v(xmajor.fbk)": 0.35 * (1 + np.tanh(20 * np.sin(2 * math.pi * (ref_phase + 250e6 * 30e-12)))),
+            "v(vctrl)": 0.35 + vctrl_slope * np.clip(t - first, 0, None),
+            "i(vsupply)": np.full_like(t, supply)}
+
+
+def test_ten_cycle_figures_known_run():
+    figures = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(), 3.6e9)
+    assert figures["counts"] == 0
+    assert figures["first"] == pytest.approx(-10e-12)
+    # the error against the lock estimate falls as exp(-t / 40 ns) from -10 ps
+    assert figures["last"] == pytest.approx(-10e-12 * math.exp(-1), abs=0.05e-12)
+    assert figures["falls"] and figures["right_sign"]
+    assert figures["change"] == pytest.approx(-5e3 * 38e-9, rel=0.01)
+    assert figures["power"] == pytest.approx(0.7 * 1.6e-3, rel=1e-6)
+
+
+def test_ten_cycle_figures_wrong_way_and_bad_current():
+    figures = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(vctrl_slope=5e3), 3.6e9)
+    assert not figures["right_sign"]
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(supply=1.6e-3), 3.6e9)
+    waves = ten_cycle_waves()
+    waves["time"] = waves["time"][: waves["time"].size // 2]
+    with pytest.raises((measure.MeasureError, spice.SimulationError)):
+        loop.ten_cycle_figures({"vdd": 0.7}, {k: v[: waves["time"].size] for k, v in waves.items()},
+                               3.6e9)
