@@ -35,7 +35,9 @@ ring:
 
 # the loop at tt with a 1 ps maximum step, to compare its wander with the 3 ps of the bench
 step-study:
-	MAJOR_MAX_STEP=1e-12 $(PYTHON) benches/loop.py
+	mkdir -p build/step-study
+	MAJOR_MAX_STEP=1e-12 MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) \
+	SIGNOFF_DIR=$(CURDIR)/build/step-study $(PYTHON) benches/loop.py 2>&1 | tee build/step-study/report.txt
 
 # logic
 RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv

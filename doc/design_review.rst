@@ -76,10 +76,14 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - The transistor closed loop of 350 to 420 transistors needs about 300 ns to settle, which
        at a 1 ps step is 21 to 36 minutes a point.
      - medium
-     - The loop bench runs trap at 50 steps a ring cycle, where a 1 ps step gives the same wander
-       within 0.1 ps, and prints its own CPU time.
-     - loop bench cpu_s figure (18 to 31 minutes a point); the step comparison note, which shows
-       1 ps and 3 ps within 0.1 ps and leaves 5 ps open in signoff/pending
+     - The loop bench runs trap at a 3 ps maximum step and prints its own CPU time. A run long
+       enough to settle within 0.5 ps is 93 to 143 cycles, 40 to 55 minutes of one core on
+       transistors alone, so CI takes the specification's two-run form (a settling run with the
+       ring and divider in behavioural form fitted at the corner, and ten cycles on transistors
+       from lock), and the whole transistor runs are make targets with recorded results.
+     - loop bench cpu_s and settle_run_cpu_s figures; make lock-transistor-tt, -ss and -ff at
+       wire 1 and 2 (outside CI, results in the lock run-length note); the 1 ps comparison
+       (make step-study)
    * - 8
      - The jitter budget assumed a ring figure of merit near -164 dB. A latched pseudo-differential
        ring nearer -156 dB gives about 2.9 ps at ss and 125 C, not 1.2 ps.
@@ -182,10 +186,13 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        wander row read the slope of an unsettled tail, and the preset and acquisition slowed.
      - high
      - C1 is 14 pF and C2 0.2 pF, the smallest C1 that holds 60 degrees over 0.8 to 1.2 times
-       Kvco and the 20% spread of R and C. The loop bench sets its run from the slowest
-       closed-loop pole of the loop equations at the Kvco it measures and prints both.
-     - loop bench figures run_ns, slowest_tau_ns and step_ps with the rows lock_typical and lock;
-       the 1 ps comparison of the final design stays open in signoff/pending
+       Kvco and the 20% spread of R and C. The loop bench sets its run length from the step
+       response of the loop equations at the Kss of the block bench and the Kvco it measures,
+       as the fewest cycles after which the wander stays within 0.5 ps, and prints the slowest
+       pole beside it.
+     - loop bench figures run_ns, slowest_tau_ns and step_ps with the rows lock_typical, lock,
+       lock_start and model_agreement; the whole transistor runs outside CI (0.19 to 0.79 ps at
+       every corner and wire setting)
    * - 19
      - Every sign-off loop run carried a 100 MOhm shunt from every node to ground, vctrl and the
        5 fF hold capacitors included, and the ff operating point failed even so.

@@ -44,12 +44,17 @@ transistor runs are kept as make targets outside CI (`make lock-transistor-tt`, 
 lock points 4/0.351, 1/0.2904 and 7/0.317, WIRE=2 for doubled wire loads). Their results, schematic, no operating
 point and no shunt:
 
-| Corner | Start error | Run | Step | Wander | Power | CPU |
+| Corner, wire | Start error | Run | Step | Wander | Power | CPU |
 |---|---|---|---|---|---|---|
-| tt | 37.1 ps | 452 ns, 4.55 slowest-pole time constants | 3 ps | 0.448 ps | 1.18 mW | 2644 s |
-| ss | 38.4 ps | 512 ns, 3.01 time constants | 3 ps | 0.793 ps | 1.06 mW | 2818 s |
-| ff | 37.6 ps | 380 ns, 5.66 time constants | 2 ps (3 ps collapsed) | 0.192 ps | 1.26 mW | 3309 s |
+| tt, 1 | 37.1 ps | 452 ns, 4.55 slowest-pole time constants | 3 ps | 0.448 ps | 1.18 mW | 2644 s |
+| tt, 2 | 36.2 ps | 456 ns, 4.62 time constants | 3 ps | 0.322 ps | 1.22 mW | 2470 s |
+| ss, 1 | 38.4 ps | 512 ns, 3.01 time constants | 3 ps | 0.793 ps | 1.06 mW | 2818 s |
+| ss, 2 | 37.3 ps | 512 ns, 3.00 time constants | 3 ps | 0.671 ps | 1.11 mW | 2778 s |
+| ff, 1 | 37.6 ps | 380 ns, 5.66 time constants | 2 ps (3 ps collapsed) | 0.192 ps | 1.26 mW | 3309 s |
+| ff, 2 | 34.1 ps | 380 ns, 5.66 time constants | 3 ps | 0.366 ps | 1.30 mW | 2567 s |
 
-Every corner meets the 1 ps of the lock row on transistors alone at wire 1. At ss the offset
-reached -3.6 ps near cycle 72 and then crept back by about 0.06 ps a cycle, so its margin is the
-smallest. Wire 2 was not run this way.
+These runs took their run length and slowest pole from the fixed Kss of 0.087 uA/rad scaled by
+1/rfac, which the bench used before it fitted Kss on the block bench. Every corner and wire
+setting meets the 1 ps of the lock row on transistors alone. At ss the offset reached -3.6 ps
+near cycle 72 and then crept back by about 0.06 ps a cycle, so its margin is the smallest. In
+CI the lock rows come from the two-run form, described in the note on that form.

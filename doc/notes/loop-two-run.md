@@ -59,8 +59,10 @@ The same Kss and Kvco set the run length.
 
 The settling run cannot show a drift inside the transistor ring, such as its filtered fixed share
 settling from the preset state, because its ring follows vctrl alone. The ten-cycle run is too
-short for such a drift. The whole transistor runs (`make lock-transistor-CORNER`) are the check
-on it.
+short for such a drift. The whole transistor runs (`make lock-transistor-CORNER`, with WIRE=2
+for doubled wire loads) are the check on it. Outside CI they ended with 0.192 to 0.793 ps of
+wander at every corner and both wire settings, including the creep after settling, so the drift
+stays inside the lock row (table in the note on the lock run length).
 
 ## Results
 
