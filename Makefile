@@ -57,7 +57,9 @@ build/cosim/major_ctrl.so: rtl/major_ctrl_cosim.sv $(RTL)
 
 # acquisition, handover and lock on transistors at tt, over 30 minutes of one core, so not in CI
 handover:
-	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover
+	mkdir -p build/handover
+	MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) $(PYTHON) benches/loop.py handover 2>&1 \
+	| tee build/handover/report.txt
 
 # lock on transistors alone for as long as the loop equations need, 40 to 60 minutes of one core,
 # so not in CI; WIRE=2 doubles the wire loads

@@ -64,7 +64,6 @@ FIRST_EDGE = 4e-9
 LEAST_LEAD = 15e-12
 WANDER_COUNT = 16
 LEAST_CYCLES = 48
-SLOW_POLES = 3.5
 WANDER_AIM = 0.5e-12
 HORIZON_CYCLES = 400
 
@@ -76,6 +75,10 @@ TOLERANCE = 2e-4
 PROBE_STEP = 0.01
 ACQUISITION_CYCLES = 64
 ACQUISITION_LEAD = 30e-12
+
+# the pfd leaves the ring up to half a ring period from the sub-sampling lock point; the run at
+# tt on the final ring handed over 77 ps from it
+HANDOVER_START = 80e-12
 ICP = 12.5e-6
 WALK = 10e-12
 WALK_SETTLE = 3
@@ -668,7 +671,7 @@ def handover():
     The run starts from the preset state with the PFD in charge (dead zone off, ss_en low) and
     fbk ACQUISITION_LEAD ahead of the reference, as at the end of acquisition. It hands over
     after ACQUISITION_CYCLES, the sequencer's handover settle with its register at 16, and runs on
-    for three time constants of the slowest closed-loop pole.
+    for as long as the loop equations need to settle from HANDOVER_START.
     """
     c = spice.corner()
     folder = spice.workdir("build/handover")
@@ -681,7 +684,7 @@ def handover():
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = acquisition_delay(c, waves)
     tau, loop = slowest_pole(c, kvco, block_kss(folder))
-    cycles = ACQUISITION_CYCLES + max(LEAST_CYCLES, math.ceil(SLOW_POLES * tau * FREF))
+    cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
     stop = delay + cycles / FREF + 0.2e-9
     run, step = simulate(folder, "handover", state, c, steps, ref_delay=delay, stop=stop,
