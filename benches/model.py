@@ -59,6 +59,29 @@ def step_check(constants, folder):
     return settled, difference, errors[0], cycles
 
 
+def range_check(constants):
+    """Loop equations in every band that reaches either end of the output range."""
+    bandwidths, margins = [], []
+    print("# loop equations in every band that reaches 4.0 GHz (250 MHz reference) or 4.8 GHz "
+          "(300 MHz), Kss as fitted at 4 GHz (model)")
+    for target, fref in loopmodel.RANGE_ENDS:
+        loops = constants.band_loops(target, fref)
+        if not loops:
+            print(f"# no band reaches {target / 1e9:g} GHz inside the fitted vctrl span")
+        for band, vctrl, kvco, loop in loops:
+            summary = loopgain.summary(loop)
+            bandwidths.append(summary["bandwidth_mhz"])
+            margins.append(summary["phase_margin_deg"])
+            print(f"# {target / 1e9:g} GHz, band {band}: vctrl {vctrl:.3f} V, Kvco "
+                  f"{kvco / 1e9:.3f} GHz/V, bandwidth {bandwidths[-1]:.3f} MHz, phase margin "
+                  f"{margins[-1]:.1f} deg")
+    if not bandwidths:
+        raise fit.FitError("no band reaches either end of the output range")
+    print(f"range_bandwidth_min_mhz = {min(bandwidths):.4g}")
+    print(f"range_bandwidth_max_mhz = {max(bandwidths):.4g}")
+    print(f"range_phase_margin_min_deg = {min(margins):.4g}")
+
+
 def main():
     start = cpu_seconds()
     c = spice.corner()
@@ -101,6 +124,8 @@ def main():
               "lock_us is not given")
         print(f"cpu_s = {cpu_seconds() - start:.1f}")
         return 0
+
+    range_check(constants)
 
     settled, difference, start_error, cycles = step_check(constants, folder / "step")
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "

@@ -55,6 +55,18 @@ def band_frequency(coefficients, vctrl, vmid, vlow, vhigh):
     return _polynomial(coefficients, inside) + _slope(coefficients, inside) * (d - inside)
 
 
+def band_lock(coefficients, target, vmid, vlow, vhigh):
+    """vctrl and Kvco (Hz/V) at which one band runs at the target, or None outside its span."""
+    span = np.linspace(vlow, vhigh, 2001)
+    hz = band_frequency(coefficients, span, vmid, vlow, vhigh)
+    if not hz[0] <= target <= hz[-1] or np.any(np.diff(hz) <= 0):
+        return None
+    vctrl = float(np.interp(target, hz, span))
+    for _ in range(3):
+        vctrl -= (_polynomial(coefficients, vctrl - vmid) - target) / _slope(coefficients, vctrl - vmid)
+    return vctrl, float(_slope(coefficients, vctrl - vmid))
+
+
 def lock_point(tuning, target, vmid, vlow, vhigh):
     """Band, vctrl and Kvco (Hz/V) for the target frequency, with vctrl nearest vmid.
 
@@ -63,15 +75,11 @@ def lock_point(tuning, target, vmid, vlow, vhigh):
     """
     best = None
     for band, coefficients in enumerate(tuning):
-        span = np.linspace(vlow, vhigh, 2001)
-        hz = band_frequency(coefficients, span, vmid, vlow, vhigh)
-        if not hz[0] <= target <= hz[-1] or np.any(np.diff(hz) <= 0):
+        point = band_lock(coefficients, target, vmid, vlow, vhigh)
+        if point is None:
             continue
-        vctrl = float(np.interp(target, hz, span))
-        for _ in range(3):
-            vctrl -= (_polynomial(coefficients, vctrl - vmid) - target) / _slope(coefficients, vctrl - vmid)
-        if best is None or abs(vctrl - vmid) < abs(best[1] - vmid):
-            best = (band, vctrl, float(_slope(coefficients, vctrl - vmid)))
+        if best is None or abs(point[0] - vmid) < abs(best[1] - vmid):
+            best = (band, *point)
     if best is None:
         raise FitError(f"no band reaches {target:g} Hz inside {vlow:g} to {vhigh:g} V")
     return best

@@ -18,6 +18,9 @@ FREF = 250e6
 TREF = 1 / FREF
 TARGET = 16 * FREF
 
+# the ends of the output range with the reference that gives each
+RANGE_ENDS = ((4.0e9, 250e6), (4.8e9, 300e6))
+
 # every band is swept at three vctrl points and fitted with a quadratic, and the lock band at all
 # five of the ring bench and fitted with a cubic, because its tuning is S-shaped
 COARSE_POINTS = (0.2, 0.35, 0.5)
@@ -70,6 +73,23 @@ class Constants:
         _, _, kvco = self.lock()
         return loopgain.Loop(self.kss, loopgain.kvco_rad(kvco), self.filter_r, self.filter_c1,
                              self.filter_c2, TREF)
+
+    def band_loops(self, target, fref):
+        """(band, vctrl, Kvco in Hz/V, loop equations) for every band that reaches target.
+
+        Kss is taken as measured at 4 GHz, because it goes as the ring period over the reference
+        period, which is 1/16 at either end of the range.
+        """
+        loops = []
+        for band, coefficients in enumerate(self.tuning):
+            point = fit.band_lock(coefficients, target, RING_VMID, RING_VLOW, RING_VHIGH)
+            if point is None:
+                continue
+            vctrl, kvco = point
+            loops.append((band, vctrl, kvco,
+                          loopgain.Loop(self.kss, loopgain.kvco_rad(kvco), self.filter_r,
+                                        self.filter_c1, self.filter_c2, 1 / fref)))
+        return loops
 
     def table(self):
         """Every constant as (name, value, unit), in the units printed by the bench."""

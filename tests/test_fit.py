@@ -80,6 +80,13 @@ def test_lock_point_outside_every_band_fails():
         fit.lock_point([(6e9, 5e9, 0, 0), (5e9, 4e9, 0, 0)], 4e9, VMID, 0.2, 0.5)
 
 
+def test_band_lock_known_point_and_outside_span():
+    vctrl, kvco = fit.band_lock((4.25e9, 5e9, 0.0, 0.0), 4e9, VMID, 0.2, 0.5)
+    assert (vctrl, kvco) == (pytest.approx(0.30), pytest.approx(5e9))
+    assert fit.band_lock((4.25e9, 5e9, 0.0, 0.0), 5.1e9, VMID, 0.2, 0.5) is None
+    assert fit.band_lock((4.25e9, -5e9, 0.0, 0.0), 4e9, VMID, 0.2, 0.5) is None
+
+
 # filter
 
 def impedance(f, r=12e3, c1=53.2e-12, c2=0.55e-12):

@@ -137,3 +137,18 @@ def test_constants_check_leaves_the_detector_summary_alone():
                          highest=-0.4e-9, lowest=-55e-9, mean=-27e-9)
     assert constants(detector=detector).check().detector is detector
 
+
+
+def test_band_loops_every_band_that_reaches_the_target():
+    # bands 0.885 apart with 5 GHz/V over 0.3 V reach a target in three neighbouring bands
+    loops = constants(filter_c1=14e-12, filter_c2=0.2e-12).band_loops(4.0e9, 250e6)
+    assert [band for band, *_ in loops] == [3, 4, 5]
+    for band, vctrl, kvco, loop in loops:
+        assert 4.3e9 * 0.885 ** (band - 3) + 5e9 * (vctrl - 0.35) == pytest.approx(4.0e9)
+        assert kvco == pytest.approx(5e9)
+        assert loop.kvco == pytest.approx(2 * math.pi * 5e9)
+        assert loop.tref == pytest.approx(4e-9)
+    fast = constants().band_loops(4.8e9, 300e6)
+    assert [band for band, *_ in fast] == [1, 2, 3]
+    assert fast[0][3].tref == pytest.approx(1 / 300e6)
+    assert constants().band_loops(20e9, 250e6) == []

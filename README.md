@@ -88,8 +88,8 @@ matplotlib, and the sign-off command `signoff`. The design is signed off by
 `signoff run signoff/major.toml` alone, and only a run whose last line is `SIGNOFF PASS` is signed
 off. Until then every open item stands in signoff/pending with its reason.
 
-On a fresh machine, this sets up the Python packages and runs the main job, the transistor closed
-loop at the typical corner with both wire settings:
+On a fresh machine, this sets up the Python packages and runs the main job, the closed loop at the
+typical corner with both wire settings:
 
     python3 -m pip install numpy scipy pytest matplotlib && make loop
 
@@ -104,10 +104,11 @@ This builds everything, runs the tests and the whole sign-off, and is what CI ru
 | `make model`, `make cosim` | build/model/*.osdi and build/cosim/major_ctrl.so |
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of major_ctrl |
 | `make test` | the tests of the measurement, fitting and simulation code and of the logic |
-| `make loop` | the transistor closed loop at tt, wire 1 and 2 |
+| `make loop` | the loop bench at tt, wire 1 and 2 (the two-run form of the lock rows) |
+| `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
 | `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
-| `make step-study` | the loop at tt with a 1 ps maximum step, to compare with the 3 ps of the bench |
+| `make step-study` | the loop bench at tt with a 1 ps maximum step, to compare with the 3 ps of CI (not in CI) |
 | `make signoff` | the whole sign-off |
 
 ## Layout of the repository
