@@ -70,6 +70,10 @@ HORIZON_CYCLES = 400
 # a whole transistor run past this many cycles costs over 30 minutes of one core (20 to 36 s a
 # cycle in the sign-off run at 3 and 2 ps steps)
 LONGEST_CYCLES = 80
+
+# the whole transistor runs outside CI, 190 cycles for the handover, pass the hour of one
+# ngspice run
+LONG_RUN_TIMEOUT = 4 * 3600
 STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
@@ -195,7 +199,7 @@ def band_bits(band):
 
 
 def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spice",
-             left_out=(), **params):
+             left_out=(), timeout=3600, **params):
     """One run of a loop deck from the preset state. Returns the waveforms and the step used.
 
     Steps longer than the one that ran are dropped from the list, so that later runs of the
@@ -205,7 +209,7 @@ def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spi
     shutil.copyfile(folder / circuit, path / "circuit.spice")
     (path / "initial.spice").write_text(initial_lines(state, left_out))
     text = spice.set_params((BENCHES / deck).read_text(), **params)
-    _, step = spice.run_with_steps(text, path, "loop", steps)
+    _, step = spice.run_with_steps(text, path, "loop", steps, timeout=timeout)
     del steps[:steps.index(step)]
     return spice.read_table(path / "waves.txt"), step
 
@@ -528,7 +532,8 @@ def main():
         delay = reference_delay(c, waves)
         before = cpu_seconds()
         stop = delay + cycles / FREF + 0.2e-9
-        closed, step = simulate(folder, "closed", state, c, steps, ref_delay=delay, stop=stop,
+        closed, step = simulate(folder, "closed", state, c, steps, timeout=LONG_RUN_TIMEOUT,
+                                ref_delay=delay, stop=stop,
                                 fll_time=delay + 0.5 / FREF, **band_bits(band))
         run_cpu = cpu_seconds() - before
         ref, offsets = phase_offsets(c, closed, cycles)
@@ -687,7 +692,8 @@ def handover():
     cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
     stop = delay + cycles / FREF + 0.2e-9
-    run, step = simulate(folder, "handover", state, c, steps, ref_delay=delay, stop=stop,
+    run, step = simulate(folder, "handover", state, c, steps, timeout=LONG_RUN_TIMEOUT,
+                         ref_delay=delay, stop=stop,
                          fll_time=delay + 0.5 / FREF, dz_from=0, dz_time=switch, ss_from=0,
                          ss_time=switch, clear_time=delay, **band_bits(band))
 
