@@ -30,12 +30,12 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
-(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-20, at the commit
-before the one that adds this table, which changes only documents, the pending list and the
-comment of one planted fault). Rows marked schematic come
-from the transistor schematic, pre-layout with estimated wire loads. Rows marked model come from
-the behavioural loop, whose constants the model bench fits to the schematic blocks at the same
-corner. Rows not yet built or not yet met are listed in signoff/pending.
+(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-20, at commit
+5841516). The commits after it change documents, the pending list, the loop bench's time-out in
+signoff and the time-out of the runs outside CI, and no figure. Rows marked
+schematic come from the transistor schematic, pre-layout with estimated wire loads. Rows marked
+model come from the behavioural loop, whose constants the model bench fits to the schematic
+blocks at the same corner. Rows not yet built or not yet met are listed in signoff/pending.
 
 | Row | Limit | tt (w1, w2) | ss (w1, w2) | ff (w1, w2) | Source, bench |
 |---|---|---|---|---|---|
@@ -46,12 +46,14 @@ corner. Rows not yet built or not yet met are listed in signoff/pending.
 | least phase-line swing, share of vdd | at least 90% | 101.6%, 101.3% | 100.4%, 100.3% | 102.3%, 101.9% | schematic, ring |
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 8.69, 8.63 | 9.61, 9.44 | 8.79, 8.75 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 6.84, 6.79 | 7.97, 7.84 | 6.47, 6.44 | schematic, ring (.noise) |
-| lock on transistors, wander over 16 cycles | at most 1 ps | 0.833, 0.667 ps | no figure | 2.01, 1.93 ps (missed) | schematic, loop |
-| start error of the lock run | at least 30 ps | 38.0, 37.1 ps | no figure | 37.4, 36.4 ps | schematic, loop |
-| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.18, 1.22 mW | | | schematic, loop |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.528, 0.490 ps | 0.571, 0.494 ps | 0.484, 0.418 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 37.3, 36.5 ps | 37.3, 36.6 ps | 34.4, 33.8 ps | as above, loop (settling run) |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.18, 1.22 mW | | | schematic, loop (ten-cycle run) |
+| settling time, model against loop | at most 20% | 0.36, 1.57% | 2.70, 1.05% | 1.28, 1.92% | loop equations against the settling run, loop |
 | lock from sequencer start (preset error as the sequencer leaves it) | at most 3 us | 2.098, 2.098 us | 2.110, 2.098 us | 2.110, 2.118 us | model, model |
-| closed-loop bandwidth | 2 to 10 MHz | 5.19, 5.16 MHz | 3.46, 3.48 MHz | 6.55, 6.52 MHz | model, model |
-| phase margin | at least 60 deg | 70.1, 70.1 | 70.8, 70.8 | 66.6, 66.6 | model, model |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.19, 5.16 MHz | 3.46, 3.48 MHz | 6.55, 6.52 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 70.1, 70.1 | 70.8, 70.8 | 66.6, 66.6 | model, model |
+| sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
 | bias start-up failures over supply ramps | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, bias |
@@ -59,26 +61,38 @@ corner. Rows not yet built or not yet met are listed in signoff/pending.
 | outputs unknown after reset | 0 | 0 | | | Icarus, reset |
 
 The ring is starved from its footer, so its nodes swing from the footer node to vdd, and the
-phase buffers and taps switch near 0.49 V. Its gain at the 4 GHz lock point is 3.60 GHz/V at tt,
-2.98 at ss and 4.18 at ff (band 4, 1 and 7), and it draws about 0.85 mW there. The loop equations
-with the gain that the loop bench measures give 5.2 MHz and 70 degrees at tt.
+phase buffers and taps switch near 0.49 V. Its gain at the 4 GHz lock point is 3.65 GHz/V at tt,
+2.97 at ss and 4.30 at ff (band 4, 1 and 7, measured by the loop bench with the reference
+running), and it draws about 0.85 mW there. In every band that reaches 4.0 GHz with a 250 MHz
+reference or 4.8 GHz with 300 MHz, the model's loop equations give 4.57 to 6.25 MHz at tt,
+2.61 to 3.48 MHz at ss and 5.90 to 7.12 MHz at ff, with at least 66.0 degrees.
 
-The whole loop on transistors starts from the preset state with no operating point and no shunt,
-about 38 ps from lock, and runs 3.5 time constants of its slowest closed-loop pole at a 3 ps
-maximum step (2 ps at ff, wire 1, where 3 ps collapsed). A tt point took 1761 to 1910 s of one
-core, just over 30 minutes. At ff the run of 3.5 time constants still ends with about 2 ps of
-wander. At ss the
-slowest pole is near 170 ns, so the run would need about 150 reference cycles, and the bench
-gives no figure there until the specification's two-run form is built. The power row is judged
-at tt only. The model bench took 597 to 897 s of one core a point. The whole CI run took
-70 minutes on 8 cores and ended in SIGNOFF FAIL on the planted pump fault described below.
+A loop run long enough to settle within 0.5 ps is 93 to 143 reference cycles, which on
+transistors alone costs 40 to 55 minutes of one core. CI therefore takes the specification's
+two-run form of the lock rows at every corner. The settling run keeps every block on transistors
+except the ring, its phase buffers and the div16, which are behavioural and fitted at the corner
+to the bench's own transistor runs. It starts from the preset state with no operating point and
+no shunt. The ten-cycle run, on transistors alone, starts 10 ps from lock and showed 16 ring
+edges and one divider edge in every reference cycle and a correction of the right sign at every
+point. A loop point took 1965 to 2739 s of one core.
+
+The whole loop on transistors alone was run outside CI at every corner and wire setting
+(`make lock-transistor-tt`, `-ss` and `-ff`, with `WIRE=2`):
+
+| Corner | Wander, wire 1 | Wander, wire 2 | Run | Step |
+|---|---|---|---|---|
+| tt | 0.448 ps | 0.322 ps | 113 and 114 cycles | 3 ps |
+| ss | 0.793 ps | 0.671 ps | 128 cycles | 3 ps |
+| ff | 0.192 ps | 0.366 ps | 95 cycles | 2 and 3 ps |
 
 The planted logic fault (counting on the fbk8 edge that toggles fbk) is caught by the logic
-bench. The planted pump fault (sscp degeneration a decade high) moved the model's phase margin
-under 60 degrees at five of six points (27.8 to 56.5 degrees), but at ss, wire 2 the model bench
-found no zero crossing in the pump characteristic and gave no figure, so signoff does not count
-the catch. It stands in signoff/pending as a listed miss. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are
-not built yet.
+bench. The planted pump fault (sscp degeneration a decade high) is caught by the phase-margin
+row. It moved the model's phase margin to 55.8 and 56.5 degrees at tt, 27.8 and 55.3 at ss
+(at ss, wire 2 the pump has no lock point, and 55.3 is an upper bound) and 50.1 and 49.8 at ff.
+That run ended in SIGNOFF FAIL only because the pending list still held this fault as a miss,
+and the row was then removed. The whole CI run took 104 minutes on 8 cores, with two runs
+outside CI sharing the machine for its first 50 minutes. Jitter, reference spur, phase spacing and the
+logic's OpenROAD flow are not built yet.
 
 ## Using it
 

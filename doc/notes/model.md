@@ -107,3 +107,15 @@ In the whole model bench (signoff sim, tt) the lock run from sequencer start the
 250 ns in all six retry pairs, at both wire settings, where the sign-off run of CI had needed one
 and two retries. The stall described under "Stalled run from sequencer start" is that sensitive
 to the constants.
+
+## Bandwidth over the output range
+
+The bandwidth and phase-margin rows are judged at the 4 GHz lock point, but the band search can
+lock in any band that reaches the target, and the output range runs to 4.8 GHz with a 300 MHz
+reference. The model bench therefore also prints the loop equations in every band whose fitted
+tuning reaches 4.0 GHz or 4.8 GHz inside the 0.2 to 0.5 V span, with Kss as fitted at 4 GHz.
+Kss goes as the ring period over the reference period, which is 1/16 at both ends, so it holds
+over the range. In the sign-off run of CI at 5841516 (model, wire 1 and 2) the bandwidth lay
+between 4.57 and 6.25 MHz at tt, 2.61 and 3.48 MHz at ss and 5.90 and 7.12 MHz at ff, and the
+phase margin was at least 66.0 degrees. The lowest bandwidth is band 0 at 4.8 GHz at ss, and
+the highest band 6 at 4.8 GHz at ff. Both stay inside the 2 to 10 MHz of the row.
