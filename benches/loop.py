@@ -48,7 +48,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import fit, lockrun, loopgain, loopmodel, measure, spice  # noqa: E402
+from major import fit, lockrun, loopgain, loopmodel, measure, pump, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
@@ -614,31 +614,31 @@ def main():
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
 
 
-def pump_gain(offsets, currents, frequency, span=20e-12):
+def pump_gain(offsets, currents, frequency, span=pump.WINDOW):
     """Kss in A/rad and the lock offset, from the characteristic about its falling zero crossing.
 
-    The loop settles where the current falls through zero as the reference edge comes later,
-    and Kss is the slope of a straight line through the points within span of that crossing.
+    The loop settles where the current falls through zero as the reference edge comes later.
+    Kss is the slope of major.pump.gain, and the current must fall steadily within span of the
+    crossing.
     """
     offsets = np.asarray(offsets, float)
     currents = np.asarray(currents, float)
-    if offsets.shape != currents.shape or offsets.ndim != 1 or not np.all(np.isfinite(offsets)) \
-            or not np.all(np.isfinite(currents)):
-        raise measure.MeasureError("offsets and currents must be finite and of equal length")
+    if offsets.shape != currents.shape or offsets.ndim != 1:
+        raise measure.MeasureError("offsets and currents must be of equal length")
     order = np.argsort(offsets)
-    offsets, currents = offsets[order], currents[order]
-    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
-    if falling.size != 1:
-        raise measure.MeasureError(f"{falling.size} falling zero crossings in the characteristic")
-    k = falling[0]
-    lock = offsets[k] + currents[k] / (currents[k] - currents[k + 1]) * (offsets[k + 1] - offsets[k])
-    near = np.abs(offsets - lock) <= span
+    period = 1 / frequency
+    detector = pump.gain(offsets[order], currents[order], period, span)
+    if not detector.locks:
+        raise measure.MeasureError("no falling zero crossing in the characteristic")
+
+    shifted = (offsets[order] - detector.lock + period / 2) % period - period / 2
+    near = np.abs(shifted) <= span
     if near.sum() < 4:
         raise measure.MeasureError("too few points about the lock offset")
-    if np.any(np.diff(currents[near]) >= 0):
+    inside = np.argsort(shifted[near])
+    if np.any(np.diff(currents[order][near][inside]) >= 0):
         raise measure.MeasureError("the current does not fall steadily through the lock offset")
-    slope = np.polyfit(offsets[near], currents[near], 1)[0]
-    return -slope / (2 * math.pi * frequency), lock
+    return detector.kss, detector.lock
 
 
 def characteristic_main():
