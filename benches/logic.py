@@ -1,9 +1,10 @@
-"""Self-checking bench of major_ctrl, run through d_cosim in the model's behavioural loop
-and in a loop of the bench's own."""
+"""Self-checking bench of major_ctrl, run through d_cosim in the model's behavioural loop."""
 
 import os
+import resource
 import shutil
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -15,54 +16,65 @@ VDD = 0.7
 PERIOD = 4e-9
 RESET_END = 20e-9
 JITTER_PP_MIN = 200e-12
+TARGET = 4e9
+BAND3 = 4.28e9
 STEP_TIME = 2.6e-6
+WORKERS = 2
 
-# The model's loop runs at its first-cut tt tuning (band 3 at 4.28 GHz against a 4 GHz target),
-# scaled by fscale. Its ring has no input for an offset or a step, so those cases, the band 3 pair
-# and a second jitter case run in the bench's own loop, where vmid frequencies are
-# fband0 * 0.885**band.
+# The model runs at its first-cut tt tuning (band 3 at 4.28 GHz against the 4 GHz target), scaled
+# by fscale. The ring-offset case shifts the ring while ss_en is high, with the sub-sampling pump's
+# gain at zero, and the step case shifts it from STEP_TIME on.
 CASES = [
-    ("model", "lock", dict(fscale=1.0), 3.5e-6),
-    ("model", "beyond_band7", dict(fscale=2.0), 1.2e-6),
-    ("model", "beyond_band0", dict(fscale=0.5), 1.2e-6),
-    ("model", "register", dict(addr=2, wdata=0xA5, twrite=402.5e-9), 0.5e-6),
-    ("model", "jitter", dict(jitter_span=0.3), 4.6e-6),
-    ("own", "band3_low", dict(fband0=5.714e9), 3.5e-6),
-    ("own", "band3_high", dict(fband0=5.830e9), 3.5e-6),
-    ("own", "ring_off", dict(fband0=6.0e9, offset_ss=0.0075, gss=0), 9e-6),
-    ("own", "jitter", dict(fband0=6.0e9, jitter=150e-12), 5e-6),
-    ("own", "step", dict(fband0=6.0e9, tstep=STEP_TIME, fstep=0.02), 5.5e-6),
+    ("lock", dict(), 3.5e-6),
+    ("beyond_band7", dict(fscale=2.0), 1.2e-6),
+    ("beyond_band0", dict(fscale=0.5), 1.2e-6),
+    ("register", dict(addr=2, wdata=0xA5, twrite=402.5e-9), 0.5e-6),
+    ("band3_low", dict(fscale=0.99 * TARGET / BAND3), 3.5e-6),
+    ("band3_high", dict(fscale=1.01 * TARGET / BAND3), 3.5e-6),
+    ("ring_off", dict(kss=0, ring_shift=0.0075, ring_shift_gated=1), 9e-6),
+    ("jitter", dict(jitter_span=0.3), 4.6e-6),
+    ("step", dict(ring_shift=0.02, ring_shift_time=STEP_TIME), 5.5e-6),
 ]
-DEFAULTS = dict(fband0=6.0e9, offset_ss=0, gss=0.1e-6, jitter=0, tstep=1, fstep=0,
-                fscale=1.0, kscale=1.0, kss=0.0585e-6, jitter_span=0, addr=5, wdata=0, twrite=1)
-DECKS = {"model": "logic_model.sp", "own": "logic_own.sp"}
-MAX_STEPS = {"model": float(os.environ.get("MAJOR_MODEL_STEP", 5e-12)), "own": 20e-12}
+PARAMETERS = dict(fscale=1.0, kscale=1.0, kss=0.0585e-6, jitter_span=0, addr=5, wdata=0, twrite=1)
+CONTROLS = dict(ring_shift=0, ring_shift_time=0, ring_shift_gated=0)
+MAX_STEP = float(os.environ.get("MAJOR_MODEL_STEP", 5e-12))
 MODEL_FILES = ["major_model.sp", "pulser.sp", "sspd.sp", "sscp.sp", "divider.sp", "pfd.sp", "cp.sp"]
 
 
-def simulate(folder, library, osdi, loop, name, values, stop):
-    run = Path(folder) / f"{loop}_{name}"
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, library, osdi, name, values, stop):
+    """Run one case in a folder of its own; return its signals and the CPU seconds of ngspice."""
+    run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(HERE / DECKS[loop], run / "logic.sp")
+    shutil.copy(HERE / "logic_model.sp", run / "logic.sp")
     shutil.copy(library, run / "major_ctrl.so")
-    if loop == "model":
-        (run / "model").mkdir(exist_ok=True)
-        for path in osdi:
-            shutil.copy(path, run / path.name)
-        for file in MODEL_FILES:
-            shutil.copy(HERE.parent / "model" / file, run / "model" / file)
-    params = dict(DEFAULTS, **values)
+    (run / "model").mkdir(exist_ok=True)
+    for path in osdi:
+        shutil.copy(path, run / path.name)
+    for file in MODEL_FILES:
+        shutil.copy(HERE.parent / "model" / file, run / "model" / file)
+    unknown = set(values) - set(PARAMETERS) - set(CONTROLS)
+    if unknown:
+        raise logic.LogicError(f"{name}: no parameter {', '.join(sorted(unknown))}")
+    params = dict(PARAMETERS, **{key: value for key, value in values.items() if key in PARAMETERS})
+    controls = dict(CONTROLS, **{key: value for key, value in values.items() if key in CONTROLS})
+    controls.update(tstop=stop, maxstep=MAX_STEP)
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
-    lines.append(f".csparam tstop={stop:.6g}")
-    lines.append(f".csparam maxstep={MAX_STEPS[loop]:.6g}")
+    lines += [f".csparam {key}={value:.6g}" for key, value in controls.items()]
     (run / "logic_case.inc").write_text("* written by benches/logic.py\n" + "\n".join(lines) + "\n")
+    before = cpu_seconds()
     spice.run((run / "logic.sp").read_text(), run, "logic")
+    cpu = cpu_seconds() - before
     table = spice.read_table(run / "logic.txt")
     if table["time"][-1] < stop - 0.2e-9:
-        raise spice.SimulationError(f"{loop} {name}: the run ended at {table['time'][-1]:g} s")
+        raise spice.SimulationError(f"{name}: the run ended at {table['time'][-1]:g} s")
     signals = logic.levels(table, VDD)
     signals["fbk8_voltage"] = table["v(fbk8)"]
-    return signals
+    return signals, cpu
 
 
 def judge(name, signals):
@@ -104,7 +116,7 @@ def describe(info):
 
 
 def main(names):
-    known = {f"{loop}_{name}" for loop, name, _, _ in CASES}
+    known = {name for name, _, _ in CASES}
     unknown = set(names) - known
     if unknown:
         print(f"logic: no case {', '.join(sorted(unknown))}", file=sys.stderr)
@@ -116,20 +128,25 @@ def main(names):
     except logic.LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
+
+    # two cases at a time, the longest runs first
+    chosen = [case for case in CASES if not names or case[0] in names]
     failed = 0
-    for loop, name, values, stop in CASES:
-        if names and f"{loop}_{name}" not in names:
-            continue
-        try:
-            signals = simulate(folder, library, osdi, loop, name, values, stop)
-        except (spice.SimulationError, logic.LogicError) as error:
-            print(f"logic: {error}", file=sys.stderr)
-            return 1
-        failures, info = judge(name, signals)
-        failed += bool(failures)
-        outcome = "pass" if not failures else "FAIL (" + "; ".join(failures) + ")"
-        print(f"case {loop} {name}: {outcome}; max step {MAX_STEPS[loop] * 1e12:g} ps; "
-              f"{describe(info)}")
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {name: pool.submit(simulate, folder, library, osdi, name, values, stop)
+                for name, values, stop in sorted(chosen, key=lambda case: -case[2])}
+        for name, _, _ in chosen:
+            try:
+                signals, cpu = runs[name].result()
+            except (spice.SimulationError, logic.LogicError) as error:
+                print(f"logic: {error}", file=sys.stderr)
+                pool.shutdown(cancel_futures=True)
+                return 1
+            failures, info = judge(name, signals)
+            failed += bool(failures)
+            outcome = "pass" if not failures else "FAIL (" + "; ".join(failures) + ")"
+            print(f"case {name}: {outcome}; max step {MAX_STEP * 1e12:g} ps; cpu {cpu:.0f} s; "
+                  f"{describe(info)}", flush=True)
     print(f"failures = {failed}")
     return 0
 

@@ -19,6 +19,7 @@
 .param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
 .param ring_phase=0 rst_end=20n
+.csparam vhalf={vdd/2}
 
 .include model/major_model.sp
 .include model/pulser.sp
@@ -39,10 +40,15 @@ vrst rst 0 pwl(0 0 {rst_end} 0 {rst_end+10p} {vdd})
 xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8_divider wide vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major_model
 
-* divider tap to the logic through an RC and a comparator whose threshold is drawn once locked
-* The threshold spans 0.5 +- jitter_span of vdd on the 200 ps ramp, which moves the edges by up to
-* about 280 ps. It changes at 0.75 ns past every nanosecond, while the edges in lock lie within
-* 0.5 ns past it.
+* reference and divider tap to the logic through equal RCs and comparators
+* In lock the falling tap edges lie 46 ps after the falling reference edge, where the logic samples
+* its count. The tap's threshold is drawn once locked over 0.5 +- jitter_span of vdd, and the
+* reference's stays at mid-supply, so that the drawn edges land on both sides of the logic's
+* sampling edge. The draw changes at 0.75 ns past every nanosecond, while the tap edges in lock lie
+* within 0.5 ns past it.
+rlogic_ref ref_src ref_ramp 1k
+clogic_ref ref_ramp 0 200f
+bref_logic ref_logic 0 v={vdd/2*(1+tanh((v(ref_ramp)-vdd/2)/5m))}
 rjitter fbk8_divider fbk8_ramp 1k
 cjitter fbk8_ramp 0 200f
 vjitter jit 0 dc 0 trrandom(1 1n 0.75n {jitter_span} 0)
@@ -72,7 +78,7 @@ vdata0 w0 0 {vdd*(wdata-2*floor(wdata/2))}
 vwe we 0 pwl(0 0 {twrite} 0 {twrite+20p} {vdd} {twrite+3n} {vdd} {twrite+3.02n} 0)
 
 * logic
-ain [ref rst fbk8 wide a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
+ain [ref_logic rst fbk8 wide a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
 + [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe] to_digital
 alogic [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe]
 + [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control
@@ -82,16 +88,52 @@ aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2
 .model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
-* trap stopped at the first band step, gear runs through; interp keeps the written table at
-* 100 ps; a fixed seed for the threshold draw
-.options method=gear interp seed=11
+* trap stopped at the first band step, gear runs through; a fixed seed for the threshold draw
+.options method=gear seed=11
 
 .control
 pre_osdi ring.osdi
 pre_osdi filter.osdi
+
 set wr_singlescale
 set wr_vecnames
-tran 100p $&tstop 0 $&maxstep
+save locked lol cal_fail fll_en ss_en dz_en preset band2 band1 band0 r7 r6 r5 r4 r3 r2 r1 r0 vctrl fbk8
+
+* ring frequency shift of the offset and step cases, set here so that the model's subcircuit and
+* its other decks need no parameter for it
+altermod @xmajor:ring_fit[shift]=$&ring_shift
+altermod @xmajor:ring_fit[shift_time]=$&ring_shift_time
+
+* A gated shift follows ss_en. The run pauses on every change of ss_en and moves the shift's ramps
+* to that time, because the ring has no input for the mode.
+if ring_shift_gated = 0
+  tran 100p $&tstop 0 $&maxstep
+else
+  altermod @xmajor:ring_fit[shift_time]=1
+  let pauses = 0
+  stop when v(ss_en) > $&vhalf
+  tran 100p $&tstop 0 $&maxstep
+  while pauses < 40
+    let now = time[length(time) - 1]
+    if now > tstop - 1e-9
+      break
+    end
+    delete all
+    if v(ss_en)[length(time) - 1] > vhalf
+      altermod @xmajor:ring_fit[shift_time]=$&now
+      altermod @xmajor:ring_fit[shift_end]=1
+      stop when v(ss_en) < $&vhalf
+    else
+      altermod @xmajor:ring_fit[shift_end]=$&now
+      stop when v(ss_en) > $&vhalf
+    end
+    let pauses = pauses + 1
+    resume
+  end
+end
+
+* a 100 ps table; interp would move the pauses of the gated shift
+linearize
 wrdata logic.txt v(locked) v(lol) v(cal_fail) v(fll_en) v(ss_en) v(dz_en) v(preset) v(band2) v(band1) v(band0)
 + v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(vctrl) v(fbk8)
 echo MAJOR END

@@ -54,7 +54,13 @@ module major_ring(vctrl, band0, band1, band2, n0, n1, n2, n3, n4, n5, n6, n7, vd
     parameter real restore = 0.05;
     parameter real scale = 1e-12;
 
-    real supply, code, c0, c1, c2, c3, d, dc, f, omega, r2, grid, theta;
+    // relative frequency shift, ramped in over shift_ramp from shift_time and out from shift_end
+    parameter real shift = 0;
+    parameter real shift_time = 0;
+    parameter real shift_end = 1;
+    parameter real shift_ramp = 1e-9 from (0:inf);
+
+    real supply, code, c0, c1, c2, c3, d, dc, f, omega, r2, grid, theta, ramped;
 
     // triangle of unit height, 0 at phase 0 and 1 at pi / 2, so n0 - n4 = vdd sharp ramp(theta)
     // and the detector gain is 2 vdd sharp / pi per radian
@@ -83,7 +89,9 @@ module major_ring(vctrl, band0, band1, band2, n0, n1, n2, n3, n4, n5, n6, n7, vd
         d = V(vctrl, vss) - vmid;
         dc = min(max(d, vlow - vmid), vhigh - vmid);
         f = c0 + c1 * dc + c2 * dc * dc + c3 * dc * dc * dc + (c1 + 2 * c2 * dc + 3 * c3 * dc * dc) * (d - dc);
-        f = max(f, fmin);
+        ramped = min(max(($abstime - shift_time) / shift_ramp, 0), 1)
+               - min(max(($abstime - shift_end) / shift_ramp, 0), 1);
+        f = max(f * (1 + shift * ramped), fmin);
         omega = 2 * `M_PI * (f - fgrid);
 
         // d psi / dt = 2 pi (f - fgrid), with a radial term that holds |(x, y)| at 1
