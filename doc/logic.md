@@ -139,56 +139,60 @@ each of the 16 register addresses and prints the number of bits that were ever u
 (unknown_outputs).
 
 The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs the logic through
-d_cosim in two behavioural loops and prints the outcome of each case and the number of failed cases
-(failures). Lock, cal_fail, the register case and a jitter case run in the model's loop
-(benches/logic_model.sp, the Verilog-A ring and filter and the XSPICE dividers, pfd and pumps of
-model/, at the ring tuning of the first cut at tt, with the loop's filter of 12 kOhm, 14 pF and
-0.2 pF and a sub-sampling gain of 0.0585 uA/rad). There the divider tap reaches the logic through
-an RC of 200 ps and a comparator whose threshold is drawn once locked. The model's ring has no input
-for a frequency offset or a frequency step, so those cases, the pair either side of band 3 and a
-second jitter case run in the bench's own loop (benches/logic_own.sp). That loop holds a ring phase
-integrator with eight bands of 13% and a fine range of 12% either side of vmid, a divider made from
-the ring phase that toggles fbk on the falling fbk8 edge, an XSPICE pfd with the dead-zone filter
-and the wide flag, a charge pump, a sub-sampling pump driven by the sine of the ring phase at the
-reference grid, and the loop filter with its preset switch. Its divider edges carry the jitter
-directly. Either deck runs alone in a folder that holds major_ctrl.so, the case parameters in
-logic_case.inc and, for the model, the compiled ring and filter and model/.
+d_cosim in the model's behavioural loop (benches/logic_model.sp, the Verilog-A ring and filter and
+the XSPICE dividers, pfd and pumps of model/) and prints the outcome of each case, its CPU time and
+the number of failed cases (failures). The loop runs at the ring tuning of the first cut at tt
+(band 3 at 4.28 GHz at vmid), scaled in frequency for the band cases, with the loop's filter of
+12 kOhm, 14 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad. The deck runs alone in a
+folder that holds major_ctrl.so, the compiled ring and filter, model/ and the case parameters in
+logic_case.inc. The bench runs two cases at a time.
 
-| Loop | Case | Stimulus | Passes when |
-|---|---|---|---|
-| model | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
-| model | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
-| model | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| model | register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
-| model | jitter | comparator threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | as the jitter case in the bench's own loop |
-| own | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock in the model |
-| own | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
-| own | jitter | uniform divider edge jitter of 150 ps, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
-| own | step | ring frequency 2% higher at 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+The reference reaches the logic, and the divider tap reaches it too, through an RC of 200 ps and a
+comparator. In lock the falling tap edges lie 46 ps after the falling reference edge, where the
+logic samples its count (the model's lock case with the table at the solver's steps, before the
+reference went through the RC). Once locked, the jitter case draws the tap's threshold while the
+reference's stays at mid-supply, so that the tap edges land on both sides of the logic's sampling
+edge. By the RC and the range of the threshold, the rising tap edges, which the logic counts, then
+lie 0.77 to 1.05 ns before it.
 
-The model's loop runs with gear integration at a 5 ps maximum step, because trap stopped at the
-first band step with a time step too small on a ring node. The bench's own loop runs with trap at
-20 ps.
+The ring has a relative frequency shift (parameters shift, shift_time and shift_end of
+model/ring.va, ramped in and out over 1 ns), which the deck sets by altermod. For the ring-offset
+case the shift follows ss_en. The run pauses on every change of ss_en and moves the ramps to that
+time, because the ring has no input for the mode. The written table is linearised to 100 ps after
+the run, because interpolated output moved these pauses.
+
+| Case | Stimulus | Passes when |
+|---|---|---|
+| lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
+| beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
+| beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
+| register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
+| band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
+| ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
+| jitter | tap threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
+| step | ring frequency 2% higher from 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+
+The loop runs with gear integration at a 5 ps maximum step, because trap stopped at the first band
+step with a time step too small on a ring node.
 
 ## Results
 
-Run with `python3 benches/logic.py` on 2026-12-20, with the handover settle at its reset value of
-128 cycles, on the behavioural model and on the bench's own behavioural loop. No transistor
-circuit was involved. The bench took 6.2 minutes of one core, and `signoff sim signoff/major.toml
-logic --corner tt` gave failures = 0 on the same cases.
+Run with `signoff sim signoff/major.toml logic` on 2026-12-21, with the handover settle at its
+reset value of 128 cycles, on the behavioural model alone. No transistor circuit was involved. The
+bench gave failures = 0 and took 7.2 minutes of wall time with two cases at a time, 825 s of one
+core in its simulations (about 14 minutes if run one after another).
 
-| Loop | Case | Outcome |
+| Case | CPU | Outcome |
 |---|---|---|
-| model | lock | pass, lock 2.316 us after reset release, band 3, count 64 |
-| model | beyond_band7 | pass, cal_fail at 0.700 us |
-| model | beyond_band0 | pass, cal_fail at 0.700 us |
-| model | register | pass, 0x20 before and 0xa5 after |
-| model | jitter | pass, lock held 566 cycles, fbk8 edges at the logic spread 300.0 ps peak to peak (75.4 ps rms) |
-| own | band3_low | pass, lock 2.098 us after reset release, band 3 |
-| own | band3_high | pass, lock 2.058 us after reset release, band 3 |
-| own | ring_off | pass, six handovers, cal_fail at 6.942 us |
-| own | jitter | pass, lock held 689 cycles, fbk8 edges spread 301.6 ps peak to peak (85.4 ps rms) |
-| own | step | pass, lol at 2.626 us, lock again at 4.154 us |
+| lock | 86 s | pass, lock 2.288 us after reset release, band 3, count 64 |
+| beyond_band7 | 36 s | pass, cal_fail at 0.696 us |
+| beyond_band0 | 29 s | pass, cal_fail at 0.696 us |
+| register | 12 s | pass, 0x20 before and 0xa5 after |
+| band3_low | 84 s | pass, lock 2.096 us after reset release, band 3 |
+| band3_high | 80 s | pass, lock 2.036 us after reset release, band 3 |
+| ring_off | 235 s | pass, six handovers, cal_fail at 6.952 us |
+| jitter | 119 s | pass, lock held 573 cycles, fbk8 edges at the logic spread 300 ps peak to peak (75.5 ps rms) on the 100 ps table |
+| step | 144 s | pass, lol at 2.628 us, lock again at 4.068 us |
 
 In the model's loop at tt, settles of 64 and 128 cycles gave lock flags at 2.08 us and 2.33 us of
 the run. With the first-cut filter (53.2 pF and 0.55 pF) and a sub-sampling gain of 0.101 uA/rad,
@@ -200,7 +204,6 @@ sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at
 4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, the jitter case of the bench's own loop failed with lol.
-The model's lock and jitter cases still passed, because the comparator in the model's deck delays
-the divider edges at the logic well past the falling reference edge, so the own loop's jitter case
-is the one that catches the fault.
+In a copy of the project with the patch, `signoff sim signoff/major.toml logic` gave failures = 2.
+The jitter case failed with lol 116 ns after lock (lock held 493 of 512 cycles), and the step case
+failed because lock, at 2.608 us after reset release, came after the step. The other cases passed.
