@@ -48,6 +48,9 @@ def cpu_seconds():
 
 def simulate(folder, library, osdi, name, values, stop):
     """Run one case in a folder of its own; return its signals and the CPU seconds of ngspice."""
+    unknown = set(values) - set(PARAMETERS) - set(CONTROLS)
+    if unknown:
+        raise logic.LogicError(f"{name}: no parameter {', '.join(sorted(unknown))}")
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     shutil.copy(HERE / "logic_model.sp", run / "logic.sp")
@@ -57,9 +60,6 @@ def simulate(folder, library, osdi, name, values, stop):
         shutil.copy(path, run / path.name)
     for file in MODEL_FILES:
         shutil.copy(HERE.parent / "model" / file, run / "model" / file)
-    unknown = set(values) - set(PARAMETERS) - set(CONTROLS)
-    if unknown:
-        raise logic.LogicError(f"{name}: no parameter {', '.join(sorted(unknown))}")
     params = dict(PARAMETERS, **{key: value for key, value in values.items() if key in PARAMETERS})
     controls = dict(CONTROLS, **{key: value for key, value in values.items() if key in CONTROLS})
     controls.update(tstop=stop, maxstep=MAX_STEP)

@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 from pathlib import Path
 
@@ -259,3 +260,25 @@ def test_edge_spread_too_few():
 def test_missing_tool_fails():
     with pytest.raises(logic.LogicError, match="not installed"):
         logic.tool("nokit-simulator")
+
+
+# case parameters of the logic bench
+
+def bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_cases_use_known_parameters():
+    module = bench()
+    known = set(module.PARAMETERS) | set(module.CONTROLS)
+    for name, values, _ in module.CASES:
+        assert set(values) <= known, name
+
+
+def test_bench_unknown_parameter_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="offset_ss"):
+        bench().simulate(tmp_path, tmp_path / "none.so", [], "ring_off", dict(offset_ss=0.0075), 1e-6)
+    assert not (tmp_path / "ring_off").exists()

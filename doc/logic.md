@@ -147,8 +147,8 @@ the number of failed cases (failures). The loop runs at the ring tuning of the f
 folder that holds major_ctrl.so, the compiled ring and filter, model/ and the case parameters in
 logic_case.inc. The bench runs two cases at a time.
 
-The reference reaches the logic, and the divider tap reaches it too, through an RC of 200 ps and a
-comparator. In lock the falling tap edges lie 46 ps after the falling reference edge, where the
+The reference and the divider tap reach the logic through equal RCs of 200 ps and comparators. In
+lock the falling tap edges lie 46 ps after the falling reference edge, where the
 logic samples its count (the model's lock case with the table at the solver's steps, before the
 reference went through the RC). Once locked, the jitter case draws the tap's threshold while the
 reference's stays at mid-supply, so that the tap edges land on both sides of the logic's sampling
