@@ -82,6 +82,54 @@ def range_check(constants):
     print(f"range_phase_margin_min_deg = {min(margins):.4g}")
 
 
+def lock_runs(constants, folder):
+    """Lock from sequencer start: from the sequencer's own preset through the band search, and
+    with the lock band forced through the override register on a ring scaled so that this band
+    runs 10% above and 10% below the target at the preset."""
+    band, _, _ = constants.lock()
+    cases = [("search", None, constants)]
+    for name, sign in (("above", 1), ("below", -1)):
+        factor = loopmodel.preset_scale(constants.tuning, band, constants.vdd,
+                                        sign * loopmodel.PRESET_ERROR)
+        ring = loopmodel.scaled(constants, factor)
+        print(f"# {name}: every band's tuning times {factor:.5f}, so that band {band} runs "
+              f"{sign * loopmodel.PRESET_ERROR:+.0%} from the target at the preset vctrl "
+              f"{loopmodel.preset_vctrl(constants.vdd):.4f} V")
+        reach = fit.band_lock(ring.tuning[band], loopmodel.TARGET, loopmodel.RING_VMID,
+                              loopmodel.RING_VLOW, loopmodel.RING_VHIGH)
+        if reach is None:
+            span = fit.band_frequency(ring.tuning[band], [loopmodel.RING_VLOW, loopmodel.RING_VHIGH],
+                                      loopmodel.RING_VMID, loopmodel.RING_VLOW, loopmodel.RING_VHIGH)
+            print(f"# {name}: band {band} spans {span[0] / 1e9:.4f} to {span[1] / 1e9:.4f} GHz over "
+                  f"{loopmodel.RING_VLOW:g} to {loopmodel.RING_VHIGH:g} V and does not reach the target "
+                  "there, so the model locks on the tangent beyond the fitted span")
+        else:
+            print(f"# {name}: band {band} reaches the target at vctrl {reach[0]:.4f} V")
+        cases.append((name, band, ring))
+
+    runs = []
+    for name, override, ring in cases:
+        start = cpu_seconds()
+        lock, error, preset = loopmodel.lock_run(ring, folder / name, band=override)
+        runs.append(loopmodel.LockRun(name, preset, lock, error, loopmodel.MAX_STEP,
+                                      cpu_seconds() - start))
+        how = "band search from band 0" if override is None else f"band {override} by override"
+        print(f"# lock run {name}: {how}, major_ctrl through d_cosim, preset ring "
+              f"{preset / 1e9:.4f} GHz, {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+        print(f"lock_{name}_preset_ghz = {preset / 1e9:.5g}")
+        print(f"lock_{name}_preset_error_pct = {(preset / loopmodel.TARGET - 1) * 100:.4g}")
+        if error is not None:
+            print(f"lock_{name}_flag_error_ps = {error * 1e12:.3f}")
+        if lock is None:
+            print(f"# lock run {name}: no lock within the run (no lasting lock flag, or the phase "
+                  f"error not inside 5 ps by its last {loopmodel.TAIL_CYCLES // 2} cycles)")
+        else:
+            print(f"lock_{name}_us = {lock * 1e6:.4g}")
+        print(f"lock_{name}_max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
+        print(f"lock_{name}_cpu_s = {runs[-1].cpu:.1f}")
+    return runs
+
+
 def main():
     start = cpu_seconds()
     c = spice.corner()
@@ -141,24 +189,18 @@ def main():
                         f"{difference:.0%} of the step, more than {AGREEMENT:.0%}")
 
     try:
-        lock, error, preset = loopmodel.lock_run(constants, folder / "lock")
+        runs = lock_runs(constants, folder / "lock")
     except loopmodel.LogicMissing as missing:
         failures.append(f"lock_us cannot be produced: {missing}")
     else:
-        print(f"# lock from sequencer start with major_ctrl through d_cosim, preset ring at "
-              f"{preset / 1e9:.4f} GHz ({(preset / loopmodel.TARGET - 1) * 100:+.1f}% from target), "
-              f"{loopmodel.MAX_STEP * 1e12:g} ps maximum step")
-        print(f"preset_error_pct = {abs(preset / loopmodel.TARGET - 1) * 100:.3g}")
-        if error is not None:
-            print(f"lock_flag_error_ps = {error * 1e12:.3f}")
-        if lock is None:
+        worst = loopmodel.worst_lock(runs)
+        if worst.lock is None:
             bound = loopmodel.LOCK_RUN - loopmodel.RELEASE
-            print(f"# no lock within the run (no lasting lock flag, or the phase error not inside "
-                  f"5 ps by its last {loopmodel.TAIL_CYCLES // 2} cycles): lock_us is the run "
-                  "length, a lower bound")
+            print(f"# the {worst.name} run did not lock: lock_us is its run length, a lower bound")
             print(f"lock_us = {bound * 1e6:.4g}")
         else:
-            print(f"lock_us = {lock * 1e6:.4g}")
+            print(f"# lock_us is the longest of the {len(runs)} runs, the {worst.name} run")
+            print(f"lock_us = {worst.lock * 1e6:.4g}")
 
     print(f"max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")

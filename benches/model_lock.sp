@@ -19,6 +19,10 @@
 * run settings: reset release and run length
 .param ring_phase=0 release=14n stop=4u max_step=2p logic_delay=1p
 
+* band override: with override=1 the band register is written on the falling reference edge
+* inside the first write pulse and the control register (override bit) inside the second
+.param override=0 override_band=0 twrite=26n
+
 .include ../model/major_model.sp
 .include ../model/pulser.sp
 .include ../model/sspd.sp
@@ -34,12 +38,25 @@ vreset reset 0 pwl(0 0 {release} 0 {release+10p} {vdd})
 xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major_model
 
+* register port, two writes with real edges
+vwe we 0 pwl(0 0 {twrite} 0 {twrite+20p} {vdd*override} {twrite+3n} {vdd*override}
++ {twrite+3.02n} 0 {twrite+4n} 0 {twrite+4.02n} {vdd*override} {twrite+7n} {vdd*override}
++ {twrite+7.02n} 0)
+vaddr0 a0 0 pwl(0 {vdd} {twrite+3.5n} {vdd} {twrite+3.52n} 0)
+vdata2 w2 0 pwl(0 {vdd*(floor(override_band/4)-2*floor(override_band/8))} {twrite+3.5n}
++ {vdd*(floor(override_band/4)-2*floor(override_band/8))} {twrite+3.52n} 0)
+vdata1 w1 0 pwl(0 {vdd*(floor(override_band/2)-2*floor(override_band/4))} {twrite+3.5n}
++ {vdd*(floor(override_band/2)-2*floor(override_band/4))} {twrite+3.52n} 0)
+vdata0 w0 0 pwl(0 {vdd*(override_band-2*floor(override_band/2))} {twrite+3.5n}
++ {vdd*(override_band-2*floor(override_band/2))} {twrite+3.52n} {vdd})
+
 * logic: inputs clk_ref, rst_n, fbk8, wide, reg_addr[3:0], reg_wdata[7:0], reg_we, msb first;
 * outputs band[2:0], fll_en, dz_en, ss_en, preset, wide_clr, locked, lol, cal_fail, reg_rdata[7:0]
-ainputs [ref reset fbk8 wide] [clk_d reset_d fbk8_d wide_d] logic_in
+ainputs [ref reset fbk8 wide a0 w2 w1 w0 we] [clk_d reset_d fbk8_d wide_d a0_d w2_d w1_d w0_d we_d]
++ logic_in
 azero zero_d pull_down
-actrl [clk_d reset_d fbk8_d wide_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d zero_d
-+ zero_d zero_d zero_d zero_d zero_d]
+actrl [clk_d reset_d fbk8_d wide_d zero_d zero_d zero_d a0_d zero_d zero_d zero_d zero_d zero_d
++ w2_d w1_d w0_d we_d]
 + [band2_d band1_d band0_d fll_d dz_d ss_d preset_d clear_d locked_d lol_d fail_d
 + data7 data6 data5 data4 data3 data2 data1 data0] major_ctrl
 aoutputs [band2_d band1_d band0_d fll_d dz_d ss_d preset_d clear_d locked_d lol_d fail_d]

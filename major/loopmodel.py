@@ -300,6 +300,11 @@ RELEASE = 14e-9
 LOCK_RUN = 4e-6
 TAIL_CYCLES = 32
 
+# register writes on the falling reference edges at 28 and 32 ns, inside the preset settle that
+# follows the reset release at 14 ns; the band 0 preset must match its fit within PRESET_MATCH
+WRITE = 26e-9
+PRESET_MATCH = 1e-3
+
 # runs from sequencer start stalled at tt near 250 ns, in the band search, with the time step
 # collapsing and no cause given; the same run from another starting phase of the ring or with
 # another input delay of the logic went through, so a stalled run is repeated with the next pair
@@ -310,12 +315,77 @@ class LogicMissing(spice.SimulationError):
     pass
 
 
-def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
+PRESET_ERROR = 0.1
+
+
+@dataclass
+class LockRun:
+    name: str
+    preset: float
+    lock: object
+    error: object
+    max_step: float
+    cpu: float
+
+
+def preset_vctrl(vdd):
+    """vctrl under the preset: the model's vmid is a divider across the supply, so it sits
+    off the fit's centre at the ss and ff supplies."""
+    return vdd / 2
+
+
+def preset_frequency(tuning, band, vdd):
+    return float(fit.band_frequency(tuning[band], preset_vctrl(vdd), RING_VMID, RING_VLOW, RING_VHIGH))
+
+
+def preset_scale(tuning, band, vdd, error=PRESET_ERROR):
+    """Factor on every band's tuning that puts the given band, at the preset vctrl, error (a
+    signed share) away from the target."""
+    if not 0 <= band < len(tuning):
+        raise fit.FitError(f"band {band} is not among the {len(tuning)} fitted bands")
+    frequency = preset_frequency(tuning, band, vdd)
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(error) and -1 < error):
+        raise fit.FitError(f"no scale puts band {band} ({frequency!r} Hz at the preset) "
+                           f"{error!r} from the target")
+    return TARGET * (1 + error) / frequency
+
+
+def scaled(constants, factor):
+    """The constants with every band's tuning multiplied by factor."""
+    copy = Constants(**{name: getattr(constants, name) for name in constants.__dataclass_fields__})
+    copy.tuning = [tuple(factor * c for c in coefficients) for coefficients in constants.tuning]
+    return copy
+
+
+def worst_lock(runs):
+    """The run with the longest lock time; a run that did not lock counts as longest.
+
+    A run whose figures are missing or not finite fails, so that a lost run is never taken
+    for a short one.
+    """
+    runs = list(runs)
+    if not runs:
+        raise fit.FitError("no lock run to judge")
+    for run in runs:
+        if not isinstance(run, LockRun):
+            raise fit.FitError(f"{run!r} is not a lock run")
+        if not (math.isfinite(run.preset) and run.preset > 0):
+            raise fit.FitError(f"lock run {run.name} has no preset frequency")
+        if run.lock is not None and not (math.isfinite(run.lock) and run.lock > 0):
+            raise fit.FitError(f"lock run {run.name} has a lock time of {run.lock!r}")
+    return max(runs, key=lambda run: math.inf if run.lock is None else run.lock)
+
+
+def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP, band=None):
     """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
 
-    The sequencer starts when rst_n is released, with the preset holding vctrl at vmid in
-    band 0. Returns the lock time (s, see lock_figures), the ring's phase error at the rise
-    of the lock flag against the final lock point (s), and the preset frequency (Hz).
+    The sequencer starts when rst_n is released, with the preset holding vctrl at vmid. With no
+    band it searches from band 0. With a band, the band register and the override bit are
+    written within the sequencer's preset settle, which then skips the search and starts
+    acquisition in that band. Returns the lock time (s, see lock_figures), the ring's phase
+    error at the rise of the lock flag against the final lock point (s), and the preset
+    frequency (Hz): band 0 at vmid as measured before release, or the override band's fitted
+    frequency at vmid, after the band 0 measurement has matched its own fit.
     """
     osdi_check()
     if not COSIM.exists():
@@ -323,6 +393,7 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
                            "from sequencer start")
     folder = Path(folder)
     values = parameters(constants)
+    values.update(override=0 if band is None else 1, override_band=band or 0, twrite=WRITE)
     for count, (phase, delay) in enumerate(RETRIES):
         values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase,
                       logic_delay=delay)
@@ -334,10 +405,37 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP):
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or count == len(RETRIES) - 1:
                 raise
+            (folder / "model_lock.log").replace(folder / f"model_lock_stall{count}.log")
             print(f"# model_lock: time step too small from ring phase {phase:g} rad with "
                   f"{delay * 1e12:g} ps logic input delay, rerun with the next pair")
     waves = rawfile.read(folder / "model_lock.raw")
-    return lock_figures(waves, constants.vdd, RELEASE)
+    lock, error, preset = lock_figures(waves, constants.vdd, RELEASE)
+    if band is None:
+        return lock, error, preset
+    expected = preset_frequency(constants.tuning, 0, constants.vdd)
+    if abs(preset / expected - 1) > PRESET_MATCH:
+        raise spice.SimulationError(f"band 0 ran at {preset / 1e9:.4f} GHz before release against "
+                                    f"{expected / 1e9:.4f} GHz fitted, so the deck did not get "
+                                    "the tuning it was given")
+    _check_override(waves, constants.vdd, band)
+    return lock, error, preset_frequency(constants.tuning, band, constants.vdd)
+
+
+def _check_override(waves, vdd, band):
+    """The band lines must show the override band from the first release of the preset, and
+    the band search must not have run before it."""
+    t = waves["time"]
+    level = vdd / 2
+    falls = measure.crossings(t, waves["v(preset)"], level, "fall")
+    if falls.size == 0:
+        raise spice.SimulationError("the preset is never released in the override run")
+    after = t > falls[0] + 100e-12
+    code = sum((waves[f"v(band{bit})"] > level).astype(int) << bit for bit in range(3))
+    if code[after][0] != band:
+        raise spice.SimulationError(f"band {int(code[after][0])} at the preset release, not the "
+                                    f"override band {band}")
+    if np.any(code[t < falls[0]] != 0):
+        raise spice.SimulationError("the band moved before the preset release in the override run")
 
 
 def lock_figures(waves, vdd, release, inside=5e-12):

@@ -152,3 +152,90 @@ def test_band_loops_every_band_that_reaches_the_target():
     assert [band for band, *_ in fast] == [1, 2, 3]
     assert fast[0][3].tref == pytest.approx(1 / 300e6)
     assert constants().band_loops(20e9, 250e6) == []
+
+
+# runs at a 10% preset error
+
+@pytest.mark.parametrize("error, expected", [(0.1, 4.4e9), (-0.1, 3.6e9)])
+def test_preset_scale_puts_the_band_ten_percent_off(error, expected):
+    c = constants()
+    factor = loopmodel.preset_scale(c.tuning, 4, 0.7, error)
+    assert factor == pytest.approx(expected / (4.3e9 * 0.885))
+    ring = loopmodel.scaled(c, factor)
+    assert loopmodel.preset_frequency(ring.tuning, 4, 0.7) == pytest.approx(expected)
+    assert ring.tuning[4][1] == pytest.approx(5e9 * factor)
+    assert ring.tuning[0][0] == pytest.approx(4.3e9 * 0.885 ** -3 * factor)
+
+
+def test_preset_scale_takes_the_preset_at_half_the_supply():
+    # at 0.665 V the preset holds vctrl 17.5 mV under the fit's centre, 87.5 MHz lower at 5 GHz/V
+    c = constants()
+    factor = loopmodel.preset_scale(c.tuning, 3, 0.665, 0.1)
+    assert factor == pytest.approx(4.4e9 / (4.3e9 - 87.5e6))
+
+
+def test_scaled_leaves_the_fitted_constants_alone():
+    c = constants()
+    ring = loopmodel.scaled(c, 1.1)
+    assert c.tuning[2] == (4.3e9 / 0.885, 5e9, 0.0, 0.0)
+    assert ring.kss == c.kss and ring.filter_c1 == c.filter_c1 and ring.vdd == c.vdd
+    ring.check()
+
+
+@pytest.mark.parametrize("change", [dict(band=8), dict(band=-1), dict(error=-1.0), dict(error=math.nan)])
+def test_preset_scale_fails_without_a_band_to_scale(change):
+    settings = dict(band=4, error=0.1)
+    settings.update(change)
+    with pytest.raises(fit.FitError):
+        loopmodel.preset_scale(constants().tuning, settings["band"], 0.7, settings["error"])
+
+
+def run(name, lock, preset=4.4e9):
+    return loopmodel.LockRun(name, preset, lock, 1e-12, 2e-12, 100.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_lock_takes_the_longest_in_either_order(order):
+    runs = [run("search", 2.1e-6), run("above", 2.6e-6, 4.4e9), run("below", 1.4e-6, 3.6e9)]
+    assert loopmodel.worst_lock(runs[::order]).name == "above"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_run_without_lock_is_the_worst(order):
+    runs = [run("search", 2.1e-6), run("below", None, 3.6e9)]
+    assert loopmodel.worst_lock(runs[::order]).name == "below"
+
+
+@pytest.mark.parametrize("runs", [[], [run("above", math.nan)], [run("above", -1e-6)],
+                                  [run("search", 2e-6), run("above", 2e-6, math.nan)],
+                                  [run("search", 2e-6), (2e-6, 1e-12, 4.4e9)]])
+def test_worst_lock_fails_on_a_missing_or_garbled_run(runs):
+    with pytest.raises(fit.FitError):
+        loopmodel.worst_lock(runs)
+
+
+def override_waves(band, early=0):
+    t = np.arange(0, 200e-9, 10e-12)
+    release = 84e-9
+    code = np.where(t > release, band, early * ((t > 40e-9) & (t < 50e-9)))
+    waves = {"time": t, "v(preset)": 0.7 * (t < release)}
+    for bit in range(3):
+        waves[f"v(band{bit})"] = 0.7 * ((code >> bit) & 1)
+    return waves
+
+
+def test_override_check_passes_the_written_band():
+    loopmodel._check_override(override_waves(5), 0.7, 5)
+
+
+@pytest.mark.parametrize("waves", [override_waves(4), override_waves(5, early=4)])
+def test_override_check_fails_on_a_wrong_band(waves):
+    with pytest.raises(spice.SimulationError):
+        loopmodel._check_override(waves, 0.7, 5)
+
+
+def test_override_check_fails_without_a_preset_release():
+    waves = override_waves(5)
+    waves["v(preset)"] = np.full_like(waves["time"], 0.7)
+    with pytest.raises(spice.SimulationError, match="never released"):
+        loopmodel._check_override(waves, 0.7, 5)
