@@ -51,7 +51,10 @@ the band search from band 0 would find. A run with the next band forced was not 
 ## Results
 
 Model bench, `signoff sim`, blocks fitted to the schematic, 2 ps maximum step in every lock run.
-CPU is of one core for the run, retries included.
+CPU is of one core for the run, retries included. The preset ring of the search run is measured
+on ph0 before release. In the override runs the band changes only as the preset is released, so
+their preset ring is the scaled fit at the preset vctrl, and the band 0 frequency measured
+before release must agree with the same scaled fit within 0.5%.
 
 | Corner, wire | Run | Preset ring | Preset error | Lock | CPU |
 |---|---|---|---|---|---|
@@ -61,3 +64,9 @@ CPU is of one core for the run, retries included.
 | ss, 1 | search from band 0 | 4.685 GHz | +17.1% | 2.110 us | 201 s |
 | ss, 1 | band 1, 10% above | 4.400 GHz | +10% | 1.826 us | 194 s |
 | ss, 1 | band 1, 10% below | 3.600 GHz | -10% | no lock in 3.986 us | 197 s |
+| ff, 1 | search from band 0 | 9.218 GHz | +130.4% | 2.118 us | 193 s |
+| ff, 1 | band 7, 10% above | 4.400 GHz | +10% | 1.582 us | 221 s |
+| ff, 1 | band 7, 10% below | 3.600 GHz | -10% | 1.686 us | 157 s |
+| tt, 2 | search from band 0 | 6.530 GHz | +63.2% | 2.098 us | 159 s |
+| tt, 2 | band 4, 10% above | 4.400 GHz | +10% | 1.698 us | 216 s |
+| tt, 2 | band 4, 10% below | 3.600 GHz | -10% | 1.734 us | 180 s |
