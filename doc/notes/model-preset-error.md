@@ -44,7 +44,8 @@ At ss neither run of 10% lies inside the fitted span of band 1. The run 10% abov
 from a band that reaches 3.90 GHz at 0.5 V, and its tangent reaches 4 GHz only at 0.667 V. The
 pump drove vctrl to 0.654 V and no further, the ring ran at 3.966 to 3.990 GHz, and acquisition
 timed out after 512 cycles and started again in the same band, because the override skips the
-search. The case was kept as stated, so the ss
+search. Wire 2 at ss gave the same spans of band 1 and the same outcome, with vctrl held at
+0.653 V and the ring at 3.990 GHz at the end of the run. The case was kept as stated, so the ss
 figure is a failure of the lock_time row. A ring that drifts this far needs the next band, which
 the band search from band 0 would find. A run with the next band forced was not made.
 
@@ -70,3 +71,12 @@ before release must agree with the same scaled fit within 0.5%.
 | tt, 2 | search from band 0 | 6.530 GHz | +63.2% | 2.098 us | 159 s |
 | tt, 2 | band 4, 10% above | 4.400 GHz | +10% | 1.698 us | 216 s |
 | tt, 2 | band 4, 10% below | 3.600 GHz | -10% | 1.734 us | 180 s |
+| ss, 2 | search from band 0 | 4.639 GHz | +16.0% | 2.098 us | 162 s |
+| ss, 2 | band 1, 10% above | 4.400 GHz | +10% | 1.774 us | 172 s |
+| ss, 2 | band 1, 10% below | 3.600 GHz | -10% | no lock in 3.986 us | 180 s |
+| ff, 2 | search from band 0 | 9.115 GHz | +127.9% | 2.126 us | 178 s |
+| ff, 2 | band 7, 10% above | 4.400 GHz | +10% | 1.602 us | 158 s |
+| ff, 2 | band 7, 10% below | 3.600 GHz | -10% | 1.626 us | 178 s |
+
+lock_us was 2.118, 3.986 (no lock) and 2.118 us at tt, ss and ff, wire 1, and 2.098, 3.986 (no
+lock) and 2.126 us at wire 2. The search run is the longest wherever every run locked.

@@ -40,3 +40,9 @@ runs at 10% is therefore taken from the band's fitted frequency at vdd/2, not fr
 term. The band 0 preset measured before release must match its fit within 0.5%, which catches
 a deck that did not receive the scaled tuning (a 10% error) and allows for the slower turning of
 the vector above.
+
+## Trap on the first-cut constants
+
+The deck's own first-cut values stopped at 134.8 ns with trap and fgrid at 16/tref (timestep too
+small at node xmajor.n0), which is the failure that had moved the logic bench's model deck to
+gear. With fgrid at 0.5 GHz the same deck ran through 4 us with trap at a 2 ps maximum step.
