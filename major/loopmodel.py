@@ -305,9 +305,9 @@ TAIL_CYCLES = 32
 WRITE = 26e-9
 PRESET_MATCH = 5e-3
 
-# runs from sequencer start stalled at tt near 250 ns, in the band search, with the time step
-# collapsing and no cause given; the same run from another starting phase of the ring or with
-# another input delay of the logic went through, so a stalled run is repeated with the next pair
+# Runs from sequencer start stalled where the ring model's phase vector grew while the ring ran
+# below fgrid, which the lock deck now avoids. A stall is still repeated with the next pair of
+# ring starting phase and logic input delay, and its log is kept beside the run.
 RETRIES = ((0.0, 1e-12), (1.0, 1e-12), (0.0, 3e-12), (1.0, 3e-12), (2.0, 3e-12), (2.0, 5e-12))
 
 
