@@ -1,12 +1,7 @@
 * behavioural loop with major_ctrl through d_cosim, from sequencer start
 
-* The ring model's amplitude term on its phase vector restores only while the ring runs above
-* fgrid and grows the vector below it, which blew the run up in bands under 4 GHz. fgrid is
-* therefore held at the model's frequency floor (fmin, 0.5 GHz), not at 16/tref.
-.param fgrid=0.5g
-
 * fitted constants, written by benches/model.py; these are the first-cut tt values
-.param vdd=0.7 tref=4n
+.param vdd=0.7 tref=4n fgrid={16/tref}
 .param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
 .param c0_0=6.500g c1_0=5.200g c2_0=0 c3_0=0
 .param c0_1=5.655g c1_1=4.524g c2_1=0 c3_1=0

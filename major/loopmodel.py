@@ -303,7 +303,7 @@ TAIL_CYCLES = 32
 # register writes on the falling reference edges at 28 and 32 ns, inside the preset settle that
 # follows the reset release at 14 ns; the band 0 preset must match its fit within PRESET_MATCH
 WRITE = 26e-9
-PRESET_MATCH = 5e-3
+PRESET_MATCH = 1e-3
 
 # Runs from sequencer start stalled where the ring model's phase vector grew while the ring ran
 # below fgrid, which the lock deck now avoids. A stall is still repeated with the next pair of

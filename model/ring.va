@@ -94,7 +94,9 @@ module major_ring(vctrl, band0, band1, band2, n0, n1, n2, n3, n4, n5, n6, n7, vd
         f = max(f * (1 + shift * ramped), fmin);
         omega = 2 * `M_PI * (f - fgrid);
 
-        // d psi / dt = 2 pi (f - fgrid), with a radial term that holds |(x, y)| at 1
+        // d psi / dt = 2 pi (f - fgrid), with a radial term that holds |(x, y)| at 1; its rate
+        // takes |omega| because with omega itself it pushes the vector off the circle whenever
+        // the ring runs below fgrid, which blew up runs in the bands under 4 GHz
         r2 = V(x) * V(x) + V(y) * V(y);
         I(x) <+ scale * ddt(V(x));
         I(y) <+ scale * ddt(V(y));
@@ -102,8 +104,8 @@ module major_ring(vctrl, band0, band1, band2, n0, n1, n2, n3, n4, n5, n6, n7, vd
             I(x) <+ scale * 1e12 * (V(x) - cos(phase0));
             I(y) <+ scale * 1e12 * (V(y) - sin(phase0));
         end else begin
-            I(x) <+ scale * (omega * V(y) - restore * omega * (1 - r2) * V(x));
-            I(y) <+ scale * (-omega * V(x) - restore * omega * (1 - r2) * V(y));
+            I(x) <+ scale * (omega * V(y) - restore * abs(omega) * (1 - r2) * V(x));
+            I(y) <+ scale * (-omega * V(x) - restore * abs(omega) * (1 - r2) * V(y));
         end
 
         // eight phases 45 degrees apart; each node carries a triangular ramp of theta - k pi / 4

@@ -55,7 +55,7 @@ Model bench, `signoff sim`, blocks fitted to the schematic, 2 ps maximum step in
 CPU is of one core for the run, retries included. The preset ring of the search run is measured
 on ph0 before release. In the override runs the band changes only as the preset is released, so
 their preset ring is the scaled fit at the preset vctrl, and the band 0 frequency measured
-before release must agree with the same scaled fit within 0.5%.
+before release must agree with the same scaled fit within 0.1%.
 
 | Corner, wire | Run | Preset ring | Preset error | Lock | CPU |
 |---|---|---|---|---|---|

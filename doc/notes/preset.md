@@ -22,27 +22,27 @@ The runs of the band search meet this in the bands under 4 GHz near 250 ns, and 
 met it in its first acquisition. Which starting phase or bridge delay got through depended only
 on how far the error had grown before the run reached a higher band.
 
-`benches/model_lock.sp` now sets fgrid to the model's frequency floor (fmin, 0.5 GHz), so omega
-is never negative in the lock run. The vector then turns at about 3.5 GHz, and trap integration
-at a 2 ps step runs it slow by (omega h)^2 / 12, about 0.05% in band 0. The stalled decks of both
-wire settings ran through with this change alone: the run 10% below at tt, wire 1 locked in
-1.762 us, and the search run of tt, wire 2 from the pair that had stalled locked in 2.098 us,
-the figure that the same run gave after two retries before.
-
-The term itself is unchanged in `model/ring.va`, which lies outside this part, and the logic
-bench's model deck still turns the vector at 16/tref. The retry over six fixed pairs is kept.
+The fix is in `model/ring.va`: the amplitude term takes |omega| as its rate, so it pulls the
+radius back to 1 whichever side of fgrid the ring runs. The lock deck was first mended by setting
+fgrid to the model's frequency floor (0.5 GHz), so that omega could never be negative. With that
+change alone the stalled decks of both wire settings ran through: the run 10% below at tt, wire 1
+locked in 1.762 us, and the search run of tt, wire 2 from the pair that had stalled locked in
+2.098 us, the figure that the same run gave after two retries before. That workaround made the
+vector turn at about 3.5 GHz, where trap at a 2 ps step runs the ring slow by (omega h)^2 / 12,
+about 0.05% in band 0, so it was dropped for the fix in the model, and every deck turns the vector
+at 16/tref again. The retry over six fixed pairs is kept.
 
 ## Preset vctrl at the corners
 
 The model's vmid is a divider across the supply, so the preset holds vctrl at vdd/2: 0.3325 V
 at ss and 0.3675 V at ff, against the 0.35 V centre of the ring fit. The scale factor of the
 runs at 10% is therefore taken from the band's fitted frequency at vdd/2, not from its constant
-term. The band 0 preset measured before release must match its fit within 0.5%, which catches
-a deck that did not receive the scaled tuning (a 10% error) and allows for the slower turning of
-the vector above.
+term. The band 0 preset measured before release must match its fit within 0.1%, which catches
+a deck that did not receive the scaled tuning (a 10% error).
 
 ## Trap on the first-cut constants
 
 The deck's own first-cut values stopped at 134.8 ns with trap and fgrid at 16/tref (timestep too
 small at node xmajor.n0), which is the failure that had moved the logic bench's model deck to
-gear. With fgrid at 0.5 GHz the same deck ran through 4 us with trap at a 2 ps maximum step.
+gear. With the fix in `model/ring.va` the same deck, fgrid at 16/tref, ran through 4 us with trap
+at a 2 ps maximum step (ngspice alone on the deck's first-cut constants).
