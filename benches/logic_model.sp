@@ -88,8 +88,8 @@ aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2
 .model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
-* trap stopped at the first band step, gear runs through; a fixed seed for the threshold draw
-.options method=gear seed=11
+* fixed seed for the threshold draw
+.options method=trap seed=11
 
 .control
 pre_osdi ring.osdi

@@ -78,9 +78,12 @@ within 0.5 ns of a falling reference edge, with the time step collapsing to 1e-2
 cause given (model bench at tt, both wire settings). A maximum step of 1.7 ps, gear
 integration, itl4=200 and reltol=1e-4 stopped at the same place. The same run from another
 starting phase of the ring, or with 3 ps instead of 1 ps of delay in the bridges into the
-logic, went through, which points at coinciding events around the d_cosim instance. The
-cause was not found. A stalled run is repeated over six fixed pairs of ring phase and bridge
-delay, and the bench prints each rerun.
+logic, went through, so coinciding events around the d_cosim instance were suspected. The
+cause lay in the ring model instead: its amplitude term pushed the phase vector off the unit
+circle while the ring ran below fgrid, in the bands under 4 GHz, until the state blew up (see
+the note on the lock runs at a 10% preset error). The term now restores on both sides of fgrid.
+A stalled run is still repeated over six fixed pairs of ring phase and bridge delay, and the
+bench prints each rerun.
 
 ## Ring tuning fit
 
