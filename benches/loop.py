@@ -323,13 +323,14 @@ def acquisition_delay(c, waves):
     return choice - (ref - LATE_EDGE)
 
 
-def block_kss(folder):
-    """Kss in A/rad from the detector and pump block bench, as the model bench takes it."""
+def block_kss(folder, band, vctrl):
+    """Kss in A/rad from the detector and pump block bench at the lock point, as the model bench
+    takes it."""
     c = spice.corner()
     constants = loopmodel.Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
     path = folder / "subsampling"
     path.mkdir(exist_ok=True)
-    loopmodel.measure_subsampling(path, constants)
+    loopmodel.measure_subsampling(path, constants, band, vctrl)
     return constants.kss
 
 
@@ -514,7 +515,7 @@ def main():
 
     # run length from the loop equations at the block-fitted Kss
     before = cpu_seconds()
-    kss = block_kss(folder)
+    kss = block_kss(folder, band, vctrl)
     print(f"# detector and pump block bench (schematic): {cpu_seconds() - before:.0f} s of cpu")
     tau, loop = slowest_pole(c, kvco, kss)
     cycles = run_cycles(loop, START_OFFSET)
@@ -688,7 +689,7 @@ def handover():
     vctrl, state, kvco, _ = refine(folder, c, band, vctrl, steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     delay = acquisition_delay(c, waves)
-    tau, loop = slowest_pole(c, kvco, block_kss(folder))
+    tau, loop = slowest_pole(c, kvco, block_kss(folder, band, vctrl))
     cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
     stop = delay + cycles / FREF + 0.2e-9

@@ -99,6 +99,16 @@ def main():
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"lock_kvco_ghz_per_v = {kvco / 1e9:.4g}")
 
+    drive = constants.drive
+    print(f"# kss from the detector and pump (schematic) with taps driven by n0 of a transistor "
+          f"ring run at band {drive['band']}, vctrl {drive['vctrl']:.4f} V ({drive['ghz']:.4f} GHz), "
+          f"vctrl held there and sscp fed by the bias block ({drive['bias'] * 1e6:.3f} uA)")
+    for name, shape in (("n0 of the ring run", drive), ("n0 at the taps", drive["node"])):
+        print(f"# {name}: {shape['ring_low']:.4f} to {shape['ring_high']:.4f} V, 20-80% rise "
+              f"{shape['rise'] * 1e12:.2f} ps, fall {shape['fall'] * 1e12:.2f} ps")
+    print(f"ss_ring_cpu_s = {drive['ring_cpu']:.1f}")
+    print(f"ss_characteristic_cpu_s = {drive['characteristic_cpu']:.1f}")
+
     detector = constants.detector
     print(f"ss_lock_points = {int(detector.locks)}")
     summary = loopgain.summary(constants.loop())
@@ -106,8 +116,7 @@ def main():
         print("# loop equations at the fitted constants, sub-sampling mode (model)")
     else:
         summary["phase_margin_deg"] = loopgain.margin_bound(constants.loop())
-        held = loopmodel._bench("ssblocks").VCTRL
-        print(f"# no lock point: with vctrl held at {held:g} V the sub-sampling pump current stays "
+        print(f"# no lock point: with vctrl held at {drive['vctrl']:.4f} V the sub-sampling pump current stays "
               f"between {detector.lowest * 1e6:.4f} and {detector.highest * 1e6:.4f} uA over the ring "
               f"period (mean {detector.mean * 1e6:.4f} uA), so its offset exceeds its swing and the "
               "loop cannot hold lock in sub-sampling mode there")

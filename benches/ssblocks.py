@@ -2,6 +2,7 @@
 """Block bench of the sub-sampling path: pulser, sspd and sscp on transistors."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import measure, pump, spice  # noqa: E402
+from major import measure, pump, ring, spice  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "ss_characteristic.sp"
+BIAS_DECK = Path(__file__).resolve().parent / "ss_bias.sp"
+BLOCKS = ("tap", "phase_buffer", "pulser", "sspd", "sscp", "bias")
+# vdd is set as well, because with uic a capacitor from a node to vdd would otherwise start
+# with the whole supply across it
+BIAS_NODES = ("vdd", "ibias_ring", "ibias_cp", "ibias_ss", "ibias", "vmid")
 
 TREF = 4e-9
 TRING = TREF / 16
@@ -23,32 +31,15 @@ EDGE = 25e-12
 SUPPLIES = ("vdd", "vddtaps", "vddpulser", "vddpump")
 
 
-def driver_cells(folder):
-    blocks = ["pulser", "sspd", "sscp"]
-    if (spice.ROOT / "ip" / "tap.sp").exists():
-        blocks.append("tap")
-    return spice.cells(folder, blocks), "tap" in blocks
-
-
-def inverter():
-    return (".subckt ring_tap in out vdd vss\n"
-            "Nn out in vss vss nmos_rvt l=20n nfin=2\n"
-            "Np out in vdd vdd pmos_rvt l=20n nfin=2\n"
-            ".ends\n")
-
-
 def preamble(folder, title):
     header = spice.header(folder)
-    cells, has_tap = driver_cells(folder)
-    tap = "tap" if has_tap else "ring_tap"
-    text = (f"* {title}\n.include {header}\n.include {cells}\n"
-            + ("" if has_tap else inverter())
-            + ".options method=trap\n"
+    cells = spice.cells(folder, ["pulser", "sspd", "sscp"])
+    return (f"* {title}\n.include {header}\n.include {cells}\n"
+            ".options method=trap\n"
             # every run starts from zero with uic and a supply ramp, because the operating point
             # does not converge at ff and -40 C (pump nodes held only by off devices)
             + "".join(f"v{name} {name} 0 pwl(0 0 1n {{vdd}})\n" for name in SUPPLIES)
             + "vground vss 0 0\n")
-    return text, tap
 
 
 def reference(delay=0.0):
@@ -58,20 +49,31 @@ def reference(delay=0.0):
             "rref refsrc ref 200\n")
 
 
-def ring_drive(period, tap):
-    # ph0 crosses mid-rail rising at k period, ph4 is its complement
-    high = period / 2 - EDGE
-    delay = period - EDGE / 2
-    return (f"vph0 ph0src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})\n"
-            f"vph4 ph4src 0 pulse({{vdd}} 0 {delay:.6e} {EDGE:g} {EDGE:g} {high:.6e} {period:.6e})\n"
-            "rph0 ph0src ph0 200\n"
-            "rph4 ph4src ph4 200\n"
-            f"xtap0 ph0 inp vddtaps vss {tap}\n"
-            f"xtap4 ph4 inn vddtaps vss {tap}\n")
+def lock_point(folder):
+    """Band and vctrl of MAJOR_LOCK_POINT (band,vctrl), else the ring bench's own search."""
+    if os.environ.get("MAJOR_LOCK_POINT"):
+        band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
+        return int(band), float(vctrl)
+    return ring.find_lock_point(1 / TRING / 1e9, Path(folder) / "search")
+
+
+def ring_drive(band, vctrl, folder):
+    """The shape of n0 in a transistor ring run at the lock point, with the design's loads,
+    as .param values of benches/ss_characteristic.sp."""
+    path = Path(folder) / "ring"
+    point = ring.run_point(band, vctrl, path)
+    if not math.isfinite(point.ghz):
+        raise spice.SimulationError(f"the ring does not run on every line at band {band}, "
+                                    f"vctrl {vctrl:g} V")
+    table = spice.read_table(path / "ring.txt")
+    drive = pump.ring_drive(table["time"], table["v(n0)"], ring.SETTLE)
+    drive["ghz"] = point.ghz
+    return drive
 
 
 def pump_load():
-    # vctrl held near 0.35 V, the pump current measured by a series meter
+    # vctrl held near 0.35 V, the pump current measured by a series meter; the bias is a 10 uA
+    # source here, in the held-input runs alone
     return (f"vhold hold 0 {VCTRL}\n"
             "rhold vctrl hold 1k\n"
             "cfilter vctrl 0 0.55p\n"
@@ -79,28 +81,35 @@ def pump_load():
             "iss 0 ibias 10u\n")
 
 
-def characteristic(folder):
+def bias_start(folder):
+    """.ic lines of the bias block's operating point with the loads it sees in the macro."""
+    path = ring.prepare(Path(folder) / "bias", BLOCKS)
+    spice.run(BIAS_DECK.read_text(), path, "bias")
+    table = spice.read_table(path / "bias.txt")
+    nodes = {name.lower(): float(values[0]) for name, values in table.items()
+             if name != "time" and "#" not in name}
+    state = {node: value for node, value in nodes.items()
+             if node.startswith("xbias.") or node in BIAS_NODES}
+    missing = [node for node in BIAS_NODES if node not in state]
+    if missing or not all(np.isfinite(list(state.values()))):
+        raise spice.SimulationError(f"the bias operating point lacks {', '.join(missing) or 'a finite value'}")
+    return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(state.items()))
+
+
+def characteristic(folder, drive, vctrl):
     """One run in which the reference edge moves later against the ring by STEP a cycle."""
+    folder = ring.prepare(folder, BLOCKS)
+    (folder / "bias_start.spice").write_text(bias_start(folder))
     period = (TREF - STEP) / 16
-    text, tap = preamble(folder, "sub-sampling detector and pump characteristic")
-    stop = (SETTLE + POINTS) * TREF + TREF / 2
-    text += (reference(TREF / 2) + ring_drive(period, tap) + pump_load()
-             + "xpulser ref samp sampb pulse pulseb vddpulser vss pulser\n"
-             "xsspd inp inn samp sampb vsp vsn vdd vss sspd\n"
-             "xsscp vsp vsn pulse pulseb vdd ibias out vddpump vss sscp\n"
-             ".control\n"
-             f"tran 0.5p {stop:.6e} 0 1p uic\n"
-             "set wr_singlescale\nset wr_vecnames\n"
-             "wrdata characteristic.txt v(ref) v(samp) v(pulse) v(vsp) v(vsn) i(vmeter) "
-             "i(vvddtaps) i(vvddpulser) i(vvddpump)\n"
-             "echo MAJOR END\n.endc\n.end\n")
-    spice.run(text, folder, "characteristic")
-    return spice.read_table(Path(folder) / "characteristic.txt"), period, tap
+    values = dict(ring_period=period, tref=TREF, ref_delay=TREF / 2, ref_edge=EDGE,
+                  vctrl_hold=vctrl, stop=(SETTLE + POINTS) * TREF + TREF / 2,
+                  **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
+    spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")
+    return spice.read_table(folder / "characteristic.txt"), period
 
 
 def pump_deck(folder, title, enable):
-    text, tap = preamble(folder, title)
-    return text + (reference(TREF / 2) + pump_load()
+    return preamble(folder, title) + (reference(TREF / 2) + pump_load()
                    + "vcommon common 0 {vdd/2}\n"
                    "vdiff pos common 0\n"
                    "ediff neg common pos common -1\n"
@@ -199,6 +208,20 @@ def ramp_slope(table, start, stop):
     return float(np.mean(slopes)), float(v.max() - v.min())
 
 
+def bias_current(table):
+    """Mean current of the bias block into the sscp over the sweep."""
+    t = table["time"]
+    keep = (t >= SETTLE * TREF) & (t <= (SETTLE + POINTS) * TREF)
+    return float(np.trapezoid(table["i(vbias)"][keep], t[keep]) / np.ptp(t[keep]))
+
+
+def print_drive(drive, node):
+    for name, shape in (("n0 of the ring run", drive), ("n0 at the taps", node)):
+        print(f"# {name}: {shape['ring_low']:.4f} to {shape['ring_high']:.4f} V, 20-80% rise "
+              f"{shape['rise'] * 1e12:.2f} ps, fall {shape['fall'] * 1e12:.2f} ps, period "
+              f"{shape['period'] * 1e12:.2f} ps")
+
+
 def sweep_currents(table, period):
     """Mean pump current over the reference cycle around each edge, by offset within the ring
     period. Reference edge k sits at TREF/2 + k TREF, and the ring edge walks by STEP a cycle."""
@@ -217,7 +240,10 @@ def main():
     suffix = "" if settings["wire"] == 1 else f"_wire{settings['wire']:g}"
     folder = spice.workdir(f"build/ss/{settings['name']}{suffix}")
 
-    table, period, tap = characteristic(folder)
+    band, lock_vctrl = lock_point(folder)
+    drive = ring_drive(band, lock_vctrl, folder)
+    table, period = characteristic(folder, drive, lock_vctrl)
+    node = pump.ring_drive(table["time"], table["v(n0)"], SETTLE * TREF)
     width, pulse_rise = pulse_width(table, vdd)
     sample_delay, pulse_delay = sampling_delay(table, vdd, pulse_rise)
     track = SETTLE * TREF + TREF / 2
@@ -243,8 +269,12 @@ def main():
 
     print(f"# schematic, corner {settings['name']}, vdd {vdd:g} V, {settings['temp']:g} C, "
           f"rfac {settings['rfac']:g}, cfac {settings['cfac']:g}, wire {settings['wire']:g}")
-    print("# ibias of sscp fed from a 10 uA current source, taps "
-          + ("from ip/tap.sp" if tap == "tap" else "modelled by 2-fin inverters"))
+    print(f"# characteristic: taps driven by n0 and n4 shaped as n0 of a transistor ring run at "
+          f"band {band}, vctrl {lock_vctrl:.4f} V ({drive['ghz']:.4f} GHz), vctrl held there, "
+          f"sscp fed by the bias block")
+    print_drive(drive, node)
+    print(f"# held-input runs: vctrl at {', '.join(f'{v:g}' for v in LEVELS)} V, ibias of sscp "
+          f"from a 10 uA current source")
     for offset, current in zip(offsets, currents):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")
     if not detector.locks:
@@ -268,6 +298,7 @@ def main():
         idle_current_na=max(abs(held[v][2]) for v in LEVELS) * 1e9,
         disabled_current_na=max(abs(held[v][3]) for v in LEVELS) * 1e9,
         Kss_ua_per_rad=detector.kss * 1e6,
+        bias_ss_ua=bias_current(table) * 1e6,
         Kss_formula_ua_per_rad=held[VCTRL][0] * kpd * width / TREF * 1e6,
         monotonic_span_ps=detector.span * 1e12,
         taps_uw=power["vddtaps"] * 1e6,

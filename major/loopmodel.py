@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -53,13 +54,14 @@ class Constants:
     filter_c1: float = math.nan
     filter_c2: float = math.nan
     detector: object = field(default=None, repr=False, compare=False)
+    drive: dict = field(default=None, repr=False, compare=False)
 
     def check(self):
         """Every constant must have been measured, finite and positive."""
         if len(self.tuning) != 8:
             raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
         for name, value in asdict(self).items():
-            if name in ("corner", "tuning", "detector"):
+            if name in ("corner", "tuning", "detector", "drive"):
                 continue
             if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise fit.FitError(f"{name} was not measured ({value!r})")
@@ -113,6 +115,11 @@ class Constants:
         return rows
 
 
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _bench(name):
     if str(BENCHES) not in sys.path:
         sys.path.insert(0, str(BENCHES))
@@ -135,10 +142,14 @@ def measure_ring(folder, constants):
                                    RING_VMID)
 
 
-def measure_subsampling(folder, constants):
-    """Kss, the pulse and the sampling delay from the detector and pump characteristic."""
+def measure_subsampling(folder, constants, band, vctrl):
+    """Kss, the pulse and the sampling delay from the detector and pump characteristic, its taps
+    driven by n0 of a transistor ring run at the lock point (band, vctrl)."""
     ssblocks = _bench("ssblocks")
-    table, period, _ = ssblocks.characteristic(folder)
+    start = _cpu()
+    drive = ssblocks.ring_drive(band, vctrl, folder)
+    ring_cpu = _cpu() - start
+    table, period = ssblocks.characteristic(folder, drive, vctrl)
     width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
     sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
 
@@ -148,6 +159,11 @@ def measure_subsampling(folder, constants):
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)
+    constants.drive = dict(drive, band=band, vctrl=vctrl, ring_cpu=ring_cpu,
+                           characteristic_cpu=_cpu() - start - ring_cpu,
+                           node=pump.ring_drive(table["time"], table["v(n0)"],
+                                                ssblocks.SETTLE * ssblocks.TREF),
+                           bias=ssblocks.bias_current(table))
 
 
 def measure_acquisition(folder, constants):
@@ -184,9 +200,10 @@ def measure_blocks(folder):
     constants = Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
     measure_filter(folder / "filter", constants)
     measure_acquisition(folder / "acquisition", constants)
-    measure_subsampling(folder / "subsampling", constants)
     measure_dead_zone(folder / "pfd", constants)
     measure_ring(folder, constants)
+    band, vctrl, _ = constants.lock()
+    measure_subsampling(folder / "subsampling", constants, band, vctrl)
     return constants.check()
 
 

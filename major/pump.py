@@ -95,3 +95,30 @@ def gain(offsets, currents, period, window=WINDOW):
     span = _falling_span(offsets, currents, period, steepest, steepest)
     return Gain(-slopes[steepest] * period / (2 * math.pi), math.nan, span,
                 float(offsets[steepest]), **summary)
+
+
+def ring_drive(t, v, settle):
+    """Node source fitted to a ring node after settle, as the .param values of
+    low + (high - low) (1 + tanh(a sin theta)) / 2 with a at the rising crossing (ring_rise) and
+    at the falling one (ring_fall), and the 20-80% rise and fall times and period it came from.
+    """
+    # lockrun imports loopmodel, which imports this module
+    from major import lockrun
+
+    t, v = measure._waveform(t, v, "node")
+    keep = t > measure._scalar(settle, "settle")
+    shape = lockrun.node_shape(t[keep], v[keep])
+    rise = lockrun.edge_sharpness(shape["rise"], shape["period"])
+    fall = lockrun.edge_sharpness(shape["fall"], shape["period"])
+
+    # at a sharpness near 2 the source's own extremes stop short of its levels, so the levels
+    # are set apart until its extremes meet the node's, and the sharpness refitted to match
+    share = lockrun.HIGH_SHARE - lockrun.LOW_SHARE
+    for _ in range(20):
+        reach = math.tanh((rise + fall) / 2)
+        rise, fall = (math.atanh(share * reach) / math.sin(math.pi * shape[edge] / shape["period"])
+                      for edge in ("rise", "fall"))
+    swing = (shape["high"] - shape["low"]) / reach
+    low = shape["low"] - swing * (1 - reach) / 2
+    return dict(ring_low=low, ring_high=low + swing, ring_rise=rise, ring_fall=fall,
+                rise=shape["rise"], fall=shape["fall"], period=shape["period"])

@@ -125,3 +125,61 @@ def test_flat_characteristic_fails():
 def test_garbled_characteristic_fails(offsets, currents, period):
     with pytest.raises(measure.MeasureError):
         pump.gain(offsets, currents, period)
+
+
+# node source fitted to a ring node
+
+NODE_PERIOD = 250e-12
+NODE_TIME = np.arange(0, 3e-9, 0.25e-12)
+
+
+def node(low, high, rise, fall, startup=0.0):
+    # the deck's node source, held at 0 V until startup
+    theta = 2 * np.pi * NODE_TIME / NODE_PERIOD
+    sharpness = (rise + fall + (rise - fall) * np.cos(theta)) / 2
+    v = low + (high - low) / 2 * (1 + np.tanh(sharpness * np.sin(theta)))
+    return np.where(NODE_TIME < startup, 0.0, v)
+
+
+def transition(sharpness):
+    return NODE_PERIOD / np.pi * np.arcsin(np.arctanh(0.6) / sharpness)
+
+
+@pytest.mark.parametrize("rise, fall", [(4.0, 8.0), (8.0, 4.0)])
+def test_node_source_keeps_levels_and_each_edge(rise, fall):
+    drive = pump.ring_drive(NODE_TIME, node(0.25, 0.7, rise, fall, startup=0.4e-9), 0.5e-9)
+    assert drive["ring_low"] == pytest.approx(0.25, abs=1e-3)
+    assert drive["ring_high"] == pytest.approx(0.7, abs=1e-3)
+    assert drive["ring_rise"] == pytest.approx(rise, rel=0.03)
+    assert drive["ring_fall"] == pytest.approx(fall, rel=0.03)
+    assert drive["rise"] == pytest.approx(transition(rise), rel=0.03)
+    assert drive["fall"] == pytest.approx(transition(fall), rel=0.03)
+    assert drive["period"] == pytest.approx(NODE_PERIOD, rel=1e-3)
+
+
+def test_node_source_levels_at_a_soft_edge():
+    # at a sharpness of 2 the node reaches only 98% of its swing
+    drive = pump.ring_drive(NODE_TIME, node(0.25, 0.7, 2.0, 2.0), 0.5e-9)
+    assert drive["ring_low"] == pytest.approx(0.25, abs=1e-3)
+    assert drive["ring_high"] == pytest.approx(0.7, abs=1e-3)
+    assert drive["ring_rise"] == pytest.approx(2.0, rel=0.03)
+
+
+def test_node_source_follows_a_slower_edge():
+    sharp = pump.ring_drive(NODE_TIME, node(0.25, 0.7, 8.0, 8.0), 0.5e-9)
+    slow = pump.ring_drive(NODE_TIME, node(0.25, 0.7, 4.0, 4.0), 0.5e-9)
+    assert slow["rise"] / sharp["rise"] == pytest.approx(transition(4.0) / transition(8.0), rel=0.03)
+    assert sharp["ring_rise"] / slow["ring_rise"] == pytest.approx(2.0, rel=0.03)
+
+
+@pytest.mark.parametrize("t, v, settle", [
+    (NODE_TIME, np.where(NODE_TIME > 1e-9, np.nan, node(0.25, 0.7, 6.0, 6.0)), 0.5e-9),
+    (NODE_TIME, np.full(NODE_TIME.size, 0.4), 0.5e-9),
+    (NODE_TIME, node(0.25, 0.7, 6.0, 6.0)[:-1], 0.5e-9),
+    (NODE_TIME, node(0.25, 0.7, 6.0, 6.0), 2.9e-9),
+    (NODE_TIME, node(0.25, 0.7, 6.0, 6.0), float("nan")),
+    (None, node(0.25, 0.7, 6.0, 6.0), 0.5e-9),
+])
+def test_garbled_node_fails(t, v, settle):
+    with pytest.raises(measure.MeasureError):
+        pump.ring_drive(t, v, settle)
