@@ -1,6 +1,6 @@
 major detector and pump characteristic driven by the ring's own node shape
 * run by benches/ssblocks.py, or alone with ngspice -b in a run folder that holds header.spice
-* (models and corner), cells.spice (the leaf cells), lanes.sp and bias_start.spice (the bias
+* (models and corner), cells.spice (the leaf cells) and bias_start.spice (the bias
 * block's operating point from benches/ss_bias.sp, as .ic lines)
 * n0 and n4 follow n0 of a transistor ring run at the lock point (levels and 20-80% edges).
 * The reference period is sixteen ring periods plus a walk, so each reference edge samples the
@@ -8,7 +8,6 @@ major detector and pump characteristic driven by the ring's own node shape
 
 .include header.spice
 .include cells.spice
-.include lanes.sp
 .include bias_start.spice
 
 * ring node shape at the lock point
@@ -37,18 +36,12 @@ vvddpulser vddpulser 0 pwl(0 0 1n {vdd})
 vvddpump vddpump 0 pwl(0 0 1n {vdd})
 vground vss 0 0
 
-* ring nodes through 200 ohm, kept small against their edges because the fitted shape is that of
-* the loaded node already
+* ring nodes through 200 ohm into the taps; the ring run that the shape comes from carries the
+* node's own loads (next stage, phase buffer with its lanes, tap), so they are not added here
 bring0 drive0 0 v={ring_low + (ring_high - ring_low) / 2 * (1 + tanh((ring_rise + ring_fall + (ring_rise - ring_fall) * cos(2 * pi * time / ring_period)) / 2 * sin(2 * pi * time / ring_period)))}
 bring4 drive4 0 v={ring_low + (ring_high - ring_low) / 2 * (1 + tanh((ring_rise + ring_fall + (ring_rise - ring_fall) * cos(2 * pi * time / ring_period - pi)) / 2 * sin(2 * pi * time / ring_period - pi)))}
 rring0 drive0 n0 200
 rring4 drive4 n4 200
-
-* node loads as in the macro
-xbuffer0 n0 ph0 vdd vss phase_buffer
-xbuffer4 n4 ph4 vdd vss phase_buffer
-xlane0 ph0 vdd vss lane_load
-xlane4 ph4 vdd vss lane_load
 xtap0 n0 tap0 vddtaps vss tap
 xtap4 n4 tap4 vddtaps vss tap
 

@@ -14,7 +14,7 @@ from major import measure, pump, ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "ss_characteristic.sp"
 BIAS_DECK = Path(__file__).resolve().parent / "ss_bias.sp"
-BLOCKS = ("tap", "phase_buffer", "pulser", "sspd", "sscp", "bias")
+BLOCKS = ("tap", "pulser", "sspd", "sscp", "bias")
 # vdd is set as well, because with uic a capacitor from a node to vdd would otherwise start
 # with the whole supply across it
 BIAS_NODES = ("vdd", "ibias_ring", "ibias_cp", "ibias_ss", "ibias", "vmid")
