@@ -41,13 +41,12 @@ Kss in uA/rad, schematic. The macro figures come from
 `MAJOR_CORNER=C MAJOR_LOCK_POINT=... python3 benches/loop.py characteristic` at the lock points of
 the Makefile (tt 4,0.351, ss 1,0.2904, ff 7,0.317), wire 1, with the sscp's 240 kOhm. The block
 figures with ideal edges at tt and ff are those of the sign-off run of CI, and at ss a rerun of that
-characteristic here. The block figures with the ring's drive come from the model bench
-(`signoff sim signoff/major.toml model --corner C`, wire 1).
+characteristic here. The block figures with the ring's drive come from the model bench at wire 1 (next section).
 
 | Corner | Macro | Block, ideal edges | Block, ring drive | Macro run, one core |
 |---|---|---|---|---|
 | tt | 0.08861 | 0.0864 | 0.08927 | 852 s |
-| ss | 0.06046 | 0.0620 | SS_KSS | 874 s |
+| ss | 0.06046 | 0.0620 | 0.06236 | 874 s |
 | ff | 0.12989 | 0.1124 | 0.1184 | 946 s |
 
 With the ring's drive the block's characteristic has the swing and mean current of the macro's
@@ -61,27 +60,30 @@ phase buffer and its lanes (0.0900 uA/rad at tt and 0.0624 at ss).
 The remaining difference at ff is in the fit. The characteristic bends over the 40 ps about the
 lock point, and with 10 ps between points the 20 ps window of `major.pump.gain` holds four or
 five of them. Over windows of 15, 20, 30 and 40 ps the macro gives 0.110, 0.130, 0.140 and
-0.141 uA/rad at ff and the block 0.126, 0.118, 0.124 and 0.133. At tt and ss the two stay within
-4% over windows of 20 to 40 ps.
+0.141 uA/rad at ff and the block 0.126, 0.118, 0.124 and 0.133. In the earlier runs at tt and ss the
+two stay within 4% over windows of 20 to 40 ps.
 
 ## Model bench
 
-`signoff sim signoff/major.toml model --corner tt` and `--corner ff --at wire=1` (model, with
-constants from the schematic blocks), against the sign-off run of CI:
+`signoff sim signoff/major.toml model --corner tt` and `--corner ff --at wire=1`, and
+`MAJOR_CORNER=ss python3 benches/model.py` at wire 1 (model, with constants from the schematic
+blocks), against the sign-off run of CI:
 
 | Point | Kss | Bandwidth | Phase margin | Lock | Before: Kss, bandwidth, phase margin |
 |---|---|---|---|---|---|
 | tt, wire 1 | 0.08927 uA/rad | 5.353 MHz | 70.34 deg | 2.098 us | 0.0864, 5.19 MHz, 70.1 deg |
 | tt, wire 2 | 0.08841 uA/rad | 5.294 MHz | 70.26 deg | no figure | 0.0859, 5.16 MHz, 70.1 deg |
 | ff, wire 1 | 0.1184 uA/rad | 6.865 MHz | 67.08 deg | 2.110 us | 0.1124, 6.55 MHz, 66.6 deg |
-SS_ROW
+| ss, wire 1 | 0.06236 uA/rad | 3.478 MHz | 70.81 deg | 2.110 us | 0.0620, 3.46 MHz, 70.8 deg |
 
-Over the output range the loop equations gave 4.72 to 6.45 MHz at tt, wire 1 and 69.4 degrees
-at least. At tt, wire 2 the lock run from sequencer start stalled at all six of its retry pairs
-(timestep too small near 248 ns), the stall that the bench's retries were made for, so that point
-gave no figure.
+Over the output range the loop equations gave 4.72 to 6.45 MHz at tt, wire 1 and 2.78 to
+3.48 MHz at ss, wire 1, with 68.6 degrees at least. At tt, wire 2 the lock run from sequencer
+start stalled at all six of its retry pairs (timestep too small near 248 ns), the stall that the
+bench's retries were made for, so the bench exited with an error and that point gave no figure.
 
-The ring run at the lock point took 7 to 11 s of one core and the characteristic 173 to 214 s,
-against 120 s for the characteristic with ideal edges at ss on the same machine. The step costs
-about 60 to 100 s of one core more than before a point. The deck adds the bias block and the two
-node sources, and where in the run the time goes was not measured.
+The ring run at the lock point took 7 to 11 s of one core, and the characteristic 131 s at ss
+and 173 to 214 s at tt and ff, with two runs side by side and other jobs on the machine. The
+characteristic with ideal edges took 120 s at ss here and 127 to 137 s a point in the sign-off
+run of CI. The step so adds about 20 s at ss and up to about 100 s at tt and ff, under 3 minutes
+a point at every point run. The whole model bench took 939 s of one core at tt, wire 1, 747 s at
+ss and 993 s at ff.
