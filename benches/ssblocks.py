@@ -210,9 +210,13 @@ def ramp_slope(table, start, stop):
 
 def bias_current(table):
     """Mean current of the bias block into the sscp over the sweep."""
-    t = table["time"]
+    if "i(vbias)" not in table or "time" not in table:
+        raise measure.MeasureError("the characteristic holds no bias current")
+    t, current = measure._waveform(table["time"], table["i(vbias)"], "bias current")
     keep = (t >= SETTLE * TREF) & (t <= (SETTLE + POINTS) * TREF)
-    return float(np.trapezoid(table["i(vbias)"][keep], t[keep]) / np.ptp(t[keep]))
+    if keep.sum() < 10:
+        raise measure.MeasureError("too few samples of the bias current over the sweep")
+    return float(np.trapezoid(current[keep], t[keep]) / np.ptp(t[keep]))
 
 
 def print_drive(drive, node):
