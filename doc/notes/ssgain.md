@@ -65,9 +65,9 @@ two stay within 4% over windows of 20 to 40 ps.
 
 ## Model bench
 
-`signoff sim signoff/major.toml model --corner tt` and `--corner ff --at wire=1`, and
-`MAJOR_CORNER=ss python3 benches/model.py` at wire 1 (model, with constants from the schematic
-blocks), against the sign-off run of CI:
+`signoff sim signoff/major.toml model --corner tt`, `--corner ss --at wire=1` and
+`--corner ff --at wire=1` (model, with constants from the schematic blocks), against the sign-off
+run of CI. A run of `MAJOR_CORNER=ss python3 benches/model.py` gave the same ss figures.
 
 | Point | Kss | Bandwidth | Phase margin | Lock | Before: Kss, bandwidth, phase margin |
 |---|---|---|---|---|---|
@@ -81,9 +81,9 @@ Over the output range the loop equations gave 4.72 to 6.45 MHz at tt, wire 1 and
 start stalled at all six of its retry pairs (timestep too small near 248 ns), the stall that the
 bench's retries were made for, so the bench exited with an error and that point gave no figure.
 
-The ring run at the lock point took 7 to 11 s of one core, and the characteristic 131 s at ss
-and 173 to 214 s at tt and ff, with two runs side by side and other jobs on the machine. The
+The ring run at the lock point took 7 to 11 s of one core, and the characteristic 131 and 183 s at ss
+(the two runs) and 173 to 214 s at tt and ff, with two runs side by side and other jobs on the machine. The
 characteristic with ideal edges took 120 s at ss here and 127 to 137 s a point in the sign-off
-run of CI. The step so adds about 20 s at ss and up to about 100 s at tt and ff, under 3 minutes
-a point at every point run. The whole model bench took 939 s of one core at tt, wire 1, 747 s at
-ss and 993 s at ff.
+run of CI. The step so adds about 20 to 100 s of one core a point, under 3 minutes at every point
+run. The whole model bench took 939 s of one core at tt, wire 1, 714 and 747 s at ss and 993 s
+at ff.
