@@ -66,8 +66,9 @@ two stay within 4% over windows of 20 to 40 ps.
 ## Model bench
 
 `signoff sim signoff/major.toml model --corner tt`, `--corner ss --at wire=1` and
-`--corner ff --at wire=1` (model, with constants from the schematic blocks), against the sign-off
-run of CI. A run of `MAJOR_CORNER=ss python3 benches/model.py` gave the same ss figures.
+`--corner ff --at wire=1` and `--at wire=2` (model, with constants from the schematic blocks),
+against the sign-off run of CI. A run of `MAJOR_CORNER=ss python3 benches/model.py` gave the same
+ss, wire 1 figures, and ss, wire 2 comes from the same command with MAJOR_WIRE=2.
 
 | Point | Kss | Bandwidth | Phase margin | Lock | Before: Kss, bandwidth, phase margin |
 |---|---|---|---|---|---|
@@ -75,6 +76,8 @@ run of CI. A run of `MAJOR_CORNER=ss python3 benches/model.py` gave the same ss 
 | tt, wire 2 | 0.08841 uA/rad | 5.294 MHz | 70.26 deg | no figure | 0.0859, 5.16 MHz, 70.1 deg |
 | ff, wire 1 | 0.1184 uA/rad | 6.865 MHz | 67.08 deg | 2.110 us | 0.1124, 6.55 MHz, 66.6 deg |
 | ss, wire 1 | 0.06236 uA/rad | 3.478 MHz | 70.81 deg | 2.110 us | 0.0620, 3.46 MHz, 70.8 deg |
+| ss, wire 2 | 0.06310 uA/rad | 3.512 MHz | 70.89 deg | 2.098 us | 0.0626, 3.48 MHz, 70.8 deg |
+| ff, wire 2 | 0.1163 uA/rad | 6.773 MHz | 66.94 deg | 2.118 us | 0.1115, 6.52 MHz, 66.6 deg |
 
 Over the output range the loop equations gave 4.72 to 6.45 MHz at tt, wire 1 and 2.78 to
 3.48 MHz at ss, wire 1, with 68.6 degrees at least. At tt, wire 2 the lock run from sequencer
