@@ -71,7 +71,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - 32-cycle windows with 4 settling cycles, the check counted in the budget, a 12.5 uA pump
        and the smaller residual of fix 1, for 508 cycles (2.0 us) at ss.
-     - model lock_time row
+     - model lock_time row, from the sequencer's own preset and with the lock band forced
+       through the override register on a ring 10% fast and 10% slow; the 10% slow start at ss
+       lies beyond the lock band's fine range and does not lock (listed in signoff/pending)
    * - 7
      - The transistor closed loop of 350 to 420 transistors needs about 300 ns to settle, which
        at a 1 ps step is 21 to 36 minutes a point.
@@ -83,7 +85,7 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        from lock), and the whole transistor runs are make targets with recorded results.
      - loop bench cpu_s and settle_run_cpu_s figures; make lock-transistor-tt, -ss and -ff at
        wire 1 and 2 (outside CI, results in the lock run-length note); the 1 ps comparison
-       (make step-study)
+       (make step-study, results in the time-step note)
    * - 8
      - The jitter budget assumed a ring figure of merit near -164 dB. A latched pseudo-differential
        ring nearer -156 dB gives about 2.9 ps at ss and 125 C, not 1.2 ps.
@@ -103,9 +105,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - A PTAT share in the ring's starving reference holds the drift within a band to a 3%
        allowance, and loss of lock recalibrates beyond it.
-     - a ring run over temperature at a fixed band, at tt only and outside CI (5.5% from -40 to
-       125 C in band 4, over the allowance, listed in signoff/pending); logic bench case of a
-       frequency step that raises lol and locks again
+     - ring runs over temperature at the lock point of each corner, outside CI (5.5% at tt,
+       4.3% at ss and 9.3% at ff from -40 to 125 C, over the allowance, listed in
+       signoff/pending); logic bench case of a frequency step that raises lol and locks again
    * - 11
      - Count windows open and close on falling reference edges, where the divide-by-8 tap has
        its rising edges in lock. A few ps of jitter make one boundary catch an edge that the
@@ -114,8 +116,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - high
      - The logic counts on the fbk8 edge that does not toggle fbk, a quarter reference period
        from both reference edges, and the logic bench adds random edge jitter.
-     - logic bench case with seeded random divider edge jitter, and the planted count-edge
-       fault that it must catch
+     - logic bench case with seeded random divider edge jitter in the model's loop, with the
+       reference reaching the logic through the tap's RC so that divider edges fall on both
+       sides of the sampling edge, and the planted count-edge fault that it must catch
    * - 12
      - The eight inverters of the ring have a static state in which the two nodes of each stage
        are equal and levels alternate from stage to stage. Only the cross-coupled latches oppose
@@ -180,7 +183,8 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        tt) after acquisition completes, so the type-II acquisition loop has brought the phase
        error near zero before dz_en and ss_en rise together.
      - model row lock_time from sequencer start at every corner and wire setting; make handover
-       on transistors at tt, outside CI (doc/notes/handover.md)
+       on transistors at tt, outside CI (no wide flag in 136 cycles after the handover, wander
+       0.359 ps, doc/notes/handover.md)
    * - 18
      - C1 had been raised to 53.2 pF, so R C1 was 0.64 to 0.92 us against a 0.26 us run. The
        wander row read the slope of an unsettled tail, and the preset and acquisition slowed.

@@ -172,8 +172,7 @@ the run, because interpolated output moved these pauses.
 | jitter | tap threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
 | step | ring frequency 2% higher from 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
 
-The loop runs with gear integration at a 5 ps maximum step, because trap stopped at the first band
-step with a time step too small on a ring node.
+The loop runs with trap integration at a 5 ps maximum step.
 
 ## Results
 
@@ -193,6 +192,12 @@ core in its simulations (about 14 minutes if run one after another).
 | ring_off | 235 s | pass, six handovers, cal_fail at 6.952 us |
 | jitter | 119 s | pass, lock held 573 cycles, fbk8 edges at the logic spread 300 ps peak to peak (75.5 ps rms) on the 100 ps table |
 | step | 144 s | pass, lol at 2.628 us, lock again at 4.068 us |
+
+The table above was run with gear integration. The same bench with trap, after the amplitude term
+of the ring model was mended (`signoff sim signoff/major.toml logic`, same day), gave the same
+outcomes within 4 ns of lock time (lock 2.284 us, ring_off cal_fail at 6.948 us), 726 s of one
+core in all, and failures = 2 on a copy with the planted count-edge fault (jitter: lol after 493
+cycles; step: no lock before the step).
 
 In the model's loop at tt, settles of 64 and 128 cycles gave lock flags at 2.08 us and 2.33 us of
 the run. With the first-cut filter (53.2 pF and 0.55 pF) and a sub-sampling gain of 0.101 uA/rad,
