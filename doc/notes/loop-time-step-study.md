@@ -25,5 +25,17 @@ comparison stays open in signoff/pending.
 
 The loop bench now starts every run at 3 ps and falls back to 2 ps (see the note on the time step
 collapse). The lock figures of the final ring came from 3 ps at tt, wire 1, and from 2 ps at ff,
-wire 1, where the 3 ps run collapsed 80 ps after the first reference edge. No 1 ps run of the
-final design has been made, so the condition above is not shown for these figures.
+wire 1, where the 3 ps run collapsed 80 ps after the first reference edge. The two-run form was
+then run at a 1 ps maximum step at the lock point of each corner, wire 1, outside CI (`make
+step-study` at tt, and the same command with MAJOR_CORNER and MAJOR_LOCK_POINT at ss and ff, at
+commit 414f7c2). The CI figures are those of the sign-off run at 5841516, the same circuit and
+bench.
+
+| Corner | Step in CI | Wander, CI | Wander, 1 ps | Settling run, 1 ps | Ten-cycle run, 1 ps |
+|---|---|---|---|---|---|
+| tt | 3 ps | 0.528 ps | 0.486 ps | 2698 s of one core | last error -3.60 ps against -3.48 ps at 3 ps |
+| ff | 2 ps | 0.484 ps | 0.450 ps | 1989 s | last error -3.01 ps |
+
+The wander agrees within 0.042 ps at tt and 0.034 ps at ff, so the plan's condition holds for the
+steps that CI uses at these corners. The settling-time comparison with the loop equations gave
+0.20% at tt and 1.22% at ff at 1 ps, against 0.36% and 1.28% in CI.
