@@ -323,7 +323,7 @@ WRITE = 26e-9
 PRESET_MATCH = 1e-3
 
 # Runs from sequencer start stalled where the ring model's phase vector grew while the ring ran
-# below fgrid, which the lock deck now avoids. A stall is still repeated with the next pair of
+# below fgrid, which the model now prevents. A stall is still repeated with the next pair of
 # ring starting phase and logic input delay, and its log is kept beside the run.
 RETRIES = ((0.0, 1e-12), (1.0, 1e-12), (0.0, 3e-12), (1.0, 3e-12), (2.0, 3e-12), (2.0, 5e-12))
 
