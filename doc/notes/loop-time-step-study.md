@@ -34,8 +34,10 @@ bench.
 | Corner | Step in CI | Wander, CI | Wander, 1 ps | Settling run, 1 ps | Ten-cycle run, 1 ps |
 |---|---|---|---|---|---|
 | tt | 3 ps | 0.528 ps | 0.486 ps | 2698 s of one core | last error -3.60 ps against -3.48 ps at 3 ps |
+| ss | 3 ps | 0.571 ps | 0.516 ps | 2854 s | last error -6.34 ps |
 | ff | 2 ps | 0.484 ps | 0.450 ps | 1989 s | last error -3.01 ps |
 
-The wander agrees within 0.042 ps at tt and 0.034 ps at ff, so the plan's condition holds for the
-steps that CI uses at these corners. The settling-time comparison with the loop equations gave
-0.20% at tt and 1.22% at ff at 1 ps, against 0.36% and 1.28% in CI.
+The wander agrees within 0.042 ps at tt, 0.055 ps at ss and 0.034 ps at ff, so the plan's
+condition holds for the steps that CI uses at every corner, wire 1. The settling-time comparison
+with the loop equations gave 0.20%, 2.01% and 1.22% at 1 ps, against 0.36%, 2.70% and 1.28% in
+CI. Wire 2 was not run at 1 ps.
