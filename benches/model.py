@@ -151,9 +151,7 @@ def main():
     print(f"# kss from the detector and pump (schematic) with taps driven by n0 of a transistor "
           f"ring run at band {drive['band']}, vctrl {drive['vctrl']:.4f} V ({drive['ghz']:.4f} GHz), "
           f"vctrl held there and sscp fed by the bias block ({drive['bias'] * 1e6:.3f} uA)")
-    for name, shape in (("n0 of the ring run", drive), ("n0 at the taps", drive["node"])):
-        print(f"# {name}: {shape['ring_low']:.4f} to {shape['ring_high']:.4f} V, 20-80% rise "
-              f"{shape['rise'] * 1e12:.2f} ps, fall {shape['fall'] * 1e12:.2f} ps")
+    loopmodel._bench("ssblocks").print_drive(drive, drive["node"])
     print(f"ss_ring_cpu_s = {drive['ring_cpu']:.1f}")
     print(f"ss_characteristic_cpu_s = {drive['characteristic_cpu']:.1f}")
 

@@ -30,9 +30,8 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
-(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-20, at commit
-5841516). The commits after it change documents, the pending list, the loop bench's time-out in
-signoff and the time-out of the runs outside CI, and no figure. Rows marked
+(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-21, at commit
+2fa9b6d). The commits after it change documents, comments and the pending list, and no figure. Rows marked
 schematic come from the transistor schematic, pre-layout with estimated wire loads. Rows marked
 model come from the behavioural loop, whose constants the model bench fits to the schematic
 blocks at the same corner. Rows not yet built or not yet met are listed in signoff/pending.
@@ -46,13 +45,13 @@ blocks at the same corner. Rows not yet built or not yet met are listed in signo
 | least phase-line swing, share of vdd | at least 90% | 101.6%, 101.3% | 100.4%, 100.3% | 102.3%, 101.9% | schematic, ring |
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 8.69, 8.63 | 9.61, 9.44 | 8.79, 8.75 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 6.84, 6.79 | 7.97, 7.84 | 6.47, 6.44 | schematic, ring (.noise) |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.528, 0.490 ps | 0.571, 0.494 ps | 0.484, 0.418 ps | schematic with behavioural ring and div16, loop (settling run) |
-| start error of the lock run | at least 30 ps | 37.3, 36.5 ps | 37.3, 36.6 ps | 34.4, 33.8 ps | as above, loop (settling run) |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.552, 0.548 ps | 0.550, 0.499 ps | 0.547, 0.540 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 37.3, 36.5 ps | 37.3, 36.6 ps | 34.5, 33.9 ps | as above, loop (settling run) |
 | power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.18, 1.22 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 0.36, 1.57% | 2.70, 1.05% | 1.28, 1.92% | loop equations against the settling run, loop |
-| lock from sequencer start (preset error as the sequencer leaves it) | at most 3 us | 2.098, 2.098 us | 2.110, 2.098 us | 2.110, 2.118 us | model, model |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.19, 5.16 MHz | 3.46, 3.48 MHz | 6.55, 6.52 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 70.1, 70.1 | 70.8, 70.8 | 66.6, 66.6 | model, model |
+| settling time, model against loop | at most 20% | 1.24, 0.35% | 1.98, 1.60% | 1.78, 0.51% | loop equations against the settling run, loop |
+| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.098, 2.098 us | **no lock in 3.986 us** (10% slow), 2.110 and 2.098 us otherwise | 2.110, 2.118 us | model, model |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.35, 5.29 MHz | 3.48, 3.51 MHz | 6.87, 6.77 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 70.3, 70.3 | 70.8, 70.9 | 67.1, 66.9 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
@@ -63,18 +62,30 @@ blocks at the same corner. Rows not yet built or not yet met are listed in signo
 The ring is starved from its footer, so its nodes swing from the footer node to vdd, and the
 phase buffers and taps switch near 0.49 V. Its gain at the 4 GHz lock point is 3.65 GHz/V at tt,
 2.97 at ss and 4.30 at ff (band 4, 1 and 7, measured by the loop bench with the reference
-running), and it draws about 0.85 mW there. In every band that reaches 4.0 GHz with a 250 MHz
-reference or 4.8 GHz with 300 MHz, the model's loop equations give 4.57 to 6.25 MHz at tt,
-2.61 to 3.48 MHz at ss and 5.90 to 7.12 MHz at ff, with at least 66.0 degrees.
+running), and it draws about 0.85 mW there. The model's Kss comes from the detector and pump with
+their taps driven by the shape of n0 in a transistor ring run at the lock point: 0.089, 0.062 and
+0.118 uA/rad at tt, ss and ff, wire 1. In every band that reaches 4.0 GHz with a 250 MHz reference
+or 4.8 GHz with 300 MHz, the model's loop equations give 4.69 to 6.45 MHz at tt, 2.63 to 3.51 MHz
+at ss and 6.12 to 7.47 MHz at ff, with at least 66.5 degrees.
 
-A loop run long enough to settle within 0.5 ps is 93 to 143 reference cycles, which on
+The lock-time row takes the longest of three model runs from sequencer start: the band search
+from the sequencer's own preset (band 0 at vmid, 16 to 131% from the target), and the lock band
+forced through the override register on a ring scaled so that this band runs 10% fast or 10% slow
+at vmid. At tt and ff all three lock, within 1.58 to 2.12 us. At ss the lock band's fine range
+reaches only -7.7 to +9.5% around vmid, so the run 10% slow does not lock, and the row stays open
+in signoff/pending.
+
+A loop run long enough to settle within 0.5 ps is 91 to 142 reference cycles, which on
 transistors alone costs 40 to 55 minutes of one core. CI therefore takes the specification's
 two-run form of the lock rows at every corner. The settling run keeps every block on transistors
 except the ring, its phase buffers and the div16, which are behavioural and fitted at the corner
 to the bench's own transistor runs. It starts from the preset state with no operating point and
-no shunt. The ten-cycle run, on transistors alone, starts 10 ps from lock and showed 16 ring
-edges and one divider edge in every reference cycle and a correction of the right sign at every
-point. A loop point took 1965 to 2739 s of one core.
+no shunt, at a 3 ps maximum step (2 ps at ff, wire 1). The ten-cycle run, on transistors alone,
+starts 10 ps from lock and showed 16 ring edges and one divider edge in every reference cycle and
+a correction of the right sign at every point. A loop point took 2152 to 2803 s of one core. A
+1 ps run of the two-run form at each corner, wire 1, outside CI, agreed within 0.06 ps of wander
+with the sign-off run at commit 5841516, the same loop before the model's Kss changed (time-step
+note).
 
 The whole loop on transistors alone was run outside CI at every corner and wire setting
 (`make lock-transistor-tt`, `-ss` and `-ff`, with `WIRE=2`):
