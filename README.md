@@ -97,13 +97,13 @@ The whole loop on transistors alone was run outside CI at every corner and wire 
 | ff | 0.192 ps | 0.366 ps | 95 cycles | 2 and 3 ps |
 
 The planted logic fault (counting on the fbk8 edge that toggles fbk) is caught by the logic
-bench. The planted pump fault (sscp degeneration a decade high) is caught by the phase-margin
-row. It moved the model's phase margin to 55.8 and 56.5 degrees at tt, 27.8 and 55.3 at ss
-(at ss, wire 2 the pump has no lock point, and 55.3 is an upper bound) and 50.1 and 49.8 at ff.
-That run ended in SIGNOFF FAIL only because the pending list still held this fault as a miss,
-and the row was then removed. The whole CI run took 104 minutes on 8 cores, with two runs
-outside CI sharing the machine for its first 50 minutes. Jitter, reference spur, phase spacing and the
-logic's OpenROAD flow are not built yet.
+bench, whose jitter and step cases fail with it. The planted pump fault (sscp degeneration a
+decade high) is caught by the phase-margin row: it moved the model's phase margin to 58.6 and
+60.1 degrees at tt, 56.1 and 54.5 at ss and 55.7 and 55.6 at ff, so the row fails at five of the
+six points and only tt, wire 2 stays just above 60. The whole CI run took 112 minutes on 8 cores
+(spec 65 minutes, faults 46), with a 1 ps study run outside CI sharing the machine for its first
+20 minutes, and ended in SIGNOFF OPEN. Jitter, reference spur, phase spacing and the logic's
+OpenROAD flow are not built yet.
 
 ## Using it
 
