@@ -1,7 +1,6 @@
 """Self-checking bench of major_ctrl, run through d_cosim in the model's behavioural loop."""
 
 import os
-import resource
 import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -41,11 +40,6 @@ MAX_STEP = float(os.environ.get("MAJOR_MODEL_STEP", 5e-12))
 MODEL_FILES = ["major_model.sp", "pulser.sp", "sspd.sp", "sscp.sp", "divider.sp", "pfd.sp", "cp.sp"]
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(folder, library, osdi, name, values, stop):
     """Run one case in a folder of its own; return its signals and the CPU seconds of ngspice."""
     unknown = set(values) - set(PARAMETERS) - set(CONTROLS)
@@ -66,9 +60,9 @@ def simulate(folder, library, osdi, name, values, stop):
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     lines += [f".csparam {key}={value:.6g}" for key, value in controls.items()]
     (run / "logic_case.inc").write_text("* written by benches/logic.py\n" + "\n".join(lines) + "\n")
-    before = cpu_seconds()
+    before = spice.child_cpu_seconds()
     spice.run((run / "logic.sp").read_text(), run, "logic")
-    cpu = cpu_seconds() - before
+    cpu = spice.child_cpu_seconds() - before
     table = spice.read_table(run / "logic.txt")
     if table["time"][-1] < stop - 0.2e-9:
         raise spice.SimulationError(f"{name}: the run ended at {table['time'][-1]:g} s")

@@ -39,7 +39,6 @@ of that start (major.loopmodel.settling). The figure is 100 |t_model - t_loop| /
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -110,11 +109,6 @@ FITTED = {"ring": "ring_fitted", "div16": "div16_fitted", "phase_buffer": "phase
 
 # nodes of the preset state that the settling run leaves out or drives from its stand-ins
 SETTLE_LEFT_OUT = ("xmajor.xring.", "xmajor.xbuffer", "xlane", "vdd_lane", "xmajor.n", "ph")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def subcircuits(text):
@@ -461,11 +455,11 @@ def settling_run(folder, c, band, state, values, cycles, steps):
     placement, _ = simulate(folder, "settle_placement", state, c, steps, ref_delay=LATE_EDGE,
                             stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF, **common)
     delay = reference_delay(c, placement)
-    before = cpu_seconds()
+    before = spice.child_cpu_seconds()
     stop = delay + cycles / FREF + 0.2e-9
     waves, step = simulate(folder, "settle", state, c, steps, ref_delay=delay, stop=stop,
                            fll_time=delay + 0.5 / FREF, **common)
-    return waves, step, cpu_seconds() - before, stop * FREF
+    return waves, step, spice.child_cpu_seconds() - before, stop * FREF
 
 
 def ten_cycle_figures(c, waves, kvco):
@@ -500,7 +494,7 @@ def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
     prepare(folder, spice.cells(folder))
-    start = cpu_seconds()
+    start = spice.child_cpu_seconds()
     steps = step_list()
 
     if os.environ.get("MAJOR_LOCK_POINT"):
@@ -511,12 +505,12 @@ def main():
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
     vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
-    print(f"# refine and placement: {cpu_seconds() - start:.0f} s of cpu")
+    print(f"# refine and placement: {spice.child_cpu_seconds() - start:.0f} s of cpu")
 
     # run length from the loop equations at the block-fitted Kss
-    before = cpu_seconds()
+    before = spice.child_cpu_seconds()
     kss = block_kss(folder, band, vctrl)
-    print(f"# detector and pump block bench (schematic): {cpu_seconds() - before:.0f} s of cpu")
+    print(f"# detector and pump block bench (schematic): {spice.child_cpu_seconds() - before:.0f} s of cpu")
     tau, loop = slowest_pole(c, kvco, kss)
     cycles = run_cycles(loop, START_OFFSET)
     summary = loopgain.summary(loop)
@@ -531,12 +525,12 @@ def main():
 
     if cycles <= LONGEST_CYCLES or os.environ.get("MAJOR_LOCK_FORM") == "transistor":
         delay = reference_delay(c, waves)
-        before = cpu_seconds()
+        before = spice.child_cpu_seconds()
         stop = delay + cycles / FREF + 0.2e-9
         closed, step = simulate(folder, "closed", state, c, steps, timeout=LONG_RUN_TIMEOUT,
                                 ref_delay=delay, stop=stop,
                                 fll_time=delay + 0.5 / FREF, **band_bits(band))
-        run_cpu = cpu_seconds() - before
+        run_cpu = spice.child_cpu_seconds() - before
         ref, offsets = phase_offsets(c, closed, cycles)
         t = closed["time"]
         window = (ref[-WANDER_COUNT - 1], ref[-1])
@@ -555,9 +549,9 @@ def main():
         print(f"# {cycles} cycles are over the {LONGEST_CYCLES} of a whole transistor run, so "
               f"the settling run and the ten-cycle run stand in")
         values, shape = ring_fit(waves, vctrl, frequency, kvco)
-        before = cpu_seconds()
+        before = spice.child_cpu_seconds()
         values["divider_delay"] = divider_delay(folder)
-        print(f"# div16 bench (schematic) at 4 GHz: {cpu_seconds() - before:.0f} s of cpu")
+        print(f"# div16 bench (schematic) at 4 GHz: {spice.child_cpu_seconds() - before:.0f} s of cpu")
         print(f"# behavioural ring: {frequency / 1e9:.5f} GHz at {vctrl:.5f} V, "
               f"{kvco / 1e9:.4f} GHz/V, n0 of the transistor placement run from "
               f"{shape['low']:.3f} to {shape['high']:.3f} V, 20-80% rise {shape['rise'] * 1e12:.1f}"
@@ -566,11 +560,11 @@ def main():
 
         # ten-cycle run first, so that a wrong count or sign stops the bench before any figure
         delay = reference_delay(c, waves, TEN_OFFSET)
-        before = cpu_seconds()
+        before = spice.child_cpu_seconds()
         stop = delay + TEN_CYCLES / FREF + 0.2e-9
         ten, step = simulate(folder, "ten", state, c, steps, ref_delay=delay, stop=stop,
                              fll_time=delay + 0.5 / FREF, **band_bits(band))
-        ten_cpu = cpu_seconds() - before
+        ten_cpu = spice.child_cpu_seconds() - before
         figures = ten_cycle_figures(c, ten, kvco)
         failures = []
         expected = fit.linear_step(loop, -TEN_OFFSET, np.array([0, TEN_CYCLES / FREF]))[-1]
@@ -612,7 +606,7 @@ def main():
     print(f"# settling time to 5% of the start error: loop run {t_loop * 1e9:.1f} ns, loop "
           f"equations (model) {t_model * 1e9:.1f} ns")
     print(f"settle_error_pct = {agreement:.2f}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
 
 
 def pump_gain(offsets, currents, frequency, span=pump.WINDOW):
@@ -647,7 +641,7 @@ def characteristic_main():
     c = spice.corner()
     folder = spice.workdir("build/characteristic")
     prepare(folder, spice.cells(folder))
-    start = cpu_seconds()
+    start = spice.child_cpu_seconds()
     steps = step_list()
     band, vctrl = lock_point()
     frequency, state, _ = free_running(folder, c, band, vctrl, "free", steps)
@@ -668,7 +662,7 @@ def characteristic_main():
     print(f"peak_current_ua = {np.max(np.abs(currents)) * 1e6:.4f}")
     print(f"common_mode_v = {np.mean(common):.4f}")
     print(f"step_ps = {step * 1e12:g}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
 
 
 def handover():
@@ -682,7 +676,7 @@ def handover():
     c = spice.corner()
     folder = spice.workdir("build/handover")
     prepare(folder, spice.cells(folder))
-    start = cpu_seconds()
+    start = spice.child_cpu_seconds()
     steps = step_list()
 
     band, vctrl = lock_point()
@@ -729,7 +723,7 @@ def handover():
     print(f"run_after_handover_ns = {(cycles - ACQUISITION_CYCLES) / FREF * 1e9:.1f}")
     print(f"step_ps = {step * 1e12:g}")
     print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
     if wide.any():
         raise spice.SimulationError("wide set after the handover")
 

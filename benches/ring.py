@@ -1,7 +1,6 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
 latched state, and the noise of the control path at the 4 GHz lock point."""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -96,7 +95,7 @@ def main():
     print(f"control_noise_1mhz_nv = {noise[0] * 1e9:.3f}")
     print(f"control_noise_10mhz_nv = {noise[1] * 1e9:.3f}")
     print(f"time_step_ps = {ring.TIME_STEP * 1e12:g}")
-    print(f"cpu_seconds = {time.process_time() - started + child_seconds():.1f}")
+    print(f"cpu_seconds = {time.process_time() - started + spice.child_cpu_seconds():.1f}")
     return 0
 
 
@@ -104,11 +103,6 @@ def lower(points, margin):
     """Each measured frequency over a margin, or None when a point was not measured."""
     measured = [point.ghz / margin for point in points]
     return measured if all(np.isfinite(measured)) else None
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

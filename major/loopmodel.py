@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -115,11 +114,6 @@ class Constants:
         return rows
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _bench(name):
     if str(BENCHES) not in sys.path:
         sys.path.insert(0, str(BENCHES))
@@ -146,9 +140,9 @@ def measure_subsampling(folder, constants, band, vctrl):
     """Kss, the pulse and the sampling delay from the detector and pump characteristic, its taps
     driven by n0 of a transistor ring run at the lock point (band, vctrl)."""
     ssblocks = _bench("ssblocks")
-    start = _cpu()
+    start = spice.child_cpu_seconds()
     drive = ssblocks.ring_drive(band, vctrl, folder)
-    ring_cpu = _cpu() - start
+    ring_cpu = spice.child_cpu_seconds() - start
     table, period = ssblocks.characteristic(folder, drive, vctrl)
     width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
     sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
@@ -160,7 +154,7 @@ def measure_subsampling(folder, constants, band, vctrl):
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)
     constants.drive = dict(drive, band=band, vctrl=vctrl, ring_cpu=ring_cpu,
-                           characteristic_cpu=_cpu() - start - ring_cpu,
+                           characteristic_cpu=spice.child_cpu_seconds() - start - ring_cpu,
                            node=pump.ring_drive(table["time"], table["v(n0)"],
                                                 ssblocks.SETTLE * ssblocks.TREF),
                            bias=ssblocks.bias_current(table))

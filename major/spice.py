@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -47,6 +48,12 @@ def corner():
         if f"MAJOR_{key.upper()}" in os.environ:
             settings[key] = float(os.environ[f"MAJOR_{key.upper()}"])
     return settings
+
+
+def child_cpu_seconds():
+    """CPU seconds of every finished child process, ngspice among them."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def workdir(default="build/work"):
