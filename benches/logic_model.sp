@@ -20,6 +20,7 @@
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
 .param ring_phase=0 rst_end=20n
 .csparam vhalf={vdd/2}
+.param jitter_tick={jitter_span > 0 ? 1n : 1}
 
 .include model/major_model.sp
 .include model/pulser.sp
@@ -45,14 +46,15 @@ xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8_divider wid
 * its count. The tap's threshold is drawn once locked over 0.5 +- jitter_span of vdd, and the
 * reference's stays at mid-supply, so that the drawn edges land on both sides of the logic's
 * sampling edge. The draw changes at 0.75 ns past every nanosecond, while the tap edges in lock lie
-* within 0.5 ns past it.
+* within 0.5 ns past it. Without jitter the draw and its gate run with a period of 1 s, because
+* their breakpoints every nanosecond would otherwise bound the time step.
 rlogic_ref ref_src ref_ramp 1k
 clogic_ref ref_ramp 0 200f
 bref_logic ref_logic 0 v={vdd/2*(1+tanh((v(ref_ramp)-vdd/2)/5m))}
 rjitter fbk8_divider fbk8_ramp 1k
 cjitter fbk8_ramp 0 200f
-vjitter jit 0 dc 0 trrandom(1 1n 0.75n {jitter_span} 0)
-vretime retime_src 0 pulse(0 {vdd} 0.75n 20p 20p 0.48n 1n)
+vjitter jit 0 dc 0 trrandom(1 {jitter_tick} 0.75n {jitter_span} 0)
+vretime retime_src 0 pulse(0 {vdd} 0.75n 20p 20p 0.48n {jitter_tick})
 aretime [retime_src locked] [dretime dlocked] to_digital
 agate dlocked dretime low low dgate dgaten gate_flop
 azero low pull_down
@@ -62,24 +64,9 @@ bfbk8 fbk8 0 v={vdd/2*(1+tanh((v(fbk8_ramp)-v(threshold))/5m))}
 .model gate_flop d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
 .model pull_down d_pulldown
 
-* register port, one write of wdata at twrite
-vaddr3 a3 0 {vdd*(floor(addr/8)-2*floor(addr/16))}
-vaddr2 a2 0 {vdd*(floor(addr/4)-2*floor(addr/8))}
-vaddr1 a1 0 {vdd*(floor(addr/2)-2*floor(addr/4))}
-vaddr0 a0 0 {vdd*(addr-2*floor(addr/2))}
-vdata7 w7 0 {vdd*(floor(wdata/128)-2*floor(wdata/256))}
-vdata6 w6 0 {vdd*(floor(wdata/64)-2*floor(wdata/128))}
-vdata5 w5 0 {vdd*(floor(wdata/32)-2*floor(wdata/64))}
-vdata4 w4 0 {vdd*(floor(wdata/16)-2*floor(wdata/32))}
-vdata3 w3 0 {vdd*(floor(wdata/8)-2*floor(wdata/16))}
-vdata2 w2 0 {vdd*(floor(wdata/4)-2*floor(wdata/8))}
-vdata1 w1 0 {vdd*(floor(wdata/2)-2*floor(wdata/4))}
-vdata0 w0 0 {vdd*(wdata-2*floor(wdata/2))}
-vwe we 0 pwl(0 0 {twrite} 0 {twrite+20p} {vdd} {twrite+3n} {vdd} {twrite+3.02n} 0)
-
-* logic
-ain [ref_logic rst fbk8 wide a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
-+ [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe] to_digital
+* logic; the register port and the injected wide flags (inject) are sources of logic_case.inc
+ain [ref_logic rst fbk8 wide inject slips_on a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0 we]
++ [dref drst dfbk8 dwide_pfd dinject dslips da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe] to_digital
 alogic [dref drst dfbk8 dwide da3 da2 da1 da0 dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 dwe]
 + [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control
 aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0]
@@ -87,6 +74,20 @@ aout [db2 db1 db0 dfll ddz dss dpre dclr dlck dlol dfail dr7 dr6 dr5 dr4 dr3 dr2
 .model control d_cosim simulation="./major_ctrl.so" delay=10p
 .model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+
+* With slips set, the wide line is also raised in each of the first two lock qualifications
+* (state 7 in the status register, which the case must read), so that the attempts before lock fail.
+vslips slips_on 0 {vdd*slips}
+aone high pull_up
+aqualify [~dr7 dr6 dr5 dr4] dqualify slip_and
+aslip1 high ~dqualify low low dslip1 dslip1n slip_flop
+aslip2 dslip1 ~dqualify low low dslip2 dslip2n slip_flop
+aslip [dqualify dslip2n dslips] dslip slip_and
+awide [dwide_pfd dinject dslip] dwide slip_or
+.model pull_up d_pullup
+.model slip_and d_and(rise_delay=1p fall_delay=1p)
+.model slip_or d_or(rise_delay=1p fall_delay=1p)
+.model slip_flop d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
 
 * fixed seed for the threshold draw
 .options method=trap seed=11

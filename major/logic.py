@@ -237,15 +237,147 @@ def check_relock(signals, step):
     return failures, {"lol_at": lols[0], "relocked_at": again[0]}
 
 
-def check_register(signals, before, after, reset_value, written):
+def check_reads(signals, expected):
+    """Register reads against their expected values, given as (time, value) pairs."""
     failures = []
-    read_before = word(signals, before)
-    read_after = word(signals, after)
-    if read_before != reset_value:
-        failures.append(f"read 0x{read_before:02x} before the write, not 0x{reset_value:02x}")
-    if read_after != written:
-        failures.append(f"read 0x{read_after:02x} after the write, not 0x{written:02x}")
-    return failures, {"before": read_before, "after": read_after}
+    reads = []
+    for time, value in expected:
+        read = word(signals, time)
+        reads.append(f"0x{read:02x}")
+        if read != value:
+            failures.append(f"read 0x{read:02x} at {time * 1e9:.1f} ns, not 0x{value:02x}")
+    return failures, {"reads": " ".join(reads)}
+
+
+# cycle-exact checks, on words read in the middle of every reference cycle
+
+PRESET, ACQUIRE, HANDOVER, LOCKING, LOCKED, RETRY = 0, 5, 6, 7, 8, 9
+STATUS = ["r7", "r6", "r5", "r4"]
+BAND = ["band2", "band1", "band0"]
+
+
+def cycle_words(signals, names, period):
+    """The word of the named outputs, first name the msb, in the middle of every reference cycle.
+
+    Cycle k begins on the falling reference edge at k * period, so its word is read at
+    (k + 0.5) * period, clear of the outputs' changes just after that edge.
+    """
+    missing = [name for name in names if name not in signals]
+    if missing:
+        raise LogicError(f"no signal {', '.join(missing)}")
+    time = signals["time"]
+    cycles = int(np.floor(time[-1] / period - 0.5)) + 1
+    if time[0] > 0.5 * period or cycles < 2:
+        raise LogicError("the table does not cover two reference cycles")
+    index = np.searchsorted(time, (np.arange(cycles) + 0.5) * period, side="right") - 1
+    words = np.zeros(cycles, dtype=int)
+    for name in names:
+        words = 2 * words + signals[name][index].astype(int)
+    return words
+
+
+def runs(words):
+    """(value, first cycle, length) of every run of equal words."""
+    words = np.asarray(words)
+    if words.size == 0:
+        raise LogicError("no words")
+    changes = np.flatnonzero(np.diff(words)) + 1
+    starts = np.concatenate(([0], changes))
+    ends = np.concatenate((changes, [words.size]))
+    return [(int(words[start]), int(start), int(end - start)) for start, end in zip(starts, ends)]
+
+
+def search_starts(bands):
+    """Cycles in which a band search sets its first trial, band 4, from band 0."""
+    bands = np.asarray(bands)
+    return np.flatnonzero((bands[:-1] == 0) & (bands[1:] == 4)) + 1
+
+
+def check_restarts(bands, expected_band, restarts, chosen_after, spacing, window):
+    """Band searches restarted at every phase of the count window.
+
+    Each search must choose expected_band, read chosen_after cycles after its first trial. A
+    restart written at phase i of the window after a search's check window began starts the next
+    search spacing + i cycles after that search, and every phase must be met once.
+    """
+    starts = search_starts(bands)
+    if len(starts) != restarts + 1:
+        return [f"{len(starts)} band searches, not {restarts + 1}"], {"searches": len(starts)}
+    if starts[-1] + chosen_after >= len(bands):
+        return ["the run ended before the last search chose its band"], {"searches": len(starts)}
+    failures = []
+    chosen = [int(bands[start + chosen_after]) for start in starts]
+    wrong = [index for index, band in enumerate(chosen) if band != expected_band]
+    for index in wrong:
+        failures.append(f"search {index} chose band {chosen[index]}, not {expected_band}")
+    phases = np.diff(starts) - spacing
+    if sorted(phases.tolist()) != list(range(window)):
+        failures.append(f"the restarts met {len(set(phases.tolist()) & set(range(window)))} "
+                        f"of the {window} window phases")
+    return failures, {"searches": len(starts), "wrong_bands": len(wrong)}
+
+
+def check_lol_search(states, bands, expected_band, phase, window, chosen_after, lock_attempts):
+    """A new band search after a loss of lock that ends the third attempt.
+
+    The preset that starts it must come phase cycles, modulo window, after the first
+    acquisition, whose windows run unbroken until then, and the search must choose
+    expected_band, read chosen_after cycles after the preset began.
+    """
+    sequence = runs(states)
+    first = next((start for value, start, _ in sequence if value == ACQUIRE), None)
+    if first is None:
+        return ["no acquisition"], {}
+    qualifications = [start for value, start, _ in sequence if value == LOCKING]
+    locks = [start for value, start, _ in sequence if value == LOCKED]
+    if not locks:
+        return ["no lock"], {"qualifications": len(qualifications)}
+    presets = [start for value, start, _ in sequence if value == PRESET and start > locks[0]]
+    if not presets:
+        return ["no preset after lock"], {"qualifications": len(qualifications)}
+    start = presets[0]
+    info = {"qualifications": len(qualifications), "preset_phase": (start - first) % window}
+    failures = []
+    if len(qualifications) != lock_attempts:
+        failures.append(f"{len(qualifications)} lock qualifications, not {lock_attempts}")
+    if any(value == PRESET and first < begin < start for value, begin, _ in sequence):
+        failures.append("a preset came between the first acquisition and the loss of lock")
+    if states[start - 1] != LOCKED:
+        failures.append(f"the preset followed state {states[start - 1]}, not lock")
+    if info["preset_phase"] != phase:
+        failures.append(f"the preset came at window phase {info['preset_phase']}, not {phase}")
+    if start + chosen_after >= len(bands):
+        failures.append("the run ended before the search chose its band")
+        return failures, info
+    info["band"] = int(bands[start + chosen_after])
+    if info["band"] != expected_band:
+        failures.append(f"the search chose band {info['band']}, not {expected_band}")
+    return failures, info
+
+
+def check_attempt_return(states, limit):
+    """An acquisition that completes on its last cycle, a return from the handover, and the
+    attempt after it, which must end in a retry after exactly limit cycles."""
+    sequence = runs(states)
+    index = next((i for i, (value, _, _) in enumerate(sequence) if value == ACQUIRE), None)
+    if index is None or index + 2 >= len(sequence):
+        return ["no acquisition, handover and return to acquisition"], {}
+    first, settle, back = sequence[index], sequence[index + 1], sequence[index + 2]
+    info = {"first_cycles": first[2]}
+    if first[2] != limit or settle[0] != HANDOVER:
+        return [f"acquisition ended after {first[2]} cycles in state {settle[0]}, "
+                f"not after {limit} in the handover"], info
+    if back[0] != ACQUIRE:
+        return [f"the handover went to state {back[0]}, not back to acquisition"], info
+    info["return_cycles"] = back[2]
+    if index + 3 == len(sequence):
+        return [f"the attempt after the return had not ended after {back[2]} cycles, "
+                f"at the end of the run"], info
+    after = sequence[index + 3][0]
+    if after != RETRY or back[2] != limit:
+        return [f"the attempt after the return ended after {back[2]} cycles in state {after}, "
+                f"not after {limit} in a retry"], info
+    return [], info
 
 
 def edge_spread(time, voltage, level, start, grid):

@@ -21,7 +21,8 @@ module ctrl_sequencer (
     output logic       cal_fail,
     output logic [3:0] state_code,
     output logic [1:0] failed_acquisitions,
-    output logic       failed_search
+    output logic       failed_search,
+    output logic       override_pending
 );
 
     localparam logic [7:0] TARGET     = 8'd64;
@@ -57,6 +58,8 @@ module ctrl_sequencer (
     logic [1:0]  step;
     logic [1:0]  attempts;
     logic        searches;
+    logic        used_override;
+    logic [2:0]  used_band;
 
     logic window_exact;
     logic window_wrong;
@@ -71,15 +74,21 @@ module ctrl_sequencer (
     assign failed_acquisitions = attempts;
     assign failed_search = searches;
 
+    // an override written after the last preset acts only at the next one
+    assign override_pending = override != used_override || (override && override_band != used_band);
+
     assign acquired = exact_run >= 2'd2 && quiet >= 8'(QUIET_ACQUIRE) && !wide_seen && !window_wrong;
 
-    // an attempt ends on a timeout, or on a wide flag or a wrong count in sub-sampling mode
+    // An attempt ends on a timeout, or on a wide flag or a wrong count in the handover
+    // settle or in sub-sampling mode. A return from the handover counts as a failed
+    // attempt, so that a loop that keeps slipping there still ends in a new search.
     always_comb begin
         case (state)
-            ACQUIRE: attempt_end = !acquired && attempt_timer == 10'(ATTEMPT_LIMIT - 1);
-            LOCKING: attempt_end = wide_seen || window_wrong || attempt_timer == 10'(ATTEMPT_LIMIT - 1);
-            LOCKED:  attempt_end = wide_seen || window_wrong;
-            default: attempt_end = 1'b0;
+            ACQUIRE:  attempt_end = !acquired && attempt_timer == 10'(ATTEMPT_LIMIT - 1);
+            HANDOVER: attempt_end = wide_seen || window_wrong;
+            LOCKING:  attempt_end = wide_seen || window_wrong || attempt_timer == 10'(ATTEMPT_LIMIT - 1);
+            LOCKED:   attempt_end = wide_seen || window_wrong;
+            default:  attempt_end = 1'b0;
         endcase
     end
 
@@ -107,6 +116,8 @@ module ctrl_sequencer (
             step           <= '0;
             attempts       <= '0;
             searches       <= 1'b0;
+            used_override  <= 1'b0;
+            used_band      <= '0;
             window_restart <= 1'b0;
             band           <= '0;
             fll_en         <= 1'b0;
@@ -188,7 +199,9 @@ module ctrl_sequencer (
                     // vctrl held at vmid
                     PRESET: begin
                         if (timer == 11'(SETTLE - 1)) begin
-                            timer <= '0;
+                            timer         <= '0;
+                            used_override <= override;
+                            used_band     <= override_band;
                             if (override) begin
                                 band  <= override_band;
                             end else begin
@@ -252,9 +265,7 @@ module ctrl_sequencer (
                     // exact counts, so that the filter's slow integral tail has brought
                     // theta near zero before the pump's proportional step is lost.
                     HANDOVER: begin
-                        if (wide_seen || window_wrong) begin
-                            state <= ACQUIRE;
-                        end else if (!hold && timer[10:2] >= {1'b0, handover_length}) begin
+                        if (!hold && timer[10:2] >= {1'b0, handover_length}) begin
                             state         <= LOCKING;
                             timer         <= '0;
                             dz_en         <= 1'b1;

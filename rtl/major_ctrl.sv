@@ -43,6 +43,7 @@ module major_ctrl (
     logic [3:0] state_code;
     logic [1:0] failed_acquisitions;
     logic       failed_search;
+    logic       override_pending;
 
     // reset released on a falling reference edge
     always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -126,7 +127,7 @@ module major_ctrl (
             ADDR_CONTROL:  reg_rdata = {6'd0, hold, override};
             ADDR_OVERRIDE: reg_rdata = {5'd0, override_band};
             ADDR_HANDOVER: reg_rdata = handover_length;
-            ADDR_STATUS:   reg_rdata = {state_code, 1'b0, cal_fail, lol, locked};
+            ADDR_STATUS:   reg_rdata = {state_code, override_pending, cal_fail, lol, locked};
             ADDR_SEARCH:   reg_rdata = {1'b0, failed_search, failed_acquisitions, 1'b0, band};
             ADDR_COUNT:    reg_rdata = last_count;
             default:       reg_rdata = '0;
@@ -156,7 +157,8 @@ module major_ctrl (
         .cal_fail            (cal_fail),
         .state_code          (state_code),
         .failed_acquisitions (failed_acquisitions),
-        .failed_search       (failed_search)
+        .failed_search       (failed_search),
+        .override_pending    (override_pending)
     );
 
 endmodule

@@ -220,23 +220,23 @@ def test_relock_lol_before_step():
     assert "lol before the step" in failures
 
 
-def test_register_pass():
+def test_reads_pass():
     edges = {f"r{bit}": [(0, (0x20 >> bit) & 1), (2e-6, (0xA5 >> bit) & 1)] for bit in range(8)}
-    failures, info = logic.check_register(signals(**edges), 1e-6, 3e-6, 0x20, 0xA5)
+    failures, info = logic.check_reads(signals(**edges), [(1e-6, 0x20), (3e-6, 0xA5)])
     assert failures == []
-    assert info == {"before": 0x20, "after": 0xA5}
+    assert info == {"reads": "0x20 0xa5"}
 
 
-def test_register_reversed_bits():
+def test_reads_reversed_bits():
     edges = {f"r{bit}": [(0, (0x20 >> bit) & 1), (2e-6, (0xA6 >> (7 - bit)) & 1)] for bit in range(8)}
-    failures, _ = logic.check_register(signals(**edges), 1e-6, 3e-6, 0x20, 0xA6)
-    assert failures == ["read 0x65 after the write, not 0xa6"]
+    failures, _ = logic.check_reads(signals(**edges), [(1e-6, 0x20), (3e-6, 0xA6)])
+    assert failures == ["read 0x65 at 3000.0 ns, not 0xa6"]
 
 
-def test_register_not_reset():
+def test_reads_not_reset():
     edges = {f"r{bit}": [(0, (0x04 >> bit) & 1), (2e-6, (0xA6 >> bit) & 1)] for bit in range(8)}
-    failures, _ = logic.check_register(signals(**edges), 1e-6, 3e-6, 0x20, 0xA6)
-    assert failures == ["read 0x04 before the write, not 0x20"]
+    failures, _ = logic.check_reads(signals(**edges), [(1e-6, 0x20), (3e-6, 0xA6)])
+    assert failures == ["read 0x04 at 1000.0 ns, not 0x20"]
 
 
 def test_edge_spread_known():
@@ -257,6 +257,193 @@ def test_edge_spread_too_few():
         logic.edge_spread(TIME, np.zeros_like(TIME), VDD / 2, 0.0, 1e-9)
 
 
+# cycle-exact checks
+
+PERIOD = 4e-9
+
+
+def status(codes):
+    """Status reads of a state code a cycle, from cycle 0 on, as bridged outputs."""
+    edges = {f"r{bit}": [] for bit in range(4, 8)}
+    for cycle, code in enumerate(codes):
+        for bit in range(4, 8):
+            edges[f"r{bit}"].append((cycle * PERIOD + 0.2e-9, (code >> (bit - 4)) & 1))
+    return signals(**edges)
+
+
+def test_cycle_words_known():
+    words = logic.cycle_words(status([0, 5, 5, 6, 9, 10]), logic.STATUS, PERIOD)
+    assert words[:7].tolist() == [0, 5, 5, 6, 9, 10, 10]
+    assert len(words) == 1000
+
+
+def test_cycle_words_bit_order():
+    words = logic.cycle_words(signals(band2=[(0, 1)]), logic.BAND, PERIOD)
+    assert set(words.tolist()) == {4}
+    words = logic.cycle_words(signals(band0=[(0, 1)]), logic.BAND, PERIOD)
+    assert set(words.tolist()) == {1}
+
+
+def test_cycle_words_missing():
+    with pytest.raises(logic.LogicError, match="band9"):
+        logic.cycle_words(signals(), ["band9"], PERIOD)
+
+
+def test_cycle_words_short():
+    short = {name: value[:5] for name, value in signals().items()}
+    with pytest.raises(logic.LogicError):
+        logic.cycle_words(short, logic.BAND, PERIOD)
+
+
+def test_runs_known():
+    assert logic.runs([5, 5, 6, 5, 5, 5, 9]) == [(5, 0, 2), (6, 2, 1), (5, 3, 3), (9, 6, 1)]
+    with pytest.raises(logic.LogicError):
+        logic.runs([])
+
+
+def search(bands, start, chosen):
+    """A band search from start: trials 4, 2 and 3 at the bench's step spacing, then chosen."""
+    bands[start:start + 38] = 4
+    bands[start + 38:start + 76] = 2
+    bands[start + 76:start + 114] = 3
+    bands[start + 114:] = chosen
+
+
+def restarts(phases, chosen=None, extra=200):
+    starts = [22]
+    for phase in phases:
+        starts.append(starts[-1] + 136 + phase)
+    bands = np.zeros(starts[-1] + extra, dtype=int)
+    for index, start in enumerate(starts):
+        bands[start - 16:] = 0
+        search(bands, start, (chosen or {}).get(index, 3))
+    return bands
+
+
+def test_restarts_pass():
+    failures, info = logic.check_restarts(restarts(range(32)), 3, 32, 114, 136, 32)
+    assert failures == []
+    assert info == {"searches": 33, "wrong_bands": 0}
+
+
+def test_restarts_wrong_band():
+    failures, info = logic.check_restarts(restarts(range(32), chosen={12: 4}), 3, 32, 114, 136, 32)
+    assert failures == ["search 12 chose band 4, not 3"]
+    assert info["wrong_bands"] == 1
+
+
+def test_restarts_missing_phase():
+    phases = list(range(31)) + [30]
+    failures, _ = logic.check_restarts(restarts(phases), 3, 32, 114, 136, 32)
+    assert failures == ["the restarts met 31 of the 32 window phases"]
+
+
+def test_restarts_missing_search():
+    failures, _ = logic.check_restarts(restarts(range(31)), 3, 32, 114, 136, 32)
+    assert failures == ["32 band searches, not 33"]
+
+
+def test_restarts_cut_short():
+    failures, _ = logic.check_restarts(restarts(range(32), extra=100), 3, 32, 114, 136, 32)
+    assert failures == ["the run ended before the last search chose its band"]
+
+
+def loss_of_lock(preset_phase=11, qualifications=3, chosen=3, end=200):
+    """States and bands from acquisition in cycle 174 through lock to a preset and a search."""
+    states = [0] * 174
+    for _ in range(qualifications - 1):
+        states += [5] * 70 + [6] * 129 + [7] * 3
+    states += [5] * 70 + [6] * 129 + [7] * 130 + [8] * 40
+    states += [8] * ((174 + preset_phase - len(states)) % 32)
+    preset = len(states)
+    states += [0] * 16 + [1] * 200
+    bands = np.full(len(states), 3)
+    bands[preset:preset + 16] = 0
+    search(bands, preset + 16, chosen)
+    cut = preset + end
+    return np.array(states[:cut]), bands[:cut]
+
+
+def test_lol_search_pass():
+    states, bands = loss_of_lock()
+    failures, info = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == []
+    assert info == {"qualifications": 3, "preset_phase": 11, "band": 3}
+
+
+def test_lol_search_wrong_band():
+    states, bands = loss_of_lock(chosen=4)
+    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == ["the search chose band 4, not 3"]
+
+
+def test_lol_search_other_phase():
+    states, bands = loss_of_lock(preset_phase=12)
+    failures, info = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == ["the preset came at window phase 12, not 11"]
+    assert info["preset_phase"] == 12
+
+
+def test_lol_search_too_few_slips():
+    states, bands = loss_of_lock(qualifications=2)
+    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == ["2 lock qualifications, not 3"]
+
+
+def test_lol_search_cut_short():
+    states, bands = loss_of_lock(end=100)
+    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == ["the run ended before the search chose its band"]
+
+
+def test_lol_search_preset_between():
+    states, bands = loss_of_lock()
+    states[300:316] = 0
+    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    assert failures == ["a preset came between the first acquisition and the loss of lock"]
+
+
+def test_lol_search_no_lock():
+    states = np.array([0] * 174 + [5] * 600)
+    failures, _ = logic.check_lol_search(states, np.full(774, 3), 3, 11, 32, 130, 3)
+    assert failures == ["no lock"]
+
+
+def attempts(first=512, back=512, after=9):
+    states = [1] * 174 + [5] * first + [6] * 18 + [5] * back
+    return np.array(states + ([after] * 24 if after is not None else []))
+
+
+def test_attempt_return_pass():
+    failures, info = logic.check_attempt_return(attempts(), 512)
+    assert failures == []
+    assert info == {"first_cycles": 512, "return_cycles": 512}
+
+
+def test_attempt_return_wrapped():
+    failures, info = logic.check_attempt_return(attempts(back=536, after=None), 512)
+    assert failures == ["the attempt after the return had not ended after 536 cycles, "
+                        "at the end of the run"]
+    assert info["return_cycles"] == 536
+
+
+def test_attempt_return_short():
+    failures, _ = logic.check_attempt_return(attempts(back=256), 512)
+    assert failures == ["the attempt after the return ended after 256 cycles in state 9, "
+                        "not after 512 in a retry"]
+
+
+def test_attempt_return_first_not_last_cycle():
+    failures, _ = logic.check_attempt_return(attempts(first=511), 512)
+    assert failures == ["acquisition ended after 511 cycles in state 6, "
+                        "not after 512 in the handover"]
+
+
+def test_attempt_return_no_handover():
+    failures, _ = logic.check_attempt_return(np.array([1] * 10 + [5] * 100), 512)
+    assert failures == ["no acquisition, handover and return to acquisition"]
+
+
 def test_missing_tool_fails():
     with pytest.raises(logic.LogicError, match="not installed"):
         logic.tool("nokit-simulator")
@@ -273,7 +460,7 @@ def bench():
 
 def test_bench_cases_use_known_parameters():
     module = bench()
-    known = set(module.PARAMETERS) | set(module.CONTROLS)
+    known = set(module.PARAMETERS) | set(module.CONTROLS) | set(module.STIMULUS)
     for name, values, _ in module.CASES:
         assert set(values) <= known, name
 
@@ -282,3 +469,50 @@ def test_bench_unknown_parameter_fails(tmp_path):
     with pytest.raises(logic.LogicError, match="offset_ss"):
         bench().simulate(tmp_path, tmp_path / "none.so", [], "ring_off", dict(offset_ss=0.0075), 1e-6)
     assert not (tmp_path / "ring_off").exists()
+
+
+def sources(*args):
+    """The bench's port sources by name, each as the text after its nodes."""
+    return {line.split()[0]: line.split(maxsplit=3)[3] for line in bench().port(*args)}
+
+
+def test_bench_port_write():
+    lines = sources(0x5, [(101, 0x2, 0xA5)], [])
+    assert lines["vwe"] == "pwl(0 0 4.025e-07 0 4.0252e-07 0.7 4.055e-07 0.7 4.0552e-07 0)"
+    assert lines["vaddr1"] == "pwl(0 0 4.02e-07 0 4.0202e-07 0.7 4.06e-07 0.7 4.0602e-07 0)"
+    assert lines["vaddr0"] == "pwl(0 0.7 4.02e-07 0.7 4.0202e-07 0 4.06e-07 0 4.0602e-07 0.7)"
+    assert lines["vaddr2"] == "pwl(0 0.7 4.02e-07 0.7 4.0202e-07 0 4.06e-07 0 4.0602e-07 0.7)"
+    assert lines["vaddr3"] == "0"
+    assert lines["vdata7"].startswith("pwl(0 0 4.02e-07 0 4.0202e-07 0.7")
+    assert lines["vdata6"] == "0"
+    assert lines["vinject"] == "0"
+
+
+def test_bench_port_adjacent_writes():
+    lines = sources(0x0, [(5, 0x2, 0x01), (6, 0x2, 0x02)], [])
+    assert lines["vdata0"] == "pwl(0 0 1.8e-08 0 1.802e-08 0.7 2.2e-08 0.7 2.202e-08 0)"
+    assert lines["vaddr1"] == "pwl(0 0 1.8e-08 0 1.802e-08 0.7 2.6e-08 0.7 2.602e-08 0)"
+
+
+def test_bench_port_read_changes():
+    lines = sources([(0, 0x2), (106, 0x3)], [(110, 0x1, 0x05)], [])
+    assert lines["vaddr0"] == "pwl(0 0 4.22e-07 0 4.2202e-07 0.7)"
+    assert lines["vaddr1"] == "pwl(0 0.7 4.38e-07 0.7 4.3802e-07 0 4.42e-07 0 4.4202e-07 0.7)"
+
+
+def test_bench_port_two_writes_in_a_cycle_fail():
+    with pytest.raises(logic.LogicError, match="two writes"):
+        bench().port(0x0, [(5, 0x2, 0x01), (5, 0x3, 0x02)], [])
+
+
+def test_bench_pwl_overlap_fails():
+    with pytest.raises(logic.LogicError, match="overlap"):
+        bench().pwl(0.0, [(1e-9, 3e-9, 0.7), (2e-9, 4e-9, 0.7)])
+
+
+def test_bench_restart_phases():
+    module = bench()
+    cycles = [cycle for cycle, _, _ in module.RESTARTS]
+    assert cycles[0] == module.FIRST_PRESET + module.CHECK_WINDOW
+    spacing = [later - earlier - module.CHECK_WINDOW - 1 for earlier, later in zip(cycles, cycles[1:])]
+    assert sorted(spacing) == list(range(1, 32))

@@ -26,10 +26,16 @@ from the sampling instant, the pump pulse and the rising edges of the divider.
 ## Sequencer
 
 After reset the sequencer holds vctrl at vmid for 16 cycles and then searches the band by successive
-approximation, from the top bit down. Each step sets the next bit, waits 4 cycles and counts
-divide-by-8 cycles over a 32-cycle window, whose target is 64. The bit is kept while the count
-exceeds 60. A last window at the chosen band checks the result. The search ends in cal_fail if band
-0 still counts below 57 or band 7 counts above 72.
+approximation, from the top bit down. Each step sets the next bit, waits 4 cycles, restarts the
+count window and counts divide-by-8 cycles over its 32 cycles, against a target of 64. The bit is
+kept while the count exceeds 60. A last window at the chosen band checks the result. The search
+ends in cal_fail if band 0 still counts below 57 or band 7 counts above 72, and the band then stays
+at that extreme band.
+
+A restart or the third failed attempt enters the preset while the count windows run free. A window
+that ends on the edge on which a step asks for its restart has counted the bands before that step,
+so the window drops its done flag in the cycle in which it restarts, and every step takes the count
+of its own window.
 
 Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
 consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
@@ -60,16 +66,31 @@ the sequencer to acquisition.
 | 7 | lock qualification | chosen | 0 | 1 | 1 |
 | 8 | locked | chosen | 0 | 1 | 1 |
 | 9 | retry settle, 16 cycles | chosen | 1 | 0 | 0 |
-| 10 | cal_fail | as it was | 1 | 0 | 0 |
+| 10 | cal_fail | 0 or 7 after a failed check, 0 after a second failed search | 1 | 0 | 0 |
 
 ## Retries
 
-An attempt fails when it has spent 512 cycles in acquisition without completing, when lock
-qualification has not completed within 512 cycles, or when a wide flag or a wrong count arrives in
-sub-sampling mode, before or after lock. A failed acquisition presets vctrl again for 16 cycles, and a failure in sub-sampling mode returns straight to acquisition. The third
-failed attempt starts a new band search, and the third failed attempt of the second search ends in
-cal_fail, so every sequence ends in lock or cal_fail. A lock held for 1024 cycles clears both
-failure counts. In cal_fail the preset is held and both pumps are off until reset or a restart.
+An attempt fails when it has spent 512 cycles in acquisition without completing, when a wide flag
+or a wrong count arrives in the handover settle, when lock qualification has not completed within
+512 cycles, or when a wide flag or a wrong count arrives in sub-sampling mode, before or after lock.
+A failed acquisition presets vctrl again for 16 cycles, and the other failures return straight to
+acquisition. The attempt timer is cleared on every entry to acquisition, so every attempt has its
+own 512 cycles. A return from the handover counts as a failed attempt, because a loop that
+completes acquisition and slips in every handover would otherwise retry without end.
+
+The third failed attempt starts a new band search from band 0, and the third failed attempt of the
+second search ends in cal_fail with band 0, so every sequence ends in lock or cal_fail. A lock
+held for 1024 cycles clears both failure counts. In cal_fail the preset is held and both pumps are
+off until reset or a restart.
+
+## Band override
+
+The sequencer reads the override (bit 0 of control and the override band) only in the last cycle
+of a preset. With the override set, acquisition then starts at the override band without a search.
+An override written at any other time, in lock for example, acts at the next preset, which only a
+restart or the third failed attempt begins. Until then bit 3 of the status register shows it
+pending. The bit is set while bit 0 of control differs from the value taken at the last preset,
+or while the override is set and the override band differs from the band taken then.
 
 ## Counting
 
@@ -93,12 +114,14 @@ acquisition, where the flag recurs.
 | 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
 | 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
 | 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
-| 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 7:4: state code | 0x00 |
+| 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 3: override pending, 7:4: state code | 0x00 |
 | 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
 | 0x5 | count | read | 7:0: last window count | 0x00 |
 
 Other addresses read 0. A write takes effect on the falling reference edge on which reg_we is
-sampled high.
+sampled high. The logic leaves reset on the second falling reference edge after rst_n rises, and
+writes sampled on these two edges are lost, so the first write that takes effect is the one on the
+third falling edge.
 
 ## Co-simulation
 
@@ -140,12 +163,32 @@ each of the 16 register addresses and prints the number of bits that were ever u
 
 The logic bench (`signoff sim signoff/major.toml logic`, benches/logic.py) runs the logic through
 d_cosim in the model's behavioural loop (benches/logic_model.sp, the Verilog-A ring and filter and
-the XSPICE dividers, pfd and pumps of model/) and prints the outcome of each case, its CPU time and
-the number of failed cases (failures). The loop runs at the ring tuning of the first cut at tt
-(band 3 at 4.28 GHz at vmid), scaled in frequency for the band cases, with the loop's filter of
-12 kOhm, 14 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad. The deck runs alone in a
-folder that holds major_ctrl.so, the compiled ring and filter, model/ and the case parameters in
-logic_case.inc. The bench runs two cases at a time.
+the XSPICE dividers, pfd and pumps of model/). It prints the outcome of each case with its maximum
+step and CPU time, the CPU time of the cases together, the number of failed cases (failures) and the
+CPU time of the whole bench (cpu_s), which adds the builds of the logic's library and the model's
+OSDI and the bench's own processes to that of the cases. The loop runs at the ring tuning of the
+first cut at tt (band 3 at 4.28 GHz at vmid), scaled in frequency for the band cases, with the
+loop's filter of 12 kOhm, 14 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad.
+
+Each case runs in a process, a folder and an ngspice thread of its own. The folder holds
+major_ctrl.so, the compiled ring and filter, model/ and the case's logic_case.inc. The bench starts
+one process for each case, up to the number of processors it may run on, so its wall time is that
+of its longest case when there are enough processors. A case that cannot run fails the bench,
+which then prints no count of failures.
+
+logic_case.inc also holds the register port and the injected wide flags as sources. A write holds
+its address and data through the reference period centred on the falling edge that samples it,
+with reg_we high from 1.5 ns before that edge to 1.5 ns after it. Between writes the address rests
+at the register that the case reads, the count (0x5) unless the table below gives another. An
+injected flag is a pulse of the same width on the logic's wide input, which is the OR of it and
+the pfd's flag, so it acts like a flag that the pfd set in that cycle. With slips set, the deck
+also raises the wide input while the status register reads state 7, in the first two lock
+qualifications only.
+
+The restart, loss-of-lock and wrap cases are judged cycle by cycle. Cycle k begins on the falling
+edge of the reference source at k times 4 ns, and its outputs are read 2 ns later. The logic leaves
+reset in cycle 6 and its first search starts acquisition in cycle 174. From then on the count
+windows end every 32 cycles until the next search.
 
 The reference and the divider tap reach the logic through equal RCs of 200 ps and comparators. In
 lock the falling tap edges lie 46 ps after the falling reference edge, where the
@@ -166,38 +209,63 @@ the run, because interpolated output moved these pauses.
 | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
 | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
 | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| register | write 0xa5 to the handover length at 402.5 ns | reads 0x20 before and 0xa5 after |
+| register | handover length read and written with 0x11, 0x22 and 0x33 in cycles 5 to 7, the first three falling edges after rst_n rises, and with 0xa5 in cycle 101; then status read, override band 5 written in cycle 110 and the override set in cycle 112, during the search, and a restart in cycle 116 | handover length 0x20 in cycles 5 and 6, 0x33 in cycle 7 and 97, 0xa5 in cycle 105; status 0x20 in cycle 111 (no override pending), 0x28 in cycle 113 and 0x08 in cycle 118 (pending), 0x50 in cycle 133 (acquisition at band 5, nothing pending) |
 | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
 | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | jitter | tap threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
 | step | ring frequency 2% higher from 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+| restart | a restart written in the check window of each search, at cycle 0 of that window for the first and one cycle later for each next, with the preset held throughout | 33 searches, each choosing band 3, whose restarts met all 32 phases of the count window |
+| loss_of_lock | status read, slips set, and a flag after lock in cycle 1079, so that the third failed attempt's preset begins 11 cycles (modulo 32) after acquisition began, where the first step's restart edge ends a window | three lock qualifications, lock, lol, that preset, and a search that chooses band 3, with no cal_fail |
+| attempt_wrap | status read, flags every 48 cycles in the first acquisition up to 67 cycles before its end, one 16 cycles into the handover, and then flags every 48 cycles | acquisition completes in its 512th cycle, the flag returns the handover to acquisition, and that attempt ends in a retry after exactly 512 cycles |
 
-The loop runs with trap integration at a 5 ps maximum step.
+The loss-of-lock case meets one window phase, the one at which a stale count could be taken. A
+restart and the third failed attempt enter the same preset with the same timer, and every search
+after it runs the same steps, so the restart case covers the other phases of both. A loss of lock
+that ends a third attempt needs two failed attempts and a lock first, about 100 s of one core for
+each phase, so all 32 would take more CPU than the whole bench is allowed.
+
+The loop runs with trap integration at a 5 ps maximum step. The restart and wrap cases run at 40 ps,
+because only the counts matter in them. The preset holds vctrl at vmid throughout the restart case,
+and the outcome of the wrap case depends only on count windows and injected flags. The count of one
+window depends on where the ring's edges fall against the window's ends, so it moves by one count
+with the step. Halving the 5 ps step changed 1 of the first 15 trial counts of the restart case, and
+at 40 ps 39 of its 99 trial counts differed from those at 5 ps. At both steps every band took only
+the two counts that its frequency allows (59 and 60 at band 4, 78 and 79 at band 2, 68 and 69 at
+band 3), which lie on the same side of 60, and the band, preset and fll_en were the same in every
+cycle. In the wrap case the counts of acquisition and the status read were the same in every cycle
+at both steps. At 5 ps the restart case took 532 s of one core and the wrap case 97 s.
 
 ## Results
 
-Run with `signoff sim signoff/major.toml logic` on 2026-12-21, with the handover settle at its
-reset value of 128 cycles, on the behavioural model alone. No transistor circuit was involved. The
-bench gave failures = 0 and took 7.2 minutes of wall time with two cases at a time, 825 s of one
-core in its simulations (about 14 minutes if run one after another).
+Run with `signoff sim signoff/major.toml logic --corner tt` on 2026-12-21, with the handover
+settle at its reset value of 128 cycles, on the behavioural model alone. No transistor circuit was
+involved. The bench gave failures = 0 and cpu_s = 971, of which its twelve cases took 951 s. It
+ran on four processors, four cases at a time, in 256 s of wall time, on a machine of eight
+processors that other jobs shared. An earlier run of the same cases took 832 s in its cases, and
+one with the loss of lock 64 cycles sooner 1031 s, as the machine's load changed.
 
-| Case | CPU | Outcome |
-|---|---|---|
-| lock | 86 s | pass, lock 2.288 us after reset release, band 3, count 64 |
-| beyond_band7 | 36 s | pass, cal_fail at 0.696 us |
-| beyond_band0 | 29 s | pass, cal_fail at 0.696 us |
-| register | 12 s | pass, 0x20 before and 0xa5 after |
-| band3_low | 84 s | pass, lock 2.096 us after reset release, band 3 |
-| band3_high | 80 s | pass, lock 2.036 us after reset release, band 3 |
-| ring_off | 235 s | pass, six handovers, cal_fail at 6.952 us |
-| jitter | 119 s | pass, lock held 573 cycles, fbk8 edges at the logic spread 300 ps peak to peak (75.5 ps rms) on the 100 ps table |
-| step | 144 s | pass, lol at 2.628 us, lock again at 4.068 us |
+| Case | Step | CPU | Outcome |
+|---|---|---|---|
+| lock | 5 ps | 70 s | pass, lock 2.284 us after reset release, band 3, count 64 |
+| beyond_band7 | 5 ps | 29 s | pass, cal_fail at 0.696 us |
+| beyond_band0 | 5 ps | 25 s | pass, cal_fail at 0.696 us |
+| register | 5 ps | 12 s | pass, reads 0x20 0x20 0x33 0x33 0xa5, then status 0x20 0x28 0x08 0x50, band 5 |
+| band3_low | 5 ps | 73 s | pass, lock 2.096 us after reset release, band 3 |
+| band3_high | 5 ps | 64 s | pass, lock 2.036 us after reset release, band 3 |
+| ring_off | 5 ps | 176 s | pass, six handovers, cal_fail at 6.948 us |
+| jitter | 5 ps | 104 s | pass, lock held 574 cycles, fbk8 edges at the logic spread 300 ps peak to peak (74.9 ps rms) on the 100 ps table |
+| step | 5 ps | 120 s | pass, lol at 2.628 us, lock again at 4.068 us |
+| restart | 40 ps | 143 s | pass, 33 searches, every one choosing band 3, over all 32 window phases |
+| loss_of_lock | 5 ps | 111 s | pass, three lock qualifications, lock in cycle 974, preset at window phase 11, band 3 |
+| attempt_wrap | 40 ps | 24 s | pass, acquisition complete in its 512th cycle, the attempt after the return 512 cycles |
 
-The table above was run with gear integration. The same bench with trap, after the amplitude term
-of the ring model was mended (`signoff sim signoff/major.toml logic`, same day), gave the same
-outcomes within 4 ns of lock time (lock 2.284 us, ring_off cal_fail at 6.948 us), 726 s of one
-core in all, and failures = 2 on a copy with the planted count-edge fault (jitter: lol after 493
-cycles; step: no lock before the step).
+With one process for each case the wall time is that of ring_off, the longest case.
+
+The same three new cases on the logic as it was before the two repairs (a copy with rtl/ at
+commit 443f2ce and this bench) all failed. The restart case chose band 4 in the search restarted
+at window phase 11 and band 3 in the other 32. The loss-of-lock case reached its preset at phase
+11 and chose band 4. In the wrap case the attempt after the return had not ended 536 cycles after
+it.
 
 In the model's loop at tt, settles of 64 and 128 cycles gave lock flags at 2.08 us and 2.33 us of
 the run. With the first-cut filter (53.2 pF and 0.55 pF) and a sub-sampling gain of 0.101 uA/rad,
@@ -209,6 +277,9 @@ sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at
 4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, `signoff sim signoff/major.toml logic` gave failures = 2.
-The jitter case failed with lol 116 ns after lock (lock held 493 of 512 cycles), and the step case
-failed because lock, at 2.608 us after reset release, came after the step. The other cases passed.
+In a copy of the project with the patch, `signoff sim signoff/major.toml logic --corner tt` gave
+failures = 3. The jitter case failed with lol after 493 of its 512 cycles of lock. The step case
+failed because lock, at 2.608 us after reset release, came after the step. In the loss-of-lock
+case a window in the first handover settle counted wrong, which failed that attempt, so the two
+slips ended the third attempt before any lock and the case saw no lock. The other nine cases
+passed.

@@ -50,3 +50,30 @@ pulses of 62 ps), a mean current of 0.27 uA that discharged C1 with the time con
 8 cycles, but the residual decays with R C1. With the loop's present filter (C1 of 14 pF, R C1 of
 0.17 us) a settle of 64 cycles locks in the model at tt, and the reset value of 128 cycles is now
 given as 3 R C1 at tt. The register must follow any later change of C1.
+
+## Stale count at the start of a band search
+
+A restart and the third failed attempt enter the preset while the count windows run free from
+the last search. The first step restarts the window four cycles after the preset. When a
+free-running window ended on the edge on which the step asked for that restart, its done flag was
+still high in the next cycle, and the step took that window's count. The window had counted band 0
+of the preset and the band before it, so the top bit was kept whatever the ring did. In the logic
+bench, a restart written 11 cycles into the check window of the search before (1 of the 32 phases)
+made the next search choose band 4 instead of 3, and so did a loss of lock that ended the third
+attempt at the same phase. The window now drops its done flag in the cycle in which it restarts,
+and the restart and loss-of-lock cases chose band 3 at those phases.
+
+## Attempt timer after a return from the handover
+
+attempt_timer counts only in acquisition and lock qualification, and its end test is at 511. When
+acquisition completed in its last cycle, the timer went on to 512 on that edge, and a wide flag in
+the handover then returned to acquisition with the timer at 512. The attempt ran until the 10-bit
+timer wrapped round to 511, 1024 cycles later, so it took 1536 cycles of acquisition in all. In
+the logic bench, the attempt after such a return had not ended 536 cycles after it.
+
+Clearing the timer on every entry to acquisition mends the wrap, but a return from the handover
+did not count as a failed attempt, so a loop that completed acquisition and then slipped in every
+handover would have retried without end. A wide flag or a wrong count in the handover settle now
+ends the attempt like one in sub-sampling mode: it counts as a failed attempt and returns to
+acquisition with the timer cleared. The attempt after the return then ended in a retry after
+exactly 512 cycles.
