@@ -1,7 +1,16 @@
 #!/usr/bin/env python3
-"""Behavioural loop fitted at the corner: block constants, loop equations, phase step, lock."""
+"""Behavioural loop fitted at the corner, as two command benches.
 
-import resource
+model
+    The constants of the ring, the filter and the sub-sampling path at the lock point, the loop
+    equations there and in every band that reaches an end of the output range, the pump's lock
+    points and the model's phase step against the equations.
+
+acquire
+    Every constant, the charge pump, dead zone and divider included, and the lock runs from
+    sequencer start that give lock_us.
+"""
+
 import sys
 from pathlib import Path
 
@@ -9,7 +18,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
+import blockfit  # noqa: E402
+import ssblocks  # noqa: E402
+from major import fit, loopgain, loopmodel, measure, ring, spice  # noqa: E402
 
 STEP_ERROR = 40e-12
 
@@ -22,19 +33,13 @@ STEP_CYCLES = (128, 512)
 AGREEMENT = 0.1
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-
-
 def step_check(constants, folder):
     """The model's phase step against the loop equations: settling times (None where the run
     ends first) and the largest difference at a reference edge, as a share of the step."""
     loop = constants.loop()
     grid = np.arange(STEP_CYCLES[1] * 4) * loopmodel.TREF
     try:
-        expected = loopmodel.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
+        expected = fit.settling(grid, fit.linear_step(loop, STEP_ERROR, grid))
     except fit.FitError:
         expected = STEP_CYCLES[1] * loopmodel.TREF
     cycles = int(np.clip(3 * expected / loopmodel.TREF, *STEP_CYCLES))
@@ -50,7 +55,7 @@ def step_check(constants, folder):
     settled = []
     for response in (errors, linear):
         try:
-            settled.append(loopmodel.settling(times, response))
+            settled.append(fit.settling(times, response))
         except fit.FitError:
             settled.append(None)
     for k in range(0, len(errors), 8):
@@ -109,13 +114,13 @@ def lock_runs(constants, folder):
 
     runs = []
     for name, override, ring in cases:
-        start = cpu_seconds()
+        start = spice.cpu_seconds()
         lock, error, preset = loopmodel.lock_run(ring, folder / name, band=override)
-        runs.append(loopmodel.LockRun(name, preset, lock, error, loopmodel.MAX_STEP,
-                                      cpu_seconds() - start))
+        runs.append(loopmodel.LockRun(name, preset, lock, error, loopmodel.LOCK_STEP,
+                                      spice.cpu_seconds() - start))
         how = "band search from band 0" if override is None else f"band {override} by override"
         print(f"# lock run {name}: {how}, major_ctrl through d_cosim, preset ring "
-              f"{preset / 1e9:.4f} GHz, {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
+              f"{preset / 1e9:.4f} GHz, {loopmodel.LOCK_STEP * 1e12:g} ps maximum step")
         print(f"lock_{name}_preset_ghz = {preset / 1e9:.5g}")
         print(f"lock_{name}_preset_error_pct = {(preset / loopmodel.TARGET - 1) * 100:.4g}")
         if error is not None:
@@ -125,23 +130,21 @@ def lock_runs(constants, folder):
                   f"error not inside 5 ps by its last {loopmodel.TAIL_CYCLES // 2} cycles)")
         else:
             print(f"lock_{name}_us = {lock * 1e6:.4g}")
-        print(f"lock_{name}_max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
+        print(f"lock_{name}_max_step_ps = {loopmodel.LOCK_STEP * 1e12:g}")
         print(f"lock_{name}_cpu_s = {runs[-1].cpu:.1f}")
     return runs
 
 
-def main():
-    start = cpu_seconds()
+def print_constants(constants, acquisition):
     c = spice.corner()
-    suffix = "" if c["wire"] == 1 else f"_wire{c['wire']:g}"
-    folder = spice.workdir(f"build/model_bench/{c['name']}{suffix}")
-    failures = []
-
-    constants = loopmodel.measure_blocks(folder)
-    print(f"# constants fitted to the schematic blocks at {c['name']}, vdd {c['vdd']:g} V, "
-          f"{c['temp']:g} C, wire {c['wire']:g}")
+    what = "every block" if acquisition else "the ring, the filter and the sub-sampling path"
+    print(f"# constants of {what}, fitted to the schematic blocks at {c['name']}, vdd "
+          f"{c['vdd']:g} V, {c['temp']:g} C, wire {c['wire']:g}")
     for name, value, unit in constants.table():
         print(f"{name} = {value:.5g}")
+    measured = [band for band, tuning in enumerate(constants.tuning) if tuning is not None]
+    print(f"# ring tuning of bands {', '.join(map(str, measured))} from {constants.ring_runs} ring "
+          f"runs (schematic, {ring.TIME_STEP * 1e12:g} ps maximum step)")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
@@ -151,11 +154,18 @@ def main():
     print(f"# kss from the detector and pump (schematic) with taps driven by n0 of a transistor "
           f"ring run at band {drive['band']}, vctrl {drive['vctrl']:.4f} V ({drive['ghz']:.4f} GHz), "
           f"vctrl held there and sscp fed by the bias block ({drive['bias'] * 1e6:.3f} uA)")
-    loopmodel._bench("ssblocks").print_drive(drive, drive["node"])
+    ssblocks.print_drive(drive, drive["node"])
+    for name, step in constants.steps.items():
+        print(f"{name}_max_step_ps = {step * 1e12:g}")
     print(f"ss_ring_cpu_s = {drive['ring_cpu']:.1f}")
     print(f"ss_characteristic_cpu_s = {drive['characteristic_cpu']:.1f}")
 
+
+def loop_figures(constants, folder):
+    """Loop equations, range check and phase step; returns the failures found."""
+    failures = []
     detector = constants.detector
+    drive = constants.drive
     print(f"ss_lock_points = {int(detector.locks)}")
     summary = loopgain.summary(constants.loop())
     if detector.locks:
@@ -175,10 +185,8 @@ def main():
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
     if not detector.locks:
-        print("# no phase step and no lock run, since the loop has no lock point to settle to: "
-              "lock_us is not given")
-        print(f"cpu_s = {cpu_seconds() - start:.1f}")
-        return 0
+        print("# no phase step, since the loop has no lock point to settle to")
+        return failures
 
     range_check(constants)
 
@@ -194,31 +202,61 @@ def main():
     if difference > AGREEMENT:
         failures.append(f"the model's phase step departs from the loop equations by "
                         f"{difference:.0%} of the step, more than {AGREEMENT:.0%}")
-
-    try:
-        runs = lock_runs(constants, folder / "lock")
-    except loopmodel.LogicMissing as missing:
-        failures.append(f"lock_us cannot be produced: {missing}")
-    else:
-        worst = loopmodel.worst_lock(runs)
-        if worst.lock is None:
-            bound = loopmodel.LOCK_RUN - loopmodel.RELEASE
-            print(f"# the {worst.name} run did not lock: lock_us is its run length, a lower bound")
-            print(f"lock_us = {bound * 1e6:.4g}")
-        else:
-            print(f"# lock_us is the longest of the {len(runs)} runs, the {worst.name} run")
-            print(f"lock_us = {worst.lock * 1e6:.4g}")
-
     print(f"max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    return failures
+
+
+def lock_figures(constants, folder):
+    """lock_us, the longest of the lock runs from sequencer start; returns the failures found."""
+    if not constants.detector.locks:
+        print("# the sub-sampling pump has no lock point at the preset vctrl, so the runs below "
+              "cannot hold lock in sub-sampling mode")
+    try:
+        runs = lock_runs(constants, folder)
+    except loopmodel.LogicMissing as missing:
+        return [f"lock_us cannot be produced: {missing}"]
+    worst = loopmodel.worst_lock(runs)
+    if worst.lock is None:
+        bound = loopmodel.LOCK_RUN - loopmodel.RELEASE
+        print(f"# the {worst.name} run did not lock: lock_us is its run length, a lower bound")
+        print(f"lock_us = {bound * 1e6:.4g}")
+    else:
+        print(f"# lock_us is the longest of the {len(runs)} runs, the {worst.name} run")
+        print(f"lock_us = {worst.lock * 1e6:.4g}")
+    print(f"max_step_ps = {loopmodel.LOCK_STEP * 1e12:g}")
+    return []
+
+
+def main(mode):
+    start = spice.cpu_seconds()
+    c = spice.corner()
+    suffix = "" if c["wire"] == 1 else f"_wire{c['wire']:g}"
+    folder = spice.workdir(f"build/{mode}_bench/{c['name']}{suffix}")
+    acquisition = mode == "acquire"
+
+    constants = blockfit.measure_blocks(folder, acquisition)
+    print_constants(constants, acquisition)
+    if acquisition:
+        failures = lock_figures(constants, folder / "lock")
+    else:
+        failures = loop_figures(constants, folder)
+
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     for failure in failures:
         print(f"error: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
+MODES = ("model", "acquire")
+
+
 if __name__ == "__main__":
+    mode = sys.argv[1] if sys.argv[1:] else "model"
+    if mode not in MODES or len(sys.argv) > 2:
+        print(f"usage: model.py [{' | '.join(MODES)}]", file=sys.stderr)
+        sys.exit(2)
     try:
-        sys.exit(main())
+        sys.exit(main(mode))
     except (spice.SimulationError, measure.MeasureError, fit.FitError, loopgain.LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,8 +16,10 @@
 .param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
 
-* run settings: reset release and run length
-.param ring_phase=0 release=14n stop=4u max_step=2p logic_delay=1p
+* run settings: reset release, run length, and the run kept after the first rise of the lock flag
+.param ring_phase=0 release=14n stop=4u max_step=2p logic_delay=1p hold=640n
+.csparam run_stop={stop}
+.csparam run_hold={hold}
 
 * band override: with override=1 the band register is written on the falling reference edge
 * inside the first write pulse and the control register (override bit) inside the second
@@ -73,7 +75,17 @@ aoutputs [band2_d band1_d band0_d fll_d dz_d ss_d preset_d clear_d locked_d lol_
 .control
 pre_osdi ../build/model/ring.osdi
 pre_osdi ../build/model/filter.osdi
+
+* end the run once the lock flag has held for run_hold, or at run_stop
+stop when v(locked) > 0.3
 run
+let now = time[length(time) - 1]
+if now < run_stop - 1e-12
+  let limit = now + run_hold
+  delete all
+  stop when time > $&limit
+  resume
+end
 set filetype=binary
 write model_lock.raw v(ref) v(ph0) v(vctrl) v(locked) v(lol) v(cal_fail) v(band0) v(band1) v(band2) v(fll_en) v(ss_en) v(dz_en) v(preset) v(wide)
 echo MAJOR END

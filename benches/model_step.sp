@@ -1,6 +1,7 @@
 * behavioural loop, sub-sampling mode from a defined phase error
 
-* fitted constants, written by benches/model.py; these are the first-cut tt values
+* fitted constants, written by benches/model.py; these are the first-cut tt values, which the
+* bands that the bench does not measure keep, since the step runs in the lock band alone
 .param vdd=0.7 tref=4n fgrid={16/tref}
 .param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
 .param c0_0=6.500g c1_0=5.200g c2_0=0 c3_0=0
@@ -14,6 +15,7 @@
 .param filter_r=12k filter_c1=53.2p filter_c2=0.55p
 .param kss=0.101u sample_delay=30p pulse_delay=40p pulse_width=400p
 .param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}
+* the step runs with fll_en low, so the acquisition path keeps these first-cut values
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p
 
 * run settings: band, vctrl at the lock point, and the ring's phase against the grid at the start

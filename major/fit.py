@@ -70,11 +70,13 @@ def band_lock(coefficients, target, vmid, vlow, vhigh):
 def lock_point(tuning, target, vmid, vlow, vhigh):
     """Band, vctrl and Kvco (Hz/V) for the target frequency, with vctrl nearest vmid.
 
-    tuning holds the coefficients of each band in band order. Only vctrl inside the fitted
-    span counts.
+    tuning holds the coefficients of each band in band order, None for a band not measured.
+    Only vctrl inside the fitted span counts.
     """
     best = None
     for band, coefficients in enumerate(tuning):
+        if coefficients is None:
+            continue
         point = band_lock(coefficients, target, vmid, vlow, vhigh)
         if point is None:
             continue
@@ -135,6 +137,16 @@ def settling_time(times, errors, fraction=0.1):
     a, b = abs(errors[k]), abs(errors[k + 1])
     crossing = times[k] + (a - bound) / (a - b) * (times[k + 1] - times[k]) if a != b else times[k]
     return float(crossing - times[0])
+
+
+def settling(times, errors):
+    """Settling time of a phase-step response: the time from the first reference edge after
+    which the phase error stays within 5% of its starting value.
+
+    With a phase margin near 70 degrees the undershoot is about 10% of the step, so a 10% band
+    would make the time jump between the first fall and the end of the undershoot.
+    """
+    return settling_time(times, errors, 0.05)
 
 
 def linear_step(loop, step, times, resolution=20):

@@ -1,67 +1,10 @@
-"""Figures of the two-run form of lock: the fitted ring, the ten-cycle checks and the settling
-time against the loop equations."""
-
-import math
+"""Figures of the two-run form of lock: the ten-cycle checks and the settling time against the
+loop equations."""
 
 import numpy as np
 
-from major import fit, loopmodel, measure
+from major import fit, measure
 from major.measure import MeasureError
-
-# share of the swing between the two levels of a transition time
-LOW_SHARE, HIGH_SHARE = 0.2, 0.8
-
-
-def node_shape(t, v):
-    """Low and high levels, 20-80% rise and fall times and the period of a ring node.
-
-    The levels are the medians of the minima and maxima between successive mid-level
-    crossings, so the first part of a waveform may hold any start-up.
-    """
-    t, v = measure._waveform(t, v, "node")
-    middle = 0.5 * (v.min() + v.max())
-    edges = measure.crossings(t, v, middle, "both")
-    if edges.size < 8:
-        raise MeasureError("fewer than eight mid-level crossings on the node")
-    lows, highs = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = v[(t > start) & (t < stop)]
-        if inside.size == 0:
-            raise MeasureError("a half period holds no sample")
-        if inside.mean() > middle:
-            highs.append(inside.max())
-        else:
-            lows.append(inside.min())
-    low, high = float(np.median(lows)), float(np.median(highs))
-    swing = high - low
-    if not swing > 0:
-        raise MeasureError("the node does not swing")
-
-    def transitions(first, second, edge):
-        starts = measure.crossings(t, v, low + first * swing, edge)
-        ends = measure.crossings(t, v, low + second * swing, edge)
-        widths = [ends[ends > x][0] - x for x in starts if np.any(ends > x)]
-        if len(widths) < 3:
-            raise MeasureError(f"fewer than three {edge} transitions")
-        return float(np.median(widths))
-
-    rise = transitions(LOW_SHARE, HIGH_SHARE, "rise")
-    fall = transitions(HIGH_SHARE, LOW_SHARE, "fall")
-    rising = measure.crossings(t, v, middle, "rise")
-    period = float(np.median(np.diff(rising)))
-    if not (rise < period / 2 and fall < period / 2):
-        raise MeasureError("a transition takes half a period or more")
-    return dict(low=low, high=high, rise=rise, fall=fall, period=period)
-
-
-def edge_sharpness(transition, period):
-    """a of low + swing (1 + tanh(a sin(2 pi t / period))) / 2 with the given 20-80% time."""
-    transition = measure._scalar(transition, "transition")
-    period = measure._scalar(period, "period")
-    if not 0 < transition < period / 2:
-        raise MeasureError("the transition must be positive and under half a period")
-    return math.atanh(HIGH_SHARE - LOW_SHARE) / math.sin(math.pi * transition / period)
-
 
 def cycle_counts(ref, ring, fbk, ring_period):
     """Rising ring and fbk edges in each reference period.
@@ -115,7 +58,7 @@ def settle_error(times, errors, loop, count=16):
     here against the mean of the last count, so the response ends near zero. The loop equations
     (major.loopgain.Loop) start from the same first error and are taken the same way over the
     same edges, so an unsettled tail counts alike on both sides. Both times come from
-    major.loopmodel.settling, 5% of the start error.
+    major.fit.settling, 5% of the start error.
     """
     times = measure._series(times, "times", count + 1)
     errors = measure._series(errors, "errors", count + 1)
@@ -125,8 +68,8 @@ def settle_error(times, errors, loop, count=16):
     model = fit.linear_step(loop, errors[0], times - times[0])
     model = model - model[-count:].mean()
     try:
-        t_loop = loopmodel.settling(times, errors)
-        t_model = loopmodel.settling(times, model)
+        t_loop = fit.settling(times, errors)
+        t_model = fit.settling(times, model)
     except fit.FitError as error:
         raise MeasureError(str(error)) from error
     return t_loop, t_model, 100 * abs(t_model - t_loop) / t_loop

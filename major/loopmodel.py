@@ -1,14 +1,14 @@
-"""The behavioural loop: block measurements at the corner, the fit, and the model's runs."""
+"""The behavioural loop: its constants as fitted at the corner, and the model's runs."""
 
 import math
+import os
 import re
-import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from major import fit, loopgain, measure, pump, rawfile, ring, spice
+from major import fit, loopgain, measure, rawfile, ring, spice
 
 BENCHES = spice.ROOT / "benches"
 BUILD = spice.ROOT / "build" / "model"
@@ -21,9 +21,6 @@ TARGET = 16 * FREF
 # the ends of the output range with the reference that gives each
 RANGE_ENDS = ((4.0e9, 250e6), (4.8e9, 300e6))
 
-# every band is swept at three vctrl points and fitted with a quadratic, and the lock band at all
-# five of the ring bench and fitted with a cubic, because its tuning is S-shaped
-COARSE_POINTS = (0.2, 0.35, 0.5)
 RING_VMID = ring.VCTRL_CENTRE
 RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
 RING_SHARP = 0.4
@@ -31,8 +28,15 @@ RING_SHARP = 0.4
 # the pfd reset width drops out of the dead-zone filter, so it is not fitted
 PFD_RESET = 60e-12
 
-DIVIDER_INPUT = 4e9
-MAX_STEP = 2e-12
+# maximum steps of the phase step and of the lock runs; MAJOR_MODEL_STEP and MAJOR_LOCK_STEP set
+# others for a study outside sign-off. At tt the lock runs gave the same lock times at 5 ps as at
+# 2 ps, for a third of the CPU.
+MAX_STEP = float(os.environ.get("MAJOR_MODEL_STEP", 2e-12))
+LOCK_STEP = float(os.environ.get("MAJOR_LOCK_STEP", 5e-12))
+
+SUBSAMPLING_FIELDS = ("kss", "pulse_width", "sample_delay", "pulse_delay", "filter_r",
+                      "filter_c1", "filter_c2")
+ACQUISITION_FIELDS = ("icp_up", "icp_dn", "dead_zone", "divider_delay")
 
 
 @dataclass
@@ -52,16 +56,29 @@ class Constants:
     filter_r: float = math.nan
     filter_c1: float = math.nan
     filter_c2: float = math.nan
+    ring_runs: int = field(default=0, compare=False)
+    steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)
 
-    def check(self):
-        """Every constant must have been measured, finite and positive."""
+    def check(self, acquisition=True):
+        """Every constant that a run needs must have been measured, finite and positive. The
+        acquisition constants (pump currents, dead zone, divider delay) and the tuning of every
+        band are needed only where the charge pump acts; elsewhere a band may stay None."""
         if len(self.tuning) != 8:
             raise fit.FitError(f"tuning holds {len(self.tuning)} bands, not 8")
-        for name, value in asdict(self).items():
-            if name in ("corner", "tuning", "detector", "drive"):
+        for band, coefficients in enumerate(self.tuning):
+            if coefficients is None:
+                if acquisition:
+                    raise fit.FitError(f"band {band} was not measured")
                 continue
+            if len(coefficients) != 4 or not all(math.isfinite(c) for c in coefficients):
+                raise fit.FitError(f"band {band} has no finite tuning ({coefficients!r})")
+        if all(coefficients is None for coefficients in self.tuning):
+            raise fit.FitError("no band was measured")
+        names = SUBSAMPLING_FIELDS + (ACQUISITION_FIELDS if acquisition else ())
+        for name in names:
+            value = getattr(self, name)
             if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise fit.FitError(f"{name} was not measured ({value!r})")
         return self
@@ -83,6 +100,8 @@ class Constants:
         """
         loops = []
         for band, coefficients in enumerate(self.tuning):
+            if coefficients is None:
+                continue
             point = fit.band_lock(coefficients, target, RING_VMID, RING_VLOW, RING_VHIGH)
             if point is None:
                 continue
@@ -95,7 +114,10 @@ class Constants:
     def table(self):
         """Every constant as (name, value, unit), in the units printed by the bench."""
         rows = []
-        for band, (c0, c1, c2, c3) in enumerate(self.tuning):
+        for band, coefficients in enumerate(self.tuning):
+            if coefficients is None:
+                continue
+            c0, c1, c2, c3 = coefficients
             rows += [(f"ring_f0_band{band}_ghz", c0 / 1e9, "GHz"),
                      (f"ring_kvco_band{band}_ghz_per_v", c1 / 1e9, "GHz/V"),
                      (f"ring_curvature_band{band}_ghz_per_v2", c2 / 1e9, "GHz/V^2"),
@@ -104,101 +126,15 @@ class Constants:
                  ("pulse_width_ps", self.pulse_width * 1e12, "ps"),
                  ("sample_delay_ps", self.sample_delay * 1e12, "ps"),
                  ("pulse_delay_ps", self.pulse_delay * 1e12, "ps"),
-                 ("icp_up_ua", self.icp_up * 1e6, "uA"),
-                 ("icp_dn_ua", self.icp_dn * 1e6, "uA"),
-                 ("dead_zone_ps", self.dead_zone * 1e12, "ps"),
-                 ("divider_delay_ps", self.divider_delay * 1e12, "ps"),
                  ("filter_r_kohm", self.filter_r / 1e3, "kOhm"),
                  ("filter_c1_pf", self.filter_c1 * 1e12, "pF"),
                  ("filter_c2_pf", self.filter_c2 * 1e12, "pF")]
+        acquisition = [("icp_up_ua", self.icp_up * 1e6, "uA"),
+                       ("icp_dn_ua", self.icp_dn * 1e6, "uA"),
+                       ("dead_zone_ps", self.dead_zone * 1e12, "ps"),
+                       ("divider_delay_ps", self.divider_delay * 1e12, "ps")]
+        rows += [row for row in acquisition if math.isfinite(row[1])]
         return rows
-
-
-def _bench(name):
-    if str(BENCHES) not in sys.path:
-        sys.path.insert(0, str(BENCHES))
-    return __import__(name)
-
-
-def measure_ring(folder, constants):
-    tuning, coarse = [], {}
-    for band in ring.BANDS:
-        ghz = ring.tune(band, list(COARSE_POINTS), folder / "ring")
-        coarse[band] = dict(zip(COARSE_POINTS, ghz))
-        tuning.append(fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, RING_VMID))
-    constants.tuning = tuning
-
-    # the lock band again at every point of the ring bench, whose coarse points are the same runs
-    band, _, _ = fit.lock_point(tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
-    missing = [vctrl for vctrl in ring.VCTRL_POINTS if vctrl not in coarse[band]]
-    ghz = {**coarse[band], **dict(zip(missing, ring.tune(band, missing, folder / "ring" / "lock_band")))}
-    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array([ghz[v] for v in ring.VCTRL_POINTS]) * 1e9,
-                                   RING_VMID)
-
-
-def measure_subsampling(folder, constants, band, vctrl):
-    """Kss, the pulse and the sampling delay from the detector and pump characteristic, its taps
-    driven by n0 of a transistor ring run at the lock point (band, vctrl)."""
-    ssblocks = _bench("ssblocks")
-    start = spice.child_cpu_seconds()
-    drive = ssblocks.ring_drive(band, vctrl, folder)
-    ring_cpu = spice.child_cpu_seconds() - start
-    table, period = ssblocks.characteristic(folder, drive, vctrl)
-    width, pulse_rise = ssblocks.pulse_width(table, constants.vdd)
-    sample_delay, pulse_delay = ssblocks.sampling_delay(table, constants.vdd, pulse_rise)
-
-    offsets, currents = ssblocks.sweep_currents(table, period)
-    constants.detector = pump.gain(offsets, currents, period)
-    constants.kss = float(constants.detector.kss)
-    constants.pulse_width = float(width)
-    constants.sample_delay = float(sample_delay)
-    constants.pulse_delay = float(pulse_delay)
-    constants.drive = dict(drive, band=band, vctrl=vctrl, ring_cpu=ring_cpu,
-                           characteristic_cpu=spice.child_cpu_seconds() - start - ring_cpu,
-                           node=pump.ring_drive(table["time"], table["v(n0)"],
-                                                ssblocks.SETTLE * ssblocks.TREF),
-                           bias=ssblocks.bias_current(table))
-
-
-def measure_acquisition(folder, constants):
-    acqblocks = _bench("acqblocks")
-    currents = acqblocks.pump_currents(folder)
-    key = round(RING_VMID, 3)
-    constants.icp_up = float(currents[("up", key)])
-    constants.icp_dn = float(-currents[("dn", key)])
-    _, _, delay = acqblocks.divider(folder, DIVIDER_INPUT)
-    constants.divider_delay = float(delay)
-
-
-def measure_dead_zone(folder, constants):
-    pfd = _bench("pfd")
-    up, dn = pfd.dead_zones(folder)
-    constants.dead_zone = float(min(up, dn))
-
-
-def measure_filter(folder, constants):
-    """R, C1 and C2 from the impedance of the filter block at vctrl, preset open."""
-    text = prepare(BENCHES / "model_filter.sp", {}, folder)
-    spice.run(text, folder, "model_filter")
-    table = spice.read_table(folder / "model_filter.txt")
-    impedance = table["zr"] + 1j * table["zi"]
-    r, c1, c2 = fit.filter_values(table["frequency"], impedance)
-    constants.filter_r, constants.filter_c1, constants.filter_c2 = r, c1, c2
-
-
-def measure_blocks(folder):
-    """Every block constant of the model at signoff's corner, from the block netlists."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    c = spice.corner()
-    constants = Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
-    measure_filter(folder / "filter", constants)
-    measure_acquisition(folder / "acquisition", constants)
-    measure_dead_zone(folder / "pfd", constants)
-    measure_ring(folder, constants)
-    band, vctrl, _ = constants.lock()
-    measure_subsampling(folder / "subsampling", constants, band, vctrl)
-    return constants.check()
 
 
 def prepare(path, parameters, folder):
@@ -240,17 +176,23 @@ def prepare(path, parameters, folder):
     return "\n".join(lines) + "\n"
 
 
-def parameters(constants):
-    """Deck parameters of the model from the fitted constants."""
+def parameters(constants, acquisition=True):
+    """Deck parameters of the model from the fitted constants; without acquisition, the charge
+    pump's currents, the dead zone, the divider delay and the bands not measured are left to
+    the deck."""
+    constants.check(acquisition)
     values = dict(vdd=constants.vdd, tref=TREF, ring_vmid=RING_VMID, ring_vlow=RING_VLOW,
                   ring_vhigh=RING_VHIGH, ring_sharp=RING_SHARP, kss=constants.kss,
                   sample_delay=constants.sample_delay, pulse_delay=constants.pulse_delay,
-                  pulse_width=constants.pulse_width, icp_up=constants.icp_up,
-                  icp_dn=constants.icp_dn, dead_zone=constants.dead_zone, pfd_reset=PFD_RESET,
-                  divider_delay=constants.divider_delay, filter_r=constants.filter_r,
+                  pulse_width=constants.pulse_width, filter_r=constants.filter_r,
                   filter_c1=constants.filter_c1, filter_c2=constants.filter_c2)
-    for band, (c0, c1, c2, c3) in enumerate(constants.tuning):
-        values.update({f"c0_{band}": c0, f"c1_{band}": c1, f"c2_{band}": c2, f"c3_{band}": c3})
+    if acquisition:
+        values.update(icp_up=constants.icp_up, icp_dn=constants.icp_dn,
+                      dead_zone=constants.dead_zone, pfd_reset=PFD_RESET,
+                      divider_delay=constants.divider_delay)
+    for band, coefficients in enumerate(constants.tuning):
+        if coefficients is not None:
+            values.update({f"c{k}_{band}": c for k, c in enumerate(coefficients)})
     return values
 
 
@@ -274,16 +216,18 @@ def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_S
     """Phase-step response of the behavioural loop in sub-sampling mode.
 
     The ring starts at its lock point in band and vctrl, start_error seconds late against the
-    reference, which is the response to a reference phase step of that size. Returns the
+    reference, which is the response to a reference phase step of that size. The charge pump
+    is off (fll_en low), so the acquisition constants do not act and the deck keeps its own
+    values for them. Returns the
     reference edges (s), the ring's phase error at each against its final lock point (s,
     positive when the ring is late, from the rising edges of ph0), and the static offset (s).
     """
     osdi_check()
     folder = Path(folder)
     band, vctrl, _ = constants.lock()
-    values = parameters(constants)
+    values = parameters(constants, acquisition=False)
     values.update(band=band, vstart=vctrl, ring_phase=ring_phase(start_error, constants),
-                  cycles=cycles, max_step=max_step)
+                  cycles=cycles, max_step=max_step, fll=0)
     text = prepare(BENCHES / "model_step.sp", values, folder)
     spice.run(text, folder, "model_step")
     waves = rawfile.read(folder / "model_step.raw")
@@ -296,20 +240,14 @@ def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_S
     return ref, offsets - final, final
 
 
-def settling(times, errors, fraction=0.05):
-    """Settling time of a phase-step response: the time from the first reference edge after
-    which the phase error stays within fraction (5%) of its starting value.
-
-    With a phase margin near 70 degrees the undershoot is about 10% of the step, so a 10% band
-    would make the time jump between the first fall and the end of the undershoot.
-    """
-    return fit.settling_time(times, errors, fraction)
-
-
 COSIM = spice.ROOT / "build" / "cosim" / "major_ctrl.so"
 RELEASE = 14e-9
 LOCK_RUN = 4e-6
 TAIL_CYCLES = 32
+
+# a lock run ends this long after the first rise of the lock flag, the lock qualification's
+# 128 cycles and the tail that lock_figures reads
+LOCK_HOLD = (128 + TAIL_CYCLES) * TREF
 
 # register writes on the falling reference edges at 28 and 32 ns, inside the preset settle that
 # follows the reset release at 14 ns; the band 0 preset must match its fit within PRESET_MATCH
@@ -364,8 +302,22 @@ def preset_scale(tuning, band, vdd, error=PRESET_ERROR):
 def scaled(constants, factor):
     """The constants with every band's tuning multiplied by factor."""
     copy = Constants(**{name: getattr(constants, name) for name in constants.__dataclass_fields__})
-    copy.tuning = [tuple(factor * c for c in coefficients) for coefficients in constants.tuning]
+    copy.tuning = [None if coefficients is None else tuple(factor * c for c in coefficients)
+                   for coefficients in constants.tuning]
     return copy
+
+
+def trap_frequency(frequency, step):
+    """Frequency at which the ring model runs under trap integration at the given step.
+
+    The model's phase vector turns at f - fgrid, and trap integration turns a rotation of w
+    at 2 atan(w h / 2) / h, slower by about (w h)^2 / 12: 0.15% for band 0 at ff, 9.63 GHz,
+    at a 5 ps step, and 0.06% for band 0 at tt, 6.6 GHz.
+    """
+    offset = frequency - TARGET
+    if not (math.isfinite(frequency) and step > 0):
+        raise fit.FitError(f"no trap frequency for {frequency!r} Hz at a {step!r} s step")
+    return TARGET + math.atan(math.pi * offset * step) / (math.pi * step)
 
 
 def worst_lock(runs):
@@ -387,10 +339,10 @@ def worst_lock(runs):
     return max(runs, key=lambda run: math.inf if run.lock is None else run.lock)
 
 
-def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP, band=None):
+def lock_run(constants, folder, stop=LOCK_RUN, max_step=LOCK_STEP, band=None):
     """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
 
-    The sequencer starts when rst_n is released, with the preset holding vctrl at vmid. With no
+    The run ends LOCK_HOLD after the first rise of the lock flag, or at stop. The sequencer starts when rst_n is released, with the preset holding vctrl at vmid. With no
     band it searches from band 0. With a band, the band register and the override bit are
     written within the sequencer's preset settle, which then skips the search and starts
     acquisition in that band. Returns the lock time (s, see lock_figures), the ring's phase
@@ -406,8 +358,8 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP, band=None):
     values = parameters(constants)
     values.update(override=0 if band is None else 1, override_band=band or 0, twrite=WRITE)
     for count, (phase, delay) in enumerate(RETRIES):
-        values.update(release=RELEASE, stop=stop, max_step=max_step, ring_phase=phase,
-                      logic_delay=delay)
+        values.update(release=RELEASE, stop=stop, hold=LOCK_HOLD, max_step=max_step,
+                      ring_phase=phase, logic_delay=delay)
         text = prepare(BENCHES / "model_lock.sp", values, folder)
         text = text.replace('simulation="../build/cosim/major_ctrl.so"', f'simulation="{COSIM}"')
         try:
@@ -423,7 +375,7 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=MAX_STEP, band=None):
     lock, error, preset = lock_figures(waves, constants.vdd, RELEASE)
     if band is None:
         return lock, error, preset
-    expected = preset_frequency(constants.tuning, 0, constants.vdd)
+    expected = trap_frequency(preset_frequency(constants.tuning, 0, constants.vdd), max_step)
     if abs(preset / expected - 1) > PRESET_MATCH:
         raise spice.SimulationError(f"band 0 ran at {preset / 1e9:.4f} GHz before release against "
                                     f"{expected / 1e9:.4f} GHz fitted, so the deck did not get "

@@ -1,5 +1,7 @@
 """Edge times and the figures built on them."""
 
+import math
+
 import numpy as np
 
 
@@ -195,3 +197,58 @@ def average_power(t, v, i, t_start, t_stop):
     if mean < 0:
         raise MeasureError(f"average power {mean:g} W is negative, so the current sign is reversed")
     return mean
+
+
+# share of the swing between the two levels of a transition time
+LOW_SHARE, HIGH_SHARE = 0.2, 0.8
+
+
+def node_shape(t, v):
+    """Low and high levels, 20-80% rise and fall times and the period of a ring node.
+
+    The levels are the medians of the minima and maxima between successive mid-level
+    crossings, so the first part of a waveform may hold any start-up.
+    """
+    t, v = _waveform(t, v, "node")
+    middle = 0.5 * (v.min() + v.max())
+    edges = crossings(t, v, middle, "both")
+    if edges.size < 8:
+        raise MeasureError("fewer than eight mid-level crossings on the node")
+    lows, highs = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = v[(t > start) & (t < stop)]
+        if inside.size == 0:
+            raise MeasureError("a half period holds no sample")
+        if inside.mean() > middle:
+            highs.append(inside.max())
+        else:
+            lows.append(inside.min())
+    low, high = float(np.median(lows)), float(np.median(highs))
+    swing = high - low
+    if not swing > 0:
+        raise MeasureError("the node does not swing")
+
+    def transitions(first, second, edge):
+        starts = crossings(t, v, low + first * swing, edge)
+        ends = crossings(t, v, low + second * swing, edge)
+        widths = [ends[ends > x][0] - x for x in starts if np.any(ends > x)]
+        if len(widths) < 3:
+            raise MeasureError(f"fewer than three {edge} transitions")
+        return float(np.median(widths))
+
+    rise = transitions(LOW_SHARE, HIGH_SHARE, "rise")
+    fall = transitions(HIGH_SHARE, LOW_SHARE, "fall")
+    rising = crossings(t, v, middle, "rise")
+    period = float(np.median(np.diff(rising)))
+    if not (rise < period / 2 and fall < period / 2):
+        raise MeasureError("a transition takes half a period or more")
+    return dict(low=low, high=high, rise=rise, fall=fall, period=period)
+
+
+def edge_sharpness(transition, period):
+    """a of low + swing (1 + tanh(a sin(2 pi t / period))) / 2 with the given 20-80% time."""
+    transition = _scalar(transition, "transition")
+    period = _scalar(period, "period")
+    if not 0 < transition < period / 2:
+        raise MeasureError("the transition must be positive and under half a period")
+    return math.atanh(HIGH_SHARE - LOW_SHARE) / math.sin(math.pi * transition / period)

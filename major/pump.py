@@ -102,18 +102,15 @@ def ring_drive(t, v, settle):
     low + (high - low) (1 + tanh(a sin theta)) / 2 with a at the rising crossing (ring_rise) and
     at the falling one (ring_fall), and the 20-80% rise and fall times and period it came from.
     """
-    # lockrun imports loopmodel, which imports this module
-    from major import lockrun
-
     t, v = measure._waveform(t, v, "node")
     keep = t > measure._scalar(settle, "settle")
-    shape = lockrun.node_shape(t[keep], v[keep])
-    rise = lockrun.edge_sharpness(shape["rise"], shape["period"])
-    fall = lockrun.edge_sharpness(shape["fall"], shape["period"])
+    shape = measure.node_shape(t[keep], v[keep])
+    rise = measure.edge_sharpness(shape["rise"], shape["period"])
+    fall = measure.edge_sharpness(shape["fall"], shape["period"])
 
     # at a sharpness near 2 the source's own extremes stop short of its levels, so the levels
     # are set apart until its extremes meet the node's, and the sharpness refitted to match
-    share = lockrun.HIGH_SHARE - lockrun.LOW_SHARE
+    share = measure.HIGH_SHARE - measure.LOW_SHARE
     for _ in range(20):
         reach = math.tanh((rise + fall) / 2)
         rise, fall = (math.atanh(share * reach) / math.sin(math.pi * shape[edge] / shape["period"])

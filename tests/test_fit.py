@@ -135,6 +135,14 @@ def test_settling_of_an_exponential():
     assert fit.settling_time(times, -errors) == pytest.approx(tau * math.log(10), rel=0.01)
 
 
+def test_settling_takes_the_five_percent_band():
+    tau = 100e-9
+    times = np.arange(400) * 4e-9
+    errors = 40e-12 * np.exp(-times / tau)
+    assert fit.settling(times, errors) == pytest.approx(tau * math.log(20), rel=0.01)
+    assert fit.settling(times, errors) > fit.settling_time(times, errors)
+
+
 def test_settling_takes_the_last_excursion():
     times = np.arange(100) * 4e-9
     errors = np.zeros(100)

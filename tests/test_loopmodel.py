@@ -30,6 +30,23 @@ def test_constants_check_fails_on_an_unmeasured_constant(change):
         constants(**change).check()
 
 
+def test_sub_sampling_constants_need_no_acquisition_constants():
+    c = constants(icp_up=math.nan, icp_dn=math.nan, dead_zone=math.nan, divider_delay=math.nan)
+    assert c.check(acquisition=False) is c
+    with pytest.raises(fit.FitError, match="icp_up"):
+        c.check()
+    names = set(loopmodel.parameters(c, acquisition=False))
+    assert "kss" in names and not names & {"icp_up", "icp_dn", "dead_zone", "divider_delay"}
+    assert {"dead_zone_ps", "icp_up_ua"}.isdisjoint(name for name, _, _ in c.table())
+    with pytest.raises(fit.FitError):
+        loopmodel.parameters(c)
+
+
+def test_parameters_fail_without_a_sub_sampling_constant():
+    with pytest.raises(fit.FitError, match="pulse_width"):
+        loopmodel.parameters(constants(pulse_width=math.nan), acquisition=False)
+
+
 def test_table_names_carry_their_units():
     rows = {name: (value, unit) for name, value, unit in constants().table()}
     assert rows["kss_ua_per_rad"] == (pytest.approx(0.1), "uA/rad")
@@ -239,3 +256,20 @@ def test_override_check_fails_without_a_preset_release():
     waves["v(preset)"] = np.full_like(waves["time"], 0.7)
     with pytest.raises(spice.SimulationError, match="never released"):
         loopmodel._check_override(waves, 0.7, 5)
+
+
+def test_trap_frequency_of_the_ring_model():
+    # band 0 at ff, 10% fast: measured 9.6163 GHz at a 5 ps step against 9.6309 GHz fitted
+    assert loopmodel.trap_frequency(9.6309e9, 5e-12) == pytest.approx(9.6163e9, rel=2e-5)
+    assert loopmodel.trap_frequency(loopmodel.TARGET, 5e-12) == loopmodel.TARGET
+    assert loopmodel.trap_frequency(6.6e9, 1e-15) == pytest.approx(6.6e9, rel=1e-9)
+    # slower by (w h)^2 / 12 of the offset, above and below the grid alike
+    for frequency in (6.0e9, 2.0e9):
+        offset = frequency - loopmodel.TARGET
+        slowed = (2 * math.pi * offset * 2e-12) ** 2 / 12
+        shift = loopmodel.trap_frequency(frequency, 2e-12) - frequency
+        assert shift == pytest.approx(-offset * slowed, rel=0.01)
+    with pytest.raises(fit.FitError):
+        loopmodel.trap_frequency(math.nan, 5e-12)
+    with pytest.raises(fit.FitError):
+        loopmodel.trap_frequency(6e9, 0.0)
