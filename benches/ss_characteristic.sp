@@ -3,7 +3,7 @@ major detector and pump characteristic driven by the ring's own node shape
 * (models and corner), cells.spice (the leaf cells) and bias_start.spice (the bias
 * block's operating point from benches/ss_bias.sp, as .ic lines)
 * n0 and n4 follow n0 of a transistor ring run at the lock point (levels and 20-80% edges).
-* The reference period is sixteen ring periods plus a walk, so each reference edge samples the
+* The reference period is eight ring periods plus a walk, so each reference edge samples the
 * ring that much later. The sscp current is read through vmeter.
 
 .include header.spice
@@ -18,15 +18,16 @@ major detector and pump characteristic driven by the ring's own node shape
 .param ring_fall=6
 
 * reference
-.param tref=4n
-.param ref_delay=2n
+.param tref=2.005n
+.param ref_delay=1.0025n
 .param ref_edge=25p
 
 * vctrl held at the lock point
 .param vctrl_hold=0.35
 
 * run
-.param stop=114n
+.param stop=53.1325n
+.param max_step=2p
 
 * supplies of taps, pulser and pump kept apart for their power and ramped; the bias starts
 * from its operating point on a steady supply, because from zero it takes about 100 ns at ss
@@ -69,7 +70,7 @@ vmeter out vctrl 0
 * every node but the bias starts from zero with uic, because the operating point does not
 * converge at ff and -40 C (pump nodes held only by off devices)
 .options method=trap
-.tran 0.5p {stop} 0 1p uic
+.tran 0.5p {stop} 0 {max_step} uic
 
 .control
 set wr_singlescale

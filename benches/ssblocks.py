@@ -23,7 +23,19 @@ TREF = 4e-9
 TRING = TREF / 16
 STEP = 10e-12
 POINTS = int(round(TRING / STEP))
-SETTLE = 3
+
+# the characteristic's reference cycle is eight ring periods plus the walk, about half of TREF;
+# the pump's current at rest is added back for the time that this leaves out (1.3 nA at ss)
+RING_CYCLES = 8
+CYCLE = RING_CYCLES * (TREF - STEP) / 16 + STEP
+
+# the first cycle ends with the supply ramp and reads about 5 nA off, the second has settled
+SETTLE = 1
+
+# maximum time step of the characteristic; 2 ps still puts two points on the 3.3 ps (20-80%)
+# fall of samp at ff
+MAX_STEP = 2e-12
+
 VCTRL = 0.35
 DIFF = 0.02
 LEVELS = (0.2, VCTRL, 0.5)
@@ -101,8 +113,9 @@ def characteristic(folder, drive, vctrl):
     folder = ring.prepare(folder, BLOCKS)
     (folder / "bias_start.spice").write_text(bias_start(folder))
     period = (TREF - STEP) / 16
-    values = dict(ring_period=period, tref=TREF, ref_delay=TREF / 2, ref_edge=EDGE,
-                  vctrl_hold=vctrl, stop=(SETTLE + POINTS) * TREF + TREF / 2,
+    values = dict(ring_period=period, tref=CYCLE, ref_delay=CYCLE / 2, ref_edge=EDGE,
+                  vctrl_hold=vctrl, stop=(SETTLE + POINTS) * CYCLE + CYCLE / 2,
+                  max_step=MAX_STEP,
                   **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
     spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")
     return spice.read_table(folder / "characteristic.txt"), period
@@ -162,20 +175,31 @@ def disabled(folder):
             for index, vctrl in enumerate(LEVELS)}
 
 
-def charge(table, start, stop):
+def window(table, start, stop, column="i(vmeter)"):
+    if "time" not in table or column not in table:
+        raise spice.SimulationError(f"the table holds no {column}")
     t = table["time"]
-    current = table["i(vmeter)"]
     keep = (t >= start) & (t <= stop)
     if keep.sum() < 10:
         raise spice.SimulationError("too few samples in a charge window")
-    return np.trapezoid(current[keep], t[keep])
+    return t[keep], table[column][keep]
+
+
+def charge(table, start, stop, column="i(vmeter)"):
+    t, current = window(table, start, stop, column)
+    return np.trapezoid(current, t)
+
+
+def mean_current(table, start, stop, column="i(vmeter)"):
+    t, current = window(table, start, stop, column)
+    return np.trapezoid(current, t) / np.ptp(t)
 
 
 def pulse_width(table, vdd):
     t, v = table["time"], table["v(pulse)"]
     rise = measure.crossings(t, v, vdd / 2, "rise")
     fall = measure.crossings(t, v, vdd / 2, "fall")
-    rise = rise[rise > TREF]
+    rise = rise[rise > CYCLE]
     widths = [f - r for r in rise for f in fall[fall > r][:1]]
     if len(widths) < 2:
         raise spice.SimulationError("pulse edges not found")
@@ -186,7 +210,7 @@ def sampling_delay(table, vdd, pulse_rise):
     t = table["time"]
     refs = measure.crossings(t, table["v(ref)"], vdd / 2, "rise")
     samples = measure.crossings(t, table["v(samp)"], vdd / 2, "fall")
-    first = refs[refs > TREF][0]
+    first = refs[refs > CYCLE][0]
     sample = samples[samples > first][0]
     start = pulse_rise[pulse_rise > sample][0]
     return sample - first, start - sample
@@ -213,10 +237,33 @@ def bias_current(table):
     if "i(vbias)" not in table or "time" not in table:
         raise measure.MeasureError("the characteristic holds no bias current")
     t, current = measure._waveform(table["time"], table["i(vbias)"], "bias current")
-    keep = (t >= SETTLE * TREF) & (t <= (SETTLE + POINTS) * TREF)
+    keep = (t >= SETTLE * CYCLE) & (t <= (SETTLE + POINTS) * CYCLE)
     if keep.sum() < 10:
         raise measure.MeasureError("too few samples of the bias current over the sweep")
     return float(np.trapezoid(current[keep], t[keep]) / np.ptp(t[keep]))
+
+
+def sweep_edges():
+    """Reference edges of the sweep in the characteristic run."""
+    return CYCLE / 2 + CYCLE * np.arange(SETTLE, SETTLE + POINTS)
+
+
+def rest_current(table, period, column="i(vmeter)"):
+    """Mean current over the two ring periods that end 50 ps before the next edge, for each edge
+    of the sweep; the sampler then tracks and the pump's pulse has ended."""
+    ends = sweep_edges() + CYCLE - 50e-12
+    return float(np.mean([mean_current(table, end - 2 * period, end, column) for end in ends]))
+
+
+def supply_power(table, name, vdd, period, per_edge):
+    """Mean power of a supply over the sweep at the reference rate 1/TREF. With per_edge, the
+    charge that each cycle draws above the current at rest is spread over TREF."""
+    column = f"i(v{name})"
+    mean = mean_current(table, SETTLE * CYCLE, (SETTLE + POINTS) * CYCLE, column)
+    if per_edge:
+        rest = rest_current(table, period, column)
+        mean = rest + (mean - rest) * CYCLE / TREF
+    return -vdd * mean
 
 
 def print_drive(drive, node):
@@ -227,15 +274,16 @@ def print_drive(drive, node):
 
 
 def sweep_currents(table, period):
-    """Mean pump current over the reference cycle around each edge, by offset within the ring
-    period. Reference edge k sits at TREF/2 + k TREF, and the ring edge walks by STEP a cycle."""
-    offsets, currents = [], []
-    for k in range(SETTLE, SETTLE + POINTS):
-        edge = TREF / 2 + k * TREF
-        offsets.append(edge % period)
-        currents.append(charge(table, edge - TREF / 4, edge + 3 * TREF / 4) / TREF)
+    """Mean pump current at the reference rate 1/TREF around each edge, by offset within the ring
+    period. Reference edge k sits at CYCLE/2 + k CYCLE, and the ring edge walks by STEP a cycle.
+    Each cycle's charge gets the current at rest for the TREF - CYCLE that the deck leaves out."""
+    edges = sweep_edges()
+    offsets = edges % period
+    rest = rest_current(table, period)
+    currents = np.array([charge(table, edge - CYCLE / 4, edge + 3 * CYCLE / 4) for edge in edges])
+    currents = (currents + rest * (TREF - CYCLE)) / TREF
     order = np.argsort(offsets)
-    return np.array(offsets)[order], np.array(currents)[order]
+    return offsets[order], currents[order]
 
 
 def main():
@@ -247,11 +295,11 @@ def main():
     band, lock_vctrl = lock_point(folder)
     drive = ring_drive(band, lock_vctrl, folder)
     table, period = characteristic(folder, drive, lock_vctrl)
-    node = pump.ring_drive(table["time"], table["v(n0)"], SETTLE * TREF)
+    node = pump.ring_drive(table["time"], table["v(n0)"], SETTLE * CYCLE)
     width, pulse_rise = pulse_width(table, vdd)
     sample_delay, pulse_delay = sampling_delay(table, vdd, pulse_rise)
-    track = SETTLE * TREF + TREF / 2
-    slope, swing = ramp_slope(table, track - 0.4 * TREF, track - 0.05 * TREF)
+    track = SETTLE * CYCLE + CYCLE / 2
+    slope, swing = ramp_slope(table, track - 0.4 * CYCLE, track - 0.05 * CYCLE)
     kpd = 2 * slope * TRING / (2 * math.pi)
 
     offsets, currents = sweep_currents(table, period)
@@ -265,17 +313,18 @@ def main():
 
     detector = pump.gain(offsets, currents, period)
 
-    # supply power over the sweep, ibias itself not included
-    sweep = (table["time"] >= SETTLE * TREF) & (table["time"] <= (SETTLE + POINTS) * TREF)
-    duration = np.ptp(table["time"][sweep])
-    power = {name: -vdd * np.trapezoid(table[f"i(v{name})"][sweep], table["time"][sweep]) / duration
+    # supply power, ibias itself not included; the taps' current follows the ring and the
+    # sspd's track half, which the shorter cycle keeps, while the pulser and the pump draw a
+    # charge at each reference edge
+    power = {name: supply_power(table, name, vdd, period, per_edge=name != "vddtaps")
              for name in SUPPLIES[1:]}
 
     print(f"# schematic, corner {settings['name']}, vdd {vdd:g} V, {settings['temp']:g} C, "
           f"rfac {settings['rfac']:g}, cfac {settings['cfac']:g}, wire {settings['wire']:g}")
     print(f"# characteristic: taps driven by n0 and n4 shaped as n0 of a transistor ring run at "
           f"band {band}, vctrl {lock_vctrl:.4f} V ({drive['ghz']:.4f} GHz), vctrl held there, "
-          f"sscp fed by the bias block")
+          f"sscp fed by the bias block, reference cycle {CYCLE * 1e9:g} ns, maximum step "
+          f"{MAX_STEP * 1e12:g} ps")
     print_drive(drive, node)
     print(f"# held-input runs: vctrl at {', '.join(f'{v:g}' for v in LEVELS)} V, ibias of sscp "
           f"from a 10 uA current source")
@@ -313,6 +362,7 @@ def main():
         figures["lock_offset_ps"] = detector.lock * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -7,27 +8,130 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ssblocks  # noqa: E402
-from major import measure  # noqa: E402
+from major import measure, spice  # noqa: E402
 
-TIME = np.arange(0, 114e-9, 10e-12)
-START = ssblocks.SETTLE * ssblocks.TREF
-END = (ssblocks.SETTLE + ssblocks.POINTS) * ssblocks.TREF
+CYCLE = ssblocks.CYCLE
+TREF = ssblocks.TREF
+PERIOD = (TREF - ssblocks.STEP) / 16
+STOP = (ssblocks.SETTLE + ssblocks.POINTS) * CYCLE + CYCLE / 2
+TIME = np.arange(0, STOP, 0.5e-12)
+START = ssblocks.SETTLE * CYCLE
+END = (ssblocks.SETTLE + ssblocks.POINTS) * CYCLE
+EDGES = CYCLE / 2 + CYCLE * np.arange(int(STOP / CYCLE) + 1)
 
 
-def test_bias_current_ignores_the_start():
-    current = np.where(TIME < START, 2e-6, 10e-6)
-    assert ssblocks.bias_current({"time": TIME, "i(vbias)": current}) == pytest.approx(10e-6, rel=1e-3)
+def pulses(charges, width=300e-12, rest=0.0):
+    """A current of rest plus, after each reference edge, a square pulse of the given charge."""
+    current = np.full(TIME.size, rest)
+    for edge, q in zip(EDGES, charges):
+        current[(TIME >= edge) & (TIME < edge + width)] += q / width
+    return current
 
 
-def test_bias_current_is_the_mean_over_the_sweep():
-    # a ramp from 4 to 12 uA over the sweep averages 8 uA
-    current = np.interp(TIME, [START, END], [4e-6, 12e-6])
-    assert ssblocks.bias_current({"time": TIME, "i(vbias)": current}) == pytest.approx(8e-6, rel=1e-3)
+# deck timing
+
+def test_the_sweep_walks_over_one_ring_period():
+    offsets, _ = ssblocks.sweep_currents({"time": TIME, "i(vmeter)": np.zeros(TIME.size)}, PERIOD)
+    assert offsets.size == ssblocks.POINTS
+    gaps = np.diff(np.append(offsets, offsets[0] + PERIOD))
+    assert gaps.min() > 0
+    assert gaps.max() <= ssblocks.STEP * (1 + 1e-9)
+    assert (CYCLE - ssblocks.STEP) / PERIOD == pytest.approx(ssblocks.RING_CYCLES, abs=1e-9)
+
+
+# pump current at the reference rate
+
+def test_sweep_currents_of_known_charges_and_rest_current():
+    # 40 nA sin(2 pi offset / period) at 250 MHz on 1.3 nA at rest
+    offsets = EDGES % PERIOD
+    wanted = 40e-9 * np.sin(2 * math.pi * offsets / PERIOD)
+    table = {"time": TIME, "i(vmeter)": pulses(wanted * TREF, rest=1.3e-9)}
+    found, currents = ssblocks.sweep_currents(table, PERIOD)
+    expected = 40e-9 * np.sin(2 * math.pi * found / PERIOD) + 1.3e-9
+    np.testing.assert_allclose(currents, expected, atol=0.1e-9)
+
+
+@pytest.mark.parametrize("rest", [-2e-9, 2e-9])
+def test_rest_current_counts_once_a_reference_period(rest):
+    table = {"time": TIME, "i(vmeter)": pulses([], rest=rest)}
+    _, currents = ssblocks.sweep_currents(table, PERIOD)
+    np.testing.assert_allclose(currents, rest, rtol=1e-3)
+
+
+def test_rest_current_leaves_out_the_pulses():
+    table = {"time": TIME, "i(vmeter)": pulses(np.full(EDGES.size, 1e-15), rest=0.5e-9)}
+    assert ssblocks.rest_current(table, PERIOD) == pytest.approx(0.5e-9, rel=1e-3)
 
 
 @pytest.mark.parametrize("table", [
     {"time": TIME},
-    {"time": TIME, "i(vbias)": np.where(TIME > 50e-9, np.nan, 10e-6)},
+    {"time": TIME[TIME < END / 2], "i(vmeter)": np.zeros((TIME < END / 2).sum())},
+])
+def test_garbled_pump_current_fails(table):
+    with pytest.raises(spice.SimulationError):
+        ssblocks.sweep_currents(table, PERIOD)
+
+
+# supply power
+
+def test_power_of_a_supply_that_follows_the_ring():
+    # 20 uA drawn from vddtaps whatever the reference does
+    table = {"time": TIME, "i(vvddtaps)": pulses(np.full(EDGES.size, -1e-15), rest=-20e-6)}
+    expected = 0.7 * (20e-6 + 1e-15 / CYCLE)
+    assert ssblocks.supply_power(table, "vddtaps", 0.7, PERIOD, per_edge=False) == \
+        pytest.approx(expected, rel=1e-3)
+
+
+def test_power_of_a_supply_that_draws_at_each_edge():
+    # 2 fC an edge at 250 MHz is 0.5 uA, on 8 uA at rest
+    table = {"time": TIME, "i(vvddpump)": pulses(np.full(EDGES.size, -2e-15), rest=-8e-6)}
+    assert ssblocks.supply_power(table, "vddpump", 0.7, PERIOD, per_edge=True) == \
+        pytest.approx(0.7 * 8.5e-6, rel=1e-3)
+
+
+# pulse width and sampling delays
+
+def square(rises, width):
+    v = np.zeros(TIME.size)
+    for rise in rises:
+        v[(TIME >= rise) & (TIME < rise + width)] = 0.7
+    return v
+
+
+def test_pulse_width_and_sampling_delays():
+    # samp falls 26 ps after ref rises, and the 390 ps pulse starts 19 ps later
+    table = {"time": TIME, "v(ref)": square(EDGES, CYCLE / 2),
+             "v(samp)": 0.7 - square(EDGES + 26e-12, CYCLE / 2),
+             "v(pulse)": square(EDGES + 45e-12, 390e-12)}
+    width, rises = ssblocks.pulse_width(table, 0.7)
+    assert width == pytest.approx(390e-12, abs=2e-12)
+    sample, pulse = ssblocks.sampling_delay(table, 0.7, rises)
+    assert sample == pytest.approx(26e-12, abs=2e-12)
+    assert pulse == pytest.approx(19e-12, abs=2e-12)
+
+
+def test_missing_pulses_fail():
+    table = {"time": TIME, "v(pulse)": square(EDGES[:1], 390e-12)}
+    with pytest.raises(spice.SimulationError):
+        ssblocks.pulse_width(table, 0.7)
+
+
+# bias current
+
+def test_bias_current_ignores_the_start():
+    table = {"time": TIME, "i(vbias)": np.where(TIME < START, 2e-6, 10e-6)}
+    assert ssblocks.bias_current(table) == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_bias_current_is_the_mean_over_the_sweep():
+    # a ramp from 4 to 12 uA over the sweep averages 8 uA
+    table = {"time": TIME, "i(vbias)": np.interp(TIME, [START, END], [4e-6, 12e-6])}
+    assert ssblocks.bias_current(table) == pytest.approx(8e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("table", [
+    {"time": TIME},
+    {"time": TIME, "i(vbias)": np.where(TIME > 30e-9, np.nan, 10e-6)},
     {"time": TIME[TIME < START], "i(vbias)": np.full((TIME < START).sum(), 10e-6)},
     {"time": TIME, "i(vbias)": np.full(TIME.size - 1, 10e-6)},
 ])
