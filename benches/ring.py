@@ -1,8 +1,8 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
-latched state, and the noise of the control path at the 4 GHz lock point."""
+latched state, and the noise of the control path at the 4 GHz lock point. Away from the corner's
+own temperature only the band sweep is run."""
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,21 +14,29 @@ from major import measure, ring, spice  # noqa: E402
 START_BANDS = (0, 7)
 START_VCTRL = (0.2, 0.5)
 TARGET_GHZ = 4.0
+RANGE_POINTS = (0.2, 0.35, 0.5)
 
 
 def main():
-    started = time.process_time()
     folder = spice.workdir("build/ring/bench")
-    settings = spice.corner()
+    try:
+        settings = spice.corner()
+        full = ring.at_own_temperature(settings)
+    except spice.SimulationError as error:
+        print(f"corner settings failed: {error}")
+        return 1
 
+    # band sweep, and the latched starts at the corner's own temperature; away from it the range
+    # rows need only each band's ends, and the centre serves its fine range
+    grid = ring.VCTRL_POINTS if full else RANGE_POINTS
     try:
         sweeps = []
         guess = None
         for band in ring.BANDS:
-            sweeps.append(ring.sweep(band, ring.VCTRL_POINTS, folder, guesses=guess))
+            sweeps.append(ring.sweep(band, grid, folder, guesses=guess))
             guess = lower(sweeps[-1], 1.25)
         starts = []
-        for band in START_BANDS:
+        for band in START_BANDS if full else ():
             guess = lower(sweeps[band], 1.1)
             if guess is not None:
                 guess = [guess[ring.VCTRL_POINTS.index(v)] for v in START_VCTRL]
@@ -39,63 +47,94 @@ def main():
 
     print(f"# ring bench on transistors (schematic), corner {settings['name']}, "
           f"vdd {settings['vdd']:g} V, {settings['temp']:g} C, wire {settings['wire']:g}")
+    if not full:
+        print(f"# {settings['temp']:g} C is not the {settings['name']} corner's own "
+              f"{spice.CORNERS[settings['name']]['temp']:g} C, where only the range rows are "
+              f"judged: band sweep at {', '.join(f'{v:g}' for v in grid)} V only, no latched "
+              "starts and no control-path .noise")
     print(f"# trap, maximum time step {ring.TIME_STEP * 1e12:g} ps, frequency counted on ph0 to "
           f"ph7 and the taps after {ring.SETTLE * 1e9:g} ns")
     print("# frequency in GHz, one row a band code; ring power, worst phase-line and tap swing "
           "(% of vdd) at the centre")
-    print("# band " + " ".join(f"{v:7.3f}" for v in ring.VCTRL_POINTS)
+    print("# band " + " ".join(f"{v:7.3f}" for v in grid)
           + "   ring_mw  line_pct  tap_pct")
     for band, points in enumerate(sweeps):
         centre = points[len(points) // 2]
         print(f"# {band:4d} " + " ".join(f"{p.ghz:7.3f}" for p in points)
               + f"   {centre.mw:7.3f}  {centre.swing_pct:8.1f}  {centre.tap_swing_pct:7.1f}")
-    print("# latched starts: band, vctrl, frequency in GHz (nan for no oscillation)")
-    cases = [(band, vctrl) for band in START_BANDS for vctrl in START_VCTRL]
-    for (band, vctrl), point in zip(cases, starts):
-        print(f"# {band} {vctrl:g} {point.ghz:.3f}")
+    if full:
+        print("# latched starts: band, vctrl, frequency in GHz (nan for no oscillation)")
+        cases = [(band, vctrl) for band in START_BANDS for vctrl in START_VCTRL]
+        for (band, vctrl), point in zip(cases, starts):
+            print(f"# {band} {vctrl:g} {point.ghz:.3f}")
 
-    stuck = sum(1 for point in starts if not np.isfinite(point.ghz))
-    counted = [p for points in sweeps for p in points] + starts
-    counted = [p for p in counted if np.isfinite(p.ghz)]
+    # sweep figures
+    status = 0
     table = np.array([[point.ghz for point in points] for points in sweeps])
     try:
         summary = measure.band_summary(table)
-        gain = measure.fine_gain(ring.VCTRL_POINTS, table)
-        band, vctrl, kvco = ring.lock_point(TARGET_GHZ, ring.VCTRL_POINTS, table)
+        gain = measure.fine_gain(grid, table) if full else None
     except measure.MeasureError as error:
-        print(f"stuck_starts = {stuck}")
         print(f"measurement failed: {error}")
-        return 1
+        summary = gain = None
+        status = 1
+    if summary is not None:
+        print(f"fmin_ghz = {summary['fmin']:.4f}")
+        print(f"fmax_ghz = {summary['fmax']:.4f}")
+        print(f"overlap_pct = {summary['overlap_pct']:.3f}")
+    if full:
+        print(f"stuck_starts = {sum(1 for point in starts if not np.isfinite(point.ghz))}")
+    counted = [p for p in [p for points in sweeps for p in points] + starts if np.isfinite(p.ghz)]
+    if not full:
+        print("# swing over the band sweep alone")
+    if counted:
+        print(f"swing_pct = {min(p.swing_pct for p in counted):.2f}")
+        print(f"tap_swing_pct = {min(p.tap_swing_pct for p in counted):.2f}")
+    else:
+        print("measurement failed: no point oscillates")
+        status = 1
+    if gain is not None:
+        for k in ring.BANDS:
+            print(f"kvco_b{k}_ghz_per_v = {gain['fit'][k]:.4f}")
+    if summary is not None:
+        for k in ring.BANDS:
+            print(f"fine_range_b{k}_pct = {summary['fine_pct'][k]:.3f}")
 
+    # lock point and the control-path noise there
+    if full and summary is not None:
+        try:
+            band, vctrl, kvco = ring.lock_point(TARGET_GHZ, ring.VCTRL_POINTS, table)
+        except measure.MeasureError as error:
+            print(f"# {error} between vctrl {ring.VCTRL_POINTS[0]:g} and "
+                  f"{ring.VCTRL_POINTS[-1]:g} V: no lock point, so no lock figures and no "
+                  f"control-path noise")
+            status = 1
+        else:
+            status = max(status, lock_figures(sweeps, band, vctrl, kvco, folder))
+
+    print(f"time_step_ps = {ring.TIME_STEP * 1e12:g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return status
+
+
+def lock_figures(sweeps, band, vctrl, kvco, folder):
+    """Print the lock point and the control-path noise there; 1 when the noise run fails."""
     points = sweeps[band]
     power = float(np.interp(vctrl, ring.VCTRL_POINTS, [p.mw for p in points]))
     vbot = float(np.interp(vctrl, ring.VCTRL_POINTS, [p.vbot for p in points]))
-    try:
-        noise = ring.control_noise(band, vctrl, vbot, Path(folder) / "noise")
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"noise simulation failed: {error}")
-        return 1
-
-    print(f"fmin_ghz = {summary['fmin']:.4f}")
-    print(f"fmax_ghz = {summary['fmax']:.4f}")
-    print(f"overlap_pct = {summary['overlap_pct']:.3f}")
-    print(f"stuck_starts = {stuck}")
-    print(f"swing_pct = {min(p.swing_pct for p in counted):.2f}")
-    print(f"tap_swing_pct = {min(p.tap_swing_pct for p in counted):.2f}")
-    for k in ring.BANDS:
-        print(f"kvco_b{k}_ghz_per_v = {gain['fit'][k]:.4f}")
-    for k in ring.BANDS:
-        print(f"fine_range_b{k}_pct = {summary['fine_pct'][k]:.3f}")
     print(f"# lock point for {TARGET_GHZ:g} GHz, interpolated between the swept points")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"kvco_lock_ghz_per_v = {kvco:.4f}")
     print(f"ring_power_lock_mw = {power:.4f}")
+    try:
+        noise = ring.control_noise(band, vctrl, vbot, Path(folder) / "noise")
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"noise simulation failed: {error}")
+        return 1
     print(f"# control path noise, bias included, referred to vctrl, footer held at {vbot:.4f} V")
     print(f"control_noise_1mhz_nv = {noise[0] * 1e9:.3f}")
     print(f"control_noise_10mhz_nv = {noise[1] * 1e9:.3f}")
-    print(f"time_step_ps = {ring.TIME_STEP * 1e12:g}")
-    print(f"cpu_seconds = {time.process_time() - started + spice.child_cpu_seconds():.1f}")
     return 0
 
 

@@ -22,8 +22,11 @@ VCTRL_POINTS = (0.2, 0.275, 0.35, 0.425, 0.5)
 VCTRL_CENTRE = 0.35
 
 TIME_STEP = 2.5e-12
-SETTLE = 0.5e-9
-CYCLES = 6
+
+# frequency is counted over CYCLES periods after SETTLE; against 0.5 ns and 6 periods it moved
+# by at most 0.05% (band 0 at 7.3 GHz) for about 27% less simulated time
+SETTLE = 0.3e-9
+CYCLES = 4
 
 # a point whose phase lines disagree by more than this share has a line that skips edges
 LINE_SPREAD = 0.01
@@ -177,9 +180,23 @@ def sweep(band, vctrl_points, folder, start="running", guesses=None):
     return points
 
 
-def tune(band, vctrl_points, folder):
-    """Frequency in GHz at each vctrl point of one band."""
-    return [point.ghz for point in sweep(band, vctrl_points, folder)]
+def tune(band, vctrl_points, folder, guesses=None):
+    """Frequency in GHz at each vctrl point of one band; guesses as for sweep."""
+    return [point.ghz for point in sweep(band, vctrl_points, folder, guesses=guesses)]
+
+
+def at_own_temperature(settings):
+    """True when settings hold the nominal temperature of their corner in spice.CORNERS."""
+    name = settings.get("name")
+    if name not in spice.CORNERS:
+        raise spice.SimulationError(f"corner {name} has no nominal temperature")
+    try:
+        temp = float(settings["temp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise spice.SimulationError(f"corner {name} has no readable temperature") from error
+    if not np.isfinite(temp):
+        raise spice.SimulationError(f"corner {name} has temperature {temp}")
+    return abs(temp - spice.CORNERS[name]["temp"]) < 0.5
 
 
 def vctrl_for(f_target, vctrl_points, frequencies):
@@ -215,30 +232,110 @@ def lock_point(f_target, vctrl_points, table):
     return band, vctrl, gain
 
 
-def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
-    """Band and vctrl for f_target (GHz), with vctrl nearest the centre of its range.
+def search_lock_point(f_target, frequency, vctrl_points=VCTRL_POINTS, centre=VCTRL_CENTRE):
+    """Band and vctrl for f_target (GHz), with vctrl nearest the centre, from frequency(band,
+    vctrl) in GHz.
 
-    The bands are bisected at the centre vctrl, then the two bands that bracket f_target are
-    swept in full.
+    The bands are bisected at the centre. Each of the two bands that bracket f_target is then
+    followed from the centre towards f_target, one point of vctrl_points at a time, and only
+    while it can still lie nearer the centre than the other. Where each band rises with vctrl
+    this gives the band and vctrl that lock_point gives on the whole table. Raises MeasureError
+    when neither band reaches f_target.
     """
-    low, high = 0, 7
+    grid = measure._series(vctrl_points, "vctrl", 2)
+    if np.any(np.diff(grid) <= 0):
+        raise measure.MeasureError("vctrl points must increase strictly")
+    known = {}
+
+    def ghz(band, vctrl):
+        if (band, vctrl) not in known:
+            known[(band, vctrl)] = float(frequency(band, vctrl))
+        return known[(band, vctrl)]
+
+    low, high = BANDS[0], BANDS[-1]
     while high - low > 1:
         band = (low + high) // 2
-        if tune(band, [VCTRL_CENTRE], Path(folder) / f"bisect{band}")[0] >= f_target:
+        if ghz(band, centre) >= f_target:
             low = band
         else:
             high = band
 
-    candidates = []
-    for band in (low, high):
-        vctrl = vctrl_for(f_target, vctrl_points, tune(band, vctrl_points, folder))
-        if vctrl is not None:
-            candidates.append((abs(vctrl - VCTRL_CENTRE), band, vctrl))
-    if not candidates:
-        raise spice.SimulationError(f"no band reaches {f_target:g} GHz between vctrl "
-                                    f"{vctrl_points[0]:g} and {vctrl_points[-1]:g} V")
-    _, band, vctrl = min(candidates)
+    # bound: least distance from the centre at which a band can still reach f_target (-1
+    # before its centre is known); trail: its points run, as (GHz, vctrl); ahead: those still
+    # to run, nearest the centre first
+    bound = {low: -1.0, high: -1.0}
+    trail = {low: [], high: []}
+    ahead = {low: [centre], high: [centre]}
+    found = []
+    while bound:
+        band = min(bound, key=lambda b: (bound[b], b))
+        if found and min(found)[0] <= bound[band]:
+            break
+        if not ahead[band]:
+            del bound[band]
+            continue
+        vctrl = ahead[band].pop(0)
+        f = ghz(band, vctrl)
+        if not np.isfinite(f):
+            del bound[band]
+            continue
+
+        if not trail[band]:
+            side = grid < centre if f > f_target else grid > centre
+            ahead[band] = sorted(grid[side], key=lambda v: abs(v - centre))
+            reached = f == f_target
+        else:
+            last_f, last_vctrl = trail[band][-1]
+            if (f - last_f) * (vctrl - last_vctrl) <= 0:
+                del bound[band]
+                continue
+            reached = min(f, last_f) <= f_target <= max(f, last_f)
+        if reached:
+            pair = sorted([(f, vctrl)] + trail[band][-1:])
+            at = float(np.interp(f_target, [p[0] for p in pair], [p[1] for p in pair]))
+            found.append((abs(at - centre), band, at))
+            del bound[band]
+            continue
+        trail[band].append((f, vctrl))
+        bound[band] = abs(vctrl - centre)
+
+    if not found:
+        raise measure.MeasureError(f"no band reaches {f_target:g} GHz between vctrl "
+                                   f"{grid[0]:g} and {grid[-1]:g} V")
+    _, band, vctrl = min(found)
     return band, vctrl
+
+
+def neighbour_guess(band, vctrl, measured, margin=1.25):
+    """Low guess (GHz) of the frequency at a point, from the nearest measured point.
+
+    measured maps (band, vctrl) to GHz. A point of the same band is preferred; one of another
+    band is scaled by BAND_STEP for each slower code. With nothing measured the default guess
+    of sweep is returned.
+    """
+    usable = [(b, v, f) for (b, v), f in measured.items() if np.isfinite(f) and f > 0]
+    if not usable:
+        return BAND0_GHZ / BAND_STEP ** band
+    b, v, f = min(usable, key=lambda item: (item[0] != band, abs(item[0] - band),
+                                             abs(item[1] - vctrl)))
+    return f / BAND_STEP ** max(band - b, 0) / margin
+
+
+def find_lock_point(f_target, folder, vctrl_points=VCTRL_POINTS):
+    """Band and vctrl for f_target (GHz), with vctrl nearest the centre of its range, by
+    search_lock_point on single ring runs, each sized from the points measured before it."""
+    measured = {}
+
+    def frequency(band, vctrl):
+        guess = neighbour_guess(band, vctrl, measured)
+        where = Path(folder) / f"b{band}_{vctrl:g}"
+        measured[(band, vctrl)] = tune(band, [vctrl], where, [guess])[0]
+        return measured[(band, vctrl)]
+
+    try:
+        return search_lock_point(f_target, frequency, vctrl_points)
+    except measure.MeasureError as error:
+        raise spice.SimulationError(str(error)) from error
 
 
 def read_noise(path, frequencies=NOISE_FREQUENCIES):

@@ -1,13 +1,16 @@
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from major import spice
+from major import ring, spice
 from major.measure import MeasureError
-from major.ring import common_frequency, line_figures, lock_point, read_noise
+from major.ring import (Point, at_own_temperature, common_frequency, line_figures, lock_point,
+                        neighbour_guess, read_noise, search_lock_point)
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "ring.py"
 VDD = 0.7
 
 
@@ -140,3 +143,212 @@ def test_run_with_defines(tmp_path, defines, level):
     printed = [line for line in log.splitlines() if line.startswith("v(a)")]
     assert len(printed) == 1
     assert float(printed[0].split("=")[1]) == pytest.approx(level)
+
+
+# tune
+
+def test_tune_passes_guesses(tmp_path, monkeypatch):
+    guesses = []
+
+    def run_point(band, vctrl, folder, start="running", ghz_guess=None):
+        guesses.append(ghz_guess)
+        return Point(vctrl, 4.0, 1.0, 100.0, 95.0, 0.2)
+
+    monkeypatch.setattr(ring, "run_point", run_point)
+    assert ring.tune(3, [0.2, 0.35], tmp_path, [3.1, 3.4]) == [4.0, 4.0]
+    assert ring.tune(3, [0.2], tmp_path) == [4.0]
+    assert guesses == [3.1, 3.4, pytest.approx(ring.BAND0_GHZ / ring.BAND_STEP ** 3)]
+
+
+# at_own_temperature
+
+@pytest.mark.parametrize("name, temp, own", [
+    ("tt", 25, True), ("ss", 125, True), ("ff", -40, True),
+    ("tt", 125, False), ("ss", -40, False), ("ff", 125, False)])
+def test_at_own_temperature(name, temp, own):
+    assert at_own_temperature({"name": name, "temp": temp}) is own
+
+
+@pytest.mark.parametrize("settings", [
+    {"name": "sf", "temp": 25}, {"temp": 25}, {"name": "ss"}, {"name": "ss", "temp": "hot"},
+    {"name": "ss", "temp": float("nan")}])
+def test_at_own_temperature_unreadable(settings):
+    with pytest.raises(spice.SimulationError):
+        at_own_temperature(settings)
+
+
+# search_lock_point
+
+def band_table(curve=0.6, step=1.12):
+    """Frequency in GHz of each band at each vctrl point, rising and bowed in vctrl."""
+    v = np.array(VCTRL) - 0.35
+    return [list(6.6 / step ** band * (1 + 0.55 * v - curve * v ** 2)) for band in range(8)]
+
+
+def counted(table):
+    calls = []
+
+    def frequency(band, vctrl):
+        calls.append((band, vctrl))
+        return table[band][VCTRL.index(vctrl)]
+
+    return frequency, calls
+
+
+@pytest.mark.parametrize("target", np.linspace(3.0, 6.9, 40))
+def test_search_lock_point_agrees_with_the_whole_table(target):
+    table = band_table()
+    frequency, calls = counted(table)
+    band, vctrl = search_lock_point(target, frequency, VCTRL)
+    whole_band, whole_vctrl, _ = lock_point(target, VCTRL, table)
+    assert band == whole_band
+    assert vctrl == pytest.approx(whole_vctrl, abs=1e-12)
+    assert len(calls) == len(set(calls)) <= 8
+
+
+@pytest.mark.parametrize("target, band, runs", [
+    # band 4 lies 0.025 V under the centre and band 5 does not reach it
+    (4.1352, 4, 5),
+    # band 5 lies 0.025 V over the centre and band 4 near 0.2 V
+    (3.7951, 5, 5)])
+def test_search_lock_point_nearer_band_either_side(target, band, runs):
+    table = band_table()
+    frequency, calls = counted(table)
+    found, vctrl = search_lock_point(target, frequency, VCTRL)
+    assert found == band
+    assert abs(vctrl - 0.35) == pytest.approx(0.025, abs=0.002)
+    assert len(calls) == runs
+
+
+def test_search_lock_point_both_bands_far_from_the_centre():
+    # with a band step of 1.1, bands 3 and 4 reach 4.7269 GHz at 0.265 and 0.438 V
+    table = band_table(curve=0.0, step=1.1)
+    frequency, calls = counted(table)
+    band, vctrl = search_lock_point(4.7269, frequency, VCTRL)
+    assert (band, vctrl) == (3, pytest.approx(0.265, abs=1e-4))
+    assert (band, vctrl) == lock_point(4.7269, VCTRL, table)[:2]
+    assert len(calls) == 7
+
+
+def test_search_lock_point_skips_a_band_that_does_not_run():
+    table = band_table()
+    table[5][3] = np.nan
+    frequency, _ = counted(table)
+    band, vctrl = search_lock_point(3.7951, frequency, VCTRL)
+    assert (band, vctrl) == (4, pytest.approx(0.2012, abs=1e-4))
+
+
+def test_search_lock_point_skips_a_falling_band():
+    table = band_table()
+    table[5][3] = table[5][2] - 0.05
+    frequency, _ = counted(table)
+    band, vctrl = search_lock_point(3.7951, frequency, VCTRL)
+    assert (band, vctrl) == (4, pytest.approx(0.2012, abs=1e-4))
+
+
+@pytest.mark.parametrize("target", [8.0, 1.0])
+def test_search_lock_point_out_of_reach(target):
+    frequency, _ = counted(band_table())
+    with pytest.raises(MeasureError):
+        search_lock_point(target, frequency, VCTRL)
+
+
+@pytest.mark.parametrize("points", [[0.35], [0.5, 0.35, 0.2], [0.2, np.nan, 0.5]])
+def test_search_lock_point_bad_vctrl_points(points):
+    frequency, _ = counted(band_table())
+    with pytest.raises(MeasureError):
+        search_lock_point(4.0, frequency, points)
+
+
+def test_find_lock_point_without_a_band_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "tune", lambda band, points, folder, guesses=None: [9.0])
+    with pytest.raises(spice.SimulationError):
+        ring.find_lock_point(4.0, tmp_path)
+
+
+# neighbour_guess
+
+def test_neighbour_guess():
+    measured = {(4, 0.35): 4.0, (4, 0.2): 3.6, (3, 0.275): 4.4, (6, 0.35): np.nan}
+    assert neighbour_guess(4, 0.25, measured) == pytest.approx(3.6 / 1.25)
+    assert neighbour_guess(4, 0.5, measured) == pytest.approx(4.0 / 1.25)
+    assert neighbour_guess(5, 0.35, measured) == pytest.approx(4.0 / ring.BAND_STEP / 1.25)
+    assert neighbour_guess(2, 0.35, measured) == pytest.approx(4.4 / 1.25)
+    assert neighbour_guess(6, 0.35, {(6, 0.35): np.nan}) == pytest.approx(
+        ring.BAND0_GHZ / ring.BAND_STEP ** 6)
+
+
+# ring bench
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("ring_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def run_bench(tmp_path, monkeypatch, capsys, table, name, temp):
+    starts, noises = [], []
+
+    def sweep(band, points, folder, start="running", guesses=None):
+        if start != "running":
+            starts.append((band, start))
+        return [Point(v, table[band][VCTRL.index(v)], 1.0, 100.0, 95.0, 0.2) for v in points]
+
+    def control_noise(band, vctrl, vbot, folder):
+        noises.append(band)
+        return [9e-9, 7e-9]
+
+    monkeypatch.setattr(ring, "sweep", sweep)
+    monkeypatch.setattr(ring, "control_noise", control_noise)
+    monkeypatch.setattr(spice, "corner", lambda: dict(spice.CORNERS[name], name=name, temp=temp,
+                                                      wire=1.0))
+    monkeypatch.setattr(spice, "workdir", lambda default: tmp_path)
+    status = load_bench().main()
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line
+                   and not line.startswith("#"))
+    return status, figures, lines, starts, noises
+
+
+def test_bench_at_own_temperature(tmp_path, monkeypatch, capsys):
+    status, figures, _, starts, noises = run_bench(tmp_path, monkeypatch, capsys, band_table(),
+                                                   "tt", 25)
+    assert status == 0
+    assert figures["lock_band"] == "4"
+    assert float(figures["control_noise_1mhz_nv"]) == pytest.approx(9.0)
+    assert figures["stuck_starts"] == "0"
+    assert len(starts) == 2 and noises == [4]
+
+
+def test_bench_without_a_band_at_the_target(tmp_path, monkeypatch, capsys):
+    # every band runs above 4.09 GHz, as at ff and 125 C
+    table = [[f + 4.09 for f in np.linspace(0, 0.3, 5) + 0.45 * (7 - band)] for band in range(8)]
+    status, figures, lines, _, noises = run_bench(tmp_path, monkeypatch, capsys, table, "ff", -40)
+    assert status == 1
+    assert float(figures["fmin_ghz"]) == pytest.approx(4.09)
+    assert float(figures["fmax_ghz"]) == pytest.approx(7.54)
+    assert "overlap_pct" in figures and "kvco_b7_ghz_per_v" in figures
+    assert not {"lock_band", "lock_vctrl_v", "control_noise_1mhz_nv"} & set(figures)
+    assert any(line.startswith("# no band reaches 4 GHz") for line in lines)
+    assert noises == []
+
+
+@pytest.mark.parametrize("name, temp", [("ss", -40), ("ff", 125)])
+def test_bench_away_from_own_temperature(tmp_path, monkeypatch, capsys, name, temp):
+    status, figures, lines, starts, noises = run_bench(tmp_path, monkeypatch, capsys,
+                                                       band_table(), name, temp)
+    assert status == 0
+    assert starts == [] and noises == []
+    assert {"fmin_ghz", "fmax_ghz", "overlap_pct", "swing_pct", "fine_range_b0_pct"} <= set(figures)
+    assert not {"stuck_starts", "lock_band", "control_noise_1mhz_nv", "kvco_b0_ghz_per_v"} & set(figures)
+    assert any("band sweep at 0.2, 0.35, 0.5 V only" in line for line in lines)
+    table = band_table()
+    assert float(figures["fmin_ghz"]) == pytest.approx(min(row[0] for row in table), abs=1e-4)
+    assert float(figures["fmax_ghz"]) == pytest.approx(max(row[-1] for row in table), abs=1e-4)
+
+
+def test_bench_with_an_unknown_corner(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "corner", lambda: dict(name="sf", temp=25.0, vdd=0.7, wire=1.0))
+    monkeypatch.setattr(spice, "workdir", lambda default: tmp_path)
+    assert load_bench().main() == 1
