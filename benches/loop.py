@@ -26,6 +26,12 @@ ten-cycle run (benches/loop.sp)
     against its value at the first edge) moves the way that pulls the ring towards the
     reference. power_mw comes from its last POWER_CYCLES.
 
+Ring runs. The ring bench's own deck runs only to start the search: major.ring.find_lock_point
+bisects the bands at the centre vctrl and adds the fewest points that place the target (5 to 7
+runs). The behavioural ring then takes its frequency and fine gain from the secant search on the
+whole macro and its node shape from the placement run, so it needs no other ring run. The
+detector and pump block bench runs one more ring point, whose n0 drives its taps.
+
 settle_error_pct compares the settling time of the loop run (the whole transistor run, or the
 settling run) with that of the loop equations (major.fit.linear_step) at the corner's own
 constants: Kss from the detector and pump block bench (benches/ssblocks.py), Kvco from the
@@ -33,7 +39,7 @@ free-running points, R, C1 and C2 of the filter scaled by rfac and cfac. The mod
 its behavioural loop following these equations within a few percent. Both responses start
 from the loop run's first phase error and are taken against the mean of their last
 WANDER_COUNT cycles, and the settling time is the time after which the error stays within 5%
-of that start (major.loopmodel.settling). The figure is 100 |t_model - t_loop| / t_loop.
+of that start (major.fit.settling). The figure is 100 |t_model - t_loop| / t_loop.
 """
 
 import math
@@ -47,6 +53,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import acqblocks  # noqa: E402
+import blockfit  # noqa: E402
 from major import fit, lockrun, loopgain, loopmodel, measure, pump, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
@@ -74,6 +82,10 @@ LONGEST_CYCLES = 80
 # ngspice run
 LONG_RUN_TIMEOUT = 4 * 3600
 STEPS = (3e-12, 2e-12)
+
+# the settling run's own steps, tried in turn; MAJOR_SETTLE_STEPS (comma-separated) replaces them.
+# 5 ps collapsed at tt and saved only 8% at ss (time-step note), so it stays at 3 ps
+SETTLE_STEPS = (3e-12, 2e-12)
 TOLERANCE = 2e-4
 PROBE_STEP = 0.01
 ACQUISITION_CYCLES = 64
@@ -324,7 +336,7 @@ def block_kss(folder, band, vctrl):
     constants = loopmodel.Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
     path = folder / "subsampling"
     path.mkdir(exist_ok=True)
-    loopmodel.measure_subsampling(path, constants, band, vctrl)
+    blockfit.measure_subsampling(path, constants, band, vctrl)
     return constants.kss
 
 
@@ -388,6 +400,13 @@ def step_list():
     return list(STEPS)
 
 
+def settle_step_list():
+    """Maximum steps of the settling run, or those that MAJOR_SETTLE_STEPS names."""
+    if os.environ.get("MAJOR_SETTLE_STEPS"):
+        return [float(step) for step in os.environ["MAJOR_SETTLE_STEPS"].split(",")]
+    return list(SETTLE_STEPS)
+
+
 def lock_point():
     """Band and vctrl of MAJOR_LOCK_POINT, written as band,vctrl."""
     if not os.environ.get("MAJOR_LOCK_POINT"):
@@ -420,17 +439,16 @@ def ring_fit(waves, vctrl, frequency, kvco):
     transistor run before its first reference edge."""
     t = waves["time"]
     keep = (t > SETTLE) & (t < LATE_EDGE)
-    shape = lockrun.node_shape(t[keep], waves["v(xmajor.n0)"][keep])
+    shape = measure.node_shape(t[keep], waves["v(xmajor.n0)"][keep])
     values = dict(ring_frequency=frequency, ring_vctrl=vctrl, ring_kvco=kvco,
                   ring_low=shape["low"], ring_high=shape["high"],
-                  ring_rise=lockrun.edge_sharpness(shape["rise"], shape["period"]),
-                  ring_fall=lockrun.edge_sharpness(shape["fall"], shape["period"]))
+                  ring_rise=measure.edge_sharpness(shape["rise"], shape["period"]),
+                  ring_fall=measure.edge_sharpness(shape["fall"], shape["period"]))
     return values, shape
 
 
 def divider_delay(folder):
     """Delay of the transistor div16 from its input edge to fbk at 4 GHz (benches/acqblocks.py)."""
-    import acqblocks
     path = folder / "divider"
     path.mkdir(exist_ok=True)
     ratio8, ratio16, delay = acqblocks.divider(path, TARGET)
@@ -442,24 +460,36 @@ def divider_delay(folder):
     return delay
 
 
-def settling_run(folder, c, band, state, values, cycles, steps):
-    """Placement and settling run of the behavioural ring and divider in the macro.
-
-    It starts at the step that the transistor runs of the point ended on. At ff, wire 1 a
-    settling run from 3 ps collapsed after 11 minutes of one core where those runs had already
-    fallen back to 2 ps.
-    """
+def settling_run(folder, c, band, state, values, cycles, steps, tag=""):
+    """Placement and settling run of the behavioural ring and divider in the macro."""
     steps = list(steps)
     common = dict(deck="settle.sp", circuit="settle_circuit.spice", left_out=SETTLE_LEFT_OUT,
                   **values, **band_bits(band))
-    placement, _ = simulate(folder, "settle_placement", state, c, steps, ref_delay=LATE_EDGE,
+    placement, _ = simulate(folder, f"settle_placement{tag}", state, c, steps, ref_delay=LATE_EDGE,
                             stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF, **common)
     delay = reference_delay(c, placement)
     before = spice.child_cpu_seconds()
     stop = delay + cycles / FREF + 0.2e-9
-    waves, step = simulate(folder, "settle", state, c, steps, ref_delay=delay, stop=stop,
+    waves, step = simulate(folder, f"settle{tag}", state, c, steps, ref_delay=delay, stop=stop,
                            fll_time=delay + 0.5 / FREF, **common)
     return waves, step, spice.child_cpu_seconds() - before, stop * FREF
+
+
+def settle_figures(folder, c, band, state, values, cycles, steps, loop, tag=""):
+    """The settling run's lock figures, printed; returns settle_error_pct's parts."""
+    settle, step, settle_cpu, settle_cycles = settling_run(folder, c, band, state, values,
+                                                           cycles, steps, tag)
+    ref, offsets = phase_offsets(c, settle, cycles)
+    trace(settle, ref, offsets)
+    print(f"# settling run at {c['name']}, wire {c['wire']:g}, band {band}: behavioural ring "
+          f"and div16 fitted at this corner, every other block on transistors (schematic), "
+          f"{cycles} cycles from the preset state, no operating point and no shunt")
+    print(f"settle_step_ps{tag} = {step * 1e12:g}")
+    print(f"wander_ps{tag} = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
+    print(f"start_error_ps{tag} = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
+    print(f"settle_run_cpu_s{tag} = {settle_cpu:.0f}")
+    print(f"settle_cpu_per_cycle_s{tag} = {settle_cpu / settle_cycles:.1f}")
+    return lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
 
 
 def ten_cycle_figures(c, waves, kvco):
@@ -494,7 +524,7 @@ def main():
     c = spice.corner()
     folder = spice.workdir("build/loop")
     prepare(folder, spice.cells(folder))
-    start = spice.child_cpu_seconds()
+    start = spice.cpu_seconds()
     steps = step_list()
 
     if os.environ.get("MAJOR_LOCK_POINT"):
@@ -518,6 +548,7 @@ def main():
           f"from the free-running points, filter scaled by rfac and cfac: bandwidth "
           f"{summary['bandwidth_mhz']:.2f} MHz, phase margin {summary['phase_margin_deg']:.1f} deg")
     print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
+    print(f"kss_max_step_ps = {blockfit.ssblocks.MAX_STEP * 1e12:g}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"slowest_tau_ns = {tau * 1e9:.1f}")
     print(f"run_ns = {cycles / FREF * 1e9:.1f}")
@@ -589,24 +620,16 @@ def main():
         print(f"# ten-cycle run, transistors alone (schematic), last {POWER_CYCLES} cycles")
         print(f"power_mw = {figures['power'] * 1e3:.4f}")
 
-        settle, step, settle_cpu, settle_cycles = settling_run(folder, c, band, state, values,
-                                                               cycles, steps)
-        ref, offsets = phase_offsets(c, settle, cycles)
-        trace(settle, ref, offsets)
-        t_loop, t_model, agreement = lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
-        print(f"# settling run at {c['name']}, wire {c['wire']:g}, band {band}: behavioural ring "
-              f"and div16 fitted at this corner, every other block on transistors (schematic), "
-              f"{cycles} cycles from the preset state, no operating point and no shunt")
-        print(f"settle_step_ps = {step * 1e12:g}")
-        print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
-        print(f"start_error_ps = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
-        print(f"settle_run_cpu_s = {settle_cpu:.0f}")
-        print(f"settle_cpu_per_cycle_s = {settle_cpu / settle_cycles:.1f}")
+        # the settling run starts no longer than the step that the transistor runs ended on: at
+        # ff, wire 1 it collapsed from 3 ps after 11 minutes where they had fallen back to 2 ps
+        settle_steps = [step for step in settle_step_list() if step <= steps[0]] or steps[-1:]
+        t_loop, t_model, agreement = settle_figures(folder, c, band, state, values, cycles,
+                                                    settle_steps, loop)
 
     print(f"# settling time to 5% of the start error: loop run {t_loop * 1e9:.1f} ns, loop "
           f"equations (model) {t_model * 1e9:.1f} ns")
     print(f"settle_error_pct = {agreement:.2f}")
-    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 def pump_gain(offsets, currents, frequency, span=pump.WINDOW):
@@ -641,7 +664,7 @@ def characteristic_main():
     c = spice.corner()
     folder = spice.workdir("build/characteristic")
     prepare(folder, spice.cells(folder))
-    start = spice.child_cpu_seconds()
+    start = spice.cpu_seconds()
     steps = step_list()
     band, vctrl = lock_point()
     frequency, state, _ = free_running(folder, c, band, vctrl, "free", steps)
@@ -662,7 +685,7 @@ def characteristic_main():
     print(f"peak_current_ua = {np.max(np.abs(currents)) * 1e6:.4f}")
     print(f"common_mode_v = {np.mean(common):.4f}")
     print(f"step_ps = {step * 1e12:g}")
-    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 def handover():
@@ -676,7 +699,7 @@ def handover():
     c = spice.corner()
     folder = spice.workdir("build/handover")
     prepare(folder, spice.cells(folder))
-    start = spice.child_cpu_seconds()
+    start = spice.cpu_seconds()
     steps = step_list()
 
     band, vctrl = lock_point()
@@ -723,14 +746,40 @@ def handover():
     print(f"run_after_handover_ns = {(cycles - ACQUISITION_CYCLES) / FREF * 1e9:.1f}")
     print(f"step_ps = {step * 1e12:g}")
     print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
-    print(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     if wide.any():
         raise spice.SimulationError("wide set after the handover")
 
 
+def settle_study():
+    """The settling run at each step of MAJOR_SETTLE_STEPS, from one preparation at
+    MAJOR_LOCK_POINT, to compare the lock figures at each step."""
+    c = spice.corner()
+    folder = spice.workdir("build/settle-study")
+    prepare(folder, spice.cells(folder))
+    start = spice.cpu_seconds()
+    steps = step_list()
+    band, vctrl = lock_point()
+    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
+    tau, loop = slowest_pole(c, kvco, block_kss(folder, band, vctrl))
+    cycles = run_cycles(loop, START_OFFSET)
+    values, _ = ring_fit(waves, vctrl, frequency, kvco)
+    values["divider_delay"] = divider_delay(folder)
+    print(f"# settle study at {c['name']}, wire {c['wire']:g}, band {band}, vctrl {vctrl:.5f} V, "
+          f"{cycles} cycles, slowest pole {tau * 1e9:.1f} ns", flush=True)
+    for step in settle_step_list():
+        tag = f"_{step * 1e12:g}ps"
+        t_loop, t_model, agreement = settle_figures(folder, c, band, state, values, cycles,
+                                                    [step], loop, tag)
+        print(f"settle_error_pct{tag} = {agreement:.2f}", flush=True)
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+
+
 if __name__ == "__main__":
     try:
-        modes = {"handover": handover, "characteristic": characteristic_main}
+        modes = {"handover": handover, "characteristic": characteristic_main,
+                 "settle-study": settle_study}
         modes[sys.argv[1]]() if sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)

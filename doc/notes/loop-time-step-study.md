@@ -41,3 +41,25 @@ The wander agrees within 0.042 ps at tt, 0.055 ps at ss and 0.034 ps at ff, so t
 condition holds for the steps that CI uses at every corner, wire 1. The settling-time comparison
 with the loop equations gave 0.20%, 2.01% and 1.22% at 1 ps, against 0.36%, 2.70% and 1.28% in
 CI. Wire 2 was not run at 1 ps.
+
+## Settling run at 5 ps
+
+The settling run (behavioural ring and div16, every other block on transistors) was run at a 5 ps
+maximum step against 3 ps, from one preparation at each corner (`python3 benches/loop.py settle-study`, the command
+of `make step-study-tt` and `make step-study-ss`, wire 1, lock points band 4 at 0.351 V and band 1 at 0.2904 V), to see
+whether 50 steps a ring cycle would cut its cost. 5 ps was to be adopted where the wander agreed
+within 0.1 ps and settle_error_pct within 1 point.
+
+| Corner | Step | Wander (ps) | Start error (ps) | settle_error_pct | Settling run CPU (s) |
+|---|---|---|---|---|---|
+| tt | 3 ps | 0.551 | 37.33 | 0.92 | 1100 |
+| tt | 5 ps | none, time step too small at node ref at 12.05 ns | | | |
+| ss | 3 ps | 0.570 | 37.29 | 1.58 | 1406 |
+| ss | 5 ps | 0.587 | 37.48 | 1.11 | 1295 |
+
+At tt the 5 ps run collapsed at the first reference edge of its placement run, the BSIM-CMG
+failure at PFD resets that the transistor runs meet at 5 ps. At ss it ran through and agreed
+(0.018 ps of wander, 0.47 points), but saved only 8% of the CPU, because the local truncation
+error, not the maximum step, sets most steps once the taps, sampler and PFD switch at 4 GHz. The
+settling run therefore stays at 3 ps, with 2 ps as its fall-back. The runs were made on a machine
+that other runs shared, so the CPU figures carry about 10% of spread.
