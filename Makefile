@@ -1,10 +1,12 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 LOCK_POINT_TT ?= 4,0.351
 LOCK_POINT_SS ?= 1,0.2904
 LOCK_POINT_FF ?= 7,0.317
 
-.PHONY: all sizing model cosim test signoff check loop ring step-study handover clean lint synth
+.PHONY: all sizing model cosim test signoff cpu check loop ring step-study handover clean lint synth
 
 all: sizing model cosim
 
@@ -25,19 +27,36 @@ test:
 signoff:
 	signoff run signoff/major.toml
 
-check: all test signoff
+# CPU of every bench point and fault of the last sign-off run
+cpu:
+	$(PYTHON) -m major.cpu build/signoff/major doc/cpu.md
 
+check: all test signoff cpu
+
+# the last line of each wire setting's log every 30 s, while signoff runs the bench
+LOOP_LOGS = build/signoff/major.sim.loop/spec/loop
 loop:
-	signoff sim signoff/major.toml loop --corner tt
+	signoff sim signoff/major.toml loop --corner tt & sim=$$!; \
+	for count in $$(seq 1 240); do \
+	    sleep 30; kill -0 $$sim 2>/dev/null || break; \
+	    for log in $(LOOP_LOGS)/*/command.log; do \
+	        if [ -s $$log ]; then echo "$$(basename $$(dirname $$log)): $$(tail -n 1 $$log)"; fi; \
+	    done; \
+	done; \
+	wait $$sim
 
 ring:
 	signoff sim signoff/major.toml ring
 
-# the loop at tt with a 1 ps maximum step, to compare its wander with the 3 ps of the bench
-step-study:
-	mkdir -p build/step-study
-	MAJOR_MAX_STEP=1e-12 MAJOR_CORNER=tt MAJOR_LOCK_POINT=$(LOCK_POINT_TT) \
-	SIGNOFF_DIR=$(CURDIR)/build/step-study $(PYTHON) benches/loop.py 2>&1 | tee build/step-study/report.txt
+# the settling run at each of SETTLE_STEPS from one preparation, at tt and ss, wire 1 (about an
+# hour of one core a corner, not in CI)
+SETTLE_STEPS ?= 3e-12,5e-12
+step-study: step-study-tt step-study-ss
+step-study-%:
+	mkdir -p build/step-study/$*
+	MAJOR_CORNER=$* MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
+	MAJOR_SETTLE_STEPS=$(SETTLE_STEPS) SIGNOFF_DIR=$(CURDIR)/build/step-study/$* \
+	$(PYTHON) -u benches/loop.py settle-study 2>&1 | tee build/step-study/$*/report.txt
 
 # logic
 RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv

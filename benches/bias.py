@@ -227,6 +227,7 @@ def main():
         settle, leak = preset(header, folder)
         print(f"preset_settle_us = {settle * 1e6:.3f}")
         print(f"preset_leak_na = {leak * 1e9:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ def main():
         return 1
     print(f"checks = {checks}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 """Running ngspice on the ASAP7 models, one thread a run."""
 
+import math
 import os
 import re
 import resource
@@ -24,12 +25,20 @@ LEAF_BLOCKS = ["ring", "tap", "phase_buffer", "pulser", "sspd", "sscp",
                "pfd", "cp", "div16", "loop_filter", "bias"]
 
 
+# seconds between progress lines of a long run
+PROGRESS = 60
+
+
 class SimulationError(RuntimeError):
     pass
 
 
 def corner():
-    """Corner settings from signoff's environment, else from MAJOR_CORNER (default tt)."""
+    """Corner settings from signoff's environment, else from MAJOR_CORNER.
+
+    A run by hand with neither says once, on stderr, that it takes tt.
+    """
+    global _CORNER_SAID
     if "SIGNOFF_CORNER" in os.environ:
         return dict(
             name=os.environ["SIGNOFF_CORNER"],
@@ -40,7 +49,13 @@ def corner():
             cfac=float(os.environ.get("SIGNOFF_CFAC", 1.0)),
             wire=float(os.environ.get("SIGNOFF_WIRE", 1)),
         )
-    name = os.environ.get("MAJOR_CORNER", "tt")
+    name = os.environ.get("MAJOR_CORNER")
+    if name is None:
+        name = "tt"
+        if not _CORNER_SAID:
+            print("# neither SIGNOFF_CORNER nor MAJOR_CORNER is set, so the corner is tt "
+                  f"(MAJOR_CORNER takes {', '.join(CORNERS)})", file=sys.stderr)
+            _CORNER_SAID = True
     if name not in CORNERS:
         raise SimulationError(f"unknown corner {name}")
     settings = dict(CORNERS[name], name=name, wire=float(os.environ.get("MAJOR_WIRE", 1)))
@@ -48,6 +63,15 @@ def corner():
         if f"MAJOR_{key.upper()}" in os.environ:
             settings[key] = float(os.environ[f"MAJOR_{key.upper()}"])
     return settings
+
+
+_CORNER_SAID = False
+
+
+def cpu_seconds():
+    """CPU seconds of this process and of every finished child, ngspice among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + child_cpu_seconds()
 
 
 def child_cpu_seconds():
@@ -100,7 +124,8 @@ def run(deck, folder, name, timeout=3600, defines=None):
 
     defines become ngspice control variables (-D name=value), which a deck can read in its
     control block. The deck's control block must echo MAJOR END after its last analysis, because
-    an aborted ngspice run can still exit with code 0.
+    an aborted ngspice run can still exit with code 0. A run that lasts past PROGRESS seconds
+    prints how far its analysis has got, once every PROGRESS seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,16 +134,40 @@ def run(deck, folder, name, timeout=3600, defines=None):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    try:
-        options = [f"-D{key}={value}" for key, value in (defines or {}).items()]
-        result = subprocess.run(["ngspice", "-b", *options, path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    check_log(text, name, result.returncode)
+    options = [f"-D{key}={value}" for key, value in (defines or {}).items()]
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", *options, path.name], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        for count in range(1, math.ceil(timeout / PROGRESS) + 1):
+            try:
+                process.wait(timeout=min(PROGRESS, timeout - (count - 1) * PROGRESS))
+                break
+            except subprocess.TimeoutExpired:
+                print(f"# {name}: {progress(log)} after {count * PROGRESS / 60:g} min",
+                      flush=True)
+        else:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
+    text = log.read_text(errors="replace")
+    check_log(text, name, process.returncode)
     return text
+
+
+def progress(log):
+    """How far a running analysis has got, from the last reference value in its log."""
+    try:
+        with open(log, "rb") as file:
+            file.seek(0, os.SEEK_END)
+            file.seek(max(0, file.tell() - 4096))
+            tail = file.read().decode(errors="replace")
+    except OSError:
+        return "no log yet"
+    values = re.findall(r"Reference value\s*:\s*(\S+)\s", tail)
+    try:
+        return f"{float(values[-1]) * 1e9:.3f} ns simulated"
+    except (IndexError, ValueError):
+        return "analysis not started"
 
 
 # gmin stepping prints "singular matrix" on the unused thermal nodes of the OSDI devices and

@@ -131,3 +131,70 @@ def test_last_step_collapse_fails(tmp_path, monkeypatch):
 def test_bad_steps(tmp_path, steps):
     with pytest.raises((spice.SimulationError, ValueError)):
         spice.run_with_steps(DECK, tmp_path, "loop", steps)
+
+
+# progress of a running analysis
+
+def test_progress_takes_the_last_reference_value(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * x\n Reference value :  1.25000e-09\r Reference value :  3.50000e-08\r")
+    assert spice.progress(log) == "35.000 ns simulated"
+
+
+def test_progress_before_the_analysis(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * x\nDoing analysis at TEMP = 25\n")
+    assert spice.progress(log) == "analysis not started"
+    log.write_text(" Reference value :  1.2e-0x9\r Reference value :  3.4e-0")
+    assert spice.progress(log) == "analysis not started"
+    assert spice.progress(tmp_path / "missing.log") == "no log yet"
+
+
+def test_run_prints_progress_and_returns_the_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "PROGRESS", 0.2)
+    deck = ("* rc\nv1 a 0 pulse(0 0.7 0 10p 10p 100p 200p)\nr1 a b 1k\nc1 b 0 10f\n"
+            ".control\ntran 0.01p 12n\necho MAJOR END\n.endc\n.end\n")
+    text = spice.run(deck, tmp_path, "rc")
+    assert "MAJOR END" in text
+    assert (tmp_path / "rc.log").read_text() == text
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("# rc: ")]
+    assert lines and lines[0].endswith("after 0.00333333 min")
+
+
+def test_run_times_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "PROGRESS", 0.2)
+    deck = ("* rc\nv1 a 0 pulse(0 0.7 0 10p 10p 100p 200p)\nr1 a b 1k\nc1 b 0 10f\n"
+            ".control\ntran 0.01p 1u\necho MAJOR END\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.run(deck, tmp_path, "rc", timeout=0.5)
+
+
+# corner
+
+def test_corner_by_hand_says_it_takes_tt(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "MAJOR_CORNER", "MAJOR_WIRE"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(spice, "_CORNER_SAID", False)
+    assert spice.corner()["name"] == "tt"
+    assert spice.corner()["vdd"] == 0.70
+    assert capsys.readouterr().err.count("the corner is tt") == 1
+
+
+def test_corner_named_by_hand(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("MAJOR_CORNER", "ss")
+    settings = spice.corner()
+    assert (settings["name"], settings["vdd"], settings["temp"]) == ("ss", 0.665, 125)
+    assert capsys.readouterr().err == ""
+    monkeypatch.setenv("MAJOR_CORNER", "nokit")
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.corner()
+
+
+def test_corner_from_signoff(monkeypatch):
+    values = dict(SIGNOFF_CORNER="ff", SIGNOFF_PROCESS="ff", SIGNOFF_VDD="0.735",
+                  SIGNOFF_TEMP="125", SIGNOFF_WIRE="2")
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    settings = spice.corner()
+    assert (settings["name"], settings["temp"], settings["wire"]) == ("ff", 125.0, 2.0)
