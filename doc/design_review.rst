@@ -4,7 +4,10 @@ Design review
 The plan of MAJOR was reviewed before design work began, by reviewers who had no part in it and
 worked only from the specification and the plan. They worked concrete cases by hand and ran no
 simulation. A second reading of the plan later added cases 11 to 13. A review of the first cut on transistors, by a reviewer who
-had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. Each case below held for the
+had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. A
+review of the repaired loop, the logic and the model added cases 20 to 29, of which 25 to 27 are
+entered here with their repairs; the others stand in signoff/pending until their repairs are
+built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
 
@@ -206,6 +209,42 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        form and the ring held in a running pattern, written as initial conditions for every
        node, the supplies included. No bench carries a shunt.
      - loop bench at ff (lock and lock_start rows)
+   * - 25
+     - A band search could take its count from a window that ended before the search began. A
+       restart and the third failed attempt enter the preset while the count windows run free,
+       and when a window ends on the edge on which the first step restarts it, the second step
+       takes that stale flag. One window phase in 32 chose the band next to the right one, and
+       after a passing loss of lock the same path could end a healthy loop in cal_fail.
+     - high
+     - The window drops its done flag in the cycle in which it restarts.
+     - logic bench cases restart (a restart at each of the 32 window phases, every search
+       choosing band 3) and loss_of_lock (a passing loss of lock whose retry preset lands on
+       the phase that failed); both fail on the unrepaired logic. The loss of lock is run at
+       that one phase only (listed in signoff/pending)
+   * - 26
+     - The 10-bit attempt timer ended acquisition at 511 but was not cleared on a return from
+       the handover, so it wrapped and that attempt lasted 1536 cycles.
+     - low
+     - The timer is cleared on every entry to acquisition. A wide flag or a wrong count in the
+       handover settle now ends the attempt and counts it as failed, so a loop that slips at
+       every handover still ends in a new search or cal_fail.
+     - logic bench case attempt_wrap (acquisition complete in its 512th cycle, a flag in the
+       handover, the next attempt ending after exactly 512 cycles); fails on the unrepaired logic
+   * - 27
+     - The sign-off took 91 to 112 minutes on 8 cores, about 600 core-minutes, before the spur,
+       phases, jitter and flow benches existed, and the pump fault reran the whole model bench,
+       three lock runs included, at six points. On a machine with 2 cores CI would pass its 120
+       minutes.
+     - high
+     - The model bench is split into the benches model (block constants at the lock point, loop
+       equations, range check and phase step) and acquire (every band and block, and the lock
+       runs), and the pump fault reruns model alone. Lock runs end 160 cycles after the lock
+       flag rises and run at a 5 ps step, ring runs count frequency over fewer periods, the
+       model bench tunes only the bands that reach the range ends, the ring bench runs its
+       sweep alone away from the corner's own temperature, and the logic bench runs its cases
+       in parallel. Every bench prints its CPU.
+     - doc/cpu.md, generated from each sign-off run with the CPU of every bench point and
+       fault; .ci/run prints its wall time
 
 The reviewers found sound the loop constants (Kpd, Kss, zero and pole), the acquisition loop, the
 spur and power arithmetic, the timing of control changes on the falling edge, the dead zone's

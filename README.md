@@ -118,9 +118,21 @@ typical corner with both wire settings:
 
     python3 -m pip install numpy scipy pytest matplotlib && make loop
 
-This builds everything, runs the tests and the whole sign-off, and is what CI runs:
+The two wire settings run side by side, each on one core, and take 30 to 40 minutes on an idle
+machine (about 1800 s of CPU each at tt). Every 30 s `make loop` prints the last line of each run's
+log, build/signoff/major.sim.loop/spec/loop/tt_wire_1/command.log and tt_wire_2/command.log,
+which names the run in progress and, during a long ngspice run, how many nanoseconds it has
+simulated. The figures are printed at the end and kept in build/signoff/major.sim.loop/spec/
+(table.md and values.csv).
+
+This builds everything, runs the tests and the whole sign-off, and writes doc/cpu.md from the
+sign-off run. It is what CI runs:
 
     make check
+
+A bench can also be run by hand, for example `MAJOR_CORNER=ss python3 benches/ring.py` with its
+results in build/ring/bench. MAJOR_CORNER takes tt, ss or ff and MAJOR_WIRE 1 or 2; without
+MAJOR_CORNER a bench says on stderr that it takes tt.
 
 | Target | What it runs |
 |---|---|
@@ -130,11 +142,14 @@ This builds everything, runs the tests and the whole sign-off, and is what CI ru
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of major_ctrl |
 | `make test` | the tests of the measurement, fitting and simulation code and of the logic |
 | `make loop` | the loop bench at tt, wire 1 and 2 (the two-run form of the lock rows) |
+| `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major |
 | `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
 | `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
-| `make step-study` | the loop bench at tt with a 1 ps maximum step, to compare with the 3 ps of CI (not in CI) |
+| `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make signoff` | the whole sign-off |
+
+Every recipe that pipes a run into tee fails when the run fails.
 
 ## Layout of the repository
 

@@ -1,0 +1,67 @@
+# Cost of the sign-off
+
+CI runs the whole sign-off on any machine within 120 minutes, and a machine may have only 2
+cores, so the sign-off is budgeted in core-minutes: at most 420 now and 540 once every bench is
+built, with 240 as the aim. The run at 2fa9b6d used about 600, and doc/cpu.md, written from each
+sign-off run, now gives the CPU of every bench point and fault.
+
+## Where the CPU went
+
+The loop bench took 2152 to 2803 s of one core a point, the model bench 1178 to 1442 s (three
+lock runs of 132 to 191 s each among them) and the ring bench 470 to 660 s. The pump fault
+reran the whole model bench at six points. The new rows range_low_temp, range_high_temp and
+band_overlap_temp add eight ring points, four of which repeat the corner's own temperature with
+the same figures, because signoff runs the corner's own temperature both for the rows at the
+corner and as a temperature end of these rows.
+
+## Cuts
+
+| Part | Before | After | How |
+|---|---|---|---|
+| model bench a point | 1178 to 1442 s | 318 to 329 s (tt) | split into model and acquire; only the bands that reach 4.0 or 4.8 GHz are tuned (19 ring runs at tt, against 26) |
+| acquire bench a point | (in the model bench) | 557 to 568 s (tt), 467 s (ss) | lock runs end 160 cycles after the lock flag rises and run at 5 ps |
+| one lock run | 132 to 191 s | 33 to 71 s | as above |
+| planted pump fault | the model bench at six points | the model bench alone | aimed at the short bench |
+| detector and pump characteristic | 141 to 171 s | 38 to 47 s | a 2 ps step, eight ring periods a reference cycle, one settling cycle (block bench cost note) |
+| dead-zone search and wide check | 158 to 298 s | 29 to 78 s | cycles sized to the offsets, 4 ps first step |
+| ring bench a point | 467 to 525 s | 324 to 325 s (tt); 175 to 189 s away from the corner's own temperature | every ring run counts four periods after 0.3 ns; away from the corner's own temperature only the three points of the range rows |
+| lock-point search of the loop bench | 13 ring runs | 5 to 7 | bisection, then only the points that place the target (ring lock-search note) |
+| logic bench | 726 s for 9 cases, two at a time | 951 s for 12 cases, all at once | the restart and attempt-wrap cases run at 40 ps |
+
+All figures are from `signoff sim` at tt unless another corner is named, on a machine that other
+runs shared, so the CPU of a point spread by up to 10% between repeats.
+
+Every ring run now counts its frequency over four periods after 0.3 ns, against six after
+0.5 ns. From the same transient the shorter window moved band 0 at 0.5 V (7.27 GHz) by 0.05%,
+band 4 at 0.35 V by 0.012% and band 7 at 0.2 V by 0.003%, for 26 to 29% less simulated time.
+The tt ring bench then gave fmin 2.5721 against 2.572 GHz, fmax 7.2703 against 7.2721 GHz and
+the least overlap 11.635 against 11.604% (wire 1).
+
+At tt, wire 1 the three lock runs, ended 160 cycles after the lock flag, gave 2.098, 1.71 and
+1.762 us both at a 2 ps and at a 5 ps maximum step, the lock times of the 4 us runs at 2 ps in the
+sign-off run at 2fa9b6d, with the phase error at the lock flag within 0.4 ps. With every cut in
+place (`signoff sim` of the acquire bench, wire 1 and 2) the search run gave 2.098 and 2.098 us
+at tt, 2.118 and 2.098 us at ss and 2.106 and 2.114 us at ff, against 2.098 and 2.098, 2.110 and
+2.098, and 2.110 and 2.118 us at 2fa9b6d. The runs with the lock band forced gave 1.826 and
+1.774 us at ss (10% fast, as before) and 1.582 and 1.606 us, 1.686 and 1.630 us at ff (10% fast
+and slow, against 1.578 and 1.602, 1.686 and 1.630). The 10% slow run at ss still does not lock.
+
+At ff the first acquire run at 5 ps stopped on its own check that band 0 runs at its fitted
+frequency before release: 9.6163 GHz against 9.6309 GHz fitted, 0.15% apart against a 0.1%
+bound. The ring model's phase vector turns at f - fgrid, and trap integration at step h turns a
+rotation of w at 2 atan(w h / 2) / h, about (w h)^2 / 12 slower, which for band 0 at ff, 10%
+fast, is 14.7 MHz at 5 ps. The check now compares the measured frequency with the fitted one as
+trap integration at the run's step gives it, and keeps its 0.1% bound. The lock band runs near
+fgrid, where the slowing is under 0.01%.
+
+## What was tried and not kept
+
+The settling run at 5 ps collapsed at tt and saved only 8% at ss (time-step note). A 4 ps
+settling run was started and stopped, because the saving at ss bounds what it could give.
+
+## What remains
+
+The loop bench is the largest part. Its settling run holds about 250 transistors (the PFD alone
+126), which switch at every ring edge, so the truncation error sets most steps, and it runs 94 to
+143 reference cycles. The two-run form cannot leave out the ten-cycle run. The repeated runs of
+the corner's own temperature cannot be removed by the project.
