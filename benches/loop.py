@@ -347,6 +347,21 @@ def slowest_pole(c, kvco, kss):
     return loopgain.slowest_time_constant(loop), loop
 
 
+def preparation(folder, c, band, vctrl, steps):
+    """vctrl refined on the whole macro, its placement run and the loop equations at the block
+    bench's Kss: (vctrl, preset state, Kvco, frequency, placement waves, Kss, slowest time
+    constant, loop)."""
+    before = spice.cpu_seconds()
+    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
+    print(f"# refine and placement: {spice.cpu_seconds() - before:.0f} s of cpu")
+    before = spice.cpu_seconds()
+    kss = block_kss(folder, band, vctrl)
+    print(f"# detector and pump block bench (schematic): {spice.cpu_seconds() - before:.0f} s of cpu")
+    tau, loop = slowest_pole(c, kvco, kss)
+    return vctrl, state, kvco, frequency, waves, kss, tau, loop
+
+
 def characteristic(folder, c, band, vctrl, state, period, steps):
     """Mean sscp current against the sampling offset, in the whole macro with vctrl held.
 
@@ -533,15 +548,9 @@ def main():
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
-    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
-    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
-    print(f"# refine and placement: {spice.child_cpu_seconds() - start:.0f} s of cpu")
-
     # run length from the loop equations at the block-fitted Kss
-    before = spice.child_cpu_seconds()
-    kss = block_kss(folder, band, vctrl)
-    print(f"# detector and pump block bench (schematic): {spice.child_cpu_seconds() - before:.0f} s of cpu")
-    tau, loop = slowest_pole(c, kvco, kss)
+    vctrl, state, kvco, frequency, waves, kss, tau, loop = preparation(folder, c, band, vctrl,
+                                                                       steps)
     cycles = run_cycles(loop, START_OFFSET)
     summary = loopgain.summary(loop)
     print(f"# loop equations at {c['name']}, wire {c['wire']:g}: Kss from the block bench, Kvco "
@@ -703,10 +712,8 @@ def handover():
     steps = step_list()
 
     band, vctrl = lock_point()
-    vctrl, state, kvco, _ = refine(folder, c, band, vctrl, steps)
-    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
+    vctrl, state, kvco, _, waves, _, tau, loop = preparation(folder, c, band, vctrl, steps)
     delay = acquisition_delay(c, waves)
-    tau, loop = slowest_pole(c, kvco, block_kss(folder, band, vctrl))
     cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
     stop = delay + cycles / FREF + 0.2e-9
@@ -760,9 +767,8 @@ def settle_study():
     start = spice.cpu_seconds()
     steps = step_list()
     band, vctrl = lock_point()
-    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
-    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
-    tau, loop = slowest_pole(c, kvco, block_kss(folder, band, vctrl))
+    vctrl, state, kvco, frequency, waves, _, tau, loop = preparation(folder, c, band, vctrl,
+                                                                     steps)
     cycles = run_cycles(loop, START_OFFSET)
     values, _ = ring_fit(waves, vctrl, frequency, kvco)
     values["divider_delay"] = divider_delay(folder)
