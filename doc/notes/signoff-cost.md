@@ -2,8 +2,11 @@
 
 CI runs the whole sign-off on any machine within 120 minutes, and a machine may have only 2
 cores, so the sign-off is budgeted in core-minutes: at most 420 now and 540 once every bench is
-built, with 240 as the aim. The run at 2fa9b6d used about 600, and doc/cpu.md, written from each
-sign-off run, now gives the CPU of every bench point and fault.
+built, with 240 as the aim. The run at 2fa9b6d used about 600. The sign-off run of CI at c4f39d0
+(`bash .ci/run` on a clean clone) used 365 core-minutes, 330 for the rows and 35 for the faults,
+and took 59 minutes 38 s on 8 cores; doc/cpu.md, written from each sign-off run, gives the CPU of
+every bench point and fault. On 2 cores the same run would take at least 183 minutes, so CI
+meets its 120 minutes there only at the aim.
 
 ## Where the CPU went
 
@@ -61,7 +64,8 @@ settling run was started and stopped, because the saving at ss bounds what it co
 
 ## What remains
 
-The loop bench is the largest part. Its settling run holds about 250 transistors (the PFD alone
+The loop bench is the largest part, 172 core-minutes at c4f39d0, then the ring bench (73) and
+the acquire bench (44). Its settling run holds about 250 transistors (the PFD alone
 126), which switch at every ring edge, so the truncation error sets most steps, and it runs 94 to
 143 reference cycles. The two-run form cannot leave out the ten-cycle run. The repeated runs of
 the corner's own temperature cannot be removed by the project.
