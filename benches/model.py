@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockfit  # noqa: E402
 import ssblocks  # noqa: E402
-from major import fit, loopgain, loopmodel, measure, ring, spice  # noqa: E402
+from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
 
 STEP_ERROR = 40e-12
 
@@ -144,7 +144,7 @@ def print_constants(constants, acquisition):
         print(f"{name} = {value:.5g}")
     measured = [band for band, tuning in enumerate(constants.tuning) if tuning is not None]
     print(f"# ring tuning of bands {', '.join(map(str, measured))} from {constants.ring_runs} ring "
-          f"runs (schematic, {ring.TIME_STEP * 1e12:g} ps maximum step)")
+          "runs (schematic, maximum step in ring_max_step_ps)")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")

@@ -218,9 +218,9 @@ def phase_step(constants, folder, start_error=40e-12, cycles=128, max_step=MAX_S
     The ring starts at its lock point in band and vctrl, start_error seconds late against the
     reference, which is the response to a reference phase step of that size. The charge pump
     is off (fll_en low), so the acquisition constants do not act and the deck keeps its own
-    values for them. Returns the
-    reference edges (s), the ring's phase error at each against its final lock point (s,
-    positive when the ring is late, from the rising edges of ph0), and the static offset (s).
+    values for them. Returns the reference edges (s), the ring's phase error at each against its
+    final lock point (s, positive when the ring is late, from the rising edges of ph0), and the
+    static offset (s).
     """
     osdi_check()
     folder = Path(folder)
@@ -342,7 +342,8 @@ def worst_lock(runs):
 def lock_run(constants, folder, stop=LOCK_RUN, max_step=LOCK_STEP, band=None):
     """Lock of the behavioural loop with major_ctrl through d_cosim, from sequencer start.
 
-    The run ends LOCK_HOLD after the first rise of the lock flag, or at stop. The sequencer starts when rst_n is released, with the preset holding vctrl at vmid. With no
+    The run ends LOCK_HOLD after the first rise of the lock flag, or at stop. The sequencer
+    starts when rst_n is released, with the preset holding vctrl at vmid. With no
     band it searches from band 0. With a band, the band register and the override bit are
     written within the sequencer's preset settle, which then skips the search and starts
     acquisition in that band. Returns the lock time (s, see lock_figures), the ring's phase
