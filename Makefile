@@ -2,9 +2,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
-LOCK_POINT_TT ?= 4,0.351
-LOCK_POINT_SS ?= 1,0.2904
-LOCK_POINT_FF ?= 7,0.317
+LOCK_POINT_TT ?= 4,0.3755
+LOCK_POINT_SS ?= 1,0.3416
+LOCK_POINT_FF ?= 7,0.3355
 
 .PHONY: all sizing model cosim test signoff cpu check loop ring step-study handover clean lint synth
 

@@ -13,7 +13,7 @@ NORMAL_RAMP = 1e-6
 HOLD = 3e-6
 TOLERANCE = 0.10
 ZERO_STATE = 0.2
-NOMINAL_UA = {"ibias_ring": 20.0, "ibias_cp": 10.0, "ibias_ss": 10.0}
+NOMINAL_UA = {"ibias_ring": 26.0, "ibias_cp": 10.0, "ibias_ss": 10.0}
 OUTPUTS = list(NOMINAL_UA)
 # c1 and c2 of the loop filter, which the preset switch hangs on vmid
 FILTER_LOAD = "27.2p"
@@ -24,6 +24,13 @@ PINS = {"ibias_ring": "ring", "ibias_cp": "cp", "ibias_ss": "ss", "vmid": "vmid"
 # a 1 ns step stalls the start-up at ff with "timestep too small", so the step follows the run
 MAX_STEP = 50e-12
 STEPS = 20000
+
+# ring fixed share at the band search
+SEQUENCER = spice.ROOT / "rtl" / "ctrl_sequencer.sv"
+REFERENCE_PERIOD = 4e-9
+SHARE_RAMP = RAMPS[0]
+SHARE_DEVICES = ["nfix", "nfix0", "nfix1", "nfix2"]
+FOOTER = 0.4
 
 
 def bias_nets(netlist):
@@ -73,13 +80,19 @@ def probe(name, vectors):
 
 
 # each output sinks into the consuming block's diode, measured through a 0 V source
-# the ring's diode has 4 fins so that its 20 uA sits at the same density as the others,
+# the ring's diode has 6 fins so that its 26 uA sits near the same density as the others,
 # because 2 fins would put the pin at 0.55 V at ss, past the cascode's headroom
-LOAD_FINS = {"ibias_ring": 4, "ibias_cp": 2, "ibias_ss": 2}
-LOADS = "".join(
-    f"Vmeter_{n} {PINS[n]} {PINS[n]}_load 0\n"
-    f"Nload_{n} {PINS[n]}_load {PINS[n]}_load 0 0 nmos_rvt l=40n nfin={LOAD_FINS[n]}\n"
-    for n in OUTPUTS)
+LOAD_FINS = {"ibias_ring": 6, "ibias_cp": 2, "ibias_ss": 2}
+
+
+def loads(outputs):
+    return "".join(
+        f"Vmeter_{n} {PINS[n]} {PINS[n]}_load 0\n"
+        f"Nload_{n} {PINS[n]}_load {PINS[n]}_load 0 0 nmos_rvt l=40n nfin={LOAD_FINS[n]}\n"
+        for n in outputs)
+
+
+LOADS = loads(OUTPUTS)
 CURRENTS = [f"i(vmeter_{n})" for n in OUTPUTS]
 
 
@@ -165,6 +178,92 @@ Xfilter vctrl preset vmid vdd 0 loop_filter
     return worst, leak
 
 
+def preset_cycles(path=SEQUENCER):
+    """Length of the sequencer's PRESET state in reference cycles, read from the RTL."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path.name} is missing")
+    found = re.findall(r"^\s*localparam\s+int\s+PRESET_SETTLE\s*=\s*(\d+)\s*;",
+                       path.read_text(), re.M)
+    if len(found) != 1 or int(found[0]) < 1:
+        raise spice.SimulationError(f"{path.name} holds no single PRESET_SETTLE")
+    return int(found[0])
+
+
+def share_error(time, share, end, instant):
+    """Signed error of the share at instant against end, in percent of end."""
+    time = np.asarray(time, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if time.ndim != 1 or time.shape != share.shape or time.size < 2 or time[-1] <= time[0]:
+        raise spice.SimulationError("the share needs a waveform")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(share))) or np.any(np.diff(time) < 0):
+        raise spice.SimulationError("the share waveform is not finite or not in time order")
+    if not (np.isfinite(end) and end > 0):
+        raise spice.SimulationError(f"the share's end value {end!r} is not positive")
+    if not time[0] <= instant <= time[-1]:
+        raise spice.SimulationError(f"the run from {time[0]:g} to {time[-1]:g} s misses "
+                                    f"the search start at {instant:g} s")
+    return (np.interp(instant, time, share) / end - 1) * 100
+
+
+def share_end(log, names):
+    """Sum of the printed operating-point values of names."""
+    total = 0.0
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)", log, re.M | re.I)
+        if not match:
+            raise spice.SimulationError(f"share: {name} was not printed")
+        try:
+            total += float(match.group(1))
+        except ValueError as error:
+            raise spice.SimulationError(f"share: {name} reads {match.group(1)}") from error
+    return total
+
+
+def start_share(header, folder, cycles, bypass_cycles=None):
+    """Error of the ring's fixed share at the start of the band search, and the step behind it.
+
+    The supply ramps from 0 V over SHARE_RAMP, and the preset rises at reset release, one
+    reference period after the ramp. The search starts cycles periods after the release. With
+    bypass_cycles the preset falls that many periods after the release instead of holding to
+    the end of the run. The error is taken against the .op of the same deck with preset low.
+    """
+    cells = Path(spice.cells(folder, ["bias", "ring"])).resolve()
+
+    # a release on the ramp's last point stalls the time step at ff
+    release = SHARE_RAMP + REFERENCE_PERIOD
+    search = release + cycles * REFERENCE_PERIOD
+    stop = search + 5 * REFERENCE_PERIOD
+    fall = ""
+    if bypass_cycles is not None:
+        end = release + bypass_cycles * REFERENCE_PERIOD
+        fall = f" {end:.6g} {{vdd}} {end + 25e-12:.6g} 0"
+    step = max(MAX_STEP, stop / STEPS)
+    share = [f"@n.x2.{name}[ids]" for name in SHARE_DEVICES]
+
+    # the ring's diode is its own, vctrl follows vmid as under the preset, and the footer sits
+    # near its mean in oscillation
+    body = f"""Vdd vdd 0 dc {{vdd}} pwl(0 0 {SHARE_RAMP:.6g} {{vdd}})
+Vpreset preset 0 dc 0 pwl(0 0 {release:.6g} 0 {release + 25e-12:.6g} {{vdd}}{fall})
+{loads(["ibias_cp", "ibias_ss"])}Evctrl vctrl 0 vmid 0 1
+Efooter vbot 0 vdd 0 {FOOTER}
+Vband0 band0 0 0
+Vband1 band1 0 0
+Vband2 band2 0 0
+X2 vctrl band0 band1 band2 ring preset vbot vdd 0 ring_starve"""
+    control = (f"save {' '.join(share)}\nop\nprint {' '.join(share)}\n"
+               f"tran {stop / 1000:.4g} {stop:.4g} 0 {step:.4g} uic\n{probe('share', share)}")
+    log = spice.run(deck(header, cells, body, control, "share"), folder, "share")
+
+    end = share_end(log, share)
+    table = spice.read_table(folder / "share.dat")
+    missing = [name for name in share if name not in table]
+    if missing:
+        raise spice.SimulationError(f"share.dat lacks {', '.join(missing)}")
+    current = sum(table[name] for name in share)
+    return share_error(table["time"], current, end, search), step
+
+
 def main():
     folder = spice.workdir("build/bias").resolve()
     header = Path(spice.header(folder)).resolve()
@@ -211,6 +310,9 @@ def main():
 
     worst = compliance(header, cells, folder)
 
+    cycles = preset_cycles()
+    error, step = start_share(header, folder / "share", cycles)
+
     print(f"# schematic, corner {corner['name']}, vdd {vdd:g} V, {corner['temp']:g} C, "
           f"wire {corner['wire']:g}; currents after the {NORMAL_RAMP * 1e6:g} us ramp")
     print(f"startup_failures = {failures}")
@@ -221,6 +323,11 @@ def main():
     print(f"startup_vsg_mv = {reference['startup_vsg_mv']:.1f}")
     print(f"power_uw = {reference['power_uw']:.1f}")
     print(f"compliance_pct = {worst:.2f}")
+    print(f"# ring fixed share at the band search, {cycles} cycles of {REFERENCE_PERIOD * 1e9:g} ns "
+          f"after reset release at the end of a {SHARE_RAMP * 1e9:g} ns supply ramp, "
+          f"{error:+.3f}% against the .op with preset low")
+    print(f"ring_share_start_pct = {abs(error):.3f}")
+    print(f"ring_share_step_ps = {step * 1e12:g}")
 
     # the loop filter is not in this bench's signoff netlist, so its preset runs on request
     if "--preset" in sys.argv[1:]:

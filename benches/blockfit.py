@@ -14,11 +14,13 @@ from major import fit, loopmodel, pump, ring, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
-# every band is swept at three vctrl points and fitted with a quadratic, and the lock band at all
-# five of the ring bench and fitted with a cubic, because its tuning is S-shaped
-COARSE_POINTS = (0.2, 0.35, 0.5)
+# every band is fitted with a quadratic through the fine range, and the lock band with a cubic
+# through the ring bench's five points and the two ends of the model's span
+COARSE_POINTS = (ring.VCTRL_POINTS[0], ring.VCTRL_CENTRE, ring.VCTRL_POINTS[-1])
+SPAN_POINTS = (loopmodel.RING_VLOW, *ring.VCTRL_POINTS, loopmodel.RING_VHIGH)
 
-# each band's runs are sized from the band before it, which runs about 13% faster
+# each band's runs are sized from the band before it, which runs about 13% faster, or else from
+# its own nearest point
 GUESS_MARGIN = 1.25
 
 DIVIDER_INPUT = 4e9
@@ -39,6 +41,12 @@ class RingRuns:
             return self.ghz[nearest, vctrl] / GUESS_MARGIN ** (band - nearest)
         if slower:
             return self.ghz[min(slower), vctrl]
+        lower = [v for b, v in self.ghz if b == band and v < vctrl]
+        if lower:
+            return self.ghz[band, max(lower)]
+        higher = [v for b, v in self.ghz if b == band and v > vctrl]
+        if higher:
+            return self.ghz[band, min(higher)] / GUESS_MARGIN
         return None
 
     def __call__(self, band, vctrls):
@@ -54,7 +62,7 @@ class RingRuns:
 
 
 def reaching_bands(runs, target_ghz):
-    """Bands whose coarse span holds the target: the bands are bisected at the centre, then
+    """Bands whose fine range holds the target: the bands are bisected at the centre, then
     followed outwards from the two that bracket it while each still reaches it."""
     low_end, centre, high_end = COARSE_POINTS
     bands = list(ring.BANDS)
@@ -84,8 +92,8 @@ def reaching_bands(runs, target_ghz):
 
 def measure_ring(folder, constants, every_band=True):
     """The ring's tuning, a quadratic through COARSE_POINTS in each band and a cubic through
-    the ring bench's five points in the lock band. Without every_band only the bands that reach
-    an end of the output range or the lock target are measured, and the others stay None."""
+    SPAN_POINTS in the lock band. Without every_band only the bands that reach an end of the
+    output range or the lock target are measured, and the others stay None."""
     runs = RingRuns(Path(folder) / "ring")
     if every_band:
         bands = list(ring.BANDS)
@@ -97,11 +105,16 @@ def measure_ring(folder, constants, every_band=True):
         ghz = runs(band, list(COARSE_POINTS))
         tuning[band] = fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
     constants.tuning = tuning
+    constants.spanned = frozenset()
 
-    # the lock band again at every point of the ring bench, whose coarse points are the same runs
-    band, _, _ = constants.lock()
-    ghz = runs(band, list(ring.VCTRL_POINTS))
-    tuning[band] = fit.band_tuning(ring.VCTRL_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
+    # The refit can move the lock point into another band, which is then run over the span too.
+    for _ in range(len(ring.BANDS) + 1):
+        band, _, _ = constants.lock()
+        if band in constants.spanned:
+            break
+        ghz = runs(band, list(SPAN_POINTS))
+        tuning[band] = fit.band_tuning(SPAN_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
+        constants.spanned = constants.spanned | {band}
     constants.ring_runs = len(runs.ghz)
     constants.steps["ring"] = ring.TIME_STEP
 

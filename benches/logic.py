@@ -22,20 +22,24 @@ RESET_END = 20e-9
 JITTER_PP_MIN = 200e-12
 TARGET = 4e9
 BAND3 = 4.28e9
-STEP_TIME = 2.6e-6
+STEP_TIME = 3.05e-6
 RAMP = 20e-12
 
 # Sequencer timing in reference cycles. Cycle k begins on the falling reference edge at k * PERIOD.
 # A register written on that edge holds its new value from cycle k, a restart written on it starts
 # the preset in cycle k + 1, and a wide flag present on it acts in cycle k + 2.
+# The spans after a preset's first cycle are counted from that cycle: to the first band trial, to
+# the band's last step, to the first cycle of the check window and to acquisition.
 FIRST_PRESET = 6        # reset releases the logic on the second falling edge after rst_n rises
-CHECK_WINDOW = 135      # from the first cycle of a preset to the first of its check window
-SEARCH_CHOSEN = 130     # from the first cycle of a preset to the band's last step
-ACQUISITION = 168       # from the first cycle of a preset to acquisition
-FIRST_TRIAL = 16        # from the first cycle of a preset to the first band trial
+PRESET_SETTLE = 128     # the sequencer's PRESET_SETTLE
+FIRST_TRIAL = PRESET_SETTLE
+SEARCH_CHOSEN = PRESET_SETTLE + 114
+CHECK_WINDOW = PRESET_SETTLE + 119
+ACQUISITION = PRESET_SETTLE + 152
 WINDOW = 32
 ATTEMPT = 512
-STALE_PHASE = 11        # a preset at this phase after acquisition ends a window on the first trial
+# a preset at this phase after acquisition ends a window on the first trial
+STALE_PHASE = (27 - PRESET_SETTLE) % WINDOW
 QUIET = 48              # spacing of injected flags that keep acquisition from completing
 QUIET_REACHED = 67      # from a flag's cycle to the first in which acquisition can complete
 
@@ -63,18 +67,24 @@ RESTART_STOP = (LAST_PRESET + ACQUISITION + 4) * PERIOD
 # The loss-of-lock case raises the wide flag in the first two lock qualifications, and once more
 # after lock on a cycle that puts the third failure's preset at the window's end.
 FIRST_ACQUISITION = FIRST_PRESET + ACQUISITION
-LOCKED_BY = 1060        # the model locks in cycle 974 after the slips, so a later lock still fits
+LOCKED_BY = 1172        # the model locks near cycle 1086 after the slips, so a later lock still fits
 LOSS = LOCKED_BY + (FIRST_ACQUISITION + STALE_PHASE - 2 - LOCKED_BY) % WINDOW
 LOSS_STOP = (LOSS + 2 + ACQUISITION + 4) * PERIOD
 
 # The register case writes the handover length on the first three falling edges after reset
 # release and later, then sets the override during the search, which must show pending until a
 # restart takes it.
-REGISTER_READS = [(0, 0x2), (106, 0x3)]
-REGISTER_WRITES = [(5, 0x2, 0x11), (6, 0x2, 0x22), (7, 0x2, 0x33), (101, 0x2, 0xA5),
-                   (110, 0x1, 0x05), (112, 0x0, 0x01), (116, 0x0, 0x81)]
-REGISTER_EXPECTED = [(5.5, 0x20), (6.5, 0x20), (7.5, 0x33), (97.5, 0x33), (105, 0xA5),
-                     (111.5, 0x20), (113.5, 0x28), (118.5, 0x08), (133.5, 0x50)]
+SEARCH_START = FIRST_PRESET + PRESET_SETTLE
+REGISTER_RESTART = SEARCH_START + 94
+REGISTER_DONE = REGISTER_RESTART + 1 + PRESET_SETTLE
+REGISTER_READS = [(0, 0x2), (SEARCH_START + 84, 0x3)]
+REGISTER_WRITES = [(5, 0x2, 0x11), (6, 0x2, 0x22), (7, 0x2, 0x33), (SEARCH_START + 79, 0x2, 0xA5),
+                   (SEARCH_START + 88, 0x1, 0x05), (SEARCH_START + 90, 0x0, 0x01),
+                   (REGISTER_RESTART, 0x0, 0x81)]
+REGISTER_EXPECTED = [(5.5, 0x20), (6.5, 0x20), (7.5, 0x33), (SEARCH_START + 75.5, 0x33),
+                     (SEARCH_START + 83, 0xA5), (SEARCH_START + 89.5, 0x20),
+                     (SEARCH_START + 91.5, 0x28), (SEARCH_START + 96.5, 0x08),
+                     (REGISTER_DONE + 0.5, 0x50)]
 
 # The wrap case keeps the first acquisition from completing until its last cycle, breaks the
 # handover settle, and keeps the next attempt from completing.
@@ -91,14 +101,14 @@ WRAP_STOP = (RETURN + 2 + ATTEMPT + 24) * PERIOD
 # step, where only the counts matter.
 CASES = [
     ("lock", dict(), 3.5e-6),
-    ("beyond_band7", dict(fscale=2.0), 1.2e-6),
-    ("beyond_band0", dict(fscale=0.5), 1.2e-6),
-    ("register", dict(read=REGISTER_READS, writes=REGISTER_WRITES), 140 * PERIOD),
+    ("beyond_band7", dict(fscale=2.0), 1.7e-6),
+    ("beyond_band0", dict(fscale=0.5), 1.7e-6),
+    ("register", dict(read=REGISTER_READS, writes=REGISTER_WRITES), (REGISTER_DONE + 7) * PERIOD),
     ("band3_low", dict(fscale=0.99 * TARGET / BAND3), 3.5e-6),
     ("band3_high", dict(fscale=1.01 * TARGET / BAND3), 3.5e-6),
-    ("ring_off", dict(kss=0, ring_shift=0.0075, ring_shift_gated=1), 8e-6),
-    ("jitter", dict(jitter_span=0.3), 4.6e-6),
-    ("step", dict(ring_shift=0.02, ring_shift_time=STEP_TIME), 5.5e-6),
+    ("ring_off", dict(kss=0, ring_shift=0.0075, ring_shift_gated=1), 8.5e-6),
+    ("jitter", dict(jitter_span=0.3), 5.1e-6),
+    ("step", dict(ring_shift=0.02, ring_shift_time=STEP_TIME), 6e-6),
     ("restart", dict(writes=RESTARTS, step=40e-12), RESTART_STOP),
     ("loss_of_lock", dict(read=0x3, slips=1, inject=[LOSS]), LOSS_STOP),
     ("attempt_wrap", dict(read=0x3, inject=WRAP_FLAGS, step=40e-12), WRAP_STOP),
@@ -217,7 +227,7 @@ def judge(name, signals):
         if "locked_at" in info:
             info["lock_us"] = (info.pop("locked_at") - RESET_END) * 1e6
     elif name.startswith("beyond"):
-        failures, info = logic.check_cal_fail(signals, bound=1e-6)
+        failures, info = logic.check_cal_fail(signals, bound=1.5e-6)
     elif name == "ring_off":
         failures, info = logic.check_no_lock(signals)
     elif name == "jitter":
@@ -252,7 +262,7 @@ def judge(name, signals):
     else:
         failures, info = logic.check_reads(signals, [(cycle * PERIOD, value)
                                                      for cycle, value in REGISTER_EXPECTED])
-        info["band"] = logic.band(signals, 133.5 * PERIOD)
+        info["band"] = logic.band(signals, (REGISTER_DONE + 0.5) * PERIOD)
         if info["band"] != 5:
             failures.append(f"band {info['band']} after the override, not 5")
     return failures, info

@@ -65,14 +65,17 @@ def step_check(constants, folder):
 
 
 def range_check(constants):
-    """Loop equations in every band that reaches either end of the output range."""
+    """Loop equations in every band that reaches either end of the output range inside the
+    ring bench's fine range."""
     bandwidths, margins = [], []
     print("# loop equations in every band that reaches 4.0 GHz (250 MHz reference) or 4.8 GHz "
-          "(300 MHz), Kss as fitted at 4 GHz (model)")
+          f"(300 MHz) inside {loopmodel.FINE_LOW:g} to {loopmodel.FINE_HIGH:g} V, Kss as fitted "
+          "at 4 GHz (model)")
     for target, fref in loopmodel.RANGE_ENDS:
         loops = constants.band_loops(target, fref)
         if not loops:
-            print(f"# no band reaches {target / 1e9:g} GHz inside the fitted vctrl span")
+            print(f"# no band reaches {target / 1e9:g} GHz inside {loopmodel.FINE_LOW:g} to "
+                  f"{loopmodel.FINE_HIGH:g} V")
         for band, vctrl, kvco, loop in loops:
             summary = loopgain.summary(loop)
             bandwidths.append(summary["bandwidth_mhz"])
@@ -90,7 +93,9 @@ def range_check(constants):
 def lock_runs(constants, folder):
     """Lock from sequencer start: from the sequencer's own preset through the band search, and
     with the lock band forced through the override register on a ring scaled so that this band
-    runs 10% above and 10% below the target at the preset."""
+    runs 10% above and 10% below the target at the preset. Returns the runs and the failures
+    found. A run fails where vctrl leaves the model's span after the preset release, or where
+    the loop runs in a band that was not fitted over that span."""
     band, _, _ = constants.lock()
     cases = [("search", None, constants)]
     for name, sign in (("above", 1), ("below", -1)):
@@ -112,10 +117,11 @@ def lock_runs(constants, folder):
             print(f"# {name}: band {band} reaches the target at vctrl {reach[0]:.4f} V")
         cases.append((name, band, ring))
 
-    runs = []
+    runs, failures = [], []
+    low, high = loopmodel.RING_VLOW, loopmodel.RING_VHIGH
     for name, override, ring in cases:
         start = spice.cpu_seconds()
-        lock, error, preset = loopmodel.lock_run(ring, folder / name, band=override)
+        lock, error, preset, after = loopmodel.lock_run(ring, folder / name, band=override)
         runs.append(loopmodel.LockRun(name, preset, lock, error, loopmodel.LOCK_STEP,
                                       spice.cpu_seconds() - start))
         how = "band search from band 0" if override is None else f"band {override} by override"
@@ -132,7 +138,31 @@ def lock_runs(constants, folder):
             print(f"lock_{name}_us = {lock * 1e6:.4g}")
         print(f"lock_{name}_max_step_ps = {loopmodel.LOCK_STEP * 1e12:g}")
         print(f"lock_{name}_cpu_s = {runs[-1].cpu:.1f}")
-    return runs
+
+        # vctrl and band against the fitted span
+        try:
+            margin = loopmodel.span_margin(after.vctrl, low, high)
+        except fit.FitError as error:
+            failures.append(f"lock run {name}: {error}, so its lock time cannot be trusted")
+            continue
+        print(f"# lock run {name}: vctrl {after.vctrl.min():.4f} to {after.vctrl.max():.4f} V from "
+              f"the preset release to the end of the run, fitted span {low:g} to {high:g} V")
+        print(f"lock_{name}_span_margin_mv = {margin * 1e3:.4g}")
+        if margin < 0:
+            failures.append(f"lock run {name}: vctrl left the fitted span {low:g} to {high:g} V by "
+                            f"{-margin * 1e3:.1f} mV, so the ring model ran on its tangent there")
+        bands = ", ".join(map(str, after.bands))
+        outside = [band for band in after.bands if band not in ring.spanned]
+        print(f"# lock run {name}: band {bands} after the preset release, band "
+              f"{', '.join(map(str, sorted(ring.spanned)))} fitted over the span")
+        if not after.bands:
+            failures.append(f"lock run {name}: no band read after the preset release")
+        elif outside:
+            failures.append(f"lock run {name}: the loop ran in band "
+                            f"{', '.join(map(str, outside))} after the preset release, which was "
+                            f"fitted over {blockfit.COARSE_POINTS[0]:g} to "
+                            f"{blockfit.COARSE_POINTS[-1]:g} V only")
+    return runs, failures
 
 
 def print_constants(constants, acquisition):
@@ -143,8 +173,11 @@ def print_constants(constants, acquisition):
     for name, value, unit in constants.table():
         print(f"{name} = {value:.5g}")
     measured = [band for band, tuning in enumerate(constants.tuning) if tuning is not None]
+    spanned = ", ".join(map(str, sorted(constants.spanned)))
     print(f"# ring tuning of bands {', '.join(map(str, measured))} from {constants.ring_runs} ring "
-          "runs (schematic, maximum step in ring_max_step_ps)")
+          "runs (schematic, maximum step in ring_max_step_ps), band "
+          f"{spanned} at {', '.join(f'{v:g}' for v in blockfit.SPAN_POINTS)} V and the others at "
+          f"{', '.join(f'{v:g}' for v in blockfit.COARSE_POINTS)} V")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
@@ -212,7 +245,7 @@ def lock_figures(constants, folder):
         print("# the sub-sampling pump has no lock point at the preset vctrl, so the runs below "
               "cannot hold lock in sub-sampling mode")
     try:
-        runs = lock_runs(constants, folder)
+        runs, failures = lock_runs(constants, folder)
     except loopmodel.LogicMissing as missing:
         return [f"lock_us cannot be produced: {missing}"]
     worst = loopmodel.worst_lock(runs)
@@ -224,7 +257,7 @@ def lock_figures(constants, folder):
         print(f"# lock_us is the longest of the {len(runs)} runs, the {worst.name} run")
         print(f"lock_us = {worst.lock * 1e6:.4g}")
     print(f"max_step_ps = {loopmodel.LOCK_STEP * 1e12:g}")
-    return []
+    return failures
 
 
 def main(mode):

@@ -3,7 +3,7 @@
 * fitted constants, written by benches/model.py; these are the first-cut tt values, which the
 * bands that the bench does not measure keep, since the step runs in the lock band alone
 .param vdd=0.7 tref=4n fgrid={16/tref}
-.param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
+.param ring_vmid=0.35 ring_vlow=0.15 ring_vhigh=0.55 ring_sharp=0.4
 .param c0_0=6.500g c1_0=5.200g c2_0=0 c3_0=0
 .param c0_1=5.655g c1_1=4.524g c2_1=0 c3_1=0
 .param c0_2=4.920g c1_2=3.936g c2_2=0 c3_2=0

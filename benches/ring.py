@@ -1,6 +1,6 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
-latched state, and the noise of the control path at the 4 GHz lock point. Away from the corner's
-own temperature only the band sweep is run."""
+latched state, and the noise of the control path and the drift from -40 to 125 C at the 4 GHz
+lock point. Away from the corner's own temperature only the band sweep is run."""
 
 import sys
 from pathlib import Path
@@ -15,6 +15,10 @@ START_BANDS = (0, 7)
 START_VCTRL = (0.2, 0.5)
 TARGET_GHZ = 4.0
 RANGE_POINTS = (0.2, 0.35, 0.5)
+
+# a swept point run again through the rewritten header must agree to this share, because a longer
+# count window alone moved it by under 0.005%
+REPEAT_SPREAD = 5e-4
 
 
 def main():
@@ -99,6 +103,9 @@ def main():
     if summary is not None:
         for k in ring.BANDS:
             print(f"fine_range_b{k}_pct = {summary['fine_pct'][k]:.3f}")
+        narrow, fine = measure.least_fine_range(summary["fine_pct"])
+        print(f"# least fine range in band {narrow}")
+        print(f"fine_range_min_pct = {fine:.3f}")
 
     # lock point and the control-path noise there
     if full and summary is not None:
@@ -111,6 +118,7 @@ def main():
             status = 1
         else:
             status = max(status, lock_figures(sweeps, band, vctrl, kvco, folder))
+            status = max(status, drift_figures(sweeps, band, vctrl, settings["temp"], folder))
 
     print(f"time_step_ps = {ring.TIME_STEP * 1e12:g}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
@@ -135,6 +143,49 @@ def lock_figures(sweeps, band, vctrl, kvco, folder):
     print(f"# control path noise, bias included, referred to vctrl, footer held at {vbot:.4f} V")
     print(f"control_noise_1mhz_nv = {noise[0] * 1e9:.3f}")
     print(f"control_noise_10mhz_nv = {noise[1] * 1e9:.3f}")
+    return 0
+
+
+def drift_figures(sweeps, band, vctrl, temp, folder):
+    """Print the lock band's drift from -40 to 125 C at the lock vctrl; 1 when it fails.
+
+    The swept point nearest the lock vctrl is first run again at the corner's own temperature
+    through the rewritten header, and must give the sweep's frequency.
+    """
+    points = sweeps[band]
+    grid = ring.VCTRL_POINTS
+    nearest = int(np.argmin(np.abs(np.array(grid) - vctrl)))
+    guess = float(np.interp(vctrl, grid, [p.ghz for p in points])) / 1.25
+    cpu = spice.child_cpu_seconds()
+    try:
+        repeat = ring.point_at_temperature(band, grid[nearest], temp, Path(folder) / "drift_own",
+                                           points[nearest].ghz / 1.25)
+        if not abs(repeat.ghz - points[nearest].ghz) <= REPEAT_SPREAD * points[nearest].ghz:
+            raise measure.MeasureError(
+                f"band {band} at {grid[nearest]:g} V and {temp:g} C gives {repeat.ghz:.4f} GHz "
+                f"through the rewritten header against {points[nearest].ghz:.4f} GHz in the sweep")
+        ends = [ring.point_at_temperature(band, vctrl, t, Path(folder) / f"drift_{t:g}", guess)
+                for t in ring.DRIFT_TEMPERATURES]
+        ghz = [point.ghz for point in ends]
+        for t, f in zip(ring.DRIFT_TEMPERATURES, ghz):
+            if not np.isfinite(f):
+                raise measure.MeasureError(f"band {band} at {vctrl:.4f} V and {t:g} C does not "
+                                           "run in step on every line")
+        if ghz[0] == ghz[1]:
+            raise measure.MeasureError(f"the same {ghz[0]:.4f} GHz at every temperature, so the "
+                                       "temperature did not take")
+        drift = measure.temperature_drift(ring.DRIFT_TEMPERATURES, ghz, TARGET_GHZ)
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"drift measurement failed: {error}")
+        return 1
+    cold, hot = ring.DRIFT_TEMPERATURES
+    print(f"# drift of band {band} at vctrl {vctrl:.4f} V, same deck and step: "
+          f"{ghz[0]:.4f} GHz at {cold:g} C, {ghz[1]:.4f} GHz at {hot:g} C, "
+          f"f({hot:g} C) - f({cold:g} C) = {drift['change']:+.4f} GHz, "
+          f"{spice.child_cpu_seconds() - cpu:.1f} s of CPU")
+    print(f"# check at {temp:g} C: band {band} at {grid[nearest]:g} V gives {repeat.ghz:.4f} GHz "
+          f"against {points[nearest].ghz:.4f} GHz in the sweep")
+    print(f"drift_pct = {drift['pct']:.3f}")
     return 0
 
 

@@ -24,7 +24,7 @@ vpreset preset 0 0
 xfilter vctrl preset vmid vdd vss loop_filter
 
 * ring and phase lines
-xring vctrl band0 band1 band2 ibias n0 n1 n2 n3 n4 n5 n6 n7 vdd_ring vss ring
+xring vctrl band0 band1 band2 ibias preset n0 n1 n2 n3 n4 n5 n6 n7 vdd_ring vss ring
 xbuffer0 n0 ph0 vdd vss phase_buffer
 xbuffer1 n1 ph1 vdd vss phase_buffer
 xbuffer2 n2 ph2 vdd vss phase_buffer

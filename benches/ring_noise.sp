@@ -20,8 +20,11 @@ xbias ibias ibias_cp ibias_ss vmid vdd vss bias
 Ncp_load ibias_cp ibias_cp vss vss nmos_rvt l=40n nfin=2
 Nss_load ibias_ss ibias_ss vss vss nmos_rvt l=40n nfin=2
 
+* preset released, so the filter resistor is in place
+vpreset preset 0 0
+
 * starving network with the ring's footer node held at its mean in oscillation
-xstarve vctrl band0 band1 band2 ibias vbot vdd vss ring_starve
+xstarve vctrl band0 band1 band2 ibias preset vbot vdd vss ring_starve
 vhold vbot 0 {vbot}
 hsense sense 0 vhold 1k
 

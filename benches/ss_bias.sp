@@ -10,7 +10,7 @@ vground vss 0 0
 
 * bias, each output into the input diode of the block it feeds
 xbias ibias_ring ibias_cp ibias_ss vmid vdd vss bias
-Nring_load ibias_ring ibias_ring vss vss nmos_rvt l=40n nfin=4
+Nring_load ibias_ring ibias_ring vss vss nmos_rvt l=40n nfin=6
 Ncp_load ibias_cp ibias_cp vss vss nmos_rvt l=40n nfin=2
 vbias ibias_ss ibias 0
 Nss_load ibias ibias vss vss nmos_rvt l=20n nfin=4

@@ -48,7 +48,7 @@ xtap4 n4 tap4 vddtaps vss tap
 
 * bias, its other outputs into the input diodes they feed
 xbias ibias_ring ibias_cp ibias_ss vmid vdd vss bias
-Nring_load ibias_ring ibias_ring vss vss nmos_rvt l=40n nfin=4
+Nring_load ibias_ring ibias_ring vss vss nmos_rvt l=40n nfin=6
 Ncp_load ibias_cp ibias_cp vss vss nmos_rvt l=40n nfin=2
 vbias ibias_ss ibias 0
 

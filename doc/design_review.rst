@@ -5,8 +5,9 @@ The plan of MAJOR was reviewed before design work began, by reviewers who had no
 worked only from the specification and the plan. They worked concrete cases by hand and ran no
 simulation. A second reading of the plan later added cases 11 to 13. A review of the first cut on transistors, by a reviewer who
 had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. A
-review of the repaired loop, the logic and the model added cases 20 to 29, of which 25 to 27 are
-entered here with their repairs; the others stand in signoff/pending until their repairs are
+review of the repaired loop, the logic and the model added cases 20 to 29, and a review of the
+planned ring, start-up and pump repairs cases 30 to 33. Cases 20, 21, 23, 25 to 27, 29 and 33 are entered here with
+their repairs; the others stand in signoff/pending until their repairs are
 built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
@@ -209,6 +210,38 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        form and the ring held in a running pattern, written as initial conditions for every
        node, the supplies included. No bench carries a shunt.
      - loop bench at ff (lock and lock_start rows)
+   * - 20
+     - At ff, 0.735 V and 125 C the slowest point (band 7, vctrl 0.2 V) ran at 4.094 GHz, so no
+       band reached 4.0 GHz. The PTAT share of the ring's reference overcompensated, and the
+       fast corner's ring ran 12.8% faster hot than cold.
+     - high
+     - The reference is an slvt copy near its zero-temperature point, with no PTAT share, and
+       the ring drifts at most 2.5% from -40 to 125 C at the lock point of every corner.
+     - ring bench rows range_low_temp, range_high_temp and band_overlap_temp at both
+       temperature ends of ss and ff, and ring_drift at every corner
+   * - 21
+     - The fine range was about 17% of the band centre at ss, so a band forced 10% off at the
+       preset could not lock, and a lock made at one temperature end could run out of fine range
+       at the other.
+     - high
+     - A more starved ring (node capacitance and footer current at 0.7, wider pull-ups) and the
+       same fine-to-fixed ratio in every band segment give at least 27% in every band at every
+       corner. The pump's output mirrors went to 1:3 so that the bandwidth stays near 5 MHz
+       with the higher gain.
+     - ring bench row ring_fine_range; model bench rows range_bandwidth_min,
+       range_bandwidth_max and range_phase_margin; lock_time from the acquire bench with both
+       forced-band runs
+   * - 23
+     - The ring's fixed share was filtered by 20 MOhm and 10 pF (200 us at tt, 288 us at ss)
+       while the band search started 64 ns after reset, so after power-up it searched on a
+       ring far slower than the one it settles to.
+     - high
+     - A switch shorts the filter resistor while preset is high, the filter is 5 MOhm and 6 pF,
+       the reference gives 26 uA, and the first preset lasts 128 cycles, counted in lock time.
+     - bias bench rows ring_start_share at every corner and ring_start_share_hot at ff and
+       125 C; tests/test_bias_start.py runs the same deck with the bypass opened after the old
+       16-cycle preset, which must exceed the row; the planted fault
+       tests/faults/ring_bypass_to_ground.patch, caught by ring_start_share
    * - 25
      - A band search could take its count from a window that ended before the search began. A
        restart and the third failed attempt enter the preset while the count windows run free,
@@ -245,6 +278,23 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        in parallel. Every bench prints its CPU.
      - doc/cpu.md, generated from each sign-off run with the CPU of every bench point and
        fault; .ci/run prints its wall time
+   * - 29
+     - The model's ring extended its fit along the tangent beyond 0.2 to 0.5 V, and a lock run
+       at ss locked at 0.1925 V, outside the fitted span, with no flag.
+     - medium
+     - The lock band is fitted from transistor ring points over the span the lock runs use,
+       and the acquire bench fails a run whose vctrl leaves it.
+     - acquire bench, which prints lock_<run>_span_margin_mv for every lock run and exits
+       non-zero when one leaves the span
+   * - 33
+     - The start-up row, taken against the end of a run a few microseconds long, could not fail,
+       because an early release leaves an error that decays over 288 us. The gate leakage of
+       the share's 256 fins dropped 0.86% of the share across 20 MOhm at ss and 125 C.
+     - medium
+     - The end value comes from a .op of the same deck with preset low and the filter in place,
+       the resistor is 5 MOhm (0.25% leakage drop at ss and 125 C), and the preset length is
+       read from the logic.
+     - ring_start_share and ring_start_share_hot; the early-release test above
 
 The reviewers found sound the loop constants (Kpd, Kss, zero and pole), the acquisition loop, the
 spur and power arithmetic, the timing of control changes on the falling edge, the dead zone's

@@ -28,13 +28,15 @@ Ncp_cascode ibias_cp pcas xcp vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsa
 Nss xss pout vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA
 Nss_cascode ibias_ss pcas xss vdd pmos_lvt l=40n nfin=16 $ 0.6 uA/fin keeps vdsat near 3 kT/q
 
-* ring reference with a ptat share
-Nptat pring nbias vss vss nmos_rvt l=40n nfin=3 $ ptat share, +62% from -40 to 125 C
-Nflat pring nbias vss vss nmos_lvt l=40n nfin=3 $ lvt on the rvt gate voltage, +16% over the same range
+* ring reference
+* an slvt copy on the rvt gate voltage sits near its zero-temperature point (-3% over -40 to
+* 125 C). a ptat share made the ring 5 to 9% faster hot, since the fine share already rises with
+* temperature.
+Nflat pring nbias vss vss nmos_slvt l=40n nfin=2 $ 24 uA at tt
 Nring_diode xring_diode pring vdd vdd pmos_lvt l=40n nfin=14 $ same density as nring
 Nring_diode_cascode pring pcas xring_diode vdd pmos_lvt l=40n nfin=44 $ same density as the output cascodes
-Nring xring pring vdd vdd pmos_lvt l=40n nfin=10 $ 20 uA
-Nring_cascode ibias_ring pcas xring vdd pmos_lvt l=40n nfin=32 $ 0.6 uA/fin keeps vdsat near 3 kT/q
+Nring xring pring vdd vdd pmos_lvt l=40n nfin=15 $ 26 uA, so the share's bypass settles in the preset
+Nring_cascode ibias_ring pcas xring vdd pmos_lvt l=40n nfin=48 $ 0.54 uA/fin keeps vdsat near 3 kT/q
 
 * vmid divider and buffer
 Rtop vdd vref {1meg*rfac} $ 0.35 uA, drives only a gate

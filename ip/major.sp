@@ -5,7 +5,7 @@
 xbias ibias_ring ibias_cp ibias_ss vmid vdd vss bias
 
 * oscillator and phase lines
-xring vctrl band0 band1 band2 ibias_ring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
+xring vctrl band0 band1 band2 ibias_ring preset n0 n1 n2 n3 n4 n5 n6 n7 vdd vss ring
 xbuffer0 n0 ph0 vdd vss phase_buffer
 xbuffer1 n1 ph1 vdd vss phase_buffer
 xbuffer2 n2 ph2 vdd vss phase_buffer

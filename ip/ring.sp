@@ -1,101 +1,101 @@
-.subckt ring vctrl band0 band1 band2 ibias n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt ring vctrl band0 band1 band2 ibias preset n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 
 * starving
-xstarve vctrl band0 band1 band2 ibias vbot vdd vss ring_starve
+xstarve vctrl band0 band1 band2 ibias preset vbot vdd vss ring_starve
 
 * stages
-Nmp0 n0 n3 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp0 n0 n3 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn0 n0 n3 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp1 n1 n4 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp1 n1 n4 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn1 n1 n4 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp2 n2 n5 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp2 n2 n5 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn2 n2 n5 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp3 n3 n6 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp3 n3 n6 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn3 n3 n6 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp4 n4 n7 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp4 n4 n7 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn4 n4 n7 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp5 n5 n0 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp5 n5 n0 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn5 n5 n0 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp6 n6 n1 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp6 n6 n1 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn6 n6 n1 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
-Nmp7 n7 n2 vdd vdd pmos_slvt l=20n nfin=80 $ full pull-up to vdd, band 0 reaches 5 GHz at ss
+Nmp7 n7 n2 vdd vdd pmos_slvt l=20n nfin=128 $ strong unstarved pull-up keeps the rising edge a small part of the period, so the fine range holds at ss
 Nmn7 n7 n2 vbot vss nmos_slvt l=20n nfin=48 $ sets the ring voltage, so vbot stays between footer headroom and the 0.49 V threshold
 
 * latches
-Nlp0 n0 n4 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp0 n0 n4 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln0 n0 n4 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp1 n1 n5 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp1 n1 n5 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln1 n1 n5 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp2 n2 n6 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp2 n2 n6 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln2 n2 n6 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp3 n3 n7 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp3 n3 n7 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln3 n3 n7 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp4 n4 n0 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp4 n4 n0 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln4 n4 n0 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp5 n5 n1 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp5 n5 n1 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln5 n5 n1 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp6 n6 n2 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp6 n6 n2 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln6 n6 n2 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
-Nlp7 n7 n3 vdd vdd pmos_slvt l=20n nfin=40 $ half of stage, breaks the latched state
+Nlp7 n7 n3 vdd vdd pmos_slvt l=20n nfin=64 $ half of stage, breaks the latched state
 Nln7 n7 n3 vbot vss nmos_slvt l=20n nfin=24 $ half of stage, breaks the latched state
 
 * fixed and band capacitors
-Cf0 n0 vss {30f*cfac}
-Cb00 n0 x00 {6f*cfac}
-Ns00 x00 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb01 n0 x01 {12f*cfac}
-Ns01 x01 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb02 n0 x02 {24f*cfac}
-Ns02 x02 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf1 n1 vss {30f*cfac}
-Cb10 n1 x10 {6f*cfac}
-Ns10 x10 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb11 n1 x11 {12f*cfac}
-Ns11 x11 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb12 n1 x12 {24f*cfac}
-Ns12 x12 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf2 n2 vss {30f*cfac}
-Cb20 n2 x20 {6f*cfac}
-Ns20 x20 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb21 n2 x21 {12f*cfac}
-Ns21 x21 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb22 n2 x22 {24f*cfac}
-Ns22 x22 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf3 n3 vss {30f*cfac}
-Cb30 n3 x30 {6f*cfac}
-Ns30 x30 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb31 n3 x31 {12f*cfac}
-Ns31 x31 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb32 n3 x32 {24f*cfac}
-Ns32 x32 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf4 n4 vss {30f*cfac}
-Cb40 n4 x40 {6f*cfac}
-Ns40 x40 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb41 n4 x41 {12f*cfac}
-Ns41 x41 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb42 n4 x42 {24f*cfac}
-Ns42 x42 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf5 n5 vss {30f*cfac}
-Cb50 n5 x50 {6f*cfac}
-Ns50 x50 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb51 n5 x51 {12f*cfac}
-Ns51 x51 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb52 n5 x52 {24f*cfac}
-Ns52 x52 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf6 n6 vss {30f*cfac}
-Cb60 n6 x60 {6f*cfac}
-Ns60 x60 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb61 n6 x61 {12f*cfac}
-Ns61 x61 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb62 n6 x62 {24f*cfac}
-Ns62 x62 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cf7 n7 vss {30f*cfac}
-Cb70 n7 x70 {6f*cfac}
-Ns70 x70 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb71 n7 x71 {12f*cfac}
-Ns71 x71 band1 vss vss nmos_lvt l=20n nfin=12 $ 880 Ohm on, 5 ps with 6 fF at tt
-Cb72 n7 x72 {24f*cfac}
-Ns72 x72 band2 vss vss nmos_lvt l=20n nfin=24 $ 880 Ohm on, 5 ps with 6 fF at tt
+Cf0 n0 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb00 n0 x00 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns00 x00 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb01 n0 x01 {11.1f*cfac} $ code 2
+Ns01 x01 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb02 n0 x02 {22.3f*cfac} $ code 4
+Ns02 x02 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf1 n1 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb10 n1 x10 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns10 x10 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb11 n1 x11 {11.1f*cfac} $ code 2
+Ns11 x11 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb12 n1 x12 {22.3f*cfac} $ code 4
+Ns12 x12 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf2 n2 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb20 n2 x20 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns20 x20 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb21 n2 x21 {11.1f*cfac} $ code 2
+Ns21 x21 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb22 n2 x22 {22.3f*cfac} $ code 4
+Ns22 x22 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf3 n3 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb30 n3 x30 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns30 x30 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb31 n3 x31 {11.1f*cfac} $ code 2
+Ns31 x31 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb32 n3 x32 {22.3f*cfac} $ code 4
+Ns32 x32 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf4 n4 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb40 n4 x40 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns40 x40 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb41 n4 x41 {11.1f*cfac} $ code 2
+Ns41 x41 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb42 n4 x42 {22.3f*cfac} $ code 4
+Ns42 x42 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf5 n5 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb50 n5 x50 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns50 x50 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb51 n5 x51 {11.1f*cfac} $ code 2
+Ns51 x51 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb52 n5 x52 {22.3f*cfac} $ code 4
+Ns52 x52 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf6 n6 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb60 n6 x60 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns60 x60 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb61 n6 x61 {11.1f*cfac} $ code 2
+Ns61 x61 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb62 n6 x62 {22.3f*cfac} $ code 4
+Ns62 x62 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
+Cf7 n7 vss {22.3f*cfac} $ with light node loads the ring runs starved, so its frequency follows the footer current
+Cb70 n7 x70 {5.6f*cfac} $ code 1, about 12% a code with its current segment
+Ns70 x70 band0 vss vss nmos_lvt l=20n nfin=6 $ 880 Ohm on, 4.9 ps with 5.6 fF at tt
+Cb71 n7 x71 {11.1f*cfac} $ code 2
+Ns71 x71 band1 vss vss nmos_lvt l=20n nfin=12 $ 440 Ohm on, 4.9 ps with 11.1 fF at tt
+Cb72 n7 x72 {22.3f*cfac} $ code 4
+Ns72 x72 band2 vss vss nmos_lvt l=20n nfin=24 $ 220 Ohm on, 4.9 ps with 22.3 fF at tt
 
 * wire loads
 Cw_vbot vbot vss {0.15f*wire}
@@ -133,40 +133,40 @@ Cw_x71 x71 vss {0.15f*wire}
 Cw_x72 x72 vss {0.15f*wire}
 .ends
 
-.subckt ring_starve vctrl band0 band1 band2 ibias vbot vdd vss
+.subckt ring_starve vctrl band0 band1 band2 ibias preset vbot vdd vss
 
 * reference and its filter
-Nbias ibias ibias vss vss nmos_rvt l=40n nfin=4 $ 20 uA at 5 uA/fin
-Rfilter ibias vbf {20meg*rfac} $ corner near 1 kHz with cfilter
-Cfilter vbf vss {10p*cfac}
+Nbias ibias ibias vss vss nmos_rvt l=40n nfin=6 $ 26 uA at tt, 4.3 uA/fin
+Rfilter ibias vbf {5meg*rfac} $ leakage of the share's gates and the bypass drops under 0.3% of the share at ss and 125 C
+Cfilter vbf vss {6p*cfac} $ 5.3 kHz corner, small enough to charge through the bypass within the preset
+Nbypass ibias preset vbf vss nmos_slvt l=20n nfin=16 $ shorts rfilter in the preset, so the share settles before the band search
 
 * main share
-Nfix vbot vbf vss vss nmos_rvt l=40n nfin=172 $ 1:43 copy of the reference
-Nctl vbot vctrl vdeg vss nmos_slvt l=40n nfin=40 $ slvt so vctrl 0.2 V still conducts
-Rdeg vdeg vss {238*rfac} $ gm r near 0.7, so rfac moves the gain by under 10%
+Nfix vbot vbf vss vss nmos_rvt l=40n nfin=140 $ 140:6 copy of the reference
+Nctl vbot vctrl vdeg vss nmos_slvt l=40n nfin=42 $ 3 fins of control to 10 of fixed share, 27% fine range at ss
+Rdeg vdeg vss {227*rfac} $ scaled with the fins, so rfac moves the gain by under 10%
 
 * band segments
-* each code unit removes 4.8% of the band 0 current, so the steps stay near geometric. code 2
-* also takes 38% of the fine share against 19% of the fixed one, because ff locks in the high
-* codes and ss in the low ones, and this holds kvco at the lock point closer across corners.
+* each code unit removes about 4.5% of the band 0 current beside its capacitor. every segment
+* keeps fine and fixed shares at 3:10, so each band's fine range is the same share of its centre.
 Ninvp0 bandb0 band0 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Ninvn0 bandb0 band0 vss vss nmos_lvt l=20n nfin=1 $ static
 Nsw0 vbot bandb0 seg0 vss nmos_slvt l=20n nfin=16 $ series switch, under 20 mV drop
-Nfix0 seg0 vbf vss vss nmos_rvt l=40n nfin=12 $ 1 x 12 fins
-Nctl0 seg0 vctrl vdeg0 vss nmos_slvt l=40n nfin=4 $ 1 x 4 fins
-Rdeg0 vdeg0 vss {2.38k*rfac} $ rdeg scaled by the fin ratio
+Nfix0 seg0 vbf vss vss nmos_rvt l=40n nfin=9 $ 4.3% of the band 0 fixed share
+Nctl0 seg0 vctrl vdeg0 vss nmos_slvt l=40n nfin=3 $ 3:10 with its fixed share, as in every segment
+Rdeg0 vdeg0 vss {3.17k*rfac} $ rdeg scaled by the fin ratio
 Ninvp1 bandb1 band1 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Ninvn1 bandb1 band1 vss vss nmos_lvt l=20n nfin=1 $ static
 Nsw1 vbot bandb1 seg1 vss nmos_slvt l=20n nfin=32 $ series switch, under 20 mV drop
-Nfix1 seg1 vbf vss vss nmos_rvt l=40n nfin=24 $ 2 x 12 fins
-Nctl1 seg1 vctrl vdeg1 vss nmos_slvt l=40n nfin=8 $ 2 x 4 fins
-Rdeg1 vdeg1 vss {1.19k*rfac} $ rdeg scaled by the fin ratio
+Nfix1 seg1 vbf vss vss nmos_rvt l=40n nfin=20 $ 9.6% of the band 0 fixed share
+Nctl1 seg1 vctrl vdeg1 vss nmos_slvt l=40n nfin=6 $ 3:10 with its fixed share
+Rdeg1 vdeg1 vss {1.59k*rfac} $ rdeg scaled by the fin ratio
 Ninvp2 bandb2 band2 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Ninvn2 bandb2 band2 vss vss nmos_lvt l=20n nfin=1 $ static
 Nsw2 vbot bandb2 seg2 vss nmos_slvt l=20n nfin=64 $ series switch, under 20 mV drop
-Nfix2 seg2 vbf vss vss nmos_rvt l=40n nfin=48 $ 4 x 12 fins
-Nctl2 seg2 vctrl vdeg2 vss nmos_slvt l=40n nfin=32 $ 8 x 4 fins
-Rdeg2 vdeg2 vss {297.5*rfac} $ rdeg scaled by the fin ratio
+Nfix2 seg2 vbf vss vss nmos_rvt l=40n nfin=40 $ 19% of the band 0 fixed share
+Nctl2 seg2 vctrl vdeg2 vss nmos_slvt l=40n nfin=12 $ 3:10 with its fixed share
+Rdeg2 vdeg2 vss {793*rfac} $ rdeg scaled by the fin ratio
 
 * wire loads
 Cw_vbf vbf vss {0.15f*wire}

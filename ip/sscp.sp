@@ -10,13 +10,13 @@ Ntail2 srcn ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
 * degenerated input pair
 Nin1 drp vsp srcp vss nmos_slvt l=20n nfin=16 $ slvt in weak inversion keeps the tails in saturation down to a 0.3 V input
 Nin2 drn vsn srcn vss nmos_slvt l=20n nfin=16 $ same as nin1
-Rdeg srcp srcn {240k*rfac} $ 0.087 uA/rad in the macro at tt, about 5 MHz with 3.6 GHz/V; gm r tracks the filter resistor
+Rdeg srcp srcn {240k*rfac} $ 0.065 uA/rad at tt, about 5 MHz with the ring's 4.8 GHz/V; gm r tracks the filter resistor
 
 * output mirrors
-Npdiode1 drp drp vdd vdd pmos_slvt l=40n nfin=4 $ l=40n for matching and rout
-Npsource vctrl drp sourcex vdd pmos_slvt l=40n nfin=2 $ 1:2 with npdiode1 halves the output current
-Npdiode2 drn drn vdd vdd pmos_slvt l=40n nfin=4 $ same as npdiode1
-Npmirror nmir drn vdd vdd pmos_slvt l=40n nfin=2 $ 1:2 with npdiode2
+Npdiode1 drp drp vdd vdd pmos_slvt l=40n nfin=6 $ l=40n for matching and rout
+Npsource vctrl drp sourcex vdd pmos_slvt l=40n nfin=2 $ 1:3 with npdiode1, so kss follows the ring's 5 GHz/V at the tt lock point
+Npdiode2 drn drn vdd vdd pmos_slvt l=40n nfin=6 $ same as npdiode1
+Npmirror nmir drn vdd vdd pmos_slvt l=40n nfin=2 $ 1:3 with npdiode2
 Nndiode nmir nmir vss vss nmos_slvt l=40n nfin=2 $ diode of the sink mirror
 Nsink vctrl nmir sinkx vss nmos_slvt l=40n nfin=2 $ 1:1 with nndiode
 

@@ -22,9 +22,29 @@ def _array(values, name, minimum):
     return array
 
 
+# least slope of a fitted band, as a share of its mean slope over the points; a free cubic turns
+# down on the flat low end of the S-shaped tuning at ff, which would give the loop the wrong sign
+SLOPE_FLOOR = 0.02
+
+
+def _equality_fit(powers, y, rows, floor):
+    """Least squares of powers @ a = y with rows @ a = floor held exactly."""
+    n, m = powers.shape[1], len(rows)
+    system = np.zeros((n + m, n + m))
+    system[:n, :n] = 2 * powers.T @ powers
+    system[:n, n:] = np.reshape(rows, (m, n)).T
+    system[n:, :n] = np.reshape(rows, (m, n))
+    rhs = np.concatenate([2 * powers.T @ y, np.full(m, floor)])
+    return np.linalg.solve(system, rhs)[:n]
+
+
 def band_tuning(vctrl, hz, vmid):
     """Coefficients (c0, c1, c2, c3) of f = c0 + c1 d + c2 d^2 + c3 d^3, d = vctrl - vmid, by
-    least squares: a cubic from five points or more, else a quadratic with c3 = 0."""
+    least squares: a cubic from five points or more, else a quadratic with c3 = 0.
+
+    The slope is held at SLOPE_FLOOR of the mean slope or more from the first point to the last,
+    with the least squares taken under the bound where the free fit falls below it.
+    """
     vctrl = _array(vctrl, "vctrl", 3)
     hz = _array(hz, "frequency", 3)
     if vctrl.size != hz.size:
@@ -34,7 +54,32 @@ def band_tuning(vctrl, hz, vmid):
     if np.any(hz <= 0) or np.any(np.diff(hz) <= 0):
         raise FitError("frequency must be positive and rise with vctrl")
     degree = 3 if vctrl.size >= 5 else 2
-    coefficients = np.polyfit(vctrl - vmid, hz, degree)[::-1]
+
+    # fit on u = d / width, in units of the mean frequency, to keep the normal equations sound
+    d = vctrl - vmid
+    width = float(np.max(np.abs(d)))
+    scale = float(np.mean(hz))
+    u, y = d / width, hz / scale
+    powers = np.vander(u, degree + 1, increasing=True)
+    floor = SLOPE_FLOOR * (y[-1] - y[0]) / (u[-1] - u[0])
+
+    def slope_rows(points):
+        return np.array([[k * p ** (k - 1) if k else 0.0 for k in range(degree + 1)] for p in points])
+
+    ends = slope_rows(u[[0, -1]])
+    grid = slope_rows(np.linspace(u[0], u[-1], 401))
+    best = None
+    for active in ((), (0,), (1,), (0, 1)):
+        a = _equality_fit(powers, y, ends[list(active)], floor)
+        if np.min(grid @ a) < floor * (1 - 1e-6):
+            continue
+        residual = float(np.sum((powers @ a - y) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, a)
+    if best is None:
+        raise FitError(f"no fit rises by {SLOPE_FLOOR:.0%} of the mean slope over "
+                       f"{vctrl[0]:g} to {vctrl[-1]:g} V")
+    coefficients = best[1] * scale / width ** np.arange(degree + 1)
     return tuple(float(c) for c in np.pad(coefficients, (0, 3 - degree)))
 
 

@@ -21,8 +21,13 @@ TARGET = 16 * FREF
 # the ends of the output range with the reference that gives each
 RANGE_ENDS = ((4.0e9, 250e6), (4.8e9, 300e6))
 
+# The ring model's span is wider than the ring bench's fine range, because a band forced 10%
+# off the target swings vctrl about 0.13 V from vmid in acquisition. Only the lock band is run
+# over the whole span. The search visits the other bands with vctrl held at vmid, so they are
+# run over the fine range alone, and the range check judges every band there.
 RING_VMID = ring.VCTRL_CENTRE
-RING_VLOW, RING_VHIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
+RING_VLOW, RING_VHIGH = 0.15, 0.55
+FINE_LOW, FINE_HIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
 RING_SHARP = 0.4
 
 # the pfd reset width drops out of the dead-zone filter, so it is not fitted
@@ -57,6 +62,7 @@ class Constants:
     filter_c1: float = math.nan
     filter_c2: float = math.nan
     ring_runs: int = field(default=0, compare=False)
+    spanned: frozenset = field(default=frozenset(), compare=False)
     steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)
@@ -93,7 +99,8 @@ class Constants:
                              self.filter_c2, TREF)
 
     def band_loops(self, target, fref):
-        """(band, vctrl, Kvco in Hz/V, loop equations) for every band that reaches target.
+        """(band, vctrl, Kvco in Hz/V, loop equations) for every band that reaches target
+        inside the ring bench's fine range.
 
         Kss is taken as measured at 4 GHz, because it goes as the ring period over the reference
         period, which is 1/16 at either end of the range.
@@ -102,7 +109,7 @@ class Constants:
         for band, coefficients in enumerate(self.tuning):
             if coefficients is None:
                 continue
-            point = fit.band_lock(coefficients, target, RING_VMID, RING_VLOW, RING_VHIGH)
+            point = fit.band_lock(coefficients, target, RING_VMID, FINE_LOW, FINE_HIGH)
             if point is None:
                 continue
             vctrl, kvco = point
@@ -347,9 +354,10 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=LOCK_STEP, band=None):
     band it searches from band 0. With a band, the band register and the override bit are
     written within the sequencer's preset settle, which then skips the search and starts
     acquisition in that band. Returns the lock time (s, see lock_figures), the ring's phase
-    error at the rise of the lock flag against the final lock point (s), and the preset
-    frequency (Hz): band 0 at vmid as measured before release, or the override band's fitted
-    frequency at vmid, after the band 0 measurement has matched its own fit.
+    error at the rise of the lock flag against the final lock point (s), the preset frequency
+    (Hz) and the loop after the preset release (see released). The preset frequency is band 0
+    at vmid as measured before release, or the override band's fitted frequency at vmid, after
+    the band 0 measurement has matched its own fit.
     """
     osdi_check()
     if not COSIM.exists():
@@ -374,15 +382,65 @@ def lock_run(constants, folder, stop=LOCK_RUN, max_step=LOCK_STEP, band=None):
                   f"{delay * 1e12:g} ps logic input delay, rerun with the next pair")
     waves = rawfile.read(folder / "model_lock.raw")
     lock, error, preset = lock_figures(waves, constants.vdd, RELEASE)
+    after = released(waves, constants.vdd)
     if band is None:
-        return lock, error, preset
+        return lock, error, preset, after
     expected = trap_frequency(preset_frequency(constants.tuning, 0, constants.vdd), max_step)
     if abs(preset / expected - 1) > PRESET_MATCH:
         raise spice.SimulationError(f"band 0 ran at {preset / 1e9:.4f} GHz before release against "
                                     f"{expected / 1e9:.4f} GHz fitted, so the deck did not get "
                                     "the tuning it was given")
     _check_override(waves, constants.vdd, band)
-    return lock, error, preset_frequency(constants.tuning, band, constants.vdd)
+    return lock, error, preset_frequency(constants.tuning, band, constants.vdd), after
+
+
+# a band code counts once it has held this long, because the three lines pass through other
+# codes while the band changes
+BAND_HOLD = 1e-9
+
+
+@dataclass
+class Release:
+    vctrl: np.ndarray
+    bands: tuple
+
+
+def released(waves, vdd, release=RELEASE):
+    """vctrl from the first release of the preset after sequencer start to the end of the run,
+    and every band that the loop runs in over that time. Both are empty when the preset is
+    never released."""
+    t = waves["time"]
+    level = vdd / 2
+    falls = measure.crossings(t, waves["v(preset)"], level, "fall")
+    falls = falls[falls > release]
+    if falls.size == 0:
+        return Release(np.empty(0), ())
+    after = t >= falls[0]
+    vctrl = np.asarray(waves["v(vctrl)"][after], float)
+
+    times = t[after]
+    code = sum((np.asarray(waves[f"v(band{bit})"])[after] > level).astype(int) << bit
+               for bit in range(3))
+    changes = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate([[0], changes])
+    ends = np.concatenate([changes, [code.size - 1]])
+    held = times[ends] - times[starts] >= BAND_HOLD
+    return Release(vctrl, tuple(sorted({int(code[k]) for k in starts[held]})))
+
+
+def span_margin(vctrl, low=RING_VLOW, high=RING_VHIGH):
+    """Least distance (V) of vctrl from either end of the fitted span, negative once it leaves."""
+    try:
+        vctrl = np.asarray(vctrl, float)
+    except (TypeError, ValueError) as error:
+        raise fit.FitError("vctrl is not numeric") from error
+    if vctrl.ndim != 1 or vctrl.size == 0:
+        raise fit.FitError("no vctrl after the preset release to check against the fitted span")
+    if not np.all(np.isfinite(vctrl)):
+        raise fit.FitError("vctrl holds non-finite values")
+    if not low < high:
+        raise fit.FitError(f"the fitted span {low!r} to {high!r} V is empty")
+    return float(np.min(np.minimum(vctrl - low, high - vctrl)))
 
 
 def _check_override(waves, vdd, band):

@@ -133,6 +133,33 @@ def fine_gain(vctrl, freqs):
     return dict(fit=fit, peak=peak)
 
 
+def least_fine_range(fine_pct):
+    """Band and value of the smallest fine range; the lower band wins a tie."""
+    fine = _series(fine_pct, "fine ranges")
+    band = int(np.argmin(fine))
+    return band, float(fine[band])
+
+
+def temperature_drift(temps, frequencies, reference):
+    """Frequency change between two temperatures, as a share of reference in %.
+
+    Returns pct, the magnitude, and change, the frequency at the hotter temperature less that at
+    the colder one, in the units of frequencies.
+    """
+    temps = _series(temps, "temperatures", 2)
+    frequencies = _series(frequencies, "frequencies", 2)
+    reference = _scalar(reference, "reference")
+    if temps.size != 2 or frequencies.size != 2:
+        raise MeasureError("exactly two temperatures and two frequencies are needed")
+    if temps[0] == temps[1]:
+        raise MeasureError("the two temperatures are the same")
+    if np.any(frequencies <= 0) or reference <= 0:
+        raise MeasureError("frequencies and reference must be positive")
+    cold, hot = np.argsort(temps)
+    change = float(frequencies[hot] - frequencies[cold])
+    return dict(pct=abs(change) / reference * 100, change=change)
+
+
 def edge_offsets(ref_edges, ring_edges, period):
     """Time from each reference edge to the nearest ring edge (positive when the ring is late).
 

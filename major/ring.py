@@ -1,6 +1,7 @@
 """Ring oscillator testbench: phase-line frequency, swing and power against band and vctrl, and
 the noise of the control path."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,6 +46,8 @@ START_SETTLE = {"running": SETTLE, "latched": 2.0e-9}
 LATCH_IMBALANCE = 0.01
 
 NOISE_FREQUENCIES = (1e6, 10e6)
+
+DRIFT_TEMPERATURES = (-40.0, 125.0)
 
 
 @dataclass
@@ -183,6 +186,52 @@ def sweep(band, vctrl_points, folder, start="running", guesses=None):
 def tune(band, vctrl_points, folder, guesses=None):
     """Frequency in GHz at each vctrl point of one band; guesses as for sweep."""
     return [point.ghz for point in sweep(band, vctrl_points, folder, guesses=guesses)]
+
+
+def header_at(text, temp):
+    """Header text with its one .temp line set to temp (C)."""
+    changed, count = re.subn(r"^[ \t]*\.temp\b.*$", f".temp {temp:g}", text, flags=re.I | re.M)
+    if count != 1:
+        raise spice.SimulationError(f"the corner header holds {count} .temp lines, not one")
+    return changed
+
+
+def analysis_temperatures(log):
+    """Every temperature (C) at which an ngspice log says an analysis was done."""
+    values = re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", log)
+    try:
+        return [float(value) for value in values]
+    except ValueError as error:
+        raise spice.SimulationError("the log holds an unreadable analysis temperature") from error
+
+
+def run_at_temperature(band, vctrl, temp, folder, ghz_guess):
+    """A running start of one point at temp instead of the corner's temperature.
+
+    The corner header is copied into the run folder with its .temp line replaced, and the run
+    fails unless its log reports every analysis at temp.
+    """
+    folder = prepare(folder, BLOCKS)
+    source = Path(spice.header(folder / "corner")).read_text()
+    (folder / "header.spice").write_text(header_at(source, temp))
+    (folder / "ring.txt").unlink(missing_ok=True)
+    log = spice.run(DECK.read_text(), folder, "ring",
+                    defines=defines(band, vctrl, "running", run_length(ghz_guess)))
+    reported = analysis_temperatures(log)
+    if not reported or any(abs(value - temp) > 1e-3 for value in reported):
+        shown = ", ".join(f"{value:g}" for value in reported) or "none"
+        raise spice.SimulationError(f"the run at {temp:g} C reports analysis temperatures {shown}")
+    return measure_point(folder / "ring.txt", vctrl)
+
+
+def point_at_temperature(band, vctrl, temp, folder, ghz_guess):
+    """run_at_temperature, once more and longer when the point toggles but falls short, as in
+    sweep."""
+    point = run_at_temperature(band, vctrl, temp, folder, ghz_guess)
+    if not np.isfinite(point.ghz) and point.swing_pct > 50:
+        retry = point.rough_ghz / 1.1 if np.isfinite(point.rough_ghz) else ghz_guess / 2.5
+        point = run_at_temperature(band, vctrl, temp, folder, min(ghz_guess, retry))
+    return point
 
 
 def at_own_temperature(settings):

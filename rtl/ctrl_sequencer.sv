@@ -29,7 +29,9 @@ module ctrl_sequencer (
     localparam logic [7:0] KEEP_ABOVE = 8'd60;
     localparam logic [7:0] BAND0_MIN  = 8'd57;
     localparam logic [7:0] BAND7_MAX  = 8'd72;
-    localparam int SETTLE        = 16;
+    // the ring's fixed share settles through its filter bypass in the preset, to 1% in 103 cycles at ss
+    localparam int PRESET_SETTLE = 128;
+    localparam int RETRY_SETTLE  = 16;
     localparam int STEP_CYCLES   = 4;
     localparam int QUIET_ACQUIRE = 64;
     localparam int QUIET_LOCK    = 128;
@@ -99,9 +101,9 @@ module ctrl_sequencer (
     // preset released and charge pump on, after the preset with a band override, the band check or a retry
     always_comb begin
         case (state)
-            PRESET:      acquisition_start = override && timer == 11'(SETTLE - 1);
+            PRESET:      acquisition_start = override && timer == 11'(PRESET_SETTLE - 1);
             CHECK_COUNT: acquisition_start = window_done && !out_of_range;
-            RETRY:       acquisition_start = timer == 11'(SETTLE - 1);
+            RETRY:       acquisition_start = timer == 11'(RETRY_SETTLE - 1);
             default:     acquisition_start = 1'b0;
         endcase
     end
@@ -198,7 +200,7 @@ module ctrl_sequencer (
 
                     // vctrl held at vmid
                     PRESET: begin
-                        if (timer == 11'(SETTLE - 1)) begin
+                        if (timer == 11'(PRESET_SETTLE - 1)) begin
                             timer         <= '0;
                             used_override <= override;
                             used_band     <= override_band;

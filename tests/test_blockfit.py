@@ -1,12 +1,17 @@
+import importlib.util
+import math
 import sys
 from pathlib import Path
 
+from types import SimpleNamespace
+
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import blockfit  # noqa: E402
-from major import fit, loopmodel  # noqa: E402
+from major import fit, loopmodel, ring  # noqa: E402
 
 
 class FakeRuns:
@@ -25,7 +30,7 @@ class FakeRuns:
 
 
 def every_reaching(runs, target):
-    low, _, high = blockfit.COARSE_POINTS
+    low, high = loopmodel.FINE_LOW, loopmodel.FINE_HIGH
     return [b for b in range(8) if runs.ghz(b, low) <= target <= runs.ghz(b, high)]
 
 
@@ -37,8 +42,9 @@ def test_reaching_bands_finds_every_band_that_reaches(target):
 
 def test_reaching_bands_runs_fewer_points_than_a_whole_sweep():
     runs = FakeRuns()
-    assert blockfit.reaching_bands(runs, 4.0) == [3, 4, 5]
+    assert blockfit.reaching_bands(runs, 4.0) == every_reaching(runs, 4.0) == [3, 4, 5]
     assert len(runs.asked) <= 10 < 8 * len(blockfit.COARSE_POINTS)
+    assert {v for _, v in runs.asked} <= set(blockfit.COARSE_POINTS)
 
 
 @pytest.mark.parametrize("target", [1.0, 9.0])
@@ -53,6 +59,93 @@ def test_ring_runs_size_each_run_from_a_measured_neighbour(tmp_path):
     assert runs.guess(4, 0.35) == pytest.approx(5.0 / blockfit.GUESS_MARGIN ** 2)
     assert runs.guess(1, 0.35) == 5.0
     assert runs.guess(1, 0.2) is None
+
+
+def test_ring_runs_size_a_new_point_from_the_band_itself(tmp_path):
+    runs = blockfit.RingRuns(tmp_path)
+    runs.ghz.update({(1, 0.2): 3.4, (1, 0.5): 4.6})
+    assert runs.guess(1, 0.55) == 4.6
+    assert runs.guess(1, 0.275) == 3.4
+    assert runs.guess(1, 0.15) == pytest.approx(3.4 / blockfit.GUESS_MARGIN)
+    assert runs.guess(2, 0.15) is None
+
+
+class FakeSweep:
+    """ring.sweep on an S-shaped tuning like the ring's at tt, with the points it was asked for."""
+
+    def __init__(self):
+        self.asked = []
+
+    @staticmethod
+    def ghz(band, vctrl):
+        return (4.11 + 1.03 * math.tanh((vctrl - 0.40) / 0.187)) * 0.885 ** (band - 4)
+
+    def __call__(self, band, vctrls, folder, guesses=None):
+        self.asked += [(band, v) for v in vctrls]
+        return [SimpleNamespace(ghz=self.ghz(band, v)) for v in vctrls]
+
+
+def test_measure_ring_runs_only_the_lock_band_over_the_span(tmp_path, monkeypatch):
+    sweep = FakeSweep()
+    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    blockfit.measure_ring(tmp_path, c, every_band=True)
+    band, vctrl, _ = c.lock()
+    assert c.spanned == {band}
+    assert blockfit.SPAN_POINTS == (0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55)
+    assert blockfit.COARSE_POINTS == (0.2, 0.35, 0.5)
+    for b in range(8):
+        wanted = blockfit.SPAN_POINTS if b == band else blockfit.COARSE_POINTS
+        assert sorted(v for a, v in sweep.asked if a == b) == sorted(wanted)
+    assert len(sweep.asked) == len(set(sweep.asked)) == c.ring_runs == 8 * 3 + 4
+
+    # the lock band follows its points within 1%, the others theirs exactly
+    for b, coefficients in enumerate(c.tuning):
+        points = np.array(blockfit.SPAN_POINTS if b == band else blockfit.COARSE_POINTS)
+        fitted = fit.band_frequency(coefficients, points, loopmodel.RING_VMID, 0.15, 0.55)
+        measured = np.array([sweep.ghz(b, v) for v in points]) * 1e9
+        assert np.max(np.abs(fitted / measured - 1)) < (0.01 if b == band else 1e-9)
+    assert fit.band_frequency(c.tuning[band], vctrl, 0.35, 0.15, 0.55) == pytest.approx(4e9)
+
+
+def test_measure_ring_follows_the_lock_point_into_the_next_band(tmp_path, monkeypatch):
+    # the coarse fits put the lock point in band 3 at 0.34 V, and its span fit moves it to
+    # about 0.32 V, further from vmid than band 4 at 0.37 V
+    class Moving(FakeSweep):
+        @staticmethod
+        def ghz(band, vctrl):
+            extra = {0.15: 3.40, 0.275: 3.95, 0.425: 4.30, 0.55: 4.70}
+            if band == 3 and vctrl in extra:
+                return extra[vctrl]
+            centre = {3: 4.03, 4: 3.94}.get(band, 4.0 * 0.885 ** (band - 3.5))
+            return centre + 3.0 * (vctrl - 0.35)
+
+    sweep = Moving()
+    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    blockfit.measure_ring(tmp_path, c, every_band=True)
+    band, _, _ = c.lock()
+    assert band == 4 and c.spanned == {3, 4}
+    assert sorted(v for a, v in sweep.asked if a == band) == sorted(blockfit.SPAN_POINTS)
+
+
+def test_measure_ring_for_the_model_bench_runs_few_points(tmp_path, monkeypatch):
+    sweep = FakeSweep()
+    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    blockfit.measure_ring(tmp_path, c, every_band=False)
+    band, _, _ = c.lock()
+    measured = [b for b, tuning in enumerate(c.tuning) if tuning is not None]
+    assert band in measured and c.spanned == {band}
+    for b in range(8):
+        points = sorted(v for a, v in sweep.asked if a == b)
+        if b == band:
+            assert points == sorted(blockfit.SPAN_POINTS)
+        elif b in measured:
+            assert points == sorted(blockfit.COARSE_POINTS)
+        else:
+            assert set(points) < set(blockfit.COARSE_POINTS)
+    assert len(sweep.asked) == c.ring_runs < 8 * 3
 
 
 def constants(tuning):
@@ -80,3 +173,74 @@ def test_a_partial_tuning_serves_the_step_but_not_the_lock_runs():
 def test_a_tuning_with_no_usable_band_fails(tuning):
     with pytest.raises(fit.FitError):
         constants(tuning).check(acquisition=False)
+
+
+def model_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def lock_case(bands_after, traces):
+    def lock_run(constants, folder, band=None):
+        key = "search" if band is None else Path(folder).name
+        return 2e-6, 1e-13, 4.4e9, loopmodel.Release(np.array(traces[key]), bands_after[key])
+    return lock_run
+
+
+def spanned_constants(band=4):
+    tuning = [(4.3e9 * 0.885 ** (b - 3), 5e9, 0.0, 0.0) for b in range(8)]
+    c = constants(tuning)
+    c.spanned = frozenset({band})
+    return c
+
+
+def test_lock_runs_flag_a_run_that_leaves_the_span(tmp_path, monkeypatch, capsys):
+    bench = model_bench()
+    traces = {"search": [0.35, 0.24, 0.31], "above": [0.35, 0.13, 0.28], "below": [0.35, 0.45, 0.4]}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": (4,), "above": (4,), "below": (4,)}, traces))
+    runs, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    out = capsys.readouterr().out
+    assert [run.name for run in runs] == ["search", "above", "below"]
+    assert "lock_search_span_margin_mv = 90" in out
+    assert "lock_above_span_margin_mv = -20" in out
+    assert "lock_below_span_margin_mv = 100" in out
+    assert "lock_above_us = 2" in out
+    assert len(failures) == 1 and "lock run above" in failures[0] and "20.0 mV" in failures[0]
+
+
+@pytest.mark.parametrize("search_bands, failed", [((4,), []), ((3,), ["3"]), ((4, 5), ["5"]),
+                                                  ((5, 4), ["5"])])
+def test_lock_runs_fail_acquisition_in_a_band_not_fitted_over_the_span(
+        tmp_path, monkeypatch, capsys, search_bands, failed):
+    bench = model_bench()
+    traces = {name: [0.35, 0.3, 0.4] for name in ("search", "above", "below")}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": tuple(sorted(search_bands)), "above": (4,),
+                                   "below": (4,)}, traces))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    out = capsys.readouterr().out
+    assert "# lock run search: band " + ", ".join(map(str, sorted(search_bands))) in out
+    assert len(failures) == len(failed)
+    for band, failure in zip(failed, failures):
+        assert failure.startswith("lock run search") and f"band {band} after" in failure
+
+
+def test_lock_runs_fail_a_run_without_a_preset_release(tmp_path, monkeypatch):
+    bench = model_bench()
+    monkeypatch.setattr(bench.loopmodel, "lock_run", lambda constants, folder, band=None:
+                        (None, None, 4.4e9, loopmodel.Release(np.empty(0), ())))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    assert len(failures) == 3 and all("no vctrl after the preset release" in f for f in failures)
+
+
+def test_lock_runs_fail_a_run_with_no_band_read(tmp_path, monkeypatch):
+    bench = model_bench()
+    traces = {name: [0.35, 0.3] for name in ("search", "above", "below")}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": (), "above": (4,), "below": (4,)}, traces))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    assert failures == ["lock run search: no band read after the preset release"]

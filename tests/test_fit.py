@@ -47,6 +47,65 @@ def test_band_tuning_refuses_bad_input(vctrl, hz):
         fit.band_tuning(vctrl, hz, VMID)
 
 
+SPAN = np.array([0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55])
+
+
+def slopes(coefficients, v):
+    _, c1, c2, c3 = coefficients
+    d = np.asarray(v) - VMID
+    return c1 + 2 * c2 * d + 3 * c3 * d ** 2
+
+
+# band 7 of the ring at ff (GHz at SPAN), flat at the low end, and its mirror image, flat at the
+# high end; a free cubic turns down at the flat end in both
+FLAT_LOW = np.array([3.3656, 3.4127, 3.6701, 4.0768, 4.5291, 4.9621, 5.2179])
+FLAT_HIGH = 8.6 - FLAT_LOW[::-1]
+
+
+@pytest.mark.parametrize("ghz, flat_end", [(FLAT_LOW, 0.15), (FLAT_HIGH, 0.55)])
+def test_band_tuning_keeps_rising_over_a_flat_end(ghz, flat_end):
+    hz = ghz * 1e9
+    free = np.polynomial.polynomial.polyfit(SPAN - VMID, hz, 3)
+    assert slopes(free, flat_end) < 0
+    coefficients = fit.band_tuning(SPAN, hz, VMID)
+    mean = (hz[-1] - hz[0]) / (SPAN[-1] - SPAN[0])
+    grid = np.linspace(SPAN[0], SPAN[-1], 501)
+    assert np.min(slopes(coefficients, grid)) == pytest.approx(fit.SLOPE_FLOOR * mean, rel=1e-3)
+    assert slopes(coefficients, flat_end) == pytest.approx(fit.SLOPE_FLOOR * mean, rel=1e-3)
+    error = fit.band_frequency(coefficients, SPAN, VMID, SPAN[0], SPAN[-1]) / hz - 1
+    assert np.max(np.abs(error)) < 0.003
+    assert fit.band_lock(tuple(free), 4.0e9, VMID, SPAN[0], SPAN[-1]) is None
+    assert fit.band_lock(coefficients, 4.0e9, VMID, SPAN[0], SPAN[-1]) is not None
+
+
+def test_band_tuning_holds_kvco_at_the_lock_point_of_a_flat_end():
+    # against a spline through the points of band 7 at ff, 5.83 GHz/V at 0.338 V
+    coefficients = fit.band_tuning(SPAN, FLAT_LOW * 1e9, VMID)
+    vctrl, kvco = fit.band_lock(coefficients, 4.0e9, VMID, SPAN[0], SPAN[-1])
+    assert vctrl == pytest.approx(0.3376, abs=1e-3)
+    assert kvco == pytest.approx(5.83e9, rel=0.03)
+
+
+def test_band_tuning_follows_the_s_shaped_tuning_over_the_span():
+    # the ring's tuning in band 4 at tt, S-shaped with its steepest point near 0.4 V
+    ghz = 4.11 + 1.03 * np.tanh((SPAN - 0.40) / 0.187)
+    coefficients = fit.band_tuning(SPAN, ghz * 1e9, VMID)
+    grid = np.linspace(SPAN[0], SPAN[-1], 401)
+    assert np.min(slopes(coefficients, grid)) > 0
+    error = fit.band_frequency(coefficients, SPAN, VMID, SPAN[0], SPAN[-1]) / (ghz * 1e9) - 1
+    assert np.max(np.abs(error)) < 0.006
+    vctrl, kvco = fit.band_lock(coefficients, 4.0e9, VMID, SPAN[0], SPAN[-1])
+    exact = 0.40 + 0.187 * np.arctanh((4.0 - 4.11) / 1.03)
+    local = 1.03 / 0.187 / np.cosh((exact - 0.40) / 0.187) ** 2 * 1e9
+    assert vctrl == pytest.approx(exact, abs=2e-3)
+    assert kvco == pytest.approx(local, rel=0.05)
+
+
+def test_band_tuning_recovers_a_known_cubic_over_the_span():
+    hz = quadratic(4.2e9, 5.0e9, -3.0e9, SPAN, c3=-5e9)
+    assert fit.band_tuning(SPAN, hz, VMID) == pytest.approx((4.2e9, 5.0e9, -3.0e9, -5e9), rel=1e-6)
+
+
 def test_band_frequency_follows_the_tangent_beyond_the_span():
     coefficients = (4e9, 5e9, 2e9, 10e9)
     inside = fit.band_frequency(coefficients, 0.45, VMID, 0.2, 0.5)

@@ -301,6 +301,14 @@ def test_runs_known():
         logic.runs([])
 
 
+# sequencer timing of the logic bench, in reference cycles
+PRESET_SETTLE = 128
+FIRST_ACQUISITION = 6 + PRESET_SETTLE + 152
+SPACING = PRESET_SETTLE + 120
+CHOSEN = PRESET_SETTLE + 114
+STALE_PHASE = 27
+
+
 def search(bands, start, chosen):
     """A band search from start: trials 4, 2 and 3 at the bench's step spacing, then chosen."""
     bands[start:start + 38] = 4
@@ -310,107 +318,108 @@ def search(bands, start, chosen):
 
 
 def restarts(phases, chosen=None, extra=200):
-    starts = [22]
+    starts = [6 + PRESET_SETTLE]
     for phase in phases:
-        starts.append(starts[-1] + 136 + phase)
+        starts.append(starts[-1] + SPACING + phase)
     bands = np.zeros(starts[-1] + extra, dtype=int)
     for index, start in enumerate(starts):
-        bands[start - 16:] = 0
+        bands[start - PRESET_SETTLE:] = 0
         search(bands, start, (chosen or {}).get(index, 3))
     return bands
 
 
 def test_restarts_pass():
-    failures, info = logic.check_restarts(restarts(range(32)), 3, 32, 114, 136, 32)
+    failures, info = logic.check_restarts(restarts(range(32)), 3, 32, 114, SPACING, 32)
     assert failures == []
     assert info == {"searches": 33, "wrong_bands": 0}
 
 
 def test_restarts_wrong_band():
-    failures, info = logic.check_restarts(restarts(range(32), chosen={12: 4}), 3, 32, 114, 136, 32)
+    failures, info = logic.check_restarts(restarts(range(32), chosen={12: 4}), 3, 32, 114, SPACING, 32)
     assert failures == ["search 12 chose band 4, not 3"]
     assert info["wrong_bands"] == 1
 
 
 def test_restarts_missing_phase():
     phases = list(range(31)) + [30]
-    failures, _ = logic.check_restarts(restarts(phases), 3, 32, 114, 136, 32)
+    failures, _ = logic.check_restarts(restarts(phases), 3, 32, 114, SPACING, 32)
     assert failures == ["the restarts met 31 of the 32 window phases"]
 
 
 def test_restarts_missing_search():
-    failures, _ = logic.check_restarts(restarts(range(31)), 3, 32, 114, 136, 32)
+    failures, _ = logic.check_restarts(restarts(range(31)), 3, 32, 114, SPACING, 32)
     assert failures == ["32 band searches, not 33"]
 
 
 def test_restarts_cut_short():
-    failures, _ = logic.check_restarts(restarts(range(32), extra=100), 3, 32, 114, 136, 32)
+    failures, _ = logic.check_restarts(restarts(range(32), extra=100), 3, 32, 114, SPACING, 32)
     assert failures == ["the run ended before the last search chose its band"]
 
 
-def loss_of_lock(preset_phase=11, qualifications=3, chosen=3, end=200):
-    """States and bands from acquisition in cycle 174 through lock to a preset and a search."""
-    states = [0] * 174
+def loss_of_lock(preset_phase=STALE_PHASE, qualifications=3, chosen=3, end=CHOSEN + 70):
+    """States and bands from the first acquisition through lock to a preset and a search."""
+    states = [0] * FIRST_ACQUISITION
     for _ in range(qualifications - 1):
         states += [5] * 70 + [6] * 129 + [7] * 3
     states += [5] * 70 + [6] * 129 + [7] * 130 + [8] * 40
-    states += [8] * ((174 + preset_phase - len(states)) % 32)
+    states += [8] * ((FIRST_ACQUISITION + preset_phase - len(states)) % 32)
     preset = len(states)
-    states += [0] * 16 + [1] * 200
+    states += [0] * PRESET_SETTLE + [1] * 200
     bands = np.full(len(states), 3)
-    bands[preset:preset + 16] = 0
-    search(bands, preset + 16, chosen)
+    bands[preset:preset + PRESET_SETTLE] = 0
+    search(bands, preset + PRESET_SETTLE, chosen)
     cut = preset + end
     return np.array(states[:cut]), bands[:cut]
 
 
 def test_lol_search_pass():
     states, bands = loss_of_lock()
-    failures, info = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    failures, info = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
     assert failures == []
-    assert info == {"qualifications": 3, "preset_phase": 11, "band": 3}
+    assert info == {"qualifications": 3, "preset_phase": STALE_PHASE, "band": 3}
 
 
 def test_lol_search_wrong_band():
     states, bands = loss_of_lock(chosen=4)
-    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    failures, _ = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
     assert failures == ["the search chose band 4, not 3"]
 
 
 def test_lol_search_other_phase():
-    states, bands = loss_of_lock(preset_phase=12)
-    failures, info = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
-    assert failures == ["the preset came at window phase 12, not 11"]
-    assert info["preset_phase"] == 12
+    states, bands = loss_of_lock(preset_phase=STALE_PHASE + 1)
+    failures, info = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
+    assert failures == [f"the preset came at window phase {STALE_PHASE + 1}, not {STALE_PHASE}"]
+    assert info["preset_phase"] == STALE_PHASE + 1
 
 
 def test_lol_search_too_few_slips():
     states, bands = loss_of_lock(qualifications=2)
-    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    failures, _ = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
     assert failures == ["2 lock qualifications, not 3"]
 
 
 def test_lol_search_cut_short():
-    states, bands = loss_of_lock(end=100)
-    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    states, bands = loss_of_lock(end=CHOSEN - 30)
+    failures, _ = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
     assert failures == ["the run ended before the search chose its band"]
 
 
 def test_lol_search_preset_between():
     states, bands = loss_of_lock()
-    states[300:316] = 0
-    failures, _ = logic.check_lol_search(states, bands, 3, 11, 32, 130, 3)
+    states[FIRST_ACQUISITION + 126:FIRST_ACQUISITION + 142] = 0
+    failures, _ = logic.check_lol_search(states, bands, 3, STALE_PHASE, 32, CHOSEN, 3)
     assert failures == ["a preset came between the first acquisition and the loss of lock"]
 
 
 def test_lol_search_no_lock():
-    states = np.array([0] * 174 + [5] * 600)
-    failures, _ = logic.check_lol_search(states, np.full(774, 3), 3, 11, 32, 130, 3)
+    states = np.array([0] * FIRST_ACQUISITION + [5] * 600)
+    failures, _ = logic.check_lol_search(states, np.full(len(states), 3), 3, STALE_PHASE, 32,
+                                         CHOSEN, 3)
     assert failures == ["no lock"]
 
 
 def attempts(first=512, back=512, after=9):
-    states = [1] * 174 + [5] * first + [6] * 18 + [5] * back
+    states = [1] * FIRST_ACQUISITION + [5] * first + [6] * 18 + [5] * back
     return np.array(states + ([after] * 24 if after is not None else []))
 
 

@@ -157,11 +157,13 @@ def test_constants_check_leaves_the_detector_summary_alone():
 
 
 def test_band_loops_every_band_that_reaches_the_target():
-    # bands 0.885 apart with 5 GHz/V over 0.3 V reach a target in three neighbouring bands
+    # bands 0.885 apart with 5 GHz/V over the fine range reach a target in three neighbouring
+    # bands; band 6 reaches 4.0 GHz only at 0.537 V, inside the model's span, and is left out
     loops = constants(filter_c1=14e-12, filter_c2=0.2e-12).band_loops(4.0e9, 250e6)
     assert [band for band, *_ in loops] == [3, 4, 5]
     for band, vctrl, kvco, loop in loops:
         assert 4.3e9 * 0.885 ** (band - 3) + 5e9 * (vctrl - 0.35) == pytest.approx(4.0e9)
+        assert loopmodel.FINE_LOW <= vctrl <= loopmodel.FINE_HIGH
         assert kvco == pytest.approx(5e9)
         assert loop.kvco == pytest.approx(2 * math.pi * 5e9)
         assert loop.tref == pytest.approx(4e-9)
@@ -169,6 +171,13 @@ def test_band_loops_every_band_that_reaches_the_target():
     assert [band for band, *_ in fast] == [1, 2, 3]
     assert fast[0][3].tref == pytest.approx(1 / 300e6)
     assert constants().band_loops(20e9, 250e6) == []
+
+
+def test_the_model_span_holds_the_fine_range_of_the_ring_bench():
+    assert (loopmodel.RING_VLOW, loopmodel.RING_VHIGH) == (0.15, 0.55)
+    assert (loopmodel.FINE_LOW, loopmodel.FINE_HIGH) == (0.2, 0.5)
+    assert loopmodel.RING_VLOW < loopmodel.FINE_LOW < loopmodel.RING_VMID < loopmodel.FINE_HIGH
+    assert loopmodel.FINE_HIGH < loopmodel.RING_VHIGH
 
 
 # runs at a 10% preset error
@@ -273,3 +282,75 @@ def test_trap_frequency_of_the_ring_model():
         loopmodel.trap_frequency(math.nan, 5e-12)
     with pytest.raises(fit.FitError):
         loopmodel.trap_frequency(6e9, 0.0)
+
+
+# vctrl against the fitted span
+
+def test_span_margin_is_the_least_distance_from_either_end():
+    # 60 mV above the low end and 80 mV under the high end, then the other way round
+    trace = np.concatenate([np.linspace(0.35, 0.16, 50), np.linspace(0.16, 0.52, 80)])
+    assert loopmodel.span_margin(trace, 0.1, 0.6) == pytest.approx(0.06)
+    trace = np.concatenate([np.linspace(0.35, 0.19, 50), np.linspace(0.19, 0.55, 80)])
+    assert loopmodel.span_margin(trace, 0.1, 0.6) == pytest.approx(0.05)
+    assert loopmodel.span_margin(trace, 0.15, 0.6) == pytest.approx(0.04)
+
+
+def test_span_margin_takes_the_model_span_by_default():
+    trace = [loopmodel.RING_VMID, loopmodel.RING_VLOW + 0.03, loopmodel.RING_VMID]
+    assert loopmodel.span_margin(trace) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("trace, margin", [([0.35, 0.2, 0.08, 0.3], -0.02),
+                                           ([0.35, 0.5, 0.63, 0.45], -0.03)])
+def test_span_margin_is_negative_once_vctrl_leaves(trace, margin):
+    assert loopmodel.span_margin(trace, 0.1, 0.6) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("trace", [[], np.empty(0), [0.3, math.nan, 0.4], [0.3, math.inf],
+                                   "garbled", [[0.3, 0.4]]])
+def test_span_margin_fails_without_a_usable_trace(trace):
+    with pytest.raises(fit.FitError):
+        loopmodel.span_margin(trace, 0.1, 0.6)
+
+
+def preset_waves(release, codes=((0, 4),)):
+    # vctrl sits at 0.05 V before the release, where the preset would hold it in a real run,
+    # so that a window that starts too early shows; codes are (from time in ns, band)
+    t = np.arange(0, 400e-9, 0.1e-9)
+    preset = 0.7 * (t < release) if release else np.full_like(t, 0.7)
+    vctrl = np.where(t < (release or 1), 0.05, 0.35 - 0.2 * np.sin(np.pi * (t - (release or 0)) / 300e-9))
+    code = np.zeros(t.size, int)
+    for start, band in codes:
+        code[t >= start * 1e-9] = band
+    waves = {"time": t, "v(preset)": preset, "v(vctrl)": vctrl}
+    waves.update({f"v(band{bit})": 0.7 * ((code >> bit) & 1) for bit in range(3)})
+    return waves
+
+
+def test_released_starts_at_the_preset_release():
+    after = loopmodel.released(preset_waves(84e-9, ((0, 0), (50, 2), (82, 4))), 0.7)
+    assert after.vctrl.size == 4000 - 840
+    assert loopmodel.span_margin(after.vctrl, 0.1, 0.6) == pytest.approx(0.05, abs=1e-4)
+    assert after.bands == (4,)
+
+
+@pytest.mark.parametrize("codes, bands", [(((0, 3), (200, 5)), (3, 5)),
+                                          (((0, 5), (200, 3)), (3, 5)),
+                                          (((0, 6),), (6,)),
+                                          (((0, 3), (200, 1), (200.5, 5)), (3, 5))])
+def test_released_reads_every_band_after_the_release(codes, bands):
+    assert loopmodel.released(preset_waves(84e-9, codes), 0.7).bands == bands
+
+
+def test_released_is_empty_without_a_release():
+    after = loopmodel.released(preset_waves(None), 0.7)
+    assert after.vctrl.size == 0 and after.bands == ()
+    with pytest.raises(fit.FitError):
+        loopmodel.span_margin(after.vctrl, 0.1, 0.6)
+
+
+def test_released_fails_without_band_lines():
+    waves = preset_waves(84e-9)
+    del waves["v(band2)"]
+    with pytest.raises(KeyError):
+        loopmodel.released(waves, 0.7)

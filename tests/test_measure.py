@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from major.measure import (MeasureError, average_power, band_summary, crossings, edge_offsets,
-                           fine_gain, frequency, start_error, wander)
+                           fine_gain, frequency, least_fine_range, start_error,
+                           temperature_drift, wander)
 
 PS = 1e-12
 
@@ -153,6 +154,63 @@ def test_fine_gain_peak(slopes, peak):
 def test_fine_gain_bad_input(vctrl, freqs):
     with pytest.raises(MeasureError):
         fine_gain(vctrl, freqs)
+
+
+# least_fine_range
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_fine_range_either_order(order):
+    fine = [24.0, 21.5, 23.0, 25.0][::order]
+    assert least_fine_range(fine) == (1 if order == 1 else 2, pytest.approx(21.5))
+
+
+def test_least_fine_range_tie_goes_to_the_lower_band():
+    assert least_fine_range(np.array([23.0, 22.0, 22.0])) == (1, pytest.approx(22.0))
+
+
+@pytest.mark.parametrize("fine", [None, [], [24.0, np.nan, 23.0], ["wide", 23.0],
+                                  [[24.0, 23.0]]])
+def test_least_fine_range_bad_input(fine):
+    with pytest.raises(MeasureError):
+        least_fine_range(fine)
+
+
+# temperature_drift
+
+@pytest.mark.parametrize("temps, ghz, change", [
+    ((-40, 125), (3.9, 4.1), 0.2),
+    ((125, -40), (4.1, 3.9), 0.2),
+    ((-40, 125), (4.1, 3.9), -0.2),
+    ((125, -40), (3.9, 4.1), -0.2),
+])
+def test_temperature_drift(temps, ghz, change):
+    # 0.2 GHz of a 4 GHz reference is 5%, whichever run comes first
+    drift = temperature_drift(temps, ghz, 4.0)
+    assert drift["pct"] == pytest.approx(5.0)
+    assert drift["change"] == pytest.approx(change)
+
+
+def test_temperature_drift_against_its_reference():
+    assert temperature_drift([-40, 125], [3.9, 4.1], 2.0)["pct"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("temps, ghz, reference", [
+    (None, (3.9, 4.1), 4.0),
+    ((-40, 125), None, 4.0),
+    ((-40, 125), (3.9, np.nan), 4.0),
+    ((-40, np.nan), (3.9, 4.1), 4.0),
+    ((-40, 125), (3.9, 4.1), np.nan),
+    ((-40, 125), (3.9, 4.1), None),
+    ((-40, 125), (3.9, 4.1), 0.0),
+    ((-40, 125), (0.0, 4.1), 4.0),
+    ((-40,), (3.9,), 4.0),
+    ((-40, 25, 125), (3.9, 4.0, 4.1), 4.0),
+    ((-40, 125), (3.9, 4.0, 4.1), 4.0),
+    ((125, 125), (3.9, 4.1), 4.0),
+])
+def test_temperature_drift_bad_input(temps, ghz, reference):
+    with pytest.raises(MeasureError):
+        temperature_drift(temps, ghz, reference)
 
 
 # edge_offsets

@@ -6,8 +6,9 @@ import pytest
 
 from major import ring, spice
 from major.measure import MeasureError
-from major.ring import (Point, at_own_temperature, common_frequency, line_figures, lock_point,
-                        neighbour_guess, read_noise, search_lock_point)
+from major.ring import (Point, analysis_temperatures, at_own_temperature, common_frequency,
+                        header_at, line_figures, lock_point, neighbour_guess, read_noise,
+                        search_lock_point)
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "ring.py"
@@ -177,6 +178,72 @@ def test_at_own_temperature_unreadable(settings):
         at_own_temperature(settings)
 
 
+# runs at another temperature
+
+def test_header_at():
+    text = (CASES / "ring_header.spice").read_text()
+    changed = header_at(text, -40.0)
+    assert ".temp -40\n" in changed and ".temp 25" not in changed
+    assert changed.replace(".temp -40", ".temp 25") == text
+
+
+@pytest.mark.parametrize("name", ["ring_header_no_temp.spice", "ring_header_two_temps.spice"])
+def test_header_at_without_one_temperature_line(name):
+    with pytest.raises(spice.SimulationError):
+        header_at((CASES / name).read_text(), 125.0)
+
+
+def test_analysis_temperatures():
+    assert analysis_temperatures((CASES / "ring_temperature_log.txt").read_text()) == [125.0]
+    assert analysis_temperatures((CASES / "log_clean.txt").read_text()) == [25.0]
+    assert analysis_temperatures((CASES / "defines.sp").read_text()) == []
+
+
+def test_analysis_temperatures_garbled():
+    with pytest.raises(spice.SimulationError):
+        analysis_temperatures((CASES / "ring_temperature_log_garbled.txt").read_text())
+
+
+@pytest.mark.parametrize("temp, volts", [(-40.0, 0.732), (25.0, 0.992), (125.0, 1.392)])
+def test_header_at_in_ngspice(tmp_path, temp, volts):
+    # 1 mA through 1 kOhm with tc1 = 0.004 from the 27 C nominal
+    text = header_at((CASES / "ring_header.spice").read_text(), temp)
+    (tmp_path / "header.spice").write_text(text)
+    log = spice.run((CASES / "ring_temperature.sp").read_text(), tmp_path, "temperature")
+    printed = [line for line in log.splitlines() if line.startswith("v(a)")]
+    assert len(printed) == 1
+    assert float(printed[0].split("=")[1]) == pytest.approx(volts, rel=1e-6)
+    assert analysis_temperatures(log) == [temp]
+
+
+@pytest.mark.parametrize("reported, good", [
+    ([125.0], True), ([125.0, 125.0], True), ([25.0], False), ([], False), ([125.0, 25.0], False)])
+def test_run_at_temperature_checks_its_log(tmp_path, monkeypatch, reported, good):
+    runs = []
+
+    def run(deck, folder, name, timeout=3600, defines=None):
+        runs.append(defines)
+        return "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n"
+                       for t in reported) + "MAJOR END\n"
+
+    monkeypatch.setattr(spice, "header", lambda folder: CASES / "ring_header.spice")
+    monkeypatch.setattr(spice, "cells", lambda folder, blocks: CASES / "cells_swap.sp")
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(ring, "measure_point",
+                        lambda path, vctrl, settle=ring.SETTLE: Point(vctrl, 4.1, 1.0, 100.0,
+                                                                      95.0, 0.2))
+    if good:
+        point = ring.run_at_temperature(4, 0.3508, 125.0, tmp_path, 3.2)
+        assert point.ghz == 4.1
+    else:
+        with pytest.raises(spice.SimulationError):
+            ring.run_at_temperature(4, 0.3508, 125.0, tmp_path, 3.2)
+    assert ".temp 125\n" in (tmp_path / "header.spice").read_text()
+    assert runs[0]["vc"] == "0.3508" and (runs[0]["b0"], runs[0]["b1"], runs[0]["b2"]) == (0, 0, 1)
+    assert float(runs[0]["tstep"]) == ring.TIME_STEP
+    assert float(runs[0]["tstop"]) == pytest.approx(ring.run_length(3.2), rel=1e-3)
+
+
 # search_lock_point
 
 def band_table(curve=0.6, step=1.12):
@@ -287,8 +354,19 @@ def load_bench():
     return bench
 
 
-def run_bench(tmp_path, monkeypatch, capsys, table, name, temp):
-    starts, noises = [], []
+def drift_at(table, cold=3.9, hot=4.1, repeat=1.0):
+    """Frequency of a run at another temperature: the sweep's own point, times repeat, for the
+    check run, and cold or hot at the ends."""
+    def ghz(band, vctrl, temp, folder):
+        if Path(folder).name == "drift_own":
+            return table[band][VCTRL.index(vctrl)] * repeat
+        return {-40.0: cold, 125.0: hot}[temp]
+    return ghz
+
+
+def run_bench(tmp_path, monkeypatch, capsys, table, name, temp, drift=None):
+    starts, noises, drifts = [], [], []
+    drift = drift or drift_at(table)
 
     def sweep(band, points, folder, start="running", guesses=None):
         if start != "running":
@@ -299,8 +377,13 @@ def run_bench(tmp_path, monkeypatch, capsys, table, name, temp):
         noises.append(band)
         return [9e-9, 7e-9]
 
+    def point_at_temperature(band, vctrl, temp, folder, ghz_guess):
+        drifts.append((band, vctrl, temp, Path(folder).name))
+        return Point(vctrl, drift(band, vctrl, temp, folder), 1.0, 100.0, 95.0, 0.2)
+
     monkeypatch.setattr(ring, "sweep", sweep)
     monkeypatch.setattr(ring, "control_noise", control_noise)
+    monkeypatch.setattr(ring, "point_at_temperature", point_at_temperature)
     monkeypatch.setattr(spice, "corner", lambda: dict(spice.CORNERS[name], name=name, temp=temp,
                                                       wire=1.0))
     monkeypatch.setattr(spice, "workdir", lambda default: tmp_path)
@@ -308,42 +391,120 @@ def run_bench(tmp_path, monkeypatch, capsys, table, name, temp):
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines if " = " in line
                    and not line.startswith("#"))
-    return status, figures, lines, starts, noises
+    return status, figures, lines, starts, noises, drifts
+
+
+def narrow_table(band=6, share=0.5):
+    """band_table with one band's span about its centre point cut to share."""
+    table = band_table()
+    centre = table[band][2]
+    table[band] = [centre + share * (f - centre) for f in table[band]]
+    return table
 
 
 def test_bench_at_own_temperature(tmp_path, monkeypatch, capsys):
-    status, figures, _, starts, noises = run_bench(tmp_path, monkeypatch, capsys, band_table(),
-                                                   "tt", 25)
+    table = narrow_table()
+    status, figures, lines, starts, noises, drifts = run_bench(tmp_path, monkeypatch, capsys,
+                                                               table, "tt", 25)
     assert status == 0
     assert figures["lock_band"] == "4"
     assert float(figures["control_noise_1mhz_nv"]) == pytest.approx(9.0)
     assert figures["stuck_starts"] == "0"
     assert len(starts) == 2 and noises == [4]
 
+    # 3.9 GHz at -40 C and 4.1 GHz at 125 C are 5% of 4 GHz apart
+    vctrl = float(figures["lock_vctrl_v"])
+    assert [(band, temp) for band, _, temp, _ in drifts] == [(4, 25), (4, -40.0), (4, 125.0)]
+    assert drifts[0][1] == min(VCTRL, key=lambda v: abs(v - vctrl)) == 0.275
+    assert [v for _, v, _, _ in drifts[1:]] == [pytest.approx(vctrl, abs=1e-4)] * 2
+    assert float(figures["drift_pct"]) == pytest.approx(5.0)
+    assert any("3.9000 GHz at -40 C, 4.1000 GHz at 125 C" in line and "+0.2000 GHz" in line
+               for line in lines)
+
+    fine = (table[6][-1] - table[6][0]) / table[6][2] * 100
+    assert float(figures["fine_range_min_pct"]) == pytest.approx(fine, abs=1e-3)
+    assert float(figures["fine_range_b5_pct"]) == pytest.approx(2 * fine, abs=2e-3)
+    assert "# least fine range in band 6" in lines
+
+
+def test_bench_drift_falling_with_temperature(tmp_path, monkeypatch, capsys):
+    drift = drift_at(band_table(), cold=4.12, hot=3.92)
+    status, figures, lines, *_ = run_bench(tmp_path, monkeypatch, capsys, band_table(), "tt", 25,
+                                           drift)
+    assert status == 0
+    assert float(figures["drift_pct"]) == pytest.approx(5.0)
+    assert any("-0.2000 GHz" in line for line in lines if line.startswith("# drift"))
+
+
+def test_bench_drift_runs_both_ends_at_the_own_temperature(tmp_path, monkeypatch, capsys):
+    # ss runs at 125 C, which is still run again as one end of the drift
+    status, figures, _, _, _, drifts = run_bench(tmp_path, monkeypatch, capsys, band_table(),
+                                                 "ss", 125)
+    assert status == 0
+    assert [(temp, folder) for _, _, temp, folder in drifts] == [
+        (125, "drift_own"), (-40.0, "drift_-40"), (125.0, "drift_125")]
+    assert float(figures["drift_pct"]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("drift, reason", [
+    (dict(hot=float("nan")), "125 C does not run in step"),
+    (dict(cold=float("nan")), "-40 C does not run in step"),
+    (dict(cold=4.0, hot=4.0), "temperature did not take"),
+    (dict(repeat=1.002), "through the rewritten header"),
+    (dict(repeat=float("nan")), "through the rewritten header"),
+])
+def test_bench_drift_failures(tmp_path, monkeypatch, capsys, drift, reason):
+    status, figures, lines, *_ = run_bench(tmp_path, monkeypatch, capsys, band_table(), "tt", 25,
+                                           drift_at(band_table(), **drift))
+    assert status == 1
+    assert "drift_pct" not in figures
+    assert {"lock_band", "ring_power_lock_mw", "control_noise_1mhz_nv",
+            "fine_range_min_pct"} <= set(figures)
+    assert any(line.startswith("drift measurement failed") and reason in line for line in lines)
+
+
+def test_bench_drift_run_that_fails(tmp_path, monkeypatch, capsys):
+    def broken(band, vctrl, temp, folder):
+        if temp == -40.0:
+            raise spice.SimulationError("ring: timestep too small")
+        return band_table()[band][VCTRL.index(vctrl)]
+
+    status, figures, lines, *_ = run_bench(tmp_path, monkeypatch, capsys, band_table(), "tt", 25,
+                                           broken)
+    assert status == 1
+    assert "drift_pct" not in figures
+    assert "drift measurement failed: ring: timestep too small" in lines
+
 
 def test_bench_without_a_band_at_the_target(tmp_path, monkeypatch, capsys):
     # every band runs above 4.09 GHz, as at ff and 125 C
     table = [[f + 4.09 for f in np.linspace(0, 0.3, 5) + 0.45 * (7 - band)] for band in range(8)]
-    status, figures, lines, _, noises = run_bench(tmp_path, monkeypatch, capsys, table, "ff", -40)
+    status, figures, lines, _, noises, drifts = run_bench(tmp_path, monkeypatch, capsys, table,
+                                                          "ff", -40)
     assert status == 1
     assert float(figures["fmin_ghz"]) == pytest.approx(4.09)
     assert float(figures["fmax_ghz"]) == pytest.approx(7.54)
     assert "overlap_pct" in figures and "kvco_b7_ghz_per_v" in figures
     assert not {"lock_band", "lock_vctrl_v", "control_noise_1mhz_nv"} & set(figures)
     assert any(line.startswith("# no band reaches 4 GHz") for line in lines)
-    assert noises == []
+    assert noises == [] and drifts == []
+    assert "drift_pct" not in figures
 
 
 @pytest.mark.parametrize("name, temp", [("ss", -40), ("ff", 125)])
 def test_bench_away_from_own_temperature(tmp_path, monkeypatch, capsys, name, temp):
-    status, figures, lines, starts, noises = run_bench(tmp_path, monkeypatch, capsys,
-                                                       band_table(), name, temp)
+    table = narrow_table(band=2)
+    status, figures, lines, starts, noises, drifts = run_bench(tmp_path, monkeypatch, capsys,
+                                                               table, name, temp)
     assert status == 0
-    assert starts == [] and noises == []
+    assert starts == [] and noises == [] and drifts == []
+    assert "drift_pct" not in figures
+    fine = (table[2][-1] - table[2][0]) / table[2][2] * 100
+    assert float(figures["fine_range_min_pct"]) == pytest.approx(fine, abs=1e-3)
+    assert "# least fine range in band 2" in lines
     assert {"fmin_ghz", "fmax_ghz", "overlap_pct", "swing_pct", "fine_range_b0_pct"} <= set(figures)
     assert not {"stuck_starts", "lock_band", "control_noise_1mhz_nv", "kvco_b0_ghz_per_v"} & set(figures)
     assert any("band sweep at 0.2, 0.35, 0.5 V only" in line for line in lines)
-    table = band_table()
     assert float(figures["fmin_ghz"]) == pytest.approx(min(row[0] for row in table), abs=1e-4)
     assert float(figures["fmax_ghz"]) == pytest.approx(max(row[-1] for row in table), abs=1e-4)
 

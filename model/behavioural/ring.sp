@@ -1,4 +1,4 @@
-.subckt ring vctrl band0 band1 band2 ibias n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt ring vctrl band0 band1 band2 ibias preset n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 .param fcentre=4.4e9 step=0.885 kvco=3.2e9 vmid=0.35 sharp=8
 
 * phase against a 4 GHz grid, in cycles

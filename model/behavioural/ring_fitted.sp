@@ -1,4 +1,4 @@
-.subckt ring vctrl band0 band1 band2 ibias n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt ring vctrl band0 band1 band2 ibias preset n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 
 * the ring_ constants are .param values of benches/settle.sp, fitted by benches/loop.py to the
 * transistor ring at the corner; band lines are ignored, the fit holds for the lock band alone

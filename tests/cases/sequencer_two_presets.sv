@@ -1,0 +1,4 @@
+module ctrl_sequencer;
+    localparam int PRESET_SETTLE = 96;
+    localparam int PRESET_SETTLE = 64;
+endmodule

@@ -25,8 +25,10 @@ from the sampling instant, the pump pulse and the rising edges of the divider.
 
 ## Sequencer
 
-After reset the sequencer holds vctrl at vmid for 16 cycles and then searches the band by successive
-approximation, from the top bit down. Each step sets the next bit, waits 4 cycles, restarts the
+After reset the sequencer holds the preset for 128 cycles and then searches the band by successive
+approximation, from the top bit down. The preset holds vctrl at vmid and bypasses the filter of the
+ring's fixed share, and its length is set by that share, which must be within 1% of its final value
+when the search starts (about 103 cycles at ss, see the bias bench). Each step sets the next bit, waits 4 cycles, restarts the
 count window and counts divide-by-8 cycles over its 32 cycles, against a target of 64. The bit is
 kept while the count exceeds 60. A last window at the chosen band checks the result. The search
 ends in cal_fail if band 0 still counts below 57 or band 7 counts above 72, and the band then stays
@@ -58,7 +60,7 @@ the sequencer to acquisition.
 
 | Code | State | band | preset | fll_en | dz_en, ss_en |
 |---|---|---|---|---|---|
-| 0 | preset settle, 16 cycles | 0 | 1 | 0 | 0 |
+| 0 | preset settle, 128 cycles | 0 | 1 | 0 | 0 |
 | 1, 2 | search step, wait and count | search | 1 | 0 | 0 |
 | 3, 4 | check window | chosen | 1 | 0 | 0 |
 | 5 | acquisition | chosen | 0 | 1 | 0 |
@@ -187,7 +189,7 @@ qualifications only.
 
 The restart, loss-of-lock and wrap cases are judged cycle by cycle. Cycle k begins on the falling
 edge of the reference source at k times 4 ns, and its outputs are read 2 ns later. The logic leaves
-reset in cycle 6 and its first search starts acquisition in cycle 174. From then on the count
+reset in cycle 6 and its first search starts acquisition in cycle 286. From then on the count
 windows end every 32 cycles until the next search.
 
 The reference and the divider tap reach the logic through equal RCs of 200 ps and comparators. In
@@ -207,15 +209,15 @@ the run, because interpolated output moved these pauses.
 | Case | Stimulus | Passes when |
 |---|---|---|
 | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
-| beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1 us, then the preset held and both pumps off, no lock |
+| beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1.5 us, then the preset held and both pumps off, no lock |
 | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| register | handover length read and written with 0x11, 0x22 and 0x33 in cycles 5 to 7, the first three falling edges after rst_n rises, and with 0xa5 in cycle 101; then status read, override band 5 written in cycle 110 and the override set in cycle 112, during the search, and a restart in cycle 116 | handover length 0x20 in cycles 5 and 6, 0x33 in cycle 7 and 97, 0xa5 in cycle 105; status 0x20 in cycle 111 (no override pending), 0x28 in cycle 113 and 0x08 in cycle 118 (pending), 0x50 in cycle 133 (acquisition at band 5, nothing pending) |
+| register | handover length read and written with 0x11, 0x22 and 0x33 in cycles 5 to 7, the first three falling edges after rst_n rises, and with 0xa5 in cycle 213; then status read, override band 5 written in cycle 222 and the override set in cycle 224, during the search, and a restart in cycle 228 | handover length 0x20 in cycles 5 and 6, 0x33 in cycle 7 and 209, 0xa5 in cycle 217; status 0x20 in cycle 223 (no override pending), 0x28 in cycle 225 and 0x08 in cycle 230 (pending), 0x50 in cycle 357 (acquisition at band 5, nothing pending) |
 | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
 | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | jitter | tap threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
-| step | ring frequency 2% higher from 2.6 us, after lock | lol and a fall of lock after the step, then lock again |
+| step | ring frequency 2% higher from 3.05 us, after lock | lol and a fall of lock after the step, then lock again |
 | restart | a restart written in the check window of each search, at cycle 0 of that window for the first and one cycle later for each next, with the preset held throughout | 33 searches, each choosing band 3, whose restarts met all 32 phases of the count window |
-| loss_of_lock | status read, slips set, and a flag after lock in cycle 1079, so that the third failed attempt's preset begins 11 cycles (modulo 32) after acquisition began, where the first step's restart edge ends a window | three lock qualifications, lock, lol, that preset, and a search that chooses band 3, with no cal_fail |
+| loss_of_lock | status read, slips set, and a flag after lock in cycle 1175, so that the third failed attempt's preset begins 27 cycles (modulo 32) after acquisition began, where the first step's restart edge ends a window | three lock qualifications, lock, lol, that preset, and a search that chooses band 3, with no cal_fail |
 | attempt_wrap | status read, flags every 48 cycles in the first acquisition up to 67 cycles before its end, one 16 cycles into the handover, and then flags every 48 cycles | acquisition completes in its 512th cycle, the flag returns the handover to acquisition, and that attempt ends in a retry after exactly 512 cycles |
 
 The loss-of-lock case meets one window phase, the one at which a stale count could be taken. A
@@ -237,27 +239,28 @@ at both steps. At 5 ps the restart case took 532 s of one core and the wrap case
 
 ## Results
 
-Run with `signoff sim signoff/major.toml logic --corner tt` on 2026-12-21, with the handover
-settle at its reset value of 128 cycles, on the behavioural model alone. No transistor circuit was
-involved. The bench gave failures = 0 and cpu_s = 971, of which its twelve cases took 951 s. It
-ran on four processors, four cases at a time, in 256 s of wall time, on a machine of eight
-processors that other jobs shared. An earlier run of the same cases took 832 s in its cases, and
-one with the loss of lock 64 cycles sooner 1031 s, as the machine's load changed.
+Run with `signoff sim signoff/major.toml logic --corner tt`, with the preset settle at 128 cycles
+and the handover settle at its reset value of 128 cycles, on the behavioural model alone. No
+transistor circuit was involved. The bench gave failures = 0 and cpu_s = 1203, of which its twelve
+cases took 1177 s. It ran on two processors, two cases at a time, in 621 s of wall time.
 
 | Case | Step | CPU | Outcome |
 |---|---|---|---|
-| lock | 5 ps | 70 s | pass, lock 2.284 us after reset release, band 3, count 64 |
-| beyond_band7 | 5 ps | 29 s | pass, cal_fail at 0.696 us |
-| beyond_band0 | 5 ps | 25 s | pass, cal_fail at 0.696 us |
-| register | 5 ps | 12 s | pass, reads 0x20 0x20 0x33 0x33 0xa5, then status 0x20 0x28 0x08 0x50, band 5 |
-| band3_low | 5 ps | 73 s | pass, lock 2.096 us after reset release, band 3 |
-| band3_high | 5 ps | 64 s | pass, lock 2.036 us after reset release, band 3 |
-| ring_off | 5 ps | 176 s | pass, six handovers, cal_fail at 6.948 us |
-| jitter | 5 ps | 104 s | pass, lock held 574 cycles, fbk8 edges at the logic spread 300 ps peak to peak (74.9 ps rms) on the 100 ps table |
-| step | 5 ps | 120 s | pass, lol at 2.628 us, lock again at 4.068 us |
-| restart | 40 ps | 143 s | pass, 33 searches, every one choosing band 3, over all 32 window phases |
-| loss_of_lock | 5 ps | 111 s | pass, three lock qualifications, lock in cycle 974, preset at window phase 11, band 3 |
-| attempt_wrap | 40 ps | 24 s | pass, acquisition complete in its 512th cycle, the attempt after the return 512 cycles |
+| lock | 5 ps | 68 s | pass, lock 2.736 us after reset release, band 3, count 64 |
+| beyond_band7 | 5 ps | 38 s | pass, cal_fail at 1.144 us |
+| beyond_band0 | 5 ps | 40 s | pass, cal_fail at 1.144 us |
+| register | 5 ps | 34 s | pass, reads 0x20 0x20 0x33 0x33 0xa5, then status 0x20 0x28 0x08 0x50, band 5 |
+| band3_low | 5 ps | 69 s | pass, lock 2.476 us after reset release, band 3 |
+| band3_high | 5 ps | 70 s | pass, lock 2.416 us after reset release, band 3 |
+| ring_off | 5 ps | 185 s | pass, six handovers, cal_fail at 7.896 us |
+| jitter | 5 ps | 116 s | pass, lock held 586 cycles, fbk8 edges at the logic spread 300 ps peak to peak (74.0 ps rms) on the 100 ps table |
+| step | 5 ps | 120 s | pass, lol at 3.080 us, lock again at 4.516 us |
+| restart | 40 ps | 291 s | pass, 33 searches, every one choosing band 3, over all 32 window phases |
+| loss_of_lock | 5 ps | 119 s | pass, three lock qualifications, lock, preset at window phase 27, band 3 |
+| attempt_wrap | 40 ps | 28 s | pass, acquisition complete in its 512th cycle, the attempt after the return 512 cycles |
+
+With the preset settle at 16 cycles the same cases locked at 2.284, 2.096 and 2.036 us and ended
+in cal_fail at 0.696 us, each 0.448 us sooner.
 
 With one process for each case the wall time is that of ring_off, the longest case.
 
@@ -277,8 +280,9 @@ sub-sampling pump off. With that filter, settles of 256 and 384 cycles locked at
 4.29 us of the run.
 
 The planted fault tests/faults/logic_count_edge.patch moves the counter to the falling fbk8 edge.
-In a copy of the project with the patch, `signoff sim signoff/major.toml logic --corner tt` gave
-failures = 3. The jitter case failed with lol after 493 of its 512 cycles of lock. The step case
+In a copy of the project with the patch and the 16-cycle preset settle,
+`signoff sim signoff/major.toml logic --corner tt` gave failures = 3. It has not been run with the
+128-cycle settle. The jitter case failed with lol after 493 of its 512 cycles of lock. The step case
 failed because lock, at 2.608 us after reset release, came after the step. In the loss-of-lock
 case a window in the first handover settle counted wrong, which failed that attempt, so the two
 slips ended the third attempt before any lock and the case saw no lock. The other nine cases

@@ -28,8 +28,9 @@ The drift is modelled by multiplying the whole tuning of every band by one facto
 the lock band at the preset vctrl runs at exactly 4.4 GHz or 3.6 GHz. The model's vmid is half
 the supply, so the preset vctrl is 0.3325 V at ss and 0.3675 V at ff, and the factor is taken
 from the band's fitted frequency there. The bench prints, for each run, the factor, the vctrl at
-which the scaled lock band reaches 4 GHz inside the fitted 0.2 to 0.5 V, or the band's span when
-it does not.
+which the scaled lock band reaches 4 GHz inside the model's span, or the band's frequencies at
+the ends of the span when it does not. The span was 0.2 to 0.5 V for the results below and is now
+0.15 to 0.55 V (see the note on the fitted span of the ring model).
 
 The fine range of the lock band around the preset decides whether the forced band can lock.
 

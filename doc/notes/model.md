@@ -89,14 +89,16 @@ bench prints each rerun.
 
 The final ring's tuning is S-shaped. A quadratic through the lock band's five points gave
 3.18 GHz/V at the tt lock point, where the ring bench's local slope is 3.59 GHz/V. The lock
-band is now fitted with a cubic. The other bands keep a quadratic through three points,
-which places the band search's counts but not the loop gain.
+band is now fitted with a cubic through seven points from 0.15 to 0.55 V, the model's span (see
+the note on the fitted span of the ring model). The other bands keep a quadratic through 0.2,
+0.35 and 0.5 V, which places the band search's counts but not the loop gain.
 
 ## Ring sweep length
 
 The lock band's sweep at the five points of the ring bench used to repeat its three coarse
 points, which are the same runs with the same length. They are now taken from the coarse sweep,
-so the sweep makes 26 ring runs instead of 29. At tt, wire 1 the model bench then took 829 s of
+so the sweep made 26 ring runs instead of 29 (28 since the lock band also runs at 0.15 and
+0.55 V). At tt, wire 1 the model bench then took 829 s of
 one core against 875 s for the previous code, both run beside each other on a loaded machine
 (signoff sim), and printed the same figures, which were also those of the sign-off run of CI.
 
@@ -116,7 +118,9 @@ to the constants.
 The bandwidth and phase-margin rows are judged at the 4 GHz lock point, but the band search can
 lock in any band that reaches the target, and the output range runs to 4.8 GHz with a 300 MHz
 reference. The model bench therefore also prints the loop equations in every band whose fitted
-tuning reaches 4.0 GHz or 4.8 GHz inside the 0.2 to 0.5 V span, with Kss as fitted at 4 GHz.
+tuning reaches 4.0 GHz or 4.8 GHz inside the ring bench's fine range of 0.2 to 0.5 V, with Kss
+as fitted at 4 GHz. The fine range is used rather than the model's wider span, because only the
+lock band is fitted beyond it.
 Kss goes as the ring period over the reference period, which is 1/16 at both ends, so it holds
 over the range. In the sign-off run of CI at 5841516 (model, wire 1 and 2) the bandwidth lay
 between 4.57 and 6.25 MHz at tt, 2.61 and 3.48 MHz at ss and 5.90 and 7.12 MHz at ff, and the

@@ -13,3 +13,15 @@ The overlap of band 0 and band 1 at ss (4.9%) leaves no room to lower the gain a
 | ff | 7 | 0.317 | 4.17 | 17.8% |
 
 The gain at ff is still 30% above 3.2 GHz/V, and the gain rises with vctrl within a band, so the plan's window is not met. The loop constants must follow the gain that the ring bench measures at each corner.
+
+## After the ring's resize
+
+With the fine range raised to at least 27% in every band (note on the fine range) and the drift held (note on temperature drift), the gain at the lock point rose:
+
+| Corner, wire 1 | Lock band | vctrl (V) | Gain at lock (GHz/V) | Least fine range |
+|---|---|---|---|---|
+| ss | 1 | 0.342 | 4.20 | 27.1% |
+| tt | 4 | 0.376 | 5.10 | 30.7% |
+| ff | 7 | 0.336 | 5.45 | 32.6% |
+
+(ring bench, schematic, `signoff sim signoff/major.toml ring` at each corner on the tree committed with this change). The spread from ss to ff fell from 41% to 30%, but every corner now lies above the plan's 3.2 GHz/V and its 25% window, because the S-shaped tuning is steepest near vmid, where the band search places the lock point. The loop follows the gain instead: the sub-sampling pump's output mirrors went from 1:2 to 1:3, which lowers Kss by a third, and the model bench at tt gives 5.11 MHz and 70.0 degrees at wire 1 (5.03 MHz and 69.9 degrees at wire 2), with Kss 0.065 uA/rad.
