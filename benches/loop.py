@@ -117,7 +117,7 @@ STABLE_CROSSING = "fall"
 SWAPPED = ("sscp", "cp", "pfd", "div16")
 
 # stand-ins of the settling run
-FITTED = {"ring": "ring_fitted", "div16": "div16_fitted", "phase_buffer": "phase_buffer"}
+FITTED = {"ring": "ring_fitted", "div16": "div16_fitted", "phase_buffer": "phase_buffer_fitted"}
 
 # nodes of the preset state that the settling run leaves out or drives from its stand-ins
 SETTLE_LEFT_OUT = ("xmajor.xring.", "xmajor.xbuffer", "xlane", "vdd_lane", "xmajor.n", "ph")
@@ -290,6 +290,9 @@ def reference_delay(c, waves, offset=START_OFFSET):
     clock_delay = measure.crossings(t, waves["v(xmajor.sampb)"], level, "rise")[0] - ref
     ring = measure.crossings(t, waves["v(ph0)"], level, "rise")
     ring = ring[(ring > SETTLE) & (ring < LATE_EDGE)]
+    if ring.size < 2:
+        raise spice.SimulationError("ph0 does not cross vdd/2 in the placement run, so the phase "
+                                    "line does not follow the ring")
     period = np.mean(np.diff(ring))
 
     # tracked difference between its crossings and the ph0 edges

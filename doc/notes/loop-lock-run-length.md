@@ -58,3 +58,14 @@ These runs took their run length and slowest pole from the fixed Kss of 0.087 uA
 setting meets the 1 ps of the lock row on transistors alone. At ss the offset reached -3.6 ps
 near cycle 72 and then crept back by about 0.06 ps a cycle, so its margin is the smallest. In
 CI the lock rows come from the two-run form, described in the note on that form.
+
+## After the ring's resize
+
+With the resized ring, its 128-cycle preset and the pump's 1:3 output mirrors (commit 61f479f), the whole transistor runs were made again at wire 1 (`make lock-transistor-tt` and `-ss` on a copy of that tree, lock points 4/0.3755 and 1/0.3416 from the ring bench, schematic, no operating point and no shunt). Each run's length comes from the loop equations with Kss fitted on the block bench.
+
+| Corner, wire | Start error | Run | Step | Wander | Power | Settling time to 5%, run and loop equations | settle_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 38.9 ps | 444 ns, 4.19 time constants, 111 cycles | 3 ps | 0.417 ps | 1.04 mW | 252.9 and 276.4 ns | 9.29 | 2762 s |
+| ss, 1 | 44.2 ps | 528 ns, 3.19 time constants, 132 cycles | 3 ps | 0.828 ps | 0.89 mW | 354.4 and 335.3 ns | 5.39 | 3069 s |
+
+Both meet the 1 ps of the lock row on transistors alone and the 20% of the model agreement row. After the first fast correction the edge offset still creeps with the slowest pole (106 ns at tt, 166 ns at ss): from -14.7 ps at cycle 36 to -18.0 ps at cycle 108 at tt, and by about 0.06 ps a cycle at the end of the ss run. The runs at ff and at wire 2 were not repeated.

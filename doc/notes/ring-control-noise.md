@@ -11,7 +11,7 @@ The band codes switch segments of both shares through series switches in the foo
 
 The ring bench runs `benches/ring_noise.sp` at the 4 GHz lock point of its corner. The footer node is held by a source at its mean in the oscillating run at that point, a CCVS turns the source current into a voltage, and vctrl is the input, so inoise_spectrum is referred to vctrl. The run uses the default sparse solver.
 
-| Run (schematic, `signoff sim signoff/major.toml ring`, tree committed with the ring's resize) | Lock point | 1 MHz | 10 MHz |
+| Run (schematic, `signoff sim signoff/major.toml ring`, tree committed as 61f479f) | Lock point | 1 MHz | 10 MHz |
 |---|---|---|---|
 | tt, wire 1 | band 4, 0.376 V | 9.76 | 5.78 |
 | tt, wire 2 | band 4, 0.380 V | 9.71 | 5.76 |

@@ -20,4 +20,4 @@ The ring now runs more starved. Node capacitances and footer currents were both 
 | ss | 27.13% | 0 | 1.668 to 5.241 GHz |
 | ff | 32.55% | 0 | 3.413 to 10.134 GHz |
 
-These come from the ring bench on the schematic (`signoff sim signoff/major.toml ring` at each corner, on the tree committed with this change); wire 2 differs by under 0.05 points. The ring draws 0.70 mW at the tt lock point (0.85 mW before), 0.59 mW at ss and 0.73 mW at ff. The tuning is now S-shaped: the slvt fine devices turn off below about 0.2 V, so the gain there falls under 1 GHz/V, and it peaks near 5 GHz/V at tt around 0.4 V. The gain at the lock point is covered in the note on the ring's gain across corners.
+These come from the ring bench on the schematic (`signoff sim signoff/major.toml ring` at each corner, on the tree committed as 61f479f); wire 2 differs by under 0.05 points. The ring draws 0.70 mW at the tt lock point (0.85 mW before), 0.59 mW at ss and 0.73 mW at ff. The tuning is now S-shaped: the slvt fine devices turn off below about 0.2 V, so the gain there falls under 1 GHz/V, and it peaks near 5 GHz/V at tt around 0.4 V. The gain at the lock point is covered in the note on the ring's gain across corners.

@@ -24,4 +24,4 @@ With the fine range raised to at least 27% in every band (note on the fine range
 | tt | 4 | 0.376 | 5.10 | 30.7% |
 | ff | 7 | 0.336 | 5.45 | 32.6% |
 
-(ring bench, schematic, `signoff sim signoff/major.toml ring` at each corner on the tree committed with this change). The spread from ss to ff fell from 41% to 30%, but every corner now lies above the plan's 3.2 GHz/V and its 25% window, because the S-shaped tuning is steepest near vmid, where the band search places the lock point. The loop follows the gain instead: the sub-sampling pump's output mirrors went from 1:2 to 1:3, which lowers Kss by a third, and the model bench at tt gives 5.11 MHz and 70.0 degrees at wire 1 (5.03 MHz and 69.9 degrees at wire 2), with Kss 0.065 uA/rad.
+(ring bench, schematic, `signoff sim signoff/major.toml ring` at each corner on the tree committed as 61f479f). The spread from ss to ff fell from 41% to 30%, but every corner now lies above the plan's 3.2 GHz/V and its 25% window, because the S-shaped tuning is steepest near vmid, where the band search places the lock point. The loop follows the gain instead: the sub-sampling pump's output mirrors went from 1:2 to 1:3, which lowers Kss by a third, and the model bench at tt gives 5.11 MHz and 70.0 degrees at wire 1 (5.03 MHz and 69.9 degrees at wire 2), with Kss 0.065 uA/rad.

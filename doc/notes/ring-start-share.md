@@ -53,4 +53,4 @@ The longer preset adds 112 cycles (0.448 us) to every lock from sequencer start.
 
 ## With the resized ring
 
-The ring's resize (notes on the fine range and on temperature drift) cut the share to 209 fins and raised the reference to 26 uA into a 6-fin diode at tt (20 uA at ss, 33 uA at ff), with the same gate voltage. The bias bench (`signoff sim signoff/major.toml bias`, schematic, tree committed with the resize) then gave ring_share_start_pct = 0.188 at ss (wire 1 and 2), 0.139 at ff and 0.157 at ff and 125 C. The figures above were made before the resize and were not repeated by hand.
+The ring's resize (notes on the fine range and on temperature drift) cut the share to 209 fins and raised the reference to 26 uA into a 6-fin diode at tt (20 uA at ss, 33 uA at ff), with the same gate voltage. The bias bench (`signoff sim signoff/major.toml bias`, schematic, tree committed as 61f479f) then gave ring_share_start_pct = 0.188 at ss (wire 1 and 2), 0.139 at ff and 0.157 at ff and 125 C. The figures above were made before the resize and were not repeated by hand.

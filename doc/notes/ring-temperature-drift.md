@@ -21,4 +21,4 @@ The drift is not zero at every corner, because the fine share's temperature coef
 | ff, 1 | 7, 0.3355 V | -0.0043 GHz | 0.108 |
 | ff, 2 | 7, 0.3368 V | -0.0055 GHz | 0.138 |
 
-The figures come from the ring bench on the schematic (`signoff sim signoff/major.toml ring --corner tt`, then ss and ff, on the tree committed with this change). At ss the drift moves with vctrl (about -1.0% at 0.30 V and -2.5% at 0.35 V in single ring runs), so the ss lock point keeps the least margin. At ff and 125 C band 7 now starts at 3.490 GHz at vctrl 0.2 V, and every range row is met at both temperature ends.
+The figures come from the ring bench on the schematic (`signoff sim signoff/major.toml ring --corner tt`, then ss and ff, on the tree committed as 61f479f). At ss the drift moves with vctrl (about -1.0% at 0.30 V and -2.5% at 0.35 V in single ring runs), so the ss lock point keeps the least margin. At ff and 125 C band 7 now starts at 3.490 GHz at vctrl 0.2 V, and every range row is met at both temperature ends.
