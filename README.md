@@ -31,32 +31,37 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
 (`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-21, at commit
-c4f39d0), which ended in SIGNOFF OPEN with 23 of 31 rows met and both planted faults caught. The
-commits after it change documents, the pending list and the header of a fault patch, and no
-figure. Rows marked schematic come from the transistor schematic, pre-layout with estimated
-wire loads. Rows marked model come from the behavioural loop, whose constants the model and
-acquire benches fit to the schematic blocks at the same corner. Rows not yet built or not yet met
-are listed in signoff/pending.
+be0573e), whose spec part ended OPEN with 32 of 38 items met; the six open items are the
+benches not yet built. Rows marked schematic come from the transistor schematic, pre-layout with
+estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
+and acquire benches fit to the schematic blocks at the same corner. Rows marked project are the
+project's own, beside the specification's. Rows not yet built or not yet met are listed in
+signoff/pending.
 
 | Row | Limit | tt (w1, w2) | ss (w1, w2) | ff (w1, w2) | Source, bench |
 |---|---|---|---|---|---|
-| lowest frequency, slowest band | at most 4.0 GHz | 2.572, 2.568 | 1.868, 1.865 | 3.630, 3.623 | schematic, ring |
-| the same at -40 and 125 C | at most 4.0 GHz | | 1.674, 1.671 (-40 C) | **4.095, 4.088 (125 C)** | schematic, ring |
-| highest frequency, fastest band | at least 4.8 GHz | 7.270, 7.194 | 5.017, 4.969 | 10.36, 10.25 | schematic, ring |
-| the same at -40 and 125 C | at least 4.8 GHz | | 5.407, 5.353 (-40 C) | 9.608, 9.508 (125 C) | schematic, ring |
-| least overlap of adjacent bands | at least 3% | 11.6%, 11.5% | 4.28%, 4.60% | 18.0%, 17.8% | schematic, ring |
-| the same at -40 and 125 C | at least 3% | | 16.6%, 16.5% (-40 C) | 5.56%, 5.38% (125 C) | schematic, ring |
+| lowest frequency, slowest band | at most 4.0 GHz | 2.346, 2.342 | 1.668, 1.666 | 3.413, 3.407 | schematic, ring |
+| the same at -40 and 125 C | at most 4.0 GHz | | 1.609, 1.607 (-40 C) | 3.490, 3.485 (125 C) | schematic, ring |
+| highest frequency, fastest band | at least 4.8 GHz | 7.328, 7.248 | 5.241, 5.186 | 10.13, 10.02 | schematic, ring |
+| the same at -40 and 125 C | at least 4.8 GHz | | 5.705, 5.642 (-40 C) | 9.158, 9.061 (125 C) | schematic, ring |
+| least overlap of adjacent bands | at least 3% | 20.7%, 21.1% | 15.7%, 16.1% | 24.5%, 25.0% | schematic, ring |
+| the same at -40 and 125 C | at least 3% | | 22.8%, 23.3% (-40 C) | 16.8%, 17.2% (125 C) | schematic, ring |
+| least fine range of any band, vctrl 0.2 to 0.5 V | at least 24% (project) | 30.7%, 30.8% | 27.1%, 27.2% | 32.6%, 32.6% | schematic, ring |
+| drift at the lock point, -40 to 125 C, against 4 GHz | at most 3% (project) | 1.74%, 1.88% | 2.32%, 2.54% | 0.11%, 0.14% | schematic, ring |
 | latched starts that stay stuck | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, ring |
-| least phase-line swing, share of vdd | at least 90% | 101.5%, 101.3% | 100.4%, 100.3% | 102.3%, 101.7% | schematic, ring |
-| control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 8.69, 8.63 | 9.58, 9.42 | 8.80, 8.75 | schematic, ring (.noise) |
-| control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 6.84, 6.79 | 7.95, 7.82 | 6.47, 6.44 | schematic, ring (.noise) |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.551, 0.550 ps | 0.551, 0.498 ps | 0.451, 0.545 ps | schematic with behavioural ring and div16, loop (settling run) |
-| start error of the lock run | at least 30 ps | 37.3, 36.5 ps | 37.3, 36.6 ps | 34.7, 33.9 ps | as above, loop (settling run) |
-| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.18, 1.22 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 0.89, 0.24% | 2.24, 1.98% | 2.70, 0.16% | loop equations against the settling run, loop |
-| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.098, 2.098 us | **no lock in 3.986 us** (10% slow), 2.118 and 2.098 us otherwise | 2.106, 2.114 us | model, acquire |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.34, 5.28 MHz | 3.50, 3.53 MHz | 6.87, 6.74 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 70.3, 70.3 | 70.9, 70.9 | 67.1, 66.9 | model, model |
+| least phase-line swing, share of vdd | at least 90% | 101.3%, 101.1% | 100.2%, 100.2% | 101.8%, 101.6% | schematic, ring |
+| control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.76, 9.71 | 10.32, 10.24 | 11.99, 11.95 | schematic, ring (.noise) |
+| control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
+| ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.188%, 0.188% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.510, 0.500 ps | 0.610, 0.597 ps | 0.559, 0.721 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 39.0, 38.2 ps | 43.3, 42.5 ps | 35.0, 34.4 ps | as above, loop (settling run) |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.04, 1.08 mW | | | schematic, loop (ten-cycle run) |
+| settling time, model against loop | at most 20% | 1.78, 0.48% | 2.86, 2.77% | 2.37, 3.63% | loop equations against the settling run, loop |
+| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.546, 2.546 us | 2.546, 2.546 us | 2.594, 2.570 us | model, acquire |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.49, 5.39 MHz | 3.98, 3.96 MHz | 6.86, 6.67 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 70.5, 70.4 | 71.8, 71.8 | 67.1, 66.8 | model, model |
+| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.67 to 5.64 MHz | 3.39 to 3.98 MHz | 5.59 to 7.28 MHz | model, model |
+| least phase margin over those bands | at least 60 deg (project) | 69.4, 69.3 | 70.6, 70.6 | 65.0, 64.6 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
@@ -65,61 +70,61 @@ are listed in signoff/pending.
 | outputs unknown after reset | 0 | 0 | | | Icarus, reset |
 
 The ring is starved from its footer, so its nodes swing from the footer node to vdd, and the
-phase buffers and taps switch near 0.49 V. Its gain at the 4 GHz lock point (band 4, 1 and 7 at
-tt, ss and ff, wire 1) is 3.60, 2.98 and 4.19 GHz/V between the ring bench's swept points, and
-3.65, 2.97 and 4.29 GHz/V from the loop bench's secant on the whole macro with the reference
-running. It draws about 0.85 mW there. The model's Kss comes from the detector and pump with their
-taps driven by the shape of n0 in a transistor ring run at the lock point: 0.089, 0.063 and 0.119
-uA/rad at tt, ss and ff, wire 1. In every band that reaches 4.0 GHz with a 250 MHz reference or
-4.8 GHz with 300 MHz, the model's loop equations give 4.67 to 6.45 MHz at tt, 2.63 to 3.53 MHz at
-ss and 6.23 to 7.47 MHz at ff, with at least 66.7 degrees.
+phase buffers and taps switch near the middle of that swing. Its reference is an slvt copy on the
+constant-gm core's gate voltage, near its zero-temperature point, with no PTAT share, because the
+fine share already carries more current hot and a PTAT share made the fast corner's ring run 9%
+faster hot than cold. Node capacitances and footer currents are small enough that the ring runs
+starved, and every band segment carries fine and fixed shares at 3:10, so each band keeps at least
+27% of fine range. The tuning is S-shaped, and its gain at the 4 GHz lock point (band 4, 1 and 7
+at tt, ss and ff, wire 1) is 5.10, 4.20 and 5.45 GHz/V, above the plan's 3.2 GHz/V (listed in
+signoff/pending). The sub-sampling pump's output mirrors are 1:3, so that Kss (0.065, 0.048 and
+0.088 uA/rad at tt, ss and ff, wire 1, from the detector and pump driven by the shape of n0 of a
+transistor ring run at the lock point) holds the bandwidth near 5 MHz at tt. The ring draws 0.70,
+0.58 and 0.73 mW at the lock point of tt, ss and ff.
 
-At ff and 125 C the slowest point runs at 4.095 GHz, so no band reaches 4.0 GHz there: the PTAT
-share of the ring's starving reference overcompensates, and the fast ring runs faster hot than
-cold. Every other range row holds at both temperature ends, and the row stays open in
-signoff/pending until the share is cut.
+The ring's fixed share is filtered by 5 MOhm and 6 pF, and a switch shorts the resistor while the
+sequencer presets. The first preset after reset lasts 128 reference cycles, so after a supply ramp
+the share is within 0.19% of its final value when the band search starts, and every lock time
+includes those 0.51 us.
 
-The lock-time row takes the longest of three model runs from sequencer start (bench acquire):
-the band search from the sequencer's own preset (band 0 at vmid, 16 to 130% from the target), and
-the lock band forced through the override register on a ring scaled so that this band runs 10%
-fast or 10% slow at vmid. Each run ends 160 cycles after the lock flag rises. At tt and ff all
-three lock, within 1.58 to 2.12 us. At ss the lock band's fine range reaches only -7.7 to +9.5%
-around vmid, so the run 10% slow does not lock, and the row stays open in signoff/pending.
+The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
+band search from the sequencer's own preset, and the lock band forced through the override
+register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160
+cycles after the lock flag rises, and the bench fails a run whose vctrl leaves the span over which
+the model's ring is fitted from transistor points (0.15 to 0.55 V for the lock band). All three
+runs lock at every corner and wire setting, within 1.99 to 2.59 us, and vctrl stays at least 50.9
+mV inside that span.
 
-A loop run long enough to settle within 0.5 ps is 91 to 142 reference cycles, which on
-transistors alone costs 40 to 55 minutes of one core. CI therefore takes the specification's
+A loop run long enough to settle within 0.5 ps is 91 to 132 reference cycles, which on
+transistors alone costs 46 to 51 minutes of one core. CI therefore takes the specification's
 two-run form of the lock rows at every corner. The settling run keeps every block on transistors
 except the ring, its phase buffers and the div16, which are behavioural and fitted at the corner
 to the bench's own transistor runs. It starts from the preset state with no operating point and
-no shunt, at a 3 ps maximum step (2 ps at ff, wire 1, where 3 ps collapsed). The ten-cycle run,
-on transistors alone at 3 ps, starts 10 ps from lock and showed 16 ring edges and one divider
-edge in every reference cycle and a correction of the right sign at every point (from -10 ps to
--2.7 to -7.8 ps). A 1 ps run of the two-run form at each corner, wire 1, outside CI, agreed
-within 0.06 ps of wander with the sign-off run at commit 5841516, the same loop before the
-model's Kss changed, and a 5 ps settling run is not used, because it collapsed at tt and saved
-only 8% at ss (time-step note).
+no shunt, at a 3 ps maximum step (2 ps at ff, wire 1, where the ten-cycle run collapsed at 3 ps).
+The ten-cycle run, on transistors alone, starts 10 ps from lock and showed 16 ring edges and one
+divider edge in every reference cycle and a correction of the right sign at every point (from -10
+ps to -1.9 to -6.1 ps, against -1.6 to -4.4 ps from the loop equations; no row holds the size of
+the correction yet, listed in signoff/pending).
 
-The whole loop on transistors alone was run outside CI at every corner and wire setting
-(`make lock-transistor-tt`, `-ss` and `-ff`, with `WIRE=2`, at commit 5841516):
+The whole loop on transistors alone was run outside CI (`make lock-transistor-tt` and `-ss`,
+wire 1, on the tree of commit 61f479f, whose circuits are those of be0573e; the rows before it at
+commit 5841516, before the ring's resize):
 
-| Corner | Wander, wire 1 | Wander, wire 2 | Run | Step |
-|---|---|---|---|---|
-| tt | 0.448 ps | 0.322 ps | 113 and 114 cycles | 3 ps |
-| ss | 0.793 ps | 0.671 ps | 128 cycles | 3 ps |
-| ff | 0.192 ps | 0.366 ps | 95 cycles | 2 and 3 ps |
+| Corner, wire | Wander | Run | Step | settle_error_pct | Commit |
+|---|---|---|---|---|---|
+| tt, 1 | 0.417 ps | 111 cycles | 3 ps | 9.29 | 61f479f |
+| ss, 1 | 0.828 ps | 132 cycles | 3 ps | 5.39 | 61f479f |
+| tt, 1 and 2 | 0.448, 0.322 ps | 113 and 114 cycles | 3 ps | | 5841516 |
+| ss, 1 and 2 | 0.793, 0.671 ps | 128 cycles | 3 ps | | 5841516 |
+| ff, 1 and 2 | 0.192, 0.366 ps | 95 cycles | 2 and 3 ps | | 5841516 |
 
-The planted logic fault (counting on the fbk8 edge that toggles fbk) is caught by the logic
-bench, whose jitter, step and loss_of_lock cases fail with it (failures 3). The planted pump
-fault (sscp degeneration a decade high) is caught by the phase-margin row of the model bench: it
-moved the model's phase margin to 58.7 and 60.3 degrees at tt, 56.3 and 54.7 at ss and 57.8 and
-55.8 at ff, so the row fails at five of the six points.
+Three faults are planted as patches that the fault run applies to a copy: the logic counting on
+the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degeneration a decade high
+(caught by the least phase margin over the band range of the model bench), and the ring's filter
+bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-The whole CI run took 59 minutes 38 s on 8 cores and 365 core-minutes (rows 330, faults 35),
-against about 600 at 2fa9b6d; doc/cpu.md gives the CPU of every bench point and fault, and the
-note on the cost of the sign-off says how it was cut. On 2 cores it would take at least 183
-minutes, so CI stays within its 120 minutes there only once it reaches the aim of 240
-core-minutes. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are not built
-yet.
+doc/cpu.md gives the CPU of every bench point and fault of the sign-off run. Jitter, reference
+spur, phase spacing and the logic's OpenROAD flow are not built yet.
 
 ## Using it
 
@@ -135,7 +140,7 @@ typical corner with both wire settings:
     python3 -m pip install numpy scipy pytest matplotlib && make loop
 
 The two wire settings run side by side, each on one core, and take 25 to 40 minutes on an idle
-machine (1479 and 1516 s of CPU in the sign-off run at c4f39d0). Every 30 s `make loop` prints the last line of each run's
+machine (1594 and 1665 s of CPU in the sign-off run at be0573e). Every 30 s `make loop` prints the last line of each run's
 log, build/signoff/major.sim.loop/spec/loop/tt_wire_1/command.log and tt_wire_2/command.log,
 which names the run in progress and, during a long ngspice run, how many nanoseconds it has
 simulated. The figures are printed at the end and kept in build/signoff/major.sim.loop/spec/
