@@ -123,8 +123,11 @@ the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degenerat
 (caught by the least phase margin over the band range of the model bench), and the ring's filter
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-doc/cpu.md gives the CPU of every bench point and fault of the sign-off run. Jitter, reference
-spur, phase spacing and the logic's OpenROAD flow are not built yet.
+The whole CI run took 58 minutes 44 s on 8 cores and 387 core-minutes (rows 340, faults 47),
+within the 420 that the note on the cost of the sign-off allows now; doc/cpu.md gives the CPU of
+every bench point and fault. On 2 cores it would take at least 194 minutes, so CI fits its 120
+minutes there only once it reaches the aim of 240 core-minutes. Jitter, reference spur, phase
+spacing and the logic's OpenROAD flow are not built yet.
 
 ## Using it
 
