@@ -85,11 +85,17 @@ class FakeSweep:
         return [SimpleNamespace(ghz=self.ghz(band, v)) for v in vctrls]
 
 
-def test_measure_ring_runs_only_the_lock_band_over_the_span(tmp_path, monkeypatch):
-    sweep = FakeSweep()
+def measured_ring(tmp_path, monkeypatch, sweep, every_band):
+    """Constants at tt after measure_ring on a fake sweep."""
     monkeypatch.setattr(blockfit.ring, "sweep", sweep)
     c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
-    blockfit.measure_ring(tmp_path, c, every_band=True)
+    blockfit.measure_ring(tmp_path, c, every_band=every_band)
+    return c
+
+
+def test_measure_ring_runs_only_the_lock_band_over_the_span(tmp_path, monkeypatch):
+    sweep = FakeSweep()
+    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=True)
     band, vctrl, _ = c.lock()
     assert c.spanned == {band}
     assert blockfit.SPAN_POINTS == (0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55)
@@ -121,9 +127,7 @@ def test_measure_ring_follows_the_lock_point_into_the_next_band(tmp_path, monkey
             return centre + 3.0 * (vctrl - 0.35)
 
     sweep = Moving()
-    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
-    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
-    blockfit.measure_ring(tmp_path, c, every_band=True)
+    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=True)
     band, _, _ = c.lock()
     assert band == 4 and c.spanned == {3, 4}
     assert sorted(v for a, v in sweep.asked if a == band) == sorted(blockfit.SPAN_POINTS)
@@ -131,9 +135,7 @@ def test_measure_ring_follows_the_lock_point_into_the_next_band(tmp_path, monkey
 
 def test_measure_ring_for_the_model_bench_runs_few_points(tmp_path, monkeypatch):
     sweep = FakeSweep()
-    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
-    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
-    blockfit.measure_ring(tmp_path, c, every_band=False)
+    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=False)
     band, _, _ = c.lock()
     measured = [b for b, tuning in enumerate(c.tuning) if tuning is not None]
     assert band in measured and c.spanned == {band}
