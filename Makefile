@@ -90,5 +90,15 @@ lock-transistor-%:
 	SIGNOFF_DIR=$(CURDIR)/build/lock-transistor/$*-wire$(WIRE) $(PYTHON) benches/loop.py 2>&1 \
 	| tee build/lock-transistor/$*-wire$(WIRE)/report.txt
 
+# the two ten-cycle runs alone, after the preparation, at each of START_SHIFT (fractions of 4 GHz
+# by which the start moves), about 8 minutes of one core a shift at ss, not in CI
+START_SHIFT ?= 0
+ten-cycle-%:
+	mkdir -p build/ten-cycle/$*-wire$(WIRE)
+	MAJOR_CORNER=$* MAJOR_WIRE=$(WIRE) MAJOR_START_SHIFT=$(START_SHIFT) \
+	MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
+	SIGNOFF_DIR=$(CURDIR)/build/ten-cycle/$*-wire$(WIRE) $(PYTHON) -u benches/loop.py ten 2>&1 \
+	| tee build/ten-cycle/$*-wire$(WIRE)/report.txt
+
 clean:
 	rm -rf build

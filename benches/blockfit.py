@@ -120,8 +120,9 @@ def measure_ring(folder, constants, every_band=True):
 
 
 def measure_subsampling(folder, constants, band, vctrl):
-    """Kss, the pulse and the sampling delay from the detector and pump characteristic, its taps
-    driven by n0 of a transistor ring run at the lock point (band, vctrl)."""
+    """Kss, the pulse, the sampling delay and the held vsp - vsn at the lock offset from the
+    detector and pump characteristic, its taps driven by n0 of a transistor ring run at the lock
+    point (band, vctrl)."""
     start = spice.child_cpu_seconds()
     drive = ssblocks.ring_drive(band, vctrl, folder)
     ring_cpu = spice.child_cpu_seconds() - start
@@ -131,8 +132,11 @@ def measure_subsampling(folder, constants, band, vctrl):
 
     offsets, currents = ssblocks.sweep_currents(table, period)
     constants.steps["characteristic"] = ssblocks.MAX_STEP
-    constants.detector = pump.gain(offsets, currents, period)
+    constants.detector = pump.gain(offsets, currents, period, ssblocks.KSS_WINDOW)
     constants.kss = float(constants.detector.kss)
+    if constants.detector.locks:
+        constants.lock_level = pump.level_at(*ssblocks.held_levels(table, constants.vdd, period),
+                                             constants.detector.lock, period)
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)

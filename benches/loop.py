@@ -16,15 +16,27 @@ settling run (benches/settle.sp)
     take the levels and 20-80% edges of n0 in the transistor placement run. Its divider has
     the delay of the transistor div16 at 4 GHz. wander_ps and start_error_ps come from it.
 
-ten-cycle run (benches/loop.sp)
-    Transistors alone, the first reference edge TEN_OFFSET late against the lock estimate, for
-    TEN_CYCLES reference cycles. The count is right when every reference period holds exactly
-    16 rising ph0 edges (from half a ring period before one reference edge to as much before
-    the next) and one rising fbk edge (from half a reference period before). The correction
-    is right when the phase error against the lock estimate is smaller in magnitude at the
-    last reference edge than at the first, and vctrl (its mean over the last reference period
-    against its value at the first edge) moves the way that pulls the ring towards the
-    reference. power_mw comes from its last POWER_CYCLES.
+ten-cycle runs (benches/loop.sp)
+    Transistors alone, for TEN_CYCLES reference cycles, twice from the same preset state: the
+    first reference edge TEN_OFFSET late against the lock estimate, then TEN_OFFSET early. The
+    lock estimate places the sampling instant where the tracked vsp - vsn falls through the
+    held level at which the block bench's pump current is zero. In each run the count is right
+    when every reference period holds exactly 16 rising ph0 edges (from half a ring period
+    before one reference edge to as much before the next) and one rising fbk edge (from half a
+    reference period before). The correction is right when the phase error against the lock
+    estimate is smaller in magnitude at the last reference edge than at the first, and vctrl
+    (its mean over the last reference period against its value at the first edge) moves the
+    way that pulls the ring towards the reference. The difference of the two runs (phase
+    errors and vctrl changes, late less early) must correct the right way. Each run's own signs
+    are printed only, because at ss a leakage into vctrl settles the loop up to 12 ps ahead of
+    the estimate, so a run started 10 ps from it can start on either side.
+    power_mw comes from the last POWER_CYCLES of the late run.
+
+    ten_cycle_error_pct compares the correction over the ten cycles of the difference of the
+    two runs (late less early) with that of the loop equations from a step. A start frequency
+    off the target and an error of the lock estimate are common to both runs, so they cancel
+    in the difference to first order. MAJOR_START_SHIFT moves the start frequency of both runs
+    by a fraction of the target, through vctrl and Kvco, to show that.
 
 Ring runs. The ring bench's own deck runs only to start the search: major.ring.find_lock_point
 bisects the bands at the centre vctrl and adds the fewest points that place the target (5 to 7
@@ -86,7 +98,9 @@ STEPS = (3e-12, 2e-12)
 # the settling run's own steps, tried in turn; MAJOR_SETTLE_STEPS (comma-separated) replaces them.
 # 5 ps collapsed at tt and saved only 8% at ss (time-step note), so it stays at 3 ps
 SETTLE_STEPS = (3e-12, 2e-12)
-TOLERANCE = 2e-4
+
+# a start 2e-4 off the target at ss drifts 6 ps over the ten cycles, as much as the loop corrects
+TOLERANCE = 1e-4
 PROBE_STEP = 0.01
 ACQUISITION_CYCLES = 64
 ACQUISITION_LEAD = 30e-12
@@ -191,12 +205,15 @@ def initial_lines(state, left_out=()):
     Every node is set, supplies included, because a capacitor from a node to vdd would
     otherwise start with the whole supply across it. The internal nodes of the swapped blocks
     are left out, because their behavioural forms have other nodes. Those blocks start at 0 V
-    and settle long before the first reference edge.
+    and settle long before the first reference edge, except the sscp's held inputs, which
+    change only during a pulse and so start at the sampled vsp and vsn.
     """
     prefixes = tuple(f"xmajor.x{name}." for name in ("sscp", "cp", "pfd", "divider"))
     values = {node: value for node, value in state.items()
               if not node.startswith(prefixes + tuple(left_out))}
     values["xmajor.xfilter.vc1"] = state["vctrl"]
+    values["xmajor.xsscp.inp"] = state["xmajor.vsp"]
+    values["xmajor.xsscp.inn"] = state["xmajor.vsn"]
     return "".join(f".ic v({node})={value:.6g}\n" for node, value in sorted(values.items()))
 
 
@@ -275,8 +292,12 @@ def refine(folder, c, band, vctrl, steps):
     raise spice.SimulationError("the ring frequency did not converge on the target")
 
 
-def reference_delay(c, waves, offset=START_OFFSET):
+def reference_delay(c, waves, offset=START_OFFSET, lock_level=0.0, earliest=None):
     """The first reference edge: offset late against a lock point, with fbk just ahead.
+
+    The lock point puts the sampling instant where the tracked vsp - vsn falls through lock_level,
+    the held difference at which the pump's mean current is zero. The edge is the candidate with
+    the least divider lead, or with earliest the first candidate from earliest on.
 
     The divider runs before the first reference edge, so the PFD starts with dn set. With fbk
     leading, the next fbk edge is ignored and the first reference edge pairs the two correctly.
@@ -298,7 +319,7 @@ def reference_delay(c, waves, offset=START_OFFSET):
     # tracked difference between its crossings and the ph0 edges
     before = (t > SETTLE) & (t < LATE_EDGE)
     difference = waves["v(xmajor.vsp)"] - waves["v(xmajor.vsn)"]
-    zero = measure.crossings(t[before], difference[before], 0.0, STABLE_CROSSING)
+    zero = measure.crossings(t[before], difference[before], lock_level, STABLE_CROSSING)
     zero = zero[zero > ring[0]]
     lag = np.median([(z - ring[ring <= z].max()) % period for z in zero])
 
@@ -308,11 +329,20 @@ def reference_delay(c, waves, offset=START_OFFSET):
     candidates = candidates[(candidates > FIRST_EDGE) & (candidates < LATE_EDGE - 0.5e-9)]
     lead = np.array([x + clock_delay - fbk[fbk < x + clock_delay].max() for x in candidates])
     usable = lead > LEAST_LEAD
-    choice = candidates[usable][np.argmin(lead[usable])]
-    print(f"# lock estimate: sampling delay {sampling_delay * 1e12:.1f} ps, crossing lag "
-          f"{lag * 1e12:.1f} ps, pfd clock delay {clock_delay * 1e12:.1f} ps")
-    print(f"# first reference edge {choice * 1e9:.4f} ns, divider lead "
-          f"{lead[usable].min() * 1e12:.1f} ps")
+    if earliest is None:
+        pick = np.flatnonzero(usable)[np.argmin(lead[usable])]
+    else:
+        # a rounding tolerance, so that a candidate at earliest itself is kept
+        later = np.flatnonzero(usable & (candidates >= earliest + (ref - LATE_EDGE) - 1e-13))
+        if later.size == 0:
+            raise spice.SimulationError(f"no reference edge with fbk ahead from "
+                                        f"{earliest * 1e9:.4f} ns")
+        pick = later[0]
+    choice = candidates[pick]
+    print(f"# lock estimate: sampling delay {sampling_delay * 1e12:.1f} ps, lag of the "
+          f"{lock_level * 1e3:.2f} mV crossing {lag * 1e12:.1f} ps, pfd clock delay "
+          f"{clock_delay * 1e12:.1f} ps")
+    print(f"# first reference edge {choice * 1e9:.4f} ns, divider lead {lead[pick] * 1e12:.1f} ps")
     return choice - (ref - LATE_EDGE)
 
 
@@ -334,13 +364,13 @@ def acquisition_delay(c, waves):
 
 def block_kss(folder, band, vctrl):
     """Kss in A/rad from the detector and pump block bench at the lock point, as the model bench
-    takes it."""
+    takes it, and the held vsp - vsn at its lock offset (nan where the pump has none)."""
     c = spice.corner()
     constants = loopmodel.Constants(corner=c["name"], vdd=float(c["vdd"]), wire=float(c["wire"]))
     path = folder / "subsampling"
     path.mkdir(exist_ok=True)
     blockfit.measure_subsampling(path, constants, band, vctrl)
-    return constants.kss
+    return constants.kss, constants.lock_level
 
 
 def slowest_pole(c, kvco, kss):
@@ -353,16 +383,17 @@ def slowest_pole(c, kvco, kss):
 def preparation(folder, c, band, vctrl, steps):
     """vctrl refined on the whole macro, its placement run and the loop equations at the block
     bench's Kss: (vctrl, preset state, Kvco, frequency, placement waves, Kss, slowest time
-    constant, loop)."""
+    constant, loop, held level at the pump's lock offset)."""
     before = spice.cpu_seconds()
     vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
+    print(f"start_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
     _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
     print(f"# refine and placement: {spice.cpu_seconds() - before:.0f} s of cpu")
     before = spice.cpu_seconds()
-    kss = block_kss(folder, band, vctrl)
+    kss, level = block_kss(folder, band, vctrl)
     print(f"# detector and pump block bench (schematic): {spice.cpu_seconds() - before:.0f} s of cpu")
     tau, loop = slowest_pole(c, kvco, kss)
-    return vctrl, state, kvco, frequency, waves, kss, tau, loop
+    return vctrl, state, kvco, frequency, waves, kss, tau, loop, level
 
 
 def characteristic(folder, c, band, vctrl, state, period, steps):
@@ -510,9 +541,9 @@ def settle_figures(folder, c, band, state, values, cycles, steps, loop, tag=""):
     return lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
 
 
-def ten_cycle_figures(c, waves, kvco):
-    """Counts, phase errors against the lock estimate, vctrl change and power of the ten-cycle
-    run, whose first reference edge sits TEN_OFFSET late against the lock estimate."""
+def ten_cycle_figures(c, waves, kvco, offset=TEN_OFFSET):
+    """Counts, phase errors against the lock estimate, vctrl change and power of a ten-cycle
+    run, whose first reference edge sits offset late against the lock estimate."""
     t = waves["time"]
     level = c["vdd"] / 2
     ref = measure.crossings(t, waves["v(ref)"], level, "rise")
@@ -524,8 +555,8 @@ def ten_cycle_figures(c, waves, kvco):
     ring_counts, fbk_counts = lockrun.cycle_counts(ref, ring_edges, fbk, 1 / TARGET)
     offsets = measure.edge_offsets(ref, ring_edges, 1 / TARGET)
 
-    # the ring leads the reference by TEN_OFFSET at the first edge
-    errors = offsets - (offsets[0] + TEN_OFFSET)
+    # the ring leads the reference by offset at the first edge
+    errors = offsets - (offsets[0] + offset)
     last = (t >= ref[-2]) & (t <= ref[-1])
     change = np.mean(waves["v(vctrl)"][last]) - np.interp(ref[0], t, waves["v(vctrl)"])
     result = lockrun.correction(errors, change, kvco)
@@ -552,8 +583,8 @@ def main():
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
     # run length from the loop equations at the block-fitted Kss
-    vctrl, state, kvco, frequency, waves, kss, tau, loop = preparation(folder, c, band, vctrl,
-                                                                       steps)
+    vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
+                                                                              vctrl, steps)
     cycles = run_cycles(loop, START_OFFSET)
     summary = loopgain.summary(loop)
     print(f"# loop equations at {c['name']}, wire {c['wire']:g}: Kss from the block bench, Kvco "
@@ -601,34 +632,14 @@ def main():
               f" ps and fall {shape['fall'] * 1e12:.1f} ps; div16 delay "
               f"{values['divider_delay'] * 1e12:.1f} ps")
 
-        # ten-cycle run first, so that a wrong count or sign stops the bench before any figure
-        delay = reference_delay(c, waves, TEN_OFFSET)
-        before = spice.child_cpu_seconds()
-        stop = delay + TEN_CYCLES / FREF + 0.2e-9
-        ten, step = simulate(folder, "ten", state, c, steps, ref_delay=delay, stop=stop,
-                             fll_time=delay + 0.5 / FREF, **band_bits(band))
-        ten_cpu = spice.child_cpu_seconds() - before
-        figures = ten_cycle_figures(c, ten, kvco)
-        failures = []
-        expected = fit.linear_step(loop, -TEN_OFFSET, np.array([0, TEN_CYCLES / FREF]))[-1]
-        print(f"# ten-cycle run at {c['name']}, wire {c['wire']:g}, band {band}: transistors "
-              f"alone (schematic), first reference edge {TEN_OFFSET * 1e12:g} ps late against "
-              f"the lock estimate; the loop equations give {expected * 1e12:.2f} ps at the end")
-        print(f"ten_step_ps = {step * 1e12:g}")
-        print(f"ten_count_errors = {figures['counts']}")
-        print(f"ten_first_error_ps = {figures['first'] * 1e12:.3f}")
-        print(f"ten_last_error_ps = {figures['last'] * 1e12:.3f}")
-        print(f"ten_vctrl_change_mv = {figures['change'] * 1e3:.4f}")
-        print(f"ten_run_cpu_s = {ten_cpu:.0f}")
-        print(f"transistor_cpu_per_cycle_s = {ten_cpu / (stop * FREF):.1f}")
-        if figures["counts"]:
-            failures.append(f"{figures['counts']} wrong counts in the ten-cycle run")
-        if not figures["falls"]:
-            failures.append("the phase error does not fall over the ten-cycle run")
-        if not figures["right_sign"]:
-            failures.append("vctrl moves the wrong way in the ten-cycle run")
-        if failures:
-            raise spice.SimulationError("; ".join(failures) + "; no lock figures at this corner")
+        # ten-cycle runs first, so that a wrong count or sign stops the bench before any figure
+        shift = start_shifts(single=True)[0]
+        ten_state, ten_waves = shifted_start(folder, c, band, vctrl, kvco, shift, state, waves,
+                                             steps)
+        figures = ten_cycle_pair(folder, c, band, ten_state, ten_waves, kvco, level, loop, steps)
+        if figures["failures"]:
+            raise spice.SimulationError("; ".join(figures["failures"])
+                                        + "; no lock figures at this corner")
         print(f"# ten-cycle run, transistors alone (schematic), last {POWER_CYCLES} cycles")
         print(f"power_mw = {figures['power'] * 1e3:.4f}")
 
@@ -642,6 +653,132 @@ def main():
           f"equations (model) {t_model * 1e9:.1f} ns")
     print(f"settle_error_pct = {agreement:.2f}")
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+
+
+def start_shifts(single=False):
+    """Fractions of the target by which MAJOR_START_SHIFT (comma-separated) moves the start
+    frequency of the ten-cycle runs; none moves it by 0."""
+    text = os.environ.get("MAJOR_START_SHIFT", "").strip()
+    if not text:
+        return [0.0]
+    try:
+        shifts = [float(value) for value in text.split(",")]
+    except ValueError as error:
+        raise spice.SimulationError(f"MAJOR_START_SHIFT is not a list of numbers: {text}") \
+            from error
+    if not all(math.isfinite(value) and abs(value) < 0.01 for value in shifts):
+        raise spice.SimulationError(f"MAJOR_START_SHIFT lies outside +-1%: {text}")
+    if single and len(shifts) != 1:
+        raise spice.SimulationError("the whole bench takes one MAJOR_START_SHIFT")
+    return shifts
+
+
+def shifted_start(folder, c, band, vctrl, kvco, shift, state, waves, steps):
+    """Preset state and placement waves with vctrl moved by shift * TARGET / kvco, not refined
+    again; the refined ones for a shift of 0."""
+    if shift == 0:
+        return state, waves
+    moved = vctrl + shift * TARGET / kvco
+    _, waves, state, _ = open_loop(folder, c, band, moved, f"placement_{shift:+g}", steps)
+    print(f"# start moved by {shift * 1e6:+.0f} ppm: vctrl {moved:.5f} V, not refined")
+    return state, waves
+
+
+def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag=""):
+    """The late and the early ten-cycle run from one preset state, their checks and
+    ten_cycle_error_pct, printed. Returns the late run's figures with the failures of both."""
+    if not math.isfinite(level):
+        raise spice.SimulationError("the block bench's pump has no lock offset, so the lock "
+                                    "estimate has no level")
+    print(f"lock_level_mv{tag} = {level * 1e3:.3f}")
+    # the early run pairs with the same ring and fbk edges where fbk still leads, else with the
+    # next ring edge; ties between fbk periods would otherwise start it a reference period apart
+    runs = {}
+    late_delay = reference_delay(c, waves, TEN_OFFSET, level)
+    for name, offset in (("late", TEN_OFFSET), ("early", -TEN_OFFSET)):
+        delay = late_delay if name == "late" else \
+            reference_delay(c, waves, offset, level, earliest=late_delay - 2 * TEN_OFFSET)
+        before = spice.child_cpu_seconds()
+        stop = delay + TEN_CYCLES / FREF + 0.2e-9
+        run_name = "ten" if name == "late" else "ten_early"
+        waves_run, step = simulate(folder, f"{run_name}{tag}", state, c, steps, ref_delay=delay,
+                                   stop=stop, fll_time=delay + 0.5 / FREF, **band_bits(band))
+        cpu = spice.child_cpu_seconds() - before
+        runs[name] = dict(ten_cycle_figures(c, waves_run, kvco, offset), step=step, cpu=cpu,
+                          cycles=stop * FREF)
+
+    late, early = runs["late"], runs["early"]
+    difference = lockrun.ten_cycle_difference(late["errors"], early["errors"])
+    gain = lockrun.ten_cycle_gain(difference, loop)
+    for k, value in enumerate(difference):
+        print(f"# edge {k:2d}: late {late['errors'][k] * 1e12:7.2f} ps, early "
+              f"{early['errors'][k] * 1e12:7.2f} ps, difference {value * 1e12:7.2f} ps")
+    print(f"# ten-cycle runs at {c['name']}, wire {c['wire']:g}, band {band}: transistors alone "
+          f"(schematic), first reference edge {TEN_OFFSET * 1e12:g} ps late and "
+          f"{TEN_OFFSET * 1e12:g} ps early against the lock estimate; loop equations from "
+          f"major.fit.linear_step at the block bench's Kss")
+    print(f"ten_step_ps{tag} = {late['step'] * 1e12:g}")
+    print(f"ten_early_step_ps{tag} = {early['step'] * 1e12:g}")
+    print(f"ten_count_errors{tag} = {late['counts'] + early['counts']}")
+    print(f"ten_first_error_ps{tag} = {late['first'] * 1e12:.3f}")
+    print(f"ten_last_error_ps{tag} = {late['last'] * 1e12:.3f}")
+    print(f"ten_early_last_error_ps{tag} = {early['last'] * 1e12:.3f}")
+    print(f"ten_vctrl_change_mv{tag} = {late['change'] * 1e3:.4f}")
+    print(f"ten_early_vctrl_change_mv{tag} = {early['change'] * 1e3:.4f}")
+    print(f"ten_difference_first_ps{tag} = {difference[0] * 1e12:.3f}")
+    print(f"ten_difference_last_ps{tag} = {difference[-1] * 1e12:.3f}")
+    print(f"ten_correction_run{tag} = {gain['run']:.4f}")
+    print(f"ten_correction_equations{tag} = {gain['equations']:.4f}")
+    print(f"ten_cycle_error_pct{tag} = {gain['error_pct']:.2f}")
+    print(f"ten_run_cpu_s{tag} = {late['cpu']:.0f}")
+    print(f"ten_early_run_cpu_s{tag} = {early['cpu']:.0f}")
+    print(f"transistor_cpu_per_cycle_s{tag} = {late['cpu'] / late['cycles']:.1f}")
+
+
+    # each run alone also carries what both share: the filter's relaxation from the start, and
+    # at ss a leakage into vctrl of 10 to 19 nA that settles the loop 8 to 12 ps ahead of the
+    # estimate, so a run started 10 ps from it can start on either side. the correction's sign
+    # is judged on the difference, where both cancel
+    pair = lockrun.correction(difference, late["change"] - early["change"], kvco)
+    for name, run in runs.items():
+        print(f"# {name} run alone: the error {'falls' if run['falls'] else 'does not fall'}, "
+              f"vctrl {'moves the right way' if run['right_sign'] else 'moves the wrong way'}")
+    failures = [f"{run['counts']} wrong counts in the {name} ten-cycle run"
+                for name, run in runs.items() if run["counts"]]
+    if not pair["falls"]:
+        failures.append("the phase error does not fall over the difference of the ten-cycle runs")
+    if not pair["right_sign"]:
+        failures.append("vctrl moves the wrong way in the difference of the ten-cycle runs")
+    return dict(late, failures=failures, gain=gain)
+
+
+def ten_main():
+    """Preparation and the two ten-cycle runs alone, at MAJOR_LOCK_POINT, for each start shift
+    of MAJOR_START_SHIFT."""
+    c = spice.corner()
+    folder = spice.workdir("build/loop-ten")
+    prepare(folder, spice.cells(folder))
+    start = spice.cpu_seconds()
+    steps = step_list()
+    band, vctrl = lock_point()
+    shifts = start_shifts()
+    vctrl, state, kvco, _, waves, kss, _, loop, level = preparation(folder, c, band, vctrl, steps)
+    print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
+    print(f"kss_max_step_ps = {blockfit.ssblocks.MAX_STEP * 1e12:g}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    failures = []
+    for shift in shifts:
+        tag = "" if len(shifts) == 1 else f"_shift{shift * 1e6:+.0f}ppm"
+        ten_state, ten_waves = shifted_start(folder, c, band, vctrl, kvco, shift, state, waves,
+                                             steps)
+        print(f"start_shift_ppm{tag} = {shift * 1e6:.1f}", flush=True)
+        figures = ten_cycle_pair(folder, c, band, ten_state, ten_waves, kvco, level, loop, steps,
+                                 tag)
+        print(f"power_mw{tag} = {figures['power'] * 1e3:.4f}", flush=True)
+        failures += figures["failures"]
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
 
 
 def pump_gain(offsets, currents, frequency, span=pump.WINDOW):
@@ -715,7 +852,7 @@ def handover():
     steps = step_list()
 
     band, vctrl = lock_point()
-    vctrl, state, kvco, _, waves, _, tau, loop = preparation(folder, c, band, vctrl, steps)
+    vctrl, state, kvco, _, waves, _, tau, loop, _ = preparation(folder, c, band, vctrl, steps)
     delay = acquisition_delay(c, waves)
     cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
@@ -770,8 +907,8 @@ def settle_study():
     start = spice.cpu_seconds()
     steps = step_list()
     band, vctrl = lock_point()
-    vctrl, state, kvco, frequency, waves, _, tau, loop = preparation(folder, c, band, vctrl,
-                                                                     steps)
+    vctrl, state, kvco, frequency, waves, _, tau, loop, _ = preparation(folder, c, band, vctrl,
+                                                                        steps)
     cycles = run_cycles(loop, START_OFFSET)
     values, _ = ring_fit(waves, vctrl, frequency, kvco)
     values["divider_delay"] = divider_delay(folder)
@@ -788,7 +925,7 @@ def settle_study():
 if __name__ == "__main__":
     try:
         modes = {"handover": handover, "characteristic": characteristic_main,
-                 "settle-study": settle_study}
+                 "settle-study": settle_study, "ten": ten_main}
         modes[sys.argv[1]]() if sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)

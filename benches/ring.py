@@ -1,7 +1,9 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
 latched state, and the noise of the control path and the drift from -40 to 125 C at the 4 GHz
-lock point. Away from the corner's own temperature only the band sweep is run."""
+lock point. Away from the corner's own temperature, and at a point that signoff takes again for the
+rows over temperature, only the band sweep is run."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -25,7 +27,8 @@ def main():
     folder = spice.workdir("build/ring/bench")
     try:
         settings = spice.corner()
-        full = ring.at_own_temperature(settings)
+        own = ring.at_own_temperature(settings)
+        full = own and not ring.temperature_point(os.environ.get("SIGNOFF_HEADER"))
     except spice.SimulationError as error:
         print(f"corner settings failed: {error}")
         return 1
@@ -52,10 +55,13 @@ def main():
     print(f"# ring bench on transistors (schematic), corner {settings['name']}, "
           f"vdd {settings['vdd']:g} V, {settings['temp']:g} C, wire {settings['wire']:g}")
     if not full:
-        print(f"# {settings['temp']:g} C is not the {settings['name']} corner's own "
-              f"{spice.CORNERS[settings['name']]['temp']:g} C, where only the range rows are "
-              f"judged: band sweep at {', '.join(f'{v:g}' for v in grid)} V only, no latched "
-              "starts and no control-path .noise")
+        where = (f"is the {settings['name']} corner's own, taken again for the rows over "
+                 "temperature, whose other figures come from its own point" if own else
+                 f"is not the {settings['name']} corner's own "
+                 f"{spice.CORNERS[settings['name']]['temp']:g} C")
+        print(f"# {settings['temp']:g} C {where}. Only the range rows are judged here: band "
+              f"sweep at {', '.join(f'{v:g}' for v in grid)} V only, no latched starts and no "
+              "control-path .noise")
     print(f"# trap, maximum time step {ring.TIME_STEP * 1e12:g} ps, frequency counted on ph0 to "
           f"ph7 and the taps after {ring.SETTLE * 1e9:g} ns")
     print("# frequency in GHz, one row a band code; ring power, worst phase-line and tap swing "

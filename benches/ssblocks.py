@@ -21,7 +21,11 @@ BIAS_NODES = ("vdd", "ibias_ring", "ibias_cp", "ibias_ss", "ibias", "vmid")
 
 TREF = 4e-9
 TRING = TREF / 16
-STEP = 10e-12
+STEP = 5e-12
+
+# the pump stays linear over only about 20 ps of the steep ff ramp, so Kss is fitted within 10 ps
+# of lock, where the loop runs, and the walk steps 5 ps so that the fit holds four samples
+KSS_WINDOW = 10e-12
 POINTS = int(round(TRING / STEP))
 
 # the characteristic's reference cycle is eight ring periods plus the walk, about half of TREF;
@@ -286,6 +290,36 @@ def sweep_currents(table, period):
     return offsets[order], currents[order]
 
 
+def held_levels(table, vdd, period):
+    """Held vsp - vsn against the offset within the ring period, for each edge of the sweep: its
+    mean over the first pump pulse after the edge, the level that the pump compares."""
+    for column in ("time", "v(pulse)", "v(vsp)", "v(vsn)"):
+        if column not in table:
+            raise measure.MeasureError(f"the characteristic holds no {column}")
+    t, pulse = measure._waveform(table["time"], table["v(pulse)"], "pulse")
+    _, difference = measure._waveform(t, np.asarray(table["v(vsp)"]) - np.asarray(table["v(vsn)"]),
+                                      "vsp - vsn")
+    rises = measure.crossings(t, pulse, vdd / 2, "rise")
+    falls = measure.crossings(t, pulse, vdd / 2, "fall")
+    edges = sweep_edges()
+    levels = []
+    for edge in edges:
+        rise = rises[(rises > edge) & (rises < edge + CYCLE / 2)]
+        if rise.size == 0:
+            raise measure.MeasureError(f"no pump pulse after the edge at {edge * 1e9:.3f} ns")
+        fall = falls[falls > rise[0]]
+        if fall.size == 0 or fall[0] > edge + CYCLE / 2:
+            raise measure.MeasureError(f"the pulse after the edge at {edge * 1e9:.3f} ns "
+                                       "does not end")
+        keep = (t >= rise[0]) & (t <= fall[0])
+        if keep.sum() < 2:
+            raise measure.MeasureError("fewer than two samples inside a pump pulse")
+        levels.append(np.trapezoid(difference[keep], t[keep]) / np.ptp(t[keep]))
+    offsets = edges % measure._scalar(period, "period")
+    order = np.argsort(offsets)
+    return offsets[order], np.array(levels)[order]
+
+
 def main():
     settings = spice.corner()
     vdd = settings["vdd"]
@@ -311,7 +345,7 @@ def main():
         gain = (charges[vctrl, DIFF] - charges[vctrl, -DIFF]) / (2 * DIFF * width)
         held[vctrl] = (gain, charges[vctrl, 0.0], idle[vctrl, 0.0], off[vctrl])
 
-    detector = pump.gain(offsets, currents, period)
+    detector = pump.gain(offsets, currents, period, KSS_WINDOW)
 
     # supply power, ibias itself not included; the taps' current follows the ring and the
     # sspd's track half, which the shorter cycle keeps, while the pulser and the pump draw a

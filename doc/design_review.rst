@@ -6,9 +6,8 @@ worked only from the specification and the plan. They worked concrete cases by h
 simulation. A second reading of the plan later added cases 11 to 13. A review of the first cut on transistors, by a reviewer who
 had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. A
 review of the repaired loop, the logic and the model added cases 20 to 29, and a review of the
-planned ring, start-up and pump repairs cases 30 to 33. Cases 20, 21, 23, 25 to 27, 29 and 33 are entered here with
-their repairs; the others stand in signoff/pending until their repairs are
-built. Each case below held for the
+planned ring, start-up and pump repairs cases 30 to 33. Cases 20 to 27 and 29 to 33 are entered here with their repairs;
+the others stand in signoff/pending until their repairs are built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
 
@@ -231,6 +230,21 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - ring bench row ring_fine_range; model bench rows range_bandwidth_min,
        range_bandwidth_max and range_phase_margin; lock_time from the acquire bench with both
        forced-band runs
+   * - 22
+     - The sub-sampling pump subtracted two 5 uA branch currents through mirrors with 2-fin
+       slvt outputs behind 240 kOhm of degeneration, so its offset under the specification's mismatch was 182, 196
+       and 175 mV sigma at tt, ss and ff against a sampled swing of about +-275, +-164 and
+       +-428 mV. Five of 20 seeds at tt and seven at ss had no lock point.
+     - high
+     - The pump's pair has one tail and split degeneration at gm R near 2.5, 64-fin rvt mirrors
+       in weak inversion, and transfer switches that give it the held sample only during the
+       pulse. Its offset is about 20 mV sigma at every corner at the same Kss. The bias block's
+       core and output reference run at eight times their current in eight times the fins,
+       because their mismatch had moved the pump's current from 12 to 181% of nominal over 100
+       seeds at tt.
+     - pump bench rows pump_lock_points, pump_offset, pump_bandwidth_min, pump_bandwidth_max
+       and pump_phase_margin at every corner and wire setting (20 seeds, 15 mV/sqrt(nfin) on
+       every transistor of the sscp and the bias block)
    * - 23
      - The ring's fixed share was filtered by 20 MOhm and 10 pF (200 us at tt, 288 us at ss)
        while the band search started 64 ns after reset, so after power-up it searched on a
@@ -242,6 +256,14 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        125 C; tests/test_bias_start.py runs the same deck with the bypass opened after the old
        16-cycle preset, which must exceed the row; the planted fault
        tests/faults/ring_bypass_to_ground.patch, caught by ring_start_share
+   * - 24
+     - settle_error_pct compared the loop equations with a settling run whose ring is the same
+       linear Kvco, and the ten-cycle transistor run checked only the sign of its correction,
+       which was 43 to 94% of the equations' at the time.
+     - medium
+     - The ten-cycle correction is held to the equations' as a figure, taken as case 31
+       describes.
+     - loop bench row ten_cycle_gain at every corner and wire setting
    * - 25
      - A band search could take its count from a window that ended before the search began. A
        restart and the third failed attempt enter the preset while the count windows run free,
@@ -286,6 +308,34 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        and the acquire bench fails a run whose vctrl leaves it.
      - acquire bench, which prints lock_<run>_span_margin_mv for every lock run and exits
        non-zero when one leaves the span
+   * - 30
+     - A pump with less degeneration keeps the bandwidth with a smaller R1 and larger C1 and
+       C2, but the acquisition pump drives the same filter, so its slew, crossover and margin
+       would fall and the lock time pass 3 us.
+     - high
+     - The offset was reached at the same Kss, so the filter and the acquisition pump are
+       unchanged.
+     - lock_time from the acquire bench at every corner, with both forced-band runs
+   * - 31
+     - The ten-cycle run's correction depended on its start: the bench accepted a start 2e-4
+       off 4 GHz, which adds 6.16 ps over ten cycles at ss against the 5.15 ps that the loop
+       corrects, and the lock estimate sat at the zero of vsp - vsn rather than at the pump's
+       zero current.
+     - high
+     - Two ten-cycle runs start 10 ps either side of the same estimate from the same preset
+       state, and the figure comes from their difference. The estimate sits where the tracked
+       vsp - vsn crosses the held level of zero pump current from the block bench, and the
+       start must lie within 1e-4 of 4 GHz.
+     - loop bench row ten_cycle_gain; at ss, wire 1 a start moved 1e-4 either way moved the
+       figure from 6.49 to 5.98 and 6.83% (ten-cycle mode, outside CI)
+   * - 32
+     - Wider mirrors and strong inversion alone cannot lower the pump's offset sevenfold at ss,
+       because at a fixed current the error falls only with I/Gm.
+     - medium
+     - I/Gm fell with the degeneration (gm R from above 20 to 2.5), and the mirrors are wider.
+       The candidates were run at ss and ff, and their DC offsets and gains are in the note on
+       the pump under mismatch.
+     - pump bench rows pump_offset and pump_lock_points at ss, both wire settings
    * - 33
      - The start-up row, taken against the end of a run a few microseconds long, could not fail,
        because an early release leaves an error that decays over 288 us. The gate leakage of

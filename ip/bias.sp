@@ -1,11 +1,14 @@
 .subckt bias ibias_ring ibias_cp ibias_ss vmid vdd vss
 
 * constant-gm core
-Nm1 nbias nbias vss vss nmos_rvt l=40n nfin=2 $ gm/id 17 at 2.5 uA/fin
-Nm2 pbias nbias src vss nmos_rvt l=40n nfin=16 $ k = 8
-Rcore src vss {16.2k*rfac} $ 5 uA a branch at tt
-Nm3 pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ lvt for headroom at 0.665 V, vsg 0.35 V
-Nm4 nbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ matches m3
+* the core and the output reference run at 40 uA, eight times the density-matched fins of a
+* 5 uA core, so that their threshold mismatch moves the outputs by about 11% sigma instead of 28%.
+* with 2-fin devices the worst of 100 seeds kept only 8 to 12% of its output currents.
+Nm1 nbias nbias vss vss nmos_rvt l=40n nfin=16 $ gm/id 17 at 2.5 uA/fin
+Nm2 pbias nbias src vss nmos_rvt l=40n nfin=128 $ k = 8
+Rcore src vss {2.025k*rfac} $ 40 uA a branch at tt
+Nm3 pbias pbias vdd vdd pmos_lvt l=40n nfin=16 $ lvt for headroom at 0.665 V, vsg 0.35 V
+Nm4 nbias pbias vdd vdd pmos_lvt l=40n nfin=16 $ matches m3
 
 * start-up
 Nsense sense pbias vdd vdd pmos_lvt l=40n nfin=1 $ 2.5 uA against 0.7 uA in rstart
@@ -17,10 +20,10 @@ Ncas_bias pcas nbias vss vss nmos_rvt l=40n nfin=1 $ 2.5 uA
 Ncas_diode pcas pcas vdd vdd pmos_lvt l=40n nfin=1 $ leaves 80 mV across the mirror devices at tt
 
 * wide-swing reference for cp and sscp
-Nout_sink pout nbias src_copy vss nmos_rvt l=40n nfin=16 $ replica of m2, clear of the m4 supply dependence
-Rcopy src_copy vss {17k*rfac} $ rcore plus 5% trims the outputs to 10 uA
-Nout_ref xout pout vdd vdd pmos_lvt l=40n nfin=2 $ same density and vsd as the outputs
-Nout_ref_cascode pout pcas xout vdd pmos_lvt l=40n nfin=8 $ same density as the output cascodes
+Nout_sink pout nbias src_copy vss nmos_rvt l=40n nfin=128 $ replica of m2, clear of the m4 supply dependence
+Rcopy src_copy vss {2.125k*rfac} $ rcore plus 5% trims the outputs to 10 uA, a fourth of the reference branch
+Nout_ref xout pout vdd vdd pmos_lvt l=40n nfin=16 $ same density and vsd as the outputs
+Nout_ref_cascode pout pcas xout vdd pmos_lvt l=40n nfin=64 $ same density as the output cascodes
 
 * mirrors for cp and sscp
 Ncp xcp pout vdd vdd pmos_lvt l=40n nfin=4 $ 10 uA

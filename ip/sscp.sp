@@ -1,24 +1,35 @@
 .subckt sscp vsp vsn pulse pulseb ss_en ibias vctrl vdd vss
 
-* bias mirrors
-* the input pair is nmos, because the sampled common mode sits at 0.35 to 0.5 V and a pmos pair
-* pushed its tail sources into triode there, which more than doubled the transconductance
-Nbias ibias ibias vss vss nmos_rvt l=20n nfin=4 $ 10 uA diode, pin near 0.37 V
-Ntail1 srcp ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
-Ntail2 srcn ibias vss vss nmos_rvt l=20n nfin=2 $ half of nbias, 5 uA
+* sample transfer
+* the pair takes the held sample only during the pulse. fed straight from the hold capacitors
+* it followed the tracked ramp, which cut off one half of the weak-inversion mirrors each cycle,
+* and they had not recovered by the pulse (up to two thirds of the charge lost at ff).
+Ntransfer_p vsp pulse inp vss nmos_slvt l=20n nfin=2 $ same switch as the sspd's sampler
+Nptransfer_p vsp pulseb inp vdd pmos_slvt l=20n nfin=2 $ balances the nmos injection
+Ntransfer_n vsn pulse inn vss nmos_slvt l=20n nfin=2 $ same as ntransfer_p
+Nptransfer_n vsn pulseb inn vdd pmos_slvt l=20n nfin=2 $ same as nptransfer_p
+Cinp inp vss {1f*cfac} $ holds the sample between pulses; against the 5 fF hold capacitor the lag is about a third of a cycle
+Cinn inn vss {1f*cfac} $ same as cinp
+
+* tail
+Nbias ibias ibias vss vss nmos_rvt l=40n nfin=192 $ 10 uA in deep weak inversion, so the 1:16 tail copy is accurate
+Ntail src ibias vss vss nmos_rvt l=40n nfin=12 $ 0.63 uA, one tail so that its mismatch only scales the gain
 
 * degenerated input pair
-Nin1 drp vsp srcp vss nmos_slvt l=20n nfin=16 $ slvt in weak inversion keeps the tails in saturation down to a 0.3 V input
-Nin2 drn vsn srcn vss nmos_slvt l=20n nfin=16 $ same as nin1
-Rdeg srcp srcn {240k*rfac} $ 0.065 uA/rad at tt, about 5 MHz with the ring's 4.8 GHz/V; gm r tracks the filter resistor
+Nin1 drp inp srcp vss nmos_lvt l=20n nfin=16 $ lvt leaves the tail 0.15 V at a 0.33 V sample
+Nin2 drn inn srcn vss nmos_lvt l=20n nfin=16 $ same as nin1
+Rdeg1 srcp src {260k*rfac} $ gm r near 2.4: under a third of the tail and bias error reaches the gain, and the offset stays near 15 mV
+Rdeg2 srcn src {260k*rfac} $ same as rdeg1
 
 * output mirrors
-Npdiode1 drp drp vdd vdd pmos_slvt l=40n nfin=6 $ l=40n for matching and rout
-Npsource vctrl drp sourcex vdd pmos_slvt l=40n nfin=2 $ 1:3 with npdiode1, so kss follows the ring's 5 GHz/V at the tt lock point
-Npdiode2 drn drn vdd vdd pmos_slvt l=40n nfin=6 $ same as npdiode1
-Npmirror nmir drn vdd vdd pmos_slvt l=40n nfin=2 $ 1:3 with npdiode2
-Nndiode nmir nmir vss vss nmos_slvt l=40n nfin=2 $ diode of the sink mirror
-Nsink vctrl nmir sinkx vss nmos_slvt l=40n nfin=2 $ 1:1 with nndiode
+* the offset goes as the mirrors' current error times i/gm of the pair, so the mirrors are wide,
+* in weak inversion at 2.5 nA a fin, and rvt so that they are not leakage at 125 C
+Npdiode1 drp drp vdd vdd pmos_rvt l=40n nfin=128 $ 1.3 mV sigma
+Npsource vctrl drp sourcex vdd pmos_rvt l=40n nfin=128 $ 1:1 with npdiode1
+Npdiode2 drn drn vdd vdd pmos_rvt l=40n nfin=128 $ same as npdiode1
+Npmirror nmir drn vdd vdd pmos_rvt l=40n nfin=112 $ 7:8 with npdiode2, because at a 0.5 V drain against the diode's 0.2 V it made the sink path 16% strong at tt
+Nndiode nmir nmir vss vss nmos_rvt l=40n nfin=128 $ diode of the sink mirror
+Nsink vctrl nmir sinkx vss nmos_rvt l=40n nfin=128 $ 1:1 with nndiode
 
 * output switches
 Nswitch sinkx gaten vss vss nmos_rvt l=20n nfin=2 $ source switch keeps injection off vctrl
@@ -36,7 +47,10 @@ Npnor2 gaten enb norx vdd pmos_rvt l=20n nfin=4 $ nor series pull-up
 Nnor1 gaten pulseb vss vss nmos_rvt l=20n nfin=2 $ nor pull-down
 Nnor2 gaten enb vss vss nmos_rvt l=20n nfin=2 $ nor pull-down
 
+Cw_inp inp vss {0.15f*wire}
+Cw_inn inn vss {0.15f*wire}
 Cw_ibias ibias vss {0.15f*wire}
+Cw_src src vss {0.15f*wire}
 Cw_srcp srcp vss {0.15f*wire}
 Cw_srcn srcn vss {0.15f*wire}
 Cw_drp drp vss {0.15f*wire}

@@ -1,5 +1,5 @@
-"""Figures of the two-run form of lock: the ten-cycle checks and the settling time against the
-loop equations."""
+"""Figures of the two-run form of lock: the ten-cycle checks, the ten-cycle correction and the
+settling time against the loop equations."""
 
 import numpy as np
 
@@ -73,3 +73,38 @@ def settle_error(times, errors, loop, count=16):
     except fit.FitError as error:
         raise MeasureError(str(error)) from error
     return t_loop, t_model, 100 * abs(t_model - t_loop) / t_loop
+
+
+def ten_cycle_difference(late, early):
+    """Phase error of the late run less that of the early run at each reference edge.
+
+    Both runs start from the same state, one late and one early against the same lock
+    estimate, so a drift of the start frequency and an error of the lock estimate are common to
+    both and leave the difference.
+    """
+    late = measure._series(late, "errors of the late run", 2)
+    early = measure._series(early, "errors of the early run", 2)
+    if late.size != early.size:
+        raise MeasureError(f"{late.size} errors of the late run for {early.size} of the early run")
+    return late - early
+
+
+def ten_cycle_gain(difference, loop):
+    """The run's correction over its reference edges against that of the loop equations.
+
+    difference holds the phase error at each reference edge (major.lockrun.ten_cycle_difference),
+    one reference period of loop apart. The run's correction is 1 - d_last / d_first, and that of
+    the equations 1 - h_last / h_first with h the step response of major.fit.linear_step over the
+    same edges. Returns both and 100 |c_run / c_eq - 1|.
+    """
+    difference = measure._series(difference, "difference", 2)
+    if difference[0] == 0:
+        raise MeasureError("the runs start with the same error")
+    times = np.arange(difference.size) * loop.tref
+    model = fit.linear_step(loop, difference[0], times)
+    run = 1 - difference[-1] / difference[0]
+    equations = 1 - model[-1] / model[0]
+    if equations == 0:
+        raise MeasureError("the loop equations make no correction over the run")
+    return dict(run=float(run), equations=float(equations),
+                error_pct=float(100 * abs(run / equations - 1)))

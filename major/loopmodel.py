@@ -66,6 +66,7 @@ class Constants:
     steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)
+    lock_level: float = field(default=math.nan, compare=False)
 
     def check(self, acquisition=True):
         """Every constant that a run needs must have been measured, finite and positive. The

@@ -119,3 +119,15 @@ def ring_drive(t, v, settle):
     low = shape["low"] - swing * (1 - reach) / 2
     return dict(ring_low=low, ring_high=low + swing, ring_rise=rise, ring_fall=fall,
                 rise=shape["rise"], fall=shape["fall"], period=shape["period"])
+
+
+def level_at(offsets, levels, offset, period):
+    """A level sampled against the offset within one ring period, interpolated at offset.
+
+    The samples wrap around the period, so an offset past the last sample is read between it
+    and the first.
+    """
+    offsets, levels, period = _samples(offsets, levels, period)
+    offset = measure._scalar(offset, "offset")
+    wrapped = np.concatenate([offsets - period, offsets, offsets + period])
+    return float(np.interp(offset % period, wrapped, np.tile(levels, 3)))

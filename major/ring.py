@@ -248,6 +248,21 @@ def at_own_temperature(settings):
     return abs(temp - spice.CORNERS[name]["temp"]) < 0.5
 
 
+def temperature_point(header):
+    """True when the first line of signoff's corner header names the point's temperature
+    (temp=...), as it does for the points of rows taken over temperature. None outside signoff
+    gives False."""
+    if header is None:
+        return False
+    try:
+        lines = Path(header).read_text().splitlines()
+    except OSError as error:
+        raise spice.SimulationError(f"the corner header {header} cannot be read") from error
+    if not lines or not lines[0].startswith("*"):
+        raise spice.SimulationError(f"the corner header {header} does not begin with its point")
+    return any(word.startswith("temp=") for word in lines[0][1:].split())
+
+
 def vctrl_for(f_target, vctrl_points, frequencies):
     """vctrl that gives f_target by linear interpolation, or None outside the band."""
     frequencies = np.asarray(frequencies, float)

@@ -123,3 +123,78 @@ def test_settle_error_bad_input():
     ringing = 10e-12 * np.cos(2 * math.pi * np.arange(200) / 7)
     with pytest.raises(MeasureError):
         lockrun.settle_error(times, ringing, tt_loop())
+
+
+# ten-cycle difference and correction
+
+def ten_cycle_runs(loop, drift=0.6e-12, offset=10e-12, estimate=4e-12):
+    # both runs carry the same drift of the start frequency and the same lock estimate error
+    times = np.arange(11) * TREF
+    common = drift * np.arange(11) + fit.linear_step(loop, estimate, times)
+    late = fit.linear_step(loop, -offset, times) + common
+    early = fit.linear_step(loop, offset, times) + common
+    return late, early
+
+
+def test_ten_cycle_difference_cancels_a_common_drift():
+    late, early = ten_cycle_runs(tt_loop())
+    difference = lockrun.ten_cycle_difference(late, early)
+    assert difference == pytest.approx(fit.linear_step(tt_loop(), -20e-12, np.arange(11) * TREF),
+                                       abs=1e-18)
+    assert difference[0] == pytest.approx(-20e-12)
+    assert lockrun.ten_cycle_difference(early, late) == pytest.approx(-difference)
+
+
+def test_ten_cycle_gain_of_the_loop_equations_themselves():
+    difference = lockrun.ten_cycle_difference(*ten_cycle_runs(tt_loop()))
+    gain = lockrun.ten_cycle_gain(difference, tt_loop())
+    assert gain["run"] == pytest.approx(gain["equations"], rel=1e-9)
+    assert gain["error_pct"] < 1e-6
+    assert 0.2 < gain["equations"] < 0.9
+
+
+def test_ten_cycle_gain_known_correction():
+    # a difference that falls from -20 to -12 ps corrects 40%
+    difference = np.linspace(-20e-12, -12e-12, 11)
+    gain = lockrun.ten_cycle_gain(difference, tt_loop())
+    step = fit.linear_step(tt_loop(), 1.0, np.array([0, 10 * TREF]))
+    assert gain["run"] == pytest.approx(0.4)
+    assert gain["equations"] == pytest.approx(1 - step[-1] / step[0])
+    assert gain["error_pct"] == pytest.approx(100 * abs(0.4 / gain["equations"] - 1))
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_ten_cycle_gain_against_another_gain(factor):
+    difference = lockrun.ten_cycle_difference(*ten_cycle_runs(tt_loop(0.086e-6 * factor)))
+    assert lockrun.ten_cycle_gain(difference, tt_loop())["error_pct"] > 25
+
+
+def test_ten_cycle_gain_drift_in_one_run_only():
+    late, early = ten_cycle_runs(tt_loop(), drift=0.0)
+    late = late + 0.6e-12 * np.arange(11)
+    gain = lockrun.ten_cycle_gain(lockrun.ten_cycle_difference(late, early), tt_loop())
+    assert gain["error_pct"] > 20
+
+
+def test_ten_cycle_overshoot_is_not_a_correction():
+    # the difference changes sign: 1 - d_last / d_first exceeds 1
+    difference = np.linspace(-20e-12, 4e-12, 11)
+    gain = lockrun.ten_cycle_gain(difference, tt_loop())
+    assert gain["run"] == pytest.approx(1.2)
+    assert gain["error_pct"] > 50
+
+
+def test_ten_cycle_garbled_input_fails():
+    late, early = ten_cycle_runs(tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_difference(late[:-1], early)
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_difference(late[:1], early[:1])
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_difference(np.append(late[:-1], np.nan), early)
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_gain(np.append(0.0, late[1:] - early[1:]), tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_gain([-20e-12], tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.ten_cycle_gain(None, tt_loop())

@@ -72,17 +72,21 @@ def test_subcircuits_defined_twice():
 
 def test_initial_lines():
     state = {"vdd": 0.7, "vctrl": 0.34, "xmajor.n0": 0.7, "xmajor.xpfd.arm_up": 0.1,
-             "xmajor.xdivider.q1": 0.2, "xmajor.xbias.pbias": 0.344}
+             "xmajor.xdivider.q1": 0.2, "xmajor.xbias.pbias": 0.344, "xmajor.vsp": 0.41,
+             "xmajor.vsn": 0.29}
     lines = loop.initial_lines(state).splitlines()
     assert ".ic v(vdd)=0.7" in lines
     assert ".ic v(xmajor.xfilter.vc1)=0.34" in lines
     assert ".ic v(xmajor.xbias.pbias)=0.344" in lines
+    assert ".ic v(xmajor.xsscp.inp)=0.41" in lines
+    assert ".ic v(xmajor.xsscp.inn)=0.29" in lines
     assert not any("xpfd" in line or "xdivider" in line for line in lines)
 
 
 def test_initial_lines_left_out():
     state = {"vdd": 0.7, "vctrl": 0.34, "xmajor.n0": 0.7, "xmajor.xring.vbot": 0.1,
-             "xmajor.ibias_ring": 0.3, "ph0": 0.0, "xlane0.y0": 0.7}
+             "xmajor.ibias_ring": 0.3, "ph0": 0.0, "xlane0.y0": 0.7, "xmajor.vsp": 0.35,
+             "xmajor.vsn": 0.35}
     lines = loop.initial_lines(state, loop.SETTLE_LEFT_OUT).splitlines()
     assert ".ic v(xmajor.ibias_ring)=0.3" in lines
     assert ".ic v(vctrl)=0.34" in lines
@@ -178,3 +182,129 @@ def test_ten_cycle_figures_wrong_way_and_bad_current():
     with pytest.raises((measure.MeasureError, spice.SimulationError)):
         loop.ten_cycle_figures({"vdd": 0.7}, {k: v[: waves["time"].size] for k, v in waves.items()},
                                3.6e9)
+
+
+def test_ten_cycle_figures_of_the_early_run():
+    # the reference starts 10 ps early, so the ring is 10 ps late and vctrl must rise
+    figures = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(vctrl_slope=5e3, late=10e-12),
+                                     3.6e9, -10e-12)
+    assert figures["first"] == pytest.approx(10e-12)
+    assert figures["last"] == pytest.approx(10e-12 * math.exp(-1), abs=0.05e-12)
+    assert figures["falls"] and figures["right_sign"]
+
+    # the same run read as a late one starts from the wrong side
+    wrong = loop.ten_cycle_figures({"vdd": 0.7}, ten_cycle_waves(vctrl_slope=5e3, late=10e-12),
+                                   3.6e9)
+    assert wrong["first"] == pytest.approx(-10e-12)
+    assert not wrong["right_sign"]
+
+
+# start shifts
+
+@pytest.mark.parametrize("text, shifts", [("", [0.0]), ("1e-4", [1e-4]),
+                                          ("0,1e-4,-1e-4", [0.0, 1e-4, -1e-4])])
+def test_start_shifts(monkeypatch, text, shifts):
+    monkeypatch.setenv("MAJOR_START_SHIFT", text)
+    assert loop.start_shifts() == shifts
+
+
+@pytest.mark.parametrize("text, single", [("1e-4,x", False), ("nan", False), ("0.5", False),
+                                          ("0,1e-4", True)])
+def test_garbled_start_shifts_fail(monkeypatch, text, single):
+    monkeypatch.setenv("MAJOR_START_SHIFT", text)
+    with pytest.raises(spice.SimulationError):
+        loop.start_shifts(single)
+
+
+# lock estimate
+
+def placement_waves(amplitude=0.1):
+    # ring edges every 250 ps from 0, vsp - vsn falling through zero 175 ps after each, samp
+    # falling 20 ps and sampb rising 30 ps after the held-back reference edge, fbk rising at
+    # 3.9 and 8 ns
+    t = np.arange(0, loop.OPEN_LOOP_TIME, 0.25e-12)
+    edge = loop.LATE_EDGE
+    difference = amplitude * np.sin(2 * math.pi * FREQUENCY * (t - 50e-12))
+    return {"time": t,
+            "v(ref)": np.where(t < edge, 0.0, 0.7),
+            "v(xmajor.samp)": np.where(t < edge + 20e-12, 0.7, 0.0),
+            "v(xmajor.sampb)": np.where(t < edge + 30e-12, 0.0, 0.7),
+            "v(ph0)": 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * FREQUENCY * t))),
+            "v(xmajor.vsp)": 0.3 + difference / 2,
+            "v(xmajor.vsn)": 0.3 - difference / 2,
+            "v(xmajor.fbk)": np.where((t >= 3.9e-9) & (t < 5.9e-9) | (t >= 8e-9) & (t < 10e-9),
+                                      0.7, 0.0)}
+
+
+def test_reference_delay_at_the_zero_crossing():
+    # 175 ps lag less the 20 ps sampling delay, 36 ps late, after the fbk edge at 8 ns
+    delay = loop.reference_delay({"vdd": 0.7}, placement_waves())
+    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 36e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("level", [0.05, -0.05])
+def test_reference_delay_follows_the_level(level):
+    # the falling difference meets a higher level earlier, by asin(level / amplitude) / omega
+    waves = placement_waves()
+    zero = loop.reference_delay({"vdd": 0.7}, waves, 10e-12)
+    moved = loop.reference_delay({"vdd": 0.7}, waves, 10e-12, level)
+    shift = math.asin(level / 0.1) / (2 * math.pi * FREQUENCY)
+    assert moved - zero == pytest.approx(-shift, abs=0.1e-12)
+    assert abs(shift) == pytest.approx(PERIOD / 12, rel=1e-6)
+
+
+def test_reference_delay_from_earliest():
+    waves = placement_waves()
+    late = loop.reference_delay({"vdd": 0.7}, waves, 10e-12)
+    early = loop.reference_delay({"vdd": 0.7}, waves, -10e-12, earliest=late - 20e-12)
+    assert early == pytest.approx(late - 20e-12, abs=1e-15)
+
+    # the edge before the fbk edge at 8 ns is kept, and one 5 ps behind it is passed over
+    assert loop.reference_delay({"vdd": 0.7}, waves, -10e-12, earliest=7.8e-9) == \
+        pytest.approx(7.895e-9, abs=0.2e-12)
+    assert loop.reference_delay({"vdd": 0.7}, waves, 70e-12, earliest=7.97e-9) == \
+        pytest.approx(8.225e-9, abs=0.2e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.reference_delay({"vdd": 0.7}, waves, -10e-12, earliest=11.6e-9)
+
+
+# the pair of ten-cycle runs
+
+def pair_runs(monkeypatch, early_slope=5e3, late_slope=-5e3):
+    # the late run starts 10 ps early on the ring (it leads), the early run 10 ps late
+    def simulate(folder, name, state, c, steps, **params):
+        if name.startswith("ten_early"):
+            return ten_cycle_waves(vctrl_slope=early_slope, late=10e-12), 3e-12
+        return ten_cycle_waves(vctrl_slope=late_slope, late=-10e-12), 3e-12
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "reference_delay",
+                        lambda c, waves, offset, lock_level, earliest=None: 5e-9)
+    from major import loopgain
+    lock = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                         tref=4e-9)
+    return loop.ten_cycle_pair(None, {"vdd": 0.7, "name": "tt", "wire": 1.0}, 4, {}, {}, 3.6e9,
+                               -0.015, lock, [3e-12])
+
+
+def test_ten_cycle_pair_known_runs(monkeypatch):
+    figures = pair_runs(monkeypatch)
+    assert figures["failures"] == []
+    assert figures["first"] == pytest.approx(-10e-12)
+    # both decay as exp(-t / 40 ns), so the difference corrects 1 - exp(-1)
+    assert figures["gain"]["run"] == pytest.approx(1 - math.exp(-1), abs=0.005)
+
+
+def test_ten_cycle_pair_common_vctrl_drift(monkeypatch):
+    # a drift that takes vctrl down in both runs leaves the difference the right way
+    assert pair_runs(monkeypatch, early_slope=-1e3)["failures"] == []
+    failures = pair_runs(monkeypatch, early_slope=-6e3)["failures"]
+    assert failures == ["vctrl moves the wrong way in the difference of the ten-cycle runs"]
+    # a late run whose vctrl moves the wrong way alone is judged through the difference
+    failures = pair_runs(monkeypatch, late_slope=5e3)["failures"]
+    assert failures == ["vctrl moves the wrong way in the difference of the ten-cycle runs"]
+
+
+def test_ten_cycle_pair_without_a_lock_level(monkeypatch):
+    monkeypatch.setattr(loop, "simulate", None)
+    with pytest.raises(spice.SimulationError):
+        loop.ten_cycle_pair(None, {"vdd": 0.7}, 4, {}, {}, 3.6e9, math.nan, None, [3e-12])

@@ -183,3 +183,34 @@ def test_node_source_follows_a_slower_edge():
 def test_garbled_node_fails(t, v, settle):
     with pytest.raises(measure.MeasureError):
         pump.ring_drive(t, v, settle)
+
+
+# level at the lock offset
+
+def test_level_at_between_samples_and_across_the_wrap():
+    levels = 0.1 + 1e-3 * (OFFSETS * 1e12)
+    assert pump.level_at(OFFSETS, levels, 60e-12, PERIOD) == pytest.approx(0.16)
+    assert pump.level_at(OFFSETS, levels, 62.5e-12, PERIOD) == pytest.approx(0.1625)
+
+    # past the last sample (245 ps) towards the first (5 ps, one period on)
+    assert pump.level_at(OFFSETS, levels, 250e-12, PERIOD) == pytest.approx((0.345 + 0.105) / 2)
+    assert pump.level_at(OFFSETS, levels, 0.0, PERIOD) == pytest.approx((0.345 + 0.105) / 2)
+
+
+def test_level_at_sign_follows_the_samples():
+    levels = 0.02 * np.sin(2 * math.pi * OFFSETS / PERIOD)
+    high = pump.level_at(OFFSETS, levels, 65e-12, PERIOD)
+    low = pump.level_at(OFFSETS, levels, 185e-12, PERIOD)
+    assert high == pytest.approx(0.02 * math.sin(2 * math.pi * 65 / 250), rel=1e-9)
+    assert low == pytest.approx(-high, rel=0.01)
+
+
+@pytest.mark.parametrize("offsets, levels, offset", [
+    (OFFSETS, OFFSETS[:-1], 60e-12),
+    (OFFSETS[::-1], OFFSETS, 60e-12),
+    (OFFSETS, OFFSETS, math.nan),
+    (OFFSETS[:3], OFFSETS[:3], 60e-12),
+])
+def test_garbled_level_fails(offsets, levels, offset):
+    with pytest.raises(measure.MeasureError):
+        pump.level_at(offsets, levels, offset, PERIOD)

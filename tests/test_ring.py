@@ -364,8 +364,14 @@ def drift_at(table, cold=3.9, hot=4.1, repeat=1.0):
     return ghz
 
 
-def run_bench(tmp_path, monkeypatch, capsys, table, name, temp, drift=None):
+def run_bench(tmp_path, monkeypatch, capsys, table, name, temp, drift=None, header=None):
     starts, noises, drifts = [], [], []
+    if header is None:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    else:
+        path = tmp_path / "header.spice"
+        path.write_text(header)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(path))
     drift = drift or drift_at(table)
 
     def sweep(band, points, folder, start="running", guesses=None):
@@ -489,6 +495,42 @@ def test_bench_without_a_band_at_the_target(tmp_path, monkeypatch, capsys):
     assert any(line.startswith("# no band reaches 4 GHz") for line in lines)
     assert noises == [] and drifts == []
     assert "drift_pct" not in figures
+
+
+def test_bench_at_own_temperature_for_the_rows_over_temperature(tmp_path, monkeypatch, capsys):
+    table = narrow_table(band=2)
+    status, figures, lines, starts, noises, drifts = run_bench(
+        tmp_path, monkeypatch, capsys, table, "ss", 125, header="* ss temp=125 wire=1\n.temp 125\n")
+    assert status == 0
+    assert starts == [] and noises == [] and drifts == []
+    assert {"fmin_ghz", "fmax_ghz", "overlap_pct"} <= set(figures)
+    assert not {"stuck_starts", "lock_band", "drift_pct"} & set(figures)
+    assert any("taken again for the rows over temperature" in line for line in lines)
+
+    # the corner's own point runs whole
+    status, figures, *_ = run_bench(tmp_path, monkeypatch, capsys, table, "ss", 125,
+                                    header="* ss wire=1\n.temp 125\n")
+    assert status == 0 and "stuck_starts" in figures
+
+
+@pytest.mark.parametrize("first, expected", [("* ss temp=125 wire=1", True), ("* ss wire=2", False),
+                                             ("* ff temp=-40 wire=1", True),
+                                             ("* tt wire=1 vdd=0.7", False)])
+def test_temperature_point(tmp_path, first, expected):
+    path = tmp_path / "header.spice"
+    path.write_text(first + "\n.temp 25\n")
+    assert ring.temperature_point(path) is expected
+    assert ring.temperature_point(None) is False
+
+
+@pytest.mark.parametrize("text", ["", ".temp 125\n* ss temp=125\n"])
+def test_temperature_point_garbled(tmp_path, text):
+    path = tmp_path / "header.spice"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        ring.temperature_point(path)
+    with pytest.raises(spice.SimulationError):
+        ring.temperature_point(tmp_path / "missing.spice")
 
 
 @pytest.mark.parametrize("name, temp", [("ss", -40), ("ff", 125)])

@@ -138,3 +138,46 @@ def test_bias_current_is_the_mean_over_the_sweep():
 def test_garbled_bias_current_fails(table):
     with pytest.raises(measure.MeasureError):
         ssblocks.bias_current(table)
+
+
+# held vsp - vsn
+
+def held_table(levels, width=300e-12, start=40e-12):
+    # each pulse starts 40 ps after its edge, and vsp - vsn holds the cycle's level during it
+    difference = np.full(TIME.size, 0.3)
+    pulse = np.zeros(TIME.size)
+    for edge, level in zip(EDGES, levels):
+        inside = (TIME >= edge + start) & (TIME < edge + start + width)
+        pulse[inside] = 0.7
+        difference[(TIME >= edge + 20e-12) & (TIME < edge + CYCLE / 2)] = level
+    return {"time": TIME, "v(pulse)": pulse, "v(vsp)": 0.35 + difference / 2,
+            "v(vsn)": 0.35 - difference / 2}
+
+
+def test_held_levels_follow_the_sweep_order():
+    levels = -0.05 + 1e-3 * np.arange(EDGES.size)
+    offsets, held = ssblocks.held_levels(held_table(levels), 0.7, PERIOD)
+    order_offsets, _ = ssblocks.sweep_currents({"time": TIME, "i(vmeter)": np.zeros(TIME.size)},
+                                               PERIOD)
+    assert offsets == pytest.approx(order_offsets)
+    edges = ssblocks.sweep_edges()
+    expected = levels[ssblocks.SETTLE:ssblocks.SETTLE + ssblocks.POINTS][np.argsort(edges % PERIOD)]
+    assert held == pytest.approx(expected, abs=2e-5)
+
+
+def test_held_levels_read_the_pulse_only():
+    # the tracked level outside the pulse (0.3 V) must not enter the mean
+    offsets, held = ssblocks.held_levels(held_table(np.full(EDGES.size, -0.02)), 0.7, PERIOD)
+    assert held == pytest.approx(np.full(offsets.size, -0.02), abs=1e-6)
+
+
+def test_garbled_held_levels_fail():
+    table = held_table(np.zeros(EDGES.size))
+    with pytest.raises(measure.MeasureError):
+        ssblocks.held_levels({k: v for k, v in table.items() if k != "v(vsn)"}, 0.7, PERIOD)
+    no_pulses = dict(table, **{"v(pulse)": np.zeros(TIME.size)})
+    with pytest.raises(measure.MeasureError):
+        ssblocks.held_levels(no_pulses, 0.7, PERIOD)
+    short = {k: v[: TIME.size // 2] for k, v in table.items()}
+    with pytest.raises(measure.MeasureError):
+        ssblocks.held_levels(short, 0.7, PERIOD)

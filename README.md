@@ -169,6 +169,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major |
 | `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
+| `make ten-cycle-tt`, `-ss`, `-ff` | the preparation and the two ten-cycle runs of the loop bench alone, at each fraction of 4 GHz in `START_SHIFT` by which the start is moved (about 8 minutes of one core a shift, not in CI) |
 | `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make signoff` | the whole sign-off |

@@ -33,19 +33,39 @@ state). The deck sets `xtrtol=7`, the value of every transistor run.
 
 ## Ten-cycle run
 
-The ten-cycle run is `benches/loop.sp` on transistors alone, from the preset state, with the
-first reference edge 10 ps late against the lock estimate, so the ring leads by 10 ps and vctrl
-must fall. It passes when:
+The ten-cycle runs are `benches/loop.sp` on transistors alone, twice from the same preset state:
+once with the first reference edge 10 ps late against the lock estimate, so the ring leads by
+10 ps and vctrl must fall, and once 10 ps early, so the ring lags and vctrl must rise. The lock
+estimate puts the sampling instant (the fall of samp) where the tracked vsp - vsn, in the
+placement run, falls through the held level at which the pump's mean current is zero. That
+level is the held vsp - vsn of the detector and pump block bench, interpolated at its lock
+offset, and is printed as `lock_level_mv`. The pair passes when:
 
-- every reference period holds exactly 16 rising ph0 edges and one rising fbk edge (counted from
-  half a ring period and half a reference period before each reference edge);
-- the phase error against the lock estimate is smaller in magnitude at the last reference edge
-  than at the first;
-- vctrl, its mean over the last reference period against its value at the first edge, moves the
-  way that pulls the ring towards the reference.
+- in each run, every reference period holds exactly 16 rising ph0 edges and one rising fbk edge
+  (counted from half a ring period and half a reference period before each reference edge);
+- in the late run, and in the difference of the two runs (late less early), the phase error is
+  smaller in magnitude at the last reference edge than at the first;
+- in the late run, and in the difference of the two runs, vctrl (its mean over the last
+  reference period against its value at the first edge) moves the way that pulls the ring
+  towards the reference.
 
-If any of these fails, the bench stops with an error and prints no lock figure. The power row is
-taken from the last 8 reference cycles of this run.
+The early run alone is not held to the last two, because it carries the same drift as the late
+run in the opposite sense to its own correction. At tt, wire 2 the filter was still relaxing from
+the start of the run at the first reference edge and took vctrl down by 0.14 mV in both runs, so
+the early run's vctrl fell by 0.03 mV while its phase error fell from 10 to 0.4 ps. Its results
+are printed as a comment line. If any check fails, the bench stops with an error and prints no
+lock figure. The power row is
+taken from the last 8 reference cycles of the late run, and `ten_first_error_ps` and
+`ten_last_error_ps` come from it as well.
+
+`ten_cycle_error_pct` holds the correction of the two runs to the loop equations. With d the
+phase error of the late run less that of the early run at each reference edge (d_0 about
+-20 ps), the run corrects c_run = 1 - d_10 / d_0, and the equations c_eq = 1 - h(10 Tref) / h(0)
+for h the step response of `major.fit.linear_step` at the same Kss, Kvco and filter as
+settle_error_pct. The figure is 100 |c_run / c_eq - 1|, and the row `ten_cycle_gain` holds it
+under 20%. A start frequency off the target and an error of the lock estimate move both runs
+alike, so they drop out of d to first order. The figures, the level and the start shift study
+are in the note on the ten-cycle gain.
 
 ## Model agreement
 
