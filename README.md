@@ -30,8 +30,8 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
-(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-21, at commit
-be0573e), whose spec part ended OPEN with 32 of 38 items met; the six open items are the
+(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-22, at commit
+93cad42), whose spec part ended OPEN with 38 of 44 items met; the six open items are the
 benches not yet built. Rows marked schematic come from the transistor schematic, pre-layout with
 estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
 and acquire benches fit to the schematic blocks at the same corner. Rows marked project are the
@@ -52,17 +52,22 @@ signoff/pending.
 | least phase-line swing, share of vdd | at least 90% | 101.3%, 101.1% | 100.2%, 100.2% | 101.8%, 101.6% | schematic, ring |
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.76, 9.71 | 10.32, 10.24 | 11.99, 11.95 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
-| ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.188%, 0.188% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.510, 0.500 ps | 0.610, 0.597 ps | 0.559, 0.721 ps | schematic with behavioural ring and div16, loop (settling run) |
-| start error of the lock run | at least 30 ps | 39.0, 38.2 ps | 43.3, 42.5 ps | 35.0, 34.4 ps | as above, loop (settling run) |
-| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.04, 1.08 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 1.78, 0.48% | 2.86, 2.77% | 2.37, 3.63% | loop equations against the settling run, loop |
-| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.546, 2.546 us | 2.546, 2.546 us | 2.594, 2.570 us | model, acquire |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 5.49, 5.39 MHz | 3.98, 3.96 MHz | 6.86, 6.67 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 70.5, 70.4 | 71.8, 71.8 | 67.1, 66.8 | model, model |
-| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.67 to 5.64 MHz | 3.39 to 3.98 MHz | 5.59 to 7.28 MHz | model, model |
-| least phase margin over those bands | at least 60 deg (project) | 69.4, 69.3 | 70.6, 70.6 | 65.0, 64.6 | model, model |
+| ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.191%, 0.191% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.479, 0.428 ps | 0.444, 0.473 ps | 0.360, 0.424 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 33.4, 32.1 ps | 32.6, 30.6 ps | 33.0, 32.5 ps | as above, loop (settling run) |
+| power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.11, 1.15 mW | | | schematic, loop (ten-cycle run) |
+| settling time, model against loop | at most 20% | 0.52, 1.48% | 2.94, 2.60% | 3.93, 2.13% | loop equations against the settling run, loop |
+| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.546, 2.546 us | 2.546, 2.546 us | 2.590, 2.570 us | model, acquire |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.96, 4.92 MHz | 3.49, 3.53 MHz | 6.37, 6.83 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 69.8, 69.7 | 70.9, 70.9 | 66.3, 67.0 | model, model |
+| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.28 to 5.10 MHz | 3.00 to 3.53 MHz | 5.35 to 7.25 MHz | model, model |
+| least phase margin over those bands | at least 60 deg (project) | 68.4, 68.3 | 69.3, 69.4 | 64.0, 65.0 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
+| least lock points over 20 mismatch seeds of sscp and bias | at least 1 (project) | 1, 1 | 1, 1 | 1, 1 | schematic, pump |
+| three sigma of the pump's offset over half the sampled swing | at most 0.5 (project) | 0.151, 0.156 | 0.265, 0.276 | 0.097, 0.100 | schematic, pump |
+| bandwidth over those seeds | 2 to 10 MHz (project) | 4.33 to 5.99 MHz | 3.24 to 4.63 MHz | 5.55 to 8.59 MHz | loop equations at each seed's Kss, pump |
+| least phase margin over those seeds | at least 60 deg (project) | 68.6, 68.5 | 70.2, 70.2 | 64.5, 65.4 | loop equations at each seed's Kss, pump |
+| ten-cycle correction against the loop equations | at most 20% (project) | 3.13, 1.55% | 4.80, 4.33% | 0.04, 0.09% | schematic, loop (two ten-cycle runs) |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
 | bias start-up failures over supply ramps | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, bias |
@@ -77,9 +82,18 @@ faster hot than cold. Node capacitances and footer currents are small enough tha
 starved, and every band segment carries fine and fixed shares at 3:10, so each band keeps at least
 27% of fine range. The tuning is S-shaped, and its gain at the 4 GHz lock point (band 4, 1 and 7
 at tt, ss and ff, wire 1) is 5.10, 4.20 and 5.45 GHz/V, above the plan's 3.2 GHz/V (listed in
-signoff/pending). The sub-sampling pump's output mirrors are 1:3, so that Kss (0.065, 0.048 and
-0.088 uA/rad at tt, ss and ff, wire 1, from the detector and pump driven by the shape of n0 of a
-transistor ring run at the lock point) holds the bandwidth near 5 MHz at tt. The ring draws 0.70,
+signoff/pending).
+
+The sub-sampling pump takes the held sample through transfer switches only during its pulse, so
+its weak-inversion mirrors never follow the tracked ramp. Its pair has one tail and split
+degeneration at gm R near 2.4, and its 128-fin rvt mirrors keep the input-referred offset
+near 15 mV sigma under the specification's mismatch, against 180 to 200 mV before, with the
+bandwidth near 5 MHz at the tt lock point (Kss 0.058, 0.042 and 0.081 uA/rad at tt, ss and ff,
+wire 1). Kss is fitted within 10 ps of the lock point of the detector and pump
+characteristic, on a 5 ps walk, because the pump stays linear over only about 20 ps of the
+steep ff ramp. The bias block's core and output reference run at eight times their current in
+eight times the fins, so that its mismatch moves the pump's current by about 11% sigma instead
+of 28%. The ring draws 0.70,
 0.58 and 0.73 mW at the lock point of tt, ss and ff.
 
 The ring's fixed share is filtered by 5 MOhm and 6 pF, and a switch shorts the resistor while the
@@ -95,16 +109,22 @@ the model's ring is fitted from transistor points (0.15 to 0.55 V for the lock b
 runs lock at every corner and wire setting, within 1.99 to 2.59 us, and vctrl stays at least 50.9
 mV inside that span.
 
-A loop run long enough to settle within 0.5 ps is 91 to 132 reference cycles, which on
-transistors alone costs 46 to 51 minutes of one core. CI therefore takes the specification's
-two-run form of the lock rows at every corner. The settling run keeps every block on transistors
+A loop run long enough to settle within 0.5 ps is 91 to 145 reference cycles. At the 20 to 36 s
+of one core a cycle of earlier sign-off runs that is 30 to 87 minutes on transistors alone, so CI
+takes the specification's two-run form of the lock rows at every corner. In the last run the
+ten-cycle runs took only 10 to 11.5 s a cycle, so the choice is to be measured again (listed in
+signoff/pending). The settling run keeps every block on transistors
 except the ring, its phase buffers and the div16, which are behavioural and fitted at the corner
 to the bench's own transistor runs. It starts from the preset state with no operating point and
 no shunt, at a 3 ps maximum step (2 ps at ff, wire 1, where the ten-cycle run collapsed at 3 ps).
-The ten-cycle run, on transistors alone, starts 10 ps from lock and showed 16 ring edges and one
-divider edge in every reference cycle and a correction of the right sign at every point (from -10
-ps to -1.9 to -6.1 ps, against -1.6 to -4.4 ps from the loop equations; no row holds the size of
-the correction yet, listed in signoff/pending).
+Two ten-cycle runs on transistors alone start 10 ps either side of the same lock estimate, at the
+level of vsp - vsn where the pump's current is zero, from the same preset state. Both showed
+16 ring edges and one divider edge in every reference cycle, and their difference corrected
+48 to 84% of its 20 ps start in ten cycles, within 0.04 to 4.8% of the loop equations (row
+ten_cycle_gain). A start moved 1e-4 of 4 GHz either way moved that figure by under a point at
+ss, wire 1 (`make ten-cycle-ss`, outside CI, with an earlier pump). At ss a static current of
+10 to 19 nA into vctrl, whose source was not found, settles the loop 8 to 12 ps ahead of the
+estimate, so each run's own signs are printed and the difference is judged.
 
 The whole loop on transistors alone was run outside CI (`make lock-transistor-tt` and `-ss`,
 wire 1, on the tree of commit 61f479f, whose circuits are those of be0573e; the rows before it at
@@ -119,15 +139,17 @@ commit 5841516, before the ring's resize):
 | ff, 1 and 2 | 0.192, 0.366 ps | 95 cycles | 2 and 3 ps | | 5841516 |
 
 Three faults are planted as patches that the fault run applies to a copy: the logic counting on
-the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degeneration a decade high
-(caught by the least phase margin over the band range of the model bench), and the ring's filter
+the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degeneration a decade low
+(caught by the largest bandwidth over the band range of the model bench), and the ring's filter
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-The whole CI run took 58 minutes 44 s on 8 cores and 387 core-minutes (rows 340, faults 47),
+The whole CI run took 43 minutes 18 s on 8 cores and 291 core-minutes (rows 257, faults 34),
 within the 420 that the note on the cost of the sign-off allows now; doc/cpu.md gives the CPU of
-every bench point and fault. On 2 cores it would take at least 194 minutes, so CI fits its 120
-minutes there only once it reaches the aim of 240 core-minutes. Jitter, reference spur, phase
-spacing and the logic's OpenROAD flow are not built yet.
+every bench point and fault. The benches whose circuits did not change (logic, pfd) took 23 to 27%
+less CPU than in the run before, so part of the fall is the machine's. On 2 cores the run would
+take at least 145 minutes, so CI fits its 120 minutes there only once it reaches the aim of 240
+core-minutes. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are not built
+yet.
 
 ## Using it
 
@@ -183,7 +205,7 @@ Every recipe that pipes a run into tee fails when the run fails.
 | ip/ | one SPICE subcircuit for each block, and major.sp, the top level that connects them |
 | rtl/ | major_ctrl in SystemVerilog and its d_cosim wrapper (doc/logic.md) |
 | model/ | the behavioural loop: Verilog-A ring and filter, XSPICE dividers, detector, pumps and PFD; model/behavioural/ holds the stand-ins on which the loop was first closed |
-| benches/ | the sign-off benches (ring, loop, model and acquire, logic, reset, pfd, bias), their decks, the block benches and blockfit.py, which fits the model to them |
+| benches/ | the sign-off benches (ring, loop, model and acquire, pump, logic, reset, pfd, bias), their decks, the block benches and blockfit.py, which fits the model to them |
 | major/ | the Python package: ngspice runner, measurements, ring tuning, loop equations, the model's constants and runs, logic helpers, the CPU table |
 | sizing/ | the generator of the sizing tables |
 | signoff/ | major.toml, the locked limits and the pending list |
