@@ -734,7 +734,6 @@ def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag=
     print(f"ten_early_run_cpu_s{tag} = {early['cpu']:.0f}")
     print(f"transistor_cpu_per_cycle_s{tag} = {late['cpu'] / late['cycles']:.1f}")
 
-
     # each run alone also carries what both share: the filter's relaxation from the start, and
     # at ss a leakage into vctrl of 10 to 19 nA that settles the loop 8 to 12 ps ahead of the
     # estimate, so a run started 10 ps from it can start on either side. the correction's sign

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import measure, pump, ring, spice  # noqa: E402
+from major import measure, pump, pumpmap, ring, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "ss_characteristic.sp"
 BIAS_DECK = Path(__file__).resolve().parent / "ss_bias.sp"
@@ -296,28 +296,10 @@ def held_levels(table, vdd, period):
     for column in ("time", "v(pulse)", "v(vsp)", "v(vsn)"):
         if column not in table:
             raise measure.MeasureError(f"the characteristic holds no {column}")
-    t, pulse = measure._waveform(table["time"], table["v(pulse)"], "pulse")
-    _, difference = measure._waveform(t, np.asarray(table["v(vsp)"]) - np.asarray(table["v(vsn)"]),
-                                      "vsp - vsn")
-    rises = measure.crossings(t, pulse, vdd / 2, "rise")
-    falls = measure.crossings(t, pulse, vdd / 2, "fall")
-    edges = sweep_edges()
-    levels = []
-    for edge in edges:
-        rise = rises[(rises > edge) & (rises < edge + CYCLE / 2)]
-        if rise.size == 0:
-            raise measure.MeasureError(f"no pump pulse after the edge at {edge * 1e9:.3f} ns")
-        fall = falls[falls > rise[0]]
-        if fall.size == 0 or fall[0] > edge + CYCLE / 2:
-            raise measure.MeasureError(f"the pulse after the edge at {edge * 1e9:.3f} ns "
-                                       "does not end")
-        keep = (t >= rise[0]) & (t <= fall[0])
-        if keep.sum() < 2:
-            raise measure.MeasureError("fewer than two samples inside a pump pulse")
-        levels.append(np.trapezoid(difference[keep], t[keep]) / np.ptp(t[keep]))
-    offsets = edges % measure._scalar(period, "period")
-    order = np.argsort(offsets)
-    return offsets[order], np.array(levels)[order]
+    offsets, held, _ = pumpmap.held_samples(table["time"], table["v(pulse)"], table["v(vsp)"],
+                                            table["v(vsn)"], sweep_edges(), period, vdd,
+                                            within=CYCLE / 2)
+    return offsets, held
 
 
 def main():

@@ -60,6 +60,21 @@ def _falling_span(offsets, currents, period, start, end):
     return (offsets[end] - offsets[start]) % period
 
 
+def falling_crossings(offsets, currents, period):
+    """(index, offset) of every zero crossing where the current falls as the reference edge
+    moves later, the offset interpolated between the samples either side and wrapped into the
+    period. Takes the checked samples of _samples."""
+    count = len(offsets)
+    found = []
+    for i in range(count):
+        j = (i + 1) % count
+        if currents[i] > 0 >= currents[j]:
+            following = offsets[j] + (period if j == 0 else 0)
+            lock = offsets[i] + currents[i] / (currents[i] - currents[j]) * (following - offsets[i])
+            found.append((i, float(lock % period)))
+    return found
+
+
 def gain(offsets, currents, period, window=WINDOW):
     """Kss (A/rad) and the lock point of a characteristic sampled over one ring period.
 
@@ -70,20 +85,17 @@ def gain(offsets, currents, period, window=WINDOW):
     """
     offsets, currents, period = _samples(offsets, currents, period)
     count = len(offsets)
-    falling = [i for i in range(count) if currents[i] > 0 >= currents[(i + 1) % count]]
+    falling = falling_crossings(offsets, currents, period)
     if len(falling) > 1:
         raise measure.MeasureError(f"{len(falling)} falling zero crossings in the characteristic")
     summary = dict(highest=float(currents.max()), lowest=float(currents.min()),
                    mean=float(currents.mean()))
 
-    # lock point, interpolated between the samples either side of the crossing
     if falling:
-        i = falling[0]
-        following = offsets[(i + 1) % count] + (period if i + 1 == count else 0)
-        lock = offsets[i] + currents[i] / (currents[i] - currents[(i + 1) % count]) * (following - offsets[i])
+        i, lock = falling[0]
         slope = _slope(offsets, currents, period, lock, window)
         span = _falling_span(offsets, currents, period, i, (i + 1) % count)
-        return Gain(-slope * period / (2 * math.pi), lock % period, span, lock % period, **summary)
+        return Gain(-slope * period / (2 * math.pi), lock, span, lock, **summary)
 
     # steepest falling stretch
     if not np.any(np.diff(currents, append=currents[0]) < 0):

@@ -94,10 +94,12 @@ def with_mismatch(lines, name, seed, sigma=SIGMA_VT):
 
 # detector samples
 
-def held_samples(time, pulse, vsp, vsn, edges, period, vdd):
+def held_samples(time, pulse, vsp, vsn, edges, period, vdd, within=None):
     """Offset within the ring period, mean vsp - vsn while the pulse is high and mean common
-    mode, for the first pulse after each reference edge, sorted by offset."""
+    mode, for the first pulse after each reference edge, sorted by offset. With within, each
+    pulse must also rise and end within that time of its edge."""
     t, high = measure._waveform(time, pulse, "pulse")
+    period = measure._scalar(period, "period")
     for name, wave in (("vsp", vsp), ("vsn", vsn)):
         if np.asarray(wave).shape != t.shape or not np.all(np.isfinite(wave)):
             raise measure.MeasureError(f"{name} does not match the time axis")
@@ -111,8 +113,11 @@ def held_samples(time, pulse, vsp, vsn, edges, period, vdd):
         later = rises[rises > edge]
         if later.size == 0 or (k + 1 < edges.size and later[0] >= edges[k + 1]):
             raise measure.MeasureError(f"no pulse after the reference edge at {edge * 1e9:.4f} ns")
+        if within is not None and later[0] >= edge + within:
+            raise measure.MeasureError(f"no pulse within {within * 1e9:.4f} ns of the reference "
+                                       f"edge at {edge * 1e9:.4f} ns")
         ends = falls[falls > later[0]]
-        if ends.size == 0:
+        if ends.size == 0 or (within is not None and ends[0] > edge + within):
             raise measure.MeasureError(f"the pulse after {edge * 1e9:.4f} ns does not end")
         inside = (t >= later[0]) & (t <= ends[0])
         if inside.sum() < 3:
@@ -179,16 +184,8 @@ def locks(offsets, currents, period, window=pump.WINDOW):
     """Every falling zero crossing of a characteristic, as pump.gain finds one, with its Kss
     (A/rad) fitted the same way."""
     offsets, currents, period = pump._samples(offsets, currents, period)
-    count = len(offsets)
-    found = []
-    for i in range(count):
-        j = (i + 1) % count
-        if currents[i] > 0 >= currents[j]:
-            following = offsets[j] + (period if j == 0 else 0)
-            lock = offsets[i] + currents[i] / (currents[i] - currents[j]) * (following - offsets[i])
-            slope = pump._slope(offsets, currents, period, lock, window)
-            found.append(Lock(lock % period, -slope * period / (2 * math.pi)))
-    return found
+    return [Lock(lock, -pump._slope(offsets, currents, period, lock, window) * period / (2 * math.pi))
+            for _, lock in pump.falling_crossings(offsets, currents, period)]
 
 
 # spread over the seeds
