@@ -5,9 +5,11 @@ The plan of MAJOR was reviewed before design work began, by reviewers who had no
 worked only from the specification and the plan. They worked concrete cases by hand and ran no
 simulation. A second reading of the plan later added cases 11 to 13. A review of the first cut on transistors, by a reviewer who
 had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. A
-review of the repaired loop, the logic and the model added cases 20 to 29, and a review of the
-planned ring, start-up and pump repairs cases 30 to 33. Cases 20 to 27 and 29 to 33 are entered here with their repairs;
-the others stand in signoff/pending until their repairs are built. Each case below held for the
+review of the repaired loop, the logic and the model added cases 20 to 29, a review of the
+planned ring, start-up and pump repairs cases 30 to 33, a review of the built ring, pump and loop
+cases 34 to 37, and a review of the planned sign-off cut, spur, phases, jitter and crossings
+cases 38 to 42. Every case but 28 (the jitter budget) is entered here. Case 28 and the covering
+runs marked *not built* stand in signoff/pending until their repairs are built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
 
@@ -345,6 +347,89 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        the resistor is 5 MOhm (0.25% leakage drop at ss and 125 C), and the preset length is
        read from the logic.
      - ring_start_share and ring_start_share_hot; the early-release test above
+   * - 34
+     - The start-up share bench holds vctrl at vmid and the ring's footer at 0.4 vdd with
+       controlled sources, which stand in for the loop filter's preset switch and the ring's
+       stages. The figure has margin (0.19% against 1% at ss), but the footer's level and its
+       load on the fixed share are the ring's own.
+     - low
+     - Compare once, outside CI, the last 60 ns before the search with the real ring and the
+       filter in preset (case 38), and change the CI bench only if the share moves by more than
+       0.05 points.
+     - *not built*: the one-time comparison at ss and at ff, 125 C; ring_start_share and the
+       fault ring_bypass_to_ground in CI
+   * - 35
+     - At ss the transistor loop settles 8 to 12 ps ahead of its lock estimate, because about
+       10 to 19 nA flows into vctrl from a source not found. A DC operating point gives only
+       2.8 nA from the cp and 0.9 nA from the sscp, so most of it moves within each cycle, and
+       a net charge each cycle is also a ripple that the spur row must see.
+     - medium
+     - The spur bench measures each block's net charge into vctrl per reference cycle, names the
+       source, and the source is repaired if it threatens the spur.
+     - *not built*: the spur bench's charge account and the spur row at every corner and wire
+       setting
+   * - 36
+     - The lock runs started 30.6 ps from lock at ss, wire 2, against the lock_start row's
+       30 ps, because the bench placed the start 36 ps out and the static offset of case 35 took
+       part of it.
+     - low
+     - The start is placed 45 ps out, so that every point starts at least 35 ps from lock; the
+       longer settling runs are counted in the CPU budget.
+     - lock_start at every corner and wire setting
+   * - 37
+     - The whole loop on transistors alone locked at every corner, but its settling time departed
+       from the loop equations' by 182% at tt and 158% at ff, each run started 85 to 260 ppm off
+       its own lock, and at ss the phase drifted 2.8 ps over the last 56 cycles, so the model's
+       agreement rested on the behavioural ring alone.
+     - medium
+     - The whole run starts at its own lock frequency, its response is fitted with the loop
+       equations with the start frequency and the lock offset free, and the cause of the
+       departure and of the drift is recorded in the note on the whole transistor run.
+     - the whole transistor runs at tt, ss and ff (`make lock-transistor-tt`, ``-ss``, ``-ff``,
+       outside CI), recorded in README with their fitted gain and CPU
+   * - 38
+     - Loading the start-up share bench with the oscillating ring costs about 730 to 1800 s a
+       run, 170 to 425 core-minutes for the row's eight points and the fault's six reruns,
+       against 7.4 today.
+     - high
+     - The CI bench stays. The comparison of case 34 is run once outside CI, started by .ic from
+       the CI deck's state.
+     - *not built*: the one-time comparison; ring_start_share in CI
+   * - 39
+     - At ss devices with passives at 0.8, Kss R1 holds but the zero 1/(R1 C1) moves from 0.66
+       to 1.48 MHz. The model bench at that crossing gives 3.79 MHz and 57.35 degrees at the
+       lock point and 55.21 degrees over the bands, under the 60 degree rows.
+     - medium
+     - Raise C1 to about 20 pF, scale the cp by the same ratio (case 30), and derive the
+       handover settle again from R1 C1.
+     - *not built*: the model bench at that crossing; bandwidth, phase margin, band-range and
+       lock_time rows at every corner
+   * - 40
+     - The settling run is sized so that its last 16 cycles span 0.5 ps, half the lock row.
+       Spending that margin would save only 5 to 12 core-minutes and double the wander toward
+       its limit.
+     - medium
+     - The settling run keeps its aim. The cut is sought in the solver tolerance, the faults and
+       repeated work, and each cut comes with a study in a note.
+     - doc/cpu.md's scaled total from each sign-off run; the notes on the loop's solver
+       tolerance and on the bench cost cuts
+   * - 41
+     - The jitter bench needs the ring's sensitivity at each of the 32 frozen phases of its device
+       noise, and a ring node rises in under 10 ps, so 20 kicks 12.5 ps apart can miss the
+       edge. With its own lock search the bench costs about 20 to 36 core-minutes.
+     - medium
+     - Kick at least at the 32 frozen phases and at the footer, budget about 35 scaled
+       core-minutes, and count each new bench's lock search in its budget.
+     - *not built*: the jitter bench's cpu_s in doc/cpu.md; a halved-kick check in a note
+   * - 42
+     - Hosts differ by bench: a host that ran the loop bench 2.66 times slower ran the pfd bench
+       only 2.0 times slower, so a speed taken from the pfd alone reads the whole sign-off about
+       14% high. On 2 cores even the reference host needs 125 minutes for 250 core-minutes.
+     - medium
+     - The host speed is the median ratio of three frozen reference decks (a ring run, a
+       ten-cycle slice of the settling deck and the pfd's), with each ratio and their spread
+       printed and the spread taken as margin. CI's 120 minutes are planned for 8 cores.
+     - doc/cpu.md's host-speed section from every sign-off run
 
 The reviewers found sound the loop constants (Kpd, Kss, zero and pole), the acquisition loop, the
 spur and power arithmetic, the timing of control changes on the falling edge, the dead zone's
