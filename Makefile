@@ -6,7 +6,7 @@ LOCK_POINT_TT ?= 4,0.3755
 LOCK_POINT_SS ?= 1,0.3416
 LOCK_POINT_FF ?= 7,0.3355
 
-.PHONY: all sizing model cosim test signoff cpu check loop ring step-study handover clean lint synth
+.PHONY: all sizing model cosim test signoff speed cpu check loop ring step-study handover clean lint synth
 
 all: sizing model cosim
 
@@ -27,11 +27,15 @@ test:
 signoff:
 	signoff run signoff/major.toml
 
-# CPU of every bench point and fault of the last sign-off run
-cpu:
-	$(PYTHON) -m major.cpu build/signoff/major doc/cpu.md
+# CPU of the fixed host-speed decks, run ahead of the sign-off while the machine is otherwise idle
+speed:
+	$(PYTHON) -m major.speed build/speed
 
-check: all test signoff cpu
+# CPU of every bench point and fault of the last sign-off run, scaled by the host speed
+cpu:
+	$(PYTHON) -m major.cpu build/signoff/major build/speed/speed.json doc/cpu.md
+
+check: all speed test signoff cpu
 
 # the last line of each wire setting's log every 30 s, while signoff runs the bench
 LOOP_LOGS = build/signoff/major.sim.loop/spec/loop

@@ -144,11 +144,10 @@ the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degenerat
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
 The whole CI run took 43 minutes 18 s on 8 cores and 291 core-minutes (rows 257, faults 34),
-within the 420 that the note on the cost of the sign-off allows now; doc/cpu.md gives the CPU of
-every bench point and fault. The benches whose circuits did not change (logic, pfd) took 23 to 27%
-less CPU than in the run before, so part of the fall is the machine's. On 2 cores the run would
-take at least 145 minutes, so CI fits its 120 minutes there only once it reaches the aim of 240
-core-minutes. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are not built
+over the 185 that the note on the cost of the sign-off now allows on the host of that run;
+doc/cpu.md gives the CPU of every bench point and fault. The benches whose circuits did not change (logic, pfd) took 23 to 27%
+less CPU than in the run before, so part of the fall is the machine's. CI's 120 minutes are planned for
+8 cores, and on 2 cores the run would take at least 145 minutes. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are not built
 yet.
 
 ## Using it
@@ -171,10 +170,14 @@ which names the run in progress and, during a long ngspice run, how many nanosec
 simulated. The figures are printed at the end and kept in build/signoff/major.sim.loop/spec/
 (table.md and values.csv).
 
-This builds everything, runs the tests and the whole sign-off, and writes doc/cpu.md from the
-sign-off run. It is what CI runs:
+This builds everything, runs the host-speed decks, the tests and the whole sign-off, and writes
+doc/cpu.md from the sign-off run. It is what CI runs:
 
     make check
+
+The host-speed decks in speed/ run first, while the machine is otherwise idle, and doc/cpu.md
+divides every CPU figure by the median ratio of their CPU to that on the host of the sign-off run
+at 93cad42, on which the budget of the note on the cost of the sign-off is set.
 
 A bench can also be run by hand, for example `MAJOR_CORNER=ss python3 benches/ring.py` with its
 results in build/ring/bench. MAJOR_CORNER takes tt, ss or ff and MAJOR_WIRE 1 or 2; without
@@ -188,7 +191,8 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make lint`, `make synth` | Verilator lint and Yosys synthesis of major_ctrl |
 | `make test` | the tests of the measurement, fitting and simulation code and of the logic |
 | `make loop` | the loop bench at tt, wire 1 and 2 (the two-run form of the lock rows) |
-| `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major |
+| `make speed` | the host-speed decks, one ngspice process each, with their CPU in build/speed/speed.json |
+| `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major and the host-speed decks |
 | `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
 | `make ten-cycle-tt`, `-ss`, `-ff` | the preparation and the two ten-cycle runs of the loop bench alone, at each fraction of 4 GHz in `START_SHIFT` by which the start is moved (about 8 minutes of one core a shift, not in CI) |
@@ -209,5 +213,6 @@ Every recipe that pipes a run into tee fails when the run fails.
 | major/ | the Python package: ngspice runner, measurements, ring tuning, loop equations, the model's constants and runs, logic helpers, the CPU table |
 | sizing/ | the generator of the sizing tables |
 | signoff/ | major.toml, the locked limits and the pending list |
+| speed/ | the host-speed decks (a ring run, ten cycles of the settling run and a slice of the pfd bench) on frozen copies of the circuits at d73595c, and the scripts that froze them |
 | tests/ | pytest, with cases/ written here and faults/ (planted-bug patches) |
 | doc/ | design_review.rst, logic.md, cpu.md (generated from the sign-off run by major/cpu.py) and notes/ on design failures |

@@ -1,8 +1,12 @@
 # Cost of the sign-off
 
-CI runs the whole sign-off on any machine within 120 minutes, and a machine may have only 2
-cores, so the sign-off is budgeted in core-minutes: at most 420 now and 540 once every bench is
-built, with 240 as the aim. The run at 2fa9b6d used about 600. The sign-off run of CI at c4f39d0
+CI runs the whole sign-off within 120 minutes, planned for 8 cores, so the sign-off is budgeted in
+core-minutes of the host of the sign-off run at 93cad42: at most 185 now, with 170 as the aim,
+and 275 once every bench is built, of which spur and phases take about 20 each, jitter about 35
+and the logic's flow with its fault about 15. Hosts run ngspice 2 to 2.7 times apart, and not by
+the same factor for every bench, so doc/cpu.md scales each run by the median ratio of three fixed
+decks (speed/) to their CPU on that host and judges the budget at the least ratio. A 2-core host
+cannot run the sign-off within CI's time. The run at 2fa9b6d used about 600 core-minutes. The sign-off run of CI at c4f39d0
 (`bash .ci/run` on a clean clone) used 365 core-minutes, 330 for the rows and 35 for the faults,
 and took 59 minutes 38 s on 8 cores; doc/cpu.md, written from each sign-off run, gives the CPU of
 every bench point and fault. On 2 cores the same run would take at least 183 minutes, so CI
