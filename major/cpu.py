@@ -24,20 +24,23 @@ CI_MINUTES = 120
 CI_CORES = 8
 
 # CPU seconds of each host-speed deck on the host of the sign-off run at 93cad42. That host is
-# gone, so they were estimated on 2026-12-22 on an 8-core host shared with other runs, which ran
-# the benches whose circuits did not change since 93cad42 (pfd at tt, ss and ff, bias at tt and
-# ss, ring at tt, both wire settings) at 2.12 to 2.76 times their cpu_s in that run, median 2.43
-# over 12 points. Each baseline is the median CPU of four runs of its deck there (ring 77.7 to
-# 94.2 s, settle 151.8 to 172.3 s, pfd 90.2 to 108.2 s) divided by 2.43.
-BASELINE = {"ring": 34.9, "settle": 64.6, "pfd": 38.8}
+# gone, so they were estimated on 2026-12-22 on an 8-core host that other runs shared (load
+# average 8 to 17). There the benches whose circuits and code did not change since 93cad42 (pfd
+# at tt, ss and ff, bias at tt and ss, ring and model at tt, both wire settings) took 2.12 to 2.76
+# times their cpu_s in that run, median 2.33 over 14 points. Each baseline is the median CPU of
+# five runs of its deck there (ring 73.9 to 94.2 s, settle 151.8 to 172.3 s, pfd 90.2 to
+# 108.2 s) divided by 2.33.
+BASELINE = {"ring": 35.3, "settle": 66.7, "pfd": 40.5}
 BASELINE_NOTE = (
     "The host of the run at 93cad42 is gone, so the baselines were estimated on 2026-12-22 on an "
-    "8-core host that other runs shared. There the benches whose circuits and code did not change "
-    "since 93cad42 took these multiples of their CPU in that run: pfd 2.16 and 2.32 at tt, 2.76 "
-    "and 2.52 at ss, 2.62 and 2.60 at ff, bias 2.19 and 2.12 at tt, 2.32 and 2.34 at ss, ring "
-    "2.61 and 2.68 at tt (wire 1 and 2). Their median, 2.43, is taken as that host's speed, and "
-    "each baseline is the median CPU of four runs of its deck there divided by it (ring 77.7 to "
-    "94.2 s, settle 151.8 to 172.3 s, pfd 90.2 to 108.2 s).")
+    "8-core host that other runs shared (load average 8 to 17). There the benches whose circuits "
+    "and code did not change since 93cad42 took these multiples of their CPU in that run (wire 1 "
+    "and 2): pfd 2.16 and 2.32 at tt, 2.76 and 2.52 at ss, 2.62 and 2.60 at ff, bias 2.19 and "
+    "2.12 at tt, 2.32 and 2.34 at ss, ring 2.61 and 2.68 at tt, model 2.33 and 2.21 at tt. Their "
+    "median, 2.33, is taken as that host's speed, and each baseline is the median CPU of five "
+    "runs of its deck there divided by it (ring 73.9 to 94.2 s, settle 151.8 to 172.3 s, pfd "
+    "90.2 to 108.2 s). A deck's CPU thus moved by up to 27% between runs on a shared host, which "
+    "the spread of the ratios shows.")
 
 FIGURE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$", re.M)
 

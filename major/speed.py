@@ -181,7 +181,7 @@ def _worker(arguments):
     name, folder = arguments
     try:
         return name, run_deck(name, folder), None
-    except (spice.SimulationError, measure.MeasureError, SpeedError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, SpeedError, OSError, KeyError) as error:
         return name, None, f"{name}: {error}"
 
 

@@ -2,9 +2,10 @@
 
     MAJOR_CORNER=tt MAJOR_WIRE=1 python3 speed/freeze_settle.py build/speed-freeze
 
-This was run once, at commit d73595c, to write speed/settle_state.sp and the .param values of
-speed/settle_slice.sp. It is kept to show how they were taken and must not be rerun to follow
-design changes, because the slice measures the host and not the design.
+This was run once, at commit d73595c. speed/settle_state.sp is the settle_state.sp it wrote, with
+a comment added, and the .param values of speed/settle_slice.sp are those of its frozen.json. It
+is kept to show how they were taken and must not be rerun to follow design changes, because the
+slice measures the host and not the design.
 """
 
 import json

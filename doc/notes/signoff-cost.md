@@ -6,11 +6,45 @@ and 275 once every bench is built, of which spur and phases take about 20 each, 
 and the logic's flow with its fault about 15. Hosts run ngspice 2 to 2.7 times apart, and not by
 the same factor for every bench, so doc/cpu.md scales each run by the median ratio of three fixed
 decks (speed/) to their CPU on that host and judges the budget at the least ratio. A 2-core host
-cannot run the sign-off within CI's time. The run at 2fa9b6d used about 600 core-minutes. The sign-off run of CI at c4f39d0
-(`bash .ci/run` on a clean clone) used 365 core-minutes, 330 for the rows and 35 for the faults,
-and took 59 minutes 38 s on 8 cores; doc/cpu.md, written from each sign-off run, gives the CPU of
-every bench point and fault. On 2 cores the same run would take at least 183 minutes, so CI
-meets its 120 minutes there only at the aim.
+cannot run the sign-off within CI's time. The run at 2fa9b6d used about 600 core-minutes. The
+sign-off run of CI at c4f39d0 (`bash .ci/run` on a clean clone) used 365 core-minutes, 330 for
+the rows and 35 for the faults, and took 59 minutes 38 s on 8 cores; doc/cpu.md, written from
+each sign-off run, gives the CPU of every bench point and fault. On 2 cores the same run would
+take at least 183 minutes.
+
+## Host speed
+
+The three decks in speed/ are frozen copies, at d73595c, of the ring bench's circuit (20 ns at
+band 4 and vctrl 0.35 V), ten reference cycles of the settling run at tt, wire 1 (ring fit and
+preset state taken once by speed/freeze_settle.py) and a slice of the pfd bench's dead-zone deck
+(42 offsets at a 3 ps step). Each checks its end marker and one figure against its frozen value:
+the ring's 3.8680 GHz within 0.2%, the last phase error of the slice, -38.898 ps, within 0.5 ps,
+and the pfd's dead-zone offsets, 281.06 and 283.44 ps, within 2 ps with 34 pulses passed.
+
+Their baselines on the host of the run at 93cad42 were estimated on 2026-12-22 on an 8-core host
+that other runs shared. The benches below, unchanged since 93cad42, ran there with `signoff sim`
+(pfd and ring at tt in the main tree, the others on the uncommitted tree of branch hostspeed,
+whose benches and circuits are those of d73595c). Their dead zones, fixed shares at the band
+search, lowest and highest ring frequencies, bandwidths and phase margins equal the results of
+the run at 93cad42 to the printed digits:
+
+| Bench, corner | cpu_s here, wire 1 and 2 | cpu_s at 93cad42 | Ratio |
+|---|---|---|---|
+| pfd, tt | 101.5, 92.8 | 47, 40 | 2.16, 2.32 |
+| pfd, ss | 82.7, 85.6 | 30, 34 | 2.76, 2.52 |
+| pfd, ff | 167.4, 203.0 | 64, 78 | 2.62, 2.60 |
+| bias, tt | 67.9, 65.8 | 31, 31 | 2.19, 2.12 |
+| bias, ss | 71.9, 72.4 | 31, 31 | 2.32, 2.34 |
+| ring, tt | 605.0, 598.3 | 232, 223 | 2.61, 2.68 |
+| model, tt | 439.6, 402.2 | 189, 182 | 2.33, 2.21 |
+
+The median of the 14 ratios, 2.33, was taken as that host's speed. Five runs of the decks
+(`python3 -m major.speed`, two at a time) took 73.9 to 94.2 s (ring), 151.8 to 172.3 s (settle)
+and 90.2 to 108.2 s (pfd), and each baseline is the median of its deck divided by 2.33: ring 35.3,
+settle 66.7 and pfd 40.5 s. The host speed that a single run of the decks gives there ranged from
+2.28 to 2.58. The ring bench and the pfd at ss and ff ran about 2.6 times slower than at
+93cad42, and the bias, the model and the pfd at tt 2.1 to 2.3 times, so the ratio depends on the
+bench, and the spread of the decks' ratios is kept as the budget's margin.
 
 ## Where the CPU went
 
