@@ -115,3 +115,19 @@ def test_main_writes_the_file_only_when_every_deck_passes(tmp_path, monkeypatch,
     assert speed.main([str(tmp_path), "--jobs", "1"]) == 1
     assert not (tmp_path / speed.FILE).exists()
     assert "pfd: no end marker" in capsys.readouterr().err
+
+
+def test_every_deck_and_circuit_says_it_is_frozen():
+    for deck, _, _ in speed.DECKS.values():
+        assert (speed.FOLDER / deck).exists()
+    for path in speed.FOLDER.glob("*.sp"):
+        head = "\n".join(path.read_text().splitlines()[:4])
+        assert "frozen" in head and "d73595c" in head, path.name
+
+
+def test_a_run_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(speed.spice, "KIT", tmp_path / "none")
+    with pytest.raises(speed.SpeedError, match="models or OSDI are missing"):
+        speed.prepare(tmp_path / "run")
+    name, result, error = speed._worker(("ring", tmp_path))
+    assert result is None and "missing" in error
