@@ -229,10 +229,15 @@ def render(figures, source, speed_file, revision):
                        reverse=True)[:3]
         lines.append("The largest parts, scaled at the least ratio, are "
                      + ", ".join(f"{name} ({minutes:.0f})" for minutes, name in parts) + ".")
-    lines.append(f"Once every bench is built the limit is {LIMIT_BUILT}, which leaves "
-                 f"{judged['left']:.0f} scaled core-minutes for the benches not yet built, "
-                 f"against {judged['unbuilt']} set aside for them ("
-                 + ", ".join(f"{name} {minutes}" for name, minutes in UNBUILT.items()) + ").")
+    shares = ", ".join(f"{name} {minutes}" for name, minutes in UNBUILT.items())
+    if judged["left"] >= 0:
+        lines.append(f"Once every bench is built the limit is {LIMIT_BUILT}, which leaves "
+                     f"{judged['left']:.0f} scaled core-minutes for the benches not yet built, "
+                     f"against {judged['unbuilt']} set aside for them ({shares}).")
+    else:
+        lines.append(f"Once every bench is built the limit is {LIMIT_BUILT}, which this run "
+                     f"already passes by {-judged['left']:.0f} scaled core-minutes, before the "
+                     f"{judged['unbuilt']} set aside for the benches not yet built ({shares}).")
     lines += ["", f"CI's {CI_MINUTES} minutes are planned for {CI_CORES} cores, on which this run "
               f"needs at least {total / CI_CORES:.0f} minutes of wall time here. On 2 cores it "
               f"needs at least {total / 2:.0f} minutes here and {figures['scaled_minutes'] / 2:.0f} "

@@ -187,3 +187,10 @@ def test_main_writes_the_table(tmp_path, capsys):
     assert cpu.main([str(tmp_path / "none"), str(SPEED), str(out)]) == 1
     assert cpu.main([str(RUN), str(tmp_path / "none.json"), str(out)]) == 1
     assert cpu.main([str(RUN), str(out)]) == 2
+
+
+def test_a_run_past_the_built_limit_says_by_how_much():
+    # 300 scaled core-minutes at the least ratio of 2.0
+    text = cpu.render(over_limit(300 * 2.0 * 60), "run", "speed.json", "abc1234")
+    assert "the limit is 275, which this run already passes by 25 scaled core-minutes, before " \
+           "the 90 set aside for the benches not yet built" in text
