@@ -192,16 +192,19 @@ def render(figures, source, speed_file, revision):
     lines += ["", f"Host speed {speed:.3f} (median), spread {host['least']:.3f} to "
               f"{host['largest']:.3f}.", "", BASELINE_NOTE, "",
               "## Benches and faults", "",
-              "| Bench | Points | CPU of each point (s) | Core-minutes | Scaled |", "|---|---|---|---|---|"]
+              "| Bench | Points | CPU of each point, scaled in parentheses (s) | Core-minutes | "
+              "Scaled |", "|---|---|---|---|---|"]
     for bench, points in sorted(figures["benches"].items(), key=lambda item: -sum(item[1].values())):
-        cells = ", ".join(f"{point} {value:.0f}" for point, value in sorted(points.items()))
+        cells = ", ".join(f"{point} {value:.0f} ({value / speed:.0f})"
+                          for point, value in sorted(points.items()))
         minutes = sum(points.values()) / 60
         lines.append(f"| {bench} | {len(points)} | {cells} | {minutes:.1f} | "
                      f"{minutes / speed:.1f} |")
-    lines += ["", "| Fault | Runs | CPU of each run (s) | Core-minutes | Scaled |",
-              "|---|---|---|---|---|"]
+    lines += ["", "| Fault | Runs | CPU of each run, scaled in parentheses (s) | Core-minutes | "
+              "Scaled |", "|---|---|---|---|---|"]
     for fault, points in sorted(figures["faults"].items()):
-        cells = ", ".join(f"{point} {value:.0f}" for point, value in sorted(points.items()))
+        cells = ", ".join(f"{point} {value:.0f} ({value / speed:.0f})"
+                          for point, value in sorted(points.items()))
         minutes = sum(points.values()) / 60
         lines.append(f"| {fault} | {len(points)} | {cells} | {minutes:.1f} | "
                      f"{minutes / speed:.1f} |")
