@@ -113,6 +113,13 @@ CASES = [
     ("loss_of_lock", dict(read=0x3, slips=1, inject=[LOSS]), LOSS_STOP),
     ("attempt_wrap", dict(read=0x3, inject=WRAP_FLAGS, step=40e-12), WRAP_STOP),
 ]
+# The sign-off runs the cases as two benches, so that a fault caught in lock reruns only the
+# short first group; with no group or case named, every case runs.
+GROUPS = {
+    "loop": ("lock", "beyond_band7", "beyond_band0", "jitter"),
+    "sequence": ("register", "band3_low", "band3_high", "ring_off", "step", "restart",
+                 "loss_of_lock", "attempt_wrap"),
+}
 PARAMETERS = dict(fscale=1.0, kscale=1.0, kss=0.0585e-6, jitter_span=0, slips=0)
 CONTROLS = dict(ring_shift=0, ring_shift_time=0, ring_shift_gated=0)
 STIMULUS = dict(read=0x5, writes=[], inject=[], step=5e-12)
@@ -286,11 +293,22 @@ def workers(count):
     return max(1, min(count, usable or 1, os.cpu_count() or 1))
 
 
-def main(names):
+def chosen_names(arguments):
+    """Case names from the command line: one group, or case names; every case for none."""
+    if len(arguments) == 1 and arguments[0] in GROUPS:
+        return list(GROUPS[arguments[0]])
     known = {name for name, _, _ in CASES}
-    unknown = set(names) - known
+    unknown = set(arguments) - known
     if unknown:
-        print(f"logic: no case {', '.join(sorted(unknown))}", file=sys.stderr)
+        raise logic.LogicError(f"no case or group {', '.join(sorted(unknown))}")
+    return list(arguments)
+
+
+def main(arguments):
+    try:
+        names = chosen_names(arguments)
+    except logic.LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
         return 1
     start, cpu_before = time.monotonic(), spice.cpu_seconds()
     folder = spice.workdir("build/logic")

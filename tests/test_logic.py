@@ -525,3 +525,25 @@ def test_bench_restart_phases():
     assert cycles[0] == module.FIRST_PRESET + module.CHECK_WINDOW
     spacing = [later - earlier - module.CHECK_WINDOW - 1 for earlier, later in zip(cycles, cycles[1:])]
     assert sorted(spacing) == list(range(1, 32))
+
+
+def test_bench_groups_hold_every_case_once():
+    module = bench()
+    grouped = [name for names in module.GROUPS.values() for name in names]
+    assert sorted(grouped) == sorted(name for name, _, _ in module.CASES)
+    assert len(grouped) == len(set(grouped))
+
+
+def test_bench_group_and_case_names():
+    module = bench()
+    assert module.chosen_names(["loop"]) == list(module.GROUPS["loop"])
+    assert module.chosen_names(["sequence"]) == list(module.GROUPS["sequence"])
+    assert module.chosen_names(["step", "lock"]) == ["step", "lock"]
+    assert module.chosen_names([]) == []
+
+
+def test_bench_unknown_group_fails():
+    with pytest.raises(logic.LogicError, match="loops"):
+        bench().chosen_names(["loops"])
+    with pytest.raises(logic.LogicError, match="sequence"):
+        bench().chosen_names(["loop", "sequence"])

@@ -172,6 +172,13 @@ OSDI and the bench's own processes to that of the cases. The loop runs at the ri
 first cut at tt (band 3 at 4.28 GHz at vmid), scaled in frequency for the band cases, with the
 loop's filter of 12 kOhm, 14 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad.
 
+The sign-off runs the twelve cases as two benches of the same script. The bench logic
+(`benches/logic.py loop`, row logic_bench) holds the lock, beyond_band7, beyond_band0 and jitter
+cases, and the bench logic_sequence (`benches/logic.py sequence`, row logic_sequence_bench) holds
+the other eight. The planted count-edge fault is caught by the jitter case, so the fault run
+repeats only the first bench. With no argument the script runs every case, and with case names
+only those.
+
 Each case runs in a process, a folder and an ngspice thread of its own. The folder holds
 major_ctrl.so, the compiled ring and filter, model/ and the case's logic_case.inc. The bench starts
 one process for each case, up to the number of processors it may run on, so its wall time is that
