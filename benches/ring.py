@@ -1,7 +1,7 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
 latched state, and the noise of the control path and the drift from -40 to 125 C at the 4 GHz
 lock point. Away from the corner's own temperature, and at a point that signoff takes again for the
-rows over temperature, only the band sweep is run."""
+rows over temperature, only the ends of each band are run."""
 
 import os
 import sys
@@ -16,7 +16,7 @@ from major import measure, ring, spice  # noqa: E402
 START_BANDS = (0, 7)
 START_VCTRL = (0.2, 0.5)
 TARGET_GHZ = 4.0
-RANGE_POINTS = (0.2, 0.35, 0.5)
+RANGE_POINTS = (0.2, 0.5)
 
 # a swept point run again through the rewritten header must agree to this share, because a longer
 # count window alone moved it by under 0.005%
@@ -34,7 +34,7 @@ def main():
         return 1
 
     # band sweep, and the latched starts at the corner's own temperature; away from it the range
-    # rows need only each band's ends, and the centre serves its fine range
+    # rows need only each band's ends, because every band rises with vctrl
     grid = ring.VCTRL_POINTS if full else RANGE_POINTS
     try:
         sweeps = []
@@ -60,12 +60,12 @@ def main():
                  f"is not the {settings['name']} corner's own "
                  f"{spice.CORNERS[settings['name']]['temp']:g} C")
         print(f"# {settings['temp']:g} C {where}. Only the range rows are judged here: band "
-              f"sweep at {', '.join(f'{v:g}' for v in grid)} V only, no latched starts and no "
-              "control-path .noise")
+              f"ends at {', '.join(f'{v:g}' for v in grid)} V only, no fine range, no latched "
+              "starts and no control-path .noise")
     print(f"# trap, maximum time step {ring.TIME_STEP * 1e12:g} ps, frequency counted on ph0 to "
           f"ph7 and the taps after {ring.SETTLE * 1e9:g} ns")
     print("# frequency in GHz, one row a band code; ring power, worst phase-line and tap swing "
-          "(% of vdd) at the centre")
+          f"(% of vdd) at {grid[len(grid) // 2]:g} V")
     print("# band " + " ".join(f"{v:7.3f}" for v in grid)
           + "   ring_mw  line_pct  tap_pct")
     for band, points in enumerate(sweeps):
@@ -106,7 +106,7 @@ def main():
     if gain is not None:
         for k in ring.BANDS:
             print(f"kvco_b{k}_ghz_per_v = {gain['fit'][k]:.4f}")
-    if summary is not None:
+    if summary is not None and full:
         for k in ring.BANDS:
             print(f"fine_range_b{k}_pct = {summary['fine_pct'][k]:.3f}")
         narrow, fine = measure.least_fine_range(summary["fine_pct"])
