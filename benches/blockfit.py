@@ -14,8 +14,8 @@ from major import fit, loopmodel, pump, ring, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
-# every band is fitted with a quadratic through the fine range, and the lock band with a cubic
-# through the ring bench's five points and the two ends of the model's span
+# a band that reaches a target is fitted with a quadratic through the fine range, and the lock
+# band with a cubic through the ring bench's five points and the two ends of the model's span
 COARSE_POINTS = (ring.VCTRL_POINTS[0], ring.VCTRL_CENTRE, ring.VCTRL_POINTS[-1])
 SPAN_POINTS = (loopmodel.RING_VLOW, *ring.VCTRL_POINTS, loopmodel.RING_VHIGH)
 
@@ -91,15 +91,17 @@ def reaching_bands(runs, target_ghz):
 
 
 def measure_ring(folder, constants, every_band=True):
-    """The ring's tuning, a quadratic through COARSE_POINTS in each band and a cubic through
-    SPAN_POINTS in the lock band. Without every_band only the bands that reach an end of the
-    output range or the lock target are measured, and the others stay None."""
+    """The ring's tuning, a quadratic through COARSE_POINTS in each band that reaches a target
+    and a cubic through SPAN_POINTS in the lock band. The targets are the ends of the output range
+    and the lock target without every_band, and the other bands stay None. With every_band the
+    target is the lock target alone, and every other band holds its frequency at the preset
+    vctrl."""
     runs = RingRuns(Path(folder) / "ring")
     if every_band:
-        bands = list(ring.BANDS)
+        targets = [loopmodel.TARGET]
     else:
         targets = [end for end, _ in loopmodel.RANGE_ENDS] + [loopmodel.TARGET]
-        bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
+    bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
     tuning = [None] * len(ring.BANDS)
     for band in bands:
         ghz = runs(band, list(COARSE_POINTS))
@@ -115,6 +117,16 @@ def measure_ring(folder, constants, every_band=True):
         ghz = runs(band, list(SPAN_POINTS))
         tuning[band] = fit.band_tuning(SPAN_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
         constants.spanned = constants.spanned | {band}
+
+    # A band that does not reach the target runs only in the band search, where the preset holds
+    # vctrl, so one run there gives its tuning. Once the preset is released the lock runs fail
+    # in any band but the lock band.
+    if every_band:
+        preset = loopmodel.preset_vctrl(constants.vdd)
+        for band in ring.BANDS:
+            if tuning[band] is None:
+                tuning[band] = (runs(band, [preset])[0] * 1e9, 0.0, 0.0, 0.0)
+        constants.preset_bands = frozenset(band for band in ring.BANDS if band not in bands)
     constants.ring_runs = len(runs.ghz)
     constants.steps["ring"] = ring.TIME_STEP
 

@@ -63,6 +63,7 @@ class Constants:
     filter_c2: float = math.nan
     ring_runs: int = field(default=0, compare=False)
     spanned: frozenset = field(default=frozenset(), compare=False)
+    preset_bands: frozenset = field(default=frozenset(), compare=False)
     steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)

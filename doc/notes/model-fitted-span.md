@@ -12,14 +12,15 @@ preset through every band it visits, so the model of those bands is used only ne
 | Band | Transistor ring points | Fit |
 |---|---|---|
 | lock band | 0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55 V | cubic |
-| every other band the bench uses | 0.2, 0.35, 0.5 V | quadratic |
+| every other band that reaches a target in the fine range | 0.2, 0.35, 0.5 V | quadratic |
+| every other band (acquire bench) | the preset vctrl, half the supply | constant |
 
 The lock band is the band whose fit reaches 4 GHz nearest vmid. If its seven-point fit moves the
 lock point into another band, that band is run over the span too, until the lock band is one so
-fitted. The acquire bench makes 28 ring runs, against 26 with the lock band at the ring bench's
-five points and 42 with every band at five or seven points over 0.1 to 0.6 V. The model bench
-runs each band that reaches an end of the output range at three points and the lock band at
-seven.
+fitted. The model bench's targets are 4.0, 4.8 GHz and the lock target, and the acquire bench's
+the lock target alone. The acquire bench runs every band that does not reach it once at the preset
+vctrl, the only vctrl at which the band search runs it, which takes 20 to 22 ring runs against
+the 28 with every band at three points (note on the cuts of the bench CPU).
 
 ## Span check
 
