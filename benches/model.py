@@ -160,8 +160,7 @@ def lock_runs(constants, folder):
         elif outside:
             failures.append(f"lock run {name}: the loop ran in band "
                             f"{', '.join(map(str, outside))} after the preset release, which was "
-                            f"fitted over {blockfit.COARSE_POINTS[0]:g} to "
-                            f"{blockfit.COARSE_POINTS[-1]:g} V only")
+                            f"not fitted over the span {low:g} to {high:g} V")
     return runs, failures
 
 

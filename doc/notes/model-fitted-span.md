@@ -20,7 +20,8 @@ lock point into another band, that band is run over the span too, until the lock
 fitted. The model bench's targets are 4.0, 4.8 GHz and the lock target, and the acquire bench's
 the lock target alone. The acquire bench runs every band that does not reach it once at the preset
 vctrl, the only vctrl at which the band search runs it, which takes 20 to 22 ring runs against
-the 28 with every band at three points (note on the cuts of the bench CPU).
+the 28 with every band at three points (note on the cuts of the logic, ring and acquire
+benches).
 
 ## Span check
 
@@ -30,8 +31,8 @@ either end of the span as `lock_<run>_span_margin_mv`, negative once vctrl has l
 bands that the loop ran in. A band code counts once it has held for 1 ns, so that the three lines
 passing through other codes on a change are not read as a band. The bench exits with an error
 that names the run after every other figure has been printed if vctrl leaves the span, if the
-preset is never released, if no band is read, or if the loop runs in a band that was fitted at
-three points only. The error names that band.
+preset is never released, if no band is read, or if the loop runs in a band that was not fitted
+over the span. The error names that band.
 
 The model bench's range check judges every band that reaches 4.0 or 4.8 GHz inside the fine
 range, where every band is fitted from transistor points.
