@@ -82,7 +82,7 @@ def main():
     status = 0
     table = np.array([[point.ghz for point in points] for points in sweeps])
     try:
-        summary = measure.band_summary(table)
+        summary = measure.band_summary(table) if full else measure.band_range(table)
         gain = measure.fine_gain(grid, table) if full else None
     except measure.MeasureError as error:
         print(f"measurement failed: {error}")

@@ -75,7 +75,7 @@ def frequency(t, v, level, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def _bands(freqs):
+def _bands(freqs, least=3):
     if freqs is None:
         raise MeasureError("band frequencies are missing")
     try:
@@ -84,11 +84,26 @@ def _bands(freqs):
         raise MeasureError("band frequencies are not numeric") from error
     if table.ndim == 1:
         table = table[np.newaxis, :]
-    if table.ndim != 2 or table.shape[1] < 3:
-        raise MeasureError(f"band frequencies of shape {table.shape} need at least 3 points a band")
+    if table.ndim != 2 or table.shape[1] < least:
+        raise MeasureError(f"band frequencies of shape {table.shape} need at least {least} points "
+                           "a band")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise MeasureError("band frequencies hold non-finite or non-positive values")
     return table
+
+
+def band_range(freqs):
+    """Range and overlap of a banded oscillator whose bands each rise or fall with the control,
+    from at least the two ends of each band (freqs as for band_summary)."""
+    table = _bands(freqs, least=2)
+    if table.shape[0] < 2:
+        raise MeasureError("at least two bands are needed for an overlap")
+
+    low, high = table.min(axis=1), table.max(axis=1)
+    floor = np.maximum(low[:-1], low[1:])
+    overlaps = (np.minimum(high[:-1], high[1:]) - floor) / floor * 100
+    return dict(fmin=float(low.min()), fmax=float(high.max()), overlap_pct=float(overlaps.min()),
+                overlaps_pct=overlaps, worst_pair=int(np.argmin(overlaps)))
 
 
 def band_summary(freqs):

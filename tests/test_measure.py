@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from major.measure import (MeasureError, average_power, band_summary, crossings, edge_offsets,
-                           fine_gain, frequency, least_fine_range, start_error,
+from major.measure import (MeasureError, average_power, band_range, band_summary, crossings,
+                           edge_offsets, fine_gain, frequency, least_fine_range, start_error,
                            temperature_drift, wander)
 
 PS = 1e-12
@@ -112,6 +112,33 @@ def test_band_summary_even_points_and_falling_bands():
 def test_band_summary_bad_input(freqs):
     with pytest.raises(MeasureError):
         band_summary(freqs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_range_from_the_ends_matches_the_whole_sweep(order):
+    ends = [[band[0], band[-1]] for band in BANDS[::order]]
+    result, whole = band_range(ends), band_summary(BANDS[::order])
+    for key in ("fmin", "fmax", "overlap_pct", "worst_pair"):
+        assert result[key] == pytest.approx(whole[key])
+    assert result["fmin"] == pytest.approx(3.5) and result["fmax"] == pytest.approx(5.2)
+    assert result["overlap_pct"] == pytest.approx(0.1 / 3.9 * 100)
+    assert "fine_pct" not in result
+
+
+def test_band_range_gap_is_negative():
+    assert band_range([[3.5, 4.0], [3.0, 3.4]])["overlap_pct"] == pytest.approx(-0.1 / 3.5 * 100)
+
+
+@pytest.mark.parametrize("freqs", [
+    None,
+    [[4.0, 4.4]],
+    [[4.0], [3.8]],
+    [[4.0, np.nan], [3.8, 4.0]],
+    [[4.0, 4.4], [3.8]],
+])
+def test_band_range_bad_input(freqs):
+    with pytest.raises(MeasureError):
+        band_range(freqs)
 
 
 # fine_gain

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from major import ring, spice
+from major import measure, ring, spice
 from major.measure import MeasureError
 from major.ring import (Point, analysis_temperatures, at_own_temperature, common_frequency,
                         header_at, line_figures, lock_point, neighbour_guess, read_noise,
@@ -364,8 +364,13 @@ def drift_at(table, cold=3.9, hot=4.1, repeat=1.0):
     return ghz
 
 
+# every vctrl point of the band sweep in the last run_bench
+swept = set()
+
+
 def run_bench(tmp_path, monkeypatch, capsys, table, name, temp, drift=None, header=None):
     starts, noises, drifts = [], [], []
+    swept.clear()
     if header is None:
         monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     else:
@@ -377,6 +382,8 @@ def run_bench(tmp_path, monkeypatch, capsys, table, name, temp, drift=None, head
     def sweep(band, points, folder, start="running", guesses=None):
         if start != "running":
             starts.append((band, start))
+        else:
+            swept.update(points)
         return [Point(v, table[band][VCTRL.index(v)], 1.0, 100.0, 95.0, 0.2) for v in points]
 
     def control_noise(band, vctrl, vbot, folder):
@@ -506,11 +513,13 @@ def test_bench_at_own_temperature_for_the_rows_over_temperature(tmp_path, monkey
     assert {"fmin_ghz", "fmax_ghz", "overlap_pct"} <= set(figures)
     assert not {"stuck_starts", "lock_band", "drift_pct"} & set(figures)
     assert any("taken again for the rows over temperature" in line for line in lines)
+    assert swept == {0.2, 0.5}
 
     # the corner's own point runs whole
     status, figures, *_ = run_bench(tmp_path, monkeypatch, capsys, table, "ss", 125,
                                     header="* ss wire=1\n.temp 125\n")
     assert status == 0 and "stuck_starts" in figures
+    assert swept == set(VCTRL) and "fine_range_min_pct" in figures
 
 
 @pytest.mark.parametrize("first, expected", [("* ss temp=125 wire=1", True), ("* ss wire=2", False),
@@ -541,14 +550,15 @@ def test_bench_away_from_own_temperature(tmp_path, monkeypatch, capsys, name, te
     assert status == 0
     assert starts == [] and noises == [] and drifts == []
     assert "drift_pct" not in figures
-    fine = (table[2][-1] - table[2][0]) / table[2][2] * 100
-    assert float(figures["fine_range_min_pct"]) == pytest.approx(fine, abs=1e-3)
-    assert "# least fine range in band 2" in lines
-    assert {"fmin_ghz", "fmax_ghz", "overlap_pct", "swing_pct", "fine_range_b0_pct"} <= set(figures)
-    assert not {"stuck_starts", "lock_band", "control_noise_1mhz_nv", "kvco_b0_ghz_per_v"} & set(figures)
-    assert any("band sweep at 0.2, 0.35, 0.5 V only" in line for line in lines)
+    assert swept == {0.2, 0.5}
+    assert {"fmin_ghz", "fmax_ghz", "overlap_pct", "swing_pct"} <= set(figures)
+    assert not {"stuck_starts", "lock_band", "control_noise_1mhz_nv", "kvco_b0_ghz_per_v",
+                "fine_range_min_pct", "fine_range_b0_pct"} & set(figures)
+    assert any("band ends at 0.2, 0.5 V only" in line for line in lines)
     assert float(figures["fmin_ghz"]) == pytest.approx(min(row[0] for row in table), abs=1e-4)
     assert float(figures["fmax_ghz"]) == pytest.approx(max(row[-1] for row in table), abs=1e-4)
+    whole = measure.band_summary(table)
+    assert float(figures["overlap_pct"]) == pytest.approx(whole["overlap_pct"], abs=1e-3)
 
 
 def test_bench_with_an_unknown_corner(tmp_path, monkeypatch, capsys):
