@@ -19,7 +19,7 @@ The lock band is the band whose fit reaches 4 GHz nearest vmid. If its seven-poi
 lock point into another band, that band is run over the span too, until the lock band is one so
 fitted. The model bench's targets are 4.0, 4.8 GHz and the lock target, and the acquire bench's
 the lock target alone. The acquire bench runs every band that does not reach it once at the preset
-vctrl, the only vctrl at which the band search runs it, which takes 20 to 22 ring runs against
+vctrl, the only vctrl at which the band search runs it, which takes 18 to 21 ring runs against
 the 28 with every band at three points (note on the cuts of the logic, ring and acquire
 benches).
 
