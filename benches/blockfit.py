@@ -187,8 +187,8 @@ def measure_filter(folder, constants):
 
 def measure_blocks(folder, acquisition=True):
     """The model's constants at signoff's corner, from the block netlists: the filter, the ring
-    and the sub-sampling path at the lock point, and with acquisition the ring in every band,
-    the charge pump, the dead zone and the divider as well."""
+    and the sub-sampling path at the lock point, and with acquisition every band of the ring (see
+    measure_ring), the charge pump, the dead zone and the divider as well."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     c = spice.corner()
