@@ -14,8 +14,8 @@ from major import fit, loopmodel, pump, ring, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
-# a band that reaches a target is fitted with a quadratic through the fine range, and the lock
-# band with a cubic through the ring bench's five points and the two ends of the model's span
+# every band is fitted with a quadratic through the fine range, and the lock band with a cubic
+# through the ring bench's five points and the two ends of the model's span
 COARSE_POINTS = (ring.VCTRL_POINTS[0], ring.VCTRL_CENTRE, ring.VCTRL_POINTS[-1])
 SPAN_POINTS = (loopmodel.RING_VLOW, *ring.VCTRL_POINTS, loopmodel.RING_VHIGH)
 
@@ -91,17 +91,15 @@ def reaching_bands(runs, target_ghz):
 
 
 def measure_ring(folder, constants, every_band=True):
-    """The ring's tuning, a quadratic through COARSE_POINTS in each band that reaches a target
-    and a cubic through SPAN_POINTS in the lock band. The targets are the ends of the output range
-    and the lock target without every_band, and the other bands stay None. With every_band the
-    target is the lock target alone, and every other band holds its frequency at the preset
-    vctrl."""
+    """The ring's tuning, a quadratic through COARSE_POINTS in each band and a cubic through
+    SPAN_POINTS in the lock band. Without every_band only the bands that reach an end of the
+    output range or the lock target are measured, and the others stay None."""
     runs = RingRuns(Path(folder) / "ring")
     if every_band:
-        targets = [loopmodel.TARGET]
+        bands = list(ring.BANDS)
     else:
         targets = [end for end, _ in loopmodel.RANGE_ENDS] + [loopmodel.TARGET]
-    bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
+        bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
     tuning = [None] * len(ring.BANDS)
     for band in bands:
         ghz = runs(band, list(COARSE_POINTS))
@@ -117,16 +115,6 @@ def measure_ring(folder, constants, every_band=True):
         ghz = runs(band, list(SPAN_POINTS))
         tuning[band] = fit.band_tuning(SPAN_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
         constants.spanned = constants.spanned | {band}
-
-    # A band that does not reach the target runs only in the band search, where the preset holds
-    # vctrl, so one run there gives its tuning. Once the preset is released the lock runs fail
-    # in any band but the lock band.
-    if every_band:
-        preset = loopmodel.preset_vctrl(constants.vdd)
-        for band in ring.BANDS:
-            if tuning[band] is None:
-                tuning[band] = (runs(band, [preset])[0] * 1e9, 0.0, 0.0, 0.0)
-        constants.preset_bands = frozenset(band for band in ring.BANDS if band not in bands)
     constants.ring_runs = len(runs.ghz)
     constants.steps["ring"] = ring.TIME_STEP
 
@@ -187,8 +175,8 @@ def measure_filter(folder, constants):
 
 def measure_blocks(folder, acquisition=True):
     """The model's constants at signoff's corner, from the block netlists: the filter, the ring
-    and the sub-sampling path at the lock point, and with acquisition every band of the ring (see
-    measure_ring), the charge pump, the dead zone and the divider as well."""
+    and the sub-sampling path at the lock point, and with acquisition the ring in every band,
+    the charge pump, the dead zone and the divider as well."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     c = spice.corner()

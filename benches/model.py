@@ -160,7 +160,8 @@ def lock_runs(constants, folder):
         elif outside:
             failures.append(f"lock run {name}: the loop ran in band "
                             f"{', '.join(map(str, outside))} after the preset release, which was "
-                            f"not fitted over the span {low:g} to {high:g} V")
+                            f"fitted over {blockfit.COARSE_POINTS[0]:g} to "
+                            f"{blockfit.COARSE_POINTS[-1]:g} V only")
     return runs, failures
 
 
@@ -173,18 +174,10 @@ def print_constants(constants, acquisition):
         print(f"{name} = {value:.5g}")
     measured = [band for band, tuning in enumerate(constants.tuning) if tuning is not None]
     spanned = ", ".join(map(str, sorted(constants.spanned)))
-    coarse = [band for band in measured
-              if band not in constants.spanned and band not in constants.preset_bands]
     print(f"# ring tuning of bands {', '.join(map(str, measured))} from {constants.ring_runs} ring "
           "runs (schematic, maximum step in ring_max_step_ps), band "
-          f"{spanned} at {', '.join(f'{v:g}' for v in blockfit.SPAN_POINTS)} V"
-          + (f", band {', '.join(map(str, coarse))} at "
-             f"{', '.join(f'{v:g}' for v in blockfit.COARSE_POINTS)} V" if coarse else ""))
-    if constants.preset_bands:
-        print(f"# band {', '.join(map(str, sorted(constants.preset_bands)))} does not reach "
-              f"{loopmodel.TARGET / 1e9:g} GHz and holds its frequency at the preset vctrl "
-              f"{loopmodel.preset_vctrl(constants.vdd):.4g} V, the only vctrl at which the band "
-              "search runs it")
+          f"{spanned} at {', '.join(f'{v:g}' for v in blockfit.SPAN_POINTS)} V and the others at "
+          f"{', '.join(f'{v:g}' for v in blockfit.COARSE_POINTS)} V")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")

@@ -24,8 +24,7 @@ RANGE_ENDS = ((4.0e9, 250e6), (4.8e9, 300e6))
 # The ring model's span is wider than the ring bench's fine range, because a band forced 10%
 # off the target swings vctrl about 0.13 V from vmid in acquisition. Only the lock band is run
 # over the whole span. The search visits the other bands with vctrl held at vmid, so they are
-# run over the fine range alone, or in the acquire bench at the preset vctrl alone where they do
-# not reach the target, and the range check judges every band in the fine range.
+# run over the fine range alone, and the range check judges every band there.
 RING_VMID = ring.VCTRL_CENTRE
 RING_VLOW, RING_VHIGH = 0.15, 0.55
 FINE_LOW, FINE_HIGH = ring.VCTRL_POINTS[0], ring.VCTRL_POINTS[-1]
@@ -64,7 +63,6 @@ class Constants:
     filter_c2: float = math.nan
     ring_runs: int = field(default=0, compare=False)
     spanned: frozenset = field(default=frozenset(), compare=False)
-    preset_bands: frozenset = field(default=frozenset(), compare=False)
     steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)

@@ -85,49 +85,33 @@ class FakeSweep:
         return [SimpleNamespace(ghz=self.ghz(band, v)) for v in vctrls]
 
 
-def measured_ring(tmp_path, monkeypatch, sweep, every_band, vdd=0.7):
-    """Constants after measure_ring on a fake sweep."""
+def measured_ring(tmp_path, monkeypatch, sweep, every_band):
+    """Constants at tt after measure_ring on a fake sweep."""
     monkeypatch.setattr(blockfit.ring, "sweep", sweep)
-    c = loopmodel.Constants(corner="tt", vdd=vdd, wire=1.0)
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
     blockfit.measure_ring(tmp_path, c, every_band=every_band)
     return c
 
 
-@pytest.mark.parametrize("vdd", [0.7, 0.665, 0.735])
-def test_measure_ring_runs_only_the_lock_band_over_the_span(tmp_path, monkeypatch, vdd):
+def test_measure_ring_runs_only_the_lock_band_over_the_span(tmp_path, monkeypatch):
     sweep = FakeSweep()
-    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=True, vdd=vdd)
+    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=True)
     band, vctrl, _ = c.lock()
     assert c.spanned == {band}
     assert blockfit.SPAN_POINTS == (0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55)
     assert blockfit.COARSE_POINTS == (0.2, 0.35, 0.5)
-    reaching = [b for b in range(8)
-                if sweep.ghz(b, 0.2) <= 4.0 <= sweep.ghz(b, 0.5)]
-    assert reaching == [3, 4, 5] and band == 4
-    assert c.preset_bands == {0, 1, 2, 6, 7}
-    preset = vdd / 2
     for b in range(8):
-        asked = {v for a, v in sweep.asked if a == b}
-        if b == band:
-            assert asked == set(blockfit.SPAN_POINTS)
-        elif b in reaching:
-            assert asked == set(blockfit.COARSE_POINTS)
-        else:
-            assert preset in asked and asked <= set(blockfit.COARSE_POINTS) | {preset}
-    assert len(sweep.asked) == len(set(sweep.asked)) == c.ring_runs < 8 * 3 + 4
+        wanted = blockfit.SPAN_POINTS if b == band else blockfit.COARSE_POINTS
+        assert sorted(v for a, v in sweep.asked if a == b) == sorted(wanted)
+    assert len(sweep.asked) == len(set(sweep.asked)) == c.ring_runs == 8 * 3 + 4
 
-    # the lock band follows its points within 1%, the reaching bands theirs exactly, and every
-    # other band holds its frequency at the preset vctrl
+    # the lock band follows its points within 1%, the others theirs exactly
     for b, coefficients in enumerate(c.tuning):
-        if b in c.preset_bands:
-            assert coefficients == (sweep.ghz(b, preset) * 1e9, 0.0, 0.0, 0.0)
-            continue
         points = np.array(blockfit.SPAN_POINTS if b == band else blockfit.COARSE_POINTS)
         fitted = fit.band_frequency(coefficients, points, loopmodel.RING_VMID, 0.15, 0.55)
         measured = np.array([sweep.ghz(b, v) for v in points]) * 1e9
         assert np.max(np.abs(fitted / measured - 1)) < (0.01 if b == band else 1e-9)
     assert fit.band_frequency(c.tuning[band], vctrl, 0.35, 0.15, 0.55) == pytest.approx(4e9)
-    assert loopmodel.preset_frequency(c.tuning, 0, vdd) == pytest.approx(sweep.ghz(0, preset) * 1e9)
 
 
 def test_measure_ring_follows_the_lock_point_into_the_next_band(tmp_path, monkeypatch):

@@ -12,16 +12,14 @@ preset through every band it visits, so the model of those bands is used only ne
 | Band | Transistor ring points | Fit |
 |---|---|---|
 | lock band | 0.15, 0.2, 0.275, 0.35, 0.425, 0.5, 0.55 V | cubic |
-| every other band that reaches a target in the fine range | 0.2, 0.35, 0.5 V | quadratic |
-| every other band (acquire bench) | the preset vctrl, half the supply | constant |
+| every other band the bench uses | 0.2, 0.35, 0.5 V | quadratic |
 
 The lock band is the band whose fit reaches 4 GHz nearest vmid. If its seven-point fit moves the
 lock point into another band, that band is run over the span too, until the lock band is one so
-fitted. The model bench's targets are 4.0, 4.8 GHz and the lock target, and the acquire bench's
-the lock target alone. The acquire bench runs every band that does not reach it once at the preset
-vctrl, the only vctrl at which the band search runs it, which takes 18 to 21 ring runs against
-the 28 with every band at three points (note on the cuts of the logic, ring and acquire
-benches).
+fitted. The acquire bench makes 28 ring runs, against 26 with the lock band at the ring bench's
+five points and 42 with every band at five or seven points over 0.1 to 0.6 V. The model bench
+runs each band that reaches an end of the output range at three points and the lock band at
+seven.
 
 ## Span check
 
@@ -31,8 +29,8 @@ either end of the span as `lock_<run>_span_margin_mv`, negative once vctrl has l
 bands that the loop ran in. A band code counts once it has held for 1 ns, so that the three lines
 passing through other codes on a change are not read as a band. The bench exits with an error
 that names the run after every other figure has been printed if vctrl leaves the span, if the
-preset is never released, if no band is read, or if the loop runs in a band that was not fitted
-over the span. The error names that band.
+preset is never released, if no band is read, or if the loop runs in a band that was fitted at
+three points only. The error names that band.
 
 The model bench's range check judges every band that reaches 4.0 or 4.8 GHz inside the fine
 range, where every band is fitted from transistor points.

@@ -90,10 +90,8 @@ bench prints each rerun.
 The final ring's tuning is S-shaped. A quadratic through the lock band's five points gave
 3.18 GHz/V at the tt lock point, where the ring bench's local slope is 3.59 GHz/V. The lock
 band is now fitted with a cubic through seven points from 0.15 to 0.55 V, the model's span (see
-the note on the fitted span of the ring model). The other bands that reach the target keep a
-quadratic through 0.2, 0.35 and 0.5 V, and in the acquire bench every band that does not reach it
-holds its frequency at the preset vctrl, which places the band search's counts but not the loop
-gain.
+the note on the fitted span of the ring model). The other bands keep a quadratic through 0.2,
+0.35 and 0.5 V, which places the band search's counts but not the loop gain.
 
 ## Ring sweep length
 
