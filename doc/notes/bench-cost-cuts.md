@@ -1,9 +1,10 @@
-# Cuts of the logic, ring and acquire benches
+# Cuts of the logic and ring benches
 
 The sign-off run of CI at 93cad42 used 291 core-minutes. Beside the loop bench, the ring bench took
 36.3, the acquire bench 33.0, the pump bench 20.4, the model bench 17.0 and the logic bench 13.7,
 and the three planted faults 34.1 (doc/cpu.md of that run). The cuts below change no circuit, no
-deck and no limit. Each was held to a bound stated before its runs, given in its section.
+deck and no limit. Each was held to a bound stated before its runs, given in its section. A cut
+of the acquire bench missed its bound at ff and was taken back.
 
 CPU here is that of `signoff sim` on a machine that other jobs loaded to 15 to 20 runnable
 processes on 8 cores. This machine runs ngspice about 2.2 times slower than the one of the
@@ -57,60 +58,49 @@ no fine range is printed, and that range and overlap equal those of the whole ta
 
 Bound: fmin_ghz, fmax_ghz and overlap_pct unchanged to their printed digits.
 
-## Acquire bench: ring runs for the band search
+## Acquire bench: ring runs for the band search (not adopted)
 
-The acquire bench fitted every band over 0.2, 0.35 and 0.5 V, 24 ring runs, and the lock band over
+The acquire bench fits every band over 0.2, 0.35 and 0.5 V, 24 ring runs, and the lock band over
 the model's span as well, four more. A band other than the lock band runs in the lock runs only
 during the band search, where the preset holds vctrl at the preset vctrl (half the supply), and a
 lock run already fails when the loop runs in a band that was not fitted over the span after the
-preset release. The bench now finds the bands whose fine range reaches 4 GHz as the model bench
-does (bisection at 0.35 V, then outwards), fits those over the three points and the lock band over
-the span, and runs every other band once at the preset vctrl, whose frequency the model then holds
-at every vctrl. At tt the preset vctrl is 0.35 V, so the two bisection runs at the band ends serve
-bands 0 and 7.
+preset release. The cut found the bands whose fine range reaches 4 GHz as the model bench does
+(bisection at 0.35 V, then outwards), fitted those over the three points and the lock band over
+the span, and ran every other band once at the preset vctrl, whose frequency the model then held
+at every vctrl. It took 20 ring runs at tt, 21 at ss and 18 at ff, against 28.
 
 Bound, stated before the runs: the lock band, its lock vctrl within 1 mV, Kss within 0.5%, each
 lock run's time (lock_search_us, lock_above_us, lock_below_us) and lock_us within 0.02 us (five
 reference cycles), the span margins within 2 mV, and every preset frequency within 0.1%.
 
-At tt (`signoff sim signoff/major.toml acquire --corner tt`, before in a copy of commit d73595c,
-after on the uncommitted tree of branch cuts) the bench made 20 ring runs against 28, and every
-figure of the lock runs stayed within its bound:
+`signoff sim signoff/major.toml acquire --corner C`, before in a copy of commit d73595c, after with
+the cut of commit f7e23c6 (figures before; after):
 
-| Figure | tt, wire 1, before | after | tt, wire 2, before | after |
+| Figure | tt, wire 1 | tt, wire 2 | ff, wire 1 | ff, wire 2 |
 |---|---|---|---|---|
-| lock band, lock_vctrl_v | 4, 0.3761 | 4, 0.3761 | 4, 0.3807 | 4, 0.3807 |
-| kss_ua_per_rad | 0.058326 | 0.058326 | 0.058087 | 0.058087 |
-| lock_search_us, lock_above_us, lock_below_us | 2.546, 2.11, 2.158 | 2.546, 2.11, 2.158 | 2.546, 2.09, 2.126 | 2.546, 2.09, 2.126 |
-| lock_us | 2.546 | 2.546 | 2.546 | 2.546 |
-| span margins (mV): search, above, below | 112, 82.23, 78.03 | 111.8, 82.18, 78.01 | 108.9, 86.96, 78.08 | 108.7, 86.94, 78.08 |
-| flag errors (ps): search, above, below | 0.223, 0.148, 0.203 | 0.222, 0.146, 0.204 | 0.436, 0.359, 0.431 | 0.437, 0.358, 0.430 |
-| preset (GHz): search, above, below | 6.2998, 4.4, 3.6 | 6.2998, 4.4, 3.6 | 6.229, 4.4, 3.6 | 6.229, 4.4, 3.6 |
-| ring runs | 28 | 20 | 28 | 20 |
-| cpu_s | 798.8 | 692.4 | 768.2 | 675.3 |
+| lock band, lock_vctrl_v | 4, 0.3761; same | 4, 0.3807; same | 7, 0.3375; 7, 0.3376 | 7, 0.3388; 7, 0.3389 |
+| kss_ua_per_rad | 0.058326; same | 0.058087; same | 0.081161; 0.081139 | 0.087559; 0.087543 |
+| lock_search_us | 2.546; same | 2.546; same | 2.59; 2.582 | 2.57; 2.562 |
+| lock_above_us, lock_below_us | 2.11, 2.158; same | 2.09, 2.126; same | 2.002, 2.074; 1.998, 2.07 | 1.986, 2.078; 1.982, 2.074 |
+| span margins (mV): search, above, below | 112, 82.23, 78.03; 111.8, 82.18, 78.01 | 108.9, 86.96, 78.08; 108.7, 86.94, 78.08 | 155.9, 91.64, 59.3; 152.8, 88.96, 59.44 | 157.3, 89.93, 58.3; 154, 87.73, 58.63 |
+| lock_search_preset_ghz | 6.2998; same | 6.229; same | 8.7538; 8.7826 | 8.6538; 8.6816 |
+| ring runs | 28; 20 | 28; 20 | 28; 18 | 28; 18 |
+| cpu_s | 798.8; 692.4 | 768.2; 675.3 | 641.9; 641.1 | 680.4; 654.0 |
 
-Band 7's frequency at 0.35 V moved from 2.7899 to 2.7889 GHz (wire 1, 0.04%), because its run is
-now sized from band 0, seven codes away, which makes it longer, and a ring run counts every edge
-after 0.3 ns. No lock figure moved with it.
+At ss only the run after the cut was made (lock_us 2.546 us at both wire settings, as in the
+sign-off run at 93cad42, with 21 ring runs and 667.7 and 637.8 s of CPU).
 
-At ss and ff only the run after the cut was made here. Against the sign-off run of CI at 93cad42
-(README), lock_us stayed 2.546 us at ss at both wire settings and moved from 2.590 and 2.570 us to
-2.582 and 2.562 us at ff, two reference cycles earlier, within the bound. The least span margin of
-any run at any corner was 50.9 mV there and is 50.38 mV now (ss, wire 2, the run 10% fast).
-
-| Figure | ss, wire 1 | ss, wire 2 | ff, wire 1 | ff, wire 2 |
-|---|---|---|---|---|
-| lock band, lock_vctrl_v | 1, 0.3425 | 1, 0.3492 | 7, 0.3376 | 7, 0.3389 |
-| bands fitted, bands held at the preset vctrl | 0, 1, 2; 3 to 7 at 0.3325 V | 0, 1, 2; 3 to 7 at 0.3325 V | 6, 7; 0 to 5 at 0.3675 V | 6, 7; 0 to 5 at 0.3675 V |
-| kss_ua_per_rad | 0.041766 | 0.042473 | 0.081139 | 0.087543 |
-| lock_search_us, lock_above_us, lock_below_us | 2.546, 2.198, 2.268 | 2.546, 2.118, 2.244 | 2.582, 1.998, 2.07 | 2.562, 1.982, 2.074 |
-| lock_us (93cad42) | 2.546 (2.546) | 2.546 (2.546) | 2.582 (2.590) | 2.562 (2.570) |
-| span margins (mV): search, above, below | 62.44, 57.46, 79.65 | 125.5, 50.38, 79.89 | 152.8, 88.96, 59.44 | 154, 87.73, 58.63 |
-| ring runs (before) | 21 (28) | 21 (28) | 18 (28) | 18 (28) |
-| cpu_s (93cad42, on its machine) | 667.7 (320) | 637.8 (315) | 641.1 (335) | 654.0 (348) |
-
-The cut removes 7 to 10 ring runs a point. At tt it saved 106 and 93 s here, about 45 s a point on
-the scale of 93cad42, so over the six points about 4.5 core-minutes.
+At tt every figure stayed within its bound, and the bench took 12 to 13% less CPU. At ff the
+lock times moved by 4 to 8 ns, within the bound, but band 0 ran 0.33% faster before the search
+and the span margins of the search and 10% fast runs fell by 2.2 to 3.3 mV, past the bounds, so
+the cut was taken back. The cause is the fit, not the run: band 0 at ff ran at 8.5972 GHz at
+0.35 V and 8.7913 GHz at 0.3675 V (wire 1), and the quadratic through 0.2, 0.35 and 0.5 V gives
+8.7623 GHz at 0.3675 V, 0.33% low. The single run at the preset vctrl is therefore the closer
+model of the search. Adopting it needs a bound that allows the search bands to move to their
+transistor frequency at the preset, and studies at ss with runs before it. At ff the two points
+took about the same CPU before and after, because the load of other jobs on the machine changed
+between the runs, so the saving was measured only at tt (about 45 s a point on the scale of
+93cad42, about 4.5 core-minutes over six points).
 
 ## Model and pump benches
 
@@ -128,7 +118,8 @@ pump bench was not measured.
 |---|---|---|---|
 | logic fault reruns four cases | whole bench (851 s at 93cad42) | 426 s | about 11 |
 | ring bench, eight points at the temperature ends | 24 ring runs a point | 16 ring runs, 110 and 106 s at ff, 125 C | about 4.7 (a third of 848 s) |
-| acquire bench, ring runs for the band search | 798.8, 768.2 s (tt) | 692.4, 675.3 s (tt) | about 4.5 |
+| acquire bench, ring runs for the band search | 798.8, 768.2 s (tt) | 692.4, 675.3 s (tt) | not adopted (about 4.5) |
 
-Together about 20 core-minutes, against the 40 to 60 that the benches of this note were to lose.
+The two adopted cuts save about 16 core-minutes, against the 40 to 60 that these benches were to
+lose.
 The logic bench's rows gain one build of the logic's library and the model's OSDI, about 0.2.
