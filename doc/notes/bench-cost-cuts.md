@@ -56,6 +56,26 @@ after it had printed the table of both ends. The bench test in tests/test_ring.p
 change too, but it had not been run first. It now checks that only 0.2 and 0.5 V are swept, that
 no fine range is printed, and that range and overlap equal those of the whole table.
 
+`signoff sim signoff/major.toml ring --corner C --at temp=T`, before in a copy of commit d73595c,
+after on the tree of commit 5aa5c3f. The ss point at -40 C was run after the cut only and is
+compared with the sign-off run at 93cad42 (README, printed to fewer digits).
+
+| Point | fmin_ghz | fmax_ghz | overlap_pct | swing_pct | cpu_s |
+|---|---|---|---|---|---|
+| ff, 125 C, wire 1, before | 3.4901 | 9.1577 | 16.817 | 100.28 | 178.9 |
+| ff, 125 C, wire 1, after | 3.4901 | 9.1577 | 16.817 | 100.28 | 135.1 |
+| ff, 125 C, wire 2, before | 3.4844 | 9.0603 | 17.225 | 100.25 | 185.3 |
+| ff, 125 C, wire 2, after | 3.4844 | 9.0603 | 17.225 | 100.25 | 123.3 |
+| ss, -40 C, wire 1, 93cad42 | 1.609 | 5.705 | 22.8 | | |
+| ss, -40 C, wire 1, after | 1.6092 | 5.7052 | 22.824 | 101.7 | 211.4 |
+| ss, -40 C, wire 2, 93cad42 | 1.607 | 5.642 | 23.3 | | |
+| ss, -40 C, wire 2, after | 1.6068 | 5.6423 | 23.274 | 101.41 | 198.3 |
+
+In the run before, every band at ff and 125 C ran at 0.35 V between its two ends (band 0 at
+7.117, 8.119 and 9.158 GHz, band 7 at 3.490, 4.053 and 4.701 GHz). The ff points took 106 s less
+here, 29% of their CPU, so the eight points save about 4 core-minutes on the scale of 93cad42
+(848 s there).
+
 Bound: fmin_ghz, fmax_ghz and overlap_pct unchanged to their printed digits.
 
 ## Acquire bench: ring runs for the band search (not adopted)
@@ -117,9 +137,9 @@ pump bench was not measured.
 | Cut | CPU here before | after | Saving, core-minutes on the scale of 93cad42 |
 |---|---|---|---|
 | logic fault reruns four cases | whole bench (851 s at 93cad42) | 426 s | about 11 |
-| ring bench, eight points at the temperature ends | 24 ring runs a point | 16 ring runs, 110 and 106 s at ff, 125 C | about 4.7 (a third of 848 s) |
+| ring bench, eight points at the temperature ends | 178.9, 185.3 s (ff, 125 C) | 135.1, 123.3 s | about 4 |
 | acquire bench, ring runs for the band search | 798.8, 768.2 s (tt) | 692.4, 675.3 s (tt) | not adopted (about 4.5) |
 
-The two adopted cuts save about 16 core-minutes, against the 40 to 60 that these benches were to
+The two adopted cuts save about 15 core-minutes, against the 40 to 60 that these benches were to
 lose.
 The logic bench's rows gain one build of the logic's library and the model's OSDI, about 0.2.
