@@ -43,13 +43,16 @@ library and the model's OSDI, about 23 s here and 10 s on the scale of 93cad42.
 
 At the points that signoff adds for the rows over temperature (ss and ff at -40 and 125 C, both
 wire settings) the ring bench judges only range_low_temp, range_high_temp and band_overlap_temp,
-the lowest frequency of band 7, the highest of band 0 and the overlap of adjacent bands. Every
-band rises with vctrl over the five points of each sweep at the corner's own temperature, so these
-figures come from the ends of the fine range. The temperature points now run each band at 0.2 and
-0.5 V only, 16 ring runs against 24, and no longer print a fine range there, which no row judged.
-Each run keeps its length, because its guess still comes from the band before it at the same
-vctrl. The range and overlap come from measure.band_range, which takes each band's lowest and
-highest point as band_summary does but needs no centre.
+the lowest frequency of band 7, the highest of band 0 and the overlap of adjacent bands. Each band
+rises with vctrl (the fits of the model and acquire benches stop on a band that does not rise over
+0.2, 0.35 and 0.5 V at the corner's own temperature), so these figures come from the ends of the
+fine range. The temperature points now run each band at 0.2 and 0.5 V only, 16 ring runs against
+24, and no longer print a fine range there, which no row judged. Each run keeps its length,
+because its guess still comes from the band before it at the same vctrl. The range and overlap
+come from measure.band_range, which takes each band's lowest and highest point as band_summary
+does but needs no centre.
+
+Bound: fmin_ghz, fmax_ghz and overlap_pct unchanged to their printed digits.
 
 The first run after the cut (ff, 125 C) stopped on band_summary's need for three points a band,
 after it had printed the table of both ends. The bench test in tests/test_ring.py fails on that
@@ -75,8 +78,6 @@ In the run before, every band at ff and 125 C ran at 0.35 V between its two ends
 7.117, 8.119 and 9.158 GHz, band 7 at 3.490, 4.053 and 4.701 GHz). The ff points took 106 s less
 here, 29% of their CPU, so the eight points save about 4 core-minutes on the scale of 93cad42
 (848 s there).
-
-Bound: fmin_ghz, fmax_ghz and overlap_pct unchanged to their printed digits.
 
 ## Acquire bench: ring runs for the band search (not adopted)
 
@@ -136,10 +137,10 @@ pump bench was not measured.
 
 | Cut | CPU here before | after | Saving, core-minutes on the scale of 93cad42 |
 |---|---|---|---|
-| logic fault reruns four cases | whole bench (851 s at 93cad42) | 426 s | about 11 |
+| logic fault reruns four cases | not run here (851 s at 93cad42) | 426 s | about 11 |
 | ring bench, eight points at the temperature ends | 178.9, 185.3 s (ff, 125 C) | 135.1, 123.3 s | about 4 |
 | acquire bench, ring runs for the band search | 798.8, 768.2 s (tt) | 692.4, 675.3 s (tt) | not adopted (about 4.5) |
 
 The two adopted cuts save about 15 core-minutes, against the 40 to 60 that these benches were to
-lose.
-The logic bench's rows gain one build of the logic's library and the model's OSDI, about 0.2.
+lose, and the logic bench's rows gain one build of the logic's library and the model's OSDI,
+about 0.2.
