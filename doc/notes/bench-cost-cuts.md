@@ -36,8 +36,14 @@ On the tree without the patch, `signoff sim signoff/major.toml logic` (on two pr
 every case with the figures of the results in the logic note: lock at 2.736 us (band 3, count
 64), cal_fail at 1.144 us in both calibration failures, and in the jitter case lock held 586
 cycles with the fbk8 edges spread 300 ps peak to peak (74.0 ps rms). It gave failures = 0 and
-cpu_s = 366. The rows keep their cases and gain one more build of the logic's
-library and the model's OSDI, about 23 s here and 10 s on the scale of 93cad42.
+cpu_s = 366. `signoff sim signoff/major.toml logic_sequence` (on two processors) passed its eight
+cases with the figures of the same results: band3_low and band3_high locked at 2.476 and 2.416 us,
+ring_off ended in cal_fail at 7.896 us after six handovers, step raised lol at 3.080 us and locked
+again at 4.516 us, restart ran 33 searches with no wrong band, loss_of_lock reached its preset at
+window phase 27 and chose band 3, and attempt_wrap counted 512 and 512 cycles. It gave
+failures = 0 and cpu_s = 1344. The two benches took 1710 s here, about 777 s on the scale of
+93cad42 against the 824 s of the whole bench there, so the rows keep their cost; each bench builds
+the logic's library and the model's OSDI, about 23 s here.
 
 ## Ring bench at the temperature ends
 
@@ -144,3 +150,8 @@ pump bench was not measured.
 The two adopted cuts save about 15 core-minutes, against the 40 to 60 that these benches were to
 lose, and the logic bench's rows gain one build of the logic's library and the model's OSDI,
 about 0.2.
+
+Not done: a cut of the model bench (whose CPU counts twice through the sscp fault), the pump
+bench and the ring bench's points at the corner's own temperature; the acquire cut above at ss
+with runs before it; and a whole fault run through signoff, as the count-edge fault was run with
+the bench script in a patched copy.
