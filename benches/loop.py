@@ -72,7 +72,7 @@ from major import fit, lockrun, loopgain, loopmodel, measure, pump, spice  # noq
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
 TARGET = 16 * FREF
-START_OFFSET = 36e-12
+START_OFFSET = 45e-12
 OPEN_LOOP_TIME = 12.6e-9
 REFERENCE_START = 2e-9
 FREE_TIME = 14e-9

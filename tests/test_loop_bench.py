@@ -237,9 +237,9 @@ def placement_waves(amplitude=0.1):
 
 
 def test_reference_delay_at_the_zero_crossing():
-    # 175 ps lag less the 20 ps sampling delay, 36 ps late, after the fbk edge at 8 ns
+    # 175 ps lag less the 20 ps sampling delay, 45 ps late, after the fbk edge at 8 ns
     delay = loop.reference_delay({"vdd": 0.7}, placement_waves())
-    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 36e-12, abs=0.2e-12)
+    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 45e-12, abs=0.2e-12)
 
 
 @pytest.mark.parametrize("level", [0.05, -0.05])
