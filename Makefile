@@ -58,6 +58,16 @@ step-study-%:
 	MAJOR_SETTLE_STEPS=$(SETTLE_STEPS) SIGNOFF_DIR=$(CURDIR)/build/step-study/$* \
 	$(PYTHON) -u benches/loop.py settle-study 2>&1 | tee build/step-study/$*/report.txt
 
+# the ten-cycle pair and the settling run at each of RELTOLS from one preparation (about 80
+# minutes of one core a corner for two tolerances, not in CI)
+RELTOLS ?= 1e-4,1e-3
+tolerance-study-%:
+	mkdir -p build/tolerance-study/$*-wire$(WIRE)
+	MAJOR_CORNER=$* MAJOR_WIRE=$(WIRE) MAJOR_RELTOLS=$(RELTOLS) \
+	MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
+	SIGNOFF_DIR=$(CURDIR)/build/tolerance-study/$*-wire$(WIRE) \
+	$(PYTHON) -u benches/loop.py tolerance-study 2>&1 | tee build/tolerance-study/$*-wire$(WIRE)/report.txt
+
 # logic
 RTL = rtl/major_ctrl.sv rtl/ctrl_sequencer.sv rtl/ctrl_window.sv rtl/ctrl_counter.sv
 

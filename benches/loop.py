@@ -99,6 +99,11 @@ STEPS = (3e-12, 2e-12)
 # 5 ps collapsed at tt and saved only 8% at ss (time-step note), so it stays at 3 ps
 SETTLE_STEPS = (3e-12, 2e-12)
 
+# solver tolerance of the settling and ten-cycle runs; the preparation keeps that of its decks.
+# MAJOR_RELTOLS (comma-separated) gives the tolerance study its list
+SETTLE_RELTOL = 1e-4
+TEN_RELTOL = 1e-4
+
 # a start 2e-4 off the target at ss drifts 6 ps over the ten cycles, as much as the loop corrects
 TOLERANCE = 1e-4
 PROBE_STEP = 0.01
@@ -221,17 +226,30 @@ def band_bits(band):
     return {f"band{k}": (band >> k) & 1 for k in range(3)}
 
 
+def with_reltol(deck, reltol):
+    """The deck with reltol of its .options line replaced."""
+    if not (math.isfinite(reltol) and reltol > 0):
+        raise spice.SimulationError(f"reltol {reltol} is not a positive number")
+    pattern = re.compile(r"^(\.options\b[^\n]*?\breltol\s*=\s*)[^\s]+", re.I | re.M)
+    deck, count = pattern.subn(lambda match: match.group(1) + f"{reltol:g}", deck)
+    if count != 1:
+        raise spice.SimulationError(f"the deck holds {count} .options lines with reltol")
+    return deck
+
+
 def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spice",
-             left_out=(), timeout=3600, **params):
+             left_out=(), timeout=3600, reltol=None, **params):
     """One run of a loop deck from the preset state. Returns the waveforms and the step used.
 
     Steps longer than the one that ran are dropped from the list, so that later runs of the
-    same circuit start at a step that has run through.
+    same circuit start at a step that has run through. reltol replaces the deck's own.
     """
     path = run_folder(folder, name)
     shutil.copyfile(folder / circuit, path / "circuit.spice")
     (path / "initial.spice").write_text(initial_lines(state, left_out))
     text = spice.set_params((BENCHES / deck).read_text(), **params)
+    if reltol is not None:
+        text = with_reltol(text, reltol)
     _, step = spice.run_with_steps(text, path, "loop", steps, timeout=timeout)
     del steps[:steps.index(step)]
     return spice.read_table(path / "waves.txt"), step
@@ -456,6 +474,22 @@ def settle_step_list():
     return list(SETTLE_STEPS)
 
 
+def reltol_list():
+    """Solver tolerances of MAJOR_RELTOLS (comma-separated), each between 1e-6 and 1e-2."""
+    text = os.environ.get("MAJOR_RELTOLS", "").strip()
+    if not text:
+        raise spice.SimulationError("MAJOR_RELTOLS is not set (comma-separated tolerances)")
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError as error:
+        raise spice.SimulationError(f"MAJOR_RELTOLS is not a list of numbers: {text}") from error
+    if not all(math.isfinite(value) and 1e-6 <= value <= 1e-2 for value in values):
+        raise spice.SimulationError(f"MAJOR_RELTOLS lies outside 1e-6 to 1e-2: {text}")
+    if len(set(values)) != len(values):
+        raise spice.SimulationError(f"MAJOR_RELTOLS names a tolerance twice: {text}")
+    return values
+
+
 def lock_point():
     """Band and vctrl of MAJOR_LOCK_POINT, written as band,vctrl."""
     if not os.environ.get("MAJOR_LOCK_POINT"):
@@ -509,11 +543,12 @@ def divider_delay(folder):
     return delay
 
 
-def settling_run(folder, c, band, state, values, cycles, steps, tag=""):
+def settling_run(folder, c, band, state, values, cycles, steps, tag="",
+                 reltol=SETTLE_RELTOL):
     """Placement and settling run of the behavioural ring and divider in the macro."""
     steps = list(steps)
     common = dict(deck="settle.sp", circuit="settle_circuit.spice", left_out=SETTLE_LEFT_OUT,
-                  **values, **band_bits(band))
+                  reltol=reltol, **values, **band_bits(band))
     placement, _ = simulate(folder, f"settle_placement{tag}", state, c, steps, ref_delay=LATE_EDGE,
                             stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF, **common)
     delay = reference_delay(c, placement)
@@ -524,16 +559,18 @@ def settling_run(folder, c, band, state, values, cycles, steps, tag=""):
     return waves, step, spice.child_cpu_seconds() - before, stop * FREF
 
 
-def settle_figures(folder, c, band, state, values, cycles, steps, loop, tag=""):
+def settle_figures(folder, c, band, state, values, cycles, steps, loop, tag="",
+                   reltol=SETTLE_RELTOL):
     """The settling run's lock figures, printed; returns settle_error_pct's parts."""
     settle, step, settle_cpu, settle_cycles = settling_run(folder, c, band, state, values,
-                                                           cycles, steps, tag)
+                                                           cycles, steps, tag, reltol)
     ref, offsets = phase_offsets(c, settle, cycles)
     trace(settle, ref, offsets)
     print(f"# settling run at {c['name']}, wire {c['wire']:g}, band {band}: behavioural ring "
           f"and div16 fitted at this corner, every other block on transistors (schematic), "
           f"{cycles} cycles from the preset state, no operating point and no shunt")
     print(f"settle_step_ps{tag} = {step * 1e12:g}")
+    print(f"settle_reltol{tag} = {reltol:g}")
     print(f"wander_ps{tag} = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
     print(f"start_error_ps{tag} = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
     print(f"settle_run_cpu_s{tag} = {settle_cpu:.0f}")
@@ -684,7 +721,8 @@ def shifted_start(folder, c, band, vctrl, kvco, shift, state, waves, steps):
     return state, waves
 
 
-def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag=""):
+def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag="",
+                   reltol=TEN_RELTOL):
     """The late and the early ten-cycle run from one preset state, their checks and
     ten_cycle_error_pct, printed. Returns the late run's figures with the failures of both."""
     if not math.isfinite(level):
@@ -702,7 +740,8 @@ def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag=
         stop = delay + TEN_CYCLES / FREF + 0.2e-9
         run_name = "ten" if name == "late" else "ten_early"
         waves_run, step = simulate(folder, f"{run_name}{tag}", state, c, steps, ref_delay=delay,
-                                   stop=stop, fll_time=delay + 0.5 / FREF, **band_bits(band))
+                                   stop=stop, fll_time=delay + 0.5 / FREF, reltol=reltol,
+                                   **band_bits(band))
         cpu = spice.child_cpu_seconds() - before
         runs[name] = dict(ten_cycle_figures(c, waves_run, kvco, offset), step=step, cpu=cpu,
                           cycles=stop * FREF)
@@ -719,6 +758,7 @@ def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag=
           f"major.fit.linear_step at the block bench's Kss")
     print(f"ten_step_ps{tag} = {late['step'] * 1e12:g}")
     print(f"ten_early_step_ps{tag} = {early['step'] * 1e12:g}")
+    print(f"ten_reltol{tag} = {reltol:g}")
     print(f"ten_count_errors{tag} = {late['counts'] + early['counts']}")
     print(f"ten_first_error_ps{tag} = {late['first'] * 1e12:.3f}")
     print(f"ten_last_error_ps{tag} = {late['last'] * 1e12:.3f}")
@@ -921,10 +961,53 @@ def settle_study():
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
+def tolerance_study():
+    """The ten-cycle pair and then the settling run at each solver tolerance of MAJOR_RELTOLS,
+    from one preparation at MAJOR_LOCK_POINT, to compare the lock figures at each tolerance."""
+    c = spice.corner()
+    folder = spice.workdir("build/tolerance-study")
+    prepare(folder, spice.cells(folder))
+    start = spice.cpu_seconds()
+    steps = step_list()
+    band, vctrl = lock_point()
+    reltols = reltol_list()
+    vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
+                                                                              vctrl, steps)
+    cycles = run_cycles(loop, START_OFFSET)
+    values, _ = ring_fit(waves, vctrl, frequency, kvco)
+    before = spice.child_cpu_seconds()
+    values["divider_delay"] = divider_delay(folder)
+    print(f"# div16 bench (schematic) at 4 GHz: {spice.child_cpu_seconds() - before:.0f} s of cpu")
+    print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"# tolerance study at {c['name']}, wire {c['wire']:g}, band {band}, vctrl {vctrl:.5f} "
+          f"V, {cycles} cycles from {START_OFFSET * 1e12:g} ps, slowest pole {tau * 1e9:.1f} ns",
+          flush=True)
+
+    # every tolerance starts from the steps that the preparation ran at
+    failures = []
+    for reltol in reltols:
+        tag = f"_reltol{reltol:g}"
+        figures = ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, list(steps),
+                                 tag, reltol)
+        print(f"power_mw{tag} = {figures['power'] * 1e3:.4f}", flush=True)
+        failures += [f"reltol {reltol:g}: {failure}" for failure in figures["failures"]]
+    settle_steps = [step for step in settle_step_list() if step <= steps[0]] or steps[-1:]
+    for reltol in reltols:
+        tag = f"_reltol{reltol:g}"
+        _, _, agreement = settle_figures(folder, c, band, state, values, cycles, settle_steps,
+                                         loop, tag, reltol)
+        print(f"settle_error_pct{tag} = {agreement:.2f}", flush=True)
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
+
+
 if __name__ == "__main__":
     try:
         modes = {"handover": handover, "characteristic": characteristic_main,
-                 "settle-study": settle_study, "ten": ten_main}
+                 "settle-study": settle_study, "ten": ten_main,
+                 "tolerance-study": tolerance_study}
         modes[sys.argv[1]]() if sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)

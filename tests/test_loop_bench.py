@@ -216,6 +216,44 @@ def test_garbled_start_shifts_fail(monkeypatch, text, single):
         loop.start_shifts(single)
 
 
+# solver tolerances
+
+@pytest.mark.parametrize("text, reltols", [("1e-4", [1e-4]), ("1e-4,1e-3,3e-4", [1e-4, 1e-3, 3e-4]),
+                                           (" 1e-3 ", [1e-3])])
+def test_reltol_list(monkeypatch, text, reltols):
+    monkeypatch.setenv("MAJOR_RELTOLS", text)
+    assert loop.reltol_list() == reltols
+
+
+@pytest.mark.parametrize("text", ["", "1e-4,,1e-3", "1e-4;1e-3", "x", "nan", "0", "-1e-3",
+                                  "0.1", "1e-3,1e-3"])
+def test_garbled_reltol_list_fails(monkeypatch, text):
+    monkeypatch.setenv("MAJOR_RELTOLS", text)
+    with pytest.raises(spice.SimulationError):
+        loop.reltol_list()
+
+
+@pytest.mark.parametrize("deck", ["settle.sp", "loop.sp"])
+def test_with_reltol_replaces_the_decks_own(deck):
+    text = (Path(loop.__file__).parent / deck).read_text()
+    assert ".options method=trap reltol=1e-4\n" in text
+    changed = loop.with_reltol(text, 1e-3)
+    assert ".options method=trap reltol=0.001\n" in changed
+    assert changed.replace("reltol=0.001", "reltol=1e-4") == text
+
+
+@pytest.mark.parametrize("text", [".tran 1p 1n\n", ".options reltol=1e-4\n.options reltol=1e-4\n",
+                                  "* .options reltol=1e-4\n"])
+def test_with_reltol_needs_one_options_line(text):
+    with pytest.raises(spice.SimulationError):
+        loop.with_reltol(text, 1e-3)
+
+
+def test_with_reltol_bad_value():
+    with pytest.raises(spice.SimulationError):
+        loop.with_reltol(".options reltol=1e-4\n", float("nan"))
+
+
 # lock estimate
 
 def placement_waves(amplitude=0.1):
