@@ -255,13 +255,15 @@ def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spi
     return spice.read_table(path / "waves.txt"), step
 
 
-def open_loop(folder, c, band, vctrl, name, steps):
+def open_loop(folder, c, band, vctrl, name, steps, state=None):
     """The closed-loop deck with its first reference edge held back until LATE_EDGE.
 
     Up to that edge the run is the same circuit as the closed loop before its own first edge,
     so the ring, divider and tracked detector waveforms can be read off to place that edge.
+    state is the preset state at band and vctrl where a run before has found it.
     """
-    state = preset_state(folder, band, vctrl)
+    if state is None:
+        state = preset_state(folder, band, vctrl)
     waves, step = simulate(folder, name, state, c, steps, ref_delay=LATE_EDGE,
                            stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF,
                            **band_bits(band))
@@ -405,7 +407,7 @@ def preparation(folder, c, band, vctrl, steps):
     before = spice.cpu_seconds()
     vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
     print(f"start_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
-    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps, state)
     print(f"# refine and placement: {spice.cpu_seconds() - before:.0f} s of cpu")
     before = spice.cpu_seconds()
     kss, level = block_kss(folder, band, vctrl)
@@ -856,7 +858,7 @@ def characteristic_main():
     steps = step_list()
     band, vctrl = lock_point()
     frequency, state, _ = free_running(folder, c, band, vctrl, "free", steps)
-    _, waves, _, _ = open_loop(folder, c, band, vctrl, "open", steps)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "open", steps, state)
     offsets, currents, step = characteristic(folder, c, band, vctrl, state, 1 / frequency, steps)
     for offset, current in sorted(zip(offsets, currents)):
         print(f"# offset {offset * 1e12:7.1f} ps  current {current * 1e6:8.4f} uA")

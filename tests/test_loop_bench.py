@@ -346,3 +346,57 @@ def test_ten_cycle_pair_without_a_lock_level(monkeypatch):
     monkeypatch.setattr(loop, "simulate", None)
     with pytest.raises(spice.SimulationError):
         loop.ten_cycle_pair(None, {"vdd": 0.7}, 4, {}, {}, 3.6e9, math.nan, None, [3e-12])
+
+
+def test_ten_cycle_pair_runs_at_its_tolerance(monkeypatch, capsys):
+    seen = []
+
+    def simulate(folder, name, state, c, steps, reltol=None, **params):
+        seen.append(reltol)
+        late = 10e-12 if name.startswith("ten_early") else -10e-12
+        return ten_cycle_waves(vctrl_slope=5e3 if late > 0 else -5e3, late=late), 3e-12
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "reference_delay",
+                        lambda c, waves, offset, lock_level, earliest=None: 5e-9)
+    from major import loopgain
+    lock = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                         tref=4e-9)
+    corner = {"vdd": 0.7, "name": "tt", "wire": 1.0}
+    loop.ten_cycle_pair(None, corner, 4, {}, {}, 3.6e9, -0.015, lock, [3e-12])
+    loop.ten_cycle_pair(None, corner, 4, {}, {}, 3.6e9, -0.015, lock, [3e-12], "_x", 1e-3)
+    assert seen == [loop.TEN_RELTOL] * 2 + [1e-3] * 2
+    out = capsys.readouterr().out
+    assert f"ten_reltol = {loop.TEN_RELTOL:g}\n" in out
+    assert "ten_reltol_x = 0.001\n" in out
+
+
+# preparation
+
+def test_placement_takes_the_refined_preset_state(monkeypatch):
+    # a ring at 4 GHz at 0.37 V and 5 GHz/V, so the secant lands on it at the third run
+    presets, placed = [], []
+
+    def preset_state(folder, band, vctrl):
+        presets.append(vctrl)
+        return {"vctrl": vctrl}
+
+    def simulate(folder, name, state, c, steps, **params):
+        if name == "placement":
+            placed.append(state)
+        frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
+        t = np.arange(0, loop.FREE_TIME, 1e-12)
+        ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
+        return {"time": t, "v(ph0)": ph0}, 3e-12
+    monkeypatch.setattr(loop, "preset_state", preset_state)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    corner = {"vdd": 0.7}
+    vctrl, state, kvco, frequency = loop.refine(None, corner, 4, 0.355, [3e-12])
+    assert vctrl == pytest.approx(0.37, abs=1e-4)
+    assert kvco == pytest.approx(5e9, rel=0.01)
+    loop.open_loop(None, corner, 4, vctrl, "placement", [3e-12], state)
+    assert placed == [state]
+    assert presets == [0.355, 0.365, pytest.approx(0.37, abs=1e-4)]
+
+    # without a state the placement finds its own
+    loop.open_loop(None, corner, 4, 0.38, "placement", [3e-12])
+    assert presets[-1] == 0.38 and placed[-1] == {"vctrl": 0.38}
