@@ -61,9 +61,10 @@ step-study-%:
 # the ten-cycle pair and the settling run at each of RELTOLS from one preparation (about 80
 # minutes of one core a corner for two tolerances, not in CI)
 RELTOLS ?= 1e-4,1e-3
+STUDY_DECKS ?= ten,settle
 tolerance-study-%:
 	mkdir -p build/tolerance-study/$*-wire$(WIRE)
-	MAJOR_CORNER=$* MAJOR_WIRE=$(WIRE) MAJOR_RELTOLS=$(RELTOLS) \
+	MAJOR_CORNER=$* MAJOR_WIRE=$(WIRE) MAJOR_RELTOLS=$(RELTOLS) MAJOR_STUDY_DECKS=$(STUDY_DECKS) \
 	MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
 	SIGNOFF_DIR=$(CURDIR)/build/tolerance-study/$*-wire$(WIRE) \
 	$(PYTHON) -u benches/loop.py tolerance-study 2>&1 | tee build/tolerance-study/$*-wire$(WIRE)/report.txt

@@ -492,6 +492,18 @@ def reltol_list():
     return values
 
 
+def study_decks():
+    """Decks of MAJOR_STUDY_DECKS (comma-separated, ten and settle) that the tolerance study
+    runs; both where it is unset."""
+    text = os.environ.get("MAJOR_STUDY_DECKS", "").strip()
+    if not text:
+        return ["ten", "settle"]
+    decks = [deck.strip() for deck in text.split(",")]
+    if not set(decks) <= {"ten", "settle"} or len(set(decks)) != len(decks):
+        raise spice.SimulationError(f"MAJOR_STUDY_DECKS is not a list of ten and settle: {text}")
+    return decks
+
+
 def lock_point():
     """Band and vctrl of MAJOR_LOCK_POINT, written as band,vctrl."""
     if not os.environ.get("MAJOR_LOCK_POINT"):
@@ -965,7 +977,8 @@ def settle_study():
 
 def tolerance_study():
     """The ten-cycle pair and then the settling run at each solver tolerance of MAJOR_RELTOLS,
-    from one preparation at MAJOR_LOCK_POINT, to compare the lock figures at each tolerance."""
+    from one preparation at MAJOR_LOCK_POINT, to compare the lock figures at each tolerance;
+    MAJOR_STUDY_DECKS can leave either deck out."""
     c = spice.corner()
     folder = spice.workdir("build/tolerance-study")
     prepare(folder, spice.cells(folder))
@@ -973,6 +986,7 @@ def tolerance_study():
     steps = step_list()
     band, vctrl = lock_point()
     reltols = reltol_list()
+    decks = study_decks()
     vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
                                                                               vctrl, steps)
     cycles = run_cycles(loop, START_OFFSET)
@@ -988,14 +1002,14 @@ def tolerance_study():
 
     # every tolerance starts from the steps that the preparation ran at
     failures = []
-    for reltol in reltols:
+    for reltol in reltols if "ten" in decks else []:
         tag = f"_reltol{reltol:g}"
         figures = ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, list(steps),
                                  tag, reltol)
         print(f"power_mw{tag} = {figures['power'] * 1e3:.4f}", flush=True)
         failures += [f"reltol {reltol:g}: {failure}" for failure in figures["failures"]]
     settle_steps = [step for step in settle_step_list() if step <= steps[0]] or steps[-1:]
-    for reltol in reltols:
+    for reltol in reltols if "settle" in decks else []:
         tag = f"_reltol{reltol:g}"
         _, _, agreement = settle_figures(folder, c, band, state, values, cycles, settle_steps,
                                          loop, tag, reltol)

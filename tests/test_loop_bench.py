@@ -233,6 +233,20 @@ def test_garbled_reltol_list_fails(monkeypatch, text):
         loop.reltol_list()
 
 
+@pytest.mark.parametrize("text, decks", [("", ["ten", "settle"]), ("settle", ["settle"]),
+                                         ("settle, ten", ["settle", "ten"])])
+def test_study_decks(monkeypatch, text, decks):
+    monkeypatch.setenv("MAJOR_STUDY_DECKS", text)
+    assert loop.study_decks() == decks
+
+
+@pytest.mark.parametrize("text", ["loop", "ten,ten", "ten;settle", ","])
+def test_garbled_study_decks_fail(monkeypatch, text):
+    monkeypatch.setenv("MAJOR_STUDY_DECKS", text)
+    with pytest.raises(spice.SimulationError):
+        loop.study_decks()
+
+
 @pytest.mark.parametrize("deck", ["settle.sp", "loop.sp"])
 def test_with_reltol_replaces_the_decks_own(deck):
     text = (Path(loop.__file__).parent / deck).read_text()

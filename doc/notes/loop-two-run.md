@@ -1,7 +1,7 @@
 # Two-run form of the lock rows
 
 The loop bench takes its run length from the loop equations at the corner's own constants: the
-fewest reference cycles after which the linear step response from a 36 ps start wanders less than
+fewest reference cycles after which the linear step response from a 45 ps start wanders less than
 0.5 ps over its last 16 cycles. A whole transistor run cost 20 to 36 s of one core a reference
 cycle in the sign-off run before this form, so past 80 cycles (about 30 minutes) the bench runs
 the specification's two runs in its place. In the sign-off configuration that is every corner. `MAJOR_LOCK_FORM=transistor` still
@@ -12,7 +12,7 @@ gives the whole transistor run at any length (`make lock-transistor-CORNER`).
 The settling run (`benches/settle.sp`) is the macro with three blocks in behavioural forms fitted
 at the corner, and every other block (bias, taps, pulser, sspd, sscp, pfd, cp and loop filter) on
 the transistors of the sign-off netlist. It starts from the same preset state as the transistor
-runs, with no operating point and no shunt, 36 ps late against its own lock estimate.
+runs, with no operating point and no shunt, 45 ps late against its own lock estimate.
 
 | Block | Stand-in | Fitted to |
 |---|---|---|
