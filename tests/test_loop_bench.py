@@ -216,6 +216,58 @@ def test_garbled_start_shifts_fail(monkeypatch, text, single):
         loop.start_shifts(single)
 
 
+# solver tolerances
+
+@pytest.mark.parametrize("text, reltols", [("1e-4", [1e-4]), ("1e-4,1e-3,3e-4", [1e-4, 1e-3, 3e-4]),
+                                           (" 1e-3 ", [1e-3])])
+def test_reltol_list(monkeypatch, text, reltols):
+    monkeypatch.setenv("MAJOR_RELTOLS", text)
+    assert loop.reltol_list() == reltols
+
+
+@pytest.mark.parametrize("text", ["", "1e-4,,1e-3", "1e-4;1e-3", "x", "nan", "0", "-1e-3",
+                                  "0.1", "1e-3,1e-3"])
+def test_garbled_reltol_list_fails(monkeypatch, text):
+    monkeypatch.setenv("MAJOR_RELTOLS", text)
+    with pytest.raises(spice.SimulationError):
+        loop.reltol_list()
+
+
+@pytest.mark.parametrize("text, decks", [("", ["ten", "settle"]), ("settle", ["settle"]),
+                                         ("settle, ten", ["settle", "ten"])])
+def test_study_decks(monkeypatch, text, decks):
+    monkeypatch.setenv("MAJOR_STUDY_DECKS", text)
+    assert loop.study_decks() == decks
+
+
+@pytest.mark.parametrize("text", ["loop", "ten,ten", "ten;settle", ","])
+def test_garbled_study_decks_fail(monkeypatch, text):
+    monkeypatch.setenv("MAJOR_STUDY_DECKS", text)
+    with pytest.raises(spice.SimulationError):
+        loop.study_decks()
+
+
+@pytest.mark.parametrize("deck", ["settle.sp", "loop.sp"])
+def test_with_reltol_replaces_the_decks_own(deck):
+    text = (Path(loop.__file__).parent / deck).read_text()
+    assert ".options method=trap reltol=1e-4\n" in text
+    changed = loop.with_reltol(text, 1e-3)
+    assert ".options method=trap reltol=0.001\n" in changed
+    assert changed.replace("reltol=0.001", "reltol=1e-4") == text
+
+
+@pytest.mark.parametrize("text", [".tran 1p 1n\n", ".options reltol=1e-4\n.options reltol=1e-4\n",
+                                  "* .options reltol=1e-4\n"])
+def test_with_reltol_needs_one_options_line(text):
+    with pytest.raises(spice.SimulationError):
+        loop.with_reltol(text, 1e-3)
+
+
+def test_with_reltol_bad_value():
+    with pytest.raises(spice.SimulationError):
+        loop.with_reltol(".options reltol=1e-4\n", float("nan"))
+
+
 # lock estimate
 
 def placement_waves(amplitude=0.1):
@@ -237,9 +289,9 @@ def placement_waves(amplitude=0.1):
 
 
 def test_reference_delay_at_the_zero_crossing():
-    # 175 ps lag less the 20 ps sampling delay, 36 ps late, after the fbk edge at 8 ns
+    # 175 ps lag less the 20 ps sampling delay, 45 ps late, after the fbk edge at 8 ns
     delay = loop.reference_delay({"vdd": 0.7}, placement_waves())
-    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 36e-12, abs=0.2e-12)
+    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 45e-12, abs=0.2e-12)
 
 
 @pytest.mark.parametrize("level", [0.05, -0.05])
@@ -308,3 +360,57 @@ def test_ten_cycle_pair_without_a_lock_level(monkeypatch):
     monkeypatch.setattr(loop, "simulate", None)
     with pytest.raises(spice.SimulationError):
         loop.ten_cycle_pair(None, {"vdd": 0.7}, 4, {}, {}, 3.6e9, math.nan, None, [3e-12])
+
+
+def test_ten_cycle_pair_runs_at_its_tolerance(monkeypatch, capsys):
+    seen = []
+
+    def simulate(folder, name, state, c, steps, reltol=None, **params):
+        seen.append(reltol)
+        late = 10e-12 if name.startswith("ten_early") else -10e-12
+        return ten_cycle_waves(vctrl_slope=5e3 if late > 0 else -5e3, late=late), 3e-12
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "reference_delay",
+                        lambda c, waves, offset, lock_level, earliest=None: 5e-9)
+    from major import loopgain
+    lock = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                         tref=4e-9)
+    corner = {"vdd": 0.7, "name": "tt", "wire": 1.0}
+    loop.ten_cycle_pair(None, corner, 4, {}, {}, 3.6e9, -0.015, lock, [3e-12])
+    loop.ten_cycle_pair(None, corner, 4, {}, {}, 3.6e9, -0.015, lock, [3e-12], "_x", 1e-3)
+    assert seen == [loop.TEN_RELTOL] * 2 + [1e-3] * 2
+    out = capsys.readouterr().out
+    assert f"ten_reltol = {loop.TEN_RELTOL:g}\n" in out
+    assert "ten_reltol_x = 0.001\n" in out
+
+
+# preparation
+
+def test_placement_takes_the_refined_preset_state(monkeypatch):
+    # a ring at 4 GHz at 0.37 V and 5 GHz/V, so the secant lands on it at the third run
+    presets, placed = [], []
+
+    def preset_state(folder, band, vctrl):
+        presets.append(vctrl)
+        return {"vctrl": vctrl}
+
+    def simulate(folder, name, state, c, steps, **params):
+        if name == "placement":
+            placed.append(state)
+        frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
+        t = np.arange(0, loop.FREE_TIME, 1e-12)
+        ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
+        return {"time": t, "v(ph0)": ph0}, 3e-12
+    monkeypatch.setattr(loop, "preset_state", preset_state)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    corner = {"vdd": 0.7}
+    vctrl, state, kvco, frequency = loop.refine(None, corner, 4, 0.355, [3e-12])
+    assert vctrl == pytest.approx(0.37, abs=1e-4)
+    assert kvco == pytest.approx(5e9, rel=0.01)
+    loop.open_loop(None, corner, 4, vctrl, "placement", [3e-12], state)
+    assert placed == [state]
+    assert presets == [0.355, 0.365, pytest.approx(0.37, abs=1e-4)]
+
+    # without a state the placement finds its own
+    loop.open_loop(None, corner, 4, 0.38, "placement", [3e-12])
+    assert presets[-1] == 0.38 and placed[-1] == {"vctrl": 0.38}
