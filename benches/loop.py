@@ -54,6 +54,7 @@ WANDER_COUNT cycles, and the settling time is the time after which the error sta
 of that start (major.fit.settling). The figure is 100 |t_model - t_loop| / t_loop.
 """
 
+import json
 import math
 import os
 import re
@@ -72,7 +73,7 @@ from major import fit, lockrun, loopgain, loopmodel, measure, pump, spice  # noq
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
 TARGET = 16 * FREF
-START_OFFSET = 36e-12
+START_OFFSET = 45e-12
 OPEN_LOOP_TIME = 12.6e-9
 REFERENCE_START = 2e-9
 FREE_TIME = 14e-9
@@ -98,6 +99,12 @@ STEPS = (3e-12, 2e-12)
 # the settling run's own steps, tried in turn; MAJOR_SETTLE_STEPS (comma-separated) replaces them.
 # 5 ps collapsed at tt and saved only 8% at ss (time-step note), so it stays at 3 ps
 SETTLE_STEPS = (3e-12, 2e-12)
+
+# ring run that settles the floating nodes of the switched-off band capacitors before a whole
+# transistor run, and the window at its end from which their levels are taken
+RING_SETTLE_TIME = 120e-9
+RING_SETTLE_WINDOW = 2e-9
+BAND_NODE = re.compile(r"xring\.x([0-7])([0-2])$")
 
 # a start 2e-4 off the target at ss drifts 6 ps over the ten cycles, as much as the loop corrects
 TOLERANCE = 1e-4
@@ -570,6 +577,8 @@ def ten_cycle_figures(c, waves, kvco, offset=TEN_OFFSET):
 
 
 def main():
+    if os.environ.get("MAJOR_LOCK_FORM") == "transistor":
+        return whole_main()
     c = spice.corner()
     folder = spice.workdir("build/loop")
     prepare(folder, spice.cells(folder))
@@ -653,6 +662,256 @@ def main():
           f"equations (model) {t_model * 1e9:.1f} ns")
     print(f"settle_error_pct = {agreement:.2f}")
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+
+
+def ring_settle_deck(band, vctrl, stop, window):
+    """The ring with its bias, taps, phase buffers and lane loads, vctrl held, from the preset
+    pattern of preset.sp; writes the last window of the run."""
+    bits = band_bits(band)
+    stages = "".join(f"xbuffer{k} n{k} ph{k} vdd 0 phase_buffer\n"
+                     f"xtap{k} n{k} tap{k} vdd 0 tap\n"
+                     f"xlane{k} ph{k} vdd 0 lane_load\n" for k in range(8))
+    dummies = "".join(f"rdummy{k} tap{k} dummy{k} {{13k*rfac}}\ncdummy{k} dummy{k} 0 {{8f*cfac}}\n"
+                      for k in (1, 3, 5, 6, 7))
+    band_nodes = " ".join(f"v(xring.x{k}{b})" for k in range(8) for b in range(3))
+    return f"""major ring settling of the band capacitor nodes
+* run by benches/loop.py before a whole transistor run, in a folder that holds header.spice and
+* circuit.spice
+
+.include header.spice
+.include circuit.spice
+
+vsupply vdd 0 {{vdd}}
+vhold vctrl 0 {vctrl:.6f}
+vband0 band0 0 {{{bits['band0']}*vdd}}
+vband1 band1 0 {{{bits['band1']}*vdd}}
+vband2 band2 0 {{{bits['band2']}*vdd}}
+vpreset preset 0 0
+
+xbias ibias_ring ibias_cp ibias_ss vmid vdd 0 bias
+ncp_load ibias_cp ibias_cp 0 0 nmos_rvt l=40n nfin=8
+nss_load ibias_ss ibias_ss 0 0 nmos_rvt l=40n nfin=192
+xring vctrl band0 band1 band2 ibias_ring preset n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 ring
+{stages}{dummies}
+.ic v(n0)={{vdd}} v(n1)=0 v(n2)=0 v(n3)=0
+.ic v(n4)=0 v(n5)={{vdd}} v(n6)={{vdd}} v(n7)={{vdd}}
+
+.param max_step=3p
+.options method=trap reltol=1e-4
+.tran 1p {stop:.6g} {stop - window:.6g} {{max_step}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) {band_nodes}
+echo MAJOR END
+.endc
+.end
+"""
+
+
+def band_levels(waves, ring_nodes):
+    """Start levels of the band capacitor nodes, from the end of a ring run.
+
+    Each node follows its ring node through the band capacitor, so over the window it is taken
+    as mean + k (v_ring - mean_ring), with k fitted by least squares, and placed where the
+    preset holds its ring node (ring_nodes, by stage).
+    """
+    levels = {}
+    for name, values in waves.items():
+        match = BAND_NODE.search(name.strip("v()").lower())
+        if not match:
+            continue
+        if f"v(n{match.group(1)})" not in waves:
+            raise spice.SimulationError(f"the ring run holds no n{match.group(1)}")
+        ring = waves[f"v(n{match.group(1)})"]
+        slope = np.polyfit(ring - ring.mean(), values - values.mean(), 1)[0]
+        node = f"xmajor.xring.x{match.group(1)}{match.group(2)}"
+        levels[node] = float(values.mean() + slope * (ring_nodes[int(match.group(1))]
+                                                      - ring.mean()))
+    if len(levels) != 24:
+        raise spice.SimulationError(f"{len(levels)} band capacitor nodes of 24 in the ring run")
+    return levels
+
+
+def ring_settle(folder, band, vctrl, state, steps):
+    """Levels of the band capacitor nodes once the ring has run RING_SETTLE_TIME at vctrl.
+
+    The node between a band capacitor and its switched-off switch floats. The preset holds the
+    ring still, so these nodes start near ground, and once the ring runs they charge over
+    tens to hundreds of nanoseconds as the switch clips their low swing, which speeds the ring
+    up by 50 to 200 ppm at a fixed vctrl. The free-running points and the whole run start from
+    the levels of this run instead.
+    """
+    path = run_folder(folder, "ring_settle")
+    shutil.copyfile(folder / "circuit.spice", path / "circuit.spice")
+    deck = ring_settle_deck(band, vctrl, RING_SETTLE_TIME, RING_SETTLE_WINDOW)
+    _, step = spice.run_with_steps(deck, path, "ring_settle", list(steps), timeout=3600)
+    waves = spice.read_table(path / "waves.txt")
+    levels = band_levels(waves, [state[f"xmajor.n{k}"] for k in range(8)])
+    for node in sorted(levels):
+        print(f"# {node}: preset {state[node] * 1e3:7.2f} mV, after the ring run "
+              f"{levels[node] * 1e3:7.2f} mV")
+    print(f"# ring run of {RING_SETTLE_TIME * 1e9:g} ns at vctrl {vctrl:.5f} V, step "
+          f"{step * 1e12:g} ps")
+    return levels
+
+
+def settled_state(folder, band, vctrl, levels):
+    state = preset_state(folder, band, vctrl)
+    missing = [node for node in levels if node not in state]
+    if missing:
+        raise spice.SimulationError(f"the preset state lacks {', '.join(missing)}")
+    state.update(levels)
+    return state
+
+
+def whole_refine(folder, c, band, vctrl, steps, levels):
+    """refine() from the preset state with the band capacitor nodes at levels."""
+    points = []
+    for attempt in range(5):
+        state = settled_state(folder, band, vctrl, levels)
+        waves, step = simulate(folder, f"free{attempt}", state, c, steps,
+                               ref_delay=REFERENCE_START, stop=FREE_TIME, fll_to=0, ss_from=0,
+                               ss_to=0, **band_bits(band))
+        t = waves["time"]
+        keep = t > FREE_SETTLE
+        frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
+        points.append((vctrl, frequency))
+        print(f"# free running {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
+              f"step {step * 1e12:g} ps")
+        if len(points) >= 2 and abs(frequency / TARGET - 1) < TOLERANCE:
+            (v1, f1), (v2, f2) = points[0], points[1]
+            return vctrl, state, (f2 - f1) / (v2 - v1), frequency
+        if len(points) == 1:
+            vctrl += PROBE_STEP if frequency < TARGET else -PROBE_STEP
+            continue
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        vctrl = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
+    raise spice.SimulationError("the ring frequency did not converge on the target")
+
+
+def whole_preparation(folder, c, band, vctrl, steps):
+    """preparation() for the whole transistor run, with the band capacitor nodes settled."""
+    before = spice.cpu_seconds()
+    levels = ring_settle(folder, band, vctrl, preset_state(folder, band, vctrl), steps)
+    print(f"# ring run: {spice.cpu_seconds() - before:.0f} s of cpu")
+    vctrl, state, kvco, frequency = whole_refine(folder, c, band, vctrl, steps, levels)
+    print(f"start_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
+    waves, step = simulate(folder, "placement", state, c, steps, ref_delay=LATE_EDGE,
+                           stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF,
+                           **band_bits(band))
+    print(f"# refine and placement: {spice.cpu_seconds() - before:.0f} s of cpu")
+    before = spice.cpu_seconds()
+    kss, level = block_kss(folder, band, vctrl)
+    print(f"# detector and pump block bench (schematic): {spice.cpu_seconds() - before:.0f} s of cpu")
+    tau, loop = slowest_pole(c, kvco, kss)
+    return vctrl, state, kvco, frequency, waves, kss, tau, loop, level
+
+
+def save_loop(folder, loop, cycles):
+    """The loop equations and run length of a whole transistor run, for whole_fit_main."""
+    values = dict(kss=loop.kss, kvco=loop.kvco, r=loop.r, c1=loop.c1, c2=loop.c2, tref=loop.tref,
+                  delay=loop.delay, cycles=cycles, start_offset=START_OFFSET)
+    (folder / "whole_loop.json").write_text(json.dumps(values, indent=1) + "\n")
+
+
+def whole_figures(c, closed, cycles, loop, start_offset=START_OFFSET):
+    """The loop equations fitted to a whole transistor run (major.lockrun.whole_run_fit),
+    printed. The lock offset is taken against the lock estimate, start_offset ahead of the
+    ring's first offset."""
+    ref, offsets = phase_offsets(c, closed, cycles)
+    ref, offsets = ref[:cycles], offsets[:cycles]
+    result = lockrun.whole_run_fit(ref, offsets, loop)
+    residual = offsets - result["fitted"]
+    for k in range(0, cycles, 4):
+        print(f"# cycle {k:3d}: offset {offsets[k] * 1e12:8.2f} ps, fitted "
+              f"{result['fitted'][k] * 1e12:8.2f} ps, residual {residual[k] * 1e12:6.2f} ps")
+    tail = slice(cycles - 3 * WANDER_COUNT, cycles)
+    slope = np.polyfit(ref[tail] - ref[tail][0], residual[tail], 1)[0]
+    print(f"# loop equations fitted to the whole run with the gain, start error, start "
+          f"frequency and lock offset free; settling of the run with the fitted start frequency "
+          f"and offset taken out, {result['t_run'] * 1e9:.1f} ns, against the equations at the "
+          f"model's gain, {result['t_model'] * 1e9:.1f} ns")
+    print(f"fit_gain_ratio = {result['gain_ratio']:.3f}")
+    print(f"fit_start_ppm = {result['start_ppm']:.1f}")
+    print(f"fit_start_error_ps = {result['start_error'] * 1e12:.2f}")
+    print(f"fit_lock_offset_ps = {(result['lock_offset'] - offsets[0] - start_offset) * 1e12:.2f}")
+    print(f"fit_rms_ps = {result['rms'] * 1e12:.3f}")
+    print(f"fit_tail_drift_ps_per_cycle = {slope / FREF * 1e12:.4f}")
+    print(f"fit_settle_error_pct = {result['settle_pct']:.2f}")
+    return result
+
+
+def whole_main():
+    """The whole loop on transistors alone (MAJOR_LOCK_FORM=transistor) for as long as the loop
+    equations need to settle from START_OFFSET, from the preset state with the band capacitor
+    nodes settled, held to the loop equations by settle_error_pct and by their fit."""
+    c = spice.corner()
+    folder = spice.workdir("build/loop")
+    prepare(folder, spice.cells(folder))
+    start = spice.cpu_seconds()
+    steps = step_list()
+
+    if os.environ.get("MAJOR_LOCK_POINT"):
+        band, vctrl = lock_point()
+    else:
+        from major import ring
+        band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
+    print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
+    vctrl, state, kvco, frequency, waves, kss, tau, loop, level = whole_preparation(
+        folder, c, band, vctrl, steps)
+    cycles = run_cycles(loop, START_OFFSET)
+    summary = loopgain.summary(loop)
+    print(f"# loop equations at {c['name']}, wire {c['wire']:g}: Kss from the block bench, Kvco "
+          f"from the free-running points, filter scaled by rfac and cfac: bandwidth "
+          f"{summary['bandwidth_mhz']:.2f} MHz, phase margin {summary['phase_margin_deg']:.1f} deg")
+    print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
+    print(f"kss_max_step_ps = {blockfit.ssblocks.MAX_STEP * 1e12:g}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"slowest_tau_ns = {tau * 1e9:.1f}")
+    print(f"run_ns = {cycles / FREF * 1e9:.1f}")
+    print(f"run_over_tau = {cycles / FREF / tau:.2f}")
+    save_loop(folder, loop, cycles)
+
+    delay = reference_delay(c, waves)
+    before = spice.child_cpu_seconds()
+    stop = delay + cycles / FREF + 0.2e-9
+    closed, step = simulate(folder, "closed", state, c, steps, timeout=LONG_RUN_TIMEOUT,
+                            ref_delay=delay, stop=stop, fll_time=delay + 0.5 / FREF,
+                            **band_bits(band))
+    run_cpu = spice.child_cpu_seconds() - before
+    ref, offsets = phase_offsets(c, closed, cycles)
+    t = closed["time"]
+    window = (ref[-WANDER_COUNT - 1], ref[-1])
+    power = measure.average_power(t, np.full_like(t, c["vdd"]), -closed["i(vsupply)"], *window)
+    trace(closed, ref, offsets)
+    t_loop, t_model, agreement = lockrun.settle_error(ref[:cycles], offsets[:cycles], loop)
+    print(f"# whole transistor run (schematic) at {c['name']}, wire {c['wire']:g}, band {band}, "
+          f"{cycles} cycles from the preset state with the band capacitor nodes settled, no "
+          f"operating point and no shunt")
+    print(f"step_ps = {step * 1e12:g}")
+    print(f"wander_ps = {measure.wander(offsets, WANDER_COUNT) * 1e12:.4f}")
+    print(f"start_error_ps = {measure.start_error(offsets, WANDER_COUNT) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"run_cpu_s = {run_cpu:.0f}")
+    print(f"transistor_cpu_per_cycle_s = {run_cpu / (stop * FREF):.1f}")
+    print(f"# settling time to 5% of the start error: loop run {t_loop * 1e9:.1f} ns, loop "
+          f"equations (model) {t_model * 1e9:.1f} ns")
+    print(f"settle_error_pct = {agreement:.2f}", flush=True)
+    whole_figures(c, closed, cycles, loop)
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+
+
+def whole_fit_main():
+    """The fit of a whole transistor run again, from the waves and loop equations it saved."""
+    c = spice.corner()
+    folder = spice.workdir("build/loop")
+    values = json.loads((folder / "whole_loop.json").read_text())
+    cycles, start_offset = int(values.pop("cycles")), values.pop("start_offset")
+    closed = spice.read_table(folder / "closed" / "waves.txt")
+    whole_figures(c, closed, cycles, loopgain.Loop(**values), start_offset)
 
 
 def start_shifts(single=False):
@@ -924,7 +1183,7 @@ def settle_study():
 if __name__ == "__main__":
     try:
         modes = {"handover": handover, "characteristic": characteristic_main,
-                 "settle-study": settle_study, "ten": ten_main}
+                 "settle-study": settle_study, "ten": ten_main, "whole-fit": whole_fit_main}
         modes[sys.argv[1]]() if sys.argv[1:] else main()
     except (spice.SimulationError, measure.MeasureError, loopgain.LoopError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -201,35 +201,57 @@ def linear_step(loop, step, times, resolution=20):
     steps of 1/resolution of a reference period, and the filter and ring are integrated
     exactly over each step. The result is in seconds, like step.
     """
+    return linear_response(loop, step, times, 0.0, resolution)
+
+
+def linear_response(loop, step, times, frequency=0.0, resolution=20):
+    """Phase error of the linear loop that starts step seconds late and frequency (Hz) fast.
+
+    The filter starts at rest with vctrl frequency / Kvco above its lock value, so the ring
+    runs that much fast of 16 / tref at the start and the loop must take it back. Otherwise as
+    linear_step.
+    """
+    return linear_responses(loop, [(step, frequency)], times, resolution)[:, 0]
+
+
+def linear_responses(loop, starts, times, resolution=20):
+    """linear_response for each (step, frequency) of starts, one column each."""
     times = _array(times, "times", 2)
     if np.any(np.diff(times) < 0) or times[0] < 0:
         raise FitError("times must be non-negative and rise")
     if isinstance(resolution, bool) or int(resolution) < 4:
         raise FitError("resolution must be at least 4")
+    starts = np.asarray(starts, float)
+    if starts.ndim != 2 or starts.shape[1] != 2 or not np.all(np.isfinite(starts)):
+        raise FitError("each start must be a finite error and frequency")
     dt = loop.tref / int(resolution)
     lag = int(round(loop.delay / dt))
     count = int(math.ceil(times[-1] / dt)) + 1
 
     # states: vc1 and vctrl deviations (V), phase error (rad); input: pump current (A)
+    omega = 2 * math.pi * 16 / loop.tref
+    offset = 2 * math.pi * starts[:, 1] / loop.kvco
+    state = np.zeros((4, len(starts)))
     if loop.c2 > 0:
         system = np.array([[-1 / (loop.r * loop.c1), 1 / (loop.r * loop.c1), 0, 0],
                            [1 / (loop.r * loop.c2), -1 / (loop.r * loop.c2), 0, 1 / loop.c2],
                            [0, -loop.kvco, 0, 0],
                            [0, 0, 0, 0]])
+        state[0] = state[1] = offset
     else:
         system = np.array([[0, 0, 0, 1 / loop.c1],
                            [0, 0, 0, 0],
                            [-loop.kvco, 0, 0, -loop.kvco * loop.r],
                            [0, 0, 0, 0]])
+        state[0] = offset
     transition = expm(system * dt)
 
-    omega = 2 * math.pi * 16 / loop.tref
-    state = np.array([0.0, 0.0, omega * step, 0.0])
-    error = np.empty(count + 1)
+    state[2] = omega * starts[:, 0]
+    error = np.empty((count + 1, len(starts)))
     error[0] = state[2]
     for k in range(count):
         state[3] = loop.kss * error[max(k - lag, 0)]
         state = transition @ state
         error[k + 1] = state[2]
     grid = np.arange(count + 1) * dt
-    return np.interp(times, grid, error) / omega
+    return np.column_stack([np.interp(times, grid, column) for column in error.T]) / omega

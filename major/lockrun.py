@@ -1,10 +1,18 @@
-"""Figures of the two-run form of lock: the ten-cycle checks, the ten-cycle correction and the
-settling time against the loop equations."""
+"""Figures of the lock runs: the ten-cycle checks, the ten-cycle correction, the settling time
+against the loop equations and the fit of a whole run to them."""
+
+from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from major import fit, measure
 from major.measure import MeasureError
+
+# span of the loop gain searched by whole_run_fit, as factors of the model's
+GAIN_SPAN = (0.1, 10.0)
+GAIN_GRID = 33
+LEAST_FIT_POINTS = 24
 
 def cycle_counts(ref, ring, fbk, ring_period):
     """Rising ring and fbk edges in each reference period.
@@ -108,3 +116,75 @@ def ten_cycle_gain(difference, loop):
         raise MeasureError("the loop equations make no correction over the run")
     return dict(run=float(run), equations=float(equations),
                 error_pct=float(100 * abs(run / equations - 1)))
+
+
+def _basis(loop, times, gain):
+    """Responses of the loop at gain times its Kss to a 1 ps step and to a start 1 ppm fast."""
+    scaled = replace(loop, kss=loop.kss * gain)
+    responses = fit.linear_responses(scaled, [(1e-12, 0.0), (0.0, 1e-6 * 16 / loop.tref)], times)
+    return responses[:, 0], responses[:, 1]
+
+
+def _least_squares(loop, times, errors, gain):
+    step, fast = _basis(loop, times, gain)
+    matrix = np.column_stack([step, fast, np.ones_like(times)])
+    scale = np.abs(matrix).max(axis=0)
+    solution, *_ = np.linalg.lstsq(matrix / scale, errors, rcond=None)
+    solution = solution / scale
+    residual = errors - matrix @ solution
+    return solution, residual, step, fast
+
+
+def whole_run_fit(times, errors, loop):
+    """The loop equations fitted to a whole run's phase errors, with the loop gain, the start
+    error, the start frequency and the lock offset free.
+
+    times are the reference edges and errors the ring's phase error at each (s, positive when
+    the ring is late). The response is e(t) = offset + a h(t) + b g(t), with h the response of
+    major.fit.linear_response to a 1 ps step and g that to a start 1 ppm fast, both at gain
+    times the model's Kss. a, b and the offset are linear and solved for each gain, and the gain
+    is searched over GAIN_SPAN. A leakage into vctrl that is constant from the start only moves
+    the lock, so the offset takes it up.
+
+    The run is also held to the equations at the model's own gain: with the fitted start
+    frequency and offset taken out of the run, its settling time (major.fit.settling) against
+    that of a phase step of the equations from the same first error, 100 |t_model - t_run| /
+    t_run.
+    """
+    times = measure._series(times, "times", LEAST_FIT_POINTS)
+    errors = measure._series(errors, "errors", LEAST_FIT_POINTS)
+    if times.size != errors.size:
+        raise MeasureError(f"{times.size} times for {errors.size} errors")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times must increase strictly")
+    if np.ptp(errors) == 0:
+        raise MeasureError("the run holds no response")
+    t = times - times[0]
+
+    def cost(log_gain):
+        _, residual, _, _ = _least_squares(loop, t, errors, float(np.exp(log_gain)))
+        return float(np.sum(residual ** 2))
+
+    grid = np.linspace(np.log(GAIN_SPAN[0]), np.log(GAIN_SPAN[1]), GAIN_GRID)
+    costs = np.array([cost(x) for x in grid])
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"the fitted gain lies at the end of {GAIN_SPAN[0]:g} to "
+                           f"{GAIN_SPAN[1]:g} times the model's")
+    search = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                             options=dict(xatol=1e-5))
+    gain = float(np.exp(search.x))
+    (start, ppm, offset), residual, step, fast = _least_squares(loop, t, errors, gain)
+
+    # the run as a phase step at its own start error, against the equations at the model's gain
+    stepped = errors - ppm * fast - offset
+    model = fit.linear_step(loop, stepped[0], t)
+    try:
+        t_run = fit.settling(t, stepped)
+        t_model = fit.settling(t, model)
+    except fit.FitError as error:
+        raise MeasureError(str(error)) from error
+    return dict(gain_ratio=gain, start_error=float(start * 1e-12), start_ppm=float(ppm),
+                lock_offset=float(offset), rms=float(np.sqrt(np.mean(residual ** 2))),
+                fitted=errors - residual, t_run=t_run, t_model=t_model,
+                settle_pct=float(100 * abs(t_model - t_run) / t_run))

@@ -243,3 +243,48 @@ def test_linear_step_settles_faster_with_more_gain():
     times = np.arange(128) * 4e-9
     settle = [fit.settling_time(times, fit.linear_step(loop, 40e-12, times)) for loop in (slow, fast)]
     assert settle[1] < 0.75 * settle[0]
+
+
+# linear response from a start off frequency
+
+def test_linear_response_without_frequency_is_the_step():
+    loop = Loop(0.086e-6, kvco_rad(3.6e9), 12e3, 14e-12, 0.2e-12, 4e-9)
+    times = np.arange(100) * 4e-9
+    assert fit.linear_response(loop, -36e-12, times) == pytest.approx(
+        fit.linear_step(loop, -36e-12, times), abs=1e-20)
+
+
+@pytest.mark.parametrize("c2", [0.2e-12, 0.0])
+@pytest.mark.parametrize("ppm", [150.0, -80.0])
+def test_linear_response_of_a_fast_start(c2, ppm):
+    # a ring fast by ppm gains ppm * t on the reference until the pump answers, half a period on
+    loop = Loop(0.086e-6, kvco_rad(3.6e9), 12e3, 14e-12, c2, 4e-9)
+    early = np.linspace(0, 2e-9, 5)
+    errors = fit.linear_response(loop, 0.0, early, ppm * 4e3)
+    assert errors == pytest.approx(-ppm * 1e-6 * early, rel=1e-6, abs=1e-22)
+
+    # the loop takes the frequency back, so the error ends at zero, after a swing the fast way
+    times = np.arange(400) * 4e-9
+    errors = fit.linear_response(loop, 0.0, times, ppm * 4e3)
+    assert abs(errors[-1]) < 0.01 * np.max(np.abs(errors))
+    assert np.sign(errors[np.argmax(np.abs(errors))]) == -np.sign(ppm)
+
+
+def test_linear_responses_are_linear():
+    loop = Loop(0.086e-6, kvco_rad(3.6e9), 12e3, 14e-12, 0.2e-12, 4e-9)
+    times = np.arange(60) * 4e-9
+    both = fit.linear_responses(loop, [(1e-12, 0.0), (0.0, 4e3), (-2e-12, 8e3)], times)
+    assert both[:, 2] == pytest.approx(-2 * both[:, 0] + 2 * both[:, 1], abs=1e-22)
+
+
+def test_linear_response_bad_input():
+    loop = Loop(0.086e-6, kvco_rad(3.6e9), 12e3, 14e-12, 0.2e-12, 4e-9)
+    times = np.arange(10) * 4e-9
+    with pytest.raises(fit.FitError):
+        fit.linear_response(loop, 1e-12, times, math.nan)
+    with pytest.raises(fit.FitError):
+        fit.linear_response(loop, math.inf, times)
+    with pytest.raises(fit.FitError):
+        fit.linear_responses(loop, [(1e-12,)], times)
+    with pytest.raises(fit.FitError):
+        fit.linear_response(loop, 1e-12, times[::-1])

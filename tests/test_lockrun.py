@@ -198,3 +198,89 @@ def test_ten_cycle_garbled_input_fails():
         lockrun.ten_cycle_gain([-20e-12], tt_loop())
     with pytest.raises(MeasureError):
         lockrun.ten_cycle_gain(None, tt_loop())
+
+
+# whole_run_fit
+
+def whole_run(gain=1.0, step=-45e-12, ppm=0.0, offset=0.0, cycles=115):
+    times = 6e-9 + np.arange(cycles) * TREF
+    loop = tt_loop(0.086e-6 * gain)
+    return times, fit.linear_response(loop, step, times - times[0], ppm * 1e-6 * FREQUENCY) + offset
+
+
+@pytest.mark.parametrize("gain, ppm, offset", [(1.3, 150.0, 7e-12), (0.6, -120.0, -4e-12)])
+def test_whole_run_fit_recovers_gain_start_and_offset(gain, ppm, offset):
+    # the slower loop needs a longer run to settle
+    cycles = int(150 / min(gain, 1))
+    result = lockrun.whole_run_fit(*whole_run(gain, ppm=ppm, offset=offset, cycles=cycles),
+                                   tt_loop())
+    assert result["gain_ratio"] == pytest.approx(gain, rel=1e-3)
+    assert result["start_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert result["lock_offset"] == pytest.approx(offset, abs=0.02e-12)
+    assert result["start_error"] == pytest.approx(-45e-12, abs=0.05e-12)
+    assert result["rms"] < 1e-15
+
+
+def test_whole_run_fit_of_the_equations_themselves():
+    times, errors = whole_run(offset=3e-12)
+    result = lockrun.whole_run_fit(times, errors, tt_loop())
+    assert result["gain_ratio"] == pytest.approx(1.0, rel=1e-3)
+    assert abs(result["start_ppm"]) < 0.5
+    assert result["settle_pct"] < 0.5
+    assert result["fitted"] == pytest.approx(errors, abs=1e-15)
+
+
+@pytest.mark.parametrize("gain", [0.5, 2.0])
+def test_whole_run_fit_catches_a_factor_of_two(gain):
+    cycles = int(150 / min(gain, 1))
+    result = lockrun.whole_run_fit(*whole_run(gain, ppm=80.0, cycles=cycles), tt_loop())
+    assert result["gain_ratio"] == pytest.approx(gain, rel=0.01)
+    assert result["settle_pct"] > 20
+
+
+def test_whole_run_fit_sign_of_the_start_frequency():
+    # a ring that starts fast runs ahead, so its error first falls below the step response
+    fast = lockrun.whole_run_fit(*whole_run(ppm=200.0), tt_loop())
+    slow = lockrun.whole_run_fit(*whole_run(ppm=-200.0), tt_loop())
+    assert fast["start_ppm"] == pytest.approx(200.0, abs=0.5)
+    assert slow["start_ppm"] == pytest.approx(-200.0, abs=0.5)
+    times, errors = whole_run(ppm=200.0)
+    step = fit.linear_step(tt_loop(), -45e-12, times - times[0])
+    assert errors[5] < step[5]
+
+
+def test_whole_run_fit_with_noise():
+    times, errors = whole_run(1.2, ppm=100.0, offset=5e-12)
+    noisy = errors + np.random.default_rng(7).normal(0, 0.1e-12, errors.size)
+    result = lockrun.whole_run_fit(times, noisy, tt_loop())
+    assert result["gain_ratio"] == pytest.approx(1.2, rel=0.05)
+    assert result["start_ppm"] == pytest.approx(100.0, abs=10)
+    assert result["lock_offset"] == pytest.approx(5e-12, abs=0.3e-12)
+    assert 0.05e-12 < result["rms"] < 0.15e-12
+
+
+def test_whole_run_fit_bad_input():
+    times, errors = whole_run()
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times[:-1], errors, tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times[:20], errors[:20], tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, np.append(errors[:-1], np.inf), tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, np.append(errors[:-1], np.nan), tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times[::-1], errors, tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, np.zeros_like(errors), tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, None, tt_loop())
+    # a run too short to settle has no settling time
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(*whole_run(cycles=30), tt_loop())
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, ["a"] * times.size, tt_loop())
+    # a response that rings on to its end fits no gain of the equations
+    ringing = 20e-12 * np.cos(2 * math.pi * np.arange(times.size) / 7)
+    with pytest.raises(MeasureError):
+        lockrun.whole_run_fit(times, ringing, tt_loop())

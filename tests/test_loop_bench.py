@@ -239,7 +239,7 @@ def placement_waves(amplitude=0.1):
 def test_reference_delay_at_the_zero_crossing():
     # 175 ps lag less the 20 ps sampling delay, 36 ps late, after the fbk edge at 8 ns
     delay = loop.reference_delay({"vdd": 0.7}, placement_waves())
-    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 36e-12, abs=0.2e-12)
+    assert delay == pytest.approx(8e-9 + 175e-12 - 20e-12 + 45e-12, abs=0.2e-12)
 
 
 @pytest.mark.parametrize("level", [0.05, -0.05])
@@ -308,3 +308,51 @@ def test_ten_cycle_pair_without_a_lock_level(monkeypatch):
     monkeypatch.setattr(loop, "simulate", None)
     with pytest.raises(spice.SimulationError):
         loop.ten_cycle_pair(None, {"vdd": 0.7}, 4, {}, {}, 3.6e9, math.nan, None, [3e-12])
+
+
+# band_levels
+
+def ring_waves(slope=0.3, mean=0.07, ring_mean=0.33, points=200):
+    # each band node follows its ring node through the capacitor at slope, about its own mean
+    t = np.arange(points) * 2e-12
+    waves = {"time": t}
+    for k in range(8):
+        ring = ring_mean + 0.33 * np.sin(2 * math.pi * 4e9 * t - k * math.pi / 4)
+        waves[f"v(n{k})"] = ring
+        for b in range(3):
+            waves[f"v(xring.x{k}{b})"] = mean + b * 0.01 + slope * (ring - ring_mean)
+    return waves
+
+
+def test_band_levels_at_the_preset_pattern():
+    pattern = [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7]
+    levels = loop.band_levels(ring_waves(), pattern)
+    assert len(levels) == 24
+    assert levels["xmajor.xring.x00"] == pytest.approx(0.07 + 0.3 * (0.7 - 0.33), abs=1e-9)
+    assert levels["xmajor.xring.x12"] == pytest.approx(0.09 + 0.3 * (0 - 0.33), abs=1e-9)
+    # a node that follows its ring node less sits lower at a high ring node
+    weak = loop.band_levels(ring_waves(slope=0.1), pattern)
+    assert weak["xmajor.xring.x50"] < levels["xmajor.xring.x50"]
+    assert weak["xmajor.xring.x10"] > levels["xmajor.xring.x10"]
+
+
+def test_band_levels_missing_node_fails():
+    waves = ring_waves()
+    del waves["v(xring.x71)"]
+    with pytest.raises(spice.SimulationError):
+        loop.band_levels(waves, [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7])
+    waves = ring_waves()
+    del waves["v(n3)"]
+    with pytest.raises(spice.SimulationError):
+        loop.band_levels(waves, [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7])
+
+
+def test_ring_settle_deck_band_and_window():
+    deck = loop.ring_settle_deck(5, 0.3416, 120e-9, 2e-9)
+    assert deck.splitlines()[0].startswith("major ring")
+    assert "vband0 band0 0 {1*vdd}" in deck and "vband1 band1 0 {0*vdd}" in deck
+    assert "vband2 band2 0 {1*vdd}" in deck
+    assert ".tran 1p 1.2e-07 1.18e-07 {max_step}" in deck
+    assert "vhold vctrl 0 0.341600" in deck
+    assert deck.count("v(xring.x") == 24
+    assert spice.set_params(deck, max_step=2e-12).count(".param max_step=2e-12") == 1
