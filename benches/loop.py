@@ -908,10 +908,18 @@ def whole_fit_main():
     """The fit of a whole transistor run again, from the waves and loop equations it saved."""
     c = spice.corner()
     folder = spice.workdir("build/loop")
-    values = json.loads((folder / "whole_loop.json").read_text())
-    cycles, start_offset = int(values.pop("cycles")), values.pop("start_offset")
+    path = folder / "whole_loop.json"
+    if not path.exists():
+        raise spice.SimulationError(f"{path} was not written")
+    try:
+        values = json.loads(path.read_text())
+        cycles, start_offset = int(values.pop("cycles")), float(values.pop("start_offset"))
+        loop = loopgain.Loop(**values)
+    except (ValueError, KeyError, TypeError) as error:
+        raise spice.SimulationError(f"{path.name} is not a loop of a whole run: {error}") \
+            from error
     closed = spice.read_table(folder / "closed" / "waves.txt")
-    whole_figures(c, closed, cycles, loopgain.Loop(**values), start_offset)
+    whole_figures(c, closed, cycles, loop, start_offset)
 
 
 def start_shifts(single=False):

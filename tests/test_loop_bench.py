@@ -356,3 +356,30 @@ def test_ring_settle_deck_band_and_window():
     assert "vhold vctrl 0 0.341600" in deck
     assert deck.count("v(xring.x") == 24
     assert spice.set_params(deck, max_step=2e-12).count(".param max_step=2e-12") == 1
+
+
+# whole_fit_main
+
+def test_whole_fit_main_without_a_saved_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("MAJOR_CORNER", "tt")
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+    (tmp_path / "whole_loop.json").write_text('{"kss": 1e-7, "cycles": 100}')
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+    (tmp_path / "whole_loop.json").write_text("not json")
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+
+
+def test_save_loop_round_trip(tmp_path, monkeypatch):
+    from major.loopgain import Loop
+    saved = Loop(kss=0.06e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                 tref=4e-9)
+    loop.save_loop(tmp_path, saved, 118)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("MAJOR_CORNER", "tt")
+    # the loop reads back, and the missing waves of the run then fail
+    with pytest.raises(spice.SimulationError, match="waves.txt"):
+        loop.whole_fit_main()
