@@ -414,3 +414,77 @@ def test_placement_takes_the_refined_preset_state(monkeypatch):
     # without a state the placement finds its own
     loop.open_loop(None, corner, 4, 0.38, "placement", [3e-12])
     assert presets[-1] == 0.38 and placed[-1] == {"vctrl": 0.38}
+
+# band_levels
+
+def ring_waves(slope=0.3, mean=0.07, ring_mean=0.33, points=200):
+    # each band node follows its ring node through the capacitor at slope, about its own mean
+    t = np.arange(points) * 2e-12
+    waves = {"time": t}
+    for k in range(8):
+        ring = ring_mean + 0.33 * np.sin(2 * math.pi * 4e9 * t - k * math.pi / 4)
+        waves[f"v(n{k})"] = ring
+        for b in range(3):
+            waves[f"v(xring.x{k}{b})"] = mean + b * 0.01 + slope * (ring - ring_mean)
+    return waves
+
+
+def test_band_levels_at_the_preset_pattern():
+    pattern = [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7]
+    levels = loop.band_levels(ring_waves(), pattern)
+    assert len(levels) == 24
+    assert levels["xmajor.xring.x00"] == pytest.approx(0.07 + 0.3 * (0.7 - 0.33), abs=1e-9)
+    assert levels["xmajor.xring.x12"] == pytest.approx(0.09 + 0.3 * (0 - 0.33), abs=1e-9)
+    # a node that follows its ring node less sits lower at a high ring node
+    weak = loop.band_levels(ring_waves(slope=0.1), pattern)
+    assert weak["xmajor.xring.x50"] < levels["xmajor.xring.x50"]
+    assert weak["xmajor.xring.x10"] > levels["xmajor.xring.x10"]
+
+
+def test_band_levels_missing_node_fails():
+    waves = ring_waves()
+    del waves["v(xring.x71)"]
+    with pytest.raises(spice.SimulationError):
+        loop.band_levels(waves, [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7])
+    waves = ring_waves()
+    del waves["v(n3)"]
+    with pytest.raises(spice.SimulationError):
+        loop.band_levels(waves, [0.7, 0, 0, 0, 0, 0.7, 0.7, 0.7])
+
+
+def test_ring_settle_deck_band_and_window():
+    deck = loop.ring_settle_deck(5, 0.3416, 120e-9, 2e-9)
+    assert deck.splitlines()[0].startswith("major ring")
+    assert "vband0 band0 0 {1*vdd}" in deck and "vband1 band1 0 {0*vdd}" in deck
+    assert "vband2 band2 0 {1*vdd}" in deck
+    assert ".tran 1p 1.2e-07 1.18e-07 {max_step}" in deck
+    assert "vhold vctrl 0 0.341600" in deck
+    assert deck.count("v(xring.x") == 24
+    assert spice.set_params(deck, max_step=2e-12).count(".param max_step=2e-12") == 1
+
+
+# whole_fit_main
+
+def test_whole_fit_main_without_a_saved_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("MAJOR_CORNER", "tt")
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+    (tmp_path / "whole_loop.json").write_text('{"kss": 1e-7, "cycles": 100}')
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+    (tmp_path / "whole_loop.json").write_text("not json")
+    with pytest.raises(spice.SimulationError):
+        loop.whole_fit_main()
+
+
+def test_save_loop_round_trip(tmp_path, monkeypatch):
+    from major.loopgain import Loop
+    saved = Loop(kss=0.06e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                 tref=4e-9)
+    loop.save_loop(tmp_path, saved, 118)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("MAJOR_CORNER", "tt")
+    # the loop reads back, and the missing waves of the run then fail
+    with pytest.raises(spice.SimulationError, match="waves.txt"):
+        loop.whole_fit_main()
