@@ -194,6 +194,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make ten-cycle-tt`, `-ss`, `-ff` | the preparation and the two ten-cycle runs of the loop bench alone, at each fraction of 4 GHz in `START_SHIFT` by which the start is moved (about 8 minutes of one core a shift, not in CI) |
 | `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
+| `make tolerance-study-tt`, `-ss`, `-ff` | the ten-cycle pair and the settling run at each solver tolerance in `RELTOLS` from one preparation (about 80 minutes of one core a corner for two tolerances, not in CI); `STUDY_DECKS=settle` or `ten` runs one deck alone |
 | `make signoff` | the whole sign-off |
 
 Every recipe that pipes a run into tee fails when the run fails.
