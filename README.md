@@ -126,17 +126,27 @@ ss, wire 1 (`make ten-cycle-ss`, outside CI, with an earlier pump). At ss a stat
 10 to 19 nA into vctrl, whose source was not found, settles the loop 8 to 12 ps ahead of the
 estimate, so each run's own signs are printed and the difference is judged.
 
-The whole loop on transistors alone was run outside CI (`make lock-transistor-tt` and `-ss`,
-wire 1, on the tree of commit 61f479f, whose circuits are those of be0573e; the rows before it at
-commit 5841516, before the ring's resize):
+The whole loop on transistors alone was run outside CI (`make lock-transistor-tt`, `-ss` and
+`-ff`, wire 1, schematic, lock points of the Makefile). The rows at 277bda5 start 45 ps from the
+lock estimate, from the preset state with the floating band capacitor nodes taken from a 120 ns
+run of the ring alone, and are fitted to the loop equations with the gain, start frequency and
+lock offset free (note on the whole transistor run). The earlier rows started 36 ps out from the
+operating point alone (61f479f, whose circuits are those of be0573e, and 5841516, before the
+ring's resize). settle_error_pct is given from the raw run and from the run with its fitted start
+frequency and lock offset taken out. CPU is that of the whole bench and, in brackets, of the
+closed-loop run. The rows at 277bda5 ran three at a time on a host that runs ngspice about 2.2
+times slower than that of the sign-off run at 93cad42.
 
-| Corner, wire | Wander | Run | Step | settle_error_pct | Commit |
-|---|---|---|---|---|---|
-| tt, 1 | 0.417 ps | 111 cycles | 3 ps | 9.29 | 61f479f |
-| ss, 1 | 0.828 ps | 132 cycles | 3 ps | 5.39 | 61f479f |
-| tt, 1 and 2 | 0.448, 0.322 ps | 113 and 114 cycles | 3 ps | | 5841516 |
-| ss, 1 and 2 | 0.793, 0.671 ps | 128 cycles | 3 ps | | 5841516 |
-| ff, 1 and 2 | 0.192, 0.366 ps | 95 cycles | 2 and 3 ps | | 5841516 |
+| Corner, wire | Wander | Run | Step | settle_error_pct, raw and fitted | Fitted gain against the model's | Fitted start | CPU | Commit |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 0.393 ps | 124 cycles | 3 ps | 13.25, 3.70 | 1.046 | +87 ppm | 3950 s (3105 s) | 277bda5 |
+| ss, 1 | 0.843 ps | 155 cycles | 3 ps | 14.05, 6.94 | 0.870 | -170 ppm | 4832 s (3990 s) | 277bda5 |
+| ff, 1 | 0.189 ps | 98 cycles | 3 ps | 1.40, 1.29 | 0.993 | -26 ppm | 3704 s (2729 s) | 277bda5 |
+| tt, 1 | 0.417 ps | 111 cycles | 3 ps | 9.29 | | | 2762 s | 61f479f |
+| ss, 1 | 0.828 ps | 132 cycles | 3 ps | 5.39 | | | 3069 s | 61f479f |
+| tt, 1 and 2 | 0.448, 0.322 ps | 113 and 114 cycles | 3 ps | | | | | 5841516 |
+| ss, 1 and 2 | 0.793, 0.671 ps | 128 cycles | 3 ps | | | | | 5841516 |
+| ff, 1 and 2 | 0.192, 0.366 ps | 95 cycles | 2 and 3 ps | | | | | 5841516 |
 
 Three faults are planted as patches that the fault run applies to a copy: the logic counting on
 the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degeneration a decade low
