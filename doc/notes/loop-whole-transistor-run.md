@@ -129,8 +129,8 @@ The earlier ss run (36 ps start, operating point alone) drifted 2.8 ps over its 
 which the equations with the start frequency free fitted to 1.5 ps rms. The ring alone at ss,
 vctrl held, runs 200 ppm faster within 100 ns as its floating band capacitor nodes charge (table
 above), and a ring whose frequency moves at a rate dw/dt is tracked by the loop with a phase
-error near (dw/dt)(C1 + C2)/(Kss Kvco). At ss a rate of 0.35 ppm/ns already gives about 5 ps,
-and the ring alone rose faster than that over its first 50 ns, and it changes as the rise ends, so the earlier run's
+error near (dw/dt)(C1 + C2)/(Kss Kvco). At ss a rate of 0.35 ppm/ns already gives about 5 ps.
+The ring alone rose faster than that over its first 50 ns and then slowed, so the earlier run's
 phase kept moving long after the loop had settled. Once these nodes are settled before the start,
 the run's drift follows the equations. The ss run above went from -4.2 ps at cycle 48 to -15.4 ps
 at cycle 152 as the slow pole (136 ns) took up its start frequency error, the fit follows that
