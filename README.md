@@ -32,7 +32,9 @@ Every block is a hand-written transistor subcircuit in ip/, and the logic is syn
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
 (`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-22, at commit
 93cad42), whose spec part ended OPEN with 38 of 44 items met; the six open items are the
-benches not yet built. Rows marked schematic come from the transistor schematic, pre-layout with
+benches not yet built. The three lock rows of the loop bench, whose start moved to 45 ps, come
+from the CI run at 6aa8a82 (spec OPEN with 39 of 45 items, the new one the project row on the
+logic bench's sequence cases); its other figures were not copied here. Rows marked schematic come from the transistor schematic, pre-layout with
 estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
 and acquire benches fit to the schematic blocks at the same corner. Rows marked project are the
 project's own, beside the specification's. Rows not yet built or not yet met are listed in
@@ -53,10 +55,10 @@ signoff/pending.
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.76, 9.71 | 10.32, 10.24 | 11.99, 11.95 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
 | ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.191%, 0.191% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.479, 0.428 ps | 0.444, 0.473 ps | 0.360, 0.424 ps | schematic with behavioural ring and div16, loop (settling run) |
-| start error of the lock run | at least 30 ps | 33.4, 32.1 ps | 32.6, 30.6 ps | 33.0, 32.5 ps | as above, loop (settling run) |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.519, 0.444 ps | 0.469, 0.426 ps | 0.304, 0.540 ps | schematic with behavioural ring and div16, loop (settling run), CI at 6aa8a82 |
+| start error of the lock run | at least 30 ps | 42.5, 41.1 ps | 41.6, 39.6 ps | 42.4, 41.6 ps | as above, loop (settling run), CI at 6aa8a82 |
 | power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.11, 1.15 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 0.52, 1.48% | 2.94, 2.60% | 3.93, 2.13% | loop equations against the settling run, loop |
+| settling time, model against loop | at most 20% | 1.10, 2.93% | 1.83, 1.75% | 4.38, 1.16% | loop equations against the settling run, loop, CI at 6aa8a82 |
 | lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.546, 2.546 us | 2.546, 2.546 us | 2.590, 2.570 us | model, acquire |
 | closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.96, 4.92 MHz | 3.49, 3.53 MHz | 6.37, 6.83 MHz | model, model |
 | phase margin at the 4 GHz lock point | at least 60 deg | 69.8, 69.7 | 70.9, 70.9 | 66.3, 67.0 | model, model |
