@@ -25,3 +25,7 @@ With the fine range raised to at least 27% in every band (note on the fine range
 | ff | 7 | 0.336 | 5.45 | 32.6% |
 
 (ring bench, schematic, `signoff sim signoff/major.toml ring` at each corner on the tree committed as 61f479f). The spread from ss to ff fell from 41% to 30%, but every corner now lies above the plan's 3.2 GHz/V and its 25% window, because the S-shaped tuning is steepest near vmid, where the band search places the lock point. The loop follows the gain instead: the sub-sampling pump's output mirrors went from 1:2 to 1:3, which lowers Kss by a third, and the model bench at tt gives 5.11 MHz and 70.0 degrees at wire 1 (5.03 MHz and 69.9 degrees at wire 2), with Kss 0.065 uA/rad.
+
+## The plan and the rows that hold the gain
+
+The architecture now states the built ring's gain (Loop design: 4.2 to 5.5 GHz/V at the 4 GHz lock point over corners, steepest near vmid) and holds the loop by rows instead of a window on Kvco. The model bench holds bandwidth and phase margin at the lock point (bandwidth, phase_margin) and over every band that reaches the range ends (range_bandwidth_min, range_bandwidth_max, range_phase_margin), and the pump bench holds them over 20 seeds of mismatch in the sscp and its bias (pump_bandwidth_min, pump_bandwidth_max, pump_phase_margin), each at every corner and wire setting. The open item on the gain was therefore taken off the pending list.
