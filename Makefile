@@ -6,7 +6,7 @@ LOCK_POINT_TT ?= 4,0.3755
 LOCK_POINT_SS ?= 1,0.3416
 LOCK_POINT_FF ?= 7,0.3355
 
-.PHONY: all sizing model cosim test signoff speed cpu check loop ring step-study handover clean lint synth
+.PHONY: all sizing model cosim test signoff speed cpu margins check loop ring step-study handover clean lint synth
 
 all: sizing model cosim
 
@@ -35,7 +35,11 @@ speed:
 cpu:
 	$(PYTHON) -m major.cpu build/signoff/major build/speed/speed.json doc/cpu.md
 
-check: all speed test signoff cpu
+# every row's margin at wire 1 and wire 2 from the last sign-off run
+margins:
+	$(PYTHON) -m major.margins build/signoff/major signoff/major.toml doc/margins.md
+
+check: all speed test signoff cpu margins
 
 # the last line of each wire setting's log every 30 s, while signoff runs the bench
 LOOP_LOGS = build/signoff/major.sim.loop/spec/loop

@@ -183,7 +183,7 @@ simulated. The figures are printed at the end and kept in build/signoff/major.si
 (table.md and values.csv).
 
 This builds everything, runs the host-speed decks, the tests and the whole sign-off, and writes
-doc/cpu.md from the sign-off run. It is what CI runs:
+doc/cpu.md and doc/margins.md from the sign-off run. It is what CI runs:
 
     make check
 
@@ -205,6 +205,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make loop` | the loop bench at tt, wire 1 and 2 (the two-run form of the lock rows) |
 | `make speed` | the host-speed decks, one ngspice process each, with their CPU in build/speed/speed.json |
 | `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major and the host-speed decks |
+| `make margins` | doc/margins.md, every row's figure and margin at wire 1 and wire 2, from the last sign-off run |
 | `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
 | `make ten-cycle-tt`, `-ss`, `-ff` | the preparation and the two ten-cycle runs of the loop bench alone, at each fraction of 4 GHz in `START_SHIFT` by which the start is moved (about 8 minutes of one core a shift, not in CI) |
