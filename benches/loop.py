@@ -280,14 +280,16 @@ def open_loop(folder, c, band, vctrl, name, steps, state=None):
     return frequency, waves, state, step
 
 
-def free_running(folder, c, band, vctrl, name, steps):
+def free_running(folder, c, band, vctrl, name, steps, levels=None):
     """Ring frequency with the reference running from REFERENCE_START and both pumps off.
 
     The sampling switches and the pulser pull the ring by about 0.1% once the reference runs,
     which is more than the sub-sampling pump can take up through the filter resistor alone, so
-    the preset is refined with the reference running.
+    the preset is refined with the reference running. With levels the band capacitor nodes
+    start from them (ring_settle) instead of the preset state.
     """
-    state = preset_state(folder, band, vctrl)
+    state = preset_state(folder, band, vctrl) if levels is None else \
+        settled_state(folder, band, vctrl, levels)
     waves, step = simulate(folder, name, state, c, steps, ref_delay=REFERENCE_START,
                            stop=FREE_TIME, fll_to=0, ss_from=0, ss_to=0, **band_bits(band))
     t = waves["time"]
@@ -295,16 +297,17 @@ def free_running(folder, c, band, vctrl, name, steps):
     return measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2), state, step
 
 
-def refine(folder, c, band, vctrl, steps):
+def refine(folder, c, band, vctrl, steps, levels=None):
     """Secant search on the whole circuit, with the reference running, for the target frequency.
 
     The first two points lie PROBE_STEP apart, so that the fine gain at the lock point is
     measured on the whole circuit as well. Returns vctrl, its preset state, the fine gain and
-    the frequency there (Hz/V, Hz).
+    the frequency there (Hz/V, Hz). levels go to free_running.
     """
     points = []
     for attempt in range(5):
-        frequency, state, step = free_running(folder, c, band, vctrl, f"free{attempt}", steps)
+        frequency, state, step = free_running(folder, c, band, vctrl, f"free{attempt}", steps,
+                                              levels)
         points.append((vctrl, frequency))
         print(f"# free running {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
               f"step {step * 1e12:g} ps")
@@ -818,37 +821,12 @@ def settled_state(folder, band, vctrl, levels):
     return state
 
 
-def whole_refine(folder, c, band, vctrl, steps, levels):
-    """refine() from the preset state with the band capacitor nodes at levels."""
-    points = []
-    for attempt in range(5):
-        state = settled_state(folder, band, vctrl, levels)
-        waves, step = simulate(folder, f"free{attempt}", state, c, steps,
-                               ref_delay=REFERENCE_START, stop=FREE_TIME, fll_to=0, ss_from=0,
-                               ss_to=0, **band_bits(band))
-        t = waves["time"]
-        keep = t > FREE_SETTLE
-        frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
-        points.append((vctrl, frequency))
-        print(f"# free running {attempt}: vctrl {vctrl:.5f} V, {frequency / 1e9:.5f} GHz, "
-              f"step {step * 1e12:g} ps")
-        if len(points) >= 2 and abs(frequency / TARGET - 1) < TOLERANCE:
-            (v1, f1), (v2, f2) = points[0], points[1]
-            return vctrl, state, (f2 - f1) / (v2 - v1), frequency
-        if len(points) == 1:
-            vctrl += PROBE_STEP if frequency < TARGET else -PROBE_STEP
-            continue
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        vctrl = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
-    raise spice.SimulationError("the ring frequency did not converge on the target")
-
-
 def whole_preparation(folder, c, band, vctrl, steps):
     """preparation() for the whole transistor run, with the band capacitor nodes settled."""
     before = spice.cpu_seconds()
     levels = ring_settle(folder, band, vctrl, preset_state(folder, band, vctrl), steps)
     print(f"# ring run: {spice.cpu_seconds() - before:.0f} s of cpu")
-    vctrl, state, kvco, frequency = whole_refine(folder, c, band, vctrl, steps, levels)
+    vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps, levels)
     print(f"start_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
     waves, step = simulate(folder, "placement", state, c, steps, ref_delay=LATE_EDGE,
                            stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF,

@@ -415,6 +415,31 @@ def test_placement_takes_the_refined_preset_state(monkeypatch):
     loop.open_loop(None, corner, 4, 0.38, "placement", [3e-12])
     assert presets[-1] == 0.38 and placed[-1] == {"vctrl": 0.38}
 
+
+def test_refine_starts_each_run_from_the_settled_band_nodes(monkeypatch):
+    started = []
+
+    def preset_state(folder, band, vctrl):
+        return {"vctrl": vctrl, "xmajor.xring.x00": 0.0}
+
+    def simulate(folder, name, state, c, steps, **params):
+        started.append(dict(state))
+        frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
+        t = np.arange(0, loop.FREE_TIME, 1e-12)
+        ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
+        return {"time": t, "v(ph0)": ph0}, 3e-12
+    monkeypatch.setattr(loop, "preset_state", preset_state)
+    monkeypatch.setattr(loop, "simulate", simulate)
+    levels = {"xmajor.xring.x00": 0.21}
+    vctrl, state, _, _ = loop.refine(None, {"vdd": 0.7}, 4, 0.355, [3e-12], levels)
+    assert vctrl == pytest.approx(0.37, abs=1e-4)
+    assert [run["xmajor.xring.x00"] for run in started] == [0.21] * len(started)
+    assert state["xmajor.xring.x00"] == 0.21
+
+    # a level the preset state lacks stops the search
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        loop.refine(None, {"vdd": 0.7}, 4, 0.355, [3e-12], {"xmajor.xring.x99": 0.2})
+
 # band_levels
 
 def ring_waves(slope=0.3, mean=0.07, ring_mean=0.33, points=200):
