@@ -6,11 +6,12 @@
 import csv
 import json
 import math
-import subprocess
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+
+from major.cpu import commit
 
 # a margin that falls below this share of its wire 1 value at wire 2 gets its reason below
 HALF = 0.5
@@ -153,14 +154,6 @@ def limit_text(low, high):
 
 def number(value):
     return "not run" if value is None else f"{value:.4g}"
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def verdict(folder):

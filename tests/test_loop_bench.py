@@ -386,6 +386,14 @@ def test_ten_cycle_pair_runs_at_its_tolerance(monkeypatch, capsys):
 
 # preparation
 
+def free_ring(state):
+    # a ring at 4 GHz at 0.37 V and 5 GHz/V
+    frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
+    t = np.arange(0, loop.FREE_TIME, 1e-12)
+    ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
+    return {"time": t, "v(ph0)": ph0}, 3e-12
+
+
 def test_placement_takes_the_refined_preset_state(monkeypatch):
     # a ring at 4 GHz at 0.37 V and 5 GHz/V, so the secant lands on it at the third run
     presets, placed = [], []
@@ -397,10 +405,7 @@ def test_placement_takes_the_refined_preset_state(monkeypatch):
     def simulate(folder, name, state, c, steps, **params):
         if name == "placement":
             placed.append(state)
-        frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
-        t = np.arange(0, loop.FREE_TIME, 1e-12)
-        ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
-        return {"time": t, "v(ph0)": ph0}, 3e-12
+        return free_ring(state)
     monkeypatch.setattr(loop, "preset_state", preset_state)
     monkeypatch.setattr(loop, "simulate", simulate)
     corner = {"vdd": 0.7}
@@ -424,10 +429,7 @@ def test_refine_starts_each_run_from_the_settled_band_nodes(monkeypatch):
 
     def simulate(folder, name, state, c, steps, **params):
         started.append(dict(state))
-        frequency = FREQUENCY + 5e9 * (state["vctrl"] - 0.37)
-        t = np.arange(0, loop.FREE_TIME, 1e-12)
-        ph0 = 0.35 * (1 + np.tanh(10 * np.sin(2 * math.pi * frequency * t)))
-        return {"time": t, "v(ph0)": ph0}, 3e-12
+        return free_ring(state)
     monkeypatch.setattr(loop, "preset_state", preset_state)
     monkeypatch.setattr(loop, "simulate", simulate)
     levels = {"xmajor.xring.x00": 0.21}
