@@ -83,8 +83,9 @@ fine share already carries more current hot and a PTAT share made the fast corne
 faster hot than cold. Node capacitances and footer currents are small enough that the ring runs
 starved, and every band segment carries fine and fixed shares at 3:10, so each band keeps at least
 27% of fine range. The tuning is S-shaped, and its gain at the 4 GHz lock point (band 4, 1 and 7
-at tt, ss and ff, wire 1) is 5.10, 4.20 and 5.45 GHz/V, above the plan's 3.2 GHz/V (listed in
-signoff/pending).
+at tt, ss and ff, wire 1) is 5.10, 4.20 and 5.45 GHz/V, above the first plan's 3.2 GHz/V. The
+loop is held to that gain by the bandwidth and phase margin rows of the model bench, over the bands
+that reach the range ends, and of the pump bench, over mismatch.
 
 The sub-sampling pump takes the held sample through transfer switches only during its pulse, so
 its weak-inversion mirrors never follow the tracked ramp. Its pair has one tail and split
