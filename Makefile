@@ -6,7 +6,8 @@ LOCK_POINT_TT ?= 4,0.3755
 LOCK_POINT_SS ?= 1,0.3416
 LOCK_POINT_FF ?= 7,0.3355
 
-.PHONY: all sizing model cosim test signoff speed cpu check loop ring step-study handover clean lint synth
+.PHONY: all sizing model cosim test signoff speed cpu check loop ring step-study handover clean lint synth \
+	start-share-ring start-share-ring-ss start-share-ring-ff
 
 all: sizing model cosim
 
@@ -114,6 +115,15 @@ ten-cycle-%:
 	MAJOR_LOCK_POINT=$(LOCK_POINT_$(shell echo $* | tr a-z A-Z)) \
 	SIGNOFF_DIR=$(CURDIR)/build/ten-cycle/$*-wire$(WIRE) $(PYTHON) -u benches/loop.py ten 2>&1 \
 	| tee build/ten-cycle/$*-wire$(WIRE)/report.txt
+
+# the bias bench's start-up share again over the last 60 ns before the band search, with the ring
+# oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 5
+# minutes of one core a corner, not in CI)
+start-share-ring: start-share-ring-ss start-share-ring-ff
+start-share-ring-ss start-share-ring-ff: start-share-ring-%:
+	mkdir -p build/start-share/$*
+	MAJOR_CORNER=$* MAJOR_TEMP=125 MAJOR_WIRE=1 SIGNOFF_DIR=$(CURDIR)/build/start-share/$* \
+	$(PYTHON) -u benches/start_share.py 2>&1 | tee build/start-share/$*/report.txt
 
 clean:
 	rm -rf build

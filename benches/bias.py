@@ -220,13 +220,15 @@ def share_end(log, names):
     return total
 
 
-def start_share(header, folder, cycles, bypass_cycles=None):
+def start_share(header, folder, cycles, bypass_cycles=None, nodes=(), footer=FOOTER):
     """Error of the ring's fixed share at the start of the band search, and the step behind it.
 
     The supply ramps from 0 V over SHARE_RAMP, and the preset rises at reset release, one
     reference period after the ramp. The search starts cycles periods after the release. With
     bypass_cycles the preset falls that many periods after the release instead of holding to
     the end of the run. The error is taken against the .op of the same deck with preset low.
+    The voltages of nodes are printed after the .op and written beside the share in share.dat,
+    and footer sets the footer as a share of the supply.
     """
     cells = Path(spice.cells(folder, ["bias", "ring"])).resolve()
 
@@ -240,19 +242,20 @@ def start_share(header, folder, cycles, bypass_cycles=None):
         fall = f" {end:.6g} {{vdd}} {end + 25e-12:.6g} 0"
     step = max(MAX_STEP, stop / STEPS)
     share = [f"@n.x2.{name}[ids]" for name in SHARE_DEVICES]
+    kept = share + [f"v({node})" for node in nodes]
 
     # the ring's diode is its own, vctrl follows vmid as under the preset, and the footer sits
     # near its mean in oscillation
     body = f"""Vdd vdd 0 dc {{vdd}} pwl(0 0 {SHARE_RAMP:.6g} {{vdd}})
 Vpreset preset 0 dc 0 pwl(0 0 {release:.6g} 0 {release + 25e-12:.6g} {{vdd}}{fall})
 {loads(["ibias_cp", "ibias_ss"])}Evctrl vctrl 0 vmid 0 1
-Efooter vbot 0 vdd 0 {FOOTER}
+Efooter vbot 0 vdd 0 {footer:.6g}
 Vband0 band0 0 0
 Vband1 band1 0 0
 Vband2 band2 0 0
 X2 vctrl band0 band1 band2 ring preset vbot vdd 0 ring_starve"""
-    control = (f"save {' '.join(share)}\nop\nprint {' '.join(share)}\n"
-               f"tran {stop / 1000:.4g} {stop:.4g} 0 {step:.4g} uic\n{probe('share', share)}")
+    control = (f"save {' '.join(kept)}\nop\nprint {' '.join(kept)}\n"
+               f"tran {stop / 1000:.4g} {stop:.4g} 0 {step:.4g} uic\n{probe('share', kept)}")
     log = spice.run(deck(header, cells, body, control, "share"), folder, "share")
 
     end = share_end(log, share)
