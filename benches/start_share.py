@@ -108,7 +108,7 @@ def ring_deck(header, cells, title, preset, initial, control):
     """The share deck's bias and ring_starve, now inside the ring with its loads and the filter.
 
     The filter's switches stay in preset in every run, so that the end run holds vctrl at vmid
-    as the share deck's .op does. With them open, vctrl drifted by 1 mV at ss.
+    as the share deck's .op does.
     """
     phases = " ".join(f"n{k}" for k in range(8))
     loads = ""
