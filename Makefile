@@ -117,7 +117,7 @@ ten-cycle-%:
 	| tee build/ten-cycle/$*-wire$(WIRE)/report.txt
 
 # the bias bench's start-up share again over the last 60 ns before the band search, with the ring
-# oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 5
+# oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 4
 # minutes of one core a corner, not in CI)
 start-share-ring: start-share-ring-ss start-share-ring-ff
 start-share-ring-ss start-share-ring-ff: start-share-ring-%:

@@ -211,6 +211,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make handover` | acquisition, handover and lock on transistors at tt (over 30 minutes of one core, not in CI) |
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make tolerance-study-tt`, `-ss`, `-ff` | the ten-cycle pair and the settling run at each solver tolerance in `RELTOLS` from one preparation (about 80 minutes of one core a corner for two tolerances, not in CI); `STUDY_DECKS=settle` or `ten` runs one deck alone |
+| `make start-share-ring` | the bias bench's start-up share again over the last 60 ns before the band search with the ring oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 4 minutes of one core a corner, not in CI) |
 | `make signoff` | the whole sign-off |
 
 Every recipe that pipes a run into tee fails when the run fails.
