@@ -356,8 +356,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - Compare once, outside CI, the last 60 ns before the search with the real ring and the
        filter in preset (case 38), and change the CI bench only if the share moves by more than
        0.05 points.
-     - *not built*: the one-time comparison at ss and at ff, 125 C; ring_start_share and the
-       fault ring_bypass_to_ground in CI
+     - the one-time comparison at ss and at ff, 125 C (`make start-share-ring`, outside CI),
+       which moved the share by 0.0001 and 0.0082 points (note on the ring fixed share at
+       start-up with the real ring); ring_start_share and the fault ring_bypass_to_ground in CI
    * - 35
      - At ss the transistor loop settles 8 to 12 ps ahead of its lock estimate, because about
        10 to 19 nA flows into vctrl from a source not found. A DC operating point gives only
@@ -394,7 +395,8 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - high
      - The CI bench stays. The comparison of case 34 is run once outside CI, started by .ic from
        the CI deck's state.
-     - *not built*: the one-time comparison; ring_start_share in CI
+     - the one-time comparison (`make start-share-ring`), recorded in the note on the ring
+       fixed share at start-up with the real ring; ring_start_share in CI
    * - 39
      - At ss devices with passives at 0.8, Kss R1 holds but the zero 1/(R1 C1) moves from 0.66
        to 1.48 MHz. The model bench at that crossing gives 3.79 MHz and 57.35 degrees at the
