@@ -235,8 +235,13 @@ def start_state(vectors):
 
 
 def start_lines(state, free=(), values=None):
-    """.ic lines for every node of state, except those in free, with values put in place of
-    the state's own."""
+    """.ic lines for every node of state except those in free, with values put in place of the
+    state's own, and .nodeset lines at the state's values for those in free.
+
+    A free node is solved by the operating point, and its .nodeset is only Newton's first guess,
+    given because without it the operating point fell back to gmin stepping, which took about
+    0.6 s of each run's 3.4 s.
+    """
     free = {node.lower() for node in free}
     values = {node.lower(): value for node, value in (values or {}).items()}
     unknown = (free | set(values)) - set(state)
@@ -244,9 +249,9 @@ def start_lines(state, free=(), values=None):
         raise measure.MeasureError(f"the state holds no node {', '.join(sorted(unknown))}")
     lines = []
     for node, value in state.items():
-        if node not in free:
-            value = measure._scalar(values.get(node, value), f"the start of {node}")
-            lines.append(f".ic v({node})={value:.6g}")
+        kind = ".nodeset" if node in free else ".ic"
+        value = measure._scalar(values.get(node, value), f"the start of {node}")
+        lines.append(f"{kind} v({node})={value:.6g}")
     return "\n".join(lines) + "\n"
 
 

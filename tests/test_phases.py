@@ -243,7 +243,8 @@ def test_start_lines_from_the_last_point():
     state = phases.start_state(vectors)
     assert state == {"n0": 0.7, "xring.vbot": 0.25, "ibias": 0.31}
     text = phases.start_lines(state, ("ibias",), {"n0": 0.5})
-    assert text.splitlines() == [".ic v(n0)=0.5", ".ic v(xring.vbot)=0.25"]
+    assert text.splitlines() == [".ic v(n0)=0.5", ".ic v(xring.vbot)=0.25",
+                                 ".nodeset v(ibias)=0.31"]
     with pytest.raises(measure.MeasureError):
         phases.start_lines(state, ("vctrl",))
     with pytest.raises(measure.MeasureError):
