@@ -121,6 +121,8 @@ def main():
     parser.add_argument("--steps", type=int, default=STEPS_A_CYCLE,
                         help="maximum time steps a cycle at the target frequency")
     steps = parser.parse_args().steps
+    if steps < 1:
+        parser.error("--steps must be a positive count")
     target = TARGET_GHZ * 1e9
     step = 1 / target / steps
     folder = spice.workdir("build/phases/bench")
