@@ -56,4 +56,4 @@ The same check at commit cc4dc4e gave 2.0959 and 2.0902 ps. The smaller settle_p
 
 ## CPU
 
-The six points took 743.5 s of CPU here (112 to 139 s a point). The lock-point search takes about 27 s of that at tt, and each seed's two runs about 5 s. With the host speed of 2.344 in doc/cpu.md the six points come to 5.3 scaled core-minutes. The ring deck of the host-speed set, run once on this machine beside these runs (`python3 -m major.speed build/speed_check --jobs 1 --deck ring`), took 42.6 s against its baseline of 35.3 s, a ratio of 1.21. If that ratio holds for the bench, the six points come to 10.2 scaled core-minutes.
+The six points took 743.5 s of CPU here (112 to 139 s a point). The lock-point search takes about 27 s of that at tt, and each seed's two runs about 5 s. The host-speed decks on this machine gave ratios of 0.99 to 1.21 against their baselines (`make speed` while it was nearly idle, and the ring deck once beside these runs), so the six points come to about 10 to 12.5 scaled core-minutes. doc/cpu.md gives the bench's scaled figure from each sign-off run.
