@@ -37,11 +37,13 @@ PLACEMENT_EDGE = 7e-9
 EARLIEST = 2.5e-9
 LEAST_LEAD = 15e-12
 
-# lock runs: the reference moves until the mean current into vctrl over the last cycles is
-# under CURRENT_TOLERANCE, at most LOCK_RUNS runs. the first step takes the pump's gain as
-# PUMP_SLOPE (A/s of reference delay), between the 1.0 nA/ps of ss and the 2.0 of ff
+# the reference moves until the mean current into vctrl over the last two cycles of a probe
+# run is under CURRENT_TOLERANCE, at most PROBES runs of PROBE_CYCLES. the first step takes the
+# pump's gain as PUMP_SLOPE (A/s of reference delay), between the 1.0 nA/ps of ss and the 2.0
+# of ff. by the fifth cycle the pump's charge at ss lies within 0.2 nA of its end value
 CURRENT_TOLERANCE = 1e-9
-LOCK_RUNS = 3
+PROBES = 2
+PROBE_CYCLES = 5
 PUMP_SLOPE = 1.4e3
 MOST_OFFSET = 40e-12
 
@@ -255,36 +257,53 @@ def analyse(waves, delay, cycles, vdd):
     return figures
 
 
-def lock_runs(folder, state, steps, base, cycles, common, vdd):
-    """Runs at the lock estimate and moved from it until the mean current into vctrl lies under
-    CURRENT_TOLERANCE. Returns the last run's figures, its offset against the estimate, its
-    first reference edge and the step it ran at."""
-    offset, history = 0.0, []
-    for attempt in range(LOCK_RUNS):
+def lock_runs(folder, state, steps, base, common, vdd):
+    """Probe runs of PROBE_CYCLES at the lock estimate and moved from it, then runs of each length
+    of RUN_CYCLES at the offset where the mean current into vctrl is zero, until the ripple
+    repeats. The last must leave the current under CURRENT_TOLERANCE. Returns its figures, its
+    offset against the estimate, its first reference edge and the step it ran at."""
+    def run(name, offset, length):
         delay = base + offset
-        waves, step = simulate(folder, f"lock{attempt}", state, steps, ref_delay=delay,
-                               stop=delay + (cycles - 0.25) * TREF + 20e-12, clear_time=delay,
+        waves, step = simulate(folder, name, state, steps, ref_delay=delay,
+                               stop=delay + (length - 0.25) * TREF + 20e-12, clear_time=delay,
                                fll_time=delay + TREF / 2, **common)
-        figures = analyse(waves, delay, cycles, vdd)
+        figures = analyse(waves, delay, length, vdd)
+        print(f"# {name}: reference {offset * 1e12:+.2f} ps from the estimate, "
+              f"{figures['current'] * 1e9:+.3f} nA into vctrl, drift "
+              f"{figures['drift'] * 1e-3:+.4f} mV/us, {length} cycles, step {step * 1e12:g} ps",
+              flush=True)
+        return figures, delay, step
+
+    offset, history = 0.0, []
+    for attempt in range(PROBES):
+        figures, _, _ = run(f"probe{attempt}", offset, PROBE_CYCLES)
         current = figures["current"]
         history.append((offset, current))
-        print(f"# lock run {attempt}: reference {offset * 1e12:+.2f} ps from the estimate, "
-              f"{current * 1e9:+.3f} nA into vctrl, drift {figures['drift'] * 1e-3:+.4f} mV/us, "
-              f"step {step * 1e12:g} ps", flush=True)
         if abs(current) < CURRENT_TOLERANCE:
-            return figures, offset, delay, step
+            break
         if len(history) == 1:
             offset += current / PUMP_SLOPE
         else:
             (o1, i1), (o2, i2) = history[-2:]
             if i1 == i2:
-                raise spice.SimulationError("two lock runs give the same current into vctrl")
+                raise spice.SimulationError("two probe runs give the same current into vctrl")
             offset = o2 - i2 * (o2 - o1) / (i2 - i1)
         if abs(offset) > MOST_OFFSET:
             raise spice.SimulationError(f"{current * 1e9:+.1f} nA into vctrl puts the lock point "
                                         f"{offset * 1e12:+.1f} ps from the estimate")
-    raise spice.SimulationError(f"the reference did not find the lock point within {LOCK_RUNS} "
-                                f"runs ({current * 1e9:+.3f} nA into vctrl)")
+
+    for cycles in RUN_CYCLES:
+        figures, delay, step = run(f"lock{cycles}", offset, cycles)
+        if figures["repeat"] < REPEAT_LIMIT:
+            break
+        print(f"# the ripple of the last two cycles differs by {figures['repeat'] * 100:.2f}% of "
+              f"its peak after {cycles} cycles")
+    else:
+        raise spice.SimulationError(f"the ripple does not repeat within {RUN_CYCLES[-1]} cycles")
+    if abs(figures["current"]) >= CURRENT_TOLERANCE:
+        raise spice.SimulationError(f"{figures['current'] * 1e9:+.3f} nA flow into vctrl at the "
+                                    f"lock point found by {len(history)} probe runs")
+    return figures, offset, cycles, step
 
 
 def main():
@@ -322,14 +341,7 @@ def main():
           f"{place['clock_delay'] * 1e12:.1f} ps, fbk lead at the pfd {lead * 1e12:.1f} ps",
           flush=True)
 
-    for cycles in RUN_CYCLES:
-        figures, offset, delay, step = lock_runs(folder, state, steps, base, cycles, common, vdd)
-        if figures["repeat"] < REPEAT_LIMIT:
-            break
-        print(f"# the ripple of the last two cycles differs by {figures['repeat'] * 100:.2f}% of "
-              f"its peak after {cycles} cycles")
-    else:
-        raise spice.SimulationError(f"the ripple does not repeat within {RUN_CYCLES[-1]} cycles")
+    figures, offset, cycles, step = lock_runs(folder, state, steps, base, common, vdd)
     lock_cpu = spice.cpu_seconds() - before
     if figures["pfd_fires"]:
         raise spice.SimulationError("up or dn rises in lock, so the dead zone does not hold the "
