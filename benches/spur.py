@@ -261,7 +261,7 @@ def lock_runs(folder, state, steps, base, common, vdd):
     """Probe runs of PROBE_CYCLES at the lock estimate and moved from it, then runs of each length
     of RUN_CYCLES at the offset where the mean current into vctrl is zero, until the ripple
     repeats. The last must leave the current under CURRENT_TOLERANCE. Returns its figures, its
-    offset against the estimate, its first reference edge and the step it ran at."""
+    offset against the estimate, its length in cycles and the step it ran at."""
     def run(name, offset, length):
         delay = base + offset
         waves, step = simulate(folder, name, state, steps, ref_delay=delay,
@@ -272,11 +272,11 @@ def lock_runs(folder, state, steps, base, common, vdd):
               f"{figures['current'] * 1e9:+.3f} nA into vctrl, drift "
               f"{figures['drift'] * 1e-3:+.4f} mV/us, {length} cycles, step {step * 1e12:g} ps",
               flush=True)
-        return figures, delay, step
+        return figures, step
 
     offset, history = 0.0, []
     for attempt in range(PROBES):
-        figures, _, _ = run(f"probe{attempt}", offset, PROBE_CYCLES)
+        figures, _ = run(f"probe{attempt}", offset, PROBE_CYCLES)
         current = figures["current"]
         history.append((offset, current))
         if abs(current) < CURRENT_TOLERANCE:
@@ -293,7 +293,7 @@ def lock_runs(folder, state, steps, base, common, vdd):
                                         f"{offset * 1e12:+.1f} ps from the estimate")
 
     for cycles in RUN_CYCLES:
-        figures, delay, step = run(f"lock{cycles}", offset, cycles)
+        figures, step = run(f"lock{cycles}", offset, cycles)
         if figures["repeat"] < REPEAT_LIMIT:
             break
         print(f"# the ripple of the last two cycles differs by {figures['repeat'] * 100:.2f}% of "
