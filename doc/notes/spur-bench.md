@@ -64,7 +64,9 @@ on the tree of commit 70e64df. Kvco is that of the transistor ring runs at the l
 Offset is the reference's final place against the zero crossing of vsp - vsn, and net current
 the mean into vctrl over the last two cycles. Every point ran eight cycles at a 2.976 ps step.
 The lock points were band 4 at 0.375 and 0.380 V (tt), band 1 at 0.342 and 0.349 V (ss) and band
-7 at 0.336 and 0.338 V (ff).
+7 at 0.336 and 0.338 V (ff). fbk led the pfd's reference input by 21 to 42 ps, except at ss, wire
+2, where the pairing rule gave 252 ps against a dead zone of 568 ps there, and up and dn stayed
+low over the measured cycles at every point.
 
 The worst point is ss at -74.2 dBc, 39 dB inside the specification's -35 dBc. There the pump
 must cancel about 4.6 nA of static leakage within its pulse (note on the static charge into
