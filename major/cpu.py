@@ -13,12 +13,12 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# scaled core-minutes of the whole run: the limit now, the aim and the limit once every bench
-# is built, with the share set aside for each bench not yet built
-LIMIT = 185
-AIM = 170
+# scaled core-minutes of the whole run once every bench is built, and the share set aside for
+# each bench not yet built; the limit now leaves those shares, and the aim 15 under it
 LIMIT_BUILT = 275
-UNBUILT = {"spur": 20, "phases": 20, "jitter": 35, "the flow with its fault": 15}
+UNBUILT = {"jitter": 35, "the flow with its fault": 15}
+LIMIT = LIMIT_BUILT - sum(UNBUILT.values())
+AIM = LIMIT - 15
 
 CI_MINUTES = 120
 CI_CORES = 8
