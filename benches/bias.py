@@ -15,8 +15,7 @@ TOLERANCE = 0.10
 ZERO_STATE = 0.2
 NOMINAL_UA = {"ibias_ring": 26.0, "ibias_cp": 10.0, "ibias_ss": 10.0}
 OUTPUTS = list(NOMINAL_UA)
-# c1 and c2 of the loop filter, which the preset switch hangs on vmid
-FILTER_LOAD = "27.2p"
+FILTER = spice.ROOT / "ip" / "loop_filter.sp"
 COMPLIANCE = (0.2, 0.5)
 SETTLED = 5e-3
 PINS = {"ibias_ring": "ring", "ibias_cp": "cp", "ibias_ss": "ss", "vmid": "vmid"}
@@ -57,7 +56,24 @@ def bias_nets(netlist):
     return sorted(n for n in nets if n.lower() not in ("vdd", "vss", "0"))
 
 
-def deck(header, cells, body, control, title, filter_load=FILTER_LOAD):
+def vmid_load(netlist=FILTER):
+    """C1 and C2 of the loop filter, which its preset switches hang on vmid, as a value such as
+    20.2p."""
+    values = {}
+    for line in Path(netlist).read_text().splitlines():
+        match = re.match(r"^\s*(C[12])\s+\S+\s+\S+\s+\{([0-9.]+)p\*cfac\}", line, re.I)
+        if match:
+            name = match.group(1).upper()
+            if name in values:
+                raise spice.SimulationError(f"{netlist} holds {name} twice")
+            values[name] = float(match.group(2))
+    if set(values) != {"C1", "C2"}:
+        raise spice.SimulationError(f"{netlist} lacks C1 or C2 in picofarads times cfac")
+    return f"{values['C1'] + values['C2']:g}p"
+
+
+def deck(header, cells, body, control, title, filter_load=None):
+    filter_load = vmid_load() if filter_load is None else filter_load
     return f"""{title}
 .include {header}
 .include {cells}

@@ -82,3 +82,27 @@ def test_early_bypass_release_fails(tmp_path, monkeypatch):
     error, step = bias.start_share(header, tmp_path, bias.preset_cycles(), bypass_cycles=16)
     assert abs(error) > 1.0
     assert step == bias.MAX_STEP
+
+
+# vmid load
+
+def test_vmid_load_sums_the_filter_capacitors(tmp_path):
+    netlist = tmp_path / "filter.sp"
+    netlist.write_text(".subckt loop_filter vctrl preset vmid vdd vss\n"
+                       "R1 vctrl vc1 {12k*rfac}\n"
+                       "C1 vc1 vss {20p*cfac} $ zero\n"
+                       "c2 vctrl vss {0.2p*cfac}\n"
+                       "Cw_vctrl vctrl vss {0.15f*wire}\n.ends\n")
+    assert bias.vmid_load(netlist) == "20.2p"
+
+
+@pytest.mark.parametrize("lines", [
+    "C1 vc1 vss {20p*cfac}\n",
+    "C1 vc1 vss {20p*cfac}\nC2 vctrl vss {0.2f*cfac}\n",
+    "C1 vc1 vss {20p*cfac}\nC1 vc1 vss {20p*cfac}\nC2 vctrl vss {0.2p*cfac}\n",
+])
+def test_vmid_load_of_a_garbled_filter_fails(tmp_path, lines):
+    netlist = tmp_path / "filter.sp"
+    netlist.write_text(lines)
+    with pytest.raises(spice.SimulationError):
+        bias.vmid_load(netlist)
