@@ -37,7 +37,7 @@ The filter gate at the search is the same in the preset run and in the share dec
 
 At ff the share is 0.15% higher in the preset run than in the end run, so the ring runs faster and its footer sits 0.16 mV lower, which takes about 0.006% off the share through the output conductance of the share devices. With the gate shift of 0.003% this makes the move of 0.008 points. At ss the preset run's vctrl is 0.95 mV below the end run's, because vmid is still settling at the search (0.3327 V in the preset run against 0.3337 V at the .op). The footer then sits 0.05 mV higher in the preset run, worth +0.002%, and the gate shift takes the same amount off.
 
-The share deck loads vmid with 27.2 pF, the C1 and C2 of the first-cut filter, while the filter now holds 14.2 pF. Its vmid therefore reaches 0.3320 V at the search at ss, against 0.3327 V with the real filter. The share deck's figure does not depend on vmid.
+In these runs the share deck loaded vmid with 27.2 pF, the C1 and C2 of the first-cut filter, while the filter held 14.2 pF. Its vmid therefore reached 0.3320 V at the search at ss, against 0.3327 V with the real filter. The share deck's figure does not depend on vmid. The bias bench now takes the load from C1 and C2 of ip/loop_filter.sp, and at ss its figure moved from 0.191 to 0.189% (`signoff sim signoff/major.toml bias --corner ss`, commit ceed2c2).
 
 ## Not run
 
