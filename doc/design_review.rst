@@ -103,7 +103,7 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        cycle just before the sampling instant.
      - medium
      - The spur bench holds the pfd with its dead zone on, the cp and the divider, as in lock.
-     - spur row (*not built*)
+     - spur row at every corner and wire setting (spur bench, note on the spur bench)
    * - 10
      - The ring slows about 13% from -40 to 125 C at fixed bias, and the fine range kept no
        allowance for drift after calibration.
@@ -367,8 +367,10 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - The spur bench measures each block's net charge into vctrl per reference cycle, names the
        source, and the source is repaired if it threatens the spur.
-     - *not built*: the spur bench's charge account and the spur row at every corner and wire
-       setting
+     - the spur bench's charge account and the spur row at every corner and wire setting (note
+       on the static charge into vctrl at ss): about 4.6 nA was found (the cp's up switch, the
+       sscp at rest and after its pulse), which gives -74 dBc at ss; the rest of the 10 to 19 nA
+       is not found and stands in signoff/pending
    * - 36
      - The lock runs started 30.6 ps from lock at ss, wire 2, against the lock_start row's
        30 ps, because the bench placed the start 36 ps out and the static offset of case 35 took
