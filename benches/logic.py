@@ -22,7 +22,7 @@ RESET_END = 20e-9
 JITTER_PP_MIN = 200e-12
 TARGET = 4e9
 BAND3 = 4.28e9
-STEP_TIME = 3.05e-6
+STEP_TIME = 3.3e-6
 RAMP = 20e-12
 
 # Sequencer timing in reference cycles. Cycle k begins on the falling reference edge at k * PERIOD.
@@ -67,7 +67,7 @@ RESTART_STOP = (LAST_PRESET + ACQUISITION + 4) * PERIOD
 # The loss-of-lock case raises the wide flag in the first two lock qualifications, and once more
 # after lock on a cycle that puts the third failure's preset at the window's end.
 FIRST_ACQUISITION = FIRST_PRESET + ACQUISITION
-LOCKED_BY = 1172        # the model locks near cycle 1086 after the slips, so a later lock still fits
+LOCKED_BY = 1345        # the model locks near cycle 1280 after the slips, so a later lock still fits
 LOSS = LOCKED_BY + (FIRST_ACQUISITION + STALE_PHASE - 2 - LOCKED_BY) % WINDOW
 LOSS_STOP = (LOSS + 2 + ACQUISITION + 4) * PERIOD
 
@@ -81,7 +81,7 @@ REGISTER_READS = [(0, 0x2), (SEARCH_START + 84, 0x3)]
 REGISTER_WRITES = [(5, 0x2, 0x11), (6, 0x2, 0x22), (7, 0x2, 0x33), (SEARCH_START + 79, 0x2, 0xA5),
                    (SEARCH_START + 88, 0x1, 0x05), (SEARCH_START + 90, 0x0, 0x01),
                    (REGISTER_RESTART, 0x0, 0x81)]
-REGISTER_EXPECTED = [(5.5, 0x20), (6.5, 0x20), (7.5, 0x33), (SEARCH_START + 75.5, 0x33),
+REGISTER_EXPECTED = [(5.5, 0x2D), (6.5, 0x2D), (7.5, 0x33), (SEARCH_START + 75.5, 0x33),
                      (SEARCH_START + 83, 0xA5), (SEARCH_START + 89.5, 0x20),
                      (SEARCH_START + 91.5, 0x28), (SEARCH_START + 96.5, 0x08),
                      (REGISTER_DONE + 0.5, 0x50)]
@@ -106,8 +106,8 @@ CASES = [
     ("register", dict(read=REGISTER_READS, writes=REGISTER_WRITES), (REGISTER_DONE + 7) * PERIOD),
     ("band3_low", dict(fscale=0.99 * TARGET / BAND3), 3.5e-6),
     ("band3_high", dict(fscale=1.01 * TARGET / BAND3), 3.5e-6),
-    ("ring_off", dict(kss=0, ring_shift=0.0075, ring_shift_gated=1), 8.5e-6),
-    ("jitter", dict(jitter_span=0.3), 5.1e-6),
+    ("ring_off", dict(kss=0, ring_shift=0.0075, ring_shift_gated=1), 9.9e-6),
+    ("jitter", dict(jitter_span=0.3), 5.4e-6),
     ("step", dict(ring_shift=0.02, ring_shift_time=STEP_TIME), 6e-6),
     ("restart", dict(writes=RESTARTS, step=40e-12), RESTART_STOP),
     ("loss_of_lock", dict(read=0x3, slips=1, inject=[LOSS]), LOSS_STOP),

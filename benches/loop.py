@@ -132,7 +132,7 @@ POWER_CYCLES = 8
 
 # filter at tt, scaled by rfac and cfac at the corner
 R = 12e3
-C1 = 14e-12
+C1 = 20e-12
 C2 = 0.2e-12
 
 # the sscp pushes current into vctrl for vsp above vsn, so the loop settles where the

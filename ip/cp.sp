@@ -21,6 +21,8 @@ Nb5 pbias pbias b3 vdd pmos_rvt l=40n nfin=10 $ 10 uA pmos diode
 Nb6 b3 vss vdd vdd pmos_rvt l=20n nfin=4 $ replica of the up switch at 10 uA
 
 * pump, switched at the sources to keep channel charge off vctrl
+* the current stays at 12.5 uA with the 20 pF c1, because with r1 kept a scaled pump raises i*r1
+* and leaves more residual at the handover, where 17.5 uA slipped the sub-sampling loop at ss
 Nu1 u1 up_b vdd vdd pmos_rvt l=20n nfin=5 $ rvt for low off leakage, 5 fins for low drop
 Nu2 vctrl pbias u1 vdd pmos_rvt l=40n nfin=13 $ 12.5 uA at 0.35 V, ratio 13:10 covers output conductance
 Nd1 d1 dn_on vss vss nmos_rvt l=20n nfin=5 $ rvt for low off leakage, 5 fins for low drop

@@ -2,7 +2,7 @@
 
 * filter
 R1 vctrl vc1 {12k*rfac}
-C1 vc1 vss {14p*cfac} $ zero at 0.95 MHz, phase margin 60 degrees at the worst corner with the slowest pole kept short
+C1 vc1 vss {20p*cfac} $ zero at 0.66 MHz, 1.04 MHz with 0.8 passives, where 14 pF gave 57 degrees with ss devices
 C2 vctrl vss {0.2p*cfac} $ pole at 66 MHz, 0.55 pF took 2 degrees at the corners
 
 * preset inverter
@@ -13,7 +13,7 @@ Npreset_p presetb preset vdd vdd pmos_rvt l=20n nfin=2
 * c1 gets its own switch, because through r1 alone its preset would take about 4 us at ss
 Nsw_ctrl_n vctrl preset vmid vss nmos_lvt l=20n nfin=4 $ vgs is only about vdd/2 at vmid
 Nsw_ctrl_p vctrl presetb vmid vdd pmos_lvt l=20n nfin=4
-Nsw_c1_n vc1 preset vmid vss nmos_lvt l=20n nfin=12 $ 0.7 kOhm with its pair at vmid, 1 kOhm at ss
+Nsw_c1_n vc1 preset vmid vss nmos_lvt l=20n nfin=12 $ 0.7 kOhm with its pair at vmid, 1 kOhm at ss, about 22 ns with c1 there
 Nsw_c1_p vc1 presetb vmid vdd pmos_lvt l=20n nfin=12
 
 * wire loads

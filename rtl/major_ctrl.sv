@@ -94,10 +94,10 @@ module major_ctrl (
             hold            <= 1'b0;
             override_band   <= '0;
             // The pump's residual mean current at the end of acquisition decays with
-            // the filter's integral time constant R*C1 (0.17 us at tt, 0.24 us at ss
-            // with C1 = 14 pF), far slower than the loop bandwidth. 128 cycles are
-            // 3 R*C1 at tt and 2.1 at ss, and the model at tt locked with 64.
-            handover_length <= 8'd32;
+            // the filter's integral time constant R*C1 (0.24 us at tt, 0.35 us at ss
+            // with C1 = 20 pF), far slower than the loop bandwidth. 180 cycles are
+            // 3 R*C1 at tt and 2.1 at ss.
+            handover_length <= 8'd45;
             restart         <= 1'b0;
             lol_clear       <= 1'b0;
             last_count      <= '0;
