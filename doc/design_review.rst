@@ -184,9 +184,10 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        roughly 0.13 uA that the sub-sampling pump gives. The model reproduced the slip with the
        53.2 pF filter (vctrl stepped 3.07 mV and the loop slipped one ring period).
      - high
-     - The sequencer waits a handover settle (register 0x2, 128 cycles at reset, three R C1 at
-       tt) after acquisition completes, so the type-II acquisition loop has brought the phase
-       error near zero before dz_en and ss_en rise together.
+     - The sequencer waits a handover settle (register 0x2, three R C1 at tt, 180 cycles at
+       reset since C1 became 20 pF in case 39) after acquisition completes, so the type-II
+       acquisition loop has brought the phase error near zero before dz_en and ss_en rise
+       together.
      - model row lock_time from sequencer start at every corner and wire setting; make handover
        on transistors at tt, outside CI (no wide flag in 136 cycles after the handover, wander
        0.359 ps, doc/notes/handover.md)
@@ -402,8 +403,10 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - Raise C1 to about 20 pF, scale the cp by the same ratio (case 30), and derive the
        handover settle again from R1 C1.
-     - *not built*: the model bench at that crossing; bandwidth, phase margin, band-range and
-       lock_time rows at every corner
+     - the model bench at that crossing (64.32 degrees at the lock point and 62.4 over the
+       bands with C1 at 20 pF); bandwidth, phase margin, band-range and lock_time rows at every
+       corner (note on the loop filter at the passives crossing). The charge pump stays at
+       12.5 uA, because with R1 kept the scaled pump slipped after the handover at ss, wire 2
    * - 40
      - The settling run is sized so that its last 16 cycles span 0.5 ps, half the lock row.
        Spending that margin would save only 5 to 12 core-minutes and double the wander toward

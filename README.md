@@ -103,6 +103,13 @@ sequencer presets. The first preset after reset lasts 128 reference cycles, so a
 the share is within 0.19% of its final value when the band search starts, and every lock time
 includes those 0.51 us.
 
+The loop filter is 12 kOhm in series with 20 pF, with 0.2 pF across both. With 14 pF its zero
+rose to 1.48 MHz at the crossing of ss devices with resistors and capacitors at 0.8, and the phase
+margin there fell to 57 degrees. With 20 pF the model bench gives 64.3 degrees at the lock point
+and 62.4 over the bands at that crossing (note on the loop filter at the passives crossing). The
+charge pump stays at 12.5 uA, and the handover settle resets to 180 cycles, three times R C1 at
+tt. The figures in the table above were taken with 14 pF and a settle of 128 cycles.
+
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
 register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160

@@ -41,17 +41,17 @@ of its own window.
 
 Acquisition opens the preset and enables the charge pump with no dead zone. It is complete after two
 consecutive windows that count exactly 64 with no wide flag for 64 cycles. The loop then settles
-for a further handover length (register 0x2, in units of 4 cycles, 128 cycles at its reset value)
+for a further handover length (register 0x2, in units of 4 cycles, 180 cycles at its reset value)
 with exact counts and no wide flag, and dz_en and ss_en are set together on one falling edge.
 
 The logic cannot see the charge pump's residual mean current, Icp times the phase error over Tref,
 that the sub-sampling pump must absorb at the handover. The settle is therefore a rule of time.
 When acquisition completes, the frequency is right but the filter's integral path still carries
 part of the initial error, and the pump holds a static phase error that discharges C1 with the
-time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 14 pF that is 0.17 us at tt
-and 0.24 us at ss, and the reset value of 128 cycles is 3 R C1 at tt and 2.1 at ss. In the model's
-loop at tt a settle of 64 cycles already locked. With the earlier C1 of 53.2 pF the same settle of
-128 cycles left 0.27 uA, and the loop slipped at the handover, so the register must follow C1.
+time constant R C1, not with the 4.8 MHz loop bandwidth. With C1 at 20 pF that is 0.24 us at tt
+and 0.35 us at ss, and the reset value of 180 cycles is 3 R C1 at tt and 2.1 at ss. With the
+first-cut C1 of 53.2 pF a settle of 128 cycles left 0.27 uA, and the loop slipped at the handover,
+so the register must follow C1.
 
 Lock rises after 128 cycles in sub-sampling mode with no wide flag and two exact counts. Count
 windows run back to back from the end of the band search. A wide flag or a count other than 64
@@ -115,7 +115,7 @@ acquisition, where the flag recurs.
 |---|---|---|---|---|
 | 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
 | 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
-| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x20 |
+| 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x2d |
 | 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 3: override pending, 7:4: state code | 0x00 |
 | 0x4 | search | read | 2:0: band, 5:4: failed attempts of this search, 6: a search has failed | 0x00 |
 | 0x5 | count | read | 7:0: last window count | 0x00 |
@@ -170,7 +170,7 @@ step and CPU time, the CPU time of the cases together, the number of failed case
 CPU time of the whole bench (cpu_s), which adds the builds of the logic's library and the model's
 OSDI and the bench's own processes to that of the cases. The loop runs at the ring tuning of the
 first cut at tt (band 3 at 4.28 GHz at vmid), scaled in frequency for the band cases, with the
-loop's filter of 12 kOhm, 14 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad.
+loop's filter of 12 kOhm, 20 pF and 0.2 pF and a sub-sampling gain of 0.0585 uA/rad.
 
 The sign-off runs the twelve cases as two benches of the same script. The bench logic
 (`benches/logic.py loop`, row logic_bench) holds the lock, beyond_band7, beyond_band0 and jitter
@@ -218,13 +218,13 @@ the run, because interpolated output moved these pauses.
 | lock | band 3 at vmid 7% above the target | lock rises, with no lol and no cal_fail, band 3 chosen and the last count 64 |
 | beyond_band7 | every band twice as fast, band 7 at 4.9 GHz | cal_fail within 1.5 us, then the preset held and both pumps off, no lock |
 | beyond_band0 | every band half as fast, band 0 at 3.25 GHz | as beyond_band7 |
-| register | handover length read and written with 0x11, 0x22 and 0x33 in cycles 5 to 7, the first three falling edges after rst_n rises, and with 0xa5 in cycle 213; then status read, override band 5 written in cycle 222 and the override set in cycle 224, during the search, and a restart in cycle 228 | handover length 0x20 in cycles 5 and 6, 0x33 in cycle 7 and 209, 0xa5 in cycle 217; status 0x20 in cycle 223 (no override pending), 0x28 in cycle 225 and 0x08 in cycle 230 (pending), 0x50 in cycle 357 (acquisition at band 5, nothing pending) |
+| register | handover length read and written with 0x11, 0x22 and 0x33 in cycles 5 to 7, the first three falling edges after rst_n rises, and with 0xa5 in cycle 213; then status read, override band 5 written in cycle 222 and the override set in cycle 224, during the search, and a restart in cycle 228 | handover length 0x2d in cycles 5 and 6, 0x33 in cycle 7 and 209, 0xa5 in cycle 217; status 0x20 in cycle 223 (no override pending), 0x28 in cycle 225 and 0x08 in cycle 230 (pending), 0x50 in cycle 357 (acquisition at band 5, nothing pending) |
 | band3_low, band3_high | band 3 at vmid 1% below and 1% above the target | as lock |
 | ring_off | ring 0.75% fast while ss_en is high, sub-sampling pump off | no lock, and the retries end in cal_fail with the pumps off |
 | jitter | tap threshold drawn uniformly over 0.2 to 0.8 of vdd, seeded, once locked | lock held for at least 512 cycles with no lol, and the fbk8 edges spread at least 200 ps |
-| step | ring frequency 2% higher from 3.05 us, after lock | lol and a fall of lock after the step, then lock again |
+| step | ring frequency 2% higher from 3.3 us, after lock | lol and a fall of lock after the step, then lock again |
 | restart | a restart written in the check window of each search, at cycle 0 of that window for the first and one cycle later for each next, with the preset held throughout | 33 searches, each choosing band 3, whose restarts met all 32 phases of the count window |
-| loss_of_lock | status read, slips set, and a flag after lock in cycle 1175, so that the third failed attempt's preset begins 27 cycles (modulo 32) after acquisition began, where the first step's restart edge ends a window | three lock qualifications, lock, lol, that preset, and a search that chooses band 3, with no cal_fail |
+| loss_of_lock | status read, slips set, and a flag after lock in cycle 1367, so that the third failed attempt's preset begins 27 cycles (modulo 32) after acquisition began, where the first step's restart edge ends a window | three lock qualifications, lock, lol, that preset, and a search that chooses band 3, with no cal_fail |
 | attempt_wrap | status read, flags every 48 cycles in the first acquisition up to 67 cycles before its end, one 16 cycles into the handover, and then flags every 48 cycles | acquisition completes in its 512th cycle, the flag returns the handover to acquisition, and that attempt ends in a retry after exactly 512 cycles |
 
 The loss-of-lock case meets one window phase, the one at which a stale count could be taken. A
@@ -246,28 +246,34 @@ at both steps. At 5 ps the restart case took 532 s of one core and the wrap case
 
 ## Results
 
-Run with `signoff sim signoff/major.toml logic --corner tt`, with the preset settle at 128 cycles
-and the handover settle at its reset value of 128 cycles, on the behavioural model alone. No
-transistor circuit was involved. The bench gave failures = 0 and cpu_s = 1203, of which its twelve
-cases took 1177 s. It ran on two processors, two cases at a time, in 621 s of wall time.
+Run with `signoff sim signoff/major.toml logic logic_sequence`, with the preset settle at 128
+cycles and the handover settle at its reset value of 180 cycles, the filter at 12 kOhm, 20 pF and
+0.2 pF, on the behavioural model alone (uncommitted tree over a0b3b8b). No transistor circuit was
+involved. Both benches gave failures = 0, with cpu_s = 230 and 771. They ran on one processor.
 
 | Case | Step | CPU | Outcome |
 |---|---|---|---|
-| lock | 5 ps | 68 s | pass, lock 2.736 us after reset release, band 3, count 64 |
-| beyond_band7 | 5 ps | 38 s | pass, cal_fail at 1.144 us |
-| beyond_band0 | 5 ps | 40 s | pass, cal_fail at 1.144 us |
-| register | 5 ps | 34 s | pass, reads 0x20 0x20 0x33 0x33 0xa5, then status 0x20 0x28 0x08 0x50, band 5 |
-| band3_low | 5 ps | 69 s | pass, lock 2.476 us after reset release, band 3 |
-| band3_high | 5 ps | 70 s | pass, lock 2.416 us after reset release, band 3 |
-| ring_off | 5 ps | 185 s | pass, six handovers, cal_fail at 7.896 us |
-| jitter | 5 ps | 116 s | pass, lock held 586 cycles, fbk8 edges at the logic spread 300 ps peak to peak (74.0 ps rms) on the 100 ps table |
-| step | 5 ps | 120 s | pass, lol at 3.080 us, lock again at 4.516 us |
-| restart | 40 ps | 291 s | pass, 33 searches, every one choosing band 3, over all 32 window phases |
-| loss_of_lock | 5 ps | 119 s | pass, three lock qualifications, lock, preset at window phase 27, band 3 |
-| attempt_wrap | 40 ps | 28 s | pass, acquisition complete in its 512th cycle, the attempt after the return 512 cycles |
+| lock | 5 ps | 57 s | pass, lock 3.088 us after reset release, band 3, count 64 |
+| beyond_band7 | 5 ps | 35 s | pass, cal_fail at 1.144 us |
+| beyond_band0 | 5 ps | 32 s | pass, cal_fail at 1.144 us |
+| register | 5 ps | 27 s | pass, reads 0x2d 0x2d 0x33 0x33 0xa5, then status 0x20 0x28 0x08 0x50, band 5 |
+| band3_low | 5 ps | 54 s | pass, lock 2.692 us after reset release, band 3 |
+| band3_high | 5 ps | 59 s | pass, lock 2.624 us after reset release, band 3 |
+| ring_off | 5 ps | 170 s | pass, six handovers, cal_fail at 9.400 us |
+| jitter | 5 ps | 96 s | pass, lock held 574 cycles, fbk8 edges at the logic spread 293 ps peak to peak (73.5 ps rms) on the 100 ps table |
+| step | 5 ps | 91 s | pass, lol at 3.328 us, lock again at 5.024 us |
+| restart | 40 ps | 225 s | pass, 33 searches, every one choosing band 3, over all 32 window phases |
+| loss_of_lock | 5 ps | 106 s | pass, three lock qualifications, lock in cycle 1279, preset at window phase 27, band 3 |
+| attempt_wrap | 40 ps | 21 s | pass, acquisition complete in its 512th cycle, the attempt after the return 512 cycles |
 
-With the preset settle at 16 cycles the same cases locked at 2.284, 2.096 and 2.036 us and ended
-in cal_fail at 0.696 us, each 0.448 us sooner.
+With the filter at 14 pF and the handover settle at 128 cycles the lock case locked at 2.736 us,
+band3_low and band3_high at 2.476 and 2.416 us, ring_off ended in cal_fail at 7.896 us and the
+loss-of-lock case locked near cycle 1086. The longer settle moved the ring_off, jitter and step
+cases' run lengths and the loss-of-lock flag with it.
+
+With the 14 pF filter and the preset settle at 16 cycles the lock and band cases locked at 2.284,
+2.096 and 2.036 us and the beyond-band cases ended in cal_fail at 0.696 us, each 0.448 us sooner
+than with a preset settle of 128 cycles.
 
 With one process for each case the wall time is that of ring_off, the longest case.
 

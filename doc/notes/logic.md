@@ -47,9 +47,10 @@ acquisition the pump still held a static phase error of about 90 ps (dn pulses o
 pulses of 62 ps), a mean current of 0.27 uA that discharged C1 with the time constant R C1
 (0.64 us). When the dead zone removed the pulses, vctrl stepped up by 3.07 mV and the ring ran about
 10 MHz fast. The settle had been reasoned against the loop bandwidth, whose time constant is about
-8 cycles, but the residual decays with R C1. With the loop's present filter (C1 of 14 pF, R C1 of
-0.17 us) a settle of 64 cycles locks in the model at tt, and the reset value of 128 cycles is now
-given as 3 R C1 at tt. The register must follow any later change of C1.
+8 cycles, but the residual decays with R C1. With C1 of 14 pF (R C1 of 0.17 us) a settle of 64
+cycles locked in the model at tt, and the reset value became 128 cycles, 3 R C1 at tt. With C1 now
+20 pF (R C1 of 0.24 us) it is 180 cycles (note on the loop filter at the passives crossing). The
+register must follow any later change of C1.
 
 ## Stale count at the start of a band search
 
