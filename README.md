@@ -31,10 +31,9 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
 (`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-22, at commit
-93cad42), whose spec part ended OPEN with 38 of 44 items met; the six open items are the
-benches not yet built. The three lock rows of the loop bench, whose start moved to 45 ps, come
-from the CI run at 6aa8a82 (spec OPEN with 39 of 45 items, the new one the project row on the
-logic bench's sequence cases); its other figures were not copied here. Rows marked schematic come from the transistor schematic, pre-layout with
+a43ce55), whose spec part ended OPEN with 41 of 45 items met; the four open items are the jitter
+row and the three rows of the logic's flow, whose benches are not built yet. doc/margins.md gives
+every row's margin at both wire settings from the same run. Rows marked schematic come from the transistor schematic, pre-layout with
 estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
 and acquire benches fit to the schematic blocks at the same corner. Rows marked project are the
 project's own, beside the specification's. Rows not yet built or not yet met are listed in
@@ -49,27 +48,29 @@ signoff/pending.
 | least overlap of adjacent bands | at least 3% | 20.7%, 21.1% | 15.7%, 16.1% | 24.5%, 25.0% | schematic, ring |
 | the same at -40 and 125 C | at least 3% | | 22.8%, 23.3% (-40 C) | 16.8%, 17.2% (125 C) | schematic, ring |
 | least fine range of any band, vctrl 0.2 to 0.5 V | at least 24% (project) | 30.7%, 30.8% | 27.1%, 27.2% | 32.6%, 32.6% | schematic, ring |
-| drift at the lock point, -40 to 125 C, against 4 GHz | at most 3% (project) | 1.74%, 1.88% | 2.32%, 2.54% | 0.11%, 0.14% | schematic, ring |
+| drift at the lock point, -40 to 125 C, against 4 GHz | at most 3% (project) | 1.75%, 1.89% | 2.32%, 2.55% | 0.11%, 0.14% | schematic, ring |
 | latched starts that stay stuck | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, ring |
 | least phase-line swing, share of vdd | at least 90% | 101.3%, 101.1% | 100.2%, 100.2% | 101.8%, 101.6% | schematic, ring |
-| control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.76, 9.71 | 10.32, 10.24 | 11.99, 11.95 | schematic, ring (.noise) |
+| control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.75, 9.70 | 10.31, 10.23 | 11.97, 11.93 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
-| ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.191%, 0.191% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.519, 0.444 ps | 0.469, 0.426 ps | 0.304, 0.540 ps | schematic with behavioural ring and div16, loop (settling run), CI at 6aa8a82 |
-| start error of the lock run | at least 30 ps | 42.5, 41.1 ps | 41.6, 39.6 ps | 42.4, 41.6 ps | as above, loop (settling run), CI at 6aa8a82 |
+| ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.189%, 0.189% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.415, 0.441 ps | 0.513, 0.547 ps | 0.480, 0.373 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 43.3, 41.9 ps | 42.5, 40.7 ps | 42.6, 42.2 ps | as above, loop (settling run) |
 | power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.11, 1.15 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 1.10, 2.93% | 1.83, 1.75% | 4.38, 1.16% | loop equations against the settling run, loop, CI at 6aa8a82 |
-| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.546, 2.546 us | 2.546, 2.546 us | 2.590, 2.570 us | model, acquire |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.96, 4.92 MHz | 3.49, 3.53 MHz | 6.37, 6.83 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 69.8, 69.7 | 70.9, 70.9 | 66.3, 67.0 | model, model |
-| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.28 to 5.10 MHz | 3.00 to 3.53 MHz | 5.35 to 7.25 MHz | model, model |
-| least phase margin over those bands | at least 60 deg (project) | 68.4, 68.3 | 69.3, 69.4 | 64.0, 65.0 | model, model |
+| settling time, model against loop | at most 20% | 0.11, 3.61% | 9.23, 9.30% | 3.39, 1.78% | loop equations against the settling run, loop |
+| lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.802, 2.790 us | 2.868, 2.900 us | 2.870, 2.834 us | model, acquire |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.70, 4.66 MHz | 3.31, 3.35 MHz | 5.97, 6.42 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 73.9, 73.9 | 74.9, 74.9 | 71.3, 71.8 | model, model |
+| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.02 to 4.84 MHz | 2.82 to 3.35 MHz | 4.96 to 6.84 MHz | model, model |
+| least phase margin over those bands | at least 60 deg (project) | 73.1, 73.1 | 73.9, 74.0 | 69.7, 70.4 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
 | least lock points over 20 mismatch seeds of sscp and bias | at least 1 (project) | 1, 1 | 1, 1 | 1, 1 | schematic, pump |
 | three sigma of the pump's offset over half the sampled swing | at most 0.5 (project) | 0.151, 0.156 | 0.265, 0.276 | 0.097, 0.100 | schematic, pump |
-| bandwidth over those seeds | 2 to 10 MHz (project) | 4.33 to 5.99 MHz | 3.24 to 4.63 MHz | 5.55 to 8.59 MHz | loop equations at each seed's Kss, pump |
-| least phase margin over those seeds | at least 60 deg (project) | 68.6, 68.5 | 70.2, 70.2 | 64.5, 65.4 | loop equations at each seed's Kss, pump |
-| ten-cycle correction against the loop equations | at most 20% (project) | 3.13, 1.55% | 4.80, 4.33% | 0.04, 0.09% | schematic, loop (two ten-cycle runs) |
+| bandwidth over those seeds | 2 to 10 MHz (project) | 4.07 to 5.73 MHz | 3.06 to 4.44 MHz | 5.16 to 8.17 MHz | loop equations at each seed's Kss, pump |
+| least phase margin over those seeds | at least 60 deg (project) | 73.2, 73.1 | 74.5, 74.5 | 70.1, 70.7 | loop equations at each seed's Kss, pump |
+| ten-cycle correction against the loop equations | at most 20% (project) | 3.11, 1.70% | 4.50, 4.30% | 1.42, 0.57% | schematic, loop (two ten-cycle runs) |
+| reference spur at 250 MHz | at most -35 dBc | -91.0, -85.3 dBc | -74.2, -74.5 dBc | -109.3, -84.2 dBc | schematic with the ring's node shape driving the taps, spur |
+| phase-spacing error, worst of 20 mismatch seeds | at most 3 ps | 2.10, 2.14 ps | 2.19, 2.27 ps | 2.22, 2.26 ps | schematic, phases |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
 | bias start-up failures over supply ramps | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, bias |
@@ -109,7 +110,7 @@ rose to 1.48 MHz at the crossing of ss devices with resistors and capacitors at 
 margin there fell to 57 degrees. With 20 pF the model bench gives 64.3 degrees at the lock point
 and 62.4 over the bands at that crossing (note on the loop filter at the passives crossing). The
 charge pump stays at 12.5 uA, and the handover settle resets to 180 cycles, three times R C1 at
-tt. The figures in the table above were taken with 14 pF and a settle of 128 cycles.
+tt.
 
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
@@ -163,12 +164,13 @@ the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degenerat
 (caught by the largest bandwidth over the band range of the model bench), and the ring's filter
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-The whole CI run took 43 minutes 18 s on 8 cores and 291 core-minutes (rows 257, faults 34),
-over the 185 that the note on the cost of the sign-off now allows on the host of that run;
-doc/cpu.md gives the CPU of every bench point and fault. The benches whose circuits did not change (logic, pfd) took 23 to 27%
-less CPU than in the run before, so part of the fall is the machine's. CI's 120 minutes are planned for
-8 cores, and on 2 cores the run would take at least 145 minutes. Jitter, reference spur, phase spacing and the logic's OpenROAD flow are not built
-yet.
+The whole CI run at a43ce55 took 55 minutes 18 s on 8 cores and 363 core-minutes on a host that
+ran the host-speed decks 1.19 times slower than the host of the run at 93cad42 (rows 335.5, faults
+27.5), 304 scaled core-minutes (312 at the least ratio) against the 225 that the plan allows while
+the jitter bench and the flow are not built, so the sign-off's CPU stands in signoff/pending. The
+loop bench takes 129 of them, the ring and acquire benches 33 each, and the new spur and phases
+benches 16.7 and 12.9. doc/cpu.md gives the CPU of every bench point and fault. CI's 120 minutes
+are planned for 8 cores. Jitter and the logic's OpenROAD flow are not built yet.
 
 ## Using it
 
@@ -238,4 +240,4 @@ Every recipe that pipes a run into tee fails when the run fails.
 | signoff/ | major.toml, the locked limits and the pending list |
 | speed/ | the host-speed decks (a ring run, ten cycles of the settling run and a slice of the pfd bench) on frozen copies of the circuits at d73595c, and the scripts that froze them |
 | tests/ | pytest, with cases/ written here and faults/ (planted-bug patches) |
-| doc/ | design_review.rst, logic.md, cpu.md (generated from the sign-off run by major/cpu.py) and notes/ on design failures |
+| doc/ | design_review.rst, logic.md, cpu.md and margins.md (generated from the sign-off run by major/cpu.py and major/margins.py) and notes/ on design failures |
