@@ -7,8 +7,9 @@ simulation. A second reading of the plan later added cases 11 to 13. A review of
 had no part in it, added cases 14 to 19; two of them were reproduced in separate ngspice runs. A
 review of the repaired loop, the logic and the model added cases 20 to 29, a review of the
 planned ring, start-up and pump repairs cases 30 to 33, a review of the built ring, pump and loop
-cases 34 to 37, and a review of the planned sign-off cut, spur, phases, jitter and crossings
-cases 38 to 42. Every case but 28 (the jitter budget) is entered here. Case 28 and the covering
+cases 34 to 37, a review of the planned sign-off cut, spur, phases, jitter and crossings
+cases 38 to 42, and a review of the loop filter's change for the passives' crossing (C1 at 20 pF,
+the charge pump kept at 12.5 uA, the handover settle at 180 cycles) cases 43 to 47. Every case but 28 (the jitter budget) is entered here. Case 28 and the covering
 runs marked *not built* stand in signoff/pending until their repairs are built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
@@ -437,6 +438,56 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        ten-cycle slice of the settling deck and the pfd's), with each ratio and their spread
        printed and the spread taken as margin. CI's 120 minutes are planned for 8 cores.
      - doc/cpu.md's host-speed section from every sign-off run
+   * - 43
+     - With 12.5 uA into 20 pF the acquisition tail follows R1 C1, and a linear estimate of the
+       PFD and pump at ss with 1.2 passives reaches a 32 ps error after 357 to 377 cycles (233 to
+       258 with 14 pF). With the search, that tail and the 180-cycle settle, lock comes at 2.66
+       to 2.70 us, or 3.17 to 3.21 us if the 128 cycles of lock qualification follow the settle.
+     - high
+     - Count the lock qualification from the dead zone's switch-in, so that it overlaps the
+       settle, and restate the acquisition and handover budget (about 370 and 200 cycles).
+     - lock_time of the acquire bench at every corner, both wire settings: 2.79 to 2.90 us in
+       the CI run at a43ce55 (ss, wire 2 with 0.10 us of margin), so the estimate's worst case
+       did not occur at the corners; the acquire bench at the passives' crossings is
+       *not built* (signoff/pending, corner-crossings), and the qualification is not moved
+   * - 44
+     - The handover settle is three R1 C1 at tt but 2.1 at ss with 1.2 passives, 2.5 to 3.0 of
+       the slowest closed-loop time constant there. After a 125 ps pull the error is still
+       4.5 ps at 180 cycles, and only the lock qualification that follows brings it to 0.6 ps.
+     - low
+     - Size the settle at the slow corner (at least 200 cycles) together with case 43.
+     - lock_time of the acquire bench with its 5 ps check at ss, met in the CI run at a43ce55
+   * - 45
+     - At the crossing of ss devices with 0.8 passives the slowest band keeps 61.5 degrees, 9%
+       of Kvco or Kss from 60, so doubled wire loads could cross the row.
+     - low
+     - Raise C1 to 22 pF if wire 2 misses.
+     - the model bench at that crossing, wire 2: missed, 56.49 degrees at the lock point and
+       54.34 over the bands, because Kss falls from 0.0566 to 0.0359 uA/rad with the sampling
+       delay 34 to 42 ps (note on the loop filter at the passives crossing with doubled wires);
+       stands in signoff/pending
+   * - 46
+     - The retry preset of 16 cycles settles C1 through its switch for 2.7 time constants at ss
+       with 1.2 passives (24 ns), leaving 6.9% of its offset, 24 mV from a rail.
+     - low
+     - Make the retry 24 to 32 cycles and keep vmid's source well under 1 kOhm.
+     - *not built*: the logic bench for the retry length and an acquire case that starts C1 at
+       the end of its span at ss (signoff/pending, retry-preset-c1)
+   * - 47
+     - The plan still states that the charge pump scales with C1, its acquisition figure fits
+       3.2 GHz/V, and its jitter budget takes R1 at 12 kOhm and 25 C (2.1 to 2.4 ps at ss and
+       125 C, not 1.7, which loses the 4 ps stretch row).
+     - low
+     - State the pump at 12.5 uA with R1 kept, and take R1's share at ss and 125 C.
+     - the plan is the architecture's owner's to amend; *not built*: the jitter bench at ss
+
+The review of the loop filter's change found sound, with the loop equations at every corner and
+both crossings at wire 1, margins of 61.5 to 76 degrees and bandwidths of 2.81 to 8.1 MHz; the pump
+kept at 12.5 uA, since Icp R1 and the acquisition crossover are held (17.9 uA would take the ff
+crossing to 13.3 MHz); the handover step of about 1.2 to 1.4 mV, unchanged; the dead-zone
+overshoot of a 125 ps pull, at most about 175 ps against 215 ps at ff; the spur, since the
+filter's impedance at 250 MHz moves by under 0.1%; and the first preset of 512 ns, about 21 time
+constants of C1's switch.
 
 The reviewers found sound the loop constants (Kpd, Kss, zero and pole), the acquisition loop, the
 spur and power arithmetic, the timing of control changes on the falling edge, the dead zone's

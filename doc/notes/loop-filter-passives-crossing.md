@@ -149,3 +149,7 @@ static current into vctrl moves it most, so settle_error_pct rose to 9.23%, agai
 the settling run keeps its 2 ps step, and its 1232 s of CPU, 11.2 s a cycle, is most of that
 point. The three loop points ran at once beside other jobs on the same host, so their CPU is
 not a clean comparison with the CI run.
+
+## Doubled wires
+
+The runs above at the crossing are at wire 1. With every wire load doubled the same crossing misses the rows (56.49 degrees at the lock point, 54.34 over the bands), because the pump's gain falls there; see the note on the loop filter at the passives crossing with doubled wires.
