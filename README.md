@@ -112,6 +112,20 @@ and 62.4 over the bands at that crossing (note on the loop filter at the passive
 charge pump stays at 12.5 uA, and the handover settle resets to 180 cycles, three times R C1 at
 tt.
 
+The spur bench runs the detector, both pumps, the PFD with its dead zone on, the divider, the
+filter and the bias block on transistors in lock, with the taps driven by the node shape of the
+corner's own ring at its 4 GHz lock point and vctrl floating on the filter. The reference is placed
+where the mean current into vctrl vanishes, and the spur is 20 log(Kvco A1 / 2 fref) from the
+ripple's fundamental. At ss about 4.6 nA of static current flows into vctrl (mostly the cp's up
+switch leaking against its dn switch), which the sub-sampling pump takes up 4 to 6 ps along its
+ramp (notes on the spur bench and on the static charge into vctrl at ss). The phases bench runs the
+ring, its buffers, taps and lane loads with threshold mismatch of 15 mV/sqrt(nfin) on every
+transistor of the ring, buffers and taps over 20 fixed seeds, each retuned to 4 GHz as the loop
+would hold it, and reads the spacing at the lane inverters' threshold (note on the phases bench).
+At the crossing of ss devices with 0.8 passives and doubled wire loads the model bench misses the
+60 degree rows (note on the loop filter at the passives crossing with doubled wires); the
+crossings are not part of the sign-off's corners and stand in signoff/pending.
+
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
 register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160
