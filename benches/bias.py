@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import spice
+from major import loopfilter, spice
 
 RAMPS = [10e-9, 100e-9, 1e-6, 10e-6]
 NORMAL_RAMP = 1e-6
@@ -59,17 +59,8 @@ def bias_nets(netlist):
 def vmid_load(netlist=FILTER):
     """C1 and C2 of the loop filter, which its preset switches hang on vmid, as a value such as
     20.2p."""
-    values = {}
-    for line in Path(netlist).read_text().splitlines():
-        match = re.match(r"^\s*(C[12])\s+\S+\s+\S+\s+\{([0-9.]+)p\*cfac\}", line, re.I)
-        if match:
-            name = match.group(1).upper()
-            if name in values:
-                raise spice.SimulationError(f"{netlist} holds {name} twice")
-            values[name] = float(match.group(2))
-    if set(values) != {"C1", "C2"}:
-        raise spice.SimulationError(f"{netlist} lacks C1 or C2 in picofarads times cfac")
-    return f"{values['C1'] + values['C2']:g}p"
+    _, c1, c2 = loopfilter.passives(netlist)
+    return f"{(c1 + c2) * 1e12:g}p"
 
 
 def deck(header, cells, body, control, title, filter_load=None):

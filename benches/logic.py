@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from major import logic, spice  # noqa: E402
+from major import logic, loopfilter, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 VDD = 0.7
@@ -213,6 +213,8 @@ def simulate(folder, library, osdi, name, values, stop):
     controls = dict(CONTROLS, **{key: value for key, value in values.items() if key in CONTROLS})
     stimulus = dict(STIMULUS, **{key: value for key, value in values.items() if key in STIMULUS})
     controls.update(tstop=stop, maxstep=max_step(values))
+    r, c1, c2 = loopfilter.passives()
+    params.update(filter_r=r, filter_c1=c1, filter_c2=c2)
     lines = [f".param {key}={value:.6g}" for key, value in params.items()]
     lines += [f".csparam {key}={value:.6g}" for key, value in controls.items()]
     lines += port(stimulus["read"], stimulus["writes"], stimulus["inject"])

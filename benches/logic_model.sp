@@ -2,7 +2,8 @@
 
 .include logic_case.inc
 
-* tt constants of the model: first-cut ring tuning, the loop's filter and pump gain;
+* tt constants of the model: first-cut ring tuning and pump gain (the filter comes from
+* ip/loop_filter.sp through logic_case.inc);
 * fscale moves every band, kscale the fine gain
 .param vdd=0.7 tref=4n fgrid={16/tref}
 .param ring_vmid=0.35 ring_vlow=0.2 ring_vhigh=0.5 ring_sharp=0.4
@@ -14,7 +15,6 @@
 .param c0_5={3.240g*fscale} c1_5={2.592g*fscale*kscale} c2_5=0 c3_5=0
 .param c0_6={2.819g*fscale} c1_6={2.255g*fscale*kscale} c2_6=0 c3_6=0
 .param c0_7={2.452g*fscale} c1_7={1.962g*fscale*kscale} c2_7=0 c3_7=0
-.param filter_r=12k filter_c1=20p filter_c2=0.2p
 .param sample_delay=30p pulse_delay=40p pulse_width=400p
 .param ss_gm={kss * tref * 3.14159265 / (2 * vdd * ring_sharp * pulse_width)}
 .param icp_up=12.5u icp_dn=12.5u dead_zone=300p pfd_reset=60p divider_delay=75p

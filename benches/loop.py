@@ -68,7 +68,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acqblocks  # noqa: E402
 import blockfit  # noqa: E402
-from major import fit, lockrun, loopgain, loopmodel, measure, pump, spice  # noqa: E402
+from major import fit, lockrun, loopfilter, loopgain, loopmodel, measure, pump, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
@@ -131,9 +131,7 @@ TEN_OFFSET = 10e-12
 POWER_CYCLES = 8
 
 # filter at tt, scaled by rfac and cfac at the corner
-R = 12e3
-C1 = 20e-12
-C2 = 0.2e-12
+R, C1, C2 = loopfilter.passives()
 
 # the sscp pushes current into vctrl for vsp above vsn, so the loop settles where the
 # sampling instant meets a falling crossing of vsp - vsn

@@ -98,7 +98,7 @@ def test_vmid_load_sums_the_filter_capacitors(tmp_path):
 
 @pytest.mark.parametrize("lines", [
     "C1 vc1 vss {20p*cfac}\n",
-    "C1 vc1 vss {20p*cfac}\nC2 vctrl vss {0.2f*cfac}\n",
+    "R1 vctrl vc1 {12k*rfac}\nC1 vc1 vss {20p*cfac}\nC2 vctrl vss {0.2p*rfac}\n",
     "C1 vc1 vss {20p*cfac}\nC1 vc1 vss {20p*cfac}\nC2 vctrl vss {0.2p*cfac}\n",
 ])
 def test_vmid_load_of_a_garbled_filter_fails(tmp_path, lines):
