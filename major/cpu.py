@@ -16,7 +16,7 @@ from pathlib import Path
 # scaled core-minutes of the whole run once every bench is built, and the share set aside for
 # each bench not yet built; the limit now leaves those shares, and the aim 15 under it
 LIMIT_BUILT = 275
-UNBUILT = {"jitter": 35, "the flow with its fault": 15}
+UNBUILT = {"the flow with its fault": 15}
 LIMIT = LIMIT_BUILT - sum(UNBUILT.values())
 AIM = LIMIT - 15
 

@@ -72,10 +72,10 @@ def test_render_orders_benches_by_cost_and_states_the_budget():
     assert "| logic_count_edge | 1 | logic tt 960 (436) | 16.0 | 7.3 |" in text
     assert "Host speed 2.200 (median), spread 2.000 to 2.500." in text
     assert "| whole run | 45.7 | 20.8 | 25.0 |" in text
-    assert "judged on 22.8, the scaled total at the least ratio: within the limit of 225 and " \
-           "within the aim of 210" in text
+    assert "judged on 22.8, the scaled total at the least ratio: within the limit of 260 and " \
+           "within the aim of 245" in text
     assert f"which leaves {275 - 2740 / 60 / 2.0:.0f} scaled core-minutes" in text
-    assert "against 50 set aside for them (jitter 35, the flow with its fault 15)" in text
+    assert "against 15 set aside for them (the flow with its fault 15)" in text
     assert "planned for 8 cores" in text
     assert "On 2 cores it needs at least 23 minutes here and 10 on the host" in text
     for old in ("420", "540", "240"):
@@ -91,17 +91,17 @@ def over_limit(total_seconds):
 
 
 def test_the_budget_is_judged_at_the_least_ratio():
-    # 225.1 and 224.9 scaled core-minutes at the least ratio of 2.0; the median gives about 205
-    assert (cpu.LIMIT, cpu.AIM) == (225, 210)
-    over = cpu.render(over_limit(225.1 * 2.0 * 60), "run", "speed.json", "abc1234")
-    assert "judged on 225.1, the scaled total at the least ratio: over the limit of 225 and " \
-           "over the aim of 210" in over
-    assert "The largest parts, scaled at the least ratio, are loop (202)" in over
-    under = cpu.render(over_limit(224.9 * 2.0 * 60), "run", "speed.json", "abc1234")
-    assert "judged on 224.9, the scaled total at the least ratio: within the limit of 225 and " \
-           "over the aim of 210" in under
-    assert cpu.budget(over_limit(224.9 * 2.0 * 60))["within_limit"]
-    assert not cpu.budget(over_limit(225.1 * 2.0 * 60))["within_limit"]
+    # 260.1 and 259.9 scaled core-minutes at the least ratio of 2.0; the median gives about 236
+    assert (cpu.LIMIT, cpu.AIM) == (260, 245)
+    over = cpu.render(over_limit(260.1 * 2.0 * 60), "run", "speed.json", "abc1234")
+    assert "judged on 260.1, the scaled total at the least ratio: over the limit of 260 and " \
+           "over the aim of 245" in over
+    assert "The largest parts, scaled at the least ratio, are loop (237)" in over
+    under = cpu.render(over_limit(259.9 * 2.0 * 60), "run", "speed.json", "abc1234")
+    assert "judged on 259.9, the scaled total at the least ratio: within the limit of 260 and " \
+           "over the aim of 245" in under
+    assert cpu.budget(over_limit(259.9 * 2.0 * 60))["within_limit"]
+    assert not cpu.budget(over_limit(260.1 * 2.0 * 60))["within_limit"]
 
 
 def test_a_two_core_host_is_named_past_the_ci_time():
@@ -194,4 +194,4 @@ def test_a_run_past_the_built_limit_says_by_how_much():
     # 300 scaled core-minutes at the least ratio of 2.0
     text = cpu.render(over_limit(300 * 2.0 * 60), "run", "speed.json", "abc1234")
     assert "the limit is 275, which this run already passes by 25 scaled core-minutes, before " \
-           "the 50 set aside for the benches not yet built" in text
+           "the 15 set aside for the benches not yet built" in text
