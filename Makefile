@@ -6,8 +6,8 @@ LOCK_POINT_TT ?= 4,0.3755
 LOCK_POINT_SS ?= 1,0.3416
 LOCK_POINT_FF ?= 7,0.3355
 
-.PHONY: all sizing model cosim test signoff speed cpu margins check loop ring step-study handover clean lint synth \
-	start-share-ring start-share-ring-ss start-share-ring-ff
+.PHONY: all sizing model cosim test signoff speed cpu margins plots check loop ring step-study handover clean \
+	lint synth start-share-ring start-share-ring-ss start-share-ring-ff
 
 all: sizing model cosim
 
@@ -39,6 +39,11 @@ cpu:
 # every row's margin at wire 1 and wire 2 from the last sign-off run
 margins:
 	$(PYTHON) -m major.margins build/signoff/major signoff/major.toml doc/margins.md
+
+# phase noise by source at the worst point of the jitter bench in a sign-off run
+JITTER_RUN ?= build/signoff/major/spec/jitter
+plots:
+	$(PYTHON) -m major.plots $(JITTER_RUN) doc/plots/phase_noise_by_source.png
 
 check: all speed test signoff cpu margins
 

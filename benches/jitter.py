@@ -189,7 +189,6 @@ def main():
     # lock point
     mark = spice.cpu_seconds()
     lock = lock_search(folder / "lock")
-    ring_power = lock.at_lock("mw") * 1e-3
     vdd_power = supply_power(folder / "lock", lock)
     cpu["lock search"] = spice.cpu_seconds() - mark
 
@@ -216,6 +215,7 @@ def main():
     # ring devices
     mark = spice.cpu_seconds()
     ring_noise = jitter_ring.measure(folder / "ring", lock.band, lock.vctrl, CARRIER)
+    ring_power = ring_noise.power
     cpu["ring impulse sensitivity"] = spice.cpu_seconds() - mark
 
     # .noise of the control path, the filter and the pump
@@ -279,7 +279,7 @@ def main():
     print(f"# held vsp - vsn at lock {difference * 1e3:.3f} mV, common mode {common:.4f} V; "
           f"hold capacitor {hold * 1e15:.3f} fF a side at {temperature:g} C")
     for line in ring_noise.lines:
-        print(f"# ring: {line}")
+        print(line if line.startswith("#") else f"# {line}")
 
     print("# sources, integrated from 100 kHz to 125 MHz at 4 GHz after the loop's shaping "
           "(estimate): ring, control path and filter by 1 - H, pump and sampler by H")
@@ -294,7 +294,7 @@ def main():
           f"{timing_share(loop, offsets, 100e-15) * 1e12:.3f} ps in quadrature (estimate)")
     print(f"ring_l_1mhz_dbc = {float(noise.single_sideband(one_mhz)):.2f}")
     print(f"# ring figure of merit at 1 MHz with the ring's {ring_power * 1e3:.3f} mW (vdd_ring of "
-          "the lock-point runs, starving network included) (estimate)")
+          "its free-running run, starving network included) (estimate)")
     print(f"ring_fom_db = {ring_fom:.2f}")
     print(f"# PLL FoM_J with {lock_power * 1e3:.3f} mW in lock: ring {ring_power * 1e3:.3f}, "
           f"bias, phase buffers and taps {vdd_power * 1e3:.3f} (lock-point ring runs), pulser "

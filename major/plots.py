@@ -5,6 +5,7 @@
 
 import csv
 import re
+import textwrap
 import sys
 from pathlib import Path
 
@@ -72,7 +73,7 @@ def draw(point, output, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(7, 4.4), dpi=90)
     total = None
     for k, (name, label) in enumerate(LABELS.items()):
         path = Path(point) / f"spectrum_{name}.csv"
@@ -88,7 +89,7 @@ def draw(point, output, title):
                   label="total in lock")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 90)), fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.text(0.99, 0.01, "solid: in lock; dashed: free-running ring sources and input-referred "
