@@ -34,12 +34,13 @@ SETTLE = 0.75
 # a trapezoid of 0.5 ps edges and 1 ps top carries the charge in 1.5 ps times its peak
 PULSE = (0.5e-12, 1.0e-12, 0.5e-12)
 
-# the first kick comes after the start-up of the running start has died away. a plain run to
+# the first kick comes after the start-up of the running start has died away: its period still
+# moves by 0.1% from 1 to 3 ns at tt, band 4, as vctrl recovers from the start. a plain run to
 # PILOT_STOP times the cycle, so that the node kicks cover it evenly and begin at FIRST_PHASE
 # past a rising edge of the node, where it stays high and its sensitivity is near zero; the two
 # halves of the kicks meet there and half a cycle later
-FIRST_KICK = 0.5e-9
-PILOT_STOP = 1.5e-9
+FIRST_KICK = 2.5e-9
+PILOT_STOP = 3.5e-9
 FIRST_PHASE = 0.25
 
 # dc check of the footer's sensitivity: a step of current into vbot after the last kick, with
@@ -47,6 +48,9 @@ FIRST_PHASE = 0.25
 FOOTER_CURRENT = 4e-6
 STEP_SETTLE = 1.5
 STEP_WINDOW = 3.0
+
+# the kicks and the step agreed within 0.7% at tt, so a wider gap means a broken reading
+FOOTER_AGREEMENT = 0.1
 
 STEPS_PER_CYCLE = 200
 
@@ -372,6 +376,9 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
                                         step_time + (STEP_SETTLE + STEP_WINDOW) / measured,
                                         measured)
     dc_gain = shift / FOOTER_CURRENT
+    if not abs(footer_gain / (2 * math.pi) / dc_gain - 1) < FOOTER_AGREEMENT:
+        raise MeasureError(f"the footer kicks give {footer_gain / (2 * math.pi) * 1e-12:.4f} "
+                           f"MHz/uA and the step {dc_gain * 1e-12:.4f} MHz/uA")
 
     # frozen points: the reference's levels where each node kick landed
     def level(name, when):
@@ -468,27 +475,62 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
                      footer_gain=footer_gain, kick=node_charge, step=step, lines=lines)
 
 
+def halved_kick(full, half):
+    """Change of the sensitivities and of the ring noise at 1 MHz when the kicks are halved,
+    from the sensitivity.npz of two measure folders: the rms change of the node sensitivity
+    over the cycle against its rms, the change of the footer's mean, and the change of L in dB.
+    """
+    tables = [np.load(Path(folder) / "sensitivity.npz") for folder in (full, half)]
+    first, second = tables
+    moved = sensitivity.periodic_interp(second["node_phase"], second["node_h"],
+                                        first["node_phase"])
+    weights = first["weights"]
+    node = math.sqrt(np.sum(weights * (moved - first["node_h"]) ** 2)
+                     / np.sum(weights * first["node_h"] ** 2))
+    means = [np.sum(sensitivity.cycle_weights(table["footer_phase"], 1 / FOOTER_FOLD)
+                    * table["footer_h"]) for table in tables]
+    at = [np.argmin(np.abs(np.log(table["offsets"] / 1e6))) for table in tables]
+    level = 10 * math.log10(second["sphi"][at[1]] / first["sphi"][at[0]])
+    return node, means[1] / means[0] - 1, level
+
+
 def main():
     settings = spice.corner()
     folder = spice.workdir("build/jitter_ring") / "ring_noise"
     half = "--half" in sys.argv[1:]
+    workers = int(os.environ.get("MAJOR_WORKERS", 1))
     try:
         if "MAJOR_LOCK_POINT" in os.environ:
             band, vctrl = os.environ["MAJOR_LOCK_POINT"].split(",")
             band, vctrl = int(band), float(vctrl)
         else:
             band, vctrl = ring.find_lock_point(4.0, folder / "lock")
-        scale = 0.5 if half else 1.0
-        result = measure(folder / ("half" if half else "full"), band, vctrl, 4e9,
-                         NODE_CHARGE * scale, FOOTER_CHARGE * scale,
-                         workers=int(os.environ.get("MAJOR_WORKERS", 1)))
+        result = measure(folder / "full", band, vctrl, 4e9, workers=workers)
+        if half:
+            halved = measure(folder / "half", band, vctrl, 4e9, NODE_CHARGE / 2,
+                             FOOTER_CHARGE / 2, workers=workers)
+            change = halved_kick(folder / "full", folder / "half")
     except (spice.SimulationError, MeasureError, ValueError) as error:
         print(f"ring noise failed: {error}")
         return 1
     print(f"# corner {settings['name']}, vdd {settings['vdd']:g} V, {settings['temp']:g} C, "
-          f"wire {settings['wire']:g}")
+          f"wire {settings['wire']:g}, lock point band {band}, vctrl {vctrl:.4f} V")
     for line in result.lines:
         print(line)
+    at = np.argmin(np.abs(np.log(result.offsets / 1e6)))
+    print(f"ring_l1mhz_dbc = {10 * math.log10(result.sphi[at] / 2):.2f}")
+    print(f"ring_power_mw = {result.power * 1e3:.4f}")
+    print(f"footer_gain_mhz_per_ua = {result.footer_gain / (2 * math.pi) * 1e-12:.4f}")
+    print(f"kick_fc = {result.kick * 1e15:g}")
+    print(f"time_step_ps = {result.step * 1e12:.4g}")
+    if half:
+        print("# halved kicks, estimate:")
+        for line in halved.lines:
+            print(line)
+        print(f"# halving the kicks moves the {NODE} sensitivity by {change[0] * 100:.2f}% rms "
+              f"over the cycle, the footer's mean by {change[1] * 100:+.2f}% and L(1 MHz) by "
+              f"{change[2]:+.3f} dB")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 
