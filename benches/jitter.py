@@ -297,8 +297,9 @@ def main():
           "its free-running run, starving network included) (estimate)")
     print(f"ring_fom_db = {ring_fom:.2f}")
     print(f"# PLL FoM_J with {lock_power * 1e3:.3f} mW in lock: ring {ring_power * 1e3:.3f}, "
-          f"bias, phase buffers and taps {vdd_power * 1e3:.3f} (lock-point ring runs), pulser "
-          f"{blocks_power['vddpulser'] * 1e3:.4f} and sscp {blocks_power['vddpump'] * 1e3:.4f} "
+          f"bias, phase buffers and taps {vdd_power * 1e3:.3f} (ring runs at the lock point), "
+          f"pulser {blocks_power['vddpulser'] * 1e3:.4f} and sscp "
+          f"{blocks_power['vddpump'] * 1e3:.4f} "
           "(characteristic at the lock point); the div16, pfd and cp are not counted (estimate)")
     print(f"pll_fom_db = {pll_fom:.2f}")
     print(f"# jitter from 100 kHz to 125 MHz at 4 GHz, every source above (estimate)")
