@@ -49,6 +49,10 @@ FOOTER_CURRENT = 4e-6
 STEP_SETTLE = 1.5
 STEP_WINDOW = 3.0
 
+# the ring's period still settling leaves the two halves of the node kicks up to twice their
+# spacing apart where they meet, so a wider gap means a plan that missed the cycle
+LARGEST_GAP = 3.0
+
 # the kicks and the step agreed within 0.7% at tt, so a wider gap means a broken reading
 FOOTER_AGREEMENT = 0.1
 
@@ -366,6 +370,10 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
     footer_phase, _ = sensitivity.kick_phases(footer_times + centre, footer_held, rising,
                                               FOOTER_FOLD)
     weights = sensitivity.cycle_weights(node_phase)
+    ordered = np.sort(node_phase)
+    gap = float(np.max(np.diff(np.append(ordered, ordered[0] + 1)))) * NODE_KICKS
+    if gap > LARGEST_GAP:
+        raise MeasureError(f"the node kicks leave a gap of {gap:.2f} spacings in the cycle")
     footer_weights = sensitivity.cycle_weights(footer_phase, 1 / FOOTER_FOLD)
     footer_gain = float(np.sum(footer_weights * footer_h))
     footer_at_node = sensitivity.periodic_interp(footer_phase, footer_h, node_phase,
@@ -461,7 +469,7 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
         f"# {NODE} sensitivity from {node_h.min():.4g} to {node_h.max():.4g} rad/C, delays "
         f"within each kick's window spread by at most {np.max(node_spread) * 1e15:.2f} fs "
         f"against {np.max(np.abs(node_shift)) / (2 * math.pi * measured) * 1e15:.1f} fs of "
-        f"largest shift",
+        f"largest shift, largest gap between kick phases {gap:.2f} spacings",
         f"# footer gain {footer_gain / (2 * math.pi) * 1e-12:.4f} MHz/uA from kicks, "
         f"{dc_gain * 1e-12:.4f} MHz/uA from a {FOOTER_CURRENT * 1e6:g} uA step into vbot "
         f"(ratio {footer_gain / (2 * math.pi) / dc_gain:.4f})",
@@ -476,22 +484,27 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
 
 
 def halved_kick(full, half):
-    """Change of the sensitivities and of the ring noise at 1 MHz when the kicks are halved,
-    from the sensitivity.npz of two measure folders: the rms change of the node sensitivity
-    over the cycle against its rms, the change of the footer's mean, and the change of L in dB.
+    """Changes when the kicks are halved, from the sensitivity.npz of two measure folders.
+
+    Returns the rms of the node sensitivity's change over the cycle against its rms (the half
+    run interpolated at the full run's phases), the changes of the node sensitivity's rms and
+    mean over the cycle and of the footer's mean (shares), and the change of L(1 MHz) in dB.
     """
     tables = [np.load(Path(folder) / "sensitivity.npz") for folder in (full, half)]
     first, second = tables
     moved = sensitivity.periodic_interp(second["node_phase"], second["node_h"],
                                         first["node_phase"])
     weights = first["weights"]
-    node = math.sqrt(np.sum(weights * (moved - first["node_h"]) ** 2)
-                     / np.sum(weights * first["node_h"] ** 2))
-    means = [np.sum(sensitivity.cycle_weights(table["footer_phase"], 1 / FOOTER_FOLD)
-                    * table["footer_h"]) for table in tables]
+    pointwise = math.sqrt(np.sum(weights * (moved - first["node_h"]) ** 2)
+                          / np.sum(weights * first["node_h"] ** 2))
+    rms = [math.sqrt(np.sum(table["weights"] * table["node_h"] ** 2)) for table in tables]
+    mean = [np.sum(table["weights"] * table["node_h"]) for table in tables]
+    footer = [np.sum(sensitivity.cycle_weights(table["footer_phase"], 1 / FOOTER_FOLD)
+                     * table["footer_h"]) for table in tables]
     at = [np.argmin(np.abs(np.log(table["offsets"] / 1e6))) for table in tables]
     level = 10 * math.log10(second["sphi"][at[1]] / first["sphi"][at[0]])
-    return node, means[1] / means[0] - 1, level
+    return dict(pointwise=pointwise, rms=rms[1] / rms[0] - 1, mean=mean[1] / mean[0] - 1,
+                footer=footer[1] / footer[0] - 1, level=level)
 
 
 def main():
@@ -527,9 +540,10 @@ def main():
         print("# halved kicks, estimate:")
         for line in halved.lines:
             print(line)
-        print(f"# halving the kicks moves the {NODE} sensitivity by {change[0] * 100:.2f}% rms "
-              f"over the cycle, the footer's mean by {change[1] * 100:+.2f}% and L(1 MHz) by "
-              f"{change[2]:+.3f} dB")
+        print(f"# halving the kicks moves the {NODE} sensitivity by {change['pointwise'] * 100:.2f}% "
+              f"rms point by point, its rms over the cycle by {change['rms'] * 100:+.2f}% and its "
+              f"mean by {change['mean'] * 100:+.2f}%, the footer's mean by "
+              f"{change['footer'] * 100:+.2f}% and L(1 MHz) by {change['level']:+.3f} dB")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 

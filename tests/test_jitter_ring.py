@@ -86,9 +86,11 @@ def write_sensitivity(folder, scale, level):
 def test_halved_kick_compares_two_runs(tmp_path):
     write_sensitivity(tmp_path / "full", 1.0, 2e-9)
     write_sensitivity(tmp_path / "half", 1.01, 2e-9 * 1.01 ** 2)
-    node, footer, level = jitter_ring.halved_kick(tmp_path / "full", tmp_path / "half")
-    assert node == pytest.approx(0.01)
-    assert footer == pytest.approx(0.01)
-    assert level == pytest.approx(20 * np.log10(1.01))
+    change = jitter_ring.halved_kick(tmp_path / "full", tmp_path / "half")
+    assert change["pointwise"] == pytest.approx(0.01)
+    assert change["rms"] == pytest.approx(0.01)
+    assert change["mean"] == pytest.approx(0.01)
+    assert change["footer"] == pytest.approx(0.01)
+    assert change["level"] == pytest.approx(20 * np.log10(1.01))
     with pytest.raises(OSError):
         jitter_ring.halved_kick(tmp_path / "full", tmp_path / "none")
