@@ -35,7 +35,7 @@ SETTLE = 0.75
 PULSE = (0.5e-12, 1.0e-12, 0.5e-12)
 
 # the first kick comes after the start-up of the running start has died away: its period still
-# moves by 0.1% from 1 to 3 ns at tt, band 4, as vctrl recovers from the start. a plain run to
+# moves by 0.1% from 1 to 5 ns at tt, band 4, as vctrl recovers from the start. a plain run to
 # PILOT_STOP times the cycle, so that the node kicks cover it evenly and begin at FIRST_PHASE
 # past a rising edge of the node, where it stays high and its sensitivity is near zero; the two
 # halves of the kicks meet there and half a cycle later
@@ -53,7 +53,8 @@ STEP_WINDOW = 3.0
 # spacing apart where they meet, so a wider gap means a plan that missed the cycle
 LARGEST_GAP = 3.0
 
-# the kicks and the step agreed within 0.7% at tt, so a wider gap means a broken reading
+# the kicks and the step agreed within 0.6% at every corner, so a wider gap means a broken
+# reading
 FOOTER_AGREEMENT = 0.1
 
 STEPS_PER_CYCLE = 200
@@ -61,8 +62,8 @@ STEPS_PER_CYCLE = 200
 # harmonics of the node sensitivity below the Nyquist limit of the 32 kicks
 HARMONICS = NODE_KICKS // 2 - 1
 
-# noise grid: the drain noise at 10 GHz is the white level, flicker is what lies above it. Higher
-# up the pmos noise rises through the internal nodes of the model, by 0.2% at 1 THz
+# noise grid: the drain noise at 10 GHz is the white level, flicker is what lies above it.
+# higher up the pmos noise rises through the internal nodes of the model, by 0.2% at 1 THz
 NOISE_POINTS_PER_DECADE = 10
 NOISE_START = 1e4
 NOISE_STOP = 1e10
@@ -284,6 +285,7 @@ def node_edges(table):
 
 def run_pair(decks, folders, defines, workers):
     def one(index):
+        (Path(folders[index]) / "ring.txt").unlink(missing_ok=True)
         spice.run(decks[index], folders[index], "ring", defines=defines)
         return spice.read_table(Path(folders[index]) / "ring.txt")
 
@@ -293,6 +295,12 @@ def run_pair(decks, folders, defines, workers):
 
 def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
             footer_charge=FOOTER_CHARGE, workers=1) -> RingNoise:
+    """Free-running phase noise of the ring from its own devices at band and vctrl, an
+    estimate; frequency (Hz) is the lock search's and sets the time step and the first plan.
+
+    workers is the number of ngspice runs at once (the reference and kicked runs can share two).
+    Raises SimulationError or MeasureError on any failure.
+    """
     start_cpu = spice.cpu_seconds()
     folder = Path(folder)
     frequency = float(frequency)
@@ -304,6 +312,7 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
     pilot_folder = ring.prepare(folder / "pilot", ring.BLOCKS)
     defines = ring.defines(band, vctrl, "running", PILOT_STOP)
     defines["tstep"] = f"{step:.4g}"
+    (pilot_folder / "ring.txt").unlink(missing_ok=True)
     spice.run(ring.DECK.read_text(), pilot_folder, "ring", defines=defines)
     pilot = spice.read_table(pilot_folder / "ring.txt")
     first, period = sensitivity.phase_time(node_edges(pilot), FIRST_KICK, FIRST_PHASE,
@@ -448,6 +457,9 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
         part = STAGES * sensitivity.filtered_phase_noise(coefficients, mean, offsets)
         parts["band switches"] = parts.get("band switches", 0) + part
     sphi = sum(parts.values())
+    figures = np.concatenate([sphi, [power, footer_gain]])
+    if not np.all(np.isfinite(figures)) or np.any(sphi <= 0) or power <= 0:
+        raise MeasureError("the ring noise holds a zero or non-finite figure")
     np.savez(folder / "sensitivity.npz", node_phase=node_phase, node_h=node_h, weights=weights,
              footer_phase=footer_phase, footer_h=footer_h, offsets=offsets, sphi=sphi,
              **{name.replace(" ", "_").replace("-", "_"): part for name, part in parts.items()})
@@ -540,10 +552,11 @@ def main():
         print("# halved kicks, estimate:")
         for line in halved.lines:
             print(line)
-        print(f"# halving the kicks moves the {NODE} sensitivity by {change['pointwise'] * 100:.2f}% "
-              f"rms point by point, its rms over the cycle by {change['rms'] * 100:+.2f}% and its "
-              f"mean by {change['mean'] * 100:+.2f}%, the footer's mean by "
-              f"{change['footer'] * 100:+.2f}% and L(1 MHz) by {change['level']:+.3f} dB")
+        print(f"# halving the kicks moves the {NODE} sensitivity by "
+              f"{change['pointwise'] * 100:.2f}% rms point by point, its rms over the cycle by "
+              f"{change['rms'] * 100:+.2f}% and its mean by {change['mean'] * 100:+.2f}%, the "
+              f"footer's mean by {change['footer'] * 100:+.2f}% and L(1 MHz) by "
+              f"{change['level']:+.3f} dB")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
