@@ -35,7 +35,7 @@ SETTLE = 0.75
 PULSE = (0.5e-12, 1.0e-12, 0.5e-12)
 
 # the first kick comes after the start-up of the running start has died away: its period still
-# moves by 0.1% from 1 to 3 ns at tt, band 4, as vctrl recovers from the start. a plain run to
+# moves by 0.1% from 1 to 5 ns at tt, band 4, as vctrl recovers from the start. a plain run to
 # PILOT_STOP times the cycle, so that the node kicks cover it evenly and begin at FIRST_PHASE
 # past a rising edge of the node, where it stays high and its sensitivity is near zero; the two
 # halves of the kicks meet there and half a cycle later
@@ -49,7 +49,12 @@ FOOTER_CURRENT = 4e-6
 STEP_SETTLE = 1.5
 STEP_WINDOW = 3.0
 
-# the kicks and the step agreed within 0.7% at tt, so a wider gap means a broken reading
+# the ring's period still settling leaves the two halves of the node kicks up to twice their
+# spacing apart where they meet, so a wider gap means a plan that missed the cycle
+LARGEST_GAP = 3.0
+
+# the kicks and the step agreed within 0.6% at every corner, so a wider gap means a broken
+# reading
 FOOTER_AGREEMENT = 0.1
 
 STEPS_PER_CYCLE = 200
@@ -57,8 +62,8 @@ STEPS_PER_CYCLE = 200
 # harmonics of the node sensitivity below the Nyquist limit of the 32 kicks
 HARMONICS = NODE_KICKS // 2 - 1
 
-# noise grid: the drain noise at 10 GHz is the white level, flicker is what lies above it. Higher
-# up the pmos noise rises through the internal nodes of the model, by 0.2% at 1 THz
+# noise grid: the drain noise at 10 GHz is the white level, flicker is what lies above it.
+# higher up the pmos noise rises through the internal nodes of the model, by 0.2% at 1 THz
 NOISE_POINTS_PER_DECADE = 10
 NOISE_START = 1e4
 NOISE_STOP = 1e10
@@ -280,6 +285,7 @@ def node_edges(table):
 
 def run_pair(decks, folders, defines, workers):
     def one(index):
+        (Path(folders[index]) / "ring.txt").unlink(missing_ok=True)
         spice.run(decks[index], folders[index], "ring", defines=defines)
         return spice.read_table(Path(folders[index]) / "ring.txt")
 
@@ -289,6 +295,12 @@ def run_pair(decks, folders, defines, workers):
 
 def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
             footer_charge=FOOTER_CHARGE, workers=1) -> RingNoise:
+    """Free-running phase noise of the ring from its own devices at band and vctrl, an
+    estimate; frequency (Hz) is the lock search's and sets the time step and the first plan.
+
+    workers is the number of ngspice runs at once (the reference and kicked runs can share two).
+    Raises SimulationError or MeasureError on any failure.
+    """
     start_cpu = spice.cpu_seconds()
     folder = Path(folder)
     frequency = float(frequency)
@@ -300,6 +312,7 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
     pilot_folder = ring.prepare(folder / "pilot", ring.BLOCKS)
     defines = ring.defines(band, vctrl, "running", PILOT_STOP)
     defines["tstep"] = f"{step:.4g}"
+    (pilot_folder / "ring.txt").unlink(missing_ok=True)
     spice.run(ring.DECK.read_text(), pilot_folder, "ring", defines=defines)
     pilot = spice.read_table(pilot_folder / "ring.txt")
     first, period = sensitivity.phase_time(node_edges(pilot), FIRST_KICK, FIRST_PHASE,
@@ -366,6 +379,10 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
     footer_phase, _ = sensitivity.kick_phases(footer_times + centre, footer_held, rising,
                                               FOOTER_FOLD)
     weights = sensitivity.cycle_weights(node_phase)
+    ordered = np.sort(node_phase)
+    gap = float(np.max(np.diff(np.append(ordered, ordered[0] + 1)))) * NODE_KICKS
+    if gap > LARGEST_GAP:
+        raise MeasureError(f"the node kicks leave a gap of {gap:.2f} spacings in the cycle")
     footer_weights = sensitivity.cycle_weights(footer_phase, 1 / FOOTER_FOLD)
     footer_gain = float(np.sum(footer_weights * footer_h))
     footer_at_node = sensitivity.periodic_interp(footer_phase, footer_h, node_phase,
@@ -440,6 +457,9 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
         part = STAGES * sensitivity.filtered_phase_noise(coefficients, mean, offsets)
         parts["band switches"] = parts.get("band switches", 0) + part
     sphi = sum(parts.values())
+    figures = np.concatenate([sphi, [power, footer_gain]])
+    if not np.all(np.isfinite(figures)) or np.any(sphi <= 0) or power <= 0:
+        raise MeasureError("the ring noise holds a zero or non-finite figure")
     np.savez(folder / "sensitivity.npz", node_phase=node_phase, node_h=node_h, weights=weights,
              footer_phase=footer_phase, footer_h=footer_h, offsets=offsets, sphi=sphi,
              **{name.replace(" ", "_").replace("-", "_"): part for name, part in parts.items()})
@@ -461,7 +481,7 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
         f"# {NODE} sensitivity from {node_h.min():.4g} to {node_h.max():.4g} rad/C, delays "
         f"within each kick's window spread by at most {np.max(node_spread) * 1e15:.2f} fs "
         f"against {np.max(np.abs(node_shift)) / (2 * math.pi * measured) * 1e15:.1f} fs of "
-        f"largest shift",
+        f"largest shift, largest gap between kick phases {gap:.2f} spacings",
         f"# footer gain {footer_gain / (2 * math.pi) * 1e-12:.4f} MHz/uA from kicks, "
         f"{dc_gain * 1e-12:.4f} MHz/uA from a {FOOTER_CURRENT * 1e6:g} uA step into vbot "
         f"(ratio {footer_gain / (2 * math.pi) / dc_gain:.4f})",
@@ -476,22 +496,27 @@ def measure(folder, band, vctrl, frequency, node_charge=NODE_CHARGE,
 
 
 def halved_kick(full, half):
-    """Change of the sensitivities and of the ring noise at 1 MHz when the kicks are halved,
-    from the sensitivity.npz of two measure folders: the rms change of the node sensitivity
-    over the cycle against its rms, the change of the footer's mean, and the change of L in dB.
+    """Changes when the kicks are halved, from the sensitivity.npz of two measure folders.
+
+    Returns the rms of the node sensitivity's change over the cycle against its rms (the half
+    run interpolated at the full run's phases), the changes of the node sensitivity's rms and
+    mean over the cycle and of the footer's mean (shares), and the change of L(1 MHz) in dB.
     """
     tables = [np.load(Path(folder) / "sensitivity.npz") for folder in (full, half)]
     first, second = tables
     moved = sensitivity.periodic_interp(second["node_phase"], second["node_h"],
                                         first["node_phase"])
     weights = first["weights"]
-    node = math.sqrt(np.sum(weights * (moved - first["node_h"]) ** 2)
-                     / np.sum(weights * first["node_h"] ** 2))
-    means = [np.sum(sensitivity.cycle_weights(table["footer_phase"], 1 / FOOTER_FOLD)
-                    * table["footer_h"]) for table in tables]
+    pointwise = math.sqrt(np.sum(weights * (moved - first["node_h"]) ** 2)
+                          / np.sum(weights * first["node_h"] ** 2))
+    rms = [math.sqrt(np.sum(table["weights"] * table["node_h"] ** 2)) for table in tables]
+    mean = [np.sum(table["weights"] * table["node_h"]) for table in tables]
+    footer = [np.sum(sensitivity.cycle_weights(table["footer_phase"], 1 / FOOTER_FOLD)
+                     * table["footer_h"]) for table in tables]
     at = [np.argmin(np.abs(np.log(table["offsets"] / 1e6))) for table in tables]
     level = 10 * math.log10(second["sphi"][at[1]] / first["sphi"][at[0]])
-    return node, means[1] / means[0] - 1, level
+    return dict(pointwise=pointwise, rms=rms[1] / rms[0] - 1, mean=mean[1] / mean[0] - 1,
+                footer=footer[1] / footer[0] - 1, level=level)
 
 
 def main():
@@ -527,9 +552,11 @@ def main():
         print("# halved kicks, estimate:")
         for line in halved.lines:
             print(line)
-        print(f"# halving the kicks moves the {NODE} sensitivity by {change[0] * 100:.2f}% rms "
-              f"over the cycle, the footer's mean by {change[1] * 100:+.2f}% and L(1 MHz) by "
-              f"{change[2]:+.3f} dB")
+        print(f"# halving the kicks moves the {NODE} sensitivity by "
+              f"{change['pointwise'] * 100:.2f}% rms point by point, its rms over the cycle by "
+              f"{change['rms'] * 100:+.2f}% and its mean by {change['mean'] * 100:+.2f}%, the "
+              f"footer's mean by {change['footer'] * 100:+.2f}% and L(1 MHz) by "
+              f"{change['level']:+.3f} dB")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
