@@ -522,7 +522,8 @@ def halved_kick(full, half):
 def main():
     settings = spice.corner()
     folder = spice.workdir("build/jitter_ring") / "ring_noise"
-    half = "--half" in sys.argv[1:]
+    # --half also runs half the kicks, --double twice them, and compares the pair
+    scale = 0.5 if "--half" in sys.argv[1:] else 2.0 if "--double" in sys.argv[1:] else None
     workers = int(os.environ.get("MAJOR_WORKERS", 1))
     try:
         if "MAJOR_LOCK_POINT" in os.environ:
@@ -531,10 +532,14 @@ def main():
         else:
             band, vctrl = ring.find_lock_point(4.0, folder / "lock")
         result = measure(folder / "full", band, vctrl, 4e9, workers=workers)
-        if half:
-            halved = measure(folder / "half", band, vctrl, 4e9, NODE_CHARGE / 2,
-                             FOOTER_CHARGE / 2, workers=workers)
-            change = halved_kick(folder / "full", folder / "half")
+        if scale is not None:
+            name = "half" if scale < 1 else "double"
+            other = measure(folder / name, band, vctrl, 4e9, NODE_CHARGE * scale,
+                            FOOTER_CHARGE * scale, workers=workers)
+            pair = (folder / "full", folder / name) if scale < 1 else (folder / name,
+                                                                         folder / "full")
+            change = halved_kick(*pair)
+            kicks = sorted([NODE_CHARGE, NODE_CHARGE * scale], reverse=True)
     except (spice.SimulationError, MeasureError, ValueError) as error:
         print(f"ring noise failed: {error}")
         return 1
@@ -548,11 +553,12 @@ def main():
     print(f"footer_gain_mhz_per_ua = {result.footer_gain / (2 * math.pi) * 1e-12:.4f}")
     print(f"kick_fc = {result.kick * 1e15:g}")
     print(f"time_step_ps = {result.step * 1e12:.4g}")
-    if half:
-        print("# halved kicks, estimate:")
-        for line in halved.lines:
+    if scale is not None:
+        print(f"# kicks {scale:g} times as large, estimate:")
+        for line in other.lines:
             print(line)
-        print(f"# halving the kicks moves the {NODE} sensitivity by "
+        print(f"# halving the {NODE} kicks from {kicks[0] * 1e15:g} to {kicks[1] * 1e15:g} fC "
+              f"moves the {NODE} sensitivity by "
               f"{change['pointwise'] * 100:.2f}% rms point by point, its rms over the cycle by "
               f"{change['rms'] * 100:+.2f}% and its mean by {change['mean'] * 100:+.2f}%, the "
               f"footer's mean by {change['footer'] * 100:+.2f}% and L(1 MHz) by "
