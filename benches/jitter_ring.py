@@ -59,8 +59,10 @@ FOOTER_AGREEMENT = 0.1
 
 STEPS_PER_CYCLE = 200
 
-# harmonics of the node sensitivity below the Nyquist limit of the 32 kicks
-HARMONICS = NODE_KICKS // 2 - 1
+# harmonics of the node sensitivity that carry the band switches' noise. at tt the switches'
+# share settles within 3% from the 6th to the 8th harmonic, and above it the coefficients of 32
+# uneven kicks grow with the kicks' timing noise, by 40% between kicks of 0.25 and 0.5 fC
+HARMONICS = 8
 
 # noise grid: the drain noise at 10 GHz is the white level, flicker is what lies above it.
 # higher up the pmos noise rises through the internal nodes of the model, by 0.2% at 1 THz
