@@ -28,7 +28,7 @@ The stage of n0 is read from the ring's netlist (signoff's netlist when it gives
 
 A noise deck holds a copy of each device with gate, source and bulk on voltage sources and its drain on a source through a 0 V sense source, and a 1 Ohm CCVS turns the sense current into the output. The sources are set by `alter` for each point, and each device has its own `.noise` analysis, so onoise_spectrum squared is that device's short-circuit drain current noise in A^2/Hz. The deck runs on the default sparse solver. The drain noise is read from 10 kHz to 10 GHz. Its value at 10 GHz is taken as the white level, which must agree with the point below it within 2%, and the flicker part at each offset is what lies above the white level. Above 10 GHz the pmos noise rises through the model's internal nodes (by 0.2% at 1 THz), so higher points are not used.
 
-A band switch reaches n0 only through its capacitor, which passes no current at low frequency. Its copy carries its drain capacitors (the band capacitor to a held n0 and the wire load to ground), and its current into n0 is read at the first 15 harmonics of the carrier. Counted as if its noise went straight into n0 (4kT/220 Ohm for Ns02, the one switch on in band 4), the band switch at tt, wire 1 would give 19 times its share below and raise L(1 MHz) by 3.7 dB.
+A band switch reaches n0 only through its capacitor, which passes no current at low frequency. Its copy carries its drain capacitors (the band capacitor to a held n0 and the wire load to ground), and its current into n0 is read at the first 8 harmonics of the carrier. At tt, wire 1 the switches' part grew by 3% from the 6th to the 8th harmonic. Above the 8th the coefficients of the sensitivity come from 32 unevenly spaced kicks with timing noise, and the part then grew erratically, by 40% more at 0.5 fC kicks than at 0.25 fC up to the 15th, so the sum stops at the 8th. Content of the sensitivity above 32 GHz is therefore not counted for the switches. Counted as if its noise went straight into n0 (4kT/220 Ohm for Ns02, the one switch on in band 4), the band switch at tt, wire 1 would give 44 times its share below and raise L(1 MHz) by 4.0 dB.
 
 ## Averaging
 
@@ -38,26 +38,26 @@ Not included are the noise of the phase buffers and taps, which sits outside the
 
 ## Results
 
-Runs of `MAJOR_CORNER=<corner> MAJOR_WIRE=<wire> MAJOR_WORKERS=2 python3 benches/jitter_ring.py` at commit e188eff, schematic on transistors, estimate. Wire 1 took the Makefile's lock points. Wire 2 took the point of `find_lock_point` in the same run. L is free-running, from the ring's own devices only.
+Runs of `MAJOR_CORNER=<corner> MAJOR_WIRE=<wire> MAJOR_WORKERS=2 python3 benches/jitter_ring.py` at commit 4f6e1fb, schematic on transistors, estimate. Wire 1 took the lock points of the Makefile. Wire 2 took the point that `find_lock_point` gave in the same run. L is free-running and comes from the ring's own devices only.
 
 | Corner, wire | Lock point | f0 (GHz) | L(1 MHz) (dBc/Hz) | FoM (dB) | Power (mW) | Footer gain, kicks / step (MHz/uA) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt, 1 | band 4, 0.376 V | 3.9981 | -89.71 | -163.33 | 0.6937 | -2.4947 / -2.4889 | 159.9 |
-| tt, 2 | band 4, 0.380 V | 3.9980 | -89.75 | -163.33 | 0.7002 | -2.4632 / -2.4691 | 160.1 |
-| ss, 1 | band 1, 0.342 V | 4.0073 | -87.76 | -162.17 | 0.5815 | -2.6296 / -2.6161 | 150.2 |
-| ss, 2 | band 1, 0.348 V | 4.0059 | -87.76 | -162.12 | 0.5882 | -2.5767 / -2.5887 | 161.3 |
-| ff, 1 | band 7, 0.336 V | 3.9898 | -90.99 | -164.41 | 0.7248 | -2.6805 / -2.6650 | 163.8 |
-| ff, 2 | band 7, 0.337 V | 3.9907 | -90.44 | -163.85 | 0.7270 | -2.6536 / -2.6512 | 171.9 |
+| tt, 1 | band 4, 0.376 V | 3.9981 | -89.90 | -163.52 | 0.6937 | -2.4947 / -2.4889 | 177.9 |
+| tt, 2 | band 4, 0.380 V | 3.9980 | -89.93 | -163.52 | 0.7002 | -2.4632 / -2.4691 | 174.3 |
+| ss, 1 | band 1, 0.342 V | 4.0073 | -87.76 | -162.17 | 0.5815 | -2.6296 / -2.6161 | 166.0 |
+| ss, 2 | band 1, 0.348 V | 4.0059 | -87.76 | -162.12 | 0.5882 | -2.5767 / -2.5887 | 155.7 |
+| ff, 1 | band 7, 0.336 V | 3.9898 | -91.24 | -164.66 | 0.7248 | -2.6805 / -2.6650 | 182.9 |
+| ff, 2 | band 7, 0.337 V | 3.9907 | -90.67 | -164.07 | 0.7270 | -2.6536 / -2.6512 | 167.5 |
 
-Shares of L(1 MHz), in %:
+Shares of L(1 MHz) in %:
 
 | Corner, wire | Pull-down thermal | Pull-down flicker | Pull-up thermal | Pull-up flicker | Band switches |
 |---|---|---|---|---|---|
-| tt, 1 | 47.5 | 5.6 | 38.1 | 1.3 | 7.6 |
-| tt, 2 | 48.2 | 5.6 | 37.6 | 1.2 | 7.4 |
-| ss, 1 | 48.5 | 5.1 | 43.5 | 1.2 | 1.8 |
+| tt, 1 | 49.7 | 5.8 | 39.8 | 1.3 | 3.4 |
+| tt, 2 | 50.3 | 5.9 | 39.3 | 1.2 | 3.3 |
+| ss, 1 | 48.5 | 5.1 | 43.6 | 1.2 | 1.7 |
 | ss, 2 | 48.3 | 5.3 | 43.5 | 1.2 | 1.7 |
-| ff, 1 | 48.2 | 3.9 | 38.5 | 0.8 | 8.6 |
-| ff, 2 | 48.6 | 4.1 | 38.9 | 0.8 | 7.5 |
+| ff, 1 | 51.1 | 4.1 | 40.8 | 0.8 | 3.2 |
+| ff, 2 | 51.2 | 4.3 | 41.0 | 0.8 | 2.6 |
 
-Every point ran with 0.25 fC node kicks, 1 fC footer kicks and a 1.25 ps maximum step. CPU is that of `measure` alone with its three transient runs and its noise run. Flicker is 33 to 42% of L at 100 kHz and 5 to 7% at 1 MHz, so the ring's own devices are white-noise limited across most of the loop bandwidth. The plan's budget took a figure of merit of -156 dB at 2 mW. These points come out 6.1 to 8.4 dB better at 0.58 to 0.73 mW.
+Every point ran with 0.25 fC node kicks, 1 fC footer kicks and a 1.25 ps maximum step. CPU is that of `measure` alone, with its three transient runs and its noise run, on a host shared with other runs. Flicker is 34 to 43% of L at 100 kHz and 5 to 7% at 1 MHz, so the ring's own devices are white-noise limited across most of the loop bandwidth. The thermal parts are the white level of each device's drain noise, which includes any other white source that the model gives. The plan's budget took a figure of merit of -156 dB at 2 mW. These points come out 6.1 to 8.7 dB better at 0.58 to 0.73 mW.
