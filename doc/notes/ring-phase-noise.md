@@ -28,11 +28,11 @@ The stage of n0 is read from the ring's netlist (signoff's netlist when it gives
 
 A noise deck holds a copy of each device with gate, source and bulk on voltage sources and its drain on a source through a 0 V sense source, and a 1 Ohm CCVS turns the sense current into the output. The sources are set by `alter` for each point, and each device has its own `.noise` analysis, so onoise_spectrum squared is that device's short-circuit drain current noise in A^2/Hz. The deck runs on the default sparse solver. The drain noise is read from 10 kHz to 10 GHz. Its value at 10 GHz is taken as the white level, which must agree with the point below it within 2%, and the flicker part at each offset is what lies above the white level. Above 10 GHz the pmos noise rises through the model's internal nodes (by 0.2% at 1 THz), so higher points are not used.
 
-A band switch reaches n0 only through its capacitor, which passes no current at low frequency. Its copy carries its drain capacitors (the band capacitor to a held n0 and the wire load to ground), and its current into n0 is read at the first 8 harmonics of the carrier. At tt, wire 1 the switches' part grew by 3% from the 6th to the 8th harmonic. Above the 8th the coefficients of the sensitivity come from 32 unevenly spaced kicks with timing noise, and the part then grew erratically, by 40% more at 0.5 fC kicks than at 0.25 fC up to the 15th, so the sum stops at the 8th. Content of the sensitivity above 32 GHz is therefore not counted for the switches. Counted as if its noise went straight into n0 (4kT/220 Ohm for Ns02, the one switch on in band 4), the band switch at tt, wire 1 would give 44 times its share below and raise L(1 MHz) by 4.0 dB.
+A band switch reaches n0 only through its capacitor, which passes no current at low frequency. Its copy carries its drain capacitors (the band capacitor to a held n0 and the wire load to ground), and its current into n0 is read at the first 8 harmonics of the carrier. At tt, wire 1 the switches' part grew by 3% from the 6th to the 8th harmonic. Above the 8th the coefficients of the sensitivity come from 32 unevenly spaced kicks with timing noise, and the part then grew erratically, by 40% more at 0.5 fC kicks than at 0.25 fC up to the 15th, so the sum stops at the 8th. Content of the sensitivity above 32 GHz is therefore not counted for the switches. Counted as if its noise went straight into n0 (4kT/220 Ohm for Ns02, the one switch on in band 4, with the on-resistance of its sizing), the band switch at tt, wire 1 would give 44 times its share below and raise L(1 MHz) by 4.0 dB.
 
 ## Averaging
 
-For white noise the excess phase has the one-sided PSD S_phi(f) = <h(t)^2 S_i(t)> / (2 pi f)^2, with the mean taken over the cycle. For flicker noise with the PSD F(t, f) at each point, S_phi(f) = <h(t) sqrt(F(t, f))>^2 / (2 pi f)^2, because one slow fluctuation is scaled through the cycle and its amplitudes add before they are squared. The pull-ups and the band switches take the node's sensitivity h_n0. The pull-downs, between n0 and the footer, take h_n0 - h_vbot, with h_vbot interpolated at the node's phases from the folded footer kicks. For a band switch the sum runs over the harmonics of h_n0, each weighted with the switch current's PSD near that harmonic. The sum over the stage's devices is multiplied by the eight stages, whose devices are alike and uncorrelated. L(f) = S_phi(f)/2, and FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P the power from vdd_ring, which feeds the stages and the starving network and nothing else.
+For white noise the excess phase has the one-sided PSD S_phi(f) = <h(t)^2 S_i(t)> / (2 pi f)^2, with the mean taken over the cycle. For flicker noise with the PSD F(t, f) at each point, S_phi(f) = <h(t) sqrt(F(t, f))>^2 / (2 pi f)^2, because one slow fluctuation is scaled through the cycle and its amplitudes add before they are squared. The pull-ups and the band switches take the node's sensitivity h_n0. The pull-downs, between n0 and the footer, take h_n0 - h_vbot, with h_vbot interpolated at the node's phases from the folded footer kicks. For a band switch the sum runs over the harmonics of h_n0, each weighted with the switch current's PSD near that harmonic, averaged over the frozen points because the switch's bias hardly moves through the cycle. The sum over the stage's devices is multiplied by the eight stages, whose devices are alike and uncorrelated. L(f) = S_phi(f)/2, and FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P the power from vdd_ring, which feeds the stages and the starving network and nothing else.
 
 Not included are the noise of the phase buffers and taps, which sits outside the ring's loop and adds to its outputs' edges without building up, the control path, which the jitter bench takes from the ring bench's `.noise`, and the supplies, which are ideal here. The eight stages are taken as alike, although the taps load them slightly differently (tap0 and tap4 drive the detector, tap2 the divider).
 
