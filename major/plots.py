@@ -1,6 +1,8 @@
 """Phase noise by source at the worst point of a jitter bench run, from the spectra it wrote.
 
-    python3 -m major.plots build/signoff/major/spec/jitter doc/plots/phase_noise_by_source.png
+    python3 -m major.plots build/signoff/major/spec/jitter doc/plots/phase_noise_by_source.png [COMMIT]
+
+COMMIT names the commit of the run in the title, which is HEAD unless given.
 """
 
 import csv
@@ -101,13 +103,15 @@ def draw(point, output, title):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m major.plots JITTER_RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m major.plots JITTER_RUN_FOLDER OUTPUT.png [COMMIT]",
+              file=sys.stderr)
         return 2
+    revision = argv[2] if len(argv) == 3 else commit()
     try:
         point, figures = worst_point(argv[0])
         title = (f"Phase noise by source at {point.name}, worst of {len(figures)} points "
-                 f"({jitter_of(point):.3g} ps); jitter bench run in {argv[0]}, commit {commit()}; "
+                 f"({jitter_of(point):.3g} ps); jitter bench run in {argv[0]}, commit {revision}; "
                  "estimate")
         draw(point, argv[1], title)
     except PlotError as error:

@@ -69,3 +69,4 @@ def test_draws_a_png(tmp_path):
     assert out.read_bytes()[:4] == b"\x89PNG"
     assert plots.main([str(tmp_path / "none"), str(out)]) == 1
     assert plots.main([str(where)]) == 2
+    assert plots.main([str(tmp_path / "run"), str(out), "abc1234"]) == 0
