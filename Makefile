@@ -129,5 +129,30 @@ start-share-ring-ss start-share-ring-ff: start-share-ring-%:
 	MAJOR_CORNER=$* MAJOR_TEMP=125 MAJOR_WIRE=1 SIGNOFF_DIR=$(CURDIR)/build/start-share/$* \
 	$(PYTHON) -u benches/start_share.py 2>&1 | tee build/start-share/$*/report.txt
 
+# the shortest bench of each block at the four crossings of the corners, both wire settings, one
+# bench after another, each run kept in build/crossings/CROSSING/BENCH because the next signoff sim
+# of a bench empties its folder: about 80 minutes of two cores for all four, so not in CI
+CROSSINGS = ss-cold ff-hot-low ss-fast-passives ff-slow-passives
+CROSSING_BENCHES ?= pfd bias ring pump model acquire
+CROSSING_ss-cold = --corner ss --at temp=-40
+CROSSING_ff-hot-low = --corner ff --at vdd=0.665 --at temp=125
+CROSSING_ss-fast-passives = --corner ss --at rfac=0.8 --at cfac=0.8
+CROSSING_ff-slow-passives = --corner ff --at rfac=1.2 --at cfac=1.2
+
+.PHONY: crossings $(addprefix crossings-,$(CROSSINGS))
+crossings: $(addprefix crossings-,$(CROSSINGS))
+	$(PYTHON) -m major.crossings build/crossings doc/crossings.md
+
+# a bench whose rows fail still has its run kept, and the next bench runs
+$(addprefix crossings-,$(CROSSINGS)): crossings-%:
+	for bench in $(CROSSING_BENCHES); do \
+	    kept=build/crossings/$*/$$bench; \
+	    command="signoff sim signoff/major.toml $$bench $(CROSSING_$*)"; \
+	    $(PYTHON) -m major.crossings start $$kept "MAJOR_RING_WHOLE=1 $$command"; \
+	    status=0; rm -rf build/signoff/major.sim.$$bench; \
+	    MAJOR_RING_WHOLE=1 $$command 2>&1 | tee $$kept/sim.log || status=$$?; \
+	    $(PYTHON) -m major.crossings keep $$kept build/signoff/major.sim.$$bench $$status; \
+	done
+
 clean:
 	rm -rf build

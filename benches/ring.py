@@ -1,7 +1,8 @@
 """Ring bench: every band at five vctrl points counted on the phase lines, starts from the
 latched state, and the noise of the control path and the drift from -40 to 125 C at the 4 GHz
 lock point. Away from the corner's own temperature, and at a point that signoff takes again for the
-rows over temperature, only the ends of each band are run."""
+rows over temperature, only the ends of each band are run, unless MAJOR_RING_WHOLE=1 asks for
+every figure at a crossing."""
 
 import os
 import sys
@@ -28,7 +29,8 @@ def main():
     try:
         settings = spice.corner()
         own = ring.at_own_temperature(settings)
-        full = own and not ring.temperature_point(os.environ.get("SIGNOFF_HEADER"))
+        whole = ring.whole_set(os.environ.get("MAJOR_RING_WHOLE"))
+        full = whole or (own and not ring.temperature_point(os.environ.get("SIGNOFF_HEADER")))
     except spice.SimulationError as error:
         print(f"corner settings failed: {error}")
         return 1
@@ -54,6 +56,8 @@ def main():
 
     print(f"# ring bench on transistors (schematic), corner {settings['name']}, "
           f"vdd {settings['vdd']:g} V, {settings['temp']:g} C, wire {settings['wire']:g}")
+    if whole:
+        print("# MAJOR_RING_WHOLE=1, so every figure is taken at this point, as at a crossing")
     if not full:
         where = (f"is the {settings['name']} corner's own, taken again for the rows over "
                  "temperature, whose other figures come from its own point" if own else

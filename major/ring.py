@@ -263,6 +263,19 @@ def temperature_point(header):
     return any(word.startswith("temp=") for word in lines[0][1:].split())
 
 
+def whole_set(value):
+    """True when MAJOR_RING_WHOLE asks for every figure away from the corner's own point.
+
+    Only 1 and 0 are read, so that a misspelt setting stops the bench rather than leaving a
+    crossing with its band ends alone.
+    """
+    if value is None or value == "0":
+        return False
+    if value == "1":
+        return True
+    raise spice.SimulationError(f"MAJOR_RING_WHOLE is {value!r}, not 1 or 0")
+
+
 def vctrl_for(f_target, vctrl_points, frequencies):
     """vctrl that gives f_target by linear interpolation, or None outside the band."""
     frequencies = np.asarray(frequencies, float)
