@@ -82,12 +82,306 @@ def keep(folder, sim, status):
         handle.write(f"finished: {now}\nstatus: {int(status)}\n")
 
 
+# reading a kept run
+
+def read_run(folder):
+    """{command, commit, changed, started, finished, status} of a kept run's run.txt."""
+    path = Path(folder) / "run.txt"
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing")
+    run = {}
+    for line in path.read_text().splitlines():
+        key, colon, value = line.partition(": ")
+        if not colon:
+            raise CrossingError(f"{path} has a line without a key: {line!r}")
+        run[key] = value.strip()
+    for key in ("command", "commit", "changed", "started", "finished", "status"):
+        if key not in run:
+            raise CrossingError(f"{path} lacks {key}, so the run did not finish")
+    return run
+
+
+def read_table(path):
+    """signoff's rows of a spec/table.md as dicts keyed by TABLE_HEAD."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or split_cells(lines[0]) != TABLE_HEAD:
+        raise CrossingError(f"{path} does not begin with signoff's table head")
+    if split_cells(lines[1]) != ["---"] * len(TABLE_HEAD):
+        raise CrossingError(f"{path} has no rule under its head")
+    rows = []
+    for line in lines[2:]:
+        cells = split_cells(line)
+        if len(cells) != len(TABLE_HEAD):
+            raise CrossingError(f"{path} has a row of {len(cells)} cells: {line!r}")
+        row = dict(zip(TABLE_HEAD, cells))
+        if not row["Row"] or not row["Status"]:
+            raise CrossingError(f"{path} has a row without a name or a status: {line!r}")
+        rows.append(row)
+    if not rows:
+        raise CrossingError(f"{path} holds no row")
+    return rows
+
+
+def split_cells(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return []
+    cells, cell, index = [], "", 1
+    while index < len(line) - 1:
+        if line[index] == "\\" and line[index + 1] == "|":
+            cell += "|"
+            index += 2
+            continue
+        if line[index] == "|":
+            cells.append(cell.strip())
+            cell = ""
+        else:
+            cell += line[index]
+        index += 1
+    cells.append(cell.strip())
+    return cells
+
+
+def read_values(path):
+    """{row: {wire: [(value, where)]}} of a spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise CrossingError(f"{path} does not have signoff's columns")
+        values = {}
+        for line in reader:
+            wire = point_settings(line["where"]).get("wire")
+            if wire not in WIRES:
+                raise CrossingError(f"{path} has a value at {line['where']!r} without wire 1 or 2")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise CrossingError(f"{path} has the value {line['value']!r} for {line['row']}")
+            values.setdefault(line["row"], {}).setdefault(wire, []).append((value, line["where"]))
+    return values
+
+
+def point_settings(where):
+    """{setting: text} of a point such as 'ss temp=-40.0 wire=1', the corner under 'corner'."""
+    words = where.split()
+    if not words:
+        return {}
+    settings = {"corner": words[0]}
+    for word in words[1:]:
+        key, equal, value = word.partition("=")
+        if not equal:
+            raise CrossingError(f"the point {where!r} has the word {word!r}")
+        settings[key] = value
+    return settings
+
+
+def row_names(config):
+    """{(about or name, stretch): row name} of every [[spec]] in a configuration and what it includes."""
+    import tomllib
+
+    names = {}
+
+    def read(path):
+        data = tomllib.loads((ROOT / path).read_text())
+        included = data.get("include", [])
+        for part in [included] if isinstance(included, str) else included:
+            read(part)
+        for row in data.get("spec", []):
+            # a stretch row may share its words with a binding one; its status tells them apart
+            key = (row.get("about") or row["name"], bool(row.get("stretch", False)))
+            if key in names and names[key] != row["name"]:
+                raise CrossingError(f"rows {names[key]} and {row['name']} share their words")
+            names[key] = row["name"]
+
+    read(config)
+    return names
+
+
+def cpu_of(log):
+    """The last cpu_s a point's command.log printed, or None."""
+    found = None
+    for line in Path(log).read_text().splitlines():
+        key, equal, value = line.partition("=")
+        if equal and key.strip() == "cpu_s":
+            found = float(value)
+    return found
+
+
+def expected_point(command):
+    """(corner, {setting: value}) that a signoff sim command asks for."""
+    words = shlex.split(command)
+    if "--corner" not in words:
+        raise CrossingError(f"the command {command!r} names no corner")
+    corner = words[words.index("--corner") + 1]
+    settings = {}
+    for index, word in enumerate(words):
+        if word == "--at":
+            key, _, value = words[index + 1].partition("=")
+            settings[key] = float(value)
+    return corner, settings
+
+
+def check_header(header, corner, settings):
+    """Raise unless a point's header holds the corner and every --at setting of its command."""
+    from major import spice
+
+    lines = Path(header).read_text().splitlines()
+    if not lines or point_settings(lines[0].lstrip("* ")).get("corner") != corner:
+        raise CrossingError(f"{header} is not a point of the {corner} corner")
+    wanted = {key: float(value) for key, value in spice.CORNERS[corner].items()
+              if key in HEADER_KEYS}
+    wanted.update(settings)
+    for key, value in wanted.items():
+        lead = HEADER_KEYS[key]
+        found = [line[len(lead):].split()[0] for line in lines if line.startswith(lead)
+                 and line[len(lead):].strip()]
+        if len(found) != 1 or abs(float(found[0]) - value) > 1e-9 * max(1.0, abs(value)):
+            raise CrossingError(f"{header} gives {key} {found} against {value:g}")
+
+
+def read_bench(folder, names):
+    """A kept bench run: its run.txt, rows, figures by wire and CPU by wire."""
+    folder = Path(folder)
+    run = read_run(folder)
+    corner, settings = expected_point(run["command"])
+    points = sorted((folder / "points").glob("*/command.log"))
+    cpu = {}
+    for log in points:
+        wire = log.parent.name.rpartition("_wire_")[2]
+        if wire not in WIRES or wire in cpu:
+            raise CrossingError(f"{log.parent} is not the one point of wire 1 or 2")
+        check_header(log.parent / "header.spice", corner, settings)
+        if folder.name == "ring" and "# MAJOR_RING_WHOLE=1" not in log.read_text():
+            raise CrossingError(f"{log} does not say that the ring took every figure")
+        cpu[wire] = cpu_of(log)
+    if sorted(cpu) != list(WIRES):
+        raise CrossingError(f"{folder} holds points of wires {sorted(cpu)}, not 1 and 2")
+    rows = read_table(folder / "table.md")
+    values = read_values(folder / "values.csv")
+    for row in rows:
+        key = (row["Row"], row["Status"].endswith("(stretch)"))
+        if key not in names:
+            raise CrossingError(f"{folder / 'table.md'} has the row {row['Row']!r}, which no "
+                                "[[spec]] of the configuration names")
+        row["name"] = names[key]
+        row["values"] = values.get(row["name"], {})
+    return dict(run=run, rows=rows, cpu=cpu)
+
+
+def failed(row):
+    """True unless signoff's own status says met or (a row without a limit) measured."""
+    return not row["Status"].startswith(("met", "measured"))
+
+
+# the record
+
+def figures(values, unit):
+    if not values:
+        return "none"
+    if len(values) == 1:
+        return f"{values[0][0]:.5g}"
+    return ", ".join(f"{value:.5g} ({where})" for value, where in values)
+
+
+def tree(run):
+    if run["changed"] == "-":
+        return f"commit {run['commit']}"
+    return f"uncommitted tree on {run['commit']} ({run['changed']})"
+
+
+def render(found, source, config):
+    lines = ["# Crossings of the corners", "",
+             f"Generated by `python3 -m major.crossings {source} doc/crossings.md` from the runs "
+             f"kept in {source}. Edit the generator, not this file.", "",
+             "The corners of the specification (Verification and corners) set process, supply, "
+             "temperature and passives together. At the crossings below, one of them is taken "
+             "from the other end of its range, and each block's shortest bench runs there once "
+             "outside CI, at the schematic's wire loads (wire 1) and with every wire load doubled "
+             "(wire 2). The figures are schematic figures as each bench prints them, and the "
+             "verdict of each row is signoff's own, as it stands in the run's table. The ring "
+             "bench runs with MAJOR_RING_WHOLE=1, so it takes its whole set of figures away from "
+             "its corner's own temperature.", "",
+             "| Crossing | Settings |", "|---|---|"]
+    for key, title in CROSSINGS.items():
+        command = next((bench["run"]["command"] for bench in found.get(key, {}).values()), None)
+        settings = " ".join(command.split()[command.split().index("--corner"):]) if command \
+            else "not run"
+        lines.append(f"| {title} | {settings} |")
+    lines.append("")
+
+    misses = []
+    for key, title in CROSSINGS.items():
+        benches = found.get(key, {})
+        lines += [f"## {title}", ""]
+        if not benches:
+            lines += ["No bench was run at this crossing.", ""]
+            continue
+        lines += ["| Bench | Row | Wire 1 | Wire 2 | Unit | Limit | Verdict |",
+                  "|---|---|---|---|---|---|---|"]
+        for bench, result in benches.items():
+            for row in result["rows"]:
+                lines.append(f"| {bench} | {row['name']} | "
+                             f"{figures(row['values'].get('1', []), row['Unit'])} | "
+                             f"{figures(row['values'].get('2', []), row['Unit'])} | "
+                             f"{row['Unit']} | {row['Limit']} | {row['Status']} |")
+                if failed(row):
+                    misses.append((title, bench, row))
+        lines.append("")
+        absent = [bench for bench in BENCHES if bench not in benches]
+        if absent:
+            lines += [f"Not run at this crossing: {', '.join(absent)}.", ""]
+        lines += ["| Bench | Command | Tree | Started | Exit | CPU wire 1 (s) | CPU wire 2 (s) |",
+                  "|---|---|---|---|---|---|---|"]
+        for bench, result in benches.items():
+            run, cpu = result["run"], result["cpu"]
+            cells = [f"{cpu[wire]:.1f}" if cpu[wire] is not None else "none" for wire in WIRES]
+            lines.append(f"| {bench} | `{run['command']}` | {tree(run)} | {run['started']} | "
+                         f"{run['status']} | {cells[0]} | {cells[1]} |")
+        lines.append("")
+
+    lines += ["## Rows that fail", ""]
+    if misses:
+        lines += ["| Crossing | Bench | Row | Worst | Where | Limit | Verdict |",
+                  "|---|---|---|---|---|---|---|"]
+        for title, bench, row in misses:
+            lines.append(f"| {title} | {bench} | {row['name']} | {row['Worst']} {row['Unit']} | "
+                         f"{row['Where']} | {row['Limit']} | {row['Status']} |")
+    else:
+        lines.append("Every row that the benches judged at the crossings was met.")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def collect(source, config):
+    names = row_names(config)
+    found = {}
+    for key in CROSSINGS:
+        for bench in BENCHES:
+            folder = Path(source) / key / bench
+            if folder.exists():
+                found.setdefault(key, {})[bench] = read_bench(folder, names)
+    if not found:
+        raise CrossingError(f"{source} holds no kept run of any crossing")
+    return found
+
+
 def main(argv):
     if len(argv) == 3 and argv[0] == "start":
         start(argv[1], argv[2])
         return 0
     if len(argv) == 4 and argv[0] == "keep":
         keep(argv[1], argv[2], argv[3])
+        return 0
+    if len(argv) in (2, 3) and argv[0] not in ("start", "keep"):
+        config = argv[2] if len(argv) == 3 else "signoff/major.toml"
+        text = render(collect(argv[0], config), argv[0], config)
+        Path(argv[1]).write_text(text)
         return 0
     print(__doc__.strip(), file=sys.stderr)
     return 2

@@ -565,3 +565,12 @@ def test_bench_with_an_unknown_corner(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "corner", lambda: dict(name="sf", temp=25.0, vdd=0.7, wire=1.0))
     monkeypatch.setattr(spice, "workdir", lambda default: tmp_path)
     assert load_bench().main() == 1
+
+
+def test_whole_set_reads_one_and_zero_only():
+    assert ring.whole_set("1") is True
+    assert ring.whole_set("0") is False
+    assert ring.whole_set(None) is False
+    for value in ("yes", "", "2"):
+        with pytest.raises(spice.SimulationError):
+            ring.whole_set(value)
