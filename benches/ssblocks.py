@@ -33,8 +33,9 @@ POINTS = int(round(TRING / STEP))
 RING_CYCLES = 8
 CYCLE = RING_CYCLES * (TREF - STEP) / 16 + STEP
 
-# the first cycle ends with the supply ramp and reads about 5 nA off, the second has settled
-SETTLE = 1
+# the cycles after the supply ramp are left out while the bias settles: at ss and -40 C it took
+# three cycles (6.42, 6.66, 6.74, 6.77 uA), and the second cycle read 64 to 66 nA off
+SETTLE = 3
 
 # maximum time step of the characteristic; 2 ps still puts two points on the 3.3 ps (20-80%)
 # fall of samp at ff
