@@ -106,3 +106,22 @@ def test_ring_without_its_whole_set_raises(tmp_path):
 def test_empty_folder_raises(tmp_path):
     with pytest.raises(crossings.CrossingError):
         crossings.collect(tmp_path, CONFIG)
+
+
+def test_superseded_run_listed_apart_with_its_error(tmp_path):
+    kept = copy(tmp_path)
+    earlier = kept / "ss-cold" / crossings.SUPERSEDED / "pfd"
+    shutil.copytree(kept / "ss-cold" / "pfd", earlier)
+    table = earlier / "table.md"
+    lines = table.read_text().splitlines()
+    lines[3] = lines[3].replace("met on the schematic", "missed on the schematic")
+    table.write_text("\n".join(lines) + "\n")
+    log = earlier / "points" / "ss_temp_-40.0_wire_2" / "command.log"
+    log.write_text(log.read_text() + "error: 2 falling zero crossings in the characteristic\n")
+    text = crossings.render(crossings.collect(kept, CONFIG), "kept", CONFIG,
+                            crossings.collect(kept, CONFIG, crossings.SUPERSEDED))
+    before, after = text.split("These runs were superseded")
+    assert "missed" not in before
+    assert "| pfd | dead_zone_high | 330.4 | 439.6 | ps | at most 833 | missed on the schematic |" \
+        in after
+    assert "stopped with `error: 2 falling zero crossings in the characteristic`" in after
