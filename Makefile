@@ -131,7 +131,8 @@ start-share-ring-ss start-share-ring-ff: start-share-ring-%:
 
 # the shortest bench of each block at the four crossings of the corners, both wire settings, one
 # bench after another, each run kept in build/crossings/CROSSING/BENCH because the next signoff sim
-# of a bench empties its folder: about 80 minutes of two cores for all four, so not in CI
+# of a bench empties its folder: about 80 minutes of two cores for all four, so not in CI, and
+# about 25 more with CROSSING_BENCHES="spur phases"; make crossings then writes doc/crossings.md
 CROSSINGS = ss-cold ff-hot-low ss-fast-passives ff-slow-passives
 CROSSING_BENCHES ?= pfd bias ring pump model acquire
 CROSSING_ss-cold = --corner ss --at temp=-40

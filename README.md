@@ -237,6 +237,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make tolerance-study-tt`, `-ss`, `-ff` | the ten-cycle pair and the settling run at each solver tolerance in `RELTOLS` from one preparation (about 80 minutes of one core a corner for two tolerances, not in CI); `STUDY_DECKS=settle` or `ten` runs one deck alone |
 | `make start-share-ring` | the bias bench's start-up share again over the last 60 ns before the band search with the ring oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 4 minutes of one core a corner, not in CI) |
+| `make crossings` | the ring, bias, pfd, pump, model and acquire benches at the four crossings of the corners, wire 1 and 2, kept in build/crossings/, and doc/crossings.md from them (about 80 minutes of two cores, not in CI); `make crossings-ss-cold` and the like run one crossing, and `CROSSING_BENCHES` picks the benches |
 | `make signoff` | the whole sign-off |
 
 Every recipe that pipes a run into tee fails when the run fails.
