@@ -235,11 +235,21 @@ def check_header(header, corner, settings):
     from major import spice
 
     lines = Path(header).read_text().splitlines()
-    if not lines or point_settings(lines[0].lstrip("* ")).get("corner") != corner:
+    point = point_settings(lines[0].lstrip("* ")) if lines else {}
+    if point.get("corner") != corner:
         raise CrossingError(f"{header} is not a point of the {corner} corner")
     wanted = {key: float(value) for key, value in spice.CORNERS[corner].items()
               if key in HEADER_KEYS}
-    wanted.update(settings)
+
+    # a row's own conditions (temp of the rows over temperature) may add to the command's
+    try:
+        named = {key: float(value) for key, value in point.items() if key != "corner"}
+    except ValueError:
+        raise CrossingError(f"{header} names its point as {lines[0]!r}")
+    for key, value in settings.items():
+        if key not in named or abs(named[key] - value) > 1e-9 * max(1.0, abs(value)):
+            raise CrossingError(f"{header} is the point {lines[0]!r}, not at {key}={value:g}")
+    wanted.update(named)
     for key, value in wanted.items():
         lead = HEADER_KEYS[key]
         found = [line[len(lead):].split()[0] for line in lines if line.startswith(lead)
@@ -257,16 +267,17 @@ def read_bench(folder, names):
     cpu, errors = {}, set()
     for log in points:
         wire = log.parent.name.rpartition("_wire_")[2]
-        if wire not in WIRES or wire in cpu:
-            raise CrossingError(f"{log.parent} is not the one point of wire 1 or 2")
+        if wire not in WIRES:
+            raise CrossingError(f"{log.parent} is a point of neither wire 1 nor wire 2")
         check_header(log.parent / "header.spice", corner, settings)
         if folder.name == "ring" and "# MAJOR_RING_WHOLE=1" not in log.read_text():
             raise CrossingError(f"{log} does not say that the ring took every figure")
-        cpu[wire] = cpu_of(log)
+        cpu[log.parent.name] = cpu_of(log)
         errors.update(line.strip() for line in log.read_text().splitlines()
                       if line.startswith("error:"))
-    if sorted(cpu) != list(WIRES):
-        raise CrossingError(f"{folder} holds points of wires {sorted(cpu)}, not 1 and 2")
+    wires = sorted({point.rpartition("_wire_")[2] for point in cpu})
+    if wires != list(WIRES):
+        raise CrossingError(f"{folder} holds points of wires {wires}, not 1 and 2")
     rows = read_table(folder / "table.md")
     values = read_values(folder / "values.csv")
     for row in rows:
@@ -291,7 +302,11 @@ def figures(values, unit):
         return "none"
     if len(values) == 1:
         return f"{values[0][0]:.5g}"
-    return ", ".join(f"{value:.5g} ({where})" for value, where in values)
+    # name each value by the settings in which its point differs from the others
+    words = [where.split() for _, where in values]
+    shared = set.intersection(*(set(point) for point in words))
+    return ", ".join(f"{value:.5g} ({' '.join(w for w in point if w not in shared)})"
+                     for (value, _), point in zip(values, words))
 
 
 def tree(run):
@@ -301,13 +316,14 @@ def tree(run):
 
 
 def runs_table(benches):
-    lines = ["| Bench | Command | Tree | Started | Exit | CPU wire 1 (s) | CPU wire 2 (s) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Bench | Command | Tree | Started | Exit | CPU of each point (s) |",
+             "|---|---|---|---|---|---|"]
     for bench, result in benches.items():
-        run, cpu = result["run"], result["cpu"]
-        cells = [f"{cpu[wire]:.1f}" if cpu[wire] is not None else "none" for wire in WIRES]
+        run = result["run"]
+        cpu = ", ".join(f"{point} {'none' if value is None else f'{value:.1f}'}"
+                        for point, value in sorted(result["cpu"].items()))
         lines.append(f"| {bench} | `{run['command']}` | {tree(run)} | {run['started']} | "
-                     f"{run['status']} | {cells[0]} | {cells[1]} |")
+                     f"{run['status']} | {cpu} |")
     lines.append("")
     for bench, result in benches.items():
         for error in result["errors"]:

@@ -25,7 +25,7 @@ def test_reads_a_kept_run():
     assert low["Limit"] == "at least 150"
     assert low["Status"] == "met on the schematic"
     assert rows["dead_zone_high"]["Worst"] == "439.6"
-    assert bench["cpu"] == {"1": 40.2, "2": 37.5}
+    assert bench["cpu"] == {"ss_temp_-40.0_wire_1": 40.2, "ss_temp_-40.0_wire_2": 37.5}
     assert bench["run"]["commit"] == "54ab94a"
     assert not any(crossings.failed(row) for row in bench["rows"])
 
@@ -47,7 +47,8 @@ def test_record_names_its_run_and_lists_a_miss(tmp_path):
     assert "| pfd | dead_zone_low | 330.4 | 439.6 | ps | at least 150 | missed on the schematic |" \
         in text
     assert "| pfd | dead_zone_high | 330.4 | 439.6 | ps | at most 833 | met on the schematic |" in text
-    assert "commit 54ab94a" in text and "40.2 | 37.5" in text
+    assert "commit 54ab94a" in text
+    assert "ss_temp_-40.0_wire_1 40.2, ss_temp_-40.0_wire_2 37.5 |" in text
     failures = text.split("## Rows that fail")[1]
     assert "dead_zone_low" in failures and "dead_zone_high" not in failures
 
@@ -125,3 +126,33 @@ def test_superseded_run_listed_apart_with_its_error(tmp_path):
     assert "| pfd | dead_zone_high | 330.4 | 439.6 | ps | at most 833 | missed on the schematic |" \
         in after
     assert "stopped with `error: 2 falling zero crossings in the characteristic`" in after
+
+
+def header(tmp_path, first, temp):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* {first}\n.include 7nm_SS.pm\n.temp {temp}\n.param vdd=0.665\n"
+                    ".param rfac=0.8\n.param cfac=0.8\n.param wire=1\n")
+    return path
+
+
+def test_header_of_a_row_taken_over_temperature(tmp_path):
+    settings = {"rfac": 0.8, "cfac": 0.8}
+    crossings.check_header(header(tmp_path, "ss cfac=0.8 rfac=0.8 temp=-40 wire=1", -40), "ss",
+                           settings)
+    crossings.check_header(header(tmp_path, "ss cfac=0.8 rfac=0.8 wire=1", 125), "ss", settings)
+    with pytest.raises(crossings.CrossingError):
+        crossings.check_header(header(tmp_path, "ss cfac=0.8 rfac=0.8 temp=-40 wire=1", 125),
+                               "ss", settings)
+    with pytest.raises(crossings.CrossingError):
+        crossings.check_header(header(tmp_path, "ss rfac=0.8 wire=1", 125), "ss", settings)
+    with pytest.raises(crossings.CrossingError):
+        crossings.check_header(header(tmp_path, "ff cfac=0.8 rfac=0.8 wire=1", 125), "ss",
+                               settings)
+
+
+def test_figures_name_the_points_apart():
+    values = [(2.4782, "ss cfac=0.8 rfac=0.8 temp=-40 wire=1"),
+              (2.4686, "ss cfac=0.8 rfac=0.8 temp=125 wire=1")]
+    assert crossings.figures(values, "GHz") == "2.4782 (temp=-40), 2.4686 (temp=125)"
+    assert crossings.figures(values[:1], "GHz") == "2.4782"
+    assert crossings.figures([], "GHz") == "none"
