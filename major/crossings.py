@@ -7,6 +7,7 @@
 
 import csv
 import datetime
+import re
 import shlex
 import shutil
 import subprocess
@@ -273,11 +274,16 @@ def read_bench(folder, names):
         if folder.name == "ring" and "# MAJOR_RING_WHOLE=1" not in log.read_text():
             raise CrossingError(f"{log} does not say that the ring took every figure")
         cpu[log.parent.name] = cpu_of(log)
-        errors.update(line.strip() for line in log.read_text().splitlines()
-                      if line.startswith("error:"))
     wires = sorted({point.rpartition("_wire_")[2] for point in cpu})
     if wires != list(WIRES):
         raise CrossingError(f"{folder} holds points of wires {wires}, not 1 and 2")
+    # signoff's own account of a command that stopped
+    if (folder / "sim.log").is_file():
+        for line in (folder / "sim.log").read_text().splitlines():
+            found = re.match(r"\w+ (.*?): the command of bench \w+ exited with \d+: (.*?); see ",
+                             line)
+            if found:
+                errors.add((found.group(2).strip(), found.group(1).strip()))
     rows = read_table(folder / "table.md")
     values = read_values(folder / "values.csv")
     for row in rows:
@@ -326,8 +332,12 @@ def runs_table(benches):
                      f"{run['status']} | {cpu} |")
     lines.append("")
     for bench, result in benches.items():
-        for error in result["errors"]:
-            lines.append(f"The {bench} bench stopped with `{error}`.")
+        stops = {}
+        for error, where in result["errors"]:
+            stops.setdefault(error, []).append(where)
+        for error, points in stops.items():
+            lines.append(f"The {bench} bench stopped at {' and '.join(sorted(points))} with "
+                         f"`{error}`.")
     if lines[-1]:
         lines.append("")
     return lines
@@ -405,7 +415,8 @@ def render(found, source, config, superseded=None, pending=()):
         for key, title, bench, row in misses:
             item = f"crossing-{key}-{row['name']}"
             item = f"`{item}`" if item in pending else "none"
-            lines.append(f"| {title} | {bench} | {row['name']} | {row['Worst']} {row['Unit']} | "
+            worst = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "none"
+            lines.append(f"| {title} | {bench} | {row['name']} | {worst} | "
                          f"{row['Where']} | {row['Limit']} | {row['Status']} | {item} |")
     else:
         lines.append("Every row that the benches judged at the crossings was met.")

@@ -119,15 +119,17 @@ def test_superseded_run_listed_apart_with_its_error(tmp_path):
     lines = table.read_text().splitlines()
     lines[3] = lines[3].replace("met on the schematic", "missed on the schematic")
     table.write_text("\n".join(lines) + "\n")
-    log = earlier / "points" / "ss_temp_-40.0_wire_2" / "command.log"
-    log.write_text(log.read_text() + "error: 2 falling zero crossings in the characteristic\n")
+    (earlier / "sim.log").write_text(
+        "pfd ss temp=-40.0 wire=2: the command of bench pfd exited with 1: error: 2 falling zero "
+        "crossings in the characteristic; see build/signoff/major.sim.pfd/spec/pfd/command.log\n")
     text = crossings.render(crossings.collect(kept, CONFIG), "kept", CONFIG,
                             crossings.collect(kept, CONFIG, crossings.SUPERSEDED))
     before, after = text.split("These runs were superseded")
     assert "missed" not in before
     assert "| pfd | dead_zone_high | 330.4 | 439.6 | ps | at most 833 | missed on the schematic |" \
         in after
-    assert "stopped with `error: 2 falling zero crossings in the characteristic`" in after
+    assert ("The pfd bench stopped at ss temp=-40.0 wire=2 with `error: 2 falling zero "
+            "crossings in the characteristic`.") in after
 
 
 def header(tmp_path, first, temp):
