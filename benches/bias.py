@@ -24,6 +24,10 @@ PINS = {"ibias_ring": "ring", "ibias_cp": "cp", "ibias_ss": "ss", "vmid": "vmid"
 MAX_STEP = 50e-12
 STEPS = 20000
 
+# every bias net preset to vdd stalled at its first time point at ff, -40 C and 1.2 passives with
+# a 150 ps maximum step and ran through at 10 ps, which costs about a minute, so only as a retry
+RETRY_STEP = 10e-12
+
 # ring fixed share at the band search
 SEQUENCER = spice.ROOT / "rtl" / "ctrl_sequencer.sv"
 REFERENCE_PERIOD = 4e-9
@@ -138,9 +142,18 @@ def operating_point(header, cells, folder, vdd):
 def transient(header, cells, folder, name, supply, stop, initial=""):
     body = f"Vdd vdd 0 {supply}\n{LOADS}{initial}"
     vectors = CURRENTS + ["v(vmid)"]
-    control = (f"tran {stop / 1000:.4g} {stop:.4g} 0 {max(MAX_STEP, stop / STEPS):.4g} uic\n"
-               f"linearize {' '.join(vectors)}\n{probe(name, vectors)}")
-    spice.run(deck(header, cells, body, control, name), folder, name)
+    steps = [max(MAX_STEP, stop / STEPS), RETRY_STEP]
+    for count, step in enumerate(steps):
+        control = (f"tran {stop / 1000:.4g} {stop:.4g} 0 {step:.4g} uic\n"
+                   f"linearize {' '.join(vectors)}\n{probe(name, vectors)}")
+        try:
+            spice.run(deck(header, cells, body, control, name), folder, name)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or count == len(steps) - 1:
+                raise
+            print(f"# {name}: time step too small at a {step * 1e12:g} ps maximum step, rerun "
+                  f"at {steps[count + 1] * 1e12:g} ps")
     return final_values(spice.read_table(folder / f"{name}.dat"))
 
 

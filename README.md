@@ -126,6 +126,15 @@ At the crossing of ss devices with 0.8 passives and doubled wire loads the model
 60 degree rows (note on the loop filter at the passives crossing with doubled wires); the
 crossings are not part of the sign-off's corners and stand in signoff/pending.
 
+The shortest bench of each block (ring, bias, pfd, pump, model and acquire) runs at four crossings
+outside CI with `make crossings`: ss devices at -40 C, ff devices at 125 C and 0.665 V, and each
+process with the passives of the other. Their figures and signoff's verdicts stand in
+doc/crossings.md. At ss and -40 C the detector and pump characteristic now leaves out three cycles
+after the supply ramp, because the bias was still settling in the first one. With that change the
+model bench at ss devices with 0.8 passives gives 66.9 degrees with doubled wire loads (note on the
+detector and pump characteristic at ss and -40 C). The ring's drift misses its 3% row at ss devices
+with fast passives (note on the ring drift at ss devices with fast passives).
+
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
 register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160
