@@ -133,7 +133,9 @@ doc/crossings.md. At ss and -40 C the detector and pump characteristic now leave
 after the supply ramp, because the bias was still settling in the first one. With that change the
 model bench at ss devices with 0.8 passives gives 66.9 degrees with doubled wire loads (note on the
 detector and pump characteristic at ss and -40 C). The ring's drift misses its 3% row at ss devices
-with fast passives (note on the ring drift at ss devices with fast passives).
+with fast passives (note on the ring drift at ss devices with fast passives), and the bias
+bench's start-up share run stalls on the solver at ff devices with slow passives (note on the
+bias bench at ff devices with slow passives).
 
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
