@@ -45,8 +45,8 @@ The corners of the specification (Verification and corners) move process, supply
 | model | range_bandwidth_max | 4.889 | 4.84 | MHz | at most 10 | met on the schematic |
 | model | range_phase_margin | 75.68 | 75.68 | deg | at least 60 | met on the schematic |
 | acquire | lock_time | 2.78 | 2.754 | us | at most 3 | met on the schematic |
-
-Not run at this crossing: spur, phases.
+| spur | spur | -88.874 | -88.833 | dBc | at most -35 | met on the schematic |
+| phases | phase_spacing | 2.2985 | 2.372 | ps | at most 3 | met on the schematic |
 
 | Bench | Command | Tree | Started | Exit | CPU of each point (s) |
 |---|---|---|---|---|---|
@@ -56,6 +56,8 @@ Not run at this crossing: spur, phases.
 | pump | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml pump --corner ss --at temp=-40` | commit 6437c8a | 2026-12-22 20:42 UTC | 0 | ss_temp_-40.0_wire_1 242.1, ss_temp_-40.0_wire_2 235.6 |
 | model | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml model --corner ss --at temp=-40` | uncommitted tree on 6437c8a (major/crossings.py tests/test_crossings.py) | 2026-12-22 20:48 UTC | 0 | ss_temp_-40.0_wire_1 208.2, ss_temp_-40.0_wire_2 200.7 |
 | acquire | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml acquire --corner ss --at temp=-40` | uncommitted tree on 6437c8a (major/crossings.py tests/test_crossings.py) | 2026-12-22 20:51 UTC | 0 | ss_temp_-40.0_wire_1 390.8, ss_temp_-40.0_wire_2 384.2 |
+| spur | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml spur --corner ss --at temp=-40` | commit f4eb256 | 2026-12-22 21:17 UTC | 0 | ss_temp_-40.0_wire_1 221.2, ss_temp_-40.0_wire_2 218.3 |
+| phases | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml phases --corner ss --at temp=-40` | commit f4eb256 | 2026-12-22 21:20 UTC | 0 | ss_temp_-40.0_wire_1 171.7, ss_temp_-40.0_wire_2 167.7 |
 
 These runs were superseded after a bench was mended. Their rows that fail:
 
