@@ -120,8 +120,8 @@ The acquire bench stopped at ss temp=-40.0 wire=1 and ss temp=-40.0 wire=2 with 
 | model | range_bandwidth_max | 4.634 | 4.576 | MHz | at most 10 | met on the schematic |
 | model | range_phase_margin | 67.17 | 67.03 | deg | at least 60 | met on the schematic |
 | acquire | lock_time | 2.754 | 2.798 | us | at most 3 | met on the schematic |
-
-Not run at this crossing: spur, phases.
+| spur | spur | -69.83 | -70.967 | dBc | at most -35 | met on the schematic |
+| phases | phase_spacing | 2.2836 | 2.3323 | ps | at most 3 | met on the schematic |
 
 | Bench | Command | Tree | Started | Exit | CPU of each point (s) |
 |---|---|---|---|---|---|
@@ -131,6 +131,8 @@ Not run at this crossing: spur, phases.
 | pump | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml pump --corner ff --at vdd=0.665 --at temp=125` | uncommitted tree on 8dc3221 (major/crossings.py) | 2026-12-22 19:48 UTC | 0 | ff_temp_125.0_vdd_0.665_wire_1 205.8, ff_temp_125.0_vdd_0.665_wire_2 203.5 |
 | model | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml model --corner ff --at vdd=0.665 --at temp=125` | commit 87e93d5 | 2026-12-22 19:51 UTC | 0 | ff_temp_125.0_vdd_0.665_wire_1 159.8, ff_temp_125.0_vdd_0.665_wire_2 159.4 |
 | acquire | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml acquire --corner ff --at vdd=0.665 --at temp=125` | commit 87e93d5 | 2026-12-22 19:54 UTC | 0 | ff_temp_125.0_vdd_0.665_wire_1 344.4, ff_temp_125.0_vdd_0.665_wire_2 341.7 |
+| spur | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml spur --corner ff --at vdd=0.665 --at temp=125` | commit be6640c | 2026-12-22 21:25 UTC | 0 | ff_temp_125.0_vdd_0.665_wire_1 227.6, ff_temp_125.0_vdd_0.665_wire_2 230.0 |
+| phases | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml phases --corner ff --at vdd=0.665 --at temp=125` | commit be6640c | 2026-12-22 21:29 UTC | 0 | ff_temp_125.0_vdd_0.665_wire_1 144.5, ff_temp_125.0_vdd_0.665_wire_2 140.5 |
 
 ## Slow devices, fast passives
 
