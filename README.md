@@ -126,6 +126,17 @@ At the crossing of ss devices with 0.8 passives and doubled wire loads the model
 60 degree rows (note on the loop filter at the passives crossing with doubled wires); the
 crossings are not part of the sign-off's corners and stand in signoff/pending.
 
+The shortest bench of each block (ring, bias, pfd, pump, model and acquire) runs at four crossings
+outside CI with `make crossings`: ss devices at -40 C, ff devices at 125 C and 0.665 V, and each
+process with the passives of the other. Their figures and signoff's verdicts stand in
+doc/crossings.md. At ss and -40 C the detector and pump characteristic now leaves out three cycles
+after the supply ramp, because the bias was still settling in the first one. With that change the
+model bench at ss devices with 0.8 passives gives 66.9 degrees with doubled wire loads (note on the
+detector and pump characteristic at ss and -40 C). The ring's drift misses its 3% row at ss devices
+with fast passives (note on the ring drift at ss devices with fast passives), and the bias
+bench's start-up share run stalls on the solver at ff devices with slow passives (note on the
+bias bench at ff devices with slow passives).
+
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
 register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160
@@ -237,6 +248,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make tolerance-study-tt`, `-ss`, `-ff` | the ten-cycle pair and the settling run at each solver tolerance in `RELTOLS` from one preparation (about 80 minutes of one core a corner for two tolerances, not in CI); `STUDY_DECKS=settle` or `ten` runs one deck alone |
 | `make start-share-ring` | the bias bench's start-up share again over the last 60 ns before the band search with the ring oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 4 minutes of one core a corner, not in CI) |
+| `make crossings` | the ring, bias, pfd, pump, model and acquire benches at the four crossings of the corners, wire 1 and 2, kept in build/crossings/, and doc/crossings.md from them (about 80 minutes of two cores, not in CI); `make crossings-ss-cold` and the like run one crossing, and `CROSSING_BENCHES` picks the benches |
 | `make signoff` | the whole sign-off |
 
 Every recipe that pipes a run into tee fails when the run fails.
