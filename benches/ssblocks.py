@@ -33,10 +33,9 @@ POINTS = int(round(TRING / STEP))
 RING_CYCLES = 8
 CYCLE = RING_CYCLES * (TREF - STEP) / 16 + STEP
 
-# the sscp's held inputs start from 0 V and reach the sample's common mode by sharing charge with
-# the hold capacitors, which leaves about a fifth of the error each cycle. At ss with 0.8 passives
-# the first two cycles read 17 and 3 nA low, and the lock point there lies next to the sweep's
-# start, so four cycles are left out
+# every node starts from 0 V with uic, and the held levels and the pump's current take about
+# three cycles to settle. At ss with 0.8 passives the first two cycles read 17 and 3 nA low, and
+# the lock point there lies next to the sweep's start, so four cycles are left out
 SETTLE = 4
 
 # maximum time step of the characteristic; 2 ps still puts two points on the 3.3 ps (20-80%)
