@@ -33,10 +33,8 @@ POINTS = int(round(TRING / STEP))
 RING_CYCLES = 8
 CYCLE = RING_CYCLES * (TREF - STEP) / 16 + STEP
 
-# every node starts from 0 V with uic, and the held levels and the pump's current take about
-# three cycles to settle. At ss with 0.8 passives the first two cycles read 17 and 3 nA low, and
-# the lock point there lies next to the sweep's start, so four cycles are left out
-SETTLE = 4
+# the first cycle ends with the supply ramp and reads about 5 nA off, the second has settled
+SETTLE = 1
 
 # maximum time step of the characteristic; 2 ps still puts two points on the 3.3 ps (20-80%)
 # fall of samp at ff

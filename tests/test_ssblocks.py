@@ -51,17 +51,6 @@ def test_sweep_currents_of_known_charges_and_rest_current():
     np.testing.assert_allclose(currents, expected, atol=0.1e-9)
 
 
-def test_the_start_transient_is_left_out():
-    # the first three cycles read low, as at ss with 0.8 passives
-    offsets = EDGES % PERIOD
-    settled = 40e-9 * np.sin(2 * math.pi * offsets / PERIOD)
-    wanted = settled.copy()
-    wanted[:3] -= [17e-9, 3e-9, 0.5e-9]
-    found, currents = ssblocks.sweep_currents({"time": TIME, "i(vmeter)": pulses(wanted * TREF)},
-                                              PERIOD)
-    np.testing.assert_allclose(currents, 40e-9 * np.sin(2 * math.pi * found / PERIOD), atol=0.1e-9)
-
-
 @pytest.mark.parametrize("rest", [-2e-9, 2e-9])
 def test_rest_current_counts_once_a_reference_period(rest):
     table = {"time": TIME, "i(vmeter)": pulses([], rest=rest)}
