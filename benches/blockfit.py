@@ -135,6 +135,8 @@ def measure_subsampling(folder, constants, band, vctrl):
     constants.detector = pump.gain(offsets, currents, period, ssblocks.KSS_WINDOW)
     constants.kss = float(constants.detector.kss)
     if constants.detector.locks:
+        constants.kss, _ = ssblocks.fine_gain(Path(folder) / "fine", drive, vctrl,
+                                              constants.detector.lock)
         constants.lock_level = pump.level_at(*ssblocks.held_levels(table, constants.vdd, period),
                                              constants.detector.lock, period)
     constants.pulse_width = float(width)

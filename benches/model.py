@@ -186,7 +186,9 @@ def print_constants(constants, acquisition):
     drive = constants.drive
     print(f"# kss from the detector and pump (schematic) with taps driven by n0 of a transistor "
           f"ring run at band {drive['band']}, vctrl {drive['vctrl']:.4f} V ({drive['ghz']:.4f} GHz), "
-          f"vctrl held there and sscp fed by the bias block ({drive['bias'] * 1e6:.3f} uA)")
+          f"vctrl held there and sscp fed by the bias block ({drive['bias'] * 1e6:.3f} uA), "
+          f"fitted on a walk of {ssblocks.FINE_STEP * 1e12:g} ps a cycle about the lock point of "
+          f"the {ssblocks.STEP * 1e12:g} ps walk")
     ssblocks.print_drive(drive, drive["node"])
     for name, step in constants.steps.items():
         print(f"{name}_max_step_ps = {step * 1e12:g}")

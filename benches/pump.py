@@ -138,6 +138,9 @@ def main():
     width, _ = ssblocks.pulse_width(table, vdd)
     offsets, currents = ssblocks.sweep_currents(table, period)
     detector = pump.gain(offsets, currents, period, ssblocks.KSS_WINDOW)
+    if detector.locks:
+        fine_kss, _ = ssblocks.fine_gain(folder / "fine", drive, lock_vctrl, detector.lock)
+        detector.kss = fine_kss
     held_offsets, held, common = pumpmap.held_samples(
         table["time"], table["v(pulse)"], table["v(vsp)"], table["v(vsn)"],
         ssblocks.sweep_edges(), period, vdd)
@@ -191,7 +194,8 @@ def main():
           f"{ring_gain / 1e9:.4f} GHz/V from ring runs at -+{KVCO_STEP * 1e3:g} mV")
     lock_text = f"lock at {detector.lock * 1e12:.1f} ps" if detector.locks else "no lock point"
     print(f"# characteristic at a {ssblocks.MAX_STEP * 1e12:g} ps maximum step: Tp "
-          f"{width * 1e12:.1f} ps, Kss {detector.kss * 1e6:.4f} uA/rad, {lock_text}, sampled "
+          f"{width * 1e12:.1f} ps, Kss {detector.kss * 1e6:.4f} uA/rad on the "
+          f"{ssblocks.FINE_STEP * 1e12:g} ps walk, {lock_text}, sampled "
           f"common mode {common:.4f} V, vsp - vsn {held.min() * 1e3:.1f} to "
           f"{held.max() * 1e3:.1f} mV")
     print(f"# dc sweep of vsp - vsn from 0 to -+{reach * 1e3:.0f} mV ({SPAN:g} times its "

@@ -40,6 +40,14 @@ SETTLE = 1
 # fall of samp at ff
 MAX_STEP = 2e-12
 
+# The 5 ps walk finds the lock point, and a second run walks 1 ps a cycle over 40 ps about it for
+# Kss. The pump's held input carries part of the last cycle's sample, and on the 5 ps walk the
+# lag reads the knee of the pump's saturation at ff, and the first cycles after uic read up to
+# 17 nA low at ss with 0.8 passives, where the lock point lies next to the sweep's start.
+FINE_STEP = 1e-12
+FINE_SETTLE = 8
+FINE_POINTS = 40
+
 VCTRL = 0.35
 DIFF = 0.02
 LEVELS = (0.2, VCTRL, 0.5)
@@ -123,6 +131,63 @@ def characteristic(folder, drive, vctrl):
                   **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
     spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")
     return spice.read_table(folder / "characteristic.txt"), period
+
+
+def fine_edges(lock):
+    """Cycle, ring period, the edges of the fine walk and their offsets, unwrapped about lock,
+    with the first measured edge FINE_POINTS / 2 steps before lock."""
+    period = (TREF - FINE_STEP) / 16
+    cycle = RING_CYCLES * period + FINE_STEP
+    first = lock - FINE_POINTS / 2 * FINE_STEP
+    shift = (first - cycle / 2 - FINE_SETTLE * cycle) % period
+    edges = cycle / 2 + shift + cycle * np.arange(FINE_SETTLE, FINE_SETTLE + FINE_POINTS)
+    offsets = first + FINE_STEP * np.arange(FINE_POINTS)
+    return cycle, period, edges, offsets
+
+
+def walk_currents(table, edges, cycle):
+    """Mean pump current at the reference rate 1/TREF for each edge of a walk whose cycle is
+    shorter than TREF, with the current at rest added for the time that the walk leaves out."""
+    rest = float(np.mean([mean_current(table, edge + cycle - 50e-12 - TREF / 8,
+                                       edge + cycle - 50e-12) for edge in edges]))
+    charges = np.array([charge(table, edge - cycle / 4, edge + 3 * cycle / 4) for edge in edges])
+    return (charges + rest * (TREF - cycle)) / TREF
+
+
+def local_gain(offsets, currents, period, window=KSS_WINDOW):
+    """Kss (A/rad) and lock offset from a walk over part of the period: the one falling zero
+    crossing, and a straight-line fit within window of it."""
+    offsets = np.asarray(offsets, float)
+    currents = np.asarray(currents, float)
+    if offsets.ndim != 1 or offsets.shape != currents.shape or offsets.size < 5:
+        raise measure.MeasureError("the walk needs at least five offsets with a current each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(currents))):
+        raise measure.MeasureError("the walk holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("the walk's offsets must rise")
+    falling = np.nonzero((currents[:-1] > 0) & (currents[1:] <= 0))[0]
+    if falling.size != 1:
+        raise measure.MeasureError(f"{falling.size} falling zero crossings in the walk, not one")
+    i = falling[0]
+    lock = offsets[i] + currents[i] / (currents[i] - currents[i + 1]) * (offsets[i + 1] - offsets[i])
+    near = np.abs(offsets - lock) <= window
+    if offsets[0] > lock - window or offsets[-1] < lock + window:
+        raise measure.MeasureError("the walk does not reach the fit window on both sides of lock")
+    slope = np.polyfit(offsets[near], currents[near], 1)[0]
+    return float(-slope * period / (2 * math.pi)), float(lock)
+
+
+def fine_gain(folder, drive, vctrl, lock):
+    """Kss and lock offset from a walk of FINE_STEP a cycle about the coarse lock offset."""
+    folder = ring.prepare(folder, BLOCKS)
+    (folder / "bias_start.spice").write_text(bias_start(folder))
+    cycle, period, edges, offsets = fine_edges(lock)
+    values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - FINE_SETTLE * cycle,
+                  ref_edge=EDGE, vctrl_hold=vctrl, stop=edges[-1] + cycle, max_step=MAX_STEP,
+                  **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
+    spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")
+    table = spice.read_table(folder / "characteristic.txt")
+    return local_gain(offsets, walk_currents(table, edges, cycle), period)
 
 
 def pump_deck(folder, title, enable):
@@ -328,6 +393,8 @@ def main():
         held[vctrl] = (gain, charges[vctrl, 0.0], idle[vctrl, 0.0], off[vctrl])
 
     detector = pump.gain(offsets, currents, period, KSS_WINDOW)
+    if detector.locks:
+        detector.kss, _ = fine_gain(folder / "fine", drive, lock_vctrl, detector.lock)
 
     # supply power, ibias itself not included; the taps' current follows the ring and the
     # sspd's track half, which the shorter cycle keeps, while the pulser and the pump draw a
