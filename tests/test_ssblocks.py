@@ -181,3 +181,63 @@ def test_garbled_held_levels_fail():
     short = {k: v[: TIME.size // 2] for k, v in table.items()}
     with pytest.raises(measure.MeasureError):
         ssblocks.held_levels(short, 0.7, PERIOD)
+
+
+# fine walk about the lock point
+
+def test_fine_walk_edges_sit_at_their_offsets():
+    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12)
+    assert offsets[0] == pytest.approx(17e-12 - ssblocks.FINE_POINTS / 2 * ssblocks.FINE_STEP)
+    assert offsets.size == edges.size == ssblocks.FINE_POINTS
+    np.testing.assert_allclose(np.diff(edges), cycle, rtol=1e-12)
+    wrapped = (edges - offsets + period / 2) % period - period / 2
+    np.testing.assert_allclose(wrapped, 0, atol=1e-16)
+    assert edges[0] - ssblocks.FINE_SETTLE * cycle >= cycle / 2
+
+
+def test_walk_currents_of_known_charges_and_rest_current():
+    cycle = 2.0005e-9
+    edges = 1.1e-9 + cycle * np.arange(3, 12)
+    time = np.arange(0, edges[-1] + 1.5 * cycle, 0.5e-12)
+    wanted = np.linspace(30e-9, -30e-9, edges.size)
+    current = np.full(time.size, 1.3e-9)
+    for edge, amount in zip(edges, wanted * TREF):
+        current[(time >= edge) & (time < edge + 300e-12)] += amount / 300e-12
+    found = ssblocks.walk_currents({"time": time, "i(vmeter)": current}, edges, cycle)
+    np.testing.assert_allclose(found, wanted + 1.3e-9, atol=0.05e-9)
+
+
+SLOPE = -2e-9 / 1e-12     # 2 nA a ps, 0.0796 uA/rad on a 250 ps period
+
+
+@pytest.mark.parametrize("lock", [3.3e-12, 21.6e-12])
+def test_local_gain_of_a_straight_falling_walk(lock):
+    offsets = lock - 20e-12 + 1e-12 * np.arange(40)
+    kss, found = ssblocks.local_gain(offsets, SLOPE * (offsets - lock), 250e-12)
+    assert found == pytest.approx(lock, abs=1e-15)
+    assert kss == pytest.approx(2e3 * 250e-12 / (2 * math.pi), rel=1e-6)
+
+
+def test_local_gain_fits_within_the_window_only():
+    offsets = 1e-12 * np.arange(40)
+    currents = np.where(offsets < 8e-12, 60e-9, SLOPE * (offsets - 20e-12))
+    kss, _ = ssblocks.local_gain(offsets, currents, 250e-12, window=10e-12)
+    assert kss == pytest.approx(2e3 * 250e-12 / (2 * math.pi), rel=1e-6)
+
+
+@pytest.mark.parametrize("currents", [
+    -SLOPE * (1e-12 * np.arange(40) - 20e-12),                       # rising only
+    np.full(40, 5e-9),                                               # one sign
+    np.cos(2 * math.pi * 1e-12 * np.arange(40) / 16e-12) * 1e-9,     # two falling crossings
+    SLOPE * (1e-12 * np.arange(40) - 35e-12),                        # window cut off
+    np.append(SLOPE * (1e-12 * np.arange(39) - 20e-12), np.nan),
+])
+def test_local_gain_refuses_a_walk_without_one_clear_lock(currents):
+    with pytest.raises(measure.MeasureError):
+        ssblocks.local_gain(1e-12 * np.arange(40), currents, 250e-12)
+
+
+def test_local_gain_refuses_offsets_out_of_order():
+    offsets = 1e-12 * np.arange(40)[::-1]
+    with pytest.raises(measure.MeasureError):
+        ssblocks.local_gain(offsets, SLOPE * (offsets - 20e-12), 250e-12)
