@@ -462,10 +462,11 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        of Kvco or Kss from 60, so doubled wire loads could cross the row.
      - low
      - Raise C1 to 22 pF if wire 2 misses.
-     - the model bench at that crossing, wire 2: missed, 56.49 degrees at the lock point and
-       54.34 over the bands, because Kss falls from 0.0566 to 0.0359 uA/rad with the sampling
-       delay 34 to 42 ps (note on the loop filter at the passives crossing with doubled wires);
-       stands in signoff/pending
+     - the model bench at that crossing, wire 2: first missed at 56.49 degrees, because the
+       characteristic's walk read its unsettled start cycles as Kss (0.0359 against 0.0566
+       uA/rad); with Kss fitted on a 1 ps walk about the lock point, 66.25 degrees at the lock
+       point and 64.61 over the bands at wire 2, 65.83 and 64.05 at wire 1, C1 kept at 20 pF
+       (note on the sub-sampling gain on a fine walk)
    * - 46
      - The retry preset of 16 cycles settles C1 through its switch for 2.7 time constants at ss
        with 1.2 passives (24 ns), leaving 6.9% of its offset, 24 mV from a rail.

@@ -94,8 +94,11 @@ degeneration at gm R near 2.4, and its 128-fin rvt mirrors keep the input-referr
 near 15 mV sigma under the specification's mismatch, against 180 to 200 mV before, with the
 bandwidth near 5 MHz at the tt lock point (Kss 0.058, 0.042 and 0.081 uA/rad at tt, ss and ff,
 wire 1). Kss is fitted within 10 ps of the lock point of the detector and pump
-characteristic, on a 5 ps walk, because the pump stays linear over only about 20 ps of the
-steep ff ramp. The bias block's core and output reference run at eight times their current in
+characteristic, because the pump stays linear over only about 20 ps of the steep ff ramp. A
+walk of 5 ps a cycle over the ring period finds the lock point, and a walk of 1 ps a cycle about
+it gives Kss, because the pump's held input keeps part of the last sample and on the coarse walk
+that lag and the first cycles after the start moved Kss by up to 84% (note on the sub-sampling
+gain on a fine walk). The bias block's core and output reference run at eight times their current in
 eight times the fins, so that its mismatch moves the pump's current by about 11% sigma instead
 of 28%. The ring draws 0.70,
 0.58 and 0.73 mW at the lock point of tt, ss and ff.
@@ -107,10 +110,11 @@ includes those 0.51 us.
 
 The loop filter is 12 kOhm in series with 20 pF, with 0.2 pF across both. With 14 pF its zero
 rose to 1.48 MHz at the crossing of ss devices with resistors and capacitors at 0.8, and the phase
-margin there fell to 57 degrees. With 20 pF the model bench gives 64.3 degrees at the lock point
-and 62.4 over the bands at that crossing (note on the loop filter at the passives crossing). The
-charge pump stays at 12.5 uA, and the handover settle resets to 180 cycles, three times R C1 at
-tt.
+margin there fell to 57 degrees. With 20 pF the model bench gives 65.8 and 66.3 degrees at the
+lock point and 64.1 and 64.6 over the bands at that crossing, wire 1 and 2 (notes on the loop
+filter at the passives crossing and at that crossing with doubled wires). The crossings are not
+part of the sign-off's corners. The charge pump stays at 12.5 uA, and the handover settle
+resets to 180 cycles, three times R C1 at tt.
 
 The spur bench runs the detector, both pumps, the PFD with its dead zone on, the divider, the
 filter and the bias block on transistors in lock, with the taps driven by the node shape of the
@@ -122,9 +126,6 @@ ramp (notes on the spur bench and on the static charge into vctrl at ss). The ph
 ring, its buffers, taps and lane loads with threshold mismatch of 15 mV/sqrt(nfin) on every
 transistor of the ring, buffers and taps over 20 fixed seeds, each retuned to 4 GHz as the loop
 would hold it, and reads the spacing at the lane inverters' threshold (note on the phases bench).
-At the crossing of ss devices with 0.8 passives and doubled wire loads the model bench misses the
-60 degree rows (note on the loop filter at the passives crossing with doubled wires); the
-crossings are not part of the sign-off's corners and stand in signoff/pending.
 
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
