@@ -85,7 +85,7 @@ left out, whose bandwidths equal those of the CI run, at ff wire 2 that of the b
 hand with one cycle left out, and at ss wire 2 an estimate by the loop equations from the CI
 run's 3.35 MHz.
 
-The bench runs on commit 1d13750 are below, each `signoff sim signoff/major.toml BENCH --corner
+The bench runs on commit 1d13750 (22e50cf for the runs by hand, which adds tests only) are below, each `signoff sim signoff/major.toml BENCH --corner
 C` for both wire settings, schematic blocks with the model's loop equations where named.
 
 At the crossing (`model --corner ss --at rfac=0.8 --at cfac=0.8`, model):
@@ -152,3 +152,17 @@ before from the README, the CI run at a43ce55):
 Every row is met. At wire 2 the model's settling time now rests on a Kss 2% higher than before,
 and its difference from the settling run rose from 9.30 to 12.18% against the 20% row. The loop
 bench at tt and ff, where Kss moved by more than 2%, has not been run with the fine walk.
+
+`acquire --corner ss` for each wire setting, and at ff `MAJOR_CORNER=ff MAJOR_WIRE=1 python3 -u
+benches/model.py acquire` and the same with MAJOR_WIRE=2 by hand (model, longest of the search run and the runs forced 10%
+fast and slow; before from the note on the loop filter at the passives crossing):
+
+| Corner, wire | Search | 10% fast | 10% slow | lock_us | before | Least span margin | CPU |
+|---|---|---|---|---|---|---|---|
+| ss, 1 | 2.754 us | 2.700 us | 2.868 us | 2.868 us | 2.868 us | 59.2 mV | 496 s |
+| ss, 2 | 2.896 us | 2.828 us | 2.816 us | 2.896 us | 2.900 us | 52.3 mV | 461 s |
+| ff, 1 | 2.870 us | 2.326 us | 2.394 us | 2.870 us | 2.870 us | 61.7 mV | 488 s |
+| ff, 2 | 2.834 us | 2.298 us | 2.390 us | 2.834 us | 2.834 us | 61.3 mV | 539 s |
+
+Every lock time is met against 3 us. The acquire bench at tt has not been
+run with the fine walk, nor the spur bench, which does not take Kss.
