@@ -45,7 +45,7 @@ JITTER_RUN ?= build/signoff/major/spec/jitter
 plots:
 	$(PYTHON) -m major.plots $(JITTER_RUN) doc/plots/phase_noise_by_source.png
 
-check: all speed test signoff cpu margins
+check: all speed test signoff cpu margins plots
 
 # the last line of each wire setting's log every 30 s, while signoff runs the bench
 LOOP_LOGS = build/signoff/major.sim.loop/spec/loop

@@ -161,12 +161,12 @@ The acquire bench stopped at ss temp=-40.0 wire=1 and ss temp=-40.0 wire=2 with 
 | pump | pump_bandwidth_min | 3.5412 | 3.7221 | MHz | at least 2 | met on the schematic |
 | pump | pump_bandwidth_max | 4.3849 | 4.7024 | MHz | at most 10 | met on the schematic |
 | pump | pump_phase_margin | 64.887 | 65.761 | deg | at least 60 | met on the schematic |
-| model | bandwidth | 3.797 | 3.999 | MHz | at least 2, at most 10 | met on the schematic |
-| model | phase_margin | 66.09 | 66.91 | deg | at least 60 | met on the schematic |
+| model | bandwidth | 3.739 | 3.83 | MHz | at least 2, at most 10 | met on the schematic |
+| model | phase_margin | 65.83 | 66.23 | deg | at least 60 | met on the schematic |
 | model | pump_lock_point | 1 | 1 |  | at least 1 | met on the schematic |
-| model | range_bandwidth_min | 3.438 | 3.636 | MHz | at least 2 | met on the schematic |
-| model | range_bandwidth_max | 4.032 | 4.249 | MHz | at most 10 | met on the schematic |
-| model | range_phase_margin | 64.33 | 65.35 | deg | at least 60 | met on the schematic |
+| model | range_bandwidth_min | 3.387 | 3.487 | MHz | at least 2 | met on the schematic |
+| model | range_bandwidth_max | 3.969 | 4.068 | MHz | at most 10 | met on the schematic |
+| model | range_phase_margin | 64.05 | 64.59 | deg | at least 60 | met on the schematic |
 | acquire | lock_time | 2.754 | 2.818 | us | at most 3 | met on the schematic |
 
 Not run at this crossing: spur, phases.
@@ -177,7 +177,7 @@ Not run at this crossing: spur, phases.
 | bias | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml bias --corner ss --at rfac=0.8 --at cfac=0.8` | commit 9bc0555 | 2026-12-22 20:00 UTC | 0 | ss_cfac_0.8_rfac_0.8_temp_125_wire_1 37.9, ss_cfac_0.8_rfac_0.8_temp_125_wire_2 37.3, ss_cfac_0.8_rfac_0.8_wire_1 40.3, ss_cfac_0.8_rfac_0.8_wire_2 36.4 |
 | pfd | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml pfd --corner ss --at rfac=0.8 --at cfac=0.8` | commit 9bc0555 | 2026-12-22 20:00 UTC | 0 | ss_cfac_0.8_rfac_0.8_wire_1 33.2, ss_cfac_0.8_rfac_0.8_wire_2 35.3 |
 | pump | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml pump --corner ss --at rfac=0.8 --at cfac=0.8` | commit 9bc0555 | 2026-12-22 20:06 UTC | 0 | ss_cfac_0.8_rfac_0.8_wire_1 185.7, ss_cfac_0.8_rfac_0.8_wire_2 187.0 |
-| model | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml model --corner ss --at rfac=0.8 --at cfac=0.8` | commit 9bc0555 | 2026-12-22 20:09 UTC | 0 | ss_cfac_0.8_rfac_0.8_wire_1 187.6, ss_cfac_0.8_rfac_0.8_wire_2 181.5 |
+| model | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml model --corner ss --at rfac=0.8 --at cfac=0.8` | commit 079ab25 | 2026-12-22 21:34 UTC | 0 | ss_cfac_0.8_rfac_0.8_wire_1 316.9, ss_cfac_0.8_rfac_0.8_wire_2 301.8 |
 | acquire | `MAJOR_RING_WHOLE=1 signoff sim signoff/major.toml acquire --corner ss --at rfac=0.8 --at cfac=0.8` | commit 9bc0555 | 2026-12-22 20:12 UTC | 0 | ss_cfac_0.8_rfac_0.8_wire_1 323.3, ss_cfac_0.8_rfac_0.8_wire_2 321.1 |
 
 ## Fast devices, slow passives
