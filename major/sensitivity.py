@@ -183,12 +183,7 @@ def _spectra(values, points, name):
     return values
 
 
-def white_phase_noise(sensitivity, weights, white, offsets):
-    """One-sided excess-phase PSD (rad^2/Hz) at offsets of a white current source.
-
-    sensitivity in rad/C and white (A^2/Hz, one-sided) are given at the frozen points of the
-    cycle, which carry weights.
-    """
+def _cycle(sensitivity, weights, offsets):
     h = measure._series(sensitivity, "sensitivity", 2)
     weights = measure._series(weights, "weights", 2)
     offsets = measure._series(offsets, "offsets", 1)
@@ -196,6 +191,16 @@ def white_phase_noise(sensitivity, weights, white, offsets):
         raise measure.MeasureError("weights must be one for each point and sum to 1")
     if np.any(offsets <= 0):
         raise measure.MeasureError("offsets must be positive")
+    return h, weights, offsets
+
+
+def white_phase_noise(sensitivity, weights, white, offsets):
+    """One-sided excess-phase PSD (rad^2/Hz) at offsets of a white current source.
+
+    sensitivity in rad/C and white (A^2/Hz, one-sided) are given at the frozen points of the
+    cycle, which carry weights.
+    """
+    h, weights, offsets = _cycle(sensitivity, weights, offsets)
     white = _spectra(white, h.size, "white noise")
     if white.shape[1] != 1:
         raise measure.MeasureError("white noise takes one value a point")
@@ -210,13 +215,7 @@ def flicker_phase_noise(sensitivity, weights, flicker, offsets):
     source is one slow fluctuation scaled through the cycle, so its amplitudes add over the
     cycle before they are squared.
     """
-    h = measure._series(sensitivity, "sensitivity", 2)
-    weights = measure._series(weights, "weights", 2)
-    offsets = measure._series(offsets, "offsets", 1)
-    if weights.size != h.size or np.any(weights < 0) or abs(weights.sum() - 1) > 1e-9:
-        raise measure.MeasureError("weights must be one for each point and sum to 1")
-    if np.any(offsets <= 0):
-        raise measure.MeasureError("offsets must be positive")
+    h, weights, offsets = _cycle(sensitivity, weights, offsets)
     flicker = _spectra(flicker, h.size, "flicker noise")
     if flicker.shape[1] != offsets.size:
         raise measure.MeasureError("flicker noise needs one column for each offset")
