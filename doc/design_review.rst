@@ -9,8 +9,10 @@ review of the repaired loop, the logic and the model added cases 20 to 29, a rev
 planned ring, start-up and pump repairs cases 30 to 33, a review of the built ring, pump and loop
 cases 34 to 37, a review of the planned sign-off cut, spur, phases, jitter and crossings
 cases 38 to 42, and a review of the loop filter's change for the passives' crossing (C1 at 20 pF,
-the charge pump kept at 12.5 uA, the handover settle at 180 cycles) cases 43 to 47. Every case but 28 (the jitter budget) is entered here. Case 28 and the covering
-runs marked *not built* stand in signoff/pending until their repairs are built. Each case below held for the
+the charge pump kept at 12.5 uA, the handover settle at 180 cycles) cases 43 to 47, and a review of
+the built jitter bench, which held each source against an estimate of its own by arithmetic and
+ran no simulation, cases 48 to 54. Covering runs marked *not built* stand in signoff/pending
+until their repairs are built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
 
@@ -98,7 +100,9 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - The budget is taken at ss and 125 C with -156 dB and the closed-loop noise transfer:
        2.8 ps against 5 ps.
-     - model jitter row with the noise budget by source (*not built*)
+     - jitter and jitter_stretch rows from the jitter bench at every corner and wire setting,
+       with the budget by source (estimate; 3.36 to 3.40 ps at ss, ring figure of merit -162.1
+       to -162.2 dB, note on the jitter bench)
    * - 9
      - The spur bench left out the pfd and cp, which in lock still fire reset-width pulses every
        cycle just before the sampling instant.
@@ -304,6 +308,17 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        in parallel. Every bench prints its CPU.
      - doc/cpu.md, generated from each sign-off run with the CPU of every bench point and
        fault; .ci/run prints its wall time
+   * - 28
+     - The ring draws 0.85 mW (1.2 mW in all, against 12 mW allowed). At a -156 dB figure of
+       merit and the ss bandwidth of 3.5 MHz the ring alone gives about 4.2 ps, and with the
+       filter resistor and the control path about 4.6 ps, inside the 5 ps row but past the 4 ps
+       stretch (estimate, no run).
+     - medium
+     - Build the jitter budget before the ring is frozen. If it passes 4 ps, cut the filter
+       resistor's share first, then spend power in the ring.
+     - jitter rows from the jitter bench at every corner and wire setting: the ring gives 1.84 to
+       1.85 ps at ss at a figure of merit of -162.1 to -162.2 dB, and the total 3.36 to 3.40 ps
+       (estimate), so no power was spent
    * - 29
      - The model's ring extended its fit along the tangent beyond 0.2 to 0.5 V, and a lock run
        at ss locked at 0.1925 V, outside the fitted span, with no flag.
@@ -428,7 +443,10 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - medium
      - Kick at least at the 32 frozen phases and at the footer, budget about 35 scaled
        core-minutes, and count each new bench's lock search in its budget.
-     - *not built*: the jitter bench's cpu_s in doc/cpu.md; a halved-kick check in a note
+     - the jitter bench's cpu_s in doc/cpu.md; the halved-kick check in the note on the ring
+       kicks at half and twice their charge, which moved the sensitivity 2.53% point by point,
+       over the 2% aimed at (signoff/pending, ring-halved-kick), and its cycle rms and mean by
+       under 0.25%
    * - 42
      - Hosts differ by bench: a host that ran the loop bench 2.66 times slower ran the pfd bench
        only 2.0 times slower, so a speed taken from the pfd alone reads the whole sign-off about
@@ -480,7 +498,77 @@ A covering test or run marked *not built* does not exist yet and stands in signo
        125 C, not 1.7, which loses the 4 ps stretch row).
      - low
      - State the pump at 12.5 uA with R1 kept, and take R1's share at ss and 125 C.
-     - the plan is the architecture's owner's to amend; *not built*: the jitter bench at ss
+     - the plan is the architecture's owner's to amend; the jitter bench at ss gives R1 2.43 and
+       2.41 ps and 3.40 and 3.36 ps in all (estimate), so the stretch row is kept
+   * - 48
+     - The kit's model cards set no noise parameters, so the ring, the control path and the sscp
+       carry the BSIM-CMG defaults. The ring's figure of merit (-162.1 to -164.7 dB) lies 1.6 to
+       2.3 dB from the usual bound for an inverter ring. Device noise 1.8 times higher in power
+       takes ss past 4 ps, 3.4 times past 5 ps; doubled it gives 4.14 ps at ss.
+     - high
+     - Measure the noise that the cards give with a one-device .noise deck and say that it is
+       the default, print a budget line with device noise doubled, and check the kicks once
+       against a transient with a seeded noise current into n0.
+     - *not built* (signoff/pending, jitter-device-noise)
+   * - 49
+     - The bench scales the whole sscp spectrum by the pulse duty, which holds only for noise
+       white to a few gigahertz. Noise through the mirror gates rolls off near 70 MHz and keeps
+       about the square of the duty, so the sscp share is about 0.24, 0.38 and 0.16 ps at tt, ss
+       and ff against 0.44, 0.70 and 0.29 ps (on the safe side).
+     - medium
+     - Fold the pump's spectrum with the pulse's Fourier coefficients from a .noise swept to
+       about 20 GHz, tested on white and one-pole spectra.
+     - *not built*; the bench's figure overstates the source (signoff/pending, jitter-pump-duty)
+   * - 50
+     - The band switches are read only near the first 8 harmonics of the carrier. The note's
+       comparison with the node's sensitivity alone (44 times, +4.0 dB) counts the low harmonics
+       that the capacitor blocks, so it does not bound the cut; from the growth of 3% between
+       the 6th and the 8th harmonic the remainder is about 1.4% of L(1 MHz) at tt.
+     - low
+     - Print the share of the sensitivity above the 8th harmonic from the same 32 samples, and
+       reword the note.
+     - *not built* (signoff/pending, jitter-band-switch-harmonics); at face value the 4.0 dB
+       gives 2.98 ps at tt and at most 3.75 ps at ss
+   * - 51
+     - The pulser's timing noise of 100 fs a sample is assumed, not derived. It adds about 0.02
+       ps, and even 1 ps a sample takes ss only from 3.40 to 3.41 ps.
+     - low
+     - Bound it with a .noise of the first receiver inverter alone at its trip point.
+     - *not built* (signoff/pending, jitter-sampling-instant)
+   * - 52
+     - The reference, the supplies and the phase buffers are left out without saying so. The
+       reference is multiplied by 16 squared in band: a floor of -150 dBc/Hz adds 0.07 ps, -130
+       dBc/Hz 0.74 ps, and ss keeps the 4 ps stretch down to -119.5 dBc/Hz. The phase buffers add
+       about 5 fs, and the supplies are ideal.
+     - low
+     - State the three in the jitter bench's note and the datasheet, with the reference floor
+       that the budget leaves.
+     - the note on the jitter bench, section on what the sum leaves out
+   * - 53
+     - The sspd's kT/C leaves out the tap's own noise while tracking and the 1 fF input
+       capacitor's kT/C carried a sixth into the next pulse. The source stays under 0.1 ps.
+     - low
+     - Count both in the sampler's line.
+     - *not built* (signoff/pending, jitter-sampler-terms); the source is 0.04 to 0.08 ps in the
+       bench
+   * - 54
+     - The control path's conversion through Kvco is not cross-checked against the footer's
+       sensitivity (a transconductance from vctrl to the footer of about 2.05 mS at tt is
+       inferred).
+     - low
+     - Print the control deck's vctrl-to-footer transconductance beside Kvco over the kicks'
+       footer gain, and fail beyond 10%.
+     - *not built* (signoff/pending, jitter-control-check)
+
+The review of the jitter bench found sound, by its own arithmetic, the loop's bandwidth and
+margin (4.64, 3.34 and 6.06 MHz, 73.9, 74.9 and 71.4 degrees at tt, ss and ff), R1's share
+(1.95, 2.43 and 1.56 ps, equal to the bench's), the control path's share from the ring bench's
+noise at 1 and 10 MHz (1.03, 1.24 and 1.04 ps against 1.05, 1.30 and 1.01), the ring's share
+from its L(1 MHz) as 1/f^2 (1.26, 1.87 and 1.04 ps against 1.23, 1.85 and 1.02), the ring's
+figure of merit from L and power, the conventions (one-sided S_phi, L = S_phi / 2, both
+sidebands, Kvco in Hz/V against rad/s in the loop), the shaping (ring, control path and R1
+through 1 - H, sscp and sspd through H), the ring noise folded in by the sampler (about 0.035
+ps) and R1's share at ss after halving R1 and doubling C1, C2 and Kss (1.72 ps).
 
 The review of the loop filter's change found sound, with the loop equations at every corner and
 both crossings at wire 1, margins of 61.5 to 76 degrees and bandwidths of 2.81 to 8.1 MHz; the pump

@@ -31,8 +31,8 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
 (`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-22, at commit
-a43ce55), whose spec part ended OPEN with 41 of 45 items met; the four open items are the jitter
-row and the three rows of the logic's flow, whose benches are not built yet. doc/margins.md gives
+c08fa5e), whose spec part ended OPEN with 42 of 45 items met; the three open items are the rows
+of the logic's flow, whose bench is not built yet. doc/margins.md gives
 every row's margin at both wire settings from the same run. Rows marked schematic come from the transistor schematic, pre-layout with
 estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
 and acquire benches fit to the schematic blocks at the same corner. Rows marked project are the
@@ -54,23 +54,24 @@ signoff/pending.
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.75, 9.70 | 10.31, 10.23 | 11.97, 11.93 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
 | ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.189%, 0.189% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.415, 0.441 ps | 0.513, 0.547 ps | 0.480, 0.373 ps | schematic with behavioural ring and div16, loop (settling run) |
-| start error of the lock run | at least 30 ps | 43.3, 41.9 ps | 42.5, 40.7 ps | 42.6, 42.2 ps | as above, loop (settling run) |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.426, 0.449 ps | 0.513, 0.543 ps | 0.480, 0.380 ps | schematic with behavioural ring and div16, loop (settling run) |
+| start error of the lock run | at least 30 ps | 43.2, 41.9 ps | 42.5, 40.8 ps | 42.6, 42.1 ps | as above, loop (settling run) |
 | power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.11, 1.15 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 0.11, 3.61% | 9.23, 9.30% | 3.39, 1.78% | loop equations against the settling run, loop |
+| settling time, model against loop | at most 20% | 2.97, 2.48% | 9.26, 12.18% | 3.25, 4.54% | loop equations against the settling run, loop |
 | lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.802, 2.790 us | 2.868, 2.900 us | 2.870, 2.834 us | model, acquire |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.70, 4.66 MHz | 3.31, 3.35 MHz | 5.97, 6.42 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 73.9, 73.9 | 74.9, 74.9 | 71.3, 71.8 | model, model |
-| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 4.02 to 4.84 MHz | 2.82 to 3.35 MHz | 4.96 to 6.84 MHz | model, model |
-| least phase margin over those bands | at least 60 deg (project) | 73.1, 73.1 | 73.9, 74.0 | 69.7, 70.4 | model, model |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.58, 4.74 MHz | 3.31, 3.41 MHz | 5.99, 5.99 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 73.8, 74.0 | 74.9, 75.0 | 71.3, 71.3 | model, model |
+| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 3.94 to 4.90 MHz | 2.82 to 3.41 MHz | 4.97 to 6.38 MHz | model, model |
+| least phase margin over those bands | at least 60 deg (project) | 72.9, 73.2 | 73.9, 74.1 | 69.7, 69.8 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
 | least lock points over 20 mismatch seeds of sscp and bias | at least 1 (project) | 1, 1 | 1, 1 | 1, 1 | schematic, pump |
 | three sigma of the pump's offset over half the sampled swing | at most 0.5 (project) | 0.151, 0.156 | 0.265, 0.276 | 0.097, 0.100 | schematic, pump |
-| bandwidth over those seeds | 2 to 10 MHz (project) | 4.07 to 5.73 MHz | 3.06 to 4.44 MHz | 5.16 to 8.17 MHz | loop equations at each seed's Kss, pump |
-| least phase margin over those seeds | at least 60 deg (project) | 73.2, 73.1 | 74.5, 74.5 | 70.1, 70.7 | loop equations at each seed's Kss, pump |
-| ten-cycle correction against the loop equations | at most 20% (project) | 3.11, 1.70% | 4.50, 4.30% | 1.42, 0.57% | schematic, loop (two ten-cycle runs) |
+| bandwidth over those seeds | 2 to 10 MHz (project) | 4.01 to 6.27 MHz | 3.06 to 4.09 MHz | 5.16 to 8.43 MHz | loop equations at each seed's Kss, pump |
+| least phase margin over those seeds | at least 60 deg (project) | 73.0, 73.3 | 74.5, 74.6 | 70.1, 70.1 | loop equations at each seed's Kss, pump |
+| ten-cycle correction against the loop equations | at most 20% (project) | 1.42, 0.44% | 4.62, 5.37% | 0.52, 4.56% | schematic, loop (two ten-cycle runs) |
 | reference spur at 250 MHz | at most -35 dBc | -91.0, -85.3 dBc | -74.2, -74.5 dBc | -109.3, -84.2 dBc | schematic with the ring's node shape driving the taps, spur |
 | phase-spacing error, worst of 20 mismatch seeds | at most 3 ps | 2.10, 2.14 ps | 2.19, 2.27 ps | 2.22, 2.26 ps | schematic, phases |
+| random jitter, 100 kHz to 125 MHz at 4 GHz | at most 5 ps (stretch 4) | 2.60, 2.55 ps | 3.40, 3.33 ps | 2.14, 2.11 ps | estimate from .noise and the ring's impulse sensitivity of the schematic blocks, shaped by the loop equations, jitter |
 | PFD dead zone | 150 to 833 ps | 301.6, 384.4 ps | 431.2, 568.0 ps | 215.2, 265.6 ps | schematic, pfd |
 | wide flag sets, holds and clears | 1 | 1, 1 | 1, 1 | 1, 1 | schematic, pfd |
 | bias start-up failures over supply ramps | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, bias |
@@ -131,12 +132,29 @@ The shortest bench of each block (ring, bias, pfd, pump, model and acquire) runs
 outside CI with `make crossings`: ss devices at -40 C, ff devices at 125 C and 0.665 V, and each
 process with the passives of the other. Their figures and signoff's verdicts stand in
 doc/crossings.md. At ss and -40 C the detector and pump characteristic now leaves out three cycles
-after the supply ramp, because the bias was still settling in the first one. With that change the
-model bench at ss devices with 0.8 passives gives 66.9 degrees with doubled wire loads (note on the
-detector and pump characteristic at ss and -40 C). The ring's drift misses its 3% row at ss devices
+after the supply ramp, because the bias was still settling in the first one (note on the
+detector and pump characteristic at ss and -40 C). With that change and Kss from the 1 ps walk the
+model bench at ss devices with 0.8 passives gives 65.8 and 66.2 degrees at the lock point and 64.1
+and 64.6 over the bands, wire 1 and 2 (`make crossings-ss-fast-passives CROSSING_BENCHES=model` at
+079ab25); the other benches of that record ran before the 1 ps walk. The ring's drift misses its 3% row at ss devices
 with fast passives (note on the ring drift at ss devices with fast passives), and the bias
 bench's start-up share run stalls on the solver at ff devices with slow passives (note on the
 bias bench at ff devices with slow passives).
+
+The jitter bench gives the random jitter of the locked loop as a budget by source, an estimate,
+because ngspice has no periodic noise analysis and its devices are silent in transient. The
+ring's own devices come from small charge kicks into n0 and the footer, which give its impulse
+sensitivity at 32 phases of the cycle, and from `.noise` of one stage's devices biased at those
+phases. The control path comes from the ring bench's `.noise` referred to vctrl, the filter
+resistor from a `.noise` of the filter, the sscp from its output noise weighted by its pulse duty,
+and the sampler from kT/C. Each is shaped by the loop equations with the constants fitted at the
+corner and integrated from 100 kHz to 125 MHz over both sidebands. At ss, wire 1 (CI at c08fa5e)
+the total is 3.40 ps: the filter resistor about 2.4 ps, the ring 1.85, the control path 1.3, the
+sscp 0.7 and the sampler 0.08. The ring's L(1 MHz) free-running is about -88 dBc/Hz at ss and its
+figure of merit -162 dB, on the BSIM-CMG default noise of the kit's model cards. The pulser's
+timing noise, the reference input and the supplies are not in the sum (notes on the jitter bench,
+on the ring's phase noise and on the ring kicks at half and twice their charge;
+doc/plots/phase_noise_by_source.png).
 
 The lock-time row takes the longest of three model runs from sequencer start (bench acquire): the
 band search from the sequencer's own preset, and the lock band forced through the override
@@ -190,13 +208,14 @@ the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degenerat
 (caught by the largest bandwidth over the band range of the model bench), and the ring's filter
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-The whole CI run at a43ce55 took 55 minutes 18 s on 8 cores and 363 core-minutes on a host that
-ran the host-speed decks 1.19 times slower than the host of the run at 93cad42 (rows 335.5, faults
-27.5), 304 scaled core-minutes (312 at the least ratio) against the 225 that the plan allows while
-the jitter bench and the flow are not built, so the sign-off's CPU stands in signoff/pending. The
-loop bench takes 129 of them, the ring and acquire benches 33 each, and the new spur and phases
-benches 16.7 and 12.9. doc/cpu.md gives the CPU of every bench point and fault. CI's 120 minutes
-are planned for 8 cores. Jitter and the logic's OpenROAD flow are not built yet.
+The whole CI run at c08fa5e took 72 minutes 28 s on 8 cores and 468 core-minutes on a host that
+ran the host-speed decks 1.24 times slower than the host of the run at 93cad42 (rows 434.9, faults
+33.5), 377 scaled core-minutes (417 at the least ratio) against the 260 that the plan allows while
+the flow is not built, so the sign-off's CPU stands in signoff/pending. The loop bench takes 147 of
+them, the acquire bench 40, the ring bench 35.5 and the jitter bench 28.4; the 1 ps walk of the
+detector and pump characteristic added about 46 over the model, pump, acquire and loop benches.
+doc/cpu.md gives the CPU of every bench point and fault. CI's 120 minutes are planned for 8 cores.
+The logic's OpenROAD flow is not built yet.
 
 ## Using it
 

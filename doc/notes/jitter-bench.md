@@ -85,6 +85,17 @@ ss spectra alone (no run) R1's share would fall to about 1.7 ps and the total at
 about 3.0 ps. The pump's gain would come from less degeneration, and the acquisition pump's
 current would scale with the capacitance as in design review case 30. No cell was changed.
 
+## What the sum leaves out
+
+The reference input, the supplies and the phase buffers are not sources of the sum. The
+reference's own noise reaches the phase lines multiplied by 16 squared inside the loop's
+bandwidth: a floor of -150 dBc/Hz at 250 MHz would add about 0.07 ps at ss, -130 dBc/Hz about
+0.74 ps, and the 4 ps stretch row at ss holds down to about -119.5 dBc/Hz (arithmetic of the
+review of the jitter bench, design review case 52, no run). The supplies are ideal sources in
+every deck, and the phase buffers add about 5 fs. The device noise is that of the kit's model
+cards, which set no noise parameters of their own, so the BSIM-CMG defaults apply (design review
+case 48).
+
 ## CPU
 
 A point took 253 to 326 s of one core here, 29.2 core-minutes for the six points, about 29
