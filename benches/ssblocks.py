@@ -146,13 +146,19 @@ def fine_edges(lock):
     return cycle, period, edges, offsets
 
 
-def walk_currents(table, edges, cycle):
+def reference_rate(table, edges, cycle, rest):
     """Mean pump current at the reference rate 1/TREF for each edge of a walk whose cycle is
-    shorter than TREF, with the current at rest added for the time that the walk leaves out."""
-    rest = float(np.mean([mean_current(table, edge + cycle - 50e-12 - TREF / 8,
-                                       edge + cycle - 50e-12) for edge in edges]))
+    shorter than TREF: each cycle's charge with rest added for the time that the walk leaves out."""
     charges = np.array([charge(table, edge - cycle / 4, edge + 3 * cycle / 4) for edge in edges])
     return (charges + rest * (TREF - cycle)) / TREF
+
+
+def walk_currents(table, edges, cycle):
+    """reference_rate of the fine walk, its current at rest taken over TREF / 8 that end 50 ps
+    before each next edge."""
+    rest = float(np.mean([mean_current(table, edge + cycle - 50e-12 - TREF / 8,
+                                       edge + cycle - 50e-12) for edge in edges]))
+    return reference_rate(table, edges, cycle, rest)
 
 
 def local_gain(offsets, currents, period, window=KSS_WINDOW):
@@ -349,9 +355,7 @@ def sweep_currents(table, period):
     Each cycle's charge gets the current at rest for the TREF - CYCLE that the deck leaves out."""
     edges = sweep_edges()
     offsets = edges % period
-    rest = rest_current(table, period)
-    currents = np.array([charge(table, edge - CYCLE / 4, edge + 3 * CYCLE / 4) for edge in edges])
-    currents = (currents + rest * (TREF - CYCLE)) / TREF
+    currents = reference_rate(table, edges, CYCLE, rest_current(table, period))
     order = np.argsort(offsets)
     return offsets[order], currents[order]
 
