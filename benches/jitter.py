@@ -147,11 +147,7 @@ def held_point(table, constants, period):
                                                 table["v(vsn)"], ssblocks.sweep_edges(), period,
                                                 constants.vdd, within=ssblocks.CYCLE / 2)
     lock = constants.detector.lock
-    near = np.abs((offsets - lock + period / 2) % period - period / 2) <= ssblocks.KSS_WINDOW
-    if near.sum() < 3:
-        raise measure.MeasureError("fewer than three held samples near the lock offset")
-    shifted = (offsets[near] - lock + period / 2) % period - period / 2
-    slope = abs(np.polyfit(shifted, held[near], 1)[0])
+    slope = abs(pump._slope(offsets, held, period, lock, ssblocks.KSS_WINDOW))
     kpd = slope * period / (2 * math.pi)
     return pump.level_at(offsets, held, lock, period), float(common), kpd
 
