@@ -32,7 +32,11 @@ signoff:
 speed:
 	$(PYTHON) -m major.speed build/speed
 
-# CPU of every bench point and fault of the last sign-off run, scaled by the host speed
+# CPU of every bench point and fault of the last sign-off run, scaled by the host speed, and CI's
+# predicted wall, whose rest is timed from MAJOR_CI_STARTED (.ci/run sets it, else make's start)
+ifndef MAJOR_CI_STARTED
+export MAJOR_CI_STARTED := $(shell date +%s)
+endif
 cpu:
 	$(PYTHON) -m major.cpu build/signoff/major build/speed/speed.json doc/cpu.md
 

@@ -6,22 +6,42 @@ host of the sign-off run at 93cad42 by the host-speed decks of major.speed.
 
 import json
 import math
+import os
 import re
 import statistics
 import subprocess
 import sys
+import time
 from collections import defaultdict
 from pathlib import Path
 
-# scaled core-minutes of the whole run once every bench is built, and the share set aside for
-# each bench not yet built; the limit now leaves those shares, and the aim 15 under it
-LIMIT_BUILT = 275
-UNBUILT = {"the flow with its fault": 15}
-LIMIT = LIMIT_BUILT - sum(UNBUILT.values())
-AIM = LIMIT - 15
+# targets on the host of the run at 93cad42: the rows' scaled core-minutes (limit and aim), the
+# faults' scaled wall, and CI's wall on a host WALL_SPEED times slower
+ROWS_LIMIT = 300
+ROWS_AIM = 280
+FAULTS_LIMIT = 5
+WALL_SPEED = 2.4
+WALL_LIMIT = 115
+SPEEDS = (1.0, 2.0, 2.4, 2.7)
+
+# the flow and its fault while they are not in the run: scaled core-minutes of the rows, and
+# scaled minutes of wall on their share of the cores
+FLOW_BENCH = "flow"
+FLOW_MINUTES = 10
+FLOW_FAULT_MINUTES = 4
 
 CI_MINUTES = 120
 CI_CORES = 8
+
+# scaled core-minutes of each bench and fault in the CI run at c08fa5e (host speed 1.244), the
+# figures before the sign-off's cost cut, and that run's faults' wall in scaled minutes
+BEFORE_RUN = "c08fa5e"
+BEFORE = {"loop": 147.4, "acquire": 40.3, "ring": 35.5, "jitter": 28.4, "model": 25.8,
+          "pump": 21.8, "spur": 15.1, "phases": 12.7, "logic_sequence": 9.9, "pfd": 5.0,
+          "bias": 4.6, "logic": 3.1, "reset": 0.0}
+BEFORE_FAULTS = {"logic_count_edge": 2.9, "ring_bypass_to_ground": 3.0,
+                 "sscp_degeneration_decade": 21.1}
+BEFORE_FAULT_WALL = 10.6
 
 # CPU seconds of each host-speed deck on the host of the sign-off run at 93cad42. That host is
 # gone, so they were estimated on 2026-12-22 on an 8-core host that other runs shared (load
@@ -155,11 +175,55 @@ def summary(folder, speed_file, baseline=None):
 
 
 def budget(figures):
-    """The budget judged on the scaled total at the least ratio, the high end of its spread."""
-    high = figures["scaled_high"]
-    unbuilt = sum(UNBUILT.values())
-    return dict(within_limit=high <= LIMIT, within_aim=high <= AIM, left=LIMIT_BUILT - high,
-                unbuilt=unbuilt, room=LIMIT_BUILT - high >= unbuilt)
+    """The rows' scaled core-minutes and the faults' scaled wall against their targets."""
+    speed = figures["host"]["speed"]
+    rows = figures["bench_minutes"] / speed
+    faults = figures["fault_wall"] / 60 / speed
+    return dict(rows=rows, rows_low=figures["bench_minutes"] / figures["host"]["largest"],
+                rows_high=figures["bench_minutes"] / figures["host"]["least"],
+                within_limit=rows <= ROWS_LIMIT, within_aim=rows <= ROWS_AIM,
+                faults=faults, faults_within=faults <= FAULTS_LIMIT)
+
+
+def flow_built(figures):
+    """Whether the run holds the flow's bench and a fault that reruns it."""
+    bench = FLOW_BENCH in figures["benches"]
+    fault = any(run.split()[0] == FLOW_BENCH for runs in figures["faults"].values() for run in runs)
+    return bench, fault
+
+
+def prediction(figures, rest_seconds, cores):
+    """CI's wall in scaled minutes and at each of SPEEDS: the rows' scaled CPU over the cores
+    that the run kept busy, the longest fault at its share of the cores, and the rest of
+    .ci/run, with the flow and its fault added while the run lacks them."""
+    if not (isinstance(cores, int) and cores > 0):
+        raise CpuError(f"{cores!r} cores")
+    if not (isinstance(rest_seconds, (int, float)) and math.isfinite(rest_seconds)
+            and rest_seconds >= 0):
+        raise CpuError(f"the rest of .ci/run took {rest_seconds!r} s, so its start is wrong")
+    if not figures["spec_wall"] > 0:
+        raise CpuError("the rows took no wall time")
+    speed = figures["host"]["speed"]
+    busy = figures["bench_minutes"] * 60 / figures["spec_wall"]
+    bench_built, fault_built = flow_built(figures)
+    flow = 0 if bench_built else FLOW_MINUTES
+    rows = (figures["bench_minutes"] / speed + flow) / busy
+
+    count = len(figures["faults"]) + (0 if fault_built else 1)
+    share = max(1, cores // count)
+    faults = {name: sum(runs.values()) / 60 / speed / min(share, len(runs))
+              for name, runs in figures["faults"].items()}
+    if not fault_built:
+        faults["the flow's fault (not built)"] = FLOW_FAULT_MINUTES
+    longest = max(faults, key=faults.get) if faults else None
+    fault_wall = faults[longest] if faults else 0.0
+
+    rest = rest_seconds / 60 / speed
+    total = rows + fault_wall + rest
+    walls = {factor: factor * total for factor in SPEEDS}
+    return dict(busy=busy, flow=flow, rows=rows, share=share, longest=longest,
+                fault_wall=fault_wall, rest=rest, total=total, walls=walls,
+                within=WALL_SPEED * total <= WALL_LIMIT)
 
 
 def commit():
@@ -170,7 +234,23 @@ def commit():
         return "unknown"
 
 
-def render(figures, source, speed_file, revision):
+def cost_rows(runs, before, speed):
+    """A table row for each bench or fault, costliest first, then those of the earlier run that
+    this run lacks."""
+    rows = []
+    for name, points in sorted(runs.items(), key=lambda item: -sum(item[1].values())):
+        cells = ", ".join(f"{point} {value:.0f} ({value / speed:.0f})"
+                          for point, value in sorted(points.items()))
+        minutes = sum(points.values()) / 60
+        earlier = f"{before[name]:.1f}" if name in before else "not run"
+        rows.append(f"| {name} | {len(points)} | {cells} | {minutes:.1f} | {minutes / speed:.1f} "
+                    f"| {earlier} |")
+    for name in sorted(set(before) - set(runs)):
+        rows.append(f"| {name} | 0 | not run | 0.0 | 0.0 | {before[name]:.1f} |")
+    return rows
+
+
+def render(figures, source, speed_file, revision, predicted=None, cores=None):
     host = figures["host"]
     speed = host["speed"]
     lines = ["# CPU of the sign-off run", "",
@@ -192,22 +272,14 @@ def render(figures, source, speed_file, revision):
     lines += ["", f"Host speed {speed:.3f} (median), spread {host['least']:.3f} to "
               f"{host['largest']:.3f}.", "", BASELINE_NOTE, "",
               "## Benches and faults", "",
+              f"The last column gives each bench's and fault's scaled core-minutes in the CI run "
+              f"at {BEFORE_RUN}, before the cost cut.", "",
               "| Bench | Points | CPU of each point, scaled in parentheses (s) | Core-minutes | "
-              "Scaled |", "|---|---|---|---|---|"]
-    for bench, points in sorted(figures["benches"].items(), key=lambda item: -sum(item[1].values())):
-        cells = ", ".join(f"{point} {value:.0f} ({value / speed:.0f})"
-                          for point, value in sorted(points.items()))
-        minutes = sum(points.values()) / 60
-        lines.append(f"| {bench} | {len(points)} | {cells} | {minutes:.1f} | "
-                     f"{minutes / speed:.1f} |")
+              f"Scaled | Scaled at {BEFORE_RUN} |", "|---|---|---|---|---|---|"]
+    lines += cost_rows(figures["benches"], BEFORE, speed)
     lines += ["", "| Fault | Runs | CPU of each run, scaled in parentheses (s) | Core-minutes | "
-              "Scaled |", "|---|---|---|---|---|"]
-    for fault, points in sorted(figures["faults"].items()):
-        cells = ", ".join(f"{point} {value:.0f} ({value / speed:.0f})"
-                          for point, value in sorted(points.items()))
-        minutes = sum(points.values()) / 60
-        lines.append(f"| {fault} | {len(points)} | {cells} | {minutes:.1f} | "
-                     f"{minutes / speed:.1f} |")
+              f"Scaled | Scaled at {BEFORE_RUN} |", "|---|---|---|---|---|---|"]
+    lines += cost_rows(figures["faults"], BEFORE_FAULTS, speed)
     total = figures["total_minutes"]
     wall = (figures["spec_wall"] + figures["fault_wall"]) / 60
     lines += ["", "| Total | Core-minutes | Scaled | Wall time (min) |", "|---|---|---|---|",
@@ -219,28 +291,43 @@ def render(figures, source, speed_file, revision):
 
     # budget
     judged = budget(figures)
-    high = figures["scaled_high"]
     lines += ["## Budget", "",
-              f"The run took {total:.1f} core-minutes here, {figures['scaled_minutes']:.1f} scaled "
-              f"({figures['scaled_low']:.1f} to {high:.1f} over the spread of the ratios). The "
-              f"budget is judged on {high:.1f}, the scaled total at the least ratio: "
-              f"{'within' if judged['within_limit'] else 'over'} the limit of {LIMIT} and "
-              f"{'within' if judged['within_aim'] else 'over'} the aim of {AIM}."]
+              f"The rows took {figures['bench_minutes']:.1f} core-minutes here, "
+              f"{judged['rows']:.1f} scaled ({judged['rows_low']:.1f} to "
+              f"{judged['rows_high']:.1f} over the spread of the ratios), against "
+              f"{sum(BEFORE.values()):.1f} at {BEFORE_RUN}: "
+              f"{'within' if judged['within_limit'] else 'over'} the limit of {ROWS_LIMIT} and "
+              f"{'within' if judged['within_aim'] else 'over'} the aim of {ROWS_AIM}. The faults "
+              f"took {figures['fault_wall'] / 60:.1f} minutes of wall, {judged['faults']:.1f} "
+              f"scaled, against {BEFORE_FAULT_WALL:g} at {BEFORE_RUN}: "
+              f"{'within' if judged['faults_within'] else 'over'} the limit of {FAULTS_LIMIT}."]
     if not judged["within_aim"]:
-        parts = sorted(((sum(p.values()) / 60 / host["least"], name) for name, p in
-                        list(figures["benches"].items()) + list(figures["faults"].items())),
-                       reverse=True)[:3]
-        lines.append("The largest parts, scaled at the least ratio, are "
+        parts = sorted(((sum(p.values()) / 60 / speed, name)
+                        for name, p in figures["benches"].items()), reverse=True)[:3]
+        lines.append("The largest rows, scaled, are "
                      + ", ".join(f"{name} ({minutes:.0f})" for minutes, name in parts) + ".")
-    shares = ", ".join(f"{name} {minutes}" for name, minutes in UNBUILT.items())
-    if judged["left"] >= 0:
-        lines.append(f"Once every bench is built the limit is {LIMIT_BUILT}, which leaves "
-                     f"{judged['left']:.0f} scaled core-minutes for the benches not yet built, "
-                     f"against {judged['unbuilt']} set aside for them ({shares}).")
-    else:
-        lines.append(f"Once every bench is built the limit is {LIMIT_BUILT}, which this run "
-                     f"already passes by {-judged['left']:.0f} scaled core-minutes, before the "
-                     f"{judged['unbuilt']} set aside for the benches not yet built ({shares}).")
+    if predicted is not None:
+        lines += ["", "## Predicted wall of CI", "",
+                  f"The prediction takes the rows' scaled CPU over the {predicted['busy']:.2f} "
+                  f"cores that the run kept busy (their CPU over their wall), the longest fault "
+                  f"at its share of {predicted['share']} cores, and the rest of .ci/run, each as "
+                  f"measured in this run and scaled. While the flow is not in the run, it counts "
+                  f"as {FLOW_MINUTES} scaled core-minutes of the rows and its fault as "
+                  f"{FLOW_FAULT_MINUTES} scaled minutes of wall. A slower host is taken to have "
+                  f"as many cores as this one ({cores}).", "",
+                  "| Part | Scaled minutes of wall |", "|---|---|",
+                  f"| rows{' with the flow' if predicted['flow'] else ''} | "
+                  f"{predicted['rows']:.1f} |",
+                  f"| longest fault ({predicted['longest'] or 'none'}) | "
+                  f"{predicted['fault_wall']:.1f} |",
+                  f"| rest of .ci/run | {predicted['rest']:.1f} |",
+                  f"| whole | {predicted['total']:.1f} |", "",
+                  "| Host speed | Predicted wall (min) |", "|---|---|"]
+        lines += [f"| {factor:g} | {wall:.0f} |" for factor, wall in predicted["walls"].items()]
+        lines += ["", f"At a host speed of {WALL_SPEED:g} the predicted wall is "
+                  f"{WALL_SPEED * predicted['total']:.0f} minutes: "
+                  f"{'within' if predicted['within'] else 'over'} the {WALL_LIMIT} allowed, "
+                  f"of CI's {CI_MINUTES}."]
     lines += ["", f"CI's {CI_MINUTES} minutes are planned for {CI_CORES} cores, on which this run "
               f"needs at least {total / CI_CORES:.0f} minutes of wall time here. On 2 cores it "
               f"needs at least {total / 2:.0f} minutes here and {figures['scaled_minutes'] / 2:.0f} "
@@ -252,16 +339,36 @@ def render(figures, source, speed_file, revision):
     return "\n".join(lines) + "\n"
 
 
+def rest_of_run(figures, started, now=None):
+    """Seconds of .ci/run outside the rows and the faults, from its start (epoch seconds, as
+    text) to now."""
+    try:
+        started = float(started)
+    except (TypeError, ValueError) as error:
+        raise CpuError(f"the start of .ci/run is {started!r}, not a time") from error
+    now = time.time() if now is None else now
+    rest = now - started - figures["spec_wall"] - figures["fault_wall"]
+    if not (math.isfinite(rest) and 0 <= rest <= CI_MINUTES * 60):
+        raise CpuError(f"the rest of .ci/run comes to {rest:.0f} s, so its start is wrong")
+    return rest
+
+
 def main(argv):
     if len(argv) != 3:
-        print("usage: python3 -m major.cpu RUN_FOLDER SPEED_FILE OUTPUT.md", file=sys.stderr)
+        print("usage: MAJOR_CI_STARTED=EPOCH python3 -m major.cpu RUN_FOLDER SPEED_FILE "
+              "OUTPUT.md", file=sys.stderr)
         return 2
     try:
         figures = summary(argv[0], argv[1])
+        if "MAJOR_CI_STARTED" not in os.environ:
+            raise CpuError("MAJOR_CI_STARTED is not set, so the rest of .ci/run is unknown")
+        cores = os.cpu_count()
+        predicted = prediction(figures, rest_of_run(figures, os.environ["MAJOR_CI_STARTED"]),
+                               cores)
     except CpuError as error:
         print(f"cpu: {error}", file=sys.stderr)
         return 1
-    text = render(figures, argv[0], argv[1], commit())
+    text = render(figures, argv[0], argv[1], commit(), predicted, cores)
     Path(argv[2]).write_text(text)
     print(text, end="")
     return 0
