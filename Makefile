@@ -162,3 +162,29 @@ $(addprefix crossings-,$(CROSSINGS)): crossings-%:
 
 clean:
 	rm -rf build
+
+# the characteristic's fine walk at each of FINE_SETTINGS (points:settle, today's first) on one
+# ring drive and one coarse walk a point, and the coarse walk again with every vector kept; the
+# two points of a pair run side by side, about 40 minutes of two cores for all, so not in CI
+FINE_SETTINGS ?= 40:8,32:4,28:3
+STUDY_PAIRS = tt ss ff crossings
+STUDY_tt = "MAJOR_CORNER=tt MAJOR_WIRE=1" "MAJOR_CORNER=tt MAJOR_WIRE=2"
+STUDY_ss = "MAJOR_CORNER=ss MAJOR_WIRE=1" "MAJOR_CORNER=ss MAJOR_WIRE=2"
+STUDY_ff = "MAJOR_CORNER=ff MAJOR_WIRE=1" "MAJOR_CORNER=ff MAJOR_WIRE=2"
+STUDY_crossings = "MAJOR_CORNER=ss MAJOR_WIRE=2 MAJOR_TEMP=-40" \
+	"MAJOR_CORNER=ss MAJOR_WIRE=2 MAJOR_RFAC=0.8 MAJOR_CFAC=0.8"
+
+.PHONY: characteristic-study $(addprefix characteristic-study-,$(STUDY_PAIRS))
+characteristic-study: $(addprefix characteristic-study-,$(STUDY_PAIRS))
+
+$(addprefix characteristic-study-,$(STUDY_PAIRS)): characteristic-study-%:
+	mkdir -p build/characteristic-study
+	status=0; jobs=""; \
+	for point in $(STUDY_$*); do \
+	    report=build/characteristic-study/$$(echo $$point | sed -e 's/MAJOR_//g' -e 's/ /_/g' \
+	        | tr 'A-Z=' 'a-z-').txt; \
+	    env $$point MAJOR_FINE_SETTINGS=$(FINE_SETTINGS) \
+	    $(PYTHON) -u benches/characteristic_study.py > $$report 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=$$?; done; \
+	exit $$status

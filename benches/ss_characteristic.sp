@@ -70,6 +70,7 @@ vmeter out vctrl 0
 * every node but the bias starts from zero with uic, because the operating point does not
 * converge at ff and -40 C (pump nodes held only by off devices)
 .options method=trap
+.save v(ref) v(samp) v(pulse) v(vsp) v(vsn) v(n0) i(vmeter) i(vbias) i(vvddtaps) i(vvddpulser) i(vvddpump)
 .tran 0.5p {stop} 0 {max_step} uic
 
 .control

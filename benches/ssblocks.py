@@ -134,15 +134,15 @@ def characteristic(folder, drive, vctrl):
     return spice.read_table(folder / "characteristic.txt"), period
 
 
-def fine_edges(lock):
+def fine_edges(lock, points=FINE_POINTS, settle=FINE_SETTLE):
     """Cycle, ring period, the edges of the fine walk and their offsets, unwrapped about lock,
-    with the first measured edge FINE_POINTS / 2 steps before lock."""
+    with the first measured edge points / 2 steps before lock and settle cycles ahead of it."""
     period = (TREF - FINE_STEP) / 16
     cycle = RING_CYCLES * period + FINE_STEP
-    first = lock - FINE_POINTS / 2 * FINE_STEP
-    shift = (first - cycle / 2 - FINE_SETTLE * cycle) % period
-    edges = cycle / 2 + shift + cycle * np.arange(FINE_SETTLE, FINE_SETTLE + FINE_POINTS)
-    offsets = first + FINE_STEP * np.arange(FINE_POINTS)
+    first = lock - points / 2 * FINE_STEP
+    shift = (first - cycle / 2 - settle * cycle) % period
+    edges = cycle / 2 + shift + cycle * np.arange(settle, settle + points)
+    offsets = first + FINE_STEP * np.arange(points)
     return cycle, period, edges, offsets
 
 
@@ -184,12 +184,12 @@ def local_gain(offsets, currents, period, window=KSS_WINDOW):
     return float(-slope * period / (2 * math.pi)), float(lock)
 
 
-def fine_gain(folder, drive, vctrl, lock):
+def fine_gain(folder, drive, vctrl, lock, points=FINE_POINTS, settle=FINE_SETTLE):
     """Kss and lock offset from a walk of FINE_STEP a cycle about the coarse lock offset."""
     folder = ring.prepare(folder, BLOCKS)
     (folder / "bias_start.spice").write_text(bias_start(folder))
-    cycle, period, edges, offsets = fine_edges(lock)
-    values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - FINE_SETTLE * cycle,
+    cycle, period, edges, offsets = fine_edges(lock, points, settle)
+    values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - settle * cycle,
                   ref_edge=EDGE, vctrl_hold=vctrl, stop=edges[-1] + cycle, max_step=MAX_STEP,
                   **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
     spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")

@@ -185,14 +185,17 @@ def test_garbled_held_levels_fail():
 
 # fine walk about the lock point
 
-def test_fine_walk_edges_sit_at_their_offsets():
-    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12)
-    assert offsets[0] == pytest.approx(17e-12 - ssblocks.FINE_POINTS / 2 * ssblocks.FINE_STEP)
-    assert offsets.size == edges.size == ssblocks.FINE_POINTS
+@pytest.mark.parametrize("points, settle", [(ssblocks.FINE_POINTS, ssblocks.FINE_SETTLE), (40, 8)])
+def test_fine_walk_edges_sit_at_their_offsets(points, settle):
+    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12, points, settle)
+    assert offsets[0] == pytest.approx(17e-12 - points / 2 * ssblocks.FINE_STEP)
+    assert offsets.size == edges.size == points
+    np.testing.assert_allclose(np.diff(offsets), ssblocks.FINE_STEP, rtol=1e-9)
     np.testing.assert_allclose(np.diff(edges), cycle, rtol=1e-12)
     wrapped = (edges - offsets + period / 2) % period - period / 2
     np.testing.assert_allclose(wrapped, 0, atol=1e-16)
-    assert edges[0] - ssblocks.FINE_SETTLE * cycle >= cycle / 2
+    start = edges[0] - settle * cycle
+    assert cycle / 2 <= start < cycle / 2 + period
 
 
 def test_walk_currents_of_known_charges_and_rest_current():
