@@ -166,7 +166,7 @@ clean:
 # the characteristic's fine walk at each of FINE_SETTINGS (points:settle, today's first) on one
 # ring drive and one coarse walk a point, and the coarse walk again with every vector kept; the
 # two points of a pair run side by side, about 40 minutes of two cores for all, so not in CI
-FINE_SETTINGS ?= 40:8,32:4,28:3
+FINE_SETTINGS ?= 40:8:20,30:4:20,28:3:19
 STUDY_PAIRS = tt ss ff crossings
 STUDY_tt = "MAJOR_CORNER=tt MAJOR_WIRE=1" "MAJOR_CORNER=tt MAJOR_WIRE=2"
 STUDY_ss = "MAJOR_CORNER=ss MAJOR_WIRE=1" "MAJOR_CORNER=ss MAJOR_WIRE=2"

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
 """Fine walk of the detector and pump characteristic at several lengths on one drive and one
-coarse walk, and the coarse walk with and without its .save line."""
+coarse walk, and the coarse walk with and without its .save line.
 
+With MAJOR_STUDY_AGAIN set, the drive and coarse lock of the last run at the point are taken
+again, the coarse walk runs once more in the other order (every vector first) and only the fine
+walks of MAJOR_FINE_SETTINGS follow.
+"""
+
+import json
 import os
 import sys
 from contextlib import contextmanager
@@ -15,18 +21,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ssblocks  # noqa: E402
 from major import measure, pump, pumpmap, spice  # noqa: E402
 
-# points:settle of each fine walk, today's setting first
-SETTINGS = os.environ.get("MAJOR_FINE_SETTINGS", "40:8,32:4,28:3")
+# points:settle:early of each fine walk, today's setting first; early is points / 2 if left out
+SETTINGS = os.environ.get("MAJOR_FINE_SETTINGS", "40:8:20,30:4:20,28:3:19")
 
 
 def settings():
-    pairs = []
+    walks = []
     for item in SETTINGS.split(","):
-        points, settle = (int(value) for value in item.split(":"))
-        if points < 5 or settle < 0:
+        values = [int(value) for value in item.split(":")]
+        if len(values) == 2:
+            values.append(values[0] // 2)
+        points, settle, early = values
+        if points < 5 or settle < 0 or not 0 <= early < points:
             raise measure.MeasureError(f"fine walk setting {item} out of range")
-        pairs.append((points, settle))
-    return pairs
+        walks.append((points, settle, early))
+    return walks
 
 
 @contextmanager
@@ -75,36 +84,51 @@ def coarse_figures(table, period, vdd):
     return detector, currents, figures
 
 
+def coarse_pair(folder, drive, vctrl, vdd, every_first):
+    """The coarse walk as the deck stands and with every vector kept, in the order given."""
+    runs = {}
+    for every in (every_first, not every_first):
+        name = "coarse_every" if every else "coarse"
+        if every:
+            with every_vector(folder):
+                (table, period), cpu = timed(ssblocks.characteristic, folder / name, drive, vctrl)
+        else:
+            (table, period), cpu = timed(ssblocks.characteristic, folder / name, drive, vctrl)
+        runs[every] = (table, cpu) + coarse_figures(table, period, vdd)
+    return runs, period
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     tag = (f"{corner['name']}_wire{corner['wire']:g}_t{corner['temp']:g}"
            f"_r{corner['rfac']:g}_c{corner['cfac']:g}")
     folder = spice.workdir(f"build/characteristic-study/{tag}")
+    state = folder / "state.json"
+    again = bool(os.environ.get("MAJOR_STUDY_AGAIN"))
     print(f"# schematic, corner {corner['name']}, vdd {vdd:g} V, {corner['temp']:g} C, "
           f"rfac {corner['rfac']:g}, cfac {corner['cfac']:g}, wire {corner['wire']:g}")
 
-    # drive and coarse walk
-    (band, vctrl), lock_cpu = timed(ssblocks.lock_point, folder)
-    drive, ring_cpu = timed(ssblocks.ring_drive, band, vctrl, folder)
+    # drive
+    if again:
+        kept = json.loads(state.read_text())
+        band, vctrl, drive = kept["band"], kept["vctrl"], kept["drive"]
+        print("# drive and coarse lock of the last run at this point")
+    else:
+        (band, vctrl), lock_cpu = timed(ssblocks.lock_point, folder)
+        drive, ring_cpu = timed(ssblocks.ring_drive, band, vctrl, folder)
+        print(f"lock_search_cpu_s = {lock_cpu:.1f}")
+        print(f"ring_drive_cpu_s = {ring_cpu:.1f}")
     print(f"# lock point band {band}, vctrl {vctrl:.4f} V ({drive['ghz']:.4f} GHz)")
-    print(f"lock_search_cpu_s = {lock_cpu:.1f}")
-    print(f"ring_drive_cpu_s = {ring_cpu:.1f}")
 
-    (table, period), coarse_cpu = timed(ssblocks.characteristic, folder / "coarse", drive, vctrl)
-    detector, currents, figures = coarse_figures(table, period, vdd)
-    print(f"coarse_cpu_s = {coarse_cpu:.1f}")
+    # coarse walk, with every vector kept as well
+    runs, period = coarse_pair(folder, drive, vctrl, vdd, every_first=again)
+    table, cpu, detector, currents, figures = runs[False]
+    every, every_cpu, _, every_currents, every_figures = runs[True]
+    print(f"coarse_cpu_s = {cpu:.1f}")
+    print(f"coarse_every_vector_cpu_s = {every_cpu:.1f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not detector.locks:
-        raise measure.MeasureError("the coarse walk has no lock point, so no fine walk")
-
-    # same walk with every vector kept
-    with every_vector(folder):
-        (every, _), every_cpu = timed(ssblocks.characteristic, folder / "coarse_every", drive,
-                                      vctrl)
-    _, every_currents, every_figures = coarse_figures(every, period, vdd)
-    print(f"coarse_every_vector_cpu_s = {every_cpu:.1f}")
     print(f"coarse_rows = {table['time'].size}, {every['time'].size} with every vector")
     moved = {name: every_figures[name] - value for name, value in figures.items()
              if not every_figures[name] == value}
@@ -113,21 +137,37 @@ def main():
     print(f"every_vector_figures_moved = {len(moved)}")
     for name, change in moved.items():
         print(f"# {name} moved by {change:.4g} with every vector kept")
+    if not detector.locks:
+        raise measure.MeasureError("the coarse walk has no lock point, so no fine walk")
+    lock = detector.lock
+    if again:
+        print(f"coarse_lock_change_since_last_ps = {(lock - kept['coarse_lock']) * 1e12:.3g}")
+        lock = kept["coarse_lock"]
+    else:
+        state.write_text(json.dumps(dict(band=band, vctrl=vctrl, coarse_lock=lock,
+                                         drive={k: float(v) for k, v in drive.items()}), indent=1))
 
     # fine walks about the coarse lock
-    for points, settle in settings():
-        (kss, lock), cpu = timed(ssblocks.fine_gain, folder / f"fine_{points}_{settle}", drive,
-                                 vctrl, detector.lock, points, settle)
-        name = f"fine_{points}_{settle}"
+    failed = 0
+    for points, settle, early in settings():
+        name = f"fine_{points}_{settle}_{early}"
+        try:
+            (kss, found), cpu = timed(ssblocks.fine_gain, folder / name, drive, vctrl, lock,
+                                      points, settle, early)
+        except measure.MeasureError as error:
+            failed += 1
+            print(f"# {name}: {error}")
+            continue
         print(f"{name}_kss_ua_per_rad = {kss * 1e6:.6g}")
-        print(f"{name}_lock_ps = {lock * 1e12:.4f}")
-        print(f"{name}_lock_from_coarse_ps = {(lock - detector.lock) * 1e12:+.4f}")
+        print(f"{name}_lock_ps = {found * 1e12:.4f}")
+        print(f"{name}_lock_from_coarse_ps = {(found - lock) * 1e12:+.4f}")
         print(f"{name}_cpu_s = {cpu:.1f}")
         fine = spice.read_table(folder / name / "characteristic.txt")
-        cycle, _, edges, offsets = ssblocks.fine_edges(detector.lock, points, settle)
+        cycle, _, edges, offsets = ssblocks.fine_edges(lock, points, settle, early)
         walk = ssblocks.walk_currents(fine, edges, cycle)
         np.savetxt(folder / f"{name}.csv", np.column_stack([offsets * 1e12, walk * 1e9]),
                    fmt="%.6f", delimiter=",", header="offset_ps,current_na", comments="")
+    print(f"fine_walks_failed = {failed}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -48,6 +48,7 @@ MAX_STEP = 2e-12
 FINE_STEP = 1e-12
 FINE_SETTLE = 8
 FINE_POINTS = 40
+FINE_EARLY = 20
 
 VCTRL = 0.35
 DIFF = 0.02
@@ -134,12 +135,12 @@ def characteristic(folder, drive, vctrl):
     return spice.read_table(folder / "characteristic.txt"), period
 
 
-def fine_edges(lock, points=FINE_POINTS, settle=FINE_SETTLE):
+def fine_edges(lock, points=FINE_POINTS, settle=FINE_SETTLE, early=FINE_EARLY):
     """Cycle, ring period, the edges of the fine walk and their offsets, unwrapped about lock,
-    with the first measured edge points / 2 steps before lock and settle cycles ahead of it."""
+    with the first measured edge early steps before lock and settle cycles after the start."""
     period = (TREF - FINE_STEP) / 16
     cycle = RING_CYCLES * period + FINE_STEP
-    first = lock - points / 2 * FINE_STEP
+    first = lock - early * FINE_STEP
     shift = (first - cycle / 2 - settle * cycle) % period
     edges = cycle / 2 + shift + cycle * np.arange(settle, settle + points)
     offsets = first + FINE_STEP * np.arange(points)
@@ -184,11 +185,12 @@ def local_gain(offsets, currents, period, window=KSS_WINDOW):
     return float(-slope * period / (2 * math.pi)), float(lock)
 
 
-def fine_gain(folder, drive, vctrl, lock, points=FINE_POINTS, settle=FINE_SETTLE):
+def fine_gain(folder, drive, vctrl, lock, points=FINE_POINTS, settle=FINE_SETTLE,
+              early=FINE_EARLY):
     """Kss and lock offset from a walk of FINE_STEP a cycle about the coarse lock offset."""
     folder = ring.prepare(folder, BLOCKS)
     (folder / "bias_start.spice").write_text(bias_start(folder))
-    cycle, period, edges, offsets = fine_edges(lock, points, settle)
+    cycle, period, edges, offsets = fine_edges(lock, points, settle, early)
     values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - settle * cycle,
                   ref_edge=EDGE, vctrl_hold=vctrl, stop=edges[-1] + cycle, max_step=MAX_STEP,
                   **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
