@@ -163,9 +163,11 @@ $(addprefix crossings-,$(CROSSINGS)): crossings-%:
 clean:
 	rm -rf build
 
-# the characteristic's fine walk at each of FINE_SETTINGS (points:settle, today's first) on one
-# ring drive and one coarse walk a point, and the coarse walk again with every vector kept; the
-# two points of a pair run side by side, about 40 minutes of two cores for all, so not in CI
+# the characteristic's fine walk at each of FINE_SETTINGS (points:settle:early, the setting
+# before the cut first) on one ring drive and one coarse walk a point, and the coarse walk again
+# with every vector kept; the two points of a pair run side by side, about 30 minutes of two
+# cores for all, so not in CI. MAJOR_STUDY_AGAIN=1 takes each point's drive and coarse lock
+# again, runs the two coarse walks in the other order and keeps its reports apart
 FINE_SETTINGS ?= 40:8:20,30:4:20,28:3:19
 STUDY_PAIRS = tt ss ff crossings
 STUDY_tt = "MAJOR_CORNER=tt MAJOR_WIRE=1" "MAJOR_CORNER=tt MAJOR_WIRE=2"
@@ -182,7 +184,7 @@ $(addprefix characteristic-study-,$(STUDY_PAIRS)): characteristic-study-%:
 	status=0; jobs=""; \
 	for point in $(STUDY_$*); do \
 	    report=build/characteristic-study/$$(echo $$point | sed -e 's/MAJOR_//g' -e 's/ /_/g' \
-	        | tr 'A-Z=' 'a-z-').txt; \
+	        | tr 'A-Z=' 'a-z-')$${MAJOR_STUDY_AGAIN:+_again}.txt; \
 	    env $$point MAJOR_FINE_SETTINGS=$(FINE_SETTINGS) \
 	    $(PYTHON) -u benches/characteristic_study.py > $$report 2>&1 & jobs="$$jobs $$!"; \
 	done; \
