@@ -41,14 +41,18 @@ SETTLE = 3
 # fall of samp at ff
 MAX_STEP = 2e-12
 
-# The 5 ps walk finds the lock point, and a second run walks 1 ps a cycle over 40 ps about it for
-# Kss. The pump's held input carries part of the last cycle's sample, and on the 5 ps walk the
-# lag reads the knee of the pump's saturation at ff, and the first cycles after uic read up to
-# 17 nA low at ss with 0.8 passives, where the lock point lies next to the sweep's start.
+# The 5 ps walk finds the lock point, and a second run walks 1 ps a cycle about it for Kss. The
+# pump's held input carries part of the last cycle's sample, and on the 5 ps walk the lag reads
+# the knee of the pump's saturation at ff, and the first cycles after uic read up to 17 nA low at
+# ss with 0.8 passives, where the lock point lies next to the sweep's start.
+# The same lag puts the 5 ps walk's lock 3.9 to 6.1 ps after the fine one, so the fine walk
+# starts 19 steps ahead of it. Its far end stays 17 steps past it: the current at rest is the
+# mean over the walk and falls with the offset, and a walk ending 9 steps past it read the lock
+# up to 0.63 ps later.
 FINE_STEP = 1e-12
-FINE_SETTLE = 8
-FINE_POINTS = 40
-FINE_EARLY = 20
+FINE_SETTLE = 4
+FINE_POINTS = 37
+FINE_EARLY = 19
 
 VCTRL = 0.35
 DIFF = 0.02

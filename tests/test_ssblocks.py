@@ -185,10 +185,13 @@ def test_garbled_held_levels_fail():
 
 # fine walk about the lock point
 
-@pytest.mark.parametrize("points, settle", [(ssblocks.FINE_POINTS, ssblocks.FINE_SETTLE), (40, 8)])
-def test_fine_walk_edges_sit_at_their_offsets(points, settle):
-    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12, points, settle)
-    assert offsets[0] == pytest.approx(17e-12 - points / 2 * ssblocks.FINE_STEP)
+@pytest.mark.parametrize("points, settle, early", [
+    (ssblocks.FINE_POINTS, ssblocks.FINE_SETTLE, ssblocks.FINE_EARLY),
+    (40, 8, 20),
+])
+def test_fine_walk_edges_sit_at_their_offsets(points, settle, early):
+    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12, points, settle, early)
+    assert offsets[0] == pytest.approx(17e-12 - early * ssblocks.FINE_STEP)
     assert offsets.size == edges.size == points
     np.testing.assert_allclose(np.diff(offsets), ssblocks.FINE_STEP, rtol=1e-9)
     np.testing.assert_allclose(np.diff(edges), cycle, rtol=1e-12)
@@ -211,6 +214,19 @@ def test_walk_currents_of_known_charges_and_rest_current():
 
 
 SLOPE = -2e-9 / 1e-12     # 2 nA a ps, 0.0796 uA/rad on a 250 ps period
+
+
+@pytest.mark.parametrize("lead", [3.86e-12, 6.07e-12])
+def test_fine_walk_reaches_past_the_window_about_an_earlier_lock(lead):
+    # the fine lock lay 3.86 to 6.07 ps ahead of the coarse one at every point studied
+    coarse = 21.6e-12
+    _, period, _, offsets = ssblocks.fine_edges(coarse)
+    lock = coarse - lead
+    assert offsets[0] <= lock - ssblocks.KSS_WINDOW - 2.9e-12
+    assert offsets[-1] >= lock + ssblocks.KSS_WINDOW + 2.9e-12
+    kss, found = ssblocks.local_gain(offsets, SLOPE * (offsets - lock), period)
+    assert found == pytest.approx(lock, abs=1e-15)
+    assert kss == pytest.approx(-SLOPE * period / (2 * math.pi), rel=1e-6)
 
 
 @pytest.mark.parametrize("lock", [3.3e-12, 21.6e-12])
