@@ -21,7 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ssblocks  # noqa: E402
 from major import measure, pump, pumpmap, spice  # noqa: E402
 
-# points:settle:early of each fine walk, today's setting first; early is points / 2 if left out
+# points:settle:early of each fine walk, the setting before the cut first; early is points / 2
+# if left out
 SETTINGS = os.environ.get("MAJOR_FINE_SETTINGS", "40:8:20,30:4:20,28:3:19")
 
 
