@@ -260,3 +260,14 @@ def test_local_gain_refuses_offsets_out_of_order():
     offsets = 1e-12 * np.arange(40)[::-1]
     with pytest.raises(measure.MeasureError):
         ssblocks.local_gain(offsets, SLOPE * (offsets - 20e-12), 250e-12)
+
+
+# saved vectors
+
+def test_the_deck_saves_exactly_what_it_writes():
+    lines = ssblocks.DECK.read_text().splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith(".save")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata characteristic.txt")]
+    assert len(saved) == len(written) == 1
+    assert saved[0] == written[0]
+    assert {"v(pulse)", "v(vsp)", "v(vsn)", "i(vmeter)", "i(vbias)"} <= set(saved[0])

@@ -67,24 +67,24 @@ the fine walks given. The first pass ran at commit f6e9079 with FINE_SETTINGS 40
 | ss at -40 C, wire 2 | 1, 0.3296 V |
 | ss with 0.8 passives, wire 2 | 4, 0.3804 V |
 
-Tolerance, stated before the runs: Kss within 2% of the 40-point walk, the fine lock within
-0.5 ps, and ss_lock_points and the half swing of the held vsp - vsn (as the pump bench's offset
-spread computes it) unchanged. The coarse figures come from the same coarse run at a point, and
-the second pass's coarse run repeated them exactly.
+Tolerance: Kss within 2% of the 40-point walk, the fine lock within 0.5 ps, and ss_lock_points
+and the half swing of the held vsp - vsn (as the pump bench's offset spread computes it)
+unchanged. The coarse figures come from the same coarse run at a point, and the second pass's
+coarse run repeated them exactly.
 
-| Point | Coarse lock | ss_lock_points | Half swing | Kss, 40 points | Kss, 37 points | Change | Fine lock, 40 points | Fine lock, 37 points | Change |
+| Point | Coarse lock (ps) | ss_lock_points | Half swing (mV) | Kss, 40 points (uA/rad) | Kss, 37 points (uA/rad) | Change | Fine lock, 40 points (ps) | Fine lock, 37 points (ps) | Change (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, wire 1 | 31.25 ps | 1 | 278.27 mV | 0.05685 uA/rad | 0.05682 uA/rad | -0.05% | 25.93 ps | 25.97 ps | +0.042 ps |
-| tt, wire 2 | 28.52 ps | 1 | 268.77 mV | 0.05910 | 0.05907 | -0.05% | 23.40 | 23.44 | +0.044 |
-| ss, wire 1 | 29.74 ps | 1 | 171.79 mV | 0.04179 | 0.04177 | -0.04% | 25.30 | 25.33 | +0.028 |
-| ss, wire 2 | 25.51 ps | 1 | 165.01 mV | 0.04329 | 0.04327 | -0.04% | 21.31 | 21.35 | +0.034 |
-| ff, wire 1 | 28.37 ps | 1 | 422.90 mV | 0.08132 | 0.08116 | -0.20% | 22.30 | 22.32 | +0.020 |
-| ff, wire 2 | 26.60 ps | 1 | 410.80 mV | 0.08130 | 0.08126 | -0.05% | 20.75 | 20.78 | +0.029 |
-| ss at -40 C, wire 2 | 34.06 ps | 1 | 181.76 mV | 0.04739 | 0.04735 | -0.08% | 28.79 | 28.86 | +0.073 |
-| ss with 0.8 passives, wire 2 | 17.07 ps | 1 | 304.60 mV | 0.06535 | 0.06536 | +0.00% | 12.38 | 12.40 | +0.014 |
+| tt, wire 1 | 31.25 | 1 | 278.27 | 0.05685 | 0.05682 | -0.05% | 25.93 | 25.97 | +0.042 |
+| tt, wire 2 | 28.52 | 1 | 268.77 | 0.05910 | 0.05907 | -0.05% | 23.40 | 23.44 | +0.044 |
+| ss, wire 1 | 29.74 | 1 | 171.79 | 0.04179 | 0.04177 | -0.04% | 25.30 | 25.33 | +0.028 |
+| ss, wire 2 | 25.51 | 1 | 165.01 | 0.04329 | 0.04327 | -0.04% | 21.31 | 21.35 | +0.034 |
+| ff, wire 1 | 28.37 | 1 | 422.90 | 0.08132 | 0.08116 | -0.20% | 22.30 | 22.32 | +0.020 |
+| ff, wire 2 | 26.60 | 1 | 410.80 | 0.08130 | 0.08126 | -0.05% | 20.75 | 20.78 | +0.029 |
+| ss at -40 C, wire 2 | 34.06 | 1 | 181.76 | 0.04739 | 0.04735 | -0.08% | 28.79 | 28.86 | +0.073 |
+| ss with 0.8 passives, wire 2 | 17.07 | 1 | 304.60 | 0.06535 | 0.06536 | +0.00% | 12.38 | 12.40 | +0.014 |
 
-Every point holds with room: Kss within 0.2% and the lock within 0.08 ps. The other settings,
-against the 40-point walk after 8 cycles:
+Every point holds with room: Kss within 0.2% and the lock within 0.08 ps. The other settings
+gave these changes of Kss and of the fine lock against the 40-point walk after 8 cycles:
 
 | Point | 40 points after 4 cycles | 30 points from 20 ps ahead after 4 | 28 points from 19 ps ahead after 3 |
 |---|---|---|---|
@@ -97,11 +97,12 @@ against the 40-point walk after 8 cycles:
 | ss at -40 C, wire 2 | -0.06%, -0.001 ps | -0.75%, +0.632 ps | -0.79%, +0.648 ps |
 | ss with 0.8 passives, wire 2 | +0.00%, -0.000 ps | +0.00%, +0.137 ps | +0.01%, +0.129 ps |
 
-The two short walks miss Kss at ff, wire 1 and the lock at ss and -40 C. Walks centred on the
-coarse lock itself (32 points from 16 ps ahead, and 28 from 14 ps ahead, at tt only, commit
-29b3fcf) did not reach 10 ps ahead of the fine lock on the shorter one, and left 0.7 ps on the
-longer one. Cutting points from a recorded 40-point walk gave the same lock shifts as the runs
-within 0.06 ps, and no shorter walk that starts 19 or 20 ps ahead held Kss at ff, wire 1 there.
+The two short walks miss Kss at ff, wire 1 and the lock at ss and -40 C. A first pass at tt
+alone (commit 29b3fcf) centred the walk on the coarse lock. With 32 points from 16 ps ahead it
+left 0.7 ps beyond the fit window, and with 28 points from 14 ps ahead it did not reach the
+window. Dropping points from the first pass's 40-point walks and fitting again (by hand, not
+committed) gave the lock shifts of the short runs within 0.06 ps, and no walk shorter than 37
+points that starts 19 or 20 ps ahead kept Kss within 2% at ff, wire 1 there.
 
 ## CPU
 
@@ -121,10 +122,12 @@ The first pass ran the 40-point walk after 8 cycles, the second the 37-point wal
 | Sum | 451.8 | 416.3 | 444.2 |
 
 A single run moves by up to 20% with the load, so the sums are the figure to read. Within the
-second pass, the 37-point walk took 0.937 of the 40-point one against 0.933 in deck cycles, so
-the CPU follows the cycle count, and the cut saves about 14% of the fine walk, about 8 s a run
-here. The second pass ran about 7% slower a cycle than the first, which is why its sum falls by
-8% only.
+second pass, the 37-point walk took 0.937 of the 40-point one against 0.933 in deck cycles. In
+the first pass, whose three lengths ran back to back, the sums fit 6.8 s a run plus 1.02 s a
+deck cycle. The 7 cycles cut so save about 7 s a run, 13% of the fine walk. The second pass ran
+about 7% slower a cycle than the first, which is why its sum falls by 8% only. Over the 36 runs
+of the characteristic in a sign-off run this is about 4 core-minutes on this machine, whose
+fine walk took about as long as the 55 s measured on a host of speed 1.03.
 
 ## Saved vectors
 
@@ -153,7 +156,26 @@ Over the 16 pairs the coarse walk took 1029.1 s with the `.save` line and 1044.4
 
 ## Bench runs
 
-MODEL_RUNS
+`signoff sim signoff/major.toml model --corner tt` (model, both wire settings), before with
+`benches/ssblocks.py` and the deck of commit c42ac3a and after at commit 044c806, in the order
+before, after, before, after:
+
+| Figure | wire 1, before | wire 1, after | wire 2, before | wire 2, after |
+|---|---|---|---|---|
+| kss_ua_per_rad | 0.056853 | 0.056827 | 0.059108 | 0.059079 |
+| bandwidth_mhz | 4.583 | 4.581 | 4.737 | 4.735 |
+| phase_margin_deg | 73.82 | 73.82 | 73.97 | 73.97 |
+| range_bandwidth_min_mhz | 3.94 | 3.939 | 4.09 | 4.088 |
+| range_bandwidth_max_mhz | 4.72 | 4.718 | 4.901 | 4.899 |
+| range_phase_margin_min_deg | 72.91 | 72.9 | 73.17 | 73.16 |
+| step_difference_pct | 2.56 | 2.56 | 2.73 | 2.73 |
+| ss_characteristic_cpu_s | 120.5, 121.8 | 124.6, 120.1 | 125.5, 120.4 | 128.4, 114.7 |
+| cpu_s | 272.2, 320.3 | 298.7, 306.2 | 273.7, 312.3 | 289.5, 304.1 |
+
+Kss moved by -0.05% at both wire settings, the bandwidths by at most 2 kHz and the phase margins
+by at most 0.01 deg. The bench's CPU moved by up to 18% between repeats of the same tree with the load of the
+machine, so these runs do not resolve the 7 s saved in each of their characteristics. The
+pump, acquire, loop and jitter benches, which call the same fine walk, were not run.
 
 ## Open
 
