@@ -174,8 +174,27 @@ before, after, before, after:
 
 Kss moved by -0.05% at both wire settings, the bandwidths by at most 2 kHz and the phase margins
 by at most 0.01 deg. The bench's CPU moved by up to 18% between repeats of the same tree with the load of the
-machine, so these runs do not resolve the 7 s saved in each of their characteristics. The
-pump, acquire, loop and jitter benches, which call the same fine walk, were not run.
+machine, so these runs do not resolve the 7 s saved in each of their characteristics.
+
+`signoff sim signoff/major.toml pump --corner tt` (schematic pump and bias copies with the loop
+equations at each seed's Kss), before with `benches/ssblocks.py` and the deck of commit c42ac3a
+and after at commit 7c9fbda, one run each:
+
+| Figure | wire 1, before | wire 1, after | wire 2, before | wire 2, after |
+|---|---|---|---|---|
+| lock_points_min | 1 | 1 | 1 | 1 |
+| half_swing_mv | 278.27 | 278.27 | 268.77 | 268.77 |
+| offset_3sigma_ratio | 0.15082 | 0.15082 | 0.15636 | 0.15636 |
+| kss_min_ua_per_rad | 0.049847 | 0.049824 | 0.051852 | 0.051826 |
+| kss_max_ua_per_rad | 0.072793 | 0.07276 | 0.078923 | 0.078885 |
+| worst_bandwidth_mhz | 4.0103 | 4.0086 | 4.1389 | 4.1371 |
+| highest_bandwidth_mhz | 5.7991 | 5.7964 | 6.2683 | 6.2651 |
+| least_phase_margin_deg | 73.041 | 73.038 | 73.255 | 73.252 |
+| cpu_s | 212.1 | 190.2 | 320.4 | 286.7 |
+
+The offset row and the lock points come from the coarse walk and did not move, and every Kss
+moved by -0.05%. The acquire, loop and jitter benches, which call the same fine walk, and every
+bench at ss, ff and the crossings were not run.
 
 ## Open
 
