@@ -41,13 +41,18 @@ SETTLE = 3
 # fall of samp at ff
 MAX_STEP = 2e-12
 
-# The 5 ps walk finds the lock point, and a second run walks 1 ps a cycle over 40 ps about it for
-# Kss. The pump's held input carries part of the last cycle's sample, and on the 5 ps walk the
-# lag reads the knee of the pump's saturation at ff, and the first cycles after uic read up to
-# 17 nA low at ss with 0.8 passives, where the lock point lies next to the sweep's start.
+# The 5 ps walk finds the lock point, and a second run walks 1 ps a cycle about it for Kss. The
+# pump's held input carries part of the last cycle's sample, and on the 5 ps walk the lag reads
+# the knee of the pump's saturation at ff, and the first cycles after uic read up to 17 nA low at
+# ss with 0.8 passives, where the lock point lies next to the sweep's start.
+# The same lag puts the 5 ps walk's lock 3.9 to 6.1 ps after the fine one, so the fine walk
+# starts 19 steps ahead of it. Its far end stays 17 steps past it: the current at rest is the
+# mean over the walk and falls with the offset, and a walk ending 9 steps past it read the lock
+# up to 0.63 ps later.
 FINE_STEP = 1e-12
-FINE_SETTLE = 8
-FINE_POINTS = 40
+FINE_SETTLE = 4
+FINE_POINTS = 37
+FINE_EARLY = 19
 
 VCTRL = 0.35
 DIFF = 0.02
@@ -134,15 +139,15 @@ def characteristic(folder, drive, vctrl):
     return spice.read_table(folder / "characteristic.txt"), period
 
 
-def fine_edges(lock):
+def fine_edges(lock, points=FINE_POINTS, settle=FINE_SETTLE, early=FINE_EARLY):
     """Cycle, ring period, the edges of the fine walk and their offsets, unwrapped about lock,
-    with the first measured edge FINE_POINTS / 2 steps before lock."""
+    with the first measured edge early steps before lock and settle cycles after the start."""
     period = (TREF - FINE_STEP) / 16
     cycle = RING_CYCLES * period + FINE_STEP
-    first = lock - FINE_POINTS / 2 * FINE_STEP
-    shift = (first - cycle / 2 - FINE_SETTLE * cycle) % period
-    edges = cycle / 2 + shift + cycle * np.arange(FINE_SETTLE, FINE_SETTLE + FINE_POINTS)
-    offsets = first + FINE_STEP * np.arange(FINE_POINTS)
+    first = lock - early * FINE_STEP
+    shift = (first - cycle / 2 - settle * cycle) % period
+    edges = cycle / 2 + shift + cycle * np.arange(settle, settle + points)
+    offsets = first + FINE_STEP * np.arange(points)
     return cycle, period, edges, offsets
 
 
@@ -184,12 +189,13 @@ def local_gain(offsets, currents, period, window=KSS_WINDOW):
     return float(-slope * period / (2 * math.pi)), float(lock)
 
 
-def fine_gain(folder, drive, vctrl, lock):
+def fine_gain(folder, drive, vctrl, lock, points=FINE_POINTS, settle=FINE_SETTLE,
+              early=FINE_EARLY):
     """Kss and lock offset from a walk of FINE_STEP a cycle about the coarse lock offset."""
     folder = ring.prepare(folder, BLOCKS)
     (folder / "bias_start.spice").write_text(bias_start(folder))
-    cycle, period, edges, offsets = fine_edges(lock)
-    values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - FINE_SETTLE * cycle,
+    cycle, period, edges, offsets = fine_edges(lock, points, settle, early)
+    values = dict(ring_period=period, tref=cycle, ref_delay=edges[0] - settle * cycle,
                   ref_edge=EDGE, vctrl_hold=vctrl, stop=edges[-1] + cycle, max_step=MAX_STEP,
                   **{name: drive[name] for name in ("ring_low", "ring_high", "ring_rise", "ring_fall")})
     spice.run(spice.set_params(DECK.read_text(), **values), folder, "characteristic")

@@ -185,14 +185,20 @@ def test_garbled_held_levels_fail():
 
 # fine walk about the lock point
 
-def test_fine_walk_edges_sit_at_their_offsets():
-    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12)
-    assert offsets[0] == pytest.approx(17e-12 - ssblocks.FINE_POINTS / 2 * ssblocks.FINE_STEP)
-    assert offsets.size == edges.size == ssblocks.FINE_POINTS
+@pytest.mark.parametrize("points, settle, early", [
+    (ssblocks.FINE_POINTS, ssblocks.FINE_SETTLE, ssblocks.FINE_EARLY),
+    (40, 8, 20),
+])
+def test_fine_walk_edges_sit_at_their_offsets(points, settle, early):
+    cycle, period, edges, offsets = ssblocks.fine_edges(17e-12, points, settle, early)
+    assert offsets[0] == pytest.approx(17e-12 - early * ssblocks.FINE_STEP)
+    assert offsets.size == edges.size == points
+    np.testing.assert_allclose(np.diff(offsets), ssblocks.FINE_STEP, rtol=1e-9)
     np.testing.assert_allclose(np.diff(edges), cycle, rtol=1e-12)
     wrapped = (edges - offsets + period / 2) % period - period / 2
     np.testing.assert_allclose(wrapped, 0, atol=1e-16)
-    assert edges[0] - ssblocks.FINE_SETTLE * cycle >= cycle / 2
+    start = edges[0] - settle * cycle
+    assert cycle / 2 <= start < cycle / 2 + period
 
 
 def test_walk_currents_of_known_charges_and_rest_current():
@@ -208,6 +214,19 @@ def test_walk_currents_of_known_charges_and_rest_current():
 
 
 SLOPE = -2e-9 / 1e-12     # 2 nA a ps, 0.0796 uA/rad on a 250 ps period
+
+
+@pytest.mark.parametrize("lead", [3.86e-12, 6.07e-12])
+def test_fine_walk_reaches_past_the_window_about_an_earlier_lock(lead):
+    # the fine lock lay 3.86 to 6.07 ps ahead of the coarse one at every point studied
+    coarse = 21.6e-12
+    _, period, _, offsets = ssblocks.fine_edges(coarse)
+    lock = coarse - lead
+    assert offsets[0] <= lock - ssblocks.KSS_WINDOW - 2.9e-12
+    assert offsets[-1] >= lock + ssblocks.KSS_WINDOW + 2.9e-12
+    kss, found = ssblocks.local_gain(offsets, SLOPE * (offsets - lock), period)
+    assert found == pytest.approx(lock, abs=1e-15)
+    assert kss == pytest.approx(-SLOPE * period / (2 * math.pi), rel=1e-6)
 
 
 @pytest.mark.parametrize("lock", [3.3e-12, 21.6e-12])
@@ -241,3 +260,14 @@ def test_local_gain_refuses_offsets_out_of_order():
     offsets = 1e-12 * np.arange(40)[::-1]
     with pytest.raises(measure.MeasureError):
         ssblocks.local_gain(offsets, SLOPE * (offsets - 20e-12), 250e-12)
+
+
+# saved vectors
+
+def test_the_deck_saves_exactly_what_it_writes():
+    lines = ssblocks.DECK.read_text().splitlines()
+    saved = [line.split()[1:] for line in lines if line.startswith(".save")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata characteristic.txt")]
+    assert len(saved) == len(written) == 1
+    assert saved[0] == written[0]
+    assert {"v(pulse)", "v(vsp)", "v(vsn)", "i(vmeter)", "i(vbias)"} <= set(saved[0])
