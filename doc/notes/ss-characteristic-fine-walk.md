@@ -8,6 +8,9 @@ centred on that lock point, after 8 cycles that are left out, and Kss is the str
 within 10 ps of that run's own falling zero crossing (`ssblocks.fine_gain`). The model, pump and
 loop benches and the block bench's own report take Kss from the fine walk. A fine walk that
 does not hold exactly one falling crossing, or does not reach 10 ps past it on both sides, fails.
+The figures below ran on that 40-point walk. It now runs 37 points from 19 ps ahead of the coarse
+lock after 4 settling cycles (note on the shorter fine walk of the detector and pump
+characteristic).
 
 ## Fault
 
