@@ -15,9 +15,11 @@ from major import fit, loopmodel, pump, ring, spice  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 
 # every band is fitted with a quadratic through the fine range, and the lock band with a cubic
-# through the ring bench's five points and the two ends of the model's span
+# through the ring bench's five points, with the two ends of the model's span where lock runs
+# take vctrl there
 COARSE_POINTS = (ring.VCTRL_POINTS[0], ring.VCTRL_CENTRE, ring.VCTRL_POINTS[-1])
 SPAN_POINTS = (loopmodel.RING_VLOW, *ring.VCTRL_POINTS, loopmodel.RING_VHIGH)
+LOCK_POINTS = tuple(ring.VCTRL_POINTS)
 
 # each band's runs are sized from the band before it, which runs about 13% faster, or else from
 # its own nearest point
@@ -62,22 +64,20 @@ class RingRuns:
 
 
 def reaching_bands(runs, target_ghz):
-    """Bands whose fine range holds the target: the bands are bisected at the centre, then
-    followed outwards from the two that bracket it while each still reaches it."""
+    """Bands whose fine range holds the target: the bands are bisected at the centre for the
+    last one that runs at the target or faster there, then followed outwards from it and the
+    next while each still reaches the target."""
     low_end, centre, high_end = COARSE_POINTS
     bands = list(ring.BANDS)
-    if runs(bands[0], [centre])[0] < target_ghz:
-        low, high = bands[0] - 1, bands[0]
-    elif runs(bands[-1], [centre])[0] >= target_ghz:
-        low, high = bands[-1], bands[-1] + 1
-    else:
-        low, high = bands[0], bands[-1]
-        while high - low > 1:
-            middle = (low + high) // 2
-            if runs(middle, [centre])[0] >= target_ghz:
-                low = middle
-            else:
-                high = middle
+
+    # an end band is run only where the bisection comes to it
+    low, high = bands[0] - 1, bands[-1] + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if runs(middle, [centre])[0] >= target_ghz:
+            low = middle
+        else:
+            high = middle
     found = []
     band = low
     while band >= bands[0] and runs(band, [low_end])[0] <= target_ghz:
@@ -93,27 +93,33 @@ def reaching_bands(runs, target_ghz):
 def measure_ring(folder, constants, every_band=True):
     """The ring's tuning, a quadratic through COARSE_POINTS in each band and a cubic through
     SPAN_POINTS in the lock band. Without every_band only the bands that reach an end of the
-    output range or the lock target are measured, and the others stay None."""
+    output range or the lock target are measured, the others stay None, and the lock band's
+    cubic goes through LOCK_POINTS alone, with the lock point sought inside the fine range,
+    because no lock run takes vctrl beyond it there."""
     runs = RingRuns(Path(folder) / "ring")
     if every_band:
         bands = list(ring.BANDS)
+        lock_points = SPAN_POINTS
     else:
         targets = [end for end, _ in loopmodel.RANGE_ENDS] + [loopmodel.TARGET]
         bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
+        lock_points = LOCK_POINTS
+        constants.span = (loopmodel.FINE_LOW, loopmodel.FINE_HIGH)
     tuning = [None] * len(ring.BANDS)
     for band in bands:
         ghz = runs(band, list(COARSE_POINTS))
         tuning[band] = fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
     constants.tuning = tuning
     constants.spanned = frozenset()
+    constants.lock_points = lock_points
 
-    # The refit can move the lock point into another band, which is then run over the span too.
+    # The refit can move the lock point into another band, which is then run over its points too.
     for _ in range(len(ring.BANDS) + 1):
         band, _, _ = constants.lock()
         if band in constants.spanned:
             break
-        ghz = runs(band, list(SPAN_POINTS))
-        tuning[band] = fit.band_tuning(SPAN_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
+        ghz = runs(band, list(lock_points))
+        tuning[band] = fit.band_tuning(lock_points, np.array(ghz) * 1e9, loopmodel.RING_VMID)
         constants.spanned = constants.spanned | {band}
     constants.ring_runs = len(runs.ghz)
     constants.steps["ring"] = ring.TIME_STEP
@@ -139,6 +145,7 @@ def measure_subsampling(folder, constants, band, vctrl):
                                               constants.detector.lock)
         constants.lock_level = pump.level_at(*ssblocks.held_levels(table, constants.vdd, period),
                                              constants.detector.lock, period)
+    constants.characteristic = (table, period)
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)

@@ -3,12 +3,13 @@
 
 model
     The constants of the ring, the filter and the sub-sampling path at the lock point, the loop
-    equations there and in every band that reaches an end of the output range, the pump's lock
-    points and the model's phase step against the equations.
+    equations there and in every band that reaches an end of the output range, and the pump's
+    lock points.
 
 acquire
-    Every constant, the charge pump, dead zone and divider included, and the lock runs from
-    sequencer start that give lock_us.
+    Every constant, the charge pump, dead zone and divider included, the lock runs from
+    sequencer start that give lock_us, the model's phase step against the loop equations, and
+    the sub-sampling pump under mismatch on the same characteristic.
 """
 
 import sys
@@ -19,6 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockfit  # noqa: E402
+import pump as mismatch  # noqa: E402
 import ssblocks  # noqa: E402
 from major import fit, loopgain, loopmodel, measure, spice  # noqa: E402
 
@@ -176,7 +178,7 @@ def print_constants(constants, acquisition):
     spanned = ", ".join(map(str, sorted(constants.spanned)))
     print(f"# ring tuning of bands {', '.join(map(str, measured))} from {constants.ring_runs} ring "
           "runs (schematic, maximum step in ring_max_step_ps), band "
-          f"{spanned} at {', '.join(f'{v:g}' for v in blockfit.SPAN_POINTS)} V and the others at "
+          f"{spanned} at {', '.join(f'{v:g}' for v in constants.lock_points)} V and the others at "
           f"{', '.join(f'{v:g}' for v in blockfit.COARSE_POINTS)} V")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
@@ -196,9 +198,8 @@ def print_constants(constants, acquisition):
     print(f"ss_characteristic_cpu_s = {drive['characteristic_cpu']:.1f}")
 
 
-def loop_figures(constants, folder):
-    """Loop equations, range check and phase step; returns the failures found."""
-    failures = []
+def loop_figures(constants):
+    """Loop equations at the lock point and the range check."""
     detector = constants.detector
     drive = constants.drive
     print(f"ss_lock_points = {int(detector.locks)}")
@@ -219,13 +220,16 @@ def loop_figures(constants, folder):
     print(f"phase_margin_deg = {summary['phase_margin_deg']:.4g}")
     print(f"crossover_mhz = {summary['crossover_mhz']:.4g}")
     print(f"slowest_tau_ns = {summary['slowest_tau_ns']:.4g}")
-    if not detector.locks:
+    if detector.locks:
+        range_check(constants)
+
+
+def step_figures(constants, folder):
+    """The model's phase step against the loop equations; returns the failures found."""
+    if not constants.detector.locks:
         print("# no phase step, since the loop has no lock point to settle to")
-        return failures
-
-    range_check(constants)
-
-    settled, difference, start_error, cycles = step_check(constants, folder / "step")
+        return []
+    settled, difference, start_error, cycles = step_check(constants, folder)
     print(f"# phase step of {start_error * 1e12:.1f} ps on the behavioural loop, "
           f"{cycles} cycles at a {loopmodel.MAX_STEP * 1e12:g} ps maximum step")
     for name, value in zip(("model", "equations"), settled):
@@ -234,11 +238,11 @@ def loop_figures(constants, folder):
         else:
             print(f"step_settle_{name}_ns = {value * 1e9:.4g}")
     print(f"step_difference_pct = {difference * 100:.3g}")
+    print(f"step_max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
     if difference > AGREEMENT:
-        failures.append(f"the model's phase step departs from the loop equations by "
-                        f"{difference:.0%} of the step, more than {AGREEMENT:.0%}")
-    print(f"max_step_ps = {loopmodel.MAX_STEP * 1e12:g}")
-    return failures
+        return [f"the model's phase step departs from the loop equations by {difference:.0%} of "
+                f"the step, more than {AGREEMENT:.0%}"]
+    return []
 
 
 def lock_figures(constants, folder):
@@ -273,8 +277,11 @@ def main(mode):
     print_constants(constants, acquisition)
     if acquisition:
         failures = lock_figures(constants, folder / "lock")
+        failures += step_figures(constants, folder / "step")
+        mismatch.figures(folder / "mismatch", constants)
     else:
-        failures = loop_figures(constants, folder)
+        failures = []
+        loop_figures(constants)
 
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     for failure in failures:
@@ -292,6 +299,7 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         sys.exit(main(mode))
-    except (spice.SimulationError, measure.MeasureError, fit.FitError, loopgain.LoopError) as error:
+    except (spice.SimulationError, measure.MeasureError, fit.FitError, loopgain.LoopError,
+            mismatch.pumpmap.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -70,6 +70,7 @@ aoutputs [band2_d band1_d band0_d fll_d dz_d ss_d preset_d clear_d locked_d lol_
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
 .options method=trap
+.save v(ref) v(ph0) v(vctrl) v(locked) v(lol) v(cal_fail) v(band0) v(band1) v(band2) v(preset)
 .tran 1p {stop} 0 {max_step}
 
 .control
@@ -87,7 +88,7 @@ if now < run_stop - 1e-12
   resume
 end
 set filetype=binary
-write model_lock.raw v(ref) v(ph0) v(vctrl) v(locked) v(lol) v(cal_fail) v(band0) v(band1) v(band2) v(fll_en) v(ss_en) v(dz_en) v(preset) v(wide)
+write model_lock.raw v(ref) v(ph0) v(vctrl) v(locked) v(lol) v(cal_fail) v(band0) v(band1) v(band2) v(preset)
 echo MAJOR END
 .endc
 .end

@@ -45,6 +45,7 @@ xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
 
 .ic v(vctrl)={vstart} v(xmajor.vc1)={vstart}
 .options method=trap
+.save v(ref) v(ph0)
 .tran 1p {(cycles + 0.75) * tref} 0 {max_step}
 
 .control
@@ -52,7 +53,7 @@ pre_osdi ../build/model/ring.osdi
 pre_osdi ../build/model/filter.osdi
 run
 set filetype=binary
-write model_step.raw v(ref) v(ph0) v(vctrl) v(wide)
+write model_step.raw v(ref) v(ph0)
 echo MAJOR END
 .endc
 .end

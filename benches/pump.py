@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Sub-sampling pump under mismatch: the nominal detector characteristic, mapped through the DC
 transfer of 20 mismatched copies of the sscp and its bias, judged in the loop equations."""
 
@@ -13,26 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop  # noqa: E402
 import ssblocks  # noqa: E402
-from major import loopgain, measure, pump, pumpmap, ring, spice  # noqa: E402
+from major import loopgain, measure, pumpmap, spice  # noqa: E402
 
 SEEDS = range(1, 21)
 BIAS_SEED = 100
-KVCO_STEP = 10e-3
 DC_STEP = 4e-3
 SPAN = 1.1
 ITERATIONS = (500, 200)
-
-
-def kvco(band, vctrl, ghz, folder):
-    """Ring gain in Hz/V at the lock point, from runs at vctrl -+ KVCO_STEP."""
-    points = []
-    for name, value in (("low", vctrl - KVCO_STEP), ("high", vctrl + KVCO_STEP)):
-        point = ring.run_point(band, value, Path(folder) / f"kvco_{name}", ghz_guess=ghz / 1.05)
-        if not math.isfinite(point.ghz):
-            raise spice.SimulationError(f"the ring does not run on every line at band {band}, "
-                                        f"vctrl {value:.4f} V")
-        points.append(point.ghz * 1e9)
-    return (points[1] - points[0]) / (2 * KVCO_STEP)
 
 
 def nodesets(start, copies):
@@ -121,26 +107,27 @@ def transfer(folder, common, vctrl, reach):
     return difference, currents, bias
 
 
-def main():
+def figures(folder, constants):
+    """The seeds' figures from the characteristic that measure_subsampling took at the lock
+    point, with Kvco of the lock band's fitted tuning there."""
     settings = spice.corner()
     vdd = settings["vdd"]
-    suffix = "" if settings["wire"] == 1 else f"_wire{settings['wire']:g}"
-    folder = spice.workdir(f"build/pump/{settings['name']}{suffix}")
-
-    # lock point and ring
-    band, lock_vctrl = ssblocks.lock_point(folder)
-    drive = ssblocks.ring_drive(band, lock_vctrl, folder)
-    ring_gain = kvco(band, lock_vctrl, drive["ghz"], folder)
-
-    # nominal characteristic, in a folder of its own because the run writes a header.spice
-    # that includes signoff's
-    table, period = ssblocks.characteristic(folder / "characteristic", drive, lock_vctrl)
-    width, _ = ssblocks.pulse_width(table, vdd)
-    offsets, currents = ssblocks.sweep_currents(table, period)
-    detector = pump.gain(offsets, currents, period, ssblocks.KSS_WINDOW)
-    if detector.locks:
-        fine_kss, _ = ssblocks.fine_gain(folder / "fine", drive, lock_vctrl, detector.lock)
-        detector.kss = fine_kss
+    folder = Path(folder)
+    if constants.characteristic is None or constants.drive is None or constants.detector is None:
+        raise measure.MeasureError("the seeds need the detector and pump characteristic at the "
+                                   "lock point, which was not taken")
+    table, period = constants.characteristic
+    missing = [name for name in ("time", "v(pulse)", "v(vsp)", "v(vsn)", "i(vmeter)")
+               if name not in table]
+    if missing:
+        raise measure.MeasureError(f"the characteristic holds no {', '.join(missing)}")
+    drive = constants.drive
+    band, lock_vctrl = drive["band"], drive["vctrl"]
+    _, _, ring_gain = constants.lock()
+    width = constants.pulse_width
+    detector = constants.detector
+    kss_nominal = constants.kss
+    offsets, _ = ssblocks.sweep_currents(table, period)
     held_offsets, held, common = pumpmap.held_samples(
         table["time"], table["v(pulse)"], table["v(vsp)"], table["v(vsn)"],
         ssblocks.sweep_edges(), period, vdd)
@@ -171,7 +158,7 @@ def main():
         start = (f"# seed {seed}: offset {(zeros[seed] - zeros[0]) * 1e3:+.2f} mV, bias "
                  f"{bias[seed] * 1e6:.2f} uA")
         for found in lock_sets[seed]:
-            kss = detector.kss * found.kss / nominal
+            kss = kss_nominal * found.kss / nominal
             result = loopgain.summary(loopgain.Loop(kss, 2 * math.pi * ring_gain, r, c1, c2,
                                                     ssblocks.TREF))
             points.append((result["bandwidth_mhz"], result["phase_margin_deg"]))
@@ -185,35 +172,33 @@ def main():
         judged.append(points)
     worst = pumpmap.extremes(judged)
 
-    print(f"# schematic, corner {settings['name']}, vdd {vdd:g} V, {settings['temp']:g} C, "
-          f"rfac {settings['rfac']:g}, cfac {settings['cfac']:g}, wire {settings['wire']:g}")
-    print(f"# mismatch: delvtrand on every transistor of sscp and bias, normal with sigma "
-          f"{pumpmap.SIGMA_VT * 1e3:g} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]} for the "
-          f"sscp and {BIAS_SEED + SEEDS[0]} to {BIAS_SEED + SEEDS[-1]} for its bias, copy 0 without")
+    print(f"# pump under mismatch: delvtrand on every transistor of sscp and bias, normal with "
+          f"sigma {pumpmap.SIGMA_VT * 1e3:g} mV/sqrt(nfin), seeds {SEEDS[0]} to {SEEDS[-1]} for "
+          f"the sscp and {BIAS_SEED + SEEDS[0]} to {BIAS_SEED + SEEDS[-1]} for its bias, copy 0 "
+          "without")
     print(f"# lock point band {band}, vctrl {lock_vctrl:.4f} V ({drive['ghz']:.4f} GHz), Kvco "
-          f"{ring_gain / 1e9:.4f} GHz/V from ring runs at -+{KVCO_STEP * 1e3:g} mV")
+          f"{ring_gain / 1e9:.4f} GHz/V of the band's fitted tuning there, filter R, C1 and C2 "
+          "as designed with the corner's rfac and cfac")
     lock_text = f"lock at {detector.lock * 1e12:.1f} ps" if detector.locks else "no lock point"
-    print(f"# characteristic at a {ssblocks.MAX_STEP * 1e12:g} ps maximum step: Tp "
-          f"{width * 1e12:.1f} ps, Kss {detector.kss * 1e6:.4f} uA/rad on the "
-          f"{ssblocks.FINE_STEP * 1e12:g} ps walk, {lock_text}, sampled "
-          f"common mode {common:.4f} V, vsp - vsn {held.min() * 1e3:.1f} to "
-          f"{held.max() * 1e3:.1f} mV")
+    print(f"# characteristic above: Tp {width * 1e12:.1f} ps, Kss {kss_nominal * 1e6:.4f} uA/rad, "
+          f"{lock_text}, sampled common mode {common:.4f} V, vsp - vsn "
+          f"{held.min() * 1e3:.1f} to {held.max() * 1e3:.1f} mV")
     print(f"# dc sweep of vsp - vsn from 0 to -+{reach * 1e3:.0f} mV ({SPAN:g} times its "
           f"largest sampled value) in {DC_STEP * 1e3:g} mV steps, itl1 {ITERATIONS[0]}, itl2 "
           f"{ITERATIONS[1]}, no shunt, vctrl held at the lock point, pulse high; bias into sscp "
           f"{min(bias.values()) * 1e6:.3f} to {max(bias.values()) * 1e6:.3f} uA")
     print(f"# copy 0: bias {bias[0] * 1e6:.2f} uA, zero at {zeros[0] * 1e3:+.2f} mV, lock at "
           f"{lock_sets[0][0].offset * 1e12:.1f} ps, mapped Kss over the characteristic's "
-          f"{nominal / detector.kss:.4f}")
+          f"{nominal / kss_nominal:.4f}")
     print(f"# offset sigma {sigma * 1e3:.2f} mV, systematic {zeros[0] * 1e3:+.2f} mV, half swing "
           f"{half * 1e3:.1f} mV")
     if kss_values:
         print(f"# Kss {min(kss_values) * 1e6:.4f} to {max(kss_values) * 1e6:.4f} uA/rad over the "
-              f"seeds, {detector.kss * 1e6:.4f} at copy 0")
+              f"seeds, {kss_nominal * 1e6:.4f} at copy 0")
     for line in lines:
         print(line)
 
-    figures = dict(
+    values = dict(
         lock_points_min=worst["lock_points_min"],
         offset_3sigma_ratio=ratio,
         offset_sigma_mv=sigma * 1e3,
@@ -224,17 +209,6 @@ def main():
         worst_bandwidth_mhz=worst["worst_bandwidth"],
         highest_bandwidth_mhz=worst["highest_bandwidth"],
         least_phase_margin_deg=worst["least_phase_margin"],
-        kvco_ghz_per_v=ring_gain / 1e9,
     )
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, pumpmap.NetlistError,
-            loopgain.LoopError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    for name, value in values.items():
+        print(f"pump_{name} = {value:.5g}")

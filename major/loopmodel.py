@@ -63,10 +63,13 @@ class Constants:
     filter_c2: float = math.nan
     ring_runs: int = field(default=0, compare=False)
     spanned: frozenset = field(default=frozenset(), compare=False)
+    lock_points: tuple = field(default=(), compare=False)
+    span: tuple = field(default=(RING_VLOW, RING_VHIGH), compare=False)
     steps: dict = field(default_factory=dict, repr=False, compare=False)
     detector: object = field(default=None, repr=False, compare=False)
     drive: dict = field(default=None, repr=False, compare=False)
     lock_level: float = field(default=math.nan, compare=False)
+    characteristic: tuple = field(default=None, repr=False, compare=False)
 
     def check(self, acquisition=True):
         """Every constant that a run needs must have been measured, finite and positive. The
@@ -91,7 +94,7 @@ class Constants:
         return self
 
     def lock(self):
-        return fit.lock_point(self.tuning, TARGET, RING_VMID, RING_VLOW, RING_VHIGH)
+        return fit.lock_point(self.tuning, TARGET, RING_VMID, *self.span)
 
     def loop(self):
         """Loop equations at the lock point, with the detector delay that loopgain assumes."""
