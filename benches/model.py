@@ -180,6 +180,7 @@ def print_constants(constants, acquisition):
           "runs (schematic, maximum step in ring_max_step_ps), band "
           f"{spanned} at {', '.join(f'{v:g}' for v in constants.lock_points)} V and the others at "
           f"{', '.join(f'{v:g}' for v in blockfit.COARSE_POINTS)} V")
+    print(f"ring_tuning_cpu_s = {constants.ring_cpu:.1f}")
     band, vctrl, kvco = constants.lock()
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
