@@ -175,6 +175,105 @@ def test_reaching_bands_leaves_the_end_bands_where_the_bisection_stays_inside():
     assert len([v for _, v in runs.asked if v == 0.35]) <= 4
 
 
+def constants(tuning):
+    return loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0, tuning=tuning, kss=0.1e-6,
+                               pulse_width=400e-12, sample_delay=26e-12, pulse_delay=19e-12,
+                               filter_r=12e3, filter_c1=14e-12, filter_c2=0.2e-12)
+
+
+def test_a_partial_tuning_serves_the_step_but_not_the_lock_runs():
+    tuning = [None] * 8
+    tuning[4] = (4.0e9, 3.6e9, 0.0, 0.0)
+    c = constants(tuning)
+    assert c.check(acquisition=False) is c
+    band, vctrl, kvco = c.lock()
+    assert (band, kvco) == (4, pytest.approx(3.6e9))
+    values = loopmodel.parameters(c, acquisition=False)
+    assert values["c0_4"] == 4.0e9 and "c0_3" not in values
+    assert [row[0] for row in c.table() if row[0].startswith("ring_f0")] == ["ring_f0_band4_ghz"]
+    with pytest.raises(fit.FitError, match="band 0 was not measured"):
+        c.check(acquisition=True)
+
+
+@pytest.mark.parametrize("tuning", [[None] * 8, [(4e9, 3.6e9, 0.0)] + [None] * 7,
+                                    [(4e9, float("nan"), 0.0, 0.0)] + [None] * 7])
+def test_a_tuning_with_no_usable_band_fails(tuning):
+    with pytest.raises(fit.FitError):
+        constants(tuning).check(acquisition=False)
+
+
+def model_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def lock_case(bands_after, traces):
+    def lock_run(constants, folder, band=None):
+        key = "search" if band is None else Path(folder).name
+        return 2e-6, 1e-13, 4.4e9, loopmodel.Release(np.array(traces[key]), bands_after[key])
+    return lock_run
+
+
+def spanned_constants(band=4):
+    tuning = [(4.3e9 * 0.885 ** (b - 3), 5e9, 0.0, 0.0) for b in range(8)]
+    c = constants(tuning)
+    c.spanned = frozenset({band})
+    return c
+
+
+def test_lock_runs_flag_a_run_that_leaves_the_span(tmp_path, monkeypatch, capsys):
+    bench = model_bench()
+    traces = {"search": [0.35, 0.24, 0.31], "above": [0.35, 0.13, 0.28], "below": [0.35, 0.45, 0.4]}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": (4,), "above": (4,), "below": (4,)}, traces))
+    runs, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    out = capsys.readouterr().out
+    assert [run.name for run in runs] == ["search", "above", "below"]
+    assert "lock_search_span_margin_mv = 90" in out
+    assert "lock_above_span_margin_mv = -20" in out
+    assert "lock_below_span_margin_mv = 100" in out
+    assert "lock_above_us = 2" in out
+    assert len(failures) == 1 and "lock run above" in failures[0] and "20.0 mV" in failures[0]
+
+
+@pytest.mark.parametrize("search_bands, failed", [((4,), []), ((3,), ["3"]), ((4, 5), ["5"]),
+                                                  ((5, 4), ["5"])])
+def test_lock_runs_fail_acquisition_in_a_band_not_fitted_over_the_span(
+        tmp_path, monkeypatch, capsys, search_bands, failed):
+    bench = model_bench()
+    traces = {name: [0.35, 0.3, 0.4] for name in ("search", "above", "below")}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": tuple(sorted(search_bands)), "above": (4,),
+                                   "below": (4,)}, traces))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    out = capsys.readouterr().out
+    assert "# lock run search: band " + ", ".join(map(str, sorted(search_bands))) in out
+    assert len(failures) == len(failed)
+    for band, failure in zip(failed, failures):
+        assert failure.startswith("lock run search") and f"band {band} after" in failure
+
+
+def test_lock_runs_fail_a_run_without_a_preset_release(tmp_path, monkeypatch):
+    bench = model_bench()
+    monkeypatch.setattr(bench.loopmodel, "lock_run", lambda constants, folder, band=None:
+                        (None, None, 4.4e9, loopmodel.Release(np.empty(0), ())))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    assert len(failures) == 3 and all("no vctrl after the preset release" in f for f in failures)
+
+
+def test_lock_runs_fail_a_run_with_no_band_read(tmp_path, monkeypatch):
+    bench = model_bench()
+    traces = {name: [0.35, 0.3] for name in ("search", "above", "below")}
+    monkeypatch.setattr(bench.loopmodel, "lock_run",
+                        lock_case({"search": (), "above": (4,), "below": (4,)}, traces))
+    _, failures = bench.lock_runs(spanned_constants(), tmp_path)
+    assert failures == ["lock run search: no band read after the preset release"]
+
+
+
 DECK = """* ring
 vsup vdd 0 {vdd}
 vband0 band0 0 {vdd*b0}
