@@ -201,8 +201,26 @@ def measure_ring(folder, constants, every_band=True):
         tuning[band] = fit.band_tuning(lock_points, np.array(ghz) * 1e9, loopmodel.RING_VMID)
         constants.spanned = constants.spanned | {band}
     constants.ring_runs = len(runs.ghz)
+    constants.ring_points = dict(runs.ghz)
     constants.ring_cpu = spice.child_cpu_seconds() - start
     constants.steps["ring"] = ring.TIME_STEP
+
+
+def fine_kvco(constants, band):
+    """vctrl and Kvco (Hz/V) at the target of a cubic through the band's LOCK_POINTS alone, the
+    fit of the model bench. Over the whole span the cubic's slope at ff was 1.4% under the
+    secant of two ring runs 10 mV about the lock point, and this fit was within 0.1% of it."""
+    missing = [v for v in LOCK_POINTS if (band, v) not in constants.ring_points]
+    if missing:
+        raise fit.FitError(f"band {band} was not run at {', '.join(f'{v:g}' for v in missing)} V")
+    ghz = np.array([constants.ring_points[band, v] for v in LOCK_POINTS])
+    tuning = fit.band_tuning(LOCK_POINTS, ghz * 1e9, loopmodel.RING_VMID)
+    point = fit.band_lock(tuning, loopmodel.TARGET, loopmodel.RING_VMID, LOCK_POINTS[0],
+                          LOCK_POINTS[-1])
+    if point is None:
+        raise fit.FitError(f"band {band} does not reach the target between {LOCK_POINTS[0]:g} and "
+                           f"{LOCK_POINTS[-1]:g} V")
+    return point
 
 
 def measure_subsampling(folder, constants, band, vctrl):

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import blockfit  # noqa: E402
 import loop  # noqa: E402
 import ssblocks  # noqa: E402
 from major import loopgain, measure, pumpmap, spice  # noqa: E402
@@ -123,7 +124,7 @@ def figures(folder, constants):
         raise measure.MeasureError(f"the characteristic holds no {', '.join(missing)}")
     drive = constants.drive
     band, lock_vctrl = drive["band"], drive["vctrl"]
-    _, _, ring_gain = constants.lock()
+    _, ring_gain = blockfit.fine_kvco(constants, band)
     width = constants.pulse_width
     detector = constants.detector
     kss_nominal = constants.kss
@@ -177,8 +178,9 @@ def figures(folder, constants):
           f"the sscp and {BIAS_SEED + SEEDS[0]} to {BIAS_SEED + SEEDS[-1]} for its bias, copy 0 "
           "without")
     print(f"# lock point band {band}, vctrl {lock_vctrl:.4f} V ({drive['ghz']:.4f} GHz), Kvco "
-          f"{ring_gain / 1e9:.4f} GHz/V of the band's fitted tuning there, filter R, C1 and C2 "
-          "as designed with the corner's rfac and cfac")
+          f"{ring_gain / 1e9:.4f} GHz/V of the band's cubic through "
+          f"{', '.join(f'{v:g}' for v in blockfit.LOCK_POINTS)} V, filter R, C1 and C2 as designed "
+          "with the corner's rfac and cfac")
     lock_text = f"lock at {detector.lock * 1e12:.1f} ps" if detector.locks else "no lock point"
     print(f"# characteristic above: Tp {width * 1e12:.1f} ps, Kss {kss_nominal * 1e6:.4f} uA/rad, "
           f"{lock_text}, sampled common mode {common:.4f} V, vsp - vsn "
@@ -209,6 +211,7 @@ def figures(folder, constants):
         worst_bandwidth_mhz=worst["worst_bandwidth"],
         highest_bandwidth_mhz=worst["highest_bandwidth"],
         least_phase_margin_deg=worst["least_phase_margin"],
+        kvco_ghz_per_v=ring_gain / 1e9,
     )
     for name, value in values.items():
         print(f"pump_{name} = {value:.5g}")

@@ -62,6 +62,7 @@ class Constants:
     filter_c1: float = math.nan
     filter_c2: float = math.nan
     ring_runs: int = field(default=0, compare=False)
+    ring_points: dict = field(default_factory=dict, repr=False, compare=False)
     ring_cpu: float = field(default=math.nan, compare=False)
     spanned: frozenset = field(default=frozenset(), compare=False)
     lock_points: tuple = field(default=(), compare=False)

@@ -332,3 +332,28 @@ def test_a_missing_start_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blockfit.spice, "run", lambda text, folder, name, defines=None: "")
     with pytest.raises(blockfit.spice.SimulationError, match="start"):
         blockfit.run_point(4, 0.35, tmp_path, 3.5, blockfit.Start())
+
+
+def test_fine_kvco_of_a_linear_band_is_its_slope():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 3.8 + 5.0 * (v - 0.35) for v in blockfit.LOCK_POINTS}
+    vctrl, kvco = blockfit.fine_kvco(c, 4)
+    assert vctrl == pytest.approx(0.39, abs=1e-9)
+    assert kvco == pytest.approx(5.0e9, rel=1e-6)
+
+
+def test_fine_kvco_follows_the_curvature_at_the_target():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 4.0 + 5.0 * (v - 0.35) + 8.0 * (v - 0.35) ** 2
+                     for v in blockfit.LOCK_POINTS}
+    c.ring_points[(4, 0.15)] = 1.0
+    vctrl, kvco = blockfit.fine_kvco(c, 4)
+    assert vctrl == pytest.approx(0.35, abs=1e-6)
+    assert kvco == pytest.approx(5.0e9, rel=1e-4)
+
+
+def test_fine_kvco_without_a_point_fails():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 3.8 + 5.0 * (v - 0.35) for v in blockfit.LOCK_POINTS[1:]}
+    with pytest.raises(fit.FitError, match="0.2 V"):
+        blockfit.fine_kvco(c, 4)

@@ -66,12 +66,28 @@ pump_least_phase_margin_deg, with the offset, swing and Kss beside them, and the
 read them from acquire. The filter keeps the design values of R, C1 and C2 with the corner's rfac
 and cfac, as before.
 
-Kvco is the slope of the lock band's fitted cubic at the lock point, the one that acquire's
-lock_kvco_ghz_per_v prints. The pump bench took the secant of two ring runs 10 mV either side of
-the lock point that the ring bench's search found. At tt, wire 1, the cubic gives 5.174 GHz/V and
-the secant 5.122 GHz/V, so the seeds' bandwidths read about 1% higher than the pump bench's. The
-two lock points were 0.3761 and 0.3755 V in band 4, so the characteristic and the copies' DC run
-also sit 0.6 mV apart.
+Kvco for the seeds is the slope at the target of a cubic through the lock band's five ring runs
+from 0.2 to 0.5 V, the fit of the model bench, taken from the runs that acquire makes anyway. The
+pump bench took instead the secant of two ring runs 10 mV either side of the lock point that the
+ring bench's search found, which is the most direct measure of the local slope. Acquire's own
+cubic through all seven points of the span was first tried. It gave 1.4% under the secant at ff,
+where the tuning of band 7 bends towards the ends of the span, and the seeds' largest bandwidth
+read 1.3% low there. The cubic through the fine range agrees with the secant within 0.1% at ff and
+reads 1.0% over it at tt.
+
+| Corner, wire | Secant, pump bench (GHz/V) | Cubic over the span (GHz/V) | Cubic over the fine range (GHz/V) |
+|---|---|---|---|
+| tt, 1 | 5.122 | 5.174 | 5.174 |
+| tt, 2 | 5.094 | 5.150 | 5.148 |
+| ss, 1 | | 4.320 | 4.350 |
+| ss, 2 | | 4.302 | 4.330 |
+| ff, 1 | 5.775 | 5.693 | 5.770 |
+| ff, 2 | 5.776 | 5.698 | 5.775 |
+
+The secant comes from the pump bench at c42ac3a, the cubics from acquire's ring runs at 3ffbea9
+(tt) and 5b43024 (ss, ff), refitted by hand for the fine range. The pump bench at ss was not run
+again. The lock points differ by under 1 mV (0.3761 against 0.3755 V at tt, 0.3375 against 0.3356
+V at ff), so the characteristic and the copies' DC run also sit that far apart.
 
 ## `.save` in the model's decks
 
@@ -118,11 +134,64 @@ ss_lock_points is 1 at every point before and after. The lock point's bandwidth 
 lock band's Kvco, by 0.0% at tt, 0.6 to 0.7% at ss and 1.3% at ff. At ss the lock band also sets
 range_bandwidth_max_mhz. The other range figures are unchanged.
 
-PUMP_TABLE
+### Acquire bench and the pump rows
+
+lock_us is unchanged at every point (2.802 and 2.79 us at tt, 2.868 and 2.896 at ss, 2.87 and
+2.834 at ff, wire 1 and 2, as in the sign-off run at c08fa5e). The phase step gives the same
+figures in acquire as in the model bench before (step_difference_pct 2.56 and 2.73 at tt, 1.97
+and 2.02 at ss), and 3.14 and 3.13 at ff.
+
+The pump rows before are the pump bench (c42ac3a at tt and ff, the sign-off run at c08fa5e at
+ss). The rows after come from acquire with the cubic over the span (3ffbea9 at tt, 5b43024 at ss
+and ff) and, at wire 1 of tt and ff, with the cubic over the fine range (FINAL_COMMIT, acquire run
+outside signoff with MAJOR_CORNER set). Every seed has one lock point at every point.
+
+| Corner, wire | Run | pump_offset | pump_bandwidth_min (MHz) | pump_bandwidth_max (MHz) | pump_phase_margin (deg) |
+|---|---|---|---|---|---|
+| tt, 1 | pump bench | 0.15082 | 4.0103 | 5.7991 | 73.041 |
+| tt, 1 | acquire, span | 0.15083 | 4.0483 | 5.8596 | 73.107 |
+| tt, 1 | acquire, fine range | FINAL_TT |
+| tt, 2 | pump bench | 0.15636 | 4.1389 | 6.2683 | 73.255 |
+| tt, 2 | acquire, span | 0.15638 | 4.1827 | 6.3422 | 73.322 |
+| ss, 1 | pump bench | 0.2649 | 3.064 | 4.006 | 74.48 |
+| ss, 1 | acquire, span | 0.26496 | 3.0343 | 3.9637 | 74.418 |
+| ss, 2 | pump bench | 0.2761 | 3.144 | 4.093 | 74.63 |
+| ss, 2 | acquire, span | 0.27615 | 3.1234 | 4.0648 | 74.591 |
+| ff, 1 | pump bench | 0.097179 | 5.1663 | 8.4308 | 70.123 |
+| ff, 1 | acquire, span | 0.097198 | 5.102 | 8.3127 | 69.999 |
+| ff, 1 | acquire, fine range | FINAL_FF |
+| ff, 2 | pump bench | 0.10011 | 5.1621 | 8.342 | 70.115 |
+| ff, 2 | acquire, span | 0.10014 | 5.1004 | 8.2299 | 69.996 |
+
+The offset ratio and the half swing follow the characteristic within 0.1%. The bandwidths follow
+Kvco, as the table of Kvco above shows.
 
 ### CPU
 
-CPU_TABLE
+Each figure is a bench's cpu_s line (its own process and every ngspice run under it) on this
+host, which other jobs shared. The characteristic alone took from 112 to 148 s at tt over the
+day, so runs far apart in time differ by up to a third. The pair in the third row ran at the
+same time, one ngspice each, outside signoff with MAJOR_CORNER=tt. Rows marked c08fa5e are the
+sign-off run's CPU (CPU of the sign-off run), on a host 1.24 times slower.
+
+| Bench, corner | Before (s), wire 1 and 2 | After (s), wire 1 and 2 |
+|---|---|---|
+| model, tt | 266.3, 258.2 | 250.1, 234.6 |
+| model, tt, same time, wire 1 | 322.7 | 246.4 |
+| model, ss | 286.5, 289.3 | 222.3, 225.1 |
+| model, ff | 287, 277 (c08fa5e) | 237.2, 227.8 |
+| model under the fault, tt | 272, 260 (c08fa5e) | 237.3, 240.8 |
+| acquire, tt | 510, 499 (c08fa5e) | 581.8, 565.7 (3ffbea9) |
+| acquire, ss | 485, 502 (c08fa5e) | 645.5, 627.1 |
+| acquire, ff | 491, 519 (c08fa5e) | 627.4, 661.1 |
+| pump, tt | 196.1, 295.8 | not run |
+| pump, ss | 279, 395 (c08fa5e) | not run |
+| pump, ff | 237.7, 310.4 | not run |
+
+The ring tuning of the model bench took 103.4 and 97.5 s at tt (19 runs), 65.7 and 69.5 s at ss
+(13 runs) and 95.0 and 89.4 s at ff (16 runs), and the characteristic 129 to 148 s, so a model
+point still takes about 230 s here. Acquire now also runs the phase step and the copies' DC
+sweep, while the pump bench's lock search, Kvco runs, characteristic and fine walk are gone.
 
 ## The planted fault
 
