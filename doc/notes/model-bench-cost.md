@@ -143,14 +143,14 @@ and 2.02 at ss), and 3.14 and 3.13 at ff.
 
 The pump rows before are the pump bench (c42ac3a at tt and ff, the sign-off run at c08fa5e at
 ss). The rows after come from acquire with the cubic over the span (3ffbea9 at tt, 5b43024 at ss
-and ff) and, at wire 1 of tt and ff, with the cubic over the fine range (FINAL_COMMIT, acquire run
-outside signoff with MAJOR_CORNER set). Every seed has one lock point at every point.
+and ff) and, at wire 1 of tt and ff, with the cubic over the fine range (f9f7daf, `python3 -u benches/model.py acquire` with
+MAJOR_CORNER set, outside signoff). Every seed has one lock point at every point.
 
 | Corner, wire | Run | pump_offset | pump_bandwidth_min (MHz) | pump_bandwidth_max (MHz) | pump_phase_margin (deg) |
 |---|---|---|---|---|---|
 | tt, 1 | pump bench | 0.15082 | 4.0103 | 5.7991 | 73.041 |
 | tt, 1 | acquire, span | 0.15083 | 4.0483 | 5.8596 | 73.107 |
-| tt, 1 | acquire, fine range | FINAL_TT |
+| tt, 1 | acquire, fine range | 0.15083 | 4.0484 | 5.8597 | 73.107 |
 | tt, 2 | pump bench | 0.15636 | 4.1389 | 6.2683 | 73.255 |
 | tt, 2 | acquire, span | 0.15638 | 4.1827 | 6.3422 | 73.322 |
 | ss, 1 | pump bench | 0.2649 | 3.064 | 4.006 | 74.48 |
@@ -159,12 +159,14 @@ outside signoff with MAJOR_CORNER set). Every seed has one lock point at every p
 | ss, 2 | acquire, span | 0.27615 | 3.1234 | 4.0648 | 74.591 |
 | ff, 1 | pump bench | 0.097179 | 5.1663 | 8.4308 | 70.123 |
 | ff, 1 | acquire, span | 0.097198 | 5.102 | 8.3127 | 69.999 |
-| ff, 1 | acquire, fine range | FINAL_FF |
+| ff, 1 | acquire, fine range | 0.097198 | 5.1646 | 8.4308 | 70.12 |
 | ff, 2 | pump bench | 0.10011 | 5.1621 | 8.342 | 70.115 |
 | ff, 2 | acquire, span | 0.10014 | 5.1004 | 8.2299 | 69.996 |
 
 The offset ratio and the half swing follow the characteristic within 0.1%. The bandwidths follow
-Kvco, as the table of Kvco above shows.
+Kvco, as the table of Kvco above shows: with the cubic over the fine range they match the pump
+bench within 0.04% at ff and read 1.0% over it at tt. Those two runs took 576.9 and 570.5 s of CPU,
+with lock_us 2.802 and 2.87 us as before.
 
 ### CPU
 
