@@ -10,14 +10,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import acqblocks  # noqa: E402
 import pfd  # noqa: E402
 import ssblocks  # noqa: E402
-from major import fit, loopmodel, pump, ring, spice  # noqa: E402
+from major import fit, loopmodel, pump, rawfile, ring, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
 # every band is fitted with a quadratic through the fine range, and the lock band with a cubic
-# through the ring bench's five points and the two ends of the model's span
+# through the ring bench's five points, with the two ends of the model's span where lock runs
+# take vctrl there
 COARSE_POINTS = (ring.VCTRL_POINTS[0], ring.VCTRL_CENTRE, ring.VCTRL_POINTS[-1])
 SPAN_POINTS = (loopmodel.RING_VLOW, *ring.VCTRL_POINTS, loopmodel.RING_VHIGH)
+LOCK_POINTS = tuple(ring.VCTRL_POINTS)
 
 # each band's runs are sized from the band before it, which runs about 13% faster, or else from
 # its own nearest point
@@ -26,12 +28,89 @@ GUESS_MARGIN = 1.25
 DIVIDER_INPUT = 4e9
 
 
+OPTIONS_LINE = ".options method=trap\n"
+END_LINE = "echo MAJOR END\n"
+
+
+def start_nodesets(deck, waves):
+    """.nodeset lines from the first time point of a ring run, for every node that neither an
+    .ic line nor a voltage source of the deck sets."""
+    held = set()
+    for line in deck.lower().splitlines():
+        words = line.split()
+        if words and words[0] == ".ic":
+            held.update(word.split("=", 1)[0] for word in words[1:])
+        elif words and words[0].startswith("v") and len(words) >= 3:
+            held.update(f"v({node})" for node in words[1:3])
+    lines = []
+    for name, values in waves.items():
+        name = name.lower()
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name or name in held:
+            continue
+        value = float(np.asarray(values, float)[0])
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"the ring run's start holds {name} = {value}")
+        lines.append(f".nodeset {name}={value:.9g}")
+    if not lines:
+        raise spice.SimulationError("the ring run's start holds no node to set")
+    return "".join(line + "\n" for line in lines)
+
+
+class Start:
+    """.nodeset lines of the first ring run, which the later runs take as their first guess."""
+
+    def __init__(self):
+        self.lines = None
+
+
+def run_point(band, vctrl, folder, guess, start):
+    """ring.run_point of a running start, with start's .nodeset lines once they are known, and
+    else written from this run. The lines change only the operating point's first guess, which
+    saved about a second of dynamic gmin stepping a run at tt and moved the frequency by 5e-8."""
+    folder = ring.prepare(folder, ring.BLOCKS)
+    (folder / "ring.txt").unlink(missing_ok=True)
+    deck = ring.DECK.read_text()
+    if deck.count(OPTIONS_LINE) != 1 or deck.count(END_LINE) != 1:
+        raise spice.SimulationError("the ring deck's options or end line is not there once")
+    if start.lines is None:
+        text = deck.replace(END_LINE, "set filetype=binary\nwrite start.raw\n" + END_LINE)
+    else:
+        text = deck.replace(OPTIONS_LINE, start.lines + OPTIONS_LINE)
+    spice.run(text, folder, "ring",
+              defines=ring.defines(band, vctrl, "running", ring.run_length(guess)))
+    if start.lines is None:
+        try:
+            waves = rawfile.read(folder / "start.raw")
+        except rawfile.RawError as error:
+            raise spice.SimulationError(f"the ring run's start: {error}") from error
+        start.lines = start_nodesets(deck, waves)
+        (folder / "start.raw").unlink()
+    return ring.measure_point(folder / "ring.txt", vctrl)
+
+
+def sweep(band, vctrl_points, folder, guesses=None, start=None):
+    """ring.sweep of a running start through run_point."""
+    start = Start() if start is None else start
+    if guesses is None:
+        guesses = [ring.BAND0_GHZ / ring.BAND_STEP ** band] * len(vctrl_points)
+    points = []
+    for k, (vctrl, guess) in enumerate(zip(vctrl_points, guesses)):
+        where = Path(folder) / f"b{band}_running_{k}"
+        point = run_point(band, vctrl, where, guess, start)
+        if not np.isfinite(point.ghz) and point.swing_pct > 50:
+            retry = point.rough_ghz / 1.1 if np.isfinite(point.rough_ghz) else guess / 2.5
+            point = run_point(band, vctrl, where, min(guess, retry), start)
+        points.append(point)
+    return points
+
+
 class RingRuns:
     """Ring bench points, each run once, sized from the nearest measured band."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.ghz = {}
+        self.start = Start()
 
     def guess(self, band, vctrl):
         faster = [b for b, v in self.ghz if v == vctrl and b < band]
@@ -56,28 +135,27 @@ class RingRuns:
             if any(guess is None for guess in guesses):
                 guesses = None
             name = "_".join(f"{v:g}" for v in missing)
-            points = ring.sweep(band, missing, self.folder / f"b{band}_{name}", guesses=guesses)
+            points = sweep(band, missing, self.folder / f"b{band}_{name}", guesses=guesses,
+                           start=self.start)
             self.ghz.update({(band, v): point.ghz for v, point in zip(missing, points)})
         return [self.ghz[band, v] for v in vctrls]
 
 
 def reaching_bands(runs, target_ghz):
-    """Bands whose fine range holds the target: the bands are bisected at the centre, then
-    followed outwards from the two that bracket it while each still reaches it."""
+    """Bands whose fine range holds the target: the bands are bisected at the centre for the
+    last one that runs at the target or faster there, then followed outwards from it and the
+    next while each still reaches the target."""
     low_end, centre, high_end = COARSE_POINTS
     bands = list(ring.BANDS)
-    if runs(bands[0], [centre])[0] < target_ghz:
-        low, high = bands[0] - 1, bands[0]
-    elif runs(bands[-1], [centre])[0] >= target_ghz:
-        low, high = bands[-1], bands[-1] + 1
-    else:
-        low, high = bands[0], bands[-1]
-        while high - low > 1:
-            middle = (low + high) // 2
-            if runs(middle, [centre])[0] >= target_ghz:
-                low = middle
-            else:
-                high = middle
+
+    # an end band is run only where the bisection comes to it
+    low, high = bands[0] - 1, bands[-1] + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if runs(middle, [centre])[0] >= target_ghz:
+            low = middle
+        else:
+            high = middle
     found = []
     band = low
     while band >= bands[0] and runs(band, [low_end])[0] <= target_ghz:
@@ -93,30 +171,56 @@ def reaching_bands(runs, target_ghz):
 def measure_ring(folder, constants, every_band=True):
     """The ring's tuning, a quadratic through COARSE_POINTS in each band and a cubic through
     SPAN_POINTS in the lock band. Without every_band only the bands that reach an end of the
-    output range or the lock target are measured, and the others stay None."""
+    output range or the lock target are measured, the others stay None, and the lock band's
+    cubic goes through LOCK_POINTS alone, with the lock point sought inside the fine range,
+    because no lock run takes vctrl beyond it there."""
+    start = spice.child_cpu_seconds()
     runs = RingRuns(Path(folder) / "ring")
     if every_band:
         bands = list(ring.BANDS)
+        lock_points = SPAN_POINTS
     else:
         targets = [end for end, _ in loopmodel.RANGE_ENDS] + [loopmodel.TARGET]
         bands = sorted({band for target in targets for band in reaching_bands(runs, target / 1e9)})
+        lock_points = LOCK_POINTS
+        constants.span = (loopmodel.FINE_LOW, loopmodel.FINE_HIGH)
     tuning = [None] * len(ring.BANDS)
     for band in bands:
         ghz = runs(band, list(COARSE_POINTS))
         tuning[band] = fit.band_tuning(COARSE_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
     constants.tuning = tuning
     constants.spanned = frozenset()
+    constants.lock_points = lock_points
 
-    # The refit can move the lock point into another band, which is then run over the span too.
+    # The refit can move the lock point into another band, which is then run over its points too.
     for _ in range(len(ring.BANDS) + 1):
         band, _, _ = constants.lock()
         if band in constants.spanned:
             break
-        ghz = runs(band, list(SPAN_POINTS))
-        tuning[band] = fit.band_tuning(SPAN_POINTS, np.array(ghz) * 1e9, loopmodel.RING_VMID)
+        ghz = runs(band, list(lock_points))
+        tuning[band] = fit.band_tuning(lock_points, np.array(ghz) * 1e9, loopmodel.RING_VMID)
         constants.spanned = constants.spanned | {band}
     constants.ring_runs = len(runs.ghz)
+    constants.ring_points = dict(runs.ghz)
+    constants.ring_cpu = spice.child_cpu_seconds() - start
     constants.steps["ring"] = ring.TIME_STEP
+
+
+def fine_kvco(constants, band):
+    """vctrl and Kvco (Hz/V) at the target of a cubic through the band's LOCK_POINTS alone, the
+    fit of the model bench. Over the whole span the cubic's slope at ff was 1.4% under the
+    secant of two ring runs 10 mV about the lock point, and this fit was within 0.1% of it."""
+    missing = [v for v in LOCK_POINTS if (band, v) not in constants.ring_points]
+    if missing:
+        raise fit.FitError(f"band {band} was not run at {', '.join(f'{v:g}' for v in missing)} V")
+    ghz = np.array([constants.ring_points[band, v] for v in LOCK_POINTS])
+    tuning = fit.band_tuning(LOCK_POINTS, ghz * 1e9, loopmodel.RING_VMID)
+    point = fit.band_lock(tuning, loopmodel.TARGET, loopmodel.RING_VMID, LOCK_POINTS[0],
+                          LOCK_POINTS[-1])
+    if point is None:
+        raise fit.FitError(f"band {band} does not reach the target between {LOCK_POINTS[0]:g} and "
+                           f"{LOCK_POINTS[-1]:g} V")
+    return point
 
 
 def measure_subsampling(folder, constants, band, vctrl):
@@ -139,6 +243,7 @@ def measure_subsampling(folder, constants, band, vctrl):
                                               constants.detector.lock)
         constants.lock_level = pump.level_at(*ssblocks.held_levels(table, constants.vdd, period),
                                              constants.detector.lock, period)
+    constants.characteristic = (table, period)
     constants.pulse_width = float(width)
     constants.sample_delay = float(sample_delay)
     constants.pulse_delay = float(pulse_delay)

@@ -71,7 +71,8 @@ def test_ring_runs_size_a_new_point_from_the_band_itself(tmp_path):
 
 
 class FakeSweep:
-    """ring.sweep on an S-shaped tuning like the ring's at tt, with the points it was asked for."""
+    """blockfit.sweep on an S-shaped tuning like the ring's at tt, with the points it was asked
+    for."""
 
     def __init__(self):
         self.asked = []
@@ -80,14 +81,14 @@ class FakeSweep:
     def ghz(band, vctrl):
         return (4.11 + 1.03 * math.tanh((vctrl - 0.40) / 0.187)) * 0.885 ** (band - 4)
 
-    def __call__(self, band, vctrls, folder, guesses=None):
+    def __call__(self, band, vctrls, folder, guesses=None, start=None):
         self.asked += [(band, v) for v in vctrls]
         return [SimpleNamespace(ghz=self.ghz(band, v)) for v in vctrls]
 
 
 def measured_ring(tmp_path, monkeypatch, sweep, every_band):
     """Constants at tt after measure_ring on a fake sweep."""
-    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
+    monkeypatch.setattr(blockfit, "sweep", sweep)
     c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
     blockfit.measure_ring(tmp_path, c, every_band=every_band)
     return c
@@ -136,18 +137,42 @@ def test_measure_ring_follows_the_lock_point_into_the_next_band(tmp_path, monkey
 def test_measure_ring_for_the_model_bench_runs_few_points(tmp_path, monkeypatch):
     sweep = FakeSweep()
     c = measured_ring(tmp_path, monkeypatch, sweep, every_band=False)
-    band, _, _ = c.lock()
+    band, vctrl, _ = c.lock()
     measured = [b for b, tuning in enumerate(c.tuning) if tuning is not None]
     assert band in measured and c.spanned == {band}
+    assert blockfit.LOCK_POINTS == (0.2, 0.275, 0.35, 0.425, 0.5)
+    assert c.span == (0.2, 0.5) and c.lock_points == blockfit.LOCK_POINTS
     for b in range(8):
         points = sorted(v for a, v in sweep.asked if a == b)
         if b == band:
-            assert points == sorted(blockfit.SPAN_POINTS)
+            assert points == sorted(blockfit.LOCK_POINTS)
         elif b in measured:
             assert points == sorted(blockfit.COARSE_POINTS)
         else:
             assert set(points) < set(blockfit.COARSE_POINTS)
     assert len(sweep.asked) == c.ring_runs < 8 * 3
+
+    # the cubic through the fine range holds the lock point at 4 GHz within 0.1%
+    assert fit.band_frequency(c.tuning[band], vctrl, 0.35, 0.2, 0.5) == pytest.approx(4e9)
+    assert sweep.ghz(band, vctrl) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_measure_ring_for_the_model_bench_finds_every_band_of_the_range(tmp_path, monkeypatch):
+    sweep = FakeSweep()
+    c = measured_ring(tmp_path, monkeypatch, sweep, every_band=False)
+    for target, fref in loopmodel.RANGE_ENDS:
+        wanted = [b for b in range(8)
+                  if sweep.ghz(b, 0.2) <= target / 1e9 <= sweep.ghz(b, 0.5)]
+        found = [b for b, tuning in enumerate(c.tuning)
+                 if tuning is not None and fit.band_lock(tuning, target, 0.35, 0.2, 0.5)]
+        assert wanted and found == wanted
+
+
+def test_reaching_bands_leaves_the_end_bands_where_the_bisection_stays_inside():
+    runs = FakeRuns()
+    assert blockfit.reaching_bands(runs, 4.0) == [3, 4, 5]
+    assert (0, 0.35) not in runs.asked and (7, 0.35) not in runs.asked
+    assert len([v for _, v in runs.asked if v == 0.35]) <= 4
 
 
 def constants(tuning):
@@ -246,3 +271,89 @@ def test_lock_runs_fail_a_run_with_no_band_read(tmp_path, monkeypatch):
                         lock_case({"search": (), "above": (4,), "below": (4,)}, traces))
     _, failures = bench.lock_runs(spanned_constants(), tmp_path)
     assert failures == ["lock run search: no band read after the preset release"]
+
+
+
+DECK = """* ring
+vsup vdd 0 {vdd}
+vband0 band0 0 {vdd*b0}
+xbias ibias ibias_cp ibias_ss vmid vdd vss bias
+.ic v(vctrl)={vc} v(xfilter.vc1)={vc}
+.ic v(n0)={vdd*s0}
+.options method=trap
+"""
+
+
+def test_start_nodesets_take_the_first_point_of_every_free_node():
+    waves = {"time": np.array([0.0, 1e-12]), "v(vdd)": np.array([0.7, 0.7]),
+             "v(band0)": np.array([0.0, 0.0]), "v(vctrl)": np.array([0.35, 0.36]),
+             "v(xfilter.vc1)": np.array([0.35, 0.35]), "v(n0)": np.array([0.7, 0.6]),
+             "v(xbias.vgate)": np.array([0.412345678, 0.5]), "v(ibias)": np.array([0.3, 0.2]),
+             "i(vsup)": np.array([-1e-4, -1e-4]), "v(xring.mn1#dnode)": np.array([0.1, 0.1])}
+    lines = blockfit.start_nodesets(DECK, waves).splitlines()
+    assert lines == [".nodeset v(xbias.vgate)=0.412345678", ".nodeset v(ibias)=0.3"]
+
+
+def test_start_nodesets_without_a_free_node_fail():
+    waves = {"time": np.array([0.0]), "v(vdd)": np.array([0.7]), "v(n0)": np.array([0.7])}
+    with pytest.raises(blockfit.spice.SimulationError, match="no node"):
+        blockfit.start_nodesets(DECK, waves)
+
+
+def test_start_nodesets_with_a_value_that_is_not_finite_fail():
+    waves = {"time": np.array([0.0]), "v(ibias)": np.array([np.nan])}
+    with pytest.raises(blockfit.spice.SimulationError, match="v\\(ibias\\)"):
+        blockfit.start_nodesets(DECK, waves)
+
+
+def test_later_runs_take_the_nodesets_of_the_first(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name, defines=None):
+        decks.append(text)
+        if "write start.raw" in text:
+            (Path(folder) / "start.raw").write_bytes(b"")
+        return ""
+
+    waves = {"time": np.array([0.0]), "v(ibias)": np.array([0.3])}
+    monkeypatch.setattr(blockfit.spice, "run", run)
+    monkeypatch.setattr(blockfit.rawfile, "read", lambda path: waves)
+    monkeypatch.setattr(blockfit.ring, "measure_point", lambda path, vctrl: SimpleNamespace(
+        ghz=4.0, swing_pct=100.0, rough_ghz=4.0))
+    start = blockfit.Start()
+    blockfit.sweep(4, [0.2, 0.35], tmp_path, guesses=[3.0, 3.5], start=start)
+    assert "write start.raw" in decks[0] and ".nodeset" not in decks[0]
+    assert ".nodeset v(ibias)=0.3\n.options method=trap" in decks[1]
+    assert "write start.raw" not in decks[1]
+    assert start.lines == ".nodeset v(ibias)=0.3\n"
+
+
+def test_a_missing_start_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockfit.spice, "run", lambda text, folder, name, defines=None: "")
+    with pytest.raises(blockfit.spice.SimulationError, match="start"):
+        blockfit.run_point(4, 0.35, tmp_path, 3.5, blockfit.Start())
+
+
+def test_fine_kvco_of_a_linear_band_is_its_slope():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 3.8 + 5.0 * (v - 0.35) for v in blockfit.LOCK_POINTS}
+    vctrl, kvco = blockfit.fine_kvco(c, 4)
+    assert vctrl == pytest.approx(0.39, abs=1e-9)
+    assert kvco == pytest.approx(5.0e9, rel=1e-6)
+
+
+def test_fine_kvco_follows_the_curvature_at_the_target():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 4.0 + 5.0 * (v - 0.35) + 8.0 * (v - 0.35) ** 2
+                     for v in blockfit.LOCK_POINTS}
+    c.ring_points[(4, 0.15)] = 1.0
+    vctrl, kvco = blockfit.fine_kvco(c, 4)
+    assert vctrl == pytest.approx(0.35, abs=1e-6)
+    assert kvco == pytest.approx(5.0e9, rel=1e-4)
+
+
+def test_fine_kvco_without_a_point_fails():
+    c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
+    c.ring_points = {(4, v): 3.8 + 5.0 * (v - 0.35) for v in blockfit.LOCK_POINTS[1:]}
+    with pytest.raises(fit.FitError, match="0.2 V"):
+        blockfit.fine_kvco(c, 4)
