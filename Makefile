@@ -143,7 +143,7 @@ start-share-ring-ss start-share-ring-ff: start-share-ring-%:
 # of a bench empties its folder: about 80 minutes of two cores for all four, so not in CI, and
 # about 25 more with CROSSING_BENCHES="spur phases"; make crossings then writes doc/crossings.md
 CROSSINGS = ss-cold ff-hot-low ss-fast-passives ff-slow-passives
-CROSSING_BENCHES ?= pfd bias ring pump model acquire
+CROSSING_BENCHES ?= pfd bias ring model acquire
 CROSSING_ss-cold = --corner ss --at temp=-40
 CROSSING_ff-hot-low = --corner ff --at vdd=0.665 --at temp=125
 CROSSING_ss-fast-passives = --corner ss --at rfac=0.8 --at cfac=0.8

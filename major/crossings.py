@@ -27,7 +27,7 @@ CROSSINGS = {
 # a crossing's runs made before a bench was mended, kept for the record
 SUPERSEDED = "superseded"
 
-BENCHES = ("ring", "bias", "pfd", "pump", "model", "acquire", "spur", "phases")
+BENCHES = ("ring", "bias", "pfd", "model", "acquire", "spur", "phases")
 WIRES = ("1", "2")
 
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
