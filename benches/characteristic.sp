@@ -81,13 +81,15 @@ xlane6 ph6 vdd_lane 0 lane_load
 xlane7 ph7 vdd_lane 0 lane_load
 
 .options method=trap reltol=1e-4
+* only the vectors that benches/loop.py reads are kept
+.save v(ref) v(ph0) i(vmeter)
 .tran 1p {stop} 0 {max_step} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(ph0) i(vmeter) v(xmajor.vsp) v(xmajor.vsn) v(xmajor.pulse) v(xmajor.samp)
+wrdata waves.txt v(ref) v(ph0) i(vmeter)
 echo MAJOR END
 .endc
 .end

@@ -76,13 +76,17 @@ xlane6 ph6 vdd_lane 0 lane_load
 xlane7 ph7 vdd_lane 0 lane_load
 
 .options method=trap reltol=1e-4
+* only the vectors that benches/loop.py reads are kept, because the whole macro's nodes at
+* every time point filled memory in the longer runs
+.save v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp)
++ v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.n0)
 .tran 1p {stop} 0 {max_step} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.up) v(xmajor.dn) v(xmajor.pulse) v(xmajor.n0)
+wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.n0)
 echo MAJOR END
 .endc
 .end

@@ -81,6 +81,9 @@ xmajor ref band0 band1 band2 fll_en dz_en ss_en preset wide_clr fbk8 wide vctrl
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 major
 
 .options method=trap reltol=1e-4
+* only the vectors that benches/loop.py reads are kept
+.save v(ref) v(ph0) v(vctrl) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp)
++ v(xmajor.vsn)
 .tran 1p {stop} 0 {max_step} uic
 
 .control
@@ -90,7 +93,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(ref) v(ph0) v(vctrl) i(vsupply) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn) v(wide) v(xmajor.n0)
+wrdata waves.txt v(ref) v(ph0) v(vctrl) v(xmajor.fbk) v(xmajor.sampb) v(xmajor.samp) v(xmajor.vsp) v(xmajor.vsn)
 echo MAJOR END
 .endc
 .end

@@ -515,3 +515,180 @@ def test_save_loop_round_trip(tmp_path, monkeypatch):
     # the loop reads back, and the missing waves of the run then fail
     with pytest.raises(spice.SimulationError, match="waves.txt"):
         loop.whole_fit_main()
+
+
+# saved vectors
+
+def deck_vectors(text, command):
+    # the vectors of the one line that starts with command, with its continuation lines
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:1] == [command]]
+    assert len(starts) == 1
+    words = lines[starts[0]].split()[1:]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+READ_VECTORS = {
+    "loop.sp": {"v(ref)", "v(ph0)", "v(vctrl)", "i(vsupply)", "v(xmajor.fbk)", "v(xmajor.sampb)",
+                "v(xmajor.samp)", "v(xmajor.vsp)", "v(xmajor.vsn)", "v(wide)", "v(xmajor.n0)"},
+    "settle.sp": {"v(ref)", "v(ph0)", "v(vctrl)", "v(xmajor.fbk)", "v(xmajor.sampb)",
+                  "v(xmajor.samp)", "v(xmajor.vsp)", "v(xmajor.vsn)"},
+    "characteristic.sp": {"v(ref)", "v(ph0)", "i(vmeter)"},
+}
+
+
+@pytest.mark.parametrize("deck", sorted(READ_VECTORS))
+def test_decks_save_only_what_is_read(deck):
+    text = (Path(loop.__file__).parent / deck).read_text()
+    saved = deck_vectors(text, ".save")
+    written = deck_vectors(text, "wrdata")
+    assert written[0] == "waves.txt"
+    assert len(saved) == len(set(saved))
+    assert set(saved) == set(written[1:]) == READ_VECTORS[deck]
+
+
+def test_preset_deck_writes_every_node():
+    text = (Path(loop.__file__).parent / "preset.sp").read_text()
+    assert ".save" not in text.lower()
+    assert deck_vectors(text, "wrdata") == ["preset.txt", "all"]
+
+
+def test_keeping_state_saves_every_vector():
+    text = (Path(loop.__file__).parent / "loop.sp").read_text()
+    kept = loop.keeping_state(text)
+    assert ".save" not in kept and "\n+ v(" not in kept
+    lines = kept.splitlines()
+    index = [k for k, line in enumerate(lines) if line.startswith("wrdata waves.txt")]
+    assert len(index) == 1 and lines[index[0] + 1] == f"write {loop.STATE_FILE} all"
+    # nothing else changes
+    rest = [line for line in text.splitlines() if not line.startswith((".save", "+ v("))]
+    assert lines[:index[0] + 1] + lines[index[0] + 2:] == rest
+
+
+@pytest.mark.parametrize("text", [".tran 1p 1n\nwrdata waves.txt v(ref)\n",
+                                  ".save v(ref)\n.tran 1p 1n\n",
+                                  ".save v(ref)\n.save v(ph0)\nwrdata waves.txt v(ref) v(ph0)\n"])
+def test_keeping_state_needs_one_save_and_one_waves_line(text):
+    with pytest.raises(spice.SimulationError):
+        loop.keeping_state(text)
+
+
+# the ten-cycle runs' run-in
+
+def state_raw(path, times, extra=None):
+    # vctrl and a divider node ramp with time; an internal node and a current ride along
+    from test_rawfile import write
+    names = ["time", "v(vctrl)", "v(xmajor.xdivider.q1)", "v(xmajor.xring.nn0#di)",
+             "i(vsupply)"]
+    times = np.asarray(times, float)
+    columns = [times, 0.37 + 1e6 * times, 1e8 * times, np.full_like(times, 0.1),
+               np.full_like(times, -1e-3)]
+    path.mkdir(exist_ok=True)
+    write(path / loop.STATE_FILE, columns, names, extra=extra or b"")
+    return path
+
+
+def test_run_in_state_takes_the_last_point_before(tmp_path):
+    path = state_raw(tmp_path, [0, 1e-9, 2e-9, 3e-9, 4e-9])
+    time, state = loop.run_in_state(path, 2.9e-9)
+    assert time == 2e-9
+    assert state == {"vctrl": pytest.approx(0.372), "xmajor.xdivider.q1": pytest.approx(0.2)}
+    assert loop.run_in_state(path, 3e-9)[0] == 3e-9
+    assert loop.run_in_state(path, 4e-9)[0] == 4e-9
+
+
+def test_run_in_state_bad_input(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not written"):
+        loop.run_in_state(tmp_path, 1e-9)
+    path = state_raw(tmp_path / "a", [0, 1e-9, 2e-9])
+    with pytest.raises(spice.SimulationError, match="no state"):
+        loop.run_in_state(path, 2.5e-9)
+    with pytest.raises(spice.SimulationError, match="no state"):
+        loop.run_in_state(path, -1e-12)
+    path = state_raw(tmp_path / "b", [0, 2e-9, 1e-9])
+    with pytest.raises(spice.SimulationError, match="rising"):
+        loop.run_in_state(path, 1.5e-9)
+    path = state_raw(tmp_path / "c", [0, 1e-9, 2e-9], extra=b"\0" * 8)
+    with pytest.raises(spice.SimulationError):
+        loop.run_in_state(path, 1.5e-9)
+
+
+def test_state_lines_set_every_node():
+    lines = loop.state_lines({"vctrl": 0.3762812345678, "xmajor.xpfd.arm_up": 0.1,
+                              "xmajor.xdivider.q1": 0.7}).splitlines()
+    assert lines == [".ic v(vctrl)=0.3762812346", ".ic v(xmajor.xdivider.q1)=0.7",
+                     ".ic v(xmajor.xpfd.arm_up)=0.1"]
+
+
+def run_in_pair(monkeypatch, late=9e-9, early=8.98e-9, reltol=loop.TEN_RELTOL):
+    calls, asked = [], []
+
+    def simulate(folder, name, state, c, steps, **params):
+        calls.append(dict(params, name=name))
+        if name.startswith("ten_early"):
+            return ten_cycle_waves(vctrl_slope=5e3, late=10e-12), 3e-12
+        return ten_cycle_waves(vctrl_slope=-5e3, late=-10e-12), 3e-12
+
+    def run_in_state(path, before):
+        asked.append((path, before))
+        return before - 1e-12, {"vctrl": 0.37}
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "run_in_state", run_in_state)
+    monkeypatch.setattr(loop, "reference_delay",
+                        lambda c, waves, offset, lock_level, earliest=None:
+                        late if earliest is None else early)
+    from major import loopgain
+    lock = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                         tref=4e-9)
+    figures = loop.ten_cycle_pair(None, {"vdd": 0.7, "name": "tt", "wire": 1.0}, 4, {}, {}, 3.6e9,
+                                  -0.015, lock, [3e-12], reltol=reltol,
+                                  run_in=dict(path="placement", step=3e-12))
+    return figures, calls, asked
+
+
+def test_ten_cycle_pair_from_the_run_in(monkeypatch, capsys):
+    figures, calls, asked = run_in_pair(monkeypatch)
+    assert figures["failures"] == []
+    # half a reference period ahead of the early run's first edge, which comes first
+    assert asked == [("placement", pytest.approx(8.98e-9 - 2e-9, abs=1e-18))]
+    start = 8.98e-9 - 2e-9 - 1e-12
+    for call, delay in zip(calls, (9e-9, 8.98e-9)):
+        assert call["ref_delay"] == pytest.approx(delay - start, abs=1e-18)
+        assert call["stop"] == pytest.approx(delay - start + 40.2e-9, abs=1e-18)
+        assert call["fll_time"] == pytest.approx(delay - start + 2e-9, abs=1e-18)
+        assert call["lines"] == ".ic v(vctrl)=0.37\n"
+    assert [call["name"] for call in calls] == ["ten", "ten_early"]
+    assert f"ten_run_in_ns = {start * 1e9:.4f}\n" in capsys.readouterr().out
+
+
+def test_ten_cycle_pair_without_a_run_in_starts_from_the_preset(monkeypatch, capsys):
+    seen = []
+
+    def simulate(folder, name, state, c, steps, **params):
+        seen.append(params)
+        late = 10e-12 if name.startswith("ten_early") else -10e-12
+        return ten_cycle_waves(vctrl_slope=5e3 if late > 0 else -5e3, late=late), 3e-12
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "reference_delay",
+                        lambda c, waves, offset, lock_level, earliest=None: 5e-9)
+    monkeypatch.setattr(loop, "run_in_state", None)
+    from major import loopgain
+    lock = loopgain.Loop(kss=0.086e-6, kvco=2 * math.pi * 3.6e9, r=12e3, c1=14e-12, c2=0.2e-12,
+                         tref=4e-9)
+    loop.ten_cycle_pair(None, {"vdd": 0.7, "name": "tt", "wire": 1.0}, 4, {}, {}, 3.6e9, -0.015,
+                        lock, [3e-12])
+    assert [(params["lines"], params["ref_delay"]) for params in seen] == [(None, 5e-9)] * 2
+    assert "ten_run_in_ns = 0.0000\n" in capsys.readouterr().out
+
+
+def test_ten_cycle_pair_run_in_limits(monkeypatch):
+    # a state kept at another tolerance, or one from after the placement run's reference
+    # started, is refused
+    with pytest.raises(spice.SimulationError, match="tolerance"):
+        run_in_pair(monkeypatch, reltol=1e-3)
+    with pytest.raises(spice.SimulationError, match="reference has started"):
+        run_in_pair(monkeypatch, late=13.2e-9, early=13.18e-9)
