@@ -295,6 +295,21 @@ def run_in_state(path, before):
     return float(t[row]), state
 
 
+def with_operating_point(deck):
+    """The deck with uic taken off its .tran line.
+
+    A run that starts from another run's state needs the devices' internal nodes (names with #)
+    as well, which .ic cannot set. The operating point holds every other node at its .ic and
+    solves them. With uic they started at 0 V, and the charge they drew in the first step moved
+    ph0 by 6 ps and vctrl by 1 mV in a test from the placement run's state at tt.
+    """
+    pattern = re.compile(r"^(\.tran\b[^\n]*?)[ \t]+uic[ \t]*$", re.I | re.M)
+    deck, count = pattern.subn(lambda match: match.group(1), deck)
+    if count != 1:
+        raise spice.SimulationError(f"the deck holds {count} .tran lines with uic")
+    return deck
+
+
 def state_lines(state):
     """.ic lines for every node of a run's state. Ten digits keep vctrl within 1 nV, so that
     the ring's frequency stays that of the run."""
@@ -307,8 +322,9 @@ def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spi
 
     Steps longer than the one that ran are dropped from the list, so that later runs of the
     same circuit start at a step that has run through. reltol replaces the deck's own. lines,
-    where given, are the .ic lines in place of those of the preset state. With keep_state the
-    run writes every vector to STATE_FILE as well (keeping_state).
+    where given, are the .ic lines of a run's state (state_lines) in place of the preset
+    state, and the run starts from an operating point (with_operating_point). With keep_state
+    the run writes every vector to STATE_FILE as well (keeping_state).
     """
     path = run_folder(folder, name)
     shutil.copyfile(folder / circuit, path / "circuit.spice")
@@ -319,6 +335,8 @@ def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spi
         text = with_reltol(text, reltol)
     if keep_state:
         text = keeping_state(text)
+    if lines is not None:
+        text = with_operating_point(text)
     _, step = spice.run_with_steps(text, path, "loop", steps, timeout=timeout)
     del steps[:steps.index(step)]
     return spice.read_table(path / "waves.txt"), step

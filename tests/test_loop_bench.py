@@ -692,3 +692,40 @@ def test_ten_cycle_pair_run_in_limits(monkeypatch):
         run_in_pair(monkeypatch, reltol=1e-3)
     with pytest.raises(spice.SimulationError, match="reference has started"):
         run_in_pair(monkeypatch, late=13.2e-9, early=13.18e-9)
+
+
+def test_with_operating_point_takes_off_uic():
+    text = (Path(loop.__file__).parent / "loop.sp").read_text()
+    changed = loop.with_operating_point(text)
+    assert ".tran 1p {stop} 0 {max_step}\n" in changed
+    assert "uic" not in changed.lower()
+    assert changed.replace(".tran 1p {stop} 0 {max_step}\n",
+                           ".tran 1p {stop} 0 {max_step} uic\n") == text
+    with pytest.raises(spice.SimulationError):
+        loop.with_operating_point(changed)
+
+
+def test_simulate_from_a_run_state_solves_the_internal_nodes(tmp_path, monkeypatch):
+    decks = []
+
+    def run_with_steps(text, path, name, steps, timeout=3600):
+        decks.append(text)
+        return "", steps[0]
+    monkeypatch.setattr(spice, "run_with_steps", run_with_steps)
+    monkeypatch.setattr(spice, "read_table", lambda path: {"time": np.zeros(2)})
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "circuit.spice").write_text("")
+    state = {"vdd": 0.7, "vctrl": 0.37, "xmajor.vsp": 0.4, "xmajor.vsn": 0.3,
+             "xmajor.xdivider.q1": 0.7}
+    loop.simulate(tmp_path, "ten", state, {}, [3e-12], stop=1e-9)
+    assert " uic\n" in decks[-1]
+    assert "xdivider" not in (tmp_path / "ten" / "initial.spice").read_text()
+
+    lines = loop.state_lines(state)
+    loop.simulate(tmp_path, "ten", state, {}, [3e-12], lines=lines, stop=1e-9)
+    assert "uic" not in decks[-1] and ".save v(ref)" in decks[-1]
+    assert (tmp_path / "ten" / "initial.spice").read_text() == lines
+
+    loop.simulate(tmp_path, "placement", state, {}, [3e-12], keep_state=True, stop=1e-9)
+    assert " uic\n" in decks[-1] and ".save" not in decks[-1]
+    assert f"write {loop.STATE_FILE} all" in decks[-1]
