@@ -18,9 +18,7 @@ settling run (benches/settle.sp)
 
 ten-cycle runs (benches/loop.sp)
     Transistors alone, for TEN_CYCLES reference cycles, twice from the same preset state: the
-    first reference edge TEN_OFFSET late against the lock estimate, then TEN_OFFSET early. Up
-    to the earlier first edge both runs are the placement run, so both start from its state
-    (every node voltage) half a reference period before that edge. The
+    first reference edge TEN_OFFSET late against the lock estimate, then TEN_OFFSET early. The
     lock estimate places the sampling instant where the tracked vsp - vsn falls through the
     held level at which the block bench's pump current is zero. In each run the count is right
     when every reference period holds exactly 16 rising ph0 edges (from half a ring period
@@ -70,8 +68,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import acqblocks  # noqa: E402
 import blockfit  # noqa: E402
-from major import (fit, lockrun, loopfilter, loopgain, loopmodel, measure, pump,  # noqa: E402
-                   rawfile, spice)
+from major import fit, lockrun, loopfilter, loopgain, loopmodel, measure, pump, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 FREF = 250e6
@@ -132,13 +129,6 @@ WALK_POINTS = 26
 TEN_CYCLES = 10
 TEN_OFFSET = 10e-12
 POWER_CYCLES = 8
-
-# up to half a reference period before the earlier first reference edge, both ten-cycle runs and
-# the placement run are the same circuit from the same preset state, so both runs start from the
-# placement run's state there. The half period keeps the fbk edge ahead of the first reference
-# edge inside the run, where the counts look for it
-RUN_IN_LEAD = 0.5 / FREF
-STATE_FILE = "state.raw"
 
 # filter at tt, scaled by rfac and cfac at the corner
 R, C1, C2 = loopfilter.passives()
@@ -252,109 +242,36 @@ def with_reltol(deck, reltol):
     return deck
 
 
-def keeping_state(deck):
-    """The deck with its .save line taken out and every vector of the run written to
-    STATE_FILE after its waves, so that a later run can start from any of its time points."""
-    kept, saves, writes, continued = [], 0, 0, False
-    for line in deck.splitlines(keepends=True):
-        if re.match(r"\.save\b", line, re.I):
-            saves += 1
-            continued = True
-            continue
-        if continued and line.startswith("+"):
-            continue
-        continued = False
-        kept.append(line)
-        if re.match(r"\s*wrdata\s+waves\.txt\s", line):
-            kept.append(f"write {STATE_FILE} all\n")
-            writes += 1
-    if saves != 1 or writes != 1:
-        raise spice.SimulationError(f"the deck holds {saves} .save and {writes} waves lines, "
-                                    f"not one of each")
-    return "".join(kept)
-
-
-def run_in_state(path, before):
-    """Time and node voltages of the last time point at or before `before` of a run that kept
-    its state (keeping_state). The devices' internal nodes (names with #) are left out, as in
-    the preset state."""
-    try:
-        vectors = rawfile.read(Path(path) / STATE_FILE)
-    except rawfile.RawError as error:
-        raise spice.SimulationError(str(error)) from error
-    t = vectors.get("time")
-    if t is None or t.size < 2 or np.any(np.diff(t) <= 0):
-        raise spice.SimulationError(f"{STATE_FILE} holds no rising time")
-    if not t[0] <= before <= t[-1]:
-        raise spice.SimulationError(f"{STATE_FILE} holds no state at {before * 1e9:.4f} ns")
-    row = int(np.searchsorted(t, before, side="right")) - 1
-    state = {name[2:-1].lower(): float(values[row]) for name, values in vectors.items()
-             if name.lower().startswith("v(") and name.endswith(")") and "#" not in name}
-    if "vctrl" not in state:
-        raise spice.SimulationError(f"{STATE_FILE} holds no vctrl")
-    return float(t[row]), state
-
-
-def with_operating_point(deck):
-    """The deck with uic taken off its .tran line.
-
-    A run that starts from another run's state needs the devices' internal nodes (names with #)
-    as well, which .ic cannot set. The operating point holds every other node at its .ic and
-    solves them. With uic they started at 0 V, and the charge they drew in the first step moved
-    ph0 by 6 ps and vctrl by 1 mV in a test from the placement run's state at tt.
-    """
-    pattern = re.compile(r"^(\.tran\b[^\n]*?)[ \t]+uic[ \t]*$", re.I | re.M)
-    deck, count = pattern.subn(lambda match: match.group(1), deck)
-    if count != 1:
-        raise spice.SimulationError(f"the deck holds {count} .tran lines with uic")
-    return deck
-
-
-def state_lines(state):
-    """.ic lines for every node of a run's state. Ten digits keep vctrl within 1 nV, so that
-    the ring's frequency stays that of the run."""
-    return "".join(f".ic v({node})={value:.10g}\n" for node, value in sorted(state.items()))
-
-
 def simulate(folder, name, state, c, steps, deck="loop.sp", circuit="circuit.spice",
-             left_out=(), timeout=3600, reltol=None, lines=None, keep_state=False, **params):
+             left_out=(), timeout=3600, reltol=None, **params):
     """One run of a loop deck from the preset state. Returns the waveforms and the step used.
 
     Steps longer than the one that ran are dropped from the list, so that later runs of the
-    same circuit start at a step that has run through. reltol replaces the deck's own. lines,
-    where given, are the .ic lines of a run's state (state_lines) in place of the preset
-    state, and the run starts from an operating point (with_operating_point). With keep_state
-    the run writes every vector to STATE_FILE as well (keeping_state).
+    same circuit start at a step that has run through. reltol replaces the deck's own.
     """
     path = run_folder(folder, name)
     shutil.copyfile(folder / circuit, path / "circuit.spice")
-    (path / "initial.spice").write_text(initial_lines(state, left_out) if lines is None
-                                        else lines)
+    (path / "initial.spice").write_text(initial_lines(state, left_out))
     text = spice.set_params((BENCHES / deck).read_text(), **params)
     if reltol is not None:
         text = with_reltol(text, reltol)
-    if keep_state:
-        text = keeping_state(text)
-    if lines is not None:
-        text = with_operating_point(text)
     _, step = spice.run_with_steps(text, path, "loop", steps, timeout=timeout)
     del steps[:steps.index(step)]
     return spice.read_table(path / "waves.txt"), step
 
 
-def open_loop(folder, c, band, vctrl, name, steps, state=None, keep_state=False):
+def open_loop(folder, c, band, vctrl, name, steps, state=None):
     """The closed-loop deck with its first reference edge held back until LATE_EDGE.
 
     Up to that edge the run is the same circuit as the closed loop before its own first edge,
     so the ring, divider and tracked detector waveforms can be read off to place that edge.
-    state is the preset state at band and vctrl where a run before has found it. keep_state
-    goes to simulate, so that the ten-cycle runs can start from the run's state.
+    state is the preset state at band and vctrl where a run before has found it.
     """
     if state is None:
         state = preset_state(folder, band, vctrl)
     waves, step = simulate(folder, name, state, c, steps, ref_delay=LATE_EDGE,
                            stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF,
-                           keep_state=keep_state, **band_bits(band))
+                           **band_bits(band))
     t = waves["time"]
     keep = (t > SETTLE) & (t < LATE_EDGE)
     frequency = measure.frequency(t[keep], waves["v(ph0)"][keep], c["vdd"] / 2)
@@ -494,23 +411,17 @@ def slowest_pole(c, kvco, kss):
 def preparation(folder, c, band, vctrl, steps):
     """vctrl refined on the whole macro, its placement run and the loop equations at the block
     bench's Kss: (vctrl, preset state, Kvco, frequency, placement waves, Kss, slowest time
-    constant, loop, held level at the pump's lock offset, run-in of the ten-cycle runs).
-
-    The run-in names the placement run's folder, which holds its state (STATE_FILE), and its
-    step.
-    """
+    constant, loop, held level at the pump's lock offset)."""
     before = spice.cpu_seconds()
     vctrl, state, kvco, frequency = refine(folder, c, band, vctrl, steps)
     print(f"start_ppm = {(frequency / TARGET - 1) * 1e6:.1f}")
-    _, waves, _, step = open_loop(folder, c, band, vctrl, "placement", steps, state,
-                                  keep_state=True)
-    run_in = dict(path=folder / "placement", step=step)
+    _, waves, _, _ = open_loop(folder, c, band, vctrl, "placement", steps, state)
     print(f"# refine and placement: {spice.cpu_seconds() - before:.0f} s of cpu")
     before = spice.cpu_seconds()
     kss, level = block_kss(folder, band, vctrl)
     print(f"# detector and pump block bench (schematic): {spice.cpu_seconds() - before:.0f} s of cpu")
     tau, loop = slowest_pole(c, kvco, kss)
-    return vctrl, state, kvco, frequency, waves, kss, tau, loop, level, run_in
+    return vctrl, state, kvco, frequency, waves, kss, tau, loop, level
 
 
 def characteristic(folder, c, band, vctrl, state, period, steps):
@@ -736,8 +647,8 @@ def main():
     print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V, "
           f"{spice.cpu_seconds() - start:.0f} s of cpu")
     # run length from the loop equations at the block-fitted Kss
-    vctrl, state, kvco, frequency, waves, kss, tau, loop, level, run_in = preparation(
-        folder, c, band, vctrl, steps)
+    vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
+                                                                              vctrl, steps)
     cycles = run_cycles(loop, START_OFFSET)
     summary = loopgain.summary(loop)
     print(f"# loop equations at {c['name']}, wire {c['wire']:g}: Kss from the block bench, Kvco "
@@ -787,10 +698,9 @@ def main():
 
         # ten-cycle runs first, so that a wrong count or sign stops the bench before any figure
         shift = start_shifts(single=True)[0]
-        ten_state, ten_waves, ten_run_in = shifted_start(folder, c, band, vctrl, kvco, shift,
-                                                         state, waves, steps, run_in)
-        figures = ten_cycle_pair(folder, c, band, ten_state, ten_waves, kvco, level, loop, steps,
-                                 run_in=ten_run_in)
+        ten_state, ten_waves = shifted_start(folder, c, band, vctrl, kvco, shift, state, waves,
+                                             steps)
+        figures = ten_cycle_pair(folder, c, band, ten_state, ten_waves, kvco, level, loop, steps)
         if figures["failures"]:
             raise spice.SimulationError("; ".join(figures["failures"])
                                         + "; no lock figures at this corner")
@@ -1060,60 +970,38 @@ def start_shifts(single=False):
     return shifts
 
 
-def shifted_start(folder, c, band, vctrl, kvco, shift, state, waves, steps, run_in):
-    """Preset state, placement waves and run-in with vctrl moved by shift * TARGET / kvco, not
-    refined again; the refined ones for a shift of 0."""
+def shifted_start(folder, c, band, vctrl, kvco, shift, state, waves, steps):
+    """Preset state and placement waves with vctrl moved by shift * TARGET / kvco, not refined
+    again; the refined ones for a shift of 0."""
     if shift == 0:
-        return state, waves, run_in
+        return state, waves
     moved = vctrl + shift * TARGET / kvco
-    name = f"placement_{shift:+g}"
-    _, waves, state, step = open_loop(folder, c, band, moved, name, steps, keep_state=True)
+    _, waves, state, _ = open_loop(folder, c, band, moved, f"placement_{shift:+g}", steps)
     print(f"# start moved by {shift * 1e6:+.0f} ppm: vctrl {moved:.5f} V, not refined")
-    return state, waves, dict(path=folder / name, step=step)
+    return state, waves
 
 
 def ten_cycle_pair(folder, c, band, state, waves, kvco, level, loop, steps, tag="",
-                   reltol=TEN_RELTOL, run_in=None):
+                   reltol=TEN_RELTOL):
     """The late and the early ten-cycle run from one preset state, their checks and
-    ten_cycle_error_pct, printed. Returns the late run's figures with the failures of both.
-
-    With run_in (the placement run of waves, which kept its state) both runs start from that
-    run's state RUN_IN_LEAD before the earlier first reference edge instead of from the preset
-    state, with their clock moved back by the same time.
-    """
+    ten_cycle_error_pct, printed. Returns the late run's figures with the failures of both."""
     if not math.isfinite(level):
         raise spice.SimulationError("the block bench's pump has no lock offset, so the lock "
                                     "estimate has no level")
     print(f"lock_level_mv{tag} = {level * 1e3:.3f}")
     # the early run pairs with the same ring and fbk edges where fbk still leads, else with the
     # next ring edge; ties between fbk periods would otherwise start it a reference period apart
-    late_delay = reference_delay(c, waves, TEN_OFFSET, level)
-    delays = dict(late=late_delay, early=reference_delay(c, waves, -TEN_OFFSET, level,
-                                                         earliest=late_delay - 2 * TEN_OFFSET))
-    start, lines = 0.0, None
-    if run_in is not None:
-        if reltol != TEN_RELTOL:
-            raise spice.SimulationError("the placement run kept its state at the ten-cycle "
-                                        "runs' own tolerance only")
-        before = min(delays.values()) - RUN_IN_LEAD
-        if before > LATE_EDGE - 0.25 / FREF:
-            raise spice.SimulationError("the ten-cycle runs start after the placement run's "
-                                        "reference has started")
-        start, snapshot = run_in_state(run_in["path"], before)
-        lines = state_lines(snapshot)
-        print(f"# both ten-cycle runs start from the placement run's state at "
-              f"{start * 1e9:.4f} ns, its step {run_in['step'] * 1e12:g} ps")
-    print(f"ten_run_in_ns{tag} = {start * 1e9:.4f}")
-
     runs = {}
+    late_delay = reference_delay(c, waves, TEN_OFFSET, level)
     for name, offset in (("late", TEN_OFFSET), ("early", -TEN_OFFSET)):
-        delay = delays[name] - start
+        delay = late_delay if name == "late" else \
+            reference_delay(c, waves, offset, level, earliest=late_delay - 2 * TEN_OFFSET)
         before = spice.child_cpu_seconds()
         stop = delay + TEN_CYCLES / FREF + 0.2e-9
         run_name = "ten" if name == "late" else "ten_early"
         waves_run, step = simulate(folder, f"{run_name}{tag}", state, c, steps, ref_delay=delay,
                                    stop=stop, fll_time=delay + 0.5 / FREF, reltol=reltol,
-                                   lines=lines, **band_bits(band))
+                                   **band_bits(band))
         cpu = spice.child_cpu_seconds() - before
         runs[name] = dict(ten_cycle_figures(c, waves_run, kvco, offset), step=step, cpu=cpu,
                           cycles=stop * FREF)
@@ -1173,19 +1061,18 @@ def ten_main():
     steps = step_list()
     band, vctrl = lock_point()
     shifts = start_shifts()
-    vctrl, state, kvco, _, waves, kss, _, loop, level, run_in = preparation(folder, c, band,
-                                                                            vctrl, steps)
+    vctrl, state, kvco, _, waves, kss, _, loop, level = preparation(folder, c, band, vctrl, steps)
     print(f"kss_ua_per_rad = {kss * 1e6:.5f}")
     print(f"kss_max_step_ps = {blockfit.ssblocks.MAX_STEP * 1e12:g}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     failures = []
     for shift in shifts:
         tag = "" if len(shifts) == 1 else f"_shift{shift * 1e6:+.0f}ppm"
-        ten_state, ten_waves, ten_run_in = shifted_start(folder, c, band, vctrl, kvco, shift,
-                                                         state, waves, steps, run_in)
+        ten_state, ten_waves = shifted_start(folder, c, band, vctrl, kvco, shift, state, waves,
+                                             steps)
         print(f"start_shift_ppm{tag} = {shift * 1e6:.1f}", flush=True)
         figures = ten_cycle_pair(folder, c, band, ten_state, ten_waves, kvco, level, loop, steps,
-                                 tag, run_in=ten_run_in)
+                                 tag)
         print(f"power_mw{tag} = {figures['power'] * 1e3:.4f}", flush=True)
         failures += figures["failures"]
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
@@ -1264,7 +1151,7 @@ def handover():
     steps = step_list()
 
     band, vctrl = lock_point()
-    vctrl, state, kvco, _, waves, _, tau, loop, _, _ = preparation(folder, c, band, vctrl, steps)
+    vctrl, state, kvco, _, waves, _, tau, loop, _ = preparation(folder, c, band, vctrl, steps)
     delay = acquisition_delay(c, waves)
     cycles = ACQUISITION_CYCLES + run_cycles(loop, HANDOVER_START)
     switch = delay + (ACQUISITION_CYCLES + 0.5) / FREF
@@ -1319,8 +1206,8 @@ def settle_study():
     start = spice.cpu_seconds()
     steps = step_list()
     band, vctrl = lock_point()
-    vctrl, state, kvco, frequency, waves, _, tau, loop, _, _ = preparation(folder, c, band,
-                                                                           vctrl, steps)
+    vctrl, state, kvco, frequency, waves, _, tau, loop, _ = preparation(folder, c, band, vctrl,
+                                                                        steps)
     cycles = run_cycles(loop, START_OFFSET)
     values, _ = ring_fit(waves, vctrl, frequency, kvco)
     values["divider_delay"] = divider_delay(folder)
@@ -1346,8 +1233,8 @@ def tolerance_study():
     band, vctrl = lock_point()
     reltols = reltol_list()
     decks = study_decks()
-    vctrl, state, kvco, frequency, waves, kss, tau, loop, level, _ = preparation(
-        folder, c, band, vctrl, steps)
+    vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
+                                                                              vctrl, steps)
     cycles = run_cycles(loop, START_OFFSET)
     values, _ = ring_fit(waves, vctrl, frequency, kvco)
     before = spice.child_cpu_seconds()
@@ -1359,8 +1246,7 @@ def tolerance_study():
           f"V, {cycles} cycles from {START_OFFSET * 1e12:g} ps, slowest pole {tau * 1e9:.1f} ns",
           flush=True)
 
-    # every tolerance starts from the steps that the preparation ran at, and from the preset
-    # state, because the placement run kept its state at the deck's own tolerance
+    # every tolerance starts from the steps that the preparation ran at
     failures = []
     for reltol in reltols if "ten" in decks else []:
         tag = f"_reltol{reltol:g}"
