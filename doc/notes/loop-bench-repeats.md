@@ -39,11 +39,12 @@ free-running run has the reference running from 1 ns with both pumps off, while 
 holds the reference back until 11 ns, so that the tracked vsp - vsn and the first edge's sampling
 and clock delays can be read.
 
-The repeated work is the start of each ten-cycle run. Up to about 0.3 ps before the reference
-source starts, both runs and the placement run are the same circuit from the same preset state
-with the same time points. At tt, wire 1 the late run's waveforms at c42ac3a equal the placement
+The repeated work is the start of each ten-cycle run. Up to about 0.3 ns before the first
+reference edge, where the reference starts to rise, both runs and the placement run are the same
+circuit from the same preset state with the same time points. At tt, wire 1 the late run's waveforms at c42ac3a equal the placement
 run's to the last digit up to 10.959 ns, for a first reference edge at 11.257 ns. Each run thus
-simulates 7 to 11 ns (14 to 22% of it) that the placement run has already simulated.
+simulates 7.5 to 11.3 ns (16 to 22% of it at tt and ss) that the placement run has already
+simulated.
 
 The settling run and its own placement run share their first nanoseconds too. Their div16 is an
 XSPICE model, whose count is not a node voltage and cannot be carried by .ic lines, so that start
@@ -118,23 +119,34 @@ the bench reads.
 
 Bound: every figure unchanged to its printed digits, since a saved vector does not enter the
 solution. The first 0.6 ns of the placement run of tt, wire 1, run with and without `.save`,
-gave equal time points and waveforms, and every figure of the preparation and the settling run in the runs above was
-unchanged. The saving was not measurable on this machine. The settling run took 856 and 903 s
+gave equal time points and waveforms, and every figure of the preparation and the settling run
+in the runs above was unchanged. The saving was not measurable on this machine. The settling run took 856 and 903 s
 after the cut against 808 and 864 s before (6.5 and 7.0 s a cycle against 6.2 and 6.7), while the
 untouched block bench took 17 to 20% longer in the same runs.
 
 ## Corners
 
-ss was run after the cut at 46b4c51 (both cuts) and is compared with the CI run at c08fa5e. ff was
-not run.
+ss was run only after the cuts, at 46b4c51 with both of them (`signoff sim signoff/major.toml loop
+--corner ss`), and is compared with the CI run at c08fa5e, which printed fewer figures.
 
 | Figure | ss, wire 1, c08fa5e | ss, wire 1, 46b4c51 | ss, wire 2, c08fa5e | ss, wire 2, 46b4c51 |
 |---|---|---|---|---|
-| wander_ps | 0.5127 | | 0.5425 | |
-| start_error_ps | 42.53 | | 40.82 | |
-| settle_error_pct | 9.26 | | 12.18 | |
-| ten_cycle_error_pct | 4.62 | | 5.37 | |
-| cpu_s | | | | |
+| wander_ps | 0.5127 | 0.5127 | 0.5425 | 0.5425 |
+| start_error_ps | 42.53 | 42.532 | 40.82 | 40.818 |
+| settle_error_pct | 9.26 | 9.26 | 12.18 | 12.18 |
+| ten_cycle_error_pct | 4.62 | 5.80 | 5.37 | 4.88 |
+| ten_run_in_ns | | 5.7705 | | 5.4945 |
+| ten_run_cpu_s, ten_early_run_cpu_s | | 135, 142 | | 127, 141 |
+| settle_run_cpu_s | | 951 | | 1044 |
+| cpu_s | | 1631.6 | | 1711.8 |
+
+The settling-run figures equal those of CI, so `.save` left them alone at ss as well. With the
+shared run-in, ten_cycle_error_pct moved by 1.18 and -0.49 points against CI. Over the four
+points run, its change was -1.33, -0.01, 1.18 and -0.49 points, of both signs, as the noise of the
+crossings above would give. The ss points took 1631.6 and 1711.8 s here, which no run before the
+cuts on this machine can be held against.
+
+FF_PLACEHOLDER
 
 ## Start of every run from the preset state
 
