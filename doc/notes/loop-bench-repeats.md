@@ -146,7 +146,20 @@ points run, its change was -1.33, -0.01, 1.18 and -0.49 points, of both signs, a
 crossings above would give. The ss points took 1631.6 and 1711.8 s here, which no run before the
 cuts on this machine can be held against.
 
-FF_PLACEHOLDER
+ff was run on the kept cut alone, at 4f2b845 (`.save`, the ten-cycle pair from the preset state),
+against the CI run at c08fa5e. The settling run of wire 1 ran at 2 ps, as in CI.
+
+| Figure | ff, wire 1, c08fa5e | ff, wire 1, 4f2b845 | ff, wire 2, c08fa5e | ff, wire 2, 4f2b845 |
+|---|---|---|---|---|
+| wander_ps | 0.4801 | 0.4801 | 0.3796 | 0.3796 |
+| start_error_ps | 42.6 | 42.596 | 42.08 | 42.084 |
+| settle_error_pct | 3.25 | 3.25 | 4.54 | 4.54 |
+| ten_cycle_error_pct | 0.52 | 0.52 | 4.56 | 4.56 |
+| ten_run_cpu_s, ten_early_run_cpu_s | | 185, 180 | | 181, 180 |
+| settle_run_cpu_s | | 1073 | | 762 |
+| cpu_s | | 1923.5 | | 1626.4 |
+
+Every figure equals that of CI.
 
 ## Start of every run from the preset state
 
