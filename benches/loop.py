@@ -571,8 +571,10 @@ def settling_run(folder, c, band, state, values, cycles, steps, tag="",
     steps = list(steps)
     common = dict(deck="settle.sp", circuit="settle_circuit.spice", left_out=SETTLE_LEFT_OUT,
                   reltol=reltol, **values, **band_bits(band))
+    before = spice.child_cpu_seconds()
     placement, _ = simulate(folder, f"settle_placement{tag}", state, c, steps, ref_delay=LATE_EDGE,
                             stop=OPEN_LOOP_TIME, fll_time=LATE_EDGE + 0.5 / FREF, **common)
+    print(f"# settling run's placement: {spice.child_cpu_seconds() - before:.0f} s of cpu")
     delay = reference_delay(c, placement)
     before = spice.child_cpu_seconds()
     stop = delay + cycles / FREF + 0.2e-9
@@ -642,7 +644,8 @@ def main():
     else:
         from major import ring
         band, vctrl = ring.find_lock_point(TARGET / 1e9, folder / "ring")
-    print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V")
+    print(f"# ring bench lock point: band {band}, vctrl {vctrl:.4f} V, "
+          f"{spice.cpu_seconds() - start:.0f} s of cpu")
     # run length from the loop equations at the block-fitted Kss
     vctrl, state, kvco, frequency, waves, kss, tau, loop, level = preparation(folder, c, band,
                                                                               vctrl, steps)

@@ -515,3 +515,44 @@ def test_save_loop_round_trip(tmp_path, monkeypatch):
     # the loop reads back, and the missing waves of the run then fail
     with pytest.raises(spice.SimulationError, match="waves.txt"):
         loop.whole_fit_main()
+
+
+# saved vectors
+
+def deck_vectors(text, command):
+    # the vectors of the one line that starts with command, with its continuation lines
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:1] == [command]]
+    assert len(starts) == 1
+    words = lines[starts[0]].split()[1:]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+READ_VECTORS = {
+    "loop.sp": {"v(ref)", "v(ph0)", "v(vctrl)", "i(vsupply)", "v(xmajor.fbk)", "v(xmajor.sampb)",
+                "v(xmajor.samp)", "v(xmajor.vsp)", "v(xmajor.vsn)", "v(wide)", "v(xmajor.n0)"},
+    "settle.sp": {"v(ref)", "v(ph0)", "v(vctrl)", "v(xmajor.fbk)", "v(xmajor.sampb)",
+                  "v(xmajor.samp)", "v(xmajor.vsp)", "v(xmajor.vsn)"},
+    "characteristic.sp": {"v(ref)", "v(ph0)", "i(vmeter)"},
+}
+
+
+@pytest.mark.parametrize("deck", sorted(READ_VECTORS))
+def test_decks_save_only_what_is_read(deck):
+    text = (Path(loop.__file__).parent / deck).read_text()
+    saved = deck_vectors(text, ".save")
+    written = deck_vectors(text, "wrdata")
+    assert written[0] == "waves.txt"
+    assert len(saved) == len(set(saved))
+    assert set(saved) == set(written[1:]) == READ_VECTORS[deck]
+
+
+def test_preset_deck_writes_every_node():
+    text = (Path(loop.__file__).parent / "preset.sp").read_text()
+    assert ".save" not in text.lower()
+    assert deck_vectors(text, "wrdata") == ["preset.txt", "all"]
+
