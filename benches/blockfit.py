@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import acqblocks  # noqa: E402
 import pfd  # noqa: E402
 import ssblocks  # noqa: E402
-from major import fit, loopmodel, pump, rawfile, ring, spice  # noqa: E402
+from major import fit, loopmodel, pump, ring, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -28,89 +28,13 @@ GUESS_MARGIN = 1.25
 DIVIDER_INPUT = 4e9
 
 
-OPTIONS_LINE = ".options method=trap\n"
-END_LINE = "echo MAJOR END\n"
-
-
-def start_nodesets(deck, waves):
-    """.nodeset lines from the first time point of a ring run, for every node that neither an
-    .ic line nor a voltage source of the deck sets."""
-    held = set()
-    for line in deck.lower().splitlines():
-        words = line.split()
-        if words and words[0] == ".ic":
-            held.update(word.split("=", 1)[0] for word in words[1:])
-        elif words and words[0].startswith("v") and len(words) >= 3:
-            held.update(f"v({node})" for node in words[1:3])
-    lines = []
-    for name, values in waves.items():
-        name = name.lower()
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name or name in held:
-            continue
-        value = float(np.asarray(values, float)[0])
-        if not np.isfinite(value):
-            raise spice.SimulationError(f"the ring run's start holds {name} = {value}")
-        lines.append(f".nodeset {name}={value:.9g}")
-    if not lines:
-        raise spice.SimulationError("the ring run's start holds no node to set")
-    return "".join(line + "\n" for line in lines)
-
-
-class Start:
-    """.nodeset lines of the first ring run, which the later runs take as their first guess."""
-
-    def __init__(self):
-        self.lines = None
-
-
-def run_point(band, vctrl, folder, guess, start):
-    """ring.run_point of a running start, with start's .nodeset lines once they are known, and
-    else written from this run. The lines change only the operating point's first guess, which
-    saved about a second of dynamic gmin stepping a run at tt and moved the frequency by 5e-8."""
-    folder = ring.prepare(folder, ring.BLOCKS)
-    (folder / "ring.txt").unlink(missing_ok=True)
-    deck = ring.DECK.read_text()
-    if deck.count(OPTIONS_LINE) != 1 or deck.count(END_LINE) != 1:
-        raise spice.SimulationError("the ring deck's options or end line is not there once")
-    if start.lines is None:
-        text = deck.replace(END_LINE, "set filetype=binary\nwrite start.raw\n" + END_LINE)
-    else:
-        text = deck.replace(OPTIONS_LINE, start.lines + OPTIONS_LINE)
-    spice.run(text, folder, "ring",
-              defines=ring.defines(band, vctrl, "running", ring.run_length(guess)))
-    if start.lines is None:
-        try:
-            waves = rawfile.read(folder / "start.raw")
-        except rawfile.RawError as error:
-            raise spice.SimulationError(f"the ring run's start: {error}") from error
-        start.lines = start_nodesets(deck, waves)
-        (folder / "start.raw").unlink()
-    return ring.measure_point(folder / "ring.txt", vctrl)
-
-
-def sweep(band, vctrl_points, folder, guesses=None, start=None):
-    """ring.sweep of a running start through run_point."""
-    start = Start() if start is None else start
-    if guesses is None:
-        guesses = [ring.BAND0_GHZ / ring.BAND_STEP ** band] * len(vctrl_points)
-    points = []
-    for k, (vctrl, guess) in enumerate(zip(vctrl_points, guesses)):
-        where = Path(folder) / f"b{band}_running_{k}"
-        point = run_point(band, vctrl, where, guess, start)
-        if not np.isfinite(point.ghz) and point.swing_pct > 50:
-            retry = point.rough_ghz / 1.1 if np.isfinite(point.rough_ghz) else guess / 2.5
-            point = run_point(band, vctrl, where, min(guess, retry), start)
-        points.append(point)
-    return points
-
-
 class RingRuns:
     """Ring bench points, each run once, sized from the nearest measured band."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
         self.ghz = {}
-        self.start = Start()
+        self.first_guess = ring.FirstGuess()
 
     def guess(self, band, vctrl):
         faster = [b for b, v in self.ghz if v == vctrl and b < band]
@@ -135,8 +59,8 @@ class RingRuns:
             if any(guess is None for guess in guesses):
                 guesses = None
             name = "_".join(f"{v:g}" for v in missing)
-            points = sweep(band, missing, self.folder / f"b{band}_{name}", guesses=guesses,
-                           start=self.start)
+            points = ring.sweep(band, missing, self.folder / f"b{band}_{name}", guesses=guesses,
+                                first_guess=self.first_guess)
             self.ghz.update({(band, v): point.ghz for v, point in zip(missing, points)})
         return [self.ghz[band, v] for v in vctrls]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from major import measure, spice
+from major import measure, rawfile, spice
 
 BLOCKS = ("ring", "tap", "phase_buffer", "bias", "sspd", "div16", "loop_filter")
 NOISE_BLOCKS = ("ring", "bias")
@@ -154,20 +154,74 @@ def measure_point(path, vctrl, settle=SETTLE):
                  list(line_hz / 1e9))
 
 
-def run_point(band, vctrl, folder, start="running", ghz_guess=BAND0_GHZ):
+OPTIONS_LINE = ".options method=trap\n"
+END_LINE = "echo MAJOR END\n"
+
+
+def start_nodesets(deck, waves):
+    """.nodeset lines from the first time point of a ring run, for every node that neither an
+    .ic line nor a voltage source of the deck sets."""
+    held = set()
+    for line in deck.lower().splitlines():
+        words = line.split()
+        if words and words[0] == ".ic":
+            held.update(word.split("=", 1)[0] for word in words[1:])
+        elif words and words[0].startswith("v") and len(words) >= 3:
+            held.update(f"v({node})" for node in words[1:3])
+    lines = []
+    for name, values in waves.items():
+        name = name.lower()
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name or name in held:
+            continue
+        value = float(np.asarray(values, float)[0])
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"the ring run's start holds {name} = {value}")
+        lines.append(f".nodeset {name}={value:.9g}")
+    if not lines:
+        raise spice.SimulationError("the ring run's start holds no node to set")
+    return "".join(line + "\n" for line in lines)
+
+
+class FirstGuess:
+    """.nodeset lines of a first ring run, which later runs take as their operating point's
+    first guess. They saved about a second of dynamic gmin stepping a run at tt and moved the
+    frequency by 5e-8."""
+
+    def __init__(self):
+        self.lines = None
+
+
+def run_point(band, vctrl, folder, start="running", ghz_guess=BAND0_GHZ, first_guess=None):
     folder = prepare(folder, BLOCKS)
     (folder / "ring.txt").unlink(missing_ok=True)
     settle = START_SETTLE[start]
-    spice.run(DECK.read_text(), folder, "ring",
+    deck = DECK.read_text()
+    text = deck
+    if first_guess is not None:
+        if deck.count(OPTIONS_LINE) != 1 or deck.count(END_LINE) != 1:
+            raise spice.SimulationError("the ring deck's options or end line is not there once")
+        if first_guess.lines is None:
+            text = deck.replace(END_LINE, "set filetype=binary\nwrite start.raw\n" + END_LINE)
+        else:
+            text = deck.replace(OPTIONS_LINE, first_guess.lines + OPTIONS_LINE)
+    spice.run(text, folder, "ring",
               defines=defines(band, vctrl, start, run_length(ghz_guess, settle)))
+    if first_guess is not None and first_guess.lines is None:
+        try:
+            waves = rawfile.read(folder / "start.raw")
+        except rawfile.RawError as error:
+            raise spice.SimulationError(f"the ring run's start: {error}") from error
+        first_guess.lines = start_nodesets(deck, waves)
+        (folder / "start.raw").unlink()
     return measure_point(folder / "ring.txt", vctrl, settle)
 
 
-def sweep(band, vctrl_points, folder, start="running", guesses=None):
+def sweep(band, vctrl_points, folder, start="running", guesses=None, first_guess=None):
     """Phase-line frequency (GHz), ring power (mW) and swings at each vctrl point of one band.
 
     guesses are low estimates of the frequency at each point that set the run lengths. A point
-    that toggles but falls short of the cycle count is run once more, longer.
+    that toggles but falls short of the cycle count is run once more, longer. first_guess, a
+    FirstGuess, starts each operating point from the first run's.
     """
     if guesses is None:
         guesses = [BAND0_GHZ / BAND_STEP ** band] * len(vctrl_points)
@@ -175,10 +229,10 @@ def sweep(band, vctrl_points, folder, start="running", guesses=None):
     points = []
     for k, (vctrl, guess) in enumerate(zip(vctrl_points, guesses)):
         where = folder / f"b{band}_{start}_{k}"
-        point = run_point(band, vctrl, where, start, guess)
+        point = run_point(band, vctrl, where, start, guess, first_guess)
         if not np.isfinite(point.ghz) and point.swing_pct > 50:
             retry = point.rough_ghz / 1.1 if np.isfinite(point.rough_ghz) else guess / 2.5
-            point = run_point(band, vctrl, where, start, min(guess, retry))
+            point = run_point(band, vctrl, where, start, min(guess, retry), first_guess)
         points.append(point)
     return points
 

@@ -71,7 +71,7 @@ def test_ring_runs_size_a_new_point_from_the_band_itself(tmp_path):
 
 
 class FakeSweep:
-    """blockfit.sweep on an S-shaped tuning like the ring's at tt, with the points it was asked
+    """ring.sweep on an S-shaped tuning like the ring's at tt, with the points it was asked
     for."""
 
     def __init__(self):
@@ -81,14 +81,14 @@ class FakeSweep:
     def ghz(band, vctrl):
         return (4.11 + 1.03 * math.tanh((vctrl - 0.40) / 0.187)) * 0.885 ** (band - 4)
 
-    def __call__(self, band, vctrls, folder, guesses=None, start=None):
+    def __call__(self, band, vctrls, folder, guesses=None, first_guess=None):
         self.asked += [(band, v) for v in vctrls]
         return [SimpleNamespace(ghz=self.ghz(band, v)) for v in vctrls]
 
 
 def measured_ring(tmp_path, monkeypatch, sweep, every_band):
     """Constants at tt after measure_ring on a fake sweep."""
-    monkeypatch.setattr(blockfit, "sweep", sweep)
+    monkeypatch.setattr(blockfit.ring, "sweep", sweep)
     c = loopmodel.Constants(corner="tt", vdd=0.7, wire=1.0)
     blockfit.measure_ring(tmp_path, c, every_band=every_band)
     return c
@@ -290,20 +290,20 @@ def test_start_nodesets_take_the_first_point_of_every_free_node():
              "v(xfilter.vc1)": np.array([0.35, 0.35]), "v(n0)": np.array([0.7, 0.6]),
              "v(xbias.vgate)": np.array([0.412345678, 0.5]), "v(ibias)": np.array([0.3, 0.2]),
              "i(vsup)": np.array([-1e-4, -1e-4]), "v(xring.mn1#dnode)": np.array([0.1, 0.1])}
-    lines = blockfit.start_nodesets(DECK, waves).splitlines()
+    lines = ring.start_nodesets(DECK, waves).splitlines()
     assert lines == [".nodeset v(xbias.vgate)=0.412345678", ".nodeset v(ibias)=0.3"]
 
 
 def test_start_nodesets_without_a_free_node_fail():
     waves = {"time": np.array([0.0]), "v(vdd)": np.array([0.7]), "v(n0)": np.array([0.7])}
-    with pytest.raises(blockfit.spice.SimulationError, match="no node"):
-        blockfit.start_nodesets(DECK, waves)
+    with pytest.raises(ring.spice.SimulationError, match="no node"):
+        ring.start_nodesets(DECK, waves)
 
 
 def test_start_nodesets_with_a_value_that_is_not_finite_fail():
     waves = {"time": np.array([0.0]), "v(ibias)": np.array([np.nan])}
-    with pytest.raises(blockfit.spice.SimulationError, match="v\\(ibias\\)"):
-        blockfit.start_nodesets(DECK, waves)
+    with pytest.raises(ring.spice.SimulationError, match="v\\(ibias\\)"):
+        ring.start_nodesets(DECK, waves)
 
 
 def test_later_runs_take_the_nodesets_of_the_first(tmp_path, monkeypatch):
@@ -316,12 +316,12 @@ def test_later_runs_take_the_nodesets_of_the_first(tmp_path, monkeypatch):
         return ""
 
     waves = {"time": np.array([0.0]), "v(ibias)": np.array([0.3])}
-    monkeypatch.setattr(blockfit.spice, "run", run)
-    monkeypatch.setattr(blockfit.rawfile, "read", lambda path: waves)
-    monkeypatch.setattr(blockfit.ring, "measure_point", lambda path, vctrl: SimpleNamespace(
+    monkeypatch.setattr(ring.spice, "run", run)
+    monkeypatch.setattr(ring.rawfile, "read", lambda path: waves)
+    monkeypatch.setattr(ring, "measure_point", lambda path, vctrl, settle: SimpleNamespace(
         ghz=4.0, swing_pct=100.0, rough_ghz=4.0))
-    start = blockfit.Start()
-    blockfit.sweep(4, [0.2, 0.35], tmp_path, guesses=[3.0, 3.5], start=start)
+    start = ring.FirstGuess()
+    ring.sweep(4, [0.2, 0.35], tmp_path, guesses=[3.0, 3.5], first_guess=start)
     assert "write start.raw" in decks[0] and ".nodeset" not in decks[0]
     assert ".nodeset v(ibias)=0.3\n.options method=trap" in decks[1]
     assert "write start.raw" not in decks[1]
@@ -329,9 +329,19 @@ def test_later_runs_take_the_nodesets_of_the_first(tmp_path, monkeypatch):
 
 
 def test_a_missing_start_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(blockfit.spice, "run", lambda text, folder, name, defines=None: "")
-    with pytest.raises(blockfit.spice.SimulationError, match="start"):
-        blockfit.run_point(4, 0.35, tmp_path, 3.5, blockfit.Start())
+    monkeypatch.setattr(ring.spice, "run", lambda text, folder, name, defines=None: "")
+    with pytest.raises(ring.spice.SimulationError, match="start"):
+        ring.run_point(4, 0.35, tmp_path, ghz_guess=3.5, first_guess=ring.FirstGuess())
+
+
+def test_a_run_without_a_first_guess_leaves_the_deck_as_it_is(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(ring.spice, "run",
+                        lambda text, folder, name, defines=None: decks.append(text) or "")
+    monkeypatch.setattr(ring, "measure_point", lambda path, vctrl, settle: SimpleNamespace(
+        ghz=4.0, swing_pct=100.0, rough_ghz=4.0))
+    ring.sweep(4, [0.2], tmp_path, guesses=[3.0])
+    assert decks == [ring.DECK.read_text()]
 
 
 def test_fine_kvco_of_a_linear_band_is_its_slope():

@@ -151,7 +151,7 @@ def test_run_with_defines(tmp_path, defines, level):
 def test_tune_passes_guesses(tmp_path, monkeypatch):
     guesses = []
 
-    def run_point(band, vctrl, folder, start="running", ghz_guess=None):
+    def run_point(band, vctrl, folder, start="running", ghz_guess=None, first_guess=None):
         guesses.append(ghz_guess)
         return Point(vctrl, 4.0, 1.0, 100.0, 95.0, 0.2)
 
