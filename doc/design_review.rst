@@ -11,7 +11,9 @@ cases 34 to 37, a review of the planned sign-off cut, spur, phases, jitter and c
 cases 38 to 42, and a review of the loop filter's change for the passives' crossing (C1 at 20 pF,
 the charge pump kept at 12.5 uA, the handover settle at 180 cycles) cases 43 to 47, and a review of
 the built jitter bench, which held each source against an estimate of its own by arithmetic and
-ran no simulation, cases 48 to 54. Covering runs marked *not built* stand in signoff/pending
+ran no simulation, cases 48 to 54. A review of the built spur, phases and jitter benches and of
+the planned cost cut, flow and release found cases 55 to 62, of which the cost cut's 55 to 57 stand
+here; the others come with the parts that they concern. Covering runs marked *not built* stand in signoff/pending
 until their repairs are built. Each case below held for the
 plan as written, and the plan was changed as the fix column says. No limit of the specification
 was eased.
@@ -559,6 +561,43 @@ A covering test or run marked *not built* does not exist yet and stands in signo
      - Print the control deck's vctrl-to-footer transconductance beside Kvco over the kicks'
        footer gain, and fail beyond 10%.
      - *not built* (signoff/pending, jitter-control-check)
+   * - 55
+     - The CI run at c08fa5e took 376.5 scaled core-minutes and 72 minutes on a host 1.24 times
+       slower than the reference, so a host 2.34 times slower would need about 137 minutes. The
+       detector and pump characteristic ran in five benches at every point and in the model
+       fault, and the ring's tuning was fitted from 23 to 28 ring runs in three benches.
+     - high
+     - Take the block measurements in fewer benches, shorten the characteristic's fine walk,
+       `.save` only what a run reads, and judge CI by its predicted wall at a host 2.4 times
+       slower.
+     - doc/cpu.md's prediction at host speeds 1.0, 2.0, 2.4 and 2.7 from every sign-off run
+       (major/cpu.py, with its tests); the pump's seeds run in the acquire bench on its own
+       characteristic (note on the model bench's cost); the prediction at 2.4 is 112 minutes in
+       the CI run at fff5d44, but about 126 at the ratio of the benches that the cut left alone
+       (signoff/pending, ci-time)
+   * - 56
+     - The cost cut as first planned could not reach its target, and a coarse walk started near
+       the predicted lock point would weaken pump_offset and pump_lock_point, which need the
+       whole ring period.
+     - high
+     - Keep the coarse walk over the whole period and shorten only the fine walk and its
+       settling cycles, with a study that also holds ss_lock_points, the half swing and the two
+       crossings where the walk failed before.
+     - the study in the note on the shorter fine walk of the detector and pump characteristic
+       (37 points after 4 settling cycles, Kss within 0.2% and the lock within 0.08 ps at eight
+       points); pump_offset and pump_lock_point at every point in CI
+   * - 57
+     - The faults share the cores equally, 2 each, so the model fault's six points run in three
+       rounds and set the faults' wall (13.2 minutes at c08fa5e). A wall of 5 scaled minutes
+       needs a point of about 100 s scaled.
+     - high
+     - Aim the model fault at a bench whose point takes about 100 s scaled (fewer ring runs, the
+       shorter characteristic, the phase step moved to acquire), keep the pump's seeds out of
+       it, and cap the flow's NUM_CORES at its fault's 2.
+     - doc/cpu.md's faults' wall and the fault still caught; the model bench now runs 13 to 19
+       ring runs and no phase step, but a point still takes 125 to 157 s scaled in the CI run at
+       fff5d44 (note on the model bench's cost), so the faults' wall is 7.8 scaled minutes, over
+       5 (signoff/pending, ci-time); the flow's cores come with the flow
 
 The review of the jitter bench found sound, by its own arithmetic, the loop's bandwidth and
 margin (4.64, 3.34 and 6.06 MHz, 73.9, 74.9 and 71.4 degrees at tt, ss and ff), R1's share

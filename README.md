@@ -30,8 +30,8 @@ dead zone switched into the PFD hands the loop over to sub-sampling.
 
 Every block is a hand-written transistor subcircuit in ip/, and the logic is synthesisable
 SystemVerilog in rtl/. The figures below come from the whole sign-off run of CI
-(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-22, at commit
-c08fa5e), whose spec part ended OPEN with 42 of 45 items met; the three open items are the rows
+(`signoff run signoff/major.toml` in `bash .ci/run` on a clean clone, 2026-12-23, at commit
+fff5d44), whose spec part ended OPEN with 42 of 45 items met; the three open items are the rows
 of the logic's flow, whose bench is not built yet. doc/margins.md gives
 every row's margin at both wire settings from the same run. Rows marked schematic come from the transistor schematic, pre-layout with
 estimated wire loads. Rows marked model come from the behavioural loop, whose constants the model
@@ -54,21 +54,21 @@ signoff/pending.
 | control-path noise at vctrl, 1 MHz | at most 20 nV/rtHz | 9.75, 9.70 | 10.31, 10.23 | 11.97, 11.93 | schematic, ring (.noise) |
 | control-path noise at vctrl, 10 MHz | at most 20 nV/rtHz | 5.78, 5.76 | 7.31, 7.26 | 5.37, 5.36 | schematic, ring (.noise) |
 | ring's fixed share at the band search after a supply ramp | at most 1% (project) | 0.148%, 0.148% | 0.189%, 0.189% | 0.139%, 0.139%; 0.157%, 0.157% at 125 C | schematic, bias |
-| lock, wander over the last 16 cycles | at most 1 ps | 0.426, 0.449 ps | 0.513, 0.543 ps | 0.480, 0.380 ps | schematic with behavioural ring and div16, loop (settling run) |
+| lock, wander over the last 16 cycles | at most 1 ps | 0.426, 0.449 ps | 0.513, 0.504 ps | 0.480, 0.380 ps | schematic with behavioural ring and div16, loop (settling run) |
 | start error of the lock run | at least 30 ps | 43.2, 41.9 ps | 42.5, 40.8 ps | 42.6, 42.1 ps | as above, loop (settling run) |
 | power in lock at 4 GHz, phase buffers included | at most 12 mW | 1.11, 1.15 mW | | | schematic, loop (ten-cycle run) |
-| settling time, model against loop | at most 20% | 2.97, 2.48% | 9.26, 12.18% | 3.25, 4.54% | loop equations against the settling run, loop |
+| settling time, model against loop | at most 20% | 3.00, 2.51% | 9.24, 11.40% | 3.38, 4.57% | loop equations against the settling run, loop |
 | lock from sequencer start, 10% preset error (longest of three runs, see below) | at most 3 us | 2.802, 2.790 us | 2.868, 2.900 us | 2.870, 2.834 us | model, acquire |
-| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.58, 4.74 MHz | 3.31, 3.41 MHz | 5.99, 5.99 MHz | model, model |
-| phase margin at the 4 GHz lock point | at least 60 deg | 73.8, 74.0 | 74.9, 75.0 | 71.3, 71.3 | model, model |
-| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 3.94 to 4.90 MHz | 2.82 to 3.41 MHz | 4.97 to 6.38 MHz | model, model |
-| least phase margin over those bands | at least 60 deg (project) | 72.9, 73.2 | 73.9, 74.1 | 69.7, 69.8 | model, model |
+| closed-loop bandwidth at the 4 GHz lock point | 2 to 10 MHz | 4.58, 4.73 MHz | 3.33, 3.43 MHz | 6.05, 6.07 MHz | model, model |
+| phase margin at the 4 GHz lock point | at least 60 deg | 73.8, 74.0 | 74.9, 75.1 | 71.4, 71.4 | model, model |
+| bandwidth over every band that reaches 4.0 or 4.8 GHz | 2 to 10 MHz (project) | 3.94 to 4.90 MHz | 2.82 to 3.43 MHz | 4.96 to 6.37 MHz | model, model |
+| least phase margin over those bands | at least 60 deg (project) | 72.9, 73.2 | 73.9, 74.1 | 69.7, 69.7 | model, model |
 | sub-sampling pump has a lock point | 1 | 1, 1 | 1, 1 | 1, 1 | schematic blocks, model |
-| least lock points over 20 mismatch seeds of sscp and bias | at least 1 (project) | 1, 1 | 1, 1 | 1, 1 | schematic, pump |
-| three sigma of the pump's offset over half the sampled swing | at most 0.5 (project) | 0.151, 0.156 | 0.265, 0.276 | 0.097, 0.100 | schematic, pump |
-| bandwidth over those seeds | 2 to 10 MHz (project) | 4.01 to 6.27 MHz | 3.06 to 4.09 MHz | 5.16 to 8.43 MHz | loop equations at each seed's Kss, pump |
-| least phase margin over those seeds | at least 60 deg (project) | 73.0, 73.3 | 74.5, 74.6 | 70.1, 70.1 | loop equations at each seed's Kss, pump |
-| ten-cycle correction against the loop equations | at most 20% (project) | 1.42, 0.44% | 4.62, 5.37% | 0.52, 4.56% | schematic, loop (two ten-cycle runs) |
+| least lock points over 20 mismatch seeds of sscp and bias | at least 1 (project) | 1, 1 | 1, 1 | 1, 1 | schematic, acquire |
+| three sigma of the pump's offset over half the sampled swing | at most 0.5 (project) | 0.151, 0.156 | 0.265, 0.276 | 0.097, 0.100 | schematic, acquire |
+| bandwidth over those seeds | 2 to 10 MHz (project) | 4.05 to 6.34 MHz | 3.05 to 4.09 MHz | 5.16 to 8.41 MHz | loop equations at each seed's Kss, acquire |
+| least phase margin over those seeds | at least 60 deg (project) | 73.1, 73.3 | 74.5, 74.6 | 70.1, 70.1 | loop equations at each seed's Kss, acquire |
+| ten-cycle correction against the loop equations | at most 20% (project) | 1.39, 0.47% | 4.59, 5.34% | 0.63, 4.59% | schematic, loop (two ten-cycle runs) |
 | reference spur at 250 MHz | at most -35 dBc | -91.0, -85.3 dBc | -74.2, -74.5 dBc | -109.3, -84.2 dBc | schematic with the ring's node shape driving the taps, spur |
 | phase-spacing error, worst of 20 mismatch seeds | at most 3 ps | 2.10, 2.14 ps | 2.19, 2.27 ps | 2.22, 2.26 ps | schematic, phases |
 | random jitter, 100 kHz to 125 MHz at 4 GHz | at most 5 ps (stretch 4) | 2.60, 2.55 ps | 3.40, 3.33 ps | 2.14, 2.11 ps | estimate from .noise and the ring's impulse sensitivity of the schematic blocks, shaped by the loop equations, jitter |
@@ -87,7 +87,7 @@ starved, and every band segment carries fine and fixed shares at 3:10, so each b
 27% of fine range. The tuning is S-shaped, and its gain at the 4 GHz lock point (band 4, 1 and 7
 at tt, ss and ff, wire 1) is 5.10, 4.20 and 5.45 GHz/V, above the first plan's 3.2 GHz/V. The
 loop is held to that gain by the bandwidth and phase margin rows of the model bench, over the bands
-that reach the range ends, and of the pump bench, over mismatch.
+that reach the range ends, and of the pump's mismatch seeds in the acquire bench.
 
 The sub-sampling pump takes the held sample through transfer switches only during its pulse, so
 its weak-inversion mirrors never follow the tracked ramp. Its pair has one tail and split
@@ -128,8 +128,8 @@ ring, its buffers, taps and lane loads with threshold mismatch of 15 mV/sqrt(nfi
 transistor of the ring, buffers and taps over 20 fixed seeds, each retuned to 4 GHz as the loop
 would hold it, and reads the spacing at the lane inverters' threshold (note on the phases bench).
 
-The shortest bench of each block (ring, bias, pfd, pump, model and acquire) runs at four crossings
-outside CI with `make crossings`: ss devices at -40 C, ff devices at 125 C and 0.665 V, and each
+The shortest bench of each block (ring, bias, pfd, model and acquire) runs at four crossings
+outside CI with `make crossings` (the kept record ran the pump's seeds in a bench of their own): ss devices at -40 C, ff devices at 125 C and 0.665 V, and each
 process with the passives of the other. Their figures and signoff's verdicts stand in
 doc/crossings.md. At ss and -40 C the detector and pump characteristic now leaves out three cycles
 after the supply ramp, because the bias was still settling in the first one (note on the
@@ -148,7 +148,7 @@ sensitivity at 32 phases of the cycle, and from `.noise` of one stage's devices 
 phases. The control path comes from the ring bench's `.noise` referred to vctrl, the filter
 resistor from a `.noise` of the filter, the sscp from its output noise weighted by its pulse duty,
 and the sampler from kT/C. Each is shaped by the loop equations with the constants fitted at the
-corner and integrated from 100 kHz to 125 MHz over both sidebands. At ss, wire 1 (CI at c08fa5e)
+corner and integrated from 100 kHz to 125 MHz over both sidebands. At ss, wire 1 (CI at fff5d44)
 the total is 3.40 ps: the filter resistor about 2.4 ps, the ring 1.85, the control path 1.3, the
 sscp 0.7 and the sampler 0.08. The ring's L(1 MHz) free-running is about -88 dBc/Hz at ss and its
 figure of merit -162 dB, on the BSIM-CMG default noise of the kit's model cards. The pulser's
@@ -208,14 +208,23 @@ the fbk8 edge that toggles fbk (caught by the logic bench), the sscp's degenerat
 (caught by the largest bandwidth over the band range of the model bench), and the ring's filter
 bypass wired to ground (caught by the fixed share's row of the bias bench).
 
-The whole CI run at c08fa5e took 72 minutes 28 s on 8 cores and 468 core-minutes on a host that
-ran the host-speed decks 1.24 times slower than the host of the run at 93cad42 (rows 434.9, faults
-33.5), 377 scaled core-minutes (417 at the least ratio) against the 260 that the plan allows while
-the flow is not built, so the sign-off's CPU stands in signoff/pending. The loop bench takes 147 of
-them, the acquire bench 40, the ring bench 35.5 and the jitter bench 28.4; the 1 ps walk of the
-detector and pump characteristic added about 46 over the model, pump, acquire and loop benches.
-doc/cpu.md gives the CPU of every bench point and fault. CI's 120 minutes are planned for 8 cores.
-The logic's OpenROAD flow is not built yet.
+The whole CI run at fff5d44 took 64 minutes 44 s on 8 cores and 418 core-minutes on a host that
+ran the host-speed decks 1.42 times slower than the host of the run at 93cad42 (rows 387.8, faults
+30.5). The rows came to 272.4 scaled core-minutes, against 349.6 at c08fa5e, and the faults to 7.8
+scaled minutes of wall, against 10.6. The cut runs the pump's seeds in the acquire bench on its own
+characteristic, runs no phase step and fewer ring runs in the model bench, shortens the
+characteristic's fine walk, and saves only what a run reads in the long decks (notes on the model
+bench's cost, on the shorter fine walk of the detector and pump characteristic and on repeated
+work in the loop bench). doc/cpu.md predicts CI's wall from the rows' scaled CPU over the cores
+that the run kept busy, the longest fault at its share of the cores and the rest of .ci/run, with
+the flow and its fault counted in: 47 minutes at the reference's speed and 112 minutes on a host
+2.4 times slower. The benches whose code the cut left alone (ring, spur, phases, pfd, bias and
+logic) read 11% under their scaled figures at c08fa5e, so the decks may rate this host faster than
+its benches ran; at their ratio the rows would be about 307 scaled core-minutes and the wall at 2.4
+about 126 minutes. The faults' wall stays over its 5 scaled minutes, because the model fault's six
+points still take 125 to 157 s scaled each, in three rounds on the fault's 2 cores. Both stand in
+signoff/pending (ci-time). CI's 120 minutes are planned for 8 cores. The logic's OpenROAD flow is
+not built yet.
 
 ## Using it
 
@@ -259,7 +268,8 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make test` | the tests of the measurement, fitting and simulation code and of the logic |
 | `make loop` | the loop bench at tt, wire 1 and 2 (the two-run form of the lock rows) |
 | `make speed` | the host-speed decks, one ngspice process each, with their CPU in build/speed/speed.json |
-| `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major and the host-speed decks |
+| `make cpu` | doc/cpu.md from the last sign-off run in build/signoff/major and the host-speed decks, with CI's predicted wall at host speeds 1.0 to 2.7, whose rest of .ci/run is timed from `MAJOR_CI_STARTED` (set by .ci/run, else the start of make) |
+| `make characteristic-study` | the detector and pump characteristic's fine walk at several lengths on one drive and coarse walk, at tt, ss and ff with both wire settings and two crossings (not in CI) |
 | `make margins` | doc/margins.md, every row's figure and margin at wire 1 and wire 2, from the last sign-off run |
 | `make lock-transistor-tt`, `-ss`, `-ff` | the whole loop on transistors alone for as long as it needs to settle (40 to 60 minutes of one core, not in CI); `WIRE=2` doubles the wire loads |
 | `make ring` | the ring bench at every corner |
@@ -268,7 +278,7 @@ MAJOR_CORNER a bench says on stderr that it takes tt.
 | `make step-study` | the settling run at 3 and 5 ps from one preparation at tt and ss (about an hour of one core a corner, not in CI) |
 | `make tolerance-study-tt`, `-ss`, `-ff` | the ten-cycle pair and the settling run at each solver tolerance in `RELTOLS` from one preparation (about 80 minutes of one core a corner for two tolerances, not in CI); `STUDY_DECKS=settle` or `ten` runs one deck alone |
 | `make start-share-ring` | the bias bench's start-up share again over the last 60 ns before the band search with the ring oscillating and the loop filter in preset, at ss and at ff, both at 125 C, wire 1 (about 4 minutes of one core a corner, not in CI) |
-| `make crossings` | the ring, bias, pfd, pump, model and acquire benches at the four crossings of the corners, wire 1 and 2, kept in build/crossings/, and doc/crossings.md from them (about 80 minutes of two cores, not in CI); `make crossings-ss-cold` and the like run one crossing, and `CROSSING_BENCHES` picks the benches |
+| `make crossings` | the ring, bias, pfd, model and acquire benches at the four crossings of the corners, wire 1 and 2, kept in build/crossings/, and doc/crossings.md from them (about 80 minutes of two cores, not in CI); `make crossings-ss-cold` and the like run one crossing, and `CROSSING_BENCHES` picks the benches |
 | `make signoff` | the whole sign-off |
 
 Every recipe that pipes a run into tee fails when the run fails.
@@ -280,7 +290,7 @@ Every recipe that pipes a run into tee fails when the run fails.
 | ip/ | one SPICE subcircuit for each block, and major.sp, the top level that connects them |
 | rtl/ | major_ctrl in SystemVerilog and its d_cosim wrapper (doc/logic.md) |
 | model/ | the behavioural loop: Verilog-A ring and filter, XSPICE dividers, detector, pumps and PFD; model/behavioural/ holds the stand-ins on which the loop was first closed |
-| benches/ | the sign-off benches (ring, loop, model and acquire, pump, logic, reset, pfd, bias), their decks, the block benches and blockfit.py, which fits the model to them |
+| benches/ | the sign-off benches (ring, loop, model and acquire, logic, reset, pfd, bias, spur, phases, jitter), their decks, the block benches, pump.py (the pump's mismatch seeds, which acquire runs) and blockfit.py, which fits the model to them |
 | major/ | the Python package: ngspice runner, measurements, ring tuning, loop equations, the model's constants and runs, logic helpers, the CPU table |
 | sizing/ | the generator of the sizing tables |
 | signoff/ | major.toml, the locked limits and the pending list |
