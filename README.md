@@ -218,7 +218,8 @@ bench's cost, on the shorter fine walk of the detector and pump characteristic a
 work in the loop bench). doc/cpu.md predicts CI's wall from the rows' scaled CPU over the cores
 that the run kept busy, the longest fault at its share of the cores and the rest of .ci/run, with
 the flow and its fault counted in: 47 minutes at the reference's speed and 112 minutes on a host
-2.4 times slower. The benches whose code the cut left alone (ring, spur, phases, pfd, bias and
+2.4 times slower. The CI run at b352e7e, the same code with its decks at 1.347, gave rows of 299.6
+scaled core-minutes, a faults' wall of 7.2 and 119 minutes at 2.4. The benches whose code the cut left alone (ring, spur, phases, pfd, bias and
 logic) read 11% under their scaled figures at c08fa5e, so the decks may rate this host faster than
 its benches ran; at their ratio the rows would be about 307 scaled core-minutes and the wall at 2.4
 about 126 minutes. The faults' wall stays over its 5 scaled minutes, because the model fault's six
