@@ -161,8 +161,8 @@ band search from the sequencer's own preset, and the lock band forced through th
 register on a ring scaled so that this band runs 10% fast or 10% slow at vmid. Each run ends 160
 cycles after the lock flag rises, and the bench fails a run whose vctrl leaves the span over which
 the model's ring is fitted from transistor points (0.15 to 0.55 V for the lock band). All three
-runs lock at every corner and wire setting, within 1.99 to 2.59 us, and vctrl stays at least 50.9
-mV inside that span.
+runs lock at every corner and wire setting in the sign-off run at fff5d44; the table gives the
+longest, and the bench prints each run's lock time and vctrl's least distance inside that span.
 
 A loop run long enough to settle within 0.5 ps is 91 to 145 reference cycles. At the 20 to 36 s
 of one core a cycle of earlier sign-off runs that is 30 to 87 minutes on transistors alone, so CI

@@ -113,7 +113,7 @@ acquisition, where the flag recurs.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | control | read, write | 0: band override, 1: hold in acquisition, 7: restart the sequencer (write only, reads 0) | 0x00 |
+| 0x0 | control | read, write | 0: band override, 1: hold in acquisition (the sequencer waits in the handover settle, state 6, with the charge pump on), 7: restart the sequencer (write only, reads 0) | 0x00 |
 | 0x1 | override band | read, write | 2:0: band used instead of the search when bit 0 of control is set | 0x00 |
 | 0x2 | handover length | read, write | 7:0: handover settle in units of 4 reference cycles | 0x2d |
 | 0x3 | status | read, write 1 to clear lol | 0: locked, 1: lol, 2: cal_fail, 3: override pending, 7:4: state code | 0x00 |
